@@ -1,0 +1,196 @@
+#include "util.hpp"
+
+#include <openssl/evp.h>
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fcntl.h>
+#include <fstream>
+#include <iomanip>
+#include <regex>
+#include <sstream>
+#include <sys/wait.h>
+#include <unistd.h>
+
+namespace ecmis {
+
+std::string read_text(const fs::path& path)
+{
+    std::ifstream stream(path, std::ios::binary);
+    if (!stream)
+        throw Error("cannot read " + path.string());
+    std::ostringstream text;
+    text << stream.rdbuf();
+    return text.str();
+}
+
+void write_text(const fs::path& path, const std::string& text)
+{
+    if (path.has_parent_path())
+        fs::create_directories(path.parent_path());
+    fs::path partial = path;
+    partial += ".partial";
+    {
+        std::ofstream stream(partial, std::ios::binary);
+        if (!stream)
+            throw Error("cannot write " + path.string());
+        stream << text;
+        if (!stream)
+            throw Error("cannot write " + path.string());
+    }
+    fs::rename(partial, path);
+}
+
+std::string expand(const std::string& text)
+{
+    static const std::regex variable(R"(\$\{?([A-Za-z_][A-Za-z0-9_]*)\}?)");
+    std::string result;
+    auto begin = std::sregex_iterator(text.begin(), text.end(), variable);
+    size_t last = 0;
+    for (auto match = begin; match != std::sregex_iterator(); ++match) {
+        const char* value = std::getenv((*match)[1].str().c_str());
+        if (!value)
+            throw Error("environment variable " + (*match)[1].str() + " is not set (needed by " + text + ")");
+        result += text.substr(last, match->position() - last) + value;
+        last = match->position() + match->length();
+    }
+    return result + text.substr(last);
+}
+
+std::vector<std::string> split_words(const std::string& line)
+{
+    std::istringstream stream(line);
+    std::vector<std::string> words;
+    for (std::string word; stream >> word;)
+        words.push_back(word);
+    return words;
+}
+
+std::vector<std::string> split_lines(const std::string& text)
+{
+    std::vector<std::string> lines;
+    std::istringstream stream(text);
+    for (std::string line; std::getline(stream, line);) {
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        lines.push_back(line);
+    }
+    return lines;
+}
+
+std::string lower(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+std::string trim(const std::string& text)
+{
+    auto first = text.find_first_not_of(" \t\r\n");
+    if (first == std::string::npos)
+        return "";
+    auto last = text.find_last_not_of(" \t\r\n");
+    return text.substr(first, last - first + 1);
+}
+
+bool starts_with(const std::string& text, const std::string& start)
+{
+    return text.compare(0, start.size(), start) == 0;
+}
+
+std::string replace_all(std::string text, const std::string& from, const std::string& to)
+{
+    if (from.empty())
+        return text;
+    for (size_t at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
+        text.replace(at, from.size(), to);
+    return text;
+}
+
+std::string sha256_hex(const std::string& data)
+{
+    unsigned char digest[EVP_MAX_MD_SIZE];
+    unsigned int length = 0;
+    EVP_Digest(data.data(), data.size(), digest, &length, EVP_sha256(), nullptr);
+    std::ostringstream hex;
+    for (unsigned int i = 0; i < length; ++i)
+        hex << std::hex << std::setw(2) << std::setfill('0') << int(digest[i]);
+    return hex.str();
+}
+
+double spice_number(const std::string& text)
+{
+    static const std::regex form(R"(^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(meg|mil|[fpnumkgt])?[a-z]*\s*$)",
+                                 std::regex::icase);
+    std::smatch match;
+    if (!std::regex_match(text, match, form))
+        throw Error("not a number: '" + text + "'");
+    double value = std::stod(match[1].str());
+    std::string suffix = lower(match[2].str());
+    static const std::map<std::string, double> scale = {
+        {"f", 1e-15}, {"p", 1e-12}, {"n", 1e-9}, {"u", 1e-6}, {"m", 1e-3}, {"k", 1e3},
+        {"meg", 1e6}, {"g", 1e9}, {"t", 1e12}, {"mil", 25.4e-6}, {"", 1.0}};
+    return value * scale.at(suffix);
+}
+
+std::string format_number(double value, int digits)
+{
+    std::ostringstream text;
+    text << std::setprecision(digits) << value;
+    return text.str();
+}
+
+Outcome run_command(const std::vector<std::string>& argv, const fs::path& folder,
+                    const std::map<std::string, std::string>& environment)
+{
+    if (argv.empty())
+        throw Error("empty command");
+    fs::create_directories(folder);
+    fs::path out_file = folder / ".command.out", err_file = folder / ".command.err";
+    pid_t pid = fork();
+    if (pid < 0)
+        throw Error("fork failed for " + argv[0]);
+    if (pid == 0) {
+        if (chdir(folder.c_str()) != 0)
+            _exit(127);
+        int out = open(out_file.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        int err = open(err_file.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        int nothing = open("/dev/null", O_RDONLY);
+        if (out < 0 || err < 0 || nothing < 0)
+            _exit(127);
+        dup2(nothing, 0);
+        dup2(out, 1);
+        dup2(err, 2);
+        for (const auto& [key, value] : environment)
+            setenv(key.c_str(), value.c_str(), 1);
+        std::vector<char*> words;
+        for (const auto& word : argv)
+            words.push_back(const_cast<char*>(word.c_str()));
+        words.push_back(nullptr);
+        execvp(words[0], words.data());
+        _exit(127);
+    }
+    int status = 0;
+    waitpid(pid, &status, 0);
+    Outcome outcome;
+    outcome.status = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
+    outcome.out = read_text(out_file);
+    outcome.err = read_text(err_file);
+    fs::remove(out_file);
+    fs::remove(err_file);
+    if (outcome.status == 127 && outcome.out.empty() && outcome.err.empty())
+        throw Error("cannot run " + argv[0] + " (not installed or not on PATH)");
+    return outcome;
+}
+
+fs::path project_root()
+{
+    if (const char* root = std::getenv("ECMIS_ROOT"))
+        return root;
+    return ECMIS_ROOT;
+}
+
+}
