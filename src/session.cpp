@@ -1,0 +1,426 @@
+#include "session.hpp"
+
+#include <nlohmann/json.hpp>
+
+#include <cmath>
+#include <fcntl.h>
+#include <poll.h>
+#include <regex>
+#include <set>
+#include <sstream>
+#include <sys/wait.h>
+#include <unistd.h>
+
+namespace ecmis {
+
+using json = nlohmann::json;
+
+namespace {
+
+std::string number(double value)
+{
+    return format_number(value, 12);
+}
+
+bool same_length(double read, double wanted)
+{
+    return std::fabs(read - wanted) <= 1e-6 * std::fabs(wanted) + 1e-15;
+}
+
+json to_json(const BlockResult& result)
+{
+    json points = json::object();
+    for (const auto& [id, point] : result.points)
+        points[id] = {{"ok", point.ok}, {"values", point.values}, {"reason", point.reason}};
+    return {{"split", result.split}, {"ok", result.ok}, {"reason", result.reason}, {"points", points}};
+}
+
+BlockResult from_json(const json& data)
+{
+    BlockResult result;
+    result.split = data.at("split").get<std::string>();
+    result.ok = data.at("ok").get<bool>();
+    result.reason = data.at("reason").get<std::string>();
+    for (const auto& [id, point] : data.at("points").items()) {
+        PointResult found;
+        found.ok = point.at("ok").get<bool>();
+        found.values = point.at("values").get<std::map<std::string, double>>();
+        found.reason = point.at("reason").get<std::string>();
+        result.points[id] = found;
+    }
+    return result;
+}
+
+void gather_includes(const fs::path& file, std::set<fs::path>& seen, std::string& text)
+{
+    fs::path canonical = fs::weakly_canonical(file);
+    if (seen.count(canonical))
+        return;
+    seen.insert(canonical);
+    std::string content = read_text(canonical);
+    text += canonical.string() + "\n" + sha256_hex(content) + "\n";
+    static const std::regex reference(R"(^\s*\.(?:include|inc|lib)\s+['"]?([^'"\s]+)['"]?)", std::regex::icase);
+    for (const auto& line : split_lines(content)) {
+        std::smatch match;
+        if (!std::regex_search(line, match, reference))
+            continue;
+        fs::path next = match[1].str();
+        if (next.is_relative())
+            next = canonical.parent_path() / next;
+        if (!fs::exists(next))
+            throw Error(canonical.string() + " includes " + next.string() + ", which does not exist");
+        gather_includes(next, seen, text);
+    }
+}
+
+std::string included_text(const std::vector<fs::path>& files)
+{
+    std::set<fs::path> seen;
+    std::string text;
+    for (const auto& file : files)
+        gather_includes(file, seen, text);
+    return text;
+}
+
+}
+
+std::string block_control(const Block& block, const std::vector<std::string>& readbacks)
+{
+    std::ostringstream text;
+    text << "echo @@split " << block.split << "\n";
+    for (const auto& name : readbacks) {
+        auto found = block.parameters.find(name);
+        if (found == block.parameters.end())
+            throw Error("split " + block.split + " gives no value for " + name);
+        text << "alterparam " << name << " = " << number(found->second) << "\n";
+    }
+    text << "reset\n";
+    for (const auto& point : block.points) {
+        text << "echo @@point " << point.id << "\n";
+        for (const auto& [source, pwl] : point.sources)
+            text << "alter @" << source << "[pwl] = [ " << pwl << " ]\n";
+        for (const auto& [capacitor, farads] : point.capacitors)
+            text << "alter " << capacitor << " = " << number(farads) << "\n";
+        text << "tran " << number(point.max_step) << " " << number(point.stop) << " 0 " << number(point.max_step) << "\n";
+        for (const auto& measure : point.measures)
+            text << "meas tran " << measure.name << " " << measure.text << "\n";
+        for (size_t k = 0; k < readbacks.size(); ++k)
+            text << "meas tran rb" << k << " find v(rb" << k << ") at=0\n";
+        text << "destroy all\n";
+        text << "echo @@end " << point.id << "\n";
+    }
+    text << "echo @@done " << block.split << "\n";
+    return text.str();
+}
+
+std::string ngspice_version()
+{
+    static std::string version;
+    if (!version.empty())
+        return version;
+    int status = 0;
+    auto lines = run_tagged({"ngspice", "-v"}, fs::temp_directory_path(), status);
+    for (const auto& [stream, line] : lines)
+        if (line.find("ngspice-") != std::string::npos) {
+            version = trim(line);
+            return version;
+        }
+    throw Error("cannot read ngspice's version (is ngspice installed?)");
+}
+
+std::string cache_key(const SessionSetup& setup, const Block& block, const std::string& simulator_version)
+{
+    std::string text = simulator_version + "\n";
+    for (const auto& line : setup.spiceinit)
+        text += line + "\n";
+    text += setup.shared + "\n" + included_text(setup.included) + "\n" + block_control(block, setup.readbacks);
+    return sha256_hex(text);
+}
+
+std::vector<std::pair<char, std::string>> run_tagged(const std::vector<std::string>& argv, const fs::path& folder, int& status)
+{
+    int out_pipe[2], err_pipe[2];
+    if (pipe(out_pipe) != 0 || pipe(err_pipe) != 0)
+        throw Error("pipe failed");
+    fs::create_directories(folder);
+    pid_t pid = fork();
+    if (pid < 0)
+        throw Error("fork failed for " + argv[0]);
+    if (pid == 0) {
+        if (chdir(folder.c_str()) != 0)
+            _exit(127);
+        int nothing = open("/dev/null", O_RDONLY);
+        dup2(nothing, 0);
+        dup2(out_pipe[1], 1);
+        dup2(err_pipe[1], 2);
+        close(out_pipe[0]);
+        close(err_pipe[0]);
+        std::vector<char*> words;
+        for (const auto& word : argv)
+            words.push_back(const_cast<char*>(word.c_str()));
+        words.push_back(nullptr);
+        execvp(words[0], words.data());
+        _exit(127);
+    }
+    close(out_pipe[1]);
+    close(err_pipe[1]);
+    std::vector<std::pair<char, std::string>> lines;
+    std::string partial[2];
+    pollfd watched[2] = {{out_pipe[0], POLLIN, 0}, {err_pipe[0], POLLIN, 0}};
+    int open_count = 2;
+    char buffer[65536];
+    while (open_count > 0) {
+        if (poll(watched, 2, -1) < 0)
+            break;
+        for (int k = 0; k < 2; ++k) {
+            if (watched[k].fd < 0 || !(watched[k].revents & (POLLIN | POLLHUP | POLLERR)))
+                continue;
+            ssize_t count = read(watched[k].fd, buffer, sizeof buffer);
+            if (count <= 0) {
+                close(watched[k].fd);
+                watched[k].fd = -1;
+                --open_count;
+                continue;
+            }
+            partial[k].append(buffer, count);
+            size_t end;
+            while ((end = partial[k].find('\n')) != std::string::npos) {
+                lines.emplace_back(k == 0 ? 'o' : 'e', partial[k].substr(0, end));
+                partial[k].erase(0, end + 1);
+            }
+        }
+    }
+    for (int k = 0; k < 2; ++k)
+        if (!partial[k].empty())
+            lines.emplace_back(k == 0 ? 'o' : 'e', partial[k]);
+    int raw = 0;
+    waitpid(pid, &raw, 0);
+    status = WIFEXITED(raw) ? WEXITSTATUS(raw) : 128 + WTERMSIG(raw);
+    if (status == 127 && lines.empty())
+        throw Error("cannot run " + argv[0] + " (not installed or not on PATH)");
+    return lines;
+}
+
+std::vector<BlockResult> parse_session(const std::vector<std::pair<char, std::string>>& lines, const std::vector<Block>& blocks,
+                                       const std::vector<std::string>& readbacks)
+{
+    static const std::regex value_line(R"(^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(\s|$))");
+    static const std::regex measure_failure(R"(^\s*(?:error:\s*measure\s+(\S+)|meas\S*\s+\S+\s+(\S+).*failed!))", std::regex::icase);
+
+    std::vector<BlockResult> results(blocks.size());
+    std::map<std::string, size_t> index;
+    for (size_t k = 0; k < blocks.size(); ++k) {
+        results[k].split = blocks[k].split;
+        results[k].reason = "the session ended before this split";
+        index[blocks[k].split] = k;
+    }
+
+    std::string setup_error;
+    long current = -1;
+    std::string point;
+    std::map<std::string, std::vector<double>> seen;
+    std::string point_error;
+    std::vector<bool> done(blocks.size(), false), broken(blocks.size(), false);
+    std::map<size_t, std::map<std::string, std::map<std::string, std::vector<double>>>> found;
+    std::map<size_t, std::map<std::string, std::string>> point_errors;
+    std::map<size_t, std::string> block_errors;
+
+    for (const auto& [stream, raw] : lines) {
+        std::string line = trim(raw);
+        if (starts_with(line, "@@split ")) {
+            auto name = line.substr(8);
+            if (!index.count(name))
+                throw Error("the session printed an unknown split " + name);
+            current = long(index[name]);
+            point.clear();
+            continue;
+        }
+        if (starts_with(line, "@@point ")) {
+            point = line.substr(8);
+            found[current][point];
+            continue;
+        }
+        if (starts_with(line, "@@end ")) {
+            point.clear();
+            continue;
+        }
+        if (starts_with(line, "@@done ")) {
+            if (current >= 0)
+                done[current] = true;
+            continue;
+        }
+        std::smatch match;
+        if (current < 0) {
+            if (stream == 'e' && !line.empty() && setup_error.empty())
+                setup_error = "before the first split: " + line;
+            continue;
+        }
+        if (!point.empty() && std::regex_search(line, match, measure_failure)) {
+            std::string name = lower(match[1].matched ? match[1].str() : match[2].str());
+            point_errors[current][point] = "measurement " + name + " failed";
+            continue;
+        }
+        if (stream == 'e') {
+            if (line.empty())
+                continue;
+            if (point.empty()) {
+                broken[current] = true;
+                if (!block_errors.count(current))
+                    block_errors[current] = "after reset: " + line;
+            } else if (!block_errors.count(current)) {
+                block_errors[current] = "in point " + point + ": " + line;
+            }
+            continue;
+        }
+        if (!point.empty() && std::regex_search(line, match, value_line))
+            found[current][point][match[1].str()].push_back(std::stod(match[2].str()));
+    }
+
+    bool session_broken = !setup_error.empty();
+    for (size_t k = 0; k < blocks.size(); ++k) {
+        auto& result = results[k];
+        if (session_broken) {
+            result.ok = false;
+            result.reason = setup_error.empty() ? "an earlier split broke the session" : setup_error;
+            continue;
+        }
+        if (!done[k]) {
+            session_broken = true;
+            continue;
+        }
+        if (block_errors.count(k)) {
+            result.ok = false;
+            result.reason = block_errors[k];
+            if (broken[k])
+                session_broken = true;
+            continue;
+        }
+        result.ok = true;
+        result.reason.clear();
+        const auto& block = blocks[k];
+        for (const auto& wanted : block.points) {
+            PointResult outcome;
+            auto values = found[k].find(wanted.id);
+            if (point_errors[k].count(wanted.id)) {
+                outcome.reason = point_errors[k][wanted.id];
+            } else if (values == found[k].end()) {
+                outcome.reason = "the point was not run";
+            } else {
+                outcome.ok = true;
+                for (const auto& measure : wanted.measures) {
+                    auto value = values->second.find(measure.name);
+                    if (value == values->second.end() || value->second.size() != 1) {
+                        outcome.ok = false;
+                        outcome.reason = "measurement " + measure.name + " appears " +
+                                         std::to_string(value == values->second.end() ? 0 : value->second.size()) + " times";
+                        break;
+                    }
+                    outcome.values[measure.name] = value->second[0];
+                }
+                for (size_t r = 0; outcome.ok && r < readbacks.size(); ++r) {
+                    auto value = values->second.find("rb" + std::to_string(r));
+                    double wanted_length = block.parameters.at(readbacks[r]);
+                    if (value == values->second.end() || value->second.size() != 1) {
+                        outcome.ok = false;
+                        outcome.reason = "read-back of " + readbacks[r] + " missing";
+                    } else if (!same_length(value->second[0], wanted_length)) {
+                        outcome.ok = false;
+                        outcome.reason = "read-back of " + readbacks[r] + " is " + number(value->second[0]) + ", not " + number(wanted_length);
+                    }
+                }
+                if (!outcome.ok)
+                    outcome.values.clear();
+            }
+            result.points[wanted.id] = outcome;
+        }
+    }
+    return results;
+}
+
+std::vector<BlockResult> run_blocks(const SessionSetup& setup, const std::vector<Block>& blocks, SessionCounts& counts)
+{
+    std::string version = ngspice_version();
+    std::vector<BlockResult> results(blocks.size());
+    std::vector<std::string> keys(blocks.size());
+    std::vector<size_t> pending;
+    fs::create_directories(setup.cache_folder);
+    for (size_t k = 0; k < blocks.size(); ++k) {
+        keys[k] = cache_key(setup, blocks[k], version);
+        fs::path cached = setup.cache_folder / (keys[k] + ".json");
+        if (fs::exists(cached)) {
+            try {
+                results[k] = from_json(json::parse(read_text(cached)));
+                results[k].cached = true;
+                ++counts.cached_blocks;
+                continue;
+            } catch (const std::exception&) {
+                fs::remove(cached);
+            }
+        }
+        pending.push_back(k);
+    }
+
+    int starts = 0;
+    while (!pending.empty()) {
+        if (starts > setup.restarts) {
+            for (size_t k : pending) {
+                results[k].split = blocks[k].split;
+                results[k].ok = false;
+                results[k].reason = "no session left after " + std::to_string(setup.restarts) + " restarts";
+            }
+            break;
+        }
+        std::vector<Block> batch;
+        for (size_t k : pending)
+            batch.push_back(blocks[k]);
+        std::string control;
+        for (const auto& block : batch)
+            control += block_control(block, setup.readbacks);
+        std::string deck = replace_all(setup.shared, "{control}", control);
+        fs::path folder = setup.run_folder;
+        fs::create_directories(folder);
+        std::string init;
+        for (const auto& line : setup.spiceinit)
+            init += line + "\n";
+        write_text(folder / ".spiceinit", init);
+        std::string deck_name = "session" + std::to_string(starts) + ".sp";
+        write_text(folder / deck_name, deck);
+        int status = 0;
+        auto lines = run_tagged({"stdbuf", "-o0", "-e0", "ngspice", "-b", deck_name}, folder, status);
+        ++counts.sessions;
+        ++starts;
+        std::string log;
+        for (const auto& [stream, line] : lines)
+            log += std::string(1, stream) + " " + line + "\n";
+        write_text(folder / ("session" + std::to_string(starts - 1) + ".log"), log);
+
+        auto parsed = parse_session(lines, batch, setup.readbacks);
+        std::vector<size_t> again;
+        bool broken = false;
+        for (size_t b = 0; b < batch.size(); ++b) {
+            size_t k = pending[b];
+            if (broken) {
+                again.push_back(k);
+                continue;
+            }
+            results[k] = parsed[b];
+            if (parsed[b].reason == "the session ended before this split") {
+                results[k].reason = "the session ended in this split (exit status " + std::to_string(status) + ")";
+                broken = true;
+                continue;
+            }
+            counts.transients += int(blocks[k].points.size());
+            if (parsed[b].ok) {
+                for (const auto& [id, point] : parsed[b].points)
+                    counts.failed_points += !point.ok;
+                write_text(setup.cache_folder / (keys[k] + ".json"), to_json(parsed[b]).dump(1));
+            } else if (starts_with(parsed[b].reason, "after reset") || starts_with(parsed[b].reason, "before the first split")) {
+                broken = true;
+            }
+        }
+        pending = again;
+    }
+    return results;
+}
+
+}
