@@ -69,12 +69,13 @@ struct Header {
     std::vector<std::pair<std::string, double>> voltage_map;          // volts, in the file's order
     double default_max_transition = 0;                                // seconds
     double nom_process = 1;
-    double nom_voltage = 0, nom_temperature = 0;                      // of the shipped file
+    double nom_voltage = 0, nom_temperature = 0;                      // of the shipped file, 0 where absent
     std::map<std::string, PgPin> pg_pins;                             // filled by add_pg_pins
 };
 
 // library-level attributes only, up to the first cell group; a missing file, a missing unit,
-// threshold or slew derate, or text that does not parse is an Error naming it
+// threshold, slew derate, default_max_transition or nom_process, or text that does not parse
+// is an Error naming it
 Header read_header(const fs::path& shipped_lib);
 
 // the cell's pg_pin groups in the shipped library; a kit whose Liberty has none (SG13G2) gets

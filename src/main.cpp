@@ -1,23 +1,53 @@
+#include "device_models.hpp"
+#include "groups.hpp"
+#include "jobs.hpp"
 #include "kit.hpp"
 
+#include <functional>
 #include <iostream>
+#include <map>
+
+namespace {
+
+const char* usage = R"(usage: ecmis COMMAND ARGS
+  kit KIT                          list the kit's cells
+  devices KIT FOLDER               write the FET copies with a dl parameter (sky130)
+  groups KIT CELL NETLIST OUT RUN  exposure groups from the layout
+  characterise KIT CELL CORNER     ngspice sessions over the corner's splits
+  golden KIT CELL CORNER           golden split netlists for signoff
+  liberty KIT CORNER --cells a,b   the corner's nominal and split libraries
+)";
+
+}
 
 int main(int argc, char** argv)
 {
+    std::vector<std::string> words(argv + 1, argv + argc);
+    if (words.empty() || words[0] == "help") {
+        std::cout << usage;
+        return words.empty() ? 2 : 0;
+    }
+    std::map<std::string, std::function<int(const std::vector<std::string>&)>> commands = {
+        {"devices", ecmis::command_devices},
+        {"groups", ecmis::command_groups},
+        {"characterise", ecmis::command_characterise},
+        {"golden", ecmis::command_golden},
+        {"liberty", ecmis::command_liberty},
+        {"kit", [](const std::vector<std::string>& args) {
+             if (args.size() != 1)
+                 throw ecmis::Error("usage: ecmis kit KIT");
+             for (const auto& cell : ecmis::load_kit(args[0]).cells)
+                 std::cout << cell.name << "\n";
+             return 0;
+         }},
+    };
     try {
-        std::vector<std::string> words(argv + 1, argv + argc);
-        if (words.empty() || words[0] == "help") {
-            std::cout << "usage: ecmis COMMAND ...\n";
-            return words.empty() ? 2 : 0;
+        auto found = commands.find(words[0]);
+        if (found == commands.end()) {
+            std::cerr << "ecmis: unknown command " << words[0] << "\n" << usage;
+            return 2;
         }
-        if (words[0] == "kit" && words.size() == 2) {
-            auto kit = ecmis::load_kit(words[1]);
-            for (const auto& cell : kit.cells)
-                std::cout << cell.name << "\n";
-            return 0;
-        }
-        std::cerr << "ecmis: unknown command " << words[0] << "\n";
-        return 2;
+        return found->second(std::vector<std::string>(words.begin() + 1, words.end()));
     } catch (const std::exception& error) {
         std::cerr << "ecmis: " << error.what() << "\n";
         return 1;

@@ -59,12 +59,14 @@ void gather_includes(const fs::path& file, std::set<fs::path>& seen, std::string
     seen.insert(canonical);
     std::string content = read_text(canonical);
     text += canonical.string() + "\n" + sha256_hex(content) + "\n";
-    static const std::regex reference(R"(^\s*\.(?:include|inc|lib)\s+['"]?([^'"\s]+)['"]?)", std::regex::icase);
+    // ".lib NAME" opens a section, ".lib FILE SECTION" reads one
+    static const std::regex reference(R"(^\s*\.(?:include|inc)\s+['"]?([^'"\s]+)['"]?|^\s*\.lib\s+['"]?([^'"\s]+)['"]?\s+\S+)",
+                                      std::regex::icase);
     for (const auto& line : split_lines(content)) {
         std::smatch match;
         if (!std::regex_search(line, match, reference))
             continue;
-        fs::path next = match[1].str();
+        fs::path next = match[1].matched ? match[1].str() : match[2].str();
         if (next.is_relative())
             next = canonical.parent_path() / next;
         if (!fs::exists(next))

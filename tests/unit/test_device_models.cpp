@@ -4,10 +4,11 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <functional>
 #include <iomanip>
 #include <iostream>
+#include <map>
 #include <regex>
-#include <set>
 #include <unistd.h>
 
 using namespace ecmis;
@@ -37,7 +38,7 @@ const std::string small_library =
 
 fs::path scratch(const std::string& name)
 {
-    fs::path folder = fs::temp_directory_path() / ("ecmis_device_models_" + std::to_string(getpid())) / name;
+    fs::path folder = fs::temp_directory_path() / ("ecmis_device_models_" + name + "_" + std::to_string(getpid()));
     fs::remove_all(folder);
     fs::create_directories(folder);
     return folder;
@@ -129,6 +130,9 @@ TEST(DeviceModels, WritesKitCopies)
     auto stamp = fs::last_write_time(file);
     write_device_copies(kit, folder);
     EXPECT_EQ(fs::last_write_time(file), stamp);
+    EXPECT_EQ(command_devices({"sky130", folder.string()}), 0);
+    if (!HasFailure())
+        fs::remove_all(folder);
 }
 
 TEST(DeviceModels, MissingDeviceFileOrSubcircuitFails)
@@ -153,6 +157,7 @@ TEST(DeviceModels, MissingDeviceFileOrSubcircuitFails)
 
     EXPECT_EQ(command_devices({"sky130"}), 2);
     EXPECT_EQ(command_devices({"nokit", folder.string()}), 1);
+    fs::remove_all(folder);
 }
 
 // One session times the kit cell, the kit cell drawn longer and the copy cell at each offset.
@@ -251,9 +256,13 @@ TEST(DeviceModels, CopyMatchesLongerKitDevice)
             double copy_delay = std::stod(block["copy_" + edge]);
             double error = copy_delay / long_delay - 1;
             std::cout << std::setw(8) << offset << std::setw(6) << edge << std::fixed << std::setprecision(4) << std::setw(14)
-                      << kit_delay * 1e12 << std::setw(14) << long_delay * 1e12 << std::setw(14) << copy_delay * 1e12
-                      << std::setw(11) << std::showpos << error * 100 << "%" << std::noshowpos << "\n"
-                      << std::defaultfloat;
+                      << kit_delay * 1e12 << std::setw(14);
+            if (offset < 0)
+                std::cout << "-" << std::setw(14) << copy_delay * 1e12 << std::setw(12) << "-";
+            else
+                std::cout << long_delay * 1e12 << std::setw(14) << copy_delay * 1e12 << std::setw(11) << std::showpos
+                          << error * 100 << "%" << std::noshowpos;
+            std::cout << "\n" << std::defaultfloat;
             if (offset == 0) {
                 EXPECT_EQ(block["copy_" + edge], block["kit_" + edge]) << edge;
             } else if (offset > 0) {
@@ -264,4 +273,6 @@ TEST(DeviceModels, CopyMatchesLongerKitDevice)
             }
         }
     }
+    if (!HasFailure())
+        fs::remove_all(folder);
 }

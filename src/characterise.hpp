@@ -1,0 +1,54 @@
+#pragma once
+
+#include "kit.hpp"
+#include "liberty.hpp"
+#include "logic.hpp"
+#include "netlist.hpp"
+#include "session.hpp"
+#include "splits.hpp"
+
+#include <nlohmann/json.hpp>
+
+namespace ecmis {
+
+struct Thresholds {
+    double input_rise = 0.5, input_fall = 0.5, output_rise = 0.5, output_fall = 0.5;
+    double lower_rise = 0.2, upper_rise = 0.8, lower_fall = 0.2, upper_fall = 0.8;
+    double derate = 1;
+
+    static Thresholds from(const Header& header);
+};
+
+struct CellJob {
+    Kit kit;
+    CellSpec cell;
+    Corner corner;
+    std::vector<std::string> splits;
+    fs::path netlist;                    // the characterised netlist holding the cell's subcircuit
+    std::vector<DeviceGroup> devices;
+    Thresholds thresholds;
+    KitIndex grid;
+    fs::path device_copies;              // sky130 only
+    fs::path build;                      // the build folder
+};
+
+// the session's netlist: every device gets its own length parameter dl_NAME
+std::string session_netlist(const Kit& kit, const Subcircuit& cell);
+
+// the points of one split: every event at every slew and load of the grid
+std::vector<Point> cell_points(const CellJob& job);
+
+// per split: nominal result tables as JSON, written to build/char/KIT/CORNER/CELL/SPLIT.json
+struct CellOutcome {
+    SessionCounts counts;
+    std::map<std::string, nlohmann::json> splits;
+    double seconds = 0;
+};
+CellOutcome characterise(const CellJob& job);
+
+// the tables of one coloring from a split's JSON; arcs with a missing point are left out and named in missing
+CellTables cell_tables(const nlohmann::json& split, const std::string& name, std::vector<std::string>& missing);
+
+int command_characterise(const std::vector<std::string>& args);
+
+}

@@ -1,0 +1,232 @@
+#include "jobs.hpp"
+#include "characterise.hpp"
+#include "golden.hpp"
+#include "groups.hpp"
+#include "kit.hpp"
+#include "lef.hpp"
+#include "liberty.hpp"
+
+#include <nlohmann/json.hpp>
+
+#include <iostream>
+#include <set>
+#include <sstream>
+
+namespace ecmis {
+
+using json = nlohmann::json;
+
+namespace {
+
+struct Options {
+    std::vector<std::string> words;
+    std::map<std::string, std::string> named;
+};
+
+Options parse_options(const std::vector<std::string>& args)
+{
+    Options options;
+    for (size_t k = 0; k < args.size(); ++k) {
+        if (starts_with(args[k], "--")) {
+            if (k + 1 >= args.size())
+                throw Error("option " + args[k] + " needs a value");
+            options.named[args[k].substr(2)] = args[k + 1];
+            ++k;
+        } else {
+            options.words.push_back(args[k]);
+        }
+    }
+    return options;
+}
+
+std::vector<std::string> comma_list(const std::string& text)
+{
+    std::vector<std::string> items;
+    std::stringstream stream(text);
+    for (std::string item; std::getline(stream, item, ',');)
+        if (!item.empty())
+            items.push_back(item);
+    return items;
+}
+
+fs::path build_folder(const Options& options)
+{
+    auto found = options.named.find("build");
+    return found == options.named.end() ? fs::path("build") : fs::path(found->second);
+}
+
+std::vector<std::string> split_names()
+{
+    std::vector<std::string> names;
+    for (const auto& split : base_splits())
+        names.push_back(split.name);
+    return names;
+}
+
+// the split that gives the C21 variant the same lengths
+std::string mirror(const std::string& split)
+{
+    if (split == "nominal")
+        return split;
+    return (split[2] == 'l' ? "g1s" : "g1l") + split.substr(3);
+}
+
+std::string corner_of(const std::string& base, const std::string& split)
+{
+    return split == "nominal" ? base : base + "_" + split;
+}
+
+}
+
+fs::path characterised_netlist(const Kit& kit, const std::string& cell, const fs::path& build)
+{
+    if (kit.netlist == "extracted")
+        return build / "extracted" / (kit.full_name(cell) + ".spice");
+    return expand(kit.netlist);
+}
+
+std::vector<DeviceGroup> device_groups(const fs::path& groups_file)
+{
+    auto groups = read_groups(groups_file);
+    std::vector<DeviceGroup> devices;
+    for (const auto& row : groups.rows)
+        devices.push_back({row.device, row.type, row.gate_net, row.group});
+    return devices;
+}
+
+int command_characterise(const std::vector<std::string>& args)
+{
+    auto options = parse_options(args);
+    if (options.words.size() != 3)
+        throw Error("usage: ecmis characterise KIT CELL CORNER [--splits a,b] [--build DIR]");
+    fs::path build = build_folder(options);
+    CellJob job;
+    job.kit = load_kit(options.words[0]);
+    job.cell = job.kit.cell(options.words[1]);
+    job.corner = job.kit.corner(options.words[2]);
+    job.splits = options.named.count("splits") ? comma_list(options.named["splits"]) : split_names();
+    job.netlist = characterised_netlist(job.kit, job.cell.name, build);
+    job.devices = device_groups(build / "groups" / job.kit.name / (job.cell.short_name + ".groups"));
+    Header header = read_header(expand(job.kit.header_lib));
+    job.thresholds = Thresholds::from(header);
+    job.grid = read_kit_index(expand(job.kit.header_lib), job.cell.name, job.cell.functions.begin()->first);
+    job.device_copies = build / "models" / job.kit.name / "ecmis_fets.spice";
+    job.build = build;
+    auto outcome = characterise(job);
+
+    json summary = {{"cell", job.cell.name}, {"corner", job.corner.name}, {"splits", job.splits},
+                    {"sessions", outcome.counts.sessions}, {"transients", outcome.counts.transients},
+                    {"cached_blocks", outcome.counts.cached_blocks}, {"failed_points", outcome.counts.failed_points},
+                    {"points_per_split", job.grid.slews.size() * job.grid.loads.size() * sensitised_events(job.cell.inputs, job.cell.functions).size()},
+                    {"seconds", outcome.seconds}};
+    write_text(build / "char" / job.kit.name / job.corner.name / job.cell.short_name / "summary.json", summary.dump(1));
+    std::cout << job.kit.name << " " << job.cell.name << " " << job.corner.name << ": " << outcome.counts.sessions << " sessions, "
+              << outcome.counts.transients << " transients, " << outcome.counts.cached_blocks << " cached splits, "
+              << outcome.counts.failed_points << " failed points, " << format_number(outcome.seconds, 3) << " s\n";
+    for (const auto& [split, data] : outcome.splits)
+        if (!data.at("failed").get<std::string>().empty())
+            std::cout << "  split " << split << " failed: " << data.at("failed").get<std::string>() << "\n";
+    return 0;
+}
+
+int command_golden(const std::vector<std::string>& args)
+{
+    auto options = parse_options(args);
+    if (options.words.size() != 3)
+        throw Error("usage: ecmis golden KIT CELL CORNER [--build DIR]");
+    fs::path build = build_folder(options);
+    Kit kit = load_kit(options.words[0]);
+    const auto& spec = kit.cell(options.words[1]);
+    std::vector<std::string> models;
+    for (const auto& [model, kind] : kit.devices)
+        models.push_back(model);
+    Subcircuit cell = read_subcircuit(characterised_netlist(kit, spec.name, build), spec.name, models);
+    auto groups = read_groups(build / "groups" / kit.name / (spec.short_name + ".groups"));
+    std::map<std::string, int> by_device;
+    for (const auto& row : groups.rows)
+        by_device[row.device] = row.group;
+    for (const auto& split : split_names()) {
+        std::string corner = corner_of(options.words[2], split);
+        for (bool c21 : {false, true}) {
+            fs::path file = build / "golden" / corner / (spec.name + (c21 ? "_c21" : "") + ".sp");
+            write_text(file, golden_netlist(kit, cell, by_device, corner, c21));
+        }
+    }
+    return 0;
+}
+
+int command_liberty(const std::vector<std::string>& args)
+{
+    auto options = parse_options(args);
+    if (options.words.size() != 2 || !options.named.count("cells"))
+        throw Error("usage: ecmis liberty KIT CORNER --cells a,b,c [--build DIR]");
+    fs::path build = build_folder(options);
+    Kit kit = load_kit(options.words[0]);
+    std::string base = options.words[1];
+    const Corner& corner = kit.corner(base);
+    Header header = read_header(expand(kit.header_lib));
+    auto cells = comma_list(options.named["cells"]);
+
+    std::map<std::string, std::map<std::string, json>> results;
+    for (const auto& name : cells) {
+        const auto& spec = kit.cell(name);
+        add_pg_pins(header, read_pg_pins(expand(kit.header_lib), expand(kit.lef), spec.name));
+        for (const auto& split : split_names()) {
+            fs::path file = build / "char" / kit.name / base / spec.short_name / (split + ".json");
+            if (!fs::exists(file))
+                throw Error("no characterisation of " + spec.name + " split " + split + " at " + base + " (" + file.string() + ")");
+            results[name][split] = json::parse(read_text(file));
+        }
+    }
+
+    for (const auto& split : split_names()) {
+        std::string corner_name = corner_of(base, split);
+        std::vector<CellTables> written;
+        std::vector<std::string> missing;
+        for (const auto& name : cells) {
+            const auto& spec = kit.cell(name);
+            std::vector<std::string> lost;
+            std::vector<CellTables> variants;
+            try {
+                variants.push_back(cell_tables(results[name][split], spec.name, lost));
+                variants.push_back(cell_tables(results[name][mirror(split)], spec.name + "_c21", lost));
+            } catch (const Error& error) {
+                missing.push_back(spec.name + ": left out, " + error.what());
+                continue;
+            }
+            // an arc missing from either split of an offset leaves both libraries of that offset
+            std::set<std::tuple<std::string, std::string, bool>> kept[2];
+            for (int v = 0; v < 2; ++v)
+                for (const auto& arc : variants[v].arcs)
+                    kept[v].insert({arc.input, arc.output, arc.output_rise});
+            for (auto& variant : variants) {
+                std::vector<ArcTables> arcs;
+                for (const auto& arc : variant.arcs)
+                    if (kept[0].count({arc.input, arc.output, arc.output_rise}) && kept[1].count({arc.input, arc.output, arc.output_rise}))
+                        arcs.push_back(arc);
+                variant.arcs = arcs;
+                variant.area = lef_area(expand(kit.lef), spec.name);
+                for (const auto& pin : read_pg_pins(expand(kit.header_lib), expand(kit.lef), spec.name))
+                    variant.pg_pins.push_back(pin.name);
+                if (variant.capacitance.size() != spec.inputs.size()) {
+                    lost.push_back(variant.name + ": left out, an input has no capacitance");
+                    continue;
+                }
+                written.push_back(variant);
+            }
+            for (const auto& line : lost)
+                missing.push_back(line);
+        }
+        LibraryInfo info{"ecmis_" + kit.name + "__" + corner_name, corner_name, corner.vdd, corner.temp, corner.process};
+        fs::path folder = build / "lib" / kit.name;
+        write_text(folder / (corner_name + ".lib"), write_library(header, info, written));
+        std::string listing;
+        for (const auto& line : missing)
+            listing += line + "\n";
+        write_text(folder / (corner_name + ".missing"), listing);
+        std::cout << kit.name << " " << corner_name << ": " << written.size() << " cells written, " << missing.size() << " items missing\n";
+    }
+    return 0;
+}
+
+}
