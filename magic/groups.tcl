@@ -6,12 +6,49 @@ proc fail {message} {
     exit 1
 }
 
+# Magic skips a damaged line of a .mag file without a word, so every line is checked first
+proc check_mag {layout} {
+    set stream [open $layout r]
+    set number 0
+    set ended 0
+    while {[gets $stream line] >= 0} {
+        incr number
+        set words [split [string trim $line]]
+        set key [lindex $words 0]
+        if {$number == 1} {
+            set good [expr {$line eq "magic"}]
+        } elseif {$ended} {
+            set good [expr {[string trim $line] eq ""}]
+        } elseif {$key eq "rect"} {
+            set good [regexp {^rect -?\d+ -?\d+ -?\d+ -?\d+$} $line]
+        } elseif {$key eq "<<"} {
+            set good [regexp {^<< \S+ >>$} $line]
+            if {$line eq "<< end >>"} {
+                set ended 1
+            }
+        } elseif {$key in {tech magscale timestamp rlabel flabel port string use transform box array parameters}} {
+            set good [expr {[llength $words] >= 2}]
+        } else {
+            set good 0
+        }
+        if {!$good} {
+            close $stream
+            fail "line $number of $layout is not Magic layout text: $line"
+        }
+    }
+    close $stream
+    if {!$ended} {
+        fail "$layout ends before its << end >> line"
+    }
+}
+
 proc extract_cell {cell layout} {
     switch -- [file extension $layout] {
         .mag {
             if {![file exists $layout]} {
                 fail "no layout $layout"
             }
+            check_mag $layout
             load $layout
         }
         .gds {
@@ -29,7 +66,7 @@ proc extract_cell {cell layout} {
         fail "loaded [cellname list self], not $cell"
     }
 
-    # devices and nodes only; coupling capacitance is not needed here
+    # no coupling capacitance, which the groups never read
     extract no coupling
     extract all
     ext2spice lvs
@@ -56,11 +93,11 @@ proc read_ext {cell out} {
             device {
                 set kind [lindex $words 1]
                 set model [lindex $words 2]
-                lassign [lrange $words 3 6] x1 y1 x2 y2
+                lassign [lrange $words 3 4] x1 y1
                 set at 7
                 set length ""
                 set width ""
-                if {$kind eq "mosfet" || $kind eq "fet"} {
+                if {$kind eq "mosfet"} {
                     set length [lindex $words 7]
                     set width [lindex $words 8]
                     set at 9
@@ -101,7 +138,15 @@ proc read_tiles {cell out} {
     set stream [open tiles.mag r]
     set kind ""
     set type ""
+
+    # Magic saves at the coarsest scale that holds the geometry, often unlike the internal grid
+    lassign [tech lambda] internal_num internal_den
+    set file_num 1
+    set file_den 1
     while {[gets $stream line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> file_num file_den]} {
+            continue
+        }
         if {[regexp {^<< (\S+) >>$} $line -> name]} {
             set kind ""
             if {$name in {checkpaint labels properties end}} {
@@ -118,7 +163,16 @@ proc read_tiles {cell out} {
             continue
         }
         if {$kind ne "" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            puts $out "$kind $type $x1 $y1 $x2 $y2"
+            set box {}
+            foreach value [list $x1 $y1 $x2 $y2] {
+                set scaled [expr {$value * $file_num * $internal_den}]
+                set divisor [expr {$file_den * $internal_num}]
+                if {$scaled % $divisor != 0} {
+                    fail "tile $line of $cell is off the internal grid"
+                }
+                lappend box [expr {$scaled / $divisor}]
+            }
+            puts $out "$kind $type [join $box { }]"
         }
     }
     close $stream

@@ -18,6 +18,10 @@ constexpr double tail_per_farad = 6e4;
 constexpr double steps_per_window = 200;
 constexpr int window_retries = 2;
 constexpr double window_growth = 4;
+// a grid interval is split where linear interpolation misses a direct run by half the arc bound of signoff
+constexpr double refine_share = 0.025;
+constexpr double refine_floor = 1e-12;
+constexpr int refine_rounds = 3;
 
 std::string volts(double value)
 {
@@ -95,53 +99,149 @@ std::string session_netlist(const Kit& kit, const Subcircuit& cell)
     return write_subcircuit(copy);
 }
 
-std::vector<Point> cell_points(const CellJob& job)
+Point cell_point(const CellJob& job, const Event& event, double slew, double load, const std::string& id, bool charge)
 {
     const auto& t = job.thresholds;
     double vdd = job.corner.vdd;
-    auto events = sensitised_events(job.cell.inputs, job.cell.functions);
-    size_t cap_slew = capacitance_slew(job.grid);
-    std::vector<Point> points;
-    for (const auto& event : events) {
-        for (size_t s = 0; s < job.grid.slews.size(); ++s) {
-            for (size_t l = 0; l < job.grid.loads.size(); ++l) {
-                double slew = job.grid.slews[s], load = job.grid.loads[l];
-                double ramp = ramp_time(t, event.input_rise, slew);
-                Point point;
-                point.id = point_id(event, s, l);
-                for (const auto& input : job.cell.inputs) {
-                    std::string source = "vin_" + lower(input);
-                    if (input == event.input) {
-                        double from = event.input_rise ? 0 : vdd, to = event.input_rise ? vdd : 0;
-                        point.sources[source] = "0 " + volts(from) + " " + format_number(ramp_start, 12) + " " + volts(from) + " " +
-                                                format_number(ramp_start + ramp, 12) + " " + volts(to);
-                    } else {
-                        double level = event.side.at(input) ? vdd : 0;
-                        point.sources[source] = "0 " + volts(level) + " 1 " + volts(level);
-                    }
-                }
-                for (const auto& [output, function] : job.cell.functions)
-                    point.capacitors["cload_" + lower(output)] = load;
-                point.stop = ramp_start + ramp + base_tail + tail_per_farad * load;
-                point.max_step = point.stop / steps_per_window;
-
-                std::string in = "v(" + lower(event.input) + ")", out = "v(" + lower(event.output) + ")";
-                double in_level = (event.input_rise ? t.input_rise : t.input_fall) * vdd;
-                double out_level = (event.output_rise ? t.output_rise : t.output_fall) * vdd;
-                point.measures.push_back({"d", "trig " + in + " val=" + volts(in_level) + " " + edge(event.input_rise) + "=1 targ " + out +
-                                                   " val=" + volts(out_level) + " " + edge(event.output_rise) + "=1"});
-                double first = event.output_rise ? t.lower_rise * vdd : t.upper_fall * vdd;
-                double second = event.output_rise ? t.upper_rise * vdd : t.lower_fall * vdd;
-                std::string way = edge(event.output_rise);
-                point.measures.push_back({"t", "trig " + out + " val=" + volts(first) + " " + way + "=1 targ " + out + " val=" + volts(second) +
-                                                   " " + way + "=1"});
-                if (s == cap_slew && l == 0)
-                    point.measures.push_back({"q", "integ i(vin_" + lower(event.input) + ") from=0 to=" + format_number(point.stop, 12)});
-                points.push_back(point);
-            }
+    double ramp = ramp_time(t, event.input_rise, slew);
+    Point point;
+    point.id = id;
+    for (const auto& input : job.cell.inputs) {
+        std::string source = "vin_" + lower(input);
+        if (input == event.input) {
+            double from = event.input_rise ? 0 : vdd, to = event.input_rise ? vdd : 0;
+            point.sources[source] = "0 " + volts(from) + " " + format_number(ramp_start, 12) + " " + volts(from) + " " +
+                                    format_number(ramp_start + ramp, 12) + " " + volts(to);
+        } else {
+            double level = event.side.at(input) ? vdd : 0;
+            point.sources[source] = "0 " + volts(level) + " 1 " + volts(level);
         }
     }
+    for (const auto& [output, function] : job.cell.functions)
+        point.capacitors["cload_" + lower(output)] = load;
+    point.stop = ramp_start + ramp + base_tail + tail_per_farad * load;
+    point.max_step = point.stop / steps_per_window;
+
+    std::string in = "v(" + lower(event.input) + ")", out = "v(" + lower(event.output) + ")";
+    double in_level = (event.input_rise ? t.input_rise : t.input_fall) * vdd;
+    double out_level = (event.output_rise ? t.output_rise : t.output_fall) * vdd;
+    point.measures.push_back({"d", "trig " + in + " val=" + volts(in_level) + " " + edge(event.input_rise) + "=1 targ " + out +
+                                       " val=" + volts(out_level) + " " + edge(event.output_rise) + "=1"});
+    double first = event.output_rise ? t.lower_rise * vdd : t.upper_fall * vdd;
+    double second = event.output_rise ? t.upper_rise * vdd : t.lower_fall * vdd;
+    std::string way = edge(event.output_rise);
+    point.measures.push_back({"t", "trig " + out + " val=" + volts(first) + " " + way + "=1 targ " + out + " val=" + volts(second) +
+                                       " " + way + "=1"});
+    if (charge)
+        point.measures.push_back({"q", "integ i(vin_" + lower(event.input) + ") from=0 to=" + format_number(point.stop, 12)});
+    return point;
+}
+
+std::vector<Point> cell_points(const CellJob& job, const KitIndex& grid)
+{
+    size_t cap_slew = capacitance_slew(grid);
+    std::vector<Point> points;
+    for (const auto& event : sensitised_events(job.cell.inputs, job.cell.functions))
+        for (size_t s = 0; s < grid.slews.size(); ++s)
+            for (size_t l = 0; l < grid.loads.size(); ++l)
+                points.push_back(cell_point(job, event, grid.slews[s], grid.loads[l], point_id(event, s, l), s == cap_slew && l == 0));
     return points;
+}
+
+bool refine_miss(double interpolated, double simulated)
+{
+    double allowed = std::max(refine_share * std::fabs(simulated), refine_floor);
+    return std::fabs(interpolated - simulated) > allowed;
+}
+
+KitIndex refine_grid(const CellJob& job, const SessionSetup& setup, const std::map<std::string, double>& nominal, KitIndex grid,
+                     SessionCounts& counts, std::vector<std::string>& notes)
+{
+    auto events = sensitised_events(job.cell.inputs, job.cell.functions);
+    for (int round = 1; round <= refine_rounds; ++round) {
+        Block on_grid{"nominal", nominal, cell_points(job, grid)};
+        Block between{"refine" + std::to_string(round), nominal, {}};
+        for (const auto& event : events) {
+            for (size_t s = 0; s + 1 < grid.slews.size(); ++s)
+                for (size_t l = 0; l < grid.loads.size(); ++l)
+                    between.points.push_back(cell_point(job, event, (grid.slews[s] + grid.slews[s + 1]) / 2, grid.loads[l],
+                                                        event.id() + "_ms" + std::to_string(s) + "_l" + std::to_string(l), false));
+            for (size_t s = 0; s < grid.slews.size(); ++s)
+                for (size_t l = 0; l + 1 < grid.loads.size(); ++l)
+                    between.points.push_back(cell_point(job, event, grid.slews[s], (grid.loads[l] + grid.loads[l + 1]) / 2,
+                                                        event.id() + "_s" + std::to_string(s) + "_ml" + std::to_string(l), false));
+            for (size_t s = 0; s + 1 < grid.slews.size(); ++s)
+                for (size_t l = 0; l + 1 < grid.loads.size(); ++l)
+                    between.points.push_back(cell_point(job, event, (grid.slews[s] + grid.slews[s + 1]) / 2,
+                                                        (grid.loads[l] + grid.loads[l + 1]) / 2,
+                                                        event.id() + "_ms" + std::to_string(s) + "_ml" + std::to_string(l), false));
+        }
+        auto results = run_blocks(setup, {on_grid, between}, counts);
+        if (!results[0].ok || !results[1].ok) {
+            notes.push_back("grid refinement round " + std::to_string(round) + " failed: " + results[0].reason + results[1].reason);
+            return grid;
+        }
+        std::set<size_t> slew_gaps, load_gaps;
+        auto value = [&](const BlockResult& result, const std::string& id, const std::string& name, bool& ok) {
+            auto found = result.points.find(id);
+            if (found == result.points.end() || !found->second.ok) {
+                ok = false;
+                return 0.0;
+            }
+            return found->second.values.at(name);
+        };
+        for (const auto& event : events) {
+            for (const char* name : {"d", "t"}) {
+                for (size_t s = 0; s + 1 < grid.slews.size(); ++s)
+                    for (size_t l = 0; l < grid.loads.size(); ++l) {
+                        bool ok = true;
+                        double low = value(results[0], point_id(event, s, l), name, ok);
+                        double high = value(results[0], point_id(event, s + 1, l), name, ok);
+                        double middle = value(results[1], event.id() + "_ms" + std::to_string(s) + "_l" + std::to_string(l), name, ok);
+                        if (!ok || refine_miss((low + high) / 2, middle))
+                            slew_gaps.insert(s);
+                    }
+                for (size_t s = 0; s < grid.slews.size(); ++s)
+                    for (size_t l = 0; l + 1 < grid.loads.size(); ++l) {
+                        bool ok = true;
+                        double low = value(results[0], point_id(event, s, l), name, ok);
+                        double high = value(results[0], point_id(event, s, l + 1), name, ok);
+                        double middle = value(results[1], event.id() + "_s" + std::to_string(s) + "_ml" + std::to_string(l), name, ok);
+                        if (!ok || refine_miss((low + high) / 2, middle))
+                            load_gaps.insert(l);
+                    }
+                for (size_t s = 0; s + 1 < grid.slews.size(); ++s)
+                    for (size_t l = 0; l + 1 < grid.loads.size(); ++l) {
+                        bool ok = true;
+                        double corners = (value(results[0], point_id(event, s, l), name, ok) + value(results[0], point_id(event, s + 1, l), name, ok) +
+                                          value(results[0], point_id(event, s, l + 1), name, ok) +
+                                          value(results[0], point_id(event, s + 1, l + 1), name, ok)) / 4;
+                        double middle = value(results[1], event.id() + "_ms" + std::to_string(s) + "_ml" + std::to_string(l), name, ok);
+                        if (!ok || refine_miss(corners, middle)) {
+                            slew_gaps.insert(s);
+                            load_gaps.insert(l);
+                        }
+                    }
+            }
+        }
+        if (slew_gaps.empty() && load_gaps.empty())
+            break;
+        KitIndex finer;
+        for (size_t s = 0; s < grid.slews.size(); ++s) {
+            finer.slews.push_back(grid.slews[s]);
+            if (slew_gaps.count(s))
+                finer.slews.push_back((grid.slews[s] + grid.slews[s + 1]) / 2);
+        }
+        for (size_t l = 0; l < grid.loads.size(); ++l) {
+            finer.loads.push_back(grid.loads[l]);
+            if (load_gaps.count(l))
+                finer.loads.push_back((grid.loads[l] + grid.loads[l + 1]) / 2);
+        }
+        notes.push_back("refinement round " + std::to_string(round) + " added " + std::to_string(slew_gaps.size()) + " slews and " +
+                        std::to_string(load_gaps.size()) + " loads");
+        grid = finer;
+    }
+    return grid;
 }
 
 CellOutcome characterise(const CellJob& job)
@@ -220,7 +320,13 @@ CellOutcome characterise(const CellJob& job)
     setup.run_folder = job.build / "run" / job.kit.name / job.corner.name / job.cell.short_name;
     setup.cache_folder = job.build / "cache";
 
-    auto points = cell_points(job);
+    CellOutcome outcome;
+    std::map<std::string, double> nominal;
+    for (const auto& [device, length] : split_lengths(split_named("nominal"), job.devices, job.kit.drawn_length))
+        nominal["dl_" + device] = length;
+    KitIndex grid = refine_grid(job, setup, nominal, job.grid, outcome.counts, outcome.notes);
+    outcome.grid = grid;
+    auto points = cell_points(job, grid);
     std::vector<Block> blocks;
     for (const auto& name : job.splits) {
         auto lengths = split_lengths(split_named(name), job.devices, job.kit.drawn_length);
@@ -230,7 +336,6 @@ CellOutcome characterise(const CellJob& job)
         blocks.push_back(block);
     }
 
-    CellOutcome outcome;
     auto results = run_blocks(setup, blocks, outcome.counts);
 
     // points whose edge fell outside the window run again in a longer one
@@ -282,8 +387,8 @@ CellOutcome characterise(const CellJob& job)
         data["split"] = blocks[k].split;
         data["vdd"] = job.corner.vdd;
         data["lengths"] = blocks[k].parameters;
-        data["slews"] = job.grid.slews;
-        data["loads"] = job.grid.loads;
+        data["slews"] = grid.slews;
+        data["loads"] = grid.loads;
         data["inputs"] = job.cell.inputs;
         data["functions"] = job.cell.functions;
         data["failed"] = results[k].ok ? "" : results[k].reason;
@@ -293,9 +398,9 @@ CellOutcome characterise(const CellJob& job)
                           {"output_rise", event.output_rise}, {"side", event.side_text()}};
             json delay = json::array(), transition = json::array(), missing = json::array();
             json charge = nullptr;
-            for (size_t s = 0; s < job.grid.slews.size(); ++s) {
+            for (size_t s = 0; s < grid.slews.size(); ++s) {
                 json delay_row = json::array(), transition_row = json::array();
-                for (size_t l = 0; l < job.grid.loads.size(); ++l) {
+                for (size_t l = 0; l < grid.loads.size(); ++l) {
                     std::string id = point_id(event, s, l);
                     auto found = results[k].points.find(id);
                     if (!results[k].ok || found == results[k].points.end() || !found->second.ok) {

@@ -36,12 +36,15 @@ struct CellJob {
 std::string session_netlist(const Kit& kit, const Subcircuit& cell);
 
 // the points of one split: every event at every slew and load of the grid
-std::vector<Point> cell_points(const CellJob& job);
+std::vector<Point> cell_points(const CellJob& job, const KitIndex& grid);
+Point cell_point(const CellJob& job, const Event& event, double slew, double load, const std::string& id, bool charge);
 
 // per split: nominal result tables as JSON, written to build/char/KIT/CORNER/CELL/SPLIT.json
 struct CellOutcome {
     SessionCounts counts;
     std::map<std::string, nlohmann::json> splits;
+    std::vector<std::string> notes;
+    KitIndex grid;
     double seconds = 0;
 };
 CellOutcome characterise(const CellJob& job);

@@ -4,7 +4,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <functional>
 #include <iomanip>
 #include <iostream>
 #include <map>
@@ -186,7 +185,6 @@ struct Gate {
 struct Geometry {
     std::vector<Gate> gates;    // one per layout device
     int shapes = 0;
-    std::vector<long> shape_left_poly;
 };
 
 Geometry gate_geometry(const Layout& layout)
@@ -269,10 +267,8 @@ Geometry gate_geometry(const Layout& layout)
                std::tie(b.first.gate_x, b.first.poly_x, b.first.gate_y, b.second);
     });
     std::map<int, int> shape_of_root;
-    for (size_t i = 0; i < order.size(); ++i) {
+    for (size_t i = 0; i < order.size(); ++i)
         shape_of_root[order[i].second] = i;
-        geometry.shape_left_poly.push_back(order[i].first.poly_x);
-    }
     geometry.shapes = order.size();
     for (size_t d = 0; d < layout.devices.size(); ++d)
         geometry.gates.push_back({boxes[d], shape_of_root[poly.find(device_region[d])]});
@@ -560,7 +556,7 @@ std::string um_text(double value)
     return result;
 }
 
-struct Described {
+struct DeviceText {
     const Circuit& layout;
     const Circuit& netlist;
     const Layout& cell_layout;
@@ -585,14 +581,14 @@ struct Described {
 };
 
 // every device's fingers paired, or an error naming what has no partner
-std::vector<int> pair_fingers(const Circuit& layout, const Circuit& netlist, const Described& described,
+std::vector<int> pair_fingers(const Circuit& layout, const Circuit& netlist, const DeviceText& text_of,
                               const Geometry& geometry, const std::string& cell)
 {
     Matcher matcher(layout, netlist);
     Colors colors = matcher.initial();
 
     // the first round that splits the two sides apart names the devices most closely
-    for (int round = 1;; ++round) {
+    for (;;) {
         Colors next = matcher.refine(colors);
         auto devices = Matcher::unbalanced(next.device[0], next.device[1]);
         if (!devices.empty()) {
@@ -608,7 +604,7 @@ std::vector<int> pair_fingers(const Circuit& layout, const Circuit& netlist, con
                             continue;
                         if (s == 1 && !owners.insert(circuit.fingers[f].owner).second)
                             continue;
-                        names[s].push_back(described.finger(s, f));
+                        names[s].push_back(text_of.finger(s, f));
                     }
                 }
                 int counts[2] = {0, 0};
@@ -659,12 +655,19 @@ fs::path need_file(const fs::path& path, const std::string& what)
     return path;
 }
 
+// the last lines that name an error, or the last lines at all
 std::string last_lines(const std::string& text, size_t count)
 {
-    auto lines = split_lines(text);
+    std::vector<std::string> lines, errors;
+    for (const auto& line : split_lines(text)) {
+        lines.push_back(line);
+        if (lower(line).find("error") != std::string::npos)
+            errors.push_back(line);
+    }
+    const auto& chosen = errors.empty() ? lines : errors;
     std::string result;
-    for (size_t i = lines.size() > count ? lines.size() - count : 0; i < lines.size(); ++i)
-        result += "\n  " + lines[i];
+    for (size_t i = chosen.size() > count ? chosen.size() - count : 0; i < chosen.size(); ++i)
+        result += "\n  " + trim(chosen[i]);
     return result;
 }
 
@@ -693,7 +696,7 @@ Layout extract_layout(const Kit& kit, const std::string& cell, const fs::path& r
     if (!beside_before && fs::exists(source.parent_path() / (cell + ".ext")))
         throw Error(cell + ": Magic wrote an .ext file beside the kit's layout in " + source.parent_path().string());
     if (outcome.status != 0)
-        throw Error(cell + ": Magic failed with status " + std::to_string(outcome.status) + last_lines(outcome.err + outcome.out, 6));
+        throw Error(cell + ": Magic failed with status " + std::to_string(outcome.status) + last_lines(outcome.out + outcome.err, 6));
 
     // Magic reports a damaged layout and carries on with an empty cell
     for (const auto& line : split_lines(outcome.out + "\n" + outcome.err)) {
@@ -832,8 +835,8 @@ Groups assign_groups(const Kit& kit, const std::string& cell_name, const fs::pat
             netlist_circuit.fingers.push_back(finger);
     }
 
-    Described described{layout_circuit, netlist_circuit, layout, geometry, subcircuit};
-    auto paired = pair_fingers(layout_circuit, netlist_circuit, described, geometry, cell);
+    DeviceText text_of{layout_circuit, netlist_circuit, layout, geometry, subcircuit};
+    auto paired = pair_fingers(layout_circuit, netlist_circuit, text_of, geometry, cell);
 
     // fingers of one netlist device share a unit
     size_t devices = subcircuit.transistors.size();
@@ -865,7 +868,7 @@ Groups assign_groups(const Kit& kit, const std::string& cell_name, const fs::pat
             left = std::min(left, geometry.gates[finger].box.x1);
             device_of_layout[finger] = d;
         }
-        row.gate_x = left * unit_um;
+        row.gate_x = left * layout.unit_nm / 1000.0;
         row.unit = units.find(geometry.gates[fingers_of[d][0]].shape);
         row.rank = rank_of_unit.at(row.unit);
         row.group = group_of_rank(row.rank);

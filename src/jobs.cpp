@@ -117,12 +117,15 @@ int command_characterise(const std::vector<std::string>& args)
     json summary = {{"cell", job.cell.name}, {"corner", job.corner.name}, {"splits", job.splits},
                     {"sessions", outcome.counts.sessions}, {"transients", outcome.counts.transients},
                     {"cached_blocks", outcome.counts.cached_blocks}, {"failed_points", outcome.counts.failed_points},
-                    {"points_per_split", job.grid.slews.size() * job.grid.loads.size() * sensitised_events(job.cell.inputs, job.cell.functions).size()},
+                    {"points_per_split", outcome.grid.slews.size() * outcome.grid.loads.size() * sensitised_events(job.cell.inputs, job.cell.functions).size()},
+                    {"slews", outcome.grid.slews.size()}, {"loads", outcome.grid.loads.size()}, {"notes", outcome.notes},
                     {"seconds", outcome.seconds}};
     write_text(build / "char" / job.kit.name / job.corner.name / job.cell.short_name / "summary.json", summary.dump(1));
     std::cout << job.kit.name << " " << job.cell.name << " " << job.corner.name << ": " << outcome.counts.sessions << " sessions, "
               << outcome.counts.transients << " transients, " << outcome.counts.cached_blocks << " cached splits, "
               << outcome.counts.failed_points << " failed points, " << format_number(outcome.seconds, 3) << " s\n";
+    for (const auto& note : outcome.notes)
+        std::cout << "  " << note << "\n";
     for (const auto& [split, data] : outcome.splits)
         if (!data.at("failed").get<std::string>().empty())
             std::cout << "  split " << split << " failed: " << data.at("failed").get<std::string>() << "\n";

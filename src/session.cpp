@@ -227,7 +227,17 @@ std::vector<BlockResult> parse_session(const std::vector<std::pair<char, std::st
     std::map<size_t, std::map<std::string, std::string>> point_errors;
     std::map<size_t, std::string> block_errors;
 
-    for (const auto& [stream, raw] : lines) {
+    // gmin stepping that ngspice reports as completed found the operating point, so the pair is no failure
+    std::vector<bool> benign(lines.size(), false);
+    for (size_t k = 0; k + 1 < lines.size(); ++k)
+        if (lines[k].first == 'e' && lines[k + 1].first == 'e' && trim(lines[k].second) == "Note: Starting dynamic gmin stepping" &&
+            trim(lines[k + 1].second) == "Note: Dynamic gmin stepping completed")
+            benign[k] = benign[k + 1] = true;
+
+    for (size_t at = 0; at < lines.size(); ++at) {
+        if (benign[at])
+            continue;
+        const auto& [stream, raw] = lines[at];
         std::string line = trim(raw);
         if (starts_with(line, "@@split ")) {
             auto name = line.substr(8);

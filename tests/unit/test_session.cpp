@@ -111,3 +111,16 @@ TEST(Session, StderrLineInPointFailsTheSplit)
     auto results = parse_session(lines, blocks, {"lpar"});
     EXPECT_FALSE(results[0].ok);
 }
+
+TEST(Session, CompletedGminSteppingIsNoFailure)
+{
+    std::vector<Block> blocks = {{"one", {{"lpar", 1.5e-6}}, {inverter_point("p1", 100e-12)}}};
+    std::vector<std::pair<char, std::string>> lines = {
+        {'o', "@@split one"}, {'o', "@@point p1"}, {'e', "Note: Starting dynamic gmin stepping"},
+        {'e', "Note: Dynamic gmin stepping completed"}, {'o', "d = 5.0e-11"}, {'o', "rb0 = 1.5e-06"}, {'o', "@@end p1"}, {'o', "@@done one"}};
+    EXPECT_TRUE(parse_session(lines, blocks, {"lpar"})[0].ok);
+    lines[3] = {'e', "Warning: Dynamic gmin stepping failed"};
+    EXPECT_FALSE(parse_session(lines, blocks, {"lpar"})[0].ok);
+    lines.erase(lines.begin() + 3);
+    EXPECT_FALSE(parse_session(lines, blocks, {"lpar"})[0].ok);
+}

@@ -1,0 +1,5 @@
+* the two fingers of A on separate poly shapes, written as one device
+.subckt ecmis_finger_test A B Y VGND VNB
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2
+X1 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
