@@ -2,6 +2,7 @@
 
 #include <chrono>
 #include <cmath>
+#include <limits>
 #include <iostream>
 #include <set>
 #include <sstream>
@@ -148,12 +149,6 @@ std::vector<Point> cell_points(const CellJob& job, const KitIndex& grid)
     return points;
 }
 
-bool refine_miss(double interpolated, double simulated)
-{
-    double allowed = std::max(refine_share * std::fabs(simulated), refine_floor);
-    return std::fabs(interpolated - simulated) > allowed;
-}
-
 KitIndex refine_grid(const CellJob& job, const SessionSetup& setup, const std::map<std::string, double>& nominal, KitIndex grid,
                      SessionCounts& counts, std::vector<std::string>& notes)
 {
@@ -181,46 +176,59 @@ KitIndex refine_grid(const CellJob& job, const SessionSetup& setup, const std::m
             notes.push_back("grid refinement round " + std::to_string(round) + " failed: " + results[0].reason + results[1].reason);
             return grid;
         }
-        std::set<size_t> slew_gaps, load_gaps;
-        auto value = [&](const BlockResult& result, const std::string& id, const std::string& name, bool& ok) {
-            auto found = result.points.find(id);
-            if (found == result.points.end() || !found->second.ok) {
-                ok = false;
-                return 0.0;
+        // miss ratios: interpolation error over the refinement bound, infinite where a run failed
+        size_t slews = grid.slews.size(), loads = grid.loads.size();
+        auto ratio = [&](const std::string& low_id, const std::string& high_id, const std::string& middle_id, const char* name,
+                         bool average_of_four, const std::string& third = "", const std::string& fourth = "") {
+            auto get = [&](const BlockResult& result, const std::string& id, double& value) {
+                auto found = result.points.find(id);
+                if (found == result.points.end() || !found->second.ok)
+                    return false;
+                value = found->second.values.at(name);
+                return true;
+            };
+            double low, high, middle, extra_low = 0, extra_high = 0;
+            if (!get(results[0], low_id, low) || !get(results[0], high_id, high) || !get(results[1], middle_id, middle))
+                return std::numeric_limits<double>::infinity();
+            double interpolated = (low + high) / 2;
+            if (average_of_four) {
+                if (!get(results[0], third, extra_low) || !get(results[0], fourth, extra_high))
+                    return std::numeric_limits<double>::infinity();
+                interpolated = (low + high + extra_low + extra_high) / 4;
             }
-            return found->second.values.at(name);
+            return std::fabs(interpolated - middle) / std::max(refine_share * std::fabs(middle), refine_floor);
         };
+        std::set<size_t> slew_gaps, load_gaps;
         for (const auto& event : events) {
+            auto id = [&](const std::string& slew, const std::string& load) { return event.id() + "_" + slew + "_" + load; };
+            auto at = [](const char* axis, size_t k) { return axis + std::to_string(k); };
             for (const char* name : {"d", "t"}) {
-                for (size_t s = 0; s + 1 < grid.slews.size(); ++s)
-                    for (size_t l = 0; l < grid.loads.size(); ++l) {
-                        bool ok = true;
-                        double low = value(results[0], point_id(event, s, l), name, ok);
-                        double high = value(results[0], point_id(event, s + 1, l), name, ok);
-                        double middle = value(results[1], event.id() + "_ms" + std::to_string(s) + "_l" + std::to_string(l), name, ok);
-                        if (!ok || refine_miss((low + high) / 2, middle))
+                std::vector<std::vector<double>> along_slew(slews, std::vector<double>(loads, 0)), along_load = along_slew;
+                for (size_t s = 0; s + 1 < slews; ++s)
+                    for (size_t l = 0; l < loads; ++l) {
+                        along_slew[s][l] = ratio(id(at("s", s), at("l", l)), id(at("s", s + 1), at("l", l)), id(at("ms", s), at("l", l)), name, false);
+                        if (along_slew[s][l] > 1)
                             slew_gaps.insert(s);
                     }
-                for (size_t s = 0; s < grid.slews.size(); ++s)
-                    for (size_t l = 0; l + 1 < grid.loads.size(); ++l) {
-                        bool ok = true;
-                        double low = value(results[0], point_id(event, s, l), name, ok);
-                        double high = value(results[0], point_id(event, s, l + 1), name, ok);
-                        double middle = value(results[1], event.id() + "_s" + std::to_string(s) + "_ml" + std::to_string(l), name, ok);
-                        if (!ok || refine_miss((low + high) / 2, middle))
+                for (size_t s = 0; s < slews; ++s)
+                    for (size_t l = 0; l + 1 < loads; ++l) {
+                        along_load[s][l] = ratio(id(at("s", s), at("l", l)), id(at("s", s), at("l", l + 1)), id(at("s", s), at("ml", l)), name, false);
+                        if (along_load[s][l] > 1)
                             load_gaps.insert(l);
                     }
-                for (size_t s = 0; s + 1 < grid.slews.size(); ++s)
-                    for (size_t l = 0; l + 1 < grid.loads.size(); ++l) {
-                        bool ok = true;
-                        double corners = (value(results[0], point_id(event, s, l), name, ok) + value(results[0], point_id(event, s + 1, l), name, ok) +
-                                          value(results[0], point_id(event, s, l + 1), name, ok) +
-                                          value(results[0], point_id(event, s + 1, l + 1), name, ok)) / 4;
-                        double middle = value(results[1], event.id() + "_ms" + std::to_string(s) + "_ml" + std::to_string(l), name, ok);
-                        if (!ok || refine_miss(corners, middle)) {
+                // at a centre that misses, the axis that bends more is split
+                for (size_t s = 0; s + 1 < slews; ++s)
+                    for (size_t l = 0; l + 1 < loads; ++l) {
+                        double centre = ratio(id(at("s", s), at("l", l)), id(at("s", s + 1), at("l", l + 1)), id(at("ms", s), at("ml", l)), name,
+                                              true, id(at("s", s + 1), at("l", l)), id(at("s", s), at("l", l + 1)));
+                        if (centre <= 1)
+                            continue;
+                        double slew_bend = std::max(along_slew[s][l], along_slew[s][l + 1]);
+                        double load_bend = std::max(along_load[s][l], along_load[s + 1][l]);
+                        if (slew_bend >= load_bend)
                             slew_gaps.insert(s);
+                        if (load_bend >= slew_bend)
                             load_gaps.insert(l);
-                        }
                     }
             }
         }
