@@ -332,7 +332,7 @@ CellOutcome characterise(const CellJob& job)
     std::map<std::string, double> nominal;
     for (const auto& [device, length] : split_lengths(split_named("nominal"), job.devices, job.kit.drawn_length))
         nominal["dl_" + device] = length;
-    KitIndex grid = refine_grid(job, setup, nominal, job.grid, outcome.counts, outcome.notes);
+    KitIndex grid = job.refine ? refine_grid(job, setup, nominal, job.grid, outcome.counts, outcome.notes) : job.grid;
     outcome.grid = grid;
     auto points = cell_points(job, grid);
     std::vector<Block> blocks;

@@ -30,6 +30,7 @@ struct CellJob {
     KitIndex grid;
     fs::path device_copies;              // sky130 only
     fs::path build;                      // the build folder
+    bool refine = true;                  // split grid intervals where interpolation misses
 };
 
 // the session's netlist: every device gets its own length parameter dl_NAME

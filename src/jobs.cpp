@@ -162,7 +162,7 @@ int command_liberty(const std::vector<std::string>& args)
 {
     auto options = parse_options(args);
     if (options.words.size() != 2 || !options.named.count("cells"))
-        throw Error("usage: ecmis liberty KIT CORNER --cells a,b,c [--build DIR]");
+        throw Error("usage: ecmis liberty KIT CORNER --cells a,b,c [--splits a,b] [--build DIR]");
     fs::path build = build_folder(options);
     Kit kit = load_kit(options.words[0]);
     std::string base = options.words[1];
@@ -182,7 +182,8 @@ int command_liberty(const std::vector<std::string>& args)
         }
     }
 
-    for (const auto& split : split_names()) {
+    auto written_splits = options.named.count("splits") ? comma_list(options.named["splits"]) : split_names();
+    for (const auto& split : written_splits) {
         std::string corner_name = corner_of(base, split);
         std::vector<CellTables> written;
         std::vector<std::string> missing;

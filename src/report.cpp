@@ -1,0 +1,619 @@
+#include "report.hpp"
+#include "splits.hpp"
+
+#include <nlohmann/json.hpp>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <ctime>
+#include <iostream>
+#include <sched.h>
+#include <set>
+#include <sstream>
+#include <thread>
+#include <unistd.h>
+
+namespace ecmis {
+
+using json = nlohmann::json;
+
+namespace {
+
+const std::vector<std::string> delay_classes = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+const std::vector<double> histogram_edges = {2, 5, 10, 25, 50};
+
+std::string fixed(double value, int digits)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.*f", digits, value);
+    return text;
+}
+
+// aligned columns: 'l' or 'r' for each column, two spaces apart
+std::string columns(const std::vector<std::vector<std::string>>& rows, const std::string& align, const std::string& indent = "  ")
+{
+    std::vector<size_t> widths;
+    for (const auto& row : rows)
+        for (size_t k = 0; k < row.size(); ++k) {
+            if (widths.size() <= k)
+                widths.push_back(0);
+            widths[k] = std::max(widths[k], row[k].size());
+        }
+    std::string text;
+    for (const auto& row : rows) {
+        std::string line = indent;
+        for (size_t k = 0; k < row.size(); ++k) {
+            if (k)
+                line += "  ";
+            std::string pad(widths[k] - row[k].size(), ' ');
+            bool right = k < align.size() && align[k] == 'r';
+            line += right ? pad + row[k] : row[k] + (k + 1 < row.size() ? pad : "");
+        }
+        while (!line.empty() && line.back() == ' ')
+            line.pop_back();
+        text += line + "\n";
+    }
+    return text;
+}
+
+double parse_number(const std::string& text, const std::string& where)
+{
+    std::string word = trim(text);
+    char* end = nullptr;
+    double value = std::strtod(word.c_str(), &end);
+    if (word.empty() || *end != '\0' || !std::isfinite(value))
+        throw Error(where + ": '" + text + "' is not a number");
+    return value;
+}
+
+json read_json(const fs::path& file)
+{
+    try {
+        return json::parse(read_text(file));
+    } catch (const json::exception& error) {
+        throw Error(file.string() + ": garbled JSON (" + error.what() + ")");
+    }
+}
+
+std::string short_cell(const std::string& name)
+{
+    for (const std::string prefix : {"sky130_fd_sc_hd__", "sg13g2_"})
+        if (starts_with(name, prefix))
+            return name.substr(prefix.size());
+    return name;
+}
+
+std::vector<std::string> corners_of(const std::string& base)
+{
+    std::vector<std::string> corners;
+    for (const auto& split : base_splits())
+        corners.push_back(split.name == "nominal" ? base : base + "_" + split.name);
+    return corners;
+}
+
+std::string utc_now()
+{
+    std::time_t now = std::time(nullptr);
+    std::tm parts{};
+    gmtime_r(&now, &parts);
+    char text[64];
+    std::strftime(text, sizeof text, "%Y-%m-%d %H:%M UTC", &parts);
+    return text;
+}
+
+int core_count()
+{
+    cpu_set_t set;
+    if (sched_getaffinity(0, sizeof set, &set) == 0)
+        return CPU_COUNT(&set);
+    return static_cast<int>(std::thread::hardware_concurrency());
+}
+
+// git runs in a scratch folder because run_command leaves its output files in the folder it runs in,
+// and inside the work tree they would show as changes
+std::string commit_of(const fs::path& root)
+{
+    fs::path scratch = fs::temp_directory_path() / ("ecmis_report_git_" + std::to_string(getpid()));
+    auto head = run_command({"git", "-C", fs::absolute(root).string(), "rev-parse", "--short", "HEAD"}, scratch);
+    auto status = run_command({"git", "-C", fs::absolute(root).string(), "status", "--porcelain"}, scratch);
+    fs::remove_all(scratch);
+    if (head.status != 0 || trim(head.out).empty())
+        throw Error("git rev-parse failed in " + root.string() + ": " + trim(head.err));
+    if (status.status != 0)
+        throw Error("git status failed in " + root.string() + ": " + trim(status.err));
+    return trim(head.out) + (trim(status.out).empty() ? "" : "+changes");
+}
+
+std::string run_id(const std::string& kit, const ReportSetup& setup)
+{
+    std::string configuration;
+    for (const auto& file : {setup.root / "kits" / (kit + ".toml"), setup.root / "signoff" / (kit + ".toml"),
+                             setup.root / "decks" / "session.sp"})
+        configuration += read_text(file);
+    return "run " + utc_now() + ", commit " + commit_of(setup.root) + ", configuration "
+           + sha256_hex(configuration).substr(0, 12) + "\n";
+}
+
+struct Job {
+    std::string cell;
+    json summary;
+};
+
+std::vector<Job> read_jobs(const fs::path& folder)
+{
+    if (!fs::is_directory(folder))
+        throw Error("no cell jobs under " + folder.string());
+    std::vector<fs::path> files;
+    for (const auto& entry : fs::directory_iterator(folder))
+        if (fs::exists(entry.path() / "summary.json"))
+            files.push_back(entry.path() / "summary.json");
+    if (files.empty())
+        throw Error("no cell jobs under " + folder.string());
+    std::sort(files.begin(), files.end());
+
+    std::vector<Job> jobs;
+    for (const auto& file : files) {
+        Job job{"", read_json(file)};
+        try {
+            job.cell = job.summary.at("cell").get<std::string>();
+            for (const char* key : {"sessions", "transients", "cached_blocks", "failed_points", "points_per_split",
+                                    "slews", "loads", "seconds"})
+                if (!job.summary.at(key).is_number())
+                    throw Error(std::string(key) + " is not a number");
+            job.summary.at("splits").get<std::vector<std::string>>();
+            job.summary.at("notes").get<std::vector<std::string>>();
+        } catch (const json::exception& error) {
+            throw Error(file.string() + ": " + error.what());
+        } catch (const Error& error) {
+            throw Error(file.string() + ": " + error.what());
+        }
+        jobs.push_back(job);
+    }
+    return jobs;
+}
+
+std::string built_section(const std::string& kit, const std::string& base, const std::vector<Job>& jobs, const fs::path& build)
+{
+    std::string text = "Built\n";
+    std::string cells;
+    for (const auto& job : jobs)
+        cells += (cells.empty() ? "" : ", ") + job.cell;
+    text += "  cells: " + cells + "\n";
+    auto corners = corners_of(base);
+    std::string names;
+    for (const auto& corner : corners)
+        names += (names.empty() ? "" : ", ") + corner;
+    text += "  corners: " + names + "\n";
+
+    int written = 0;
+    std::vector<std::string> left_out;
+    for (const auto& corner : corners) {
+        fs::path lib = build / "lib" / kit / (corner + ".lib");
+        fs::path missing = build / "lib" / kit / (corner + ".missing");
+        if (!fs::exists(lib)) {
+            left_out.push_back(corner + ": no library written");
+            continue;
+        }
+        ++written;
+        if (!fs::exists(missing))
+            throw Error("no list of left-out items beside " + lib.string());
+        for (const auto& line : split_lines(read_text(missing)))
+            if (!trim(line).empty())
+                left_out.push_back(corner + ": " + trim(line));
+    }
+    text += "  libraries written: " + std::to_string(written) + " of " + std::to_string(corners.size()) + " (" + (build / "lib" / kit).string() + ")\n";
+    if (left_out.empty())
+        text += "  left out: none\n";
+    else {
+        text += "  left out:\n";
+        for (const auto& line : left_out)
+            text += "    " + line + "\n";
+    }
+    return text;
+}
+
+std::string jobs_section(const std::vector<Job>& jobs)
+{
+    std::vector<std::vector<std::string>> rows = {
+        {"cell", "sessions", "splits", "points/split", "transients", "cached blocks", "failed points", "grid", "wall s"}};
+    std::vector<std::string> notes;
+    for (const auto& job : jobs) {
+        const auto& s = job.summary;
+        auto count = [&](const char* key) { return std::to_string(s.at(key).get<long long>()); };
+        rows.push_back({short_cell(job.cell), count("sessions"), std::to_string(s.at("splits").size()), count("points_per_split"),
+                        count("transients"), count("cached_blocks"), count("failed_points"),
+                        count("slews") + " x " + count("loads"), fixed(s.at("seconds").get<double>(), 0)});
+        for (const auto& note : s.at("notes"))
+            notes.push_back(short_cell(job.cell) + ": " + note.get<std::string>());
+    }
+    std::string text = "Cell jobs (grid is slews x loads)\n" + columns(rows, "lrrrrrrrr");
+    for (const auto& note : notes)
+        text += "  " + note + "\n";
+    return text;
+}
+
+// signoff's libraries that differ from the ones in the build folder now
+std::vector<std::string> changed_inputs(const std::string& kit, const SignoffReport& report, const fs::path& build)
+{
+    std::vector<std::string> changed;
+    std::string prefix = "build/lib/" + kit + "/";
+    for (const auto& [path, hash] : report.inputs) {
+        if (!starts_with(path, prefix))
+            continue;
+        fs::path file = build / path.substr(6);
+        if (!fs::exists(file) || sha256_hex(read_text(file)) != hash)
+            changed.push_back(path);
+    }
+    return changed;
+}
+
+std::string reference_section(const std::string& kit, const std::string& base, const SignoffReport& report, const fs::path& build)
+{
+    std::string text = "Against the kit's tables (error = |own - kit| / kit, from signoff's reference tables)\n";
+    if (std::find(report.not_run.begin(), report.not_run.end(), "reference") != report.not_run.end())
+        return text + "  signoff's last run left its reference check out, so there is no comparison.\n";
+    std::vector<std::vector<std::string>> rows = {{"corner", "class", "entries", "median %", "worst %", "signoff median %"}};
+    std::vector<std::string> absent;
+    std::vector<ReferenceEntry> everything;
+    for (const auto& corner : corners_of(base)) {
+        fs::path csv = build / "signoff" / kit / "models" / ("reference." + corner + ".csv");
+        auto figure = median_figure(report, corner);
+        if (!fs::exists(csv)) {
+            if (figure)
+                throw Error("signoff's report has " + figure->first + " but no " + csv.string());
+            std::string line = corner + ": no comparison, signoff wrote no reference table for it";
+            for (const auto& note : report.reference_notes)
+                if (starts_with(note, "corner " + corner + ":"))
+                    line += " (signoff: " + note.substr(note.find(':') + 2) + ")";
+            absent.push_back(line);
+            continue;
+        }
+        auto entries = read_reference(csv, corner);
+        auto classes = summarise_classes(entries);
+        if (!figure)
+            throw Error("signoff's report has no kit_median_error figure for " + corner + " beside " + csv.string());
+        check_median(corner, classes.back().median_pct, figure->first, figure->second);
+        bool first = true;
+        for (const auto& summary : classes) {
+            bool all = summary.table == "all";
+            rows.push_back({first ? corner : "", summary.table, std::to_string(summary.entries),
+                            summary.entries ? fixed(summary.median_pct, 2) : "-", summary.entries ? fixed(summary.worst_pct, 2) : "-",
+                            all ? fixed(figure->second, 2) : ""});
+            first = false;
+        }
+        everything.insert(everything.end(), entries.begin(), entries.end());
+    }
+    if (rows.size() > 1)
+        text += columns(rows, "llrrrr");
+    for (const auto& line : absent)
+        text += "  " + line + "\n";
+    if (rows.size() > 1)
+        text += "  Each \"all\" median covers the delays and slews of the corner and agrees with signoff's figure within "
+                + fixed(median_tolerance_pct, 2) + " points.\n";
+    if (everything.empty())
+        return text;
+
+    // histogram over every corner of the report
+    std::vector<std::string> kinds = delay_classes;
+    for (const auto& entry : everything)
+        if (std::find(kinds.begin(), kinds.end(), entry.table) == kinds.end())
+            kinds.push_back(entry.table);
+    const auto& labels = histogram_labels();
+    std::vector<std::vector<size_t>> counts(labels.size(), std::vector<size_t>(kinds.size() + 1, 0));
+    for (const auto& entry : everything) {
+        size_t bin = histogram_bin(entry.error_pct);
+        counts[bin][std::find(kinds.begin(), kinds.end(), entry.table) - kinds.begin()]++;
+        counts[bin][kinds.size()]++;
+    }
+    size_t peak = 1;
+    for (const auto& row : counts)
+        peak = std::max(peak, row.back());
+    std::vector<std::vector<std::string>> histogram = {{"error %"}};
+    for (const auto& kind : kinds)
+        histogram[0].push_back(kind);
+    histogram[0].push_back("all");
+    histogram[0].push_back("");
+    for (size_t bin = 0; bin < labels.size(); ++bin) {
+        std::vector<std::string> row = {labels[bin]};
+        for (size_t count : counts[bin])
+            row.push_back(std::to_string(count));
+        size_t bar = counts[bin].back() ? std::max<size_t>(1, static_cast<size_t>(std::lround(40.0 * counts[bin].back() / peak))) : 0;
+        row.push_back(std::string(bar, '#'));
+        histogram.push_back(row);
+    }
+    size_t compared = corners_of(base).size() - absent.size();
+    text += "\nError histogram over all " + std::to_string(everything.size()) + " entries of " + std::to_string(compared)
+            + (compared == 1 ? " compared corner" : " compared corners") + " (each bin holds its upper edge)\n";
+    text += columns(histogram, "l" + std::string(kinds.size() + 1, 'r') + "l");
+
+    std::stable_sort(everything.begin(), everything.end(),
+                     [](const ReferenceEntry& a, const ReferenceEntry& b) { return a.error_pct > b.error_pct; });
+    std::vector<std::vector<std::string>> worst = {{"corner", "cell", "arc", "table", "index", "own ps", "kit ps", "error %"}};
+    for (size_t k = 0; k < std::min<size_t>(5, everything.size()); ++k) {
+        const auto& entry = everything[k];
+        worst.push_back({entry.corner, entry.cell, entry.arc, entry.table, entry.index, fixed(entry.own_ps, 2),
+                         fixed(entry.kit_ps, 2), fixed(entry.error_pct, 2)});
+    }
+    text += "\nFive worst entries\n" + columns(worst, "lllllrrr");
+    return text;
+}
+
+std::string signoff_section(const std::string& kit, const SignoffReport& report, const fs::path& build)
+{
+    std::string text = "signoff\n";
+    std::string verdict = "SIGNOFF " + report.verdict;
+    fs::path printed = build / ("signoff-" + kit + ".txt");
+    if (fs::exists(printed)) {
+        std::string last;
+        for (const auto& line : split_lines(read_text(printed)))
+            if (!trim(line).empty())
+                last = trim(line);
+        if (!last.empty() && last != verdict)
+            text += "  " + printed.string() + " ends with \"" + last + "\", from another run than report.json\n";
+    }
+    text += "  verdict: " + verdict + " (signoff/" + kit + ".toml)\n";
+    if (!report.not_run.empty()) {
+        std::string names;
+        for (const auto& name : report.not_run)
+            names += (names.empty() ? "" : ", ") + name;
+        text += "  not run: " + names + "\n";
+    }
+    if (report.failing.empty() && report.failed_checks.empty())
+        text += "  failing items: none\n";
+    else {
+        text += "  failing items:\n";
+        std::vector<std::vector<std::string>> rows;
+        for (const auto& item : report.failed_checks)
+            rows.push_back({item.check, item.status, item.text});
+        for (const auto& item : report.failing)
+            rows.push_back({item.check, item.status, item.name});
+        text += columns(rows, "lll", "    ");
+    }
+    if (!report.faults.empty()) {
+        text += "  planted faults:\n";
+        std::vector<std::vector<std::string>> rows;
+        for (const auto& item : report.faults)
+            rows.push_back({item.name, item.status, item.text});
+        text += columns(rows, "lll", "    ");
+    }
+    return text;
+}
+
+}
+
+std::vector<ReferenceEntry> read_reference(const fs::path& file, const std::string& corner)
+{
+    auto lines = split_lines(read_text(file));
+    const std::string header = "cell,arc,timing_type,table,index,own_ps,kit_ps";
+    if (lines.empty() || trim(lines[0]) != header)
+        throw Error(file.string() + ":1: expected the header " + header);
+    std::vector<ReferenceEntry> entries;
+    for (size_t number = 1; number < lines.size(); ++number) {
+        std::string line = trim(lines[number]);
+        if (line.empty())
+            continue;
+        std::string where = file.string() + ":" + std::to_string(number + 1);
+        std::vector<std::string> fields;
+        std::stringstream stream(line);
+        for (std::string field; std::getline(stream, field, ',');)
+            fields.push_back(trim(field));
+        if (line.back() == ',')
+            fields.push_back("");
+        if (fields.size() != 7)
+            throw Error(where + ": " + std::to_string(fields.size()) + " fields, expected 7");
+        for (size_t k = 0; k < 5; ++k)
+            if (fields[k].empty())
+                throw Error(where + ": empty field " + std::to_string(k + 1));
+        ReferenceEntry entry{corner, fields[0], fields[1], fields[2], fields[3], fields[4],
+                             parse_number(fields[5], where), parse_number(fields[6], where), 0};
+        if (entry.kit_ps == 0)
+            throw Error(where + ": the kit's value is zero, so no relative error can be formed");
+        entry.error_pct = std::fabs(entry.own_ps - entry.kit_ps) / std::fabs(entry.kit_ps) * 100;
+        entries.push_back(entry);
+    }
+    return entries;
+}
+
+double median(std::vector<double> values)
+{
+    if (values.empty())
+        throw Error("median of no values");
+    std::sort(values.begin(), values.end());
+    size_t half = values.size() / 2;
+    return values.size() % 2 ? values[half] : (values[half - 1] + values[half]) / 2;
+}
+
+std::vector<ClassSummary> summarise_classes(const std::vector<ReferenceEntry>& entries)
+{
+    std::vector<std::string> kinds = delay_classes;
+    std::vector<std::string> others;
+    for (const auto& entry : entries)
+        if (std::find(kinds.begin(), kinds.end(), entry.table) == kinds.end()
+            && std::find(others.begin(), others.end(), entry.table) == others.end())
+            others.push_back(entry.table);
+    std::sort(others.begin(), others.end());
+    kinds.insert(kinds.end(), others.begin(), others.end());
+
+    std::vector<ClassSummary> summaries;
+    std::vector<double> all;
+    for (const auto& kind : kinds) {
+        std::vector<double> errors;
+        for (const auto& entry : entries)
+            if (entry.table == kind)
+                errors.push_back(entry.error_pct);
+        bool delay = std::find(delay_classes.begin(), delay_classes.end(), kind) != delay_classes.end();
+        if (delay)
+            all.insert(all.end(), errors.begin(), errors.end());
+        ClassSummary summary{kind, errors.size(), 0, 0};
+        if (!errors.empty()) {
+            summary.median_pct = median(errors);
+            summary.worst_pct = *std::max_element(errors.begin(), errors.end());
+        }
+        summaries.push_back(summary);
+    }
+    ClassSummary total{"all", all.size(), 0, 0};
+    if (!all.empty()) {
+        total.median_pct = median(all);
+        total.worst_pct = *std::max_element(all.begin(), all.end());
+    }
+    summaries.push_back(total);
+    return summaries;
+}
+
+const std::vector<std::string>& histogram_labels()
+{
+    static const std::vector<std::string> labels = {"0-2", "2-5", "5-10", "10-25", "25-50", ">50"};
+    return labels;
+}
+
+size_t histogram_bin(double error_pct)
+{
+    size_t bin = 0;
+    while (bin < histogram_edges.size() && error_pct > histogram_edges[bin])
+        ++bin;
+    return bin;
+}
+
+std::optional<SignoffReport> read_signoff_report(const fs::path& file)
+{
+    if (!fs::exists(file))
+        return std::nullopt;
+    json data = read_json(file);
+    SignoffReport report;
+    try {
+        report.verdict = data.at("verdict").get<std::string>();
+        if (report.verdict.empty())
+            throw Error("empty verdict");
+        if (data.contains("not_run"))
+            for (const auto& name : data.at("not_run"))
+                report.not_run.push_back(name.is_string() ? name.get<std::string>() : name.dump());
+        for (const auto& [key, value] : data.at("figures").items()) {
+            if (!value.is_number())
+                throw Error("figure " + key + " is not a number");
+            report.figures.push_back({key, value.get<double>()});
+        }
+        for (const auto& [check, body] : data.at("checks").items()) {
+            std::string status = body.at("status").get<std::string>();
+            size_t failing_before = report.failing.size();
+            for (const auto& item : body.at("items")) {
+                SignoffItem entry{check, item.at("name").get<std::string>(), item.at("status").get<std::string>(),
+                                  item.contains("text") ? item.at("text").get<std::string>() : ""};
+                if (check == "faults")
+                    report.faults.push_back(entry);
+                if (entry.status != "pass" && entry.status != "n/a")
+                    report.failing.push_back(entry);
+            }
+            if (check == "reference" && body.contains("notes"))
+                for (const auto& note : body.at("notes"))
+                    report.reference_notes.push_back(note.get<std::string>());
+            if (status != "pass" && status != "n/a" && report.failing.size() == failing_before) {
+                std::string note;
+                if (body.contains("notes") && !body.at("notes").empty())
+                    note = body.at("notes")[0].get<std::string>();
+                report.failed_checks.push_back({check, check, status, note.empty() ? "(no item named)" : note});
+            }
+        }
+        if (data.contains("inputs"))
+            for (const auto& [path, hash] : data.at("inputs").items())
+                report.inputs.push_back({path, hash.get<std::string>()});
+    } catch (const json::exception& error) {
+        throw Error(file.string() + ": garbled report (" + error.what() + ")");
+    } catch (const Error& error) {
+        throw Error(file.string() + ": garbled report (" + error.what() + ")");
+    }
+    return report;
+}
+
+std::optional<std::pair<std::string, double>> median_figure(const SignoffReport& report, const std::string& corner)
+{
+    std::string prefix = "kit_median_error_" + corner + "_";
+    for (const auto& [key, value] : report.figures) {
+        if (!starts_with(key, prefix) || key.size() <= prefix.size() + 4 || key.substr(key.size() - 4) != "_pct")
+            continue;
+        std::string kind = key.substr(prefix.size(), key.size() - prefix.size() - 4);
+        if (kind.find('_') == std::string::npos && kind != "constraints")
+            return std::make_pair(key, value);
+    }
+    return std::nullopt;
+}
+
+void check_median(const std::string& corner, double own_pct, const std::string& figure, double figure_pct)
+{
+    if (!(std::fabs(own_pct - figure_pct) <= median_tolerance_pct))
+        throw Error("median error at " + corner + " is " + fixed(own_pct, 4) + "% from the reference table but "
+                    + fixed(figure_pct, 4) + "% in signoff's " + figure + ", so the table was read wrong");
+}
+
+std::string corner_report(const std::string& kit, const std::string& base, const ReportSetup& setup)
+{
+    std::string text = "Ecmis report, " + kit + " " + base + "\n";
+    text += run_id(kit, setup) + "\n";
+
+    auto jobs = read_jobs(setup.build / "char" / kit / base);
+    text += built_section(kit, base, jobs, setup.build) + "\n";
+    text += jobs_section(jobs) + "\n";
+
+    fs::path report_file = setup.build / "signoff" / kit / "report.json";
+    auto report = read_signoff_report(report_file);
+    if (!report) {
+        text += "signoff has not run for " + kit + " (no " + report_file.string() + "), so there is no comparison with the kit's tables and no verdict.\n";
+    } else {
+        auto changed = changed_inputs(kit, *report, setup.build);
+        if (!changed.empty()) {
+            text += "signoff's report for " + kit + " was made from other libraries than these (" + std::to_string(changed.size())
+                    + " changed since, such as " + changed[0] + "), so it is left out until signoff runs again.\n";
+        } else {
+            text += reference_section(kit, base, *report, setup.build) + "\n";
+            text += signoff_section(kit, *report, setup.build);
+        }
+    }
+
+    if (setup.ci_seconds) {
+        double seconds = parse_number(*setup.ci_seconds, "ECMIS_CI_SECONDS");
+        text += "\nCI wall time: " + fixed(seconds, 0) + " s on this machine (" + std::to_string(core_count()) + " cores)\n";
+    }
+    return text;
+}
+
+int command_report(const std::vector<std::string>& args)
+{
+    std::map<std::string, std::string> named = {{"build", "build"}, {"out", "reports"}};
+    std::set<std::string> given;
+    for (size_t k = 0; k < args.size(); k += 2) {
+        std::string key = starts_with(args[k], "--") ? args[k].substr(2) : "";
+        if (!named.count(key) && key != "kits" && key != "corners")
+            throw Error("usage: ecmis report --kits a,b --corners c [--build DIR] [--out DIR]");
+        if (k + 1 >= args.size())
+            throw Error("option " + args[k] + " needs a value");
+        named[key] = args[k + 1];
+    }
+    auto list = [](const std::string& text) {
+        std::vector<std::string> items;
+        std::stringstream stream(text);
+        for (std::string item; std::getline(stream, item, ',');)
+            if (!trim(item).empty())
+                items.push_back(trim(item));
+        return items;
+    };
+    auto kits = list(named["kits"]), corners = list(named["corners"]);
+    if (kits.empty() || corners.empty())
+        throw Error("usage: ecmis report --kits a,b --corners c [--build DIR] [--out DIR]");
+
+    ReportSetup setup;
+    setup.build = named["build"];
+    if (const char* seconds = std::getenv("ECMIS_CI_SECONDS"))
+        setup.ci_seconds = seconds;
+    fs::path out = named["out"];
+    for (const auto& kit : kits)
+        for (const auto& corner : corners) {
+            std::string text = corner_report(kit, corner, setup);
+            fs::path file = out / (kit + "_" + corner + ".txt");
+            write_text(file, text);
+            std::cout << file.string() << "\n";
+        }
+    return 0;
+}
+
+}

@@ -1,0 +1,82 @@
+#pragma once
+
+#include "util.hpp"
+
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace ecmis {
+
+// one row of signoff's models/reference.CORNER.csv
+struct ReferenceEntry {
+    std::string corner;
+    std::string cell;
+    std::string arc;
+    std::string timing_type;
+    std::string table;         // cell_rise, cell_fall, rise_transition, fall_transition
+    std::string index;
+    double own_ps = 0;
+    double kit_ps = 0;
+    double error_pct = 0;      // |own - kit| / |kit|
+};
+
+// a malformed line, a wrong header or a zero kit value is an error that names the line
+std::vector<ReferenceEntry> read_reference(const fs::path& file, const std::string& corner);
+
+double median(std::vector<double> values);
+
+struct ClassSummary {
+    std::string table;         // arc class, or "all" for every delay and slew entry
+    size_t entries = 0;
+    double median_pct = 0;
+    double worst_pct = 0;
+};
+
+// the four delay and slew classes first, any other table kind after them, then "all"
+std::vector<ClassSummary> summarise_classes(const std::vector<ReferenceEntry>& entries);
+
+// bins 0-2, 2-5, 5-10, 10-25, 25-50 and >50 percent; each bin holds its upper edge
+const std::vector<std::string>& histogram_labels();
+size_t histogram_bin(double error_pct);
+
+struct SignoffItem {
+    std::string check;
+    std::string name;
+    std::string status;
+    std::string text;
+};
+
+struct SignoffReport {
+    std::string verdict;
+    std::vector<std::string> not_run;
+    std::vector<std::pair<std::string, double>> figures;
+    std::vector<SignoffItem> failing;        // items of any check whose status is neither pass nor n/a
+    std::vector<SignoffItem> failed_checks;  // failed checks that name no failing item, with their first note
+    std::vector<SignoffItem> faults;
+    std::vector<std::string> reference_notes;
+    std::vector<std::pair<std::string, std::string>> inputs;   // path -> sha256
+};
+
+// nothing when the file is absent; an unreadable or garbled file is an error
+std::optional<SignoffReport> read_signoff_report(const fs::path& file);
+
+// kit_median_error_CORNER_KIND_pct, with KIND extracted or plain
+std::optional<std::pair<std::string, double>> median_figure(const SignoffReport& report, const std::string& corner);
+
+// own median against signoff's figure, in percentage points
+constexpr double median_tolerance_pct = 0.01;
+void check_median(const std::string& corner, double own_pct, const std::string& figure, double figure_pct);
+
+struct ReportSetup {
+    fs::path build = "build";
+    fs::path root = project_root();
+    std::optional<std::string> ci_seconds;
+};
+
+std::string corner_report(const std::string& kit, const std::string& base, const ReportSetup& setup);
+
+// ecmis report --kits sky130,sg13g2 --corners tt_025C [--build DIR] [--out DIR]
+int command_report(const std::vector<std::string>& args);
+
+}

@@ -1,0 +1,1 @@
+library (report_test_tt_025C_g1s_08) { }
