@@ -15,7 +15,7 @@ cells_of = $($(shell echo $(1) | tr a-z A-Z)_CELLS)
 prefix_sky130 := sky130_fd_sc_hd__
 prefix_sg13g2 := sg13g2_
 
-.PHONY: all deps ecmis libraries signoff report test unit clean fault-pullup
+.PHONY: all deps ecmis libraries signoff report test unit clean fault-pullup yosys-map
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -62,7 +62,15 @@ $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(foreach cell,$(call cel
 $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(eval $(call corner_rules,$(kit),$(corner)))))
 
 LIBRARIES := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(BUILD)/lib/$(kit)/$(corner).lib))
+SPLITS := g1l_04 g1s_04 g1l_08 g1s_08 g1l_12 g1s_12
+ALL_LIBRARIES := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(foreach name,$(corner) $(addprefix $(corner)_,$(SPLITS)),$(BUILD)/lib/$(kit)/$(name).lib)))
 libraries: $(LIBRARIES)
+
+# a library that Yosys cannot map with fails, unless signoff/pending lists it as ecmis:yosys:PATH
+yosys-map: $(LIBRARIES)
+	bash yosys/map.sh $(ALL_LIBRARIES) > $(BUILD)/yosys-map.txt || true
+	@cat $(BUILD)/yosys-map.txt
+	bash scripts/listed.sh $(BUILD)/yosys-map.txt ecmis:yosys signoff/pending $(words $(ALL_LIBRARIES))
 
 # signoff's verdict is its last line; only SIGNOFF PASS is signed off, and OPEN is accepted while signoff/pending lists what failed
 signoff: $(LIBRARIES)
@@ -77,9 +85,11 @@ report: $(LIBRARIES)
 unit: $(ECMIS)
 	cd $(CMAKE_DIR) && ctest -j$(JOBS) --output-on-failure
 
-test: unit signoff
+# an accuracy figure that signoff judges (kit median, delays and slews) never stands in signoff/pending
+test: unit signoff yosys-map
 	$(ECMIS) report --kits $(subst $(space),$(comma),$(KITS)) --corners $(subst $(space),$(comma),$(BASE_CORNERS))
 	@echo "signoff/pending:"; cat signoff/pending
+	@! grep -nE '^[^#[:space:]]+:(reference|arcs)([:[:space:]]|$$)' signoff/pending
 
 # the build of the planted fault: only the two 12% split corners of sky130 a21oi_1 are made again
 fault-pullup:

@@ -252,9 +252,8 @@ KitIndex refine_grid(const CellJob& job, const SessionSetup& setup, const std::m
     return grid;
 }
 
-CellOutcome characterise(const CellJob& job)
+SessionSetup cell_session(const CellJob& job)
 {
-    auto started = std::chrono::steady_clock::now();
     std::vector<std::string> models;
     for (const auto& [model, kind] : job.kit.devices)
         models.push_back(model);
@@ -327,6 +326,13 @@ CellOutcome characterise(const CellJob& job)
     setup.readbacks = readbacks;
     setup.run_folder = job.build / "run" / job.kit.name / job.corner.name / job.cell.short_name;
     setup.cache_folder = job.build / "cache";
+    return setup;
+}
+
+CellOutcome characterise(const CellJob& job)
+{
+    auto started = std::chrono::steady_clock::now();
+    SessionSetup setup = cell_session(job);
 
     CellOutcome outcome;
     std::map<std::string, double> nominal;

@@ -40,6 +40,9 @@ std::string session_netlist(const Kit& kit, const Subcircuit& cell);
 std::vector<Point> cell_points(const CellJob& job, const KitIndex& grid);
 Point cell_point(const CellJob& job, const Event& event, double slew, double load, const std::string& id, bool charge);
 
+// the shared deck, read-backs and folders of the cell's session
+SessionSetup cell_session(const CellJob& job);
+
 // per split: nominal result tables as JSON, written to build/char/KIT/CORNER/CELL/SPLIT.json
 struct CellOutcome {
     SessionCounts counts;

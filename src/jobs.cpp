@@ -8,6 +8,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include <chrono>
 #include <iostream>
 #include <set>
 #include <sstream>
@@ -63,19 +64,36 @@ std::vector<std::string> split_names()
     return names;
 }
 
-// the split that gives the C21 variant the same lengths
-std::string mirror(const std::string& split)
-{
-    if (split == "nominal")
-        return split;
-    return (split[2] == 'l' ? "g1s" : "g1l") + split.substr(3);
-}
-
 std::string corner_of(const std::string& base, const std::string& split)
 {
     return split == "nominal" ? base : base + "_" + split;
 }
 
+}
+
+void keep_shared_arcs(CellTables& first, CellTables& second)
+{
+    std::set<std::tuple<std::string, std::string, bool>> kept[2];
+    CellTables* variants[2] = {&first, &second};
+    for (int v = 0; v < 2; ++v)
+        for (const auto& arc : variants[v]->arcs)
+            kept[v].insert({arc.input, arc.output, arc.output_rise});
+    for (auto* variant : variants) {
+        std::vector<ArcTables> arcs;
+        for (const auto& arc : variant->arcs)
+            if (kept[0].count({arc.input, arc.output, arc.output_rise}) && kept[1].count({arc.input, arc.output, arc.output_rise}))
+                arcs.push_back(arc);
+        variant->arcs = arcs;
+    }
+}
+
+std::string mirror_split(const std::string& split)
+{
+    if (split == "nominal")
+        return split;
+    if (split.size() != 6 || (split.substr(0, 3) != "g1l" && split.substr(0, 3) != "g1s"))
+        throw Error("unknown split " + split);
+    return (split[2] == 'l' ? "g1s" : "g1l") + split.substr(3);
 }
 
 fs::path characterised_netlist(const Kit& kit, const std::string& cell, const fs::path& build)
@@ -94,17 +112,13 @@ std::vector<DeviceGroup> device_groups(const fs::path& groups_file)
     return devices;
 }
 
-int command_characterise(const std::vector<std::string>& args)
+CellJob cell_job(const std::string& kit_name, const std::string& cell, const std::string& corner, const fs::path& build)
 {
-    auto options = parse_options(args);
-    if (options.words.size() != 3)
-        throw Error("usage: ecmis characterise KIT CELL CORNER [--splits a,b] [--build DIR]");
-    fs::path build = build_folder(options);
     CellJob job;
-    job.kit = load_kit(options.words[0]);
-    job.cell = job.kit.cell(options.words[1]);
-    job.corner = job.kit.corner(options.words[2]);
-    job.splits = options.named.count("splits") ? comma_list(options.named["splits"]) : split_names();
+    job.kit = load_kit(kit_name);
+    job.cell = job.kit.cell(cell);
+    job.corner = job.kit.corner(corner);
+    job.splits = split_names();
     job.netlist = characterised_netlist(job.kit, job.cell.name, build);
     job.devices = device_groups(build / "groups" / job.kit.name / (job.cell.short_name + ".groups"));
     Header header = read_header(expand(job.kit.header_lib));
@@ -112,10 +126,22 @@ int command_characterise(const std::vector<std::string>& args)
     job.grid = read_kit_index(expand(job.kit.header_lib), job.cell.name, job.cell.functions.begin()->first);
     job.device_copies = build / "models" / job.kit.name / "ecmis_fets.spice";
     job.build = build;
+    return job;
+}
+
+int command_characterise(const std::vector<std::string>& args)
+{
+    auto options = parse_options(args);
+    if (options.words.size() != 3)
+        throw Error("usage: ecmis characterise KIT CELL CORNER [--splits a,b] [--build DIR]");
+    fs::path build = build_folder(options);
+    CellJob job = cell_job(options.words[0], options.words[1], options.words[2], build);
+    if (options.named.count("splits"))
+        job.splits = comma_list(options.named["splits"]);
     auto outcome = characterise(job);
 
     json summary = {{"cell", job.cell.name}, {"corner", job.corner.name}, {"splits", job.splits},
-                    {"sessions", outcome.counts.sessions}, {"transients", outcome.counts.transients},
+                    {"sessions", outcome.counts.sessions}, {"transients", outcome.counts.transients}, {"table_transients", outcome.counts.table_transients},
                     {"cached_blocks", outcome.counts.cached_blocks}, {"failed_points", outcome.counts.failed_points},
                     {"points_per_split", outcome.grid.slews.size() * outcome.grid.loads.size() * sensitised_events(job.cell.inputs, job.cell.functions).size()},
                     {"slews", outcome.grid.slews.size()}, {"loads", outcome.grid.loads.size()}, {"notes", outcome.notes},
@@ -193,22 +219,13 @@ int command_liberty(const std::vector<std::string>& args)
             std::vector<CellTables> variants;
             try {
                 variants.push_back(cell_tables(results[name][split], spec.name, lost));
-                variants.push_back(cell_tables(results[name][mirror(split)], spec.name + "_c21", lost));
+                variants.push_back(cell_tables(results[name][mirror_split(split)], spec.name + "_c21", lost));
             } catch (const Error& error) {
                 missing.push_back(spec.name + ": left out, " + error.what());
                 continue;
             }
-            // an arc missing from either split of an offset leaves both libraries of that offset
-            std::set<std::tuple<std::string, std::string, bool>> kept[2];
-            for (int v = 0; v < 2; ++v)
-                for (const auto& arc : variants[v].arcs)
-                    kept[v].insert({arc.input, arc.output, arc.output_rise});
+            keep_shared_arcs(variants[0], variants[1]);
             for (auto& variant : variants) {
-                std::vector<ArcTables> arcs;
-                for (const auto& arc : variant.arcs)
-                    if (kept[0].count({arc.input, arc.output, arc.output_rise}) && kept[1].count({arc.input, arc.output, arc.output_rise}))
-                        arcs.push_back(arc);
-                variant.arcs = arcs;
                 variant.area = lef_area(expand(kit.lef), spec.name);
                 for (const auto& pin : read_pg_pins(expand(kit.header_lib), expand(kit.lef), spec.name))
                     variant.pg_pins.push_back(pin.name);
@@ -230,6 +247,61 @@ int command_liberty(const std::vector<std::string>& args)
         write_text(folder / (corner_name + ".missing"), listing);
         std::cout << kit.name << " " << corner_name << ": " << written.size() << " cells written, " << missing.size() << " items missing\n";
     }
+    return 0;
+}
+
+int command_rates(const std::vector<std::string>& args)
+{
+    auto options = parse_options(args);
+    if (options.words.size() != 3)
+        throw Error("usage: ecmis rates KIT CELL CORNER [--build DIR] [--out FILE]");
+    fs::path build = build_folder(options);
+    CellJob job = cell_job(options.words[0], options.words[1], options.words[2], build);
+    SessionSetup setup = cell_session(job);
+    setup.run_folder = build / "rates" / "run";
+    setup.cache_folder = build / "rates" / "cache";
+
+    std::map<std::string, double> nominal, moved;
+    for (const auto& [device, length] : split_lengths(split_named("nominal"), job.devices, job.kit.drawn_length))
+        nominal["dl_" + device] = length;
+    for (const auto& [device, length] : split_lengths(split_named("g1l_12"), job.devices, job.kit.drawn_length))
+        moved["dl_" + device] = length;
+
+    auto timed = [&](const std::vector<Block>& blocks) {
+        fs::remove_all(setup.cache_folder);
+        SessionCounts counts;
+        auto started = std::chrono::steady_clock::now();
+        auto results = run_blocks(setup, blocks, counts);
+        for (const auto& result : results)
+            if (!result.ok)
+                throw Error("rates: split " + result.split + " failed: " + result.reason);
+        return std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    };
+
+    constexpr int resets = 40, transients = 200;
+    double load_time = std::min(timed({{"nominal", nominal, {}}}), timed({{"nominal", nominal, {}}}));
+    std::vector<Block> many;
+    for (int k = 0; k <= resets; ++k)
+        many.push_back({"reset" + std::to_string(k), k % 2 ? moved : nominal, {}});
+    double reset_time = (timed(many) - load_time) / resets;
+
+    auto event = sensitised_events(job.cell.inputs, job.cell.functions).front();
+    std::ostringstream table;
+    table << "session rates of " << job.cell.name << " at " << job.corner.name << ", " << ngspice_version() << "\n";
+    table << "model load and first reset: " << format_number(load_time, 3) << " s\n";
+    table << "alterparam and reset: " << format_number(reset_time, 3) << " s\n";
+    table << "transient " << event.id() << " (slew ps, load fF, s each):\n";
+    for (double slew : {job.grid.slews.front(), job.grid.slews.back()})
+        for (double load : {job.grid.loads.front(), job.grid.loads.back()}) {
+            Block block{"nominal", nominal, {}};
+            for (int k = 0; k < transients; ++k)
+                block.points.push_back(cell_point(job, event, slew, load, "p" + std::to_string(k), false));
+            double each = (timed({block}) - load_time) / transients;
+            table << "  " << format_number(slew * 1e12, 4) << " " << format_number(load * 1e15, 4) << " " << format_number(each, 3) << "\n";
+        }
+    std::cout << table.str();
+    if (options.named.count("out"))
+        write_text(options.named["out"], table.str());
     return 0;
 }
 

@@ -2,6 +2,7 @@
 #include "groups.hpp"
 #include "jobs.hpp"
 #include "kit.hpp"
+#include "report.hpp"
 
 #include <functional>
 #include <iostream>
@@ -16,6 +17,8 @@ const char* usage = R"(usage: ecmis COMMAND ARGS
   characterise KIT CELL CORNER     ngspice sessions over the corner's splits
   golden KIT CELL CORNER           golden split netlists for signoff
   liberty KIT CORNER --cells a,b   the corner's nominal and split libraries
+  rates KIT CELL CORNER            the session's rates: model load, reset, transients
+  report --kits a,b --corners c    reports/KIT_CORNER.txt from the build and signoff's report
 )";
 
 }
@@ -33,6 +36,8 @@ int main(int argc, char** argv)
         {"characterise", ecmis::command_characterise},
         {"golden", ecmis::command_golden},
         {"liberty", ecmis::command_liberty},
+        {"rates", ecmis::command_rates},
+        {"report", ecmis::command_report},
         {"kit", [](const std::vector<std::string>& args) {
              if (args.size() != 1)
                  throw ecmis::Error("usage: ecmis kit KIT");

@@ -158,7 +158,7 @@ std::vector<Job> read_jobs(const fs::path& folder)
         Job job{"", read_json(file)};
         try {
             job.cell = job.summary.at("cell").get<std::string>();
-            for (const char* key : {"sessions", "transients", "cached_blocks", "failed_points", "points_per_split",
+            for (const char* key : {"sessions", "transients", "table_transients", "cached_blocks", "failed_points", "points_per_split",
                                     "slews", "loads", "seconds"})
                 if (!job.summary.at(key).is_number())
                     throw Error(std::string(key) + " is not a number");
@@ -217,13 +217,13 @@ std::string built_section(const std::string& kit, const std::string& base, const
 std::string jobs_section(const std::vector<Job>& jobs)
 {
     std::vector<std::vector<std::string>> rows = {
-        {"cell", "sessions", "splits", "points/split", "transients", "cached blocks", "failed points", "grid", "wall s"}};
+        {"cell", "sessions", "splits", "points/split", "transients run", "behind tables", "cached blocks", "failed points", "grid", "wall s"}};
     std::vector<std::string> notes;
     for (const auto& job : jobs) {
         const auto& s = job.summary;
         auto count = [&](const char* key) { return std::to_string(s.at(key).get<long long>()); };
         rows.push_back({short_cell(job.cell), count("sessions"), std::to_string(s.at("splits").size()), count("points_per_split"),
-                        count("transients"), count("cached_blocks"), count("failed_points"),
+                        count("transients"), count("table_transients"), count("cached_blocks"), count("failed_points"),
                         count("slews") + " x " + count("loads"), fixed(s.at("seconds").get<double>(), 0)});
         for (const auto& note : s.at("notes"))
             notes.push_back(short_cell(job.cell) + ": " + note.get<std::string>());
@@ -350,10 +350,12 @@ std::string signoff_section(const std::string& kit, const SignoffReport& report,
         for (const auto& line : split_lines(read_text(printed)))
             if (!trim(line).empty())
                 last = trim(line);
-        if (!last.empty() && last != verdict)
+        if (starts_with(last, verdict + " ") || last == verdict)
+            verdict = last;
+        else
             text += "  " + printed.string() + " ends with \"" + last + "\", from another run than report.json\n";
     }
-    text += "  verdict: " + verdict + " (signoff/" + kit + ".toml)\n";
+    text += "  verdict: " + verdict + "\n";
     if (!report.not_run.empty()) {
         std::string names;
         for (const auto& name : report.not_run)

@@ -364,6 +364,7 @@ std::vector<BlockResult> run_blocks(const SessionSetup& setup, const std::vector
                 results[k] = from_json(json::parse(read_text(cached)));
                 results[k].cached = true;
                 ++counts.cached_blocks;
+                counts.table_transients += int(blocks[k].points.size());
                 continue;
             } catch (const std::exception&) {
                 fs::remove(cached);
@@ -422,6 +423,7 @@ std::vector<BlockResult> run_blocks(const SessionSetup& setup, const std::vector
                 continue;
             }
             counts.transients += int(blocks[k].points.size());
+            counts.table_transients += int(blocks[k].points.size());
             if (parsed[b].ok) {
                 for (const auto& [id, point] : parsed[b].points)
                     counts.failed_points += !point.ok;

@@ -56,7 +56,8 @@ struct SessionSetup {
 
 struct SessionCounts {
     int sessions = 0;
-    int transients = 0;
+    int transients = 0;                 // run in this invocation
+    int table_transients = 0;           // behind the results, cached or run
     int cached_blocks = 0;
     int failed_points = 0;
 };

@@ -192,6 +192,14 @@ TEST(Report, WholeReport)
     EXPECT_NE(text.find("margin 9.9%"), std::string::npos) << text;
     EXPECT_NE(text.find("CI wall time: 95 s on this machine"), std::string::npos) << text;
 
+    write_text(setup.build / "signoff-sky130.txt", "FAIL  arcs  made-up line\nSIGNOFF FAIL sky130: made-up last line\n");
+    text = corner_report("sky130", "tt_025C", setup);
+    EXPECT_NE(text.find("verdict: SIGNOFF FAIL sky130: made-up last line"), std::string::npos) << text;
+    write_text(setup.build / "signoff-sky130.txt", "SIGNOFF PASS sky130: made-up last line\n");
+    text = corner_report("sky130", "tt_025C", setup);
+    EXPECT_NE(text.find("from another run than report.json"), std::string::npos) << text;
+    EXPECT_NE(text.find("verdict: SIGNOFF FAIL\n"), std::string::npos) << text;
+
     setup.ci_seconds = "ninety";
     EXPECT_NE(error_of([&] { corner_report("sky130", "tt_025C", setup); }), "");
 }
