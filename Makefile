@@ -2,6 +2,7 @@ BUILD := build
 CMAKE_DIR := $(BUILD)/cmake
 ECMIS := $(CMAKE_DIR)/ecmis
 JOBS ?= $(shell nproc)
+MAKEFLAGS += -j$(JOBS) --output-sync=target
 
 SKY130_CELLS := a21oi_1 inv_1 buf_1
 SG13G2_CELLS := nand2_2 inv_1 buf_1
@@ -29,7 +30,7 @@ $(BUILD)/.deps: scripts/install-deps.sh
 ecmis: $(ECMIS)
 $(ECMIS): $(BUILD)/.deps $(wildcard src/*.cpp src/*.hpp tests/unit/*.cpp) CMakeLists.txt
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
-	$(MAKE) -C $(CMAKE_DIR) -j$(JOBS) --no-print-directory
+	$(MAKE) -C $(CMAKE_DIR) --no-print-directory
 	touch $@
 
 $(BUILD)/models/sky130/ecmis_fets.spice: $(ECMIS) kits/sky130.toml
@@ -94,7 +95,7 @@ test: unit signoff yosys-map
 # the build of the planted fault: only the two 12% split corners of sky130 a21oi_1 are made again
 fault-pullup:
 	cmake -S . -B $(BUILD)/fault-cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
-	$(MAKE) -C $(BUILD)/fault-cmake -j$(JOBS) --no-print-directory ecmis
+	$(MAKE) -C $(BUILD)/fault-cmake --no-print-directory ecmis
 	$(BUILD)/fault-cmake/ecmis characterise sky130 a21oi_1 tt_025C --splits g1l_12,g1s_12
 	$(BUILD)/fault-cmake/ecmis liberty sky130 tt_025C --cells $(subst $(space),$(comma),$(SKY130_CELLS)) --splits g1l_12,g1s_12
 

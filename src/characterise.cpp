@@ -149,6 +149,45 @@ std::vector<Point> cell_points(const CellJob& job, const KitIndex& grid)
     return points;
 }
 
+void find_gaps(const GridSamples& samples, std::set<size_t>& slew_gaps, std::set<size_t>& load_gaps)
+{
+    // miss ratio: interpolation error over the refinement bound, infinite where a run failed
+    auto ratio = [](double interpolated, double middle) {
+        if (std::isnan(interpolated) || std::isnan(middle))
+            return std::numeric_limits<double>::infinity();
+        return std::fabs(interpolated - middle) / std::max(refine_share * std::fabs(middle), refine_floor);
+    };
+    const auto& grid = samples.on_grid;
+    long slews = grid.rows(), loads = grid.cols();
+    Eigen::MatrixXd along_slew = Eigen::MatrixXd::Zero(slews, loads), along_load = along_slew;
+    for (long s = 0; s + 1 < slews; ++s)
+        for (long l = 0; l < loads; ++l) {
+            along_slew(s, l) = ratio((grid(s, l) + grid(s + 1, l)) / 2, samples.mid_slew(s, l));
+            if (along_slew(s, l) > 1)
+                slew_gaps.insert(s);
+        }
+    for (long s = 0; s < slews; ++s)
+        for (long l = 0; l + 1 < loads; ++l) {
+            along_load(s, l) = ratio((grid(s, l) + grid(s, l + 1)) / 2, samples.mid_load(s, l));
+            if (along_load(s, l) > 1)
+                load_gaps.insert(l);
+        }
+
+    // at a centre that misses, the axis that bends more is split
+    for (long s = 0; s + 1 < slews; ++s)
+        for (long l = 0; l + 1 < loads; ++l) {
+            double corners = (grid(s, l) + grid(s + 1, l) + grid(s, l + 1) + grid(s + 1, l + 1)) / 4;
+            if (ratio(corners, samples.centre(s, l)) <= 1)
+                continue;
+            double slew_bend = std::max(along_slew(s, l), along_slew(s, l + 1));
+            double load_bend = std::max(along_load(s, l), along_load(s + 1, l));
+            if (slew_bend >= load_bend)
+                slew_gaps.insert(s);
+            if (load_bend >= slew_bend)
+                load_gaps.insert(l);
+        }
+}
+
 KitIndex refine_grid(const CellJob& job, const SessionSetup& setup, const std::map<std::string, double>& nominal, KitIndex grid,
                      SessionCounts& counts, std::vector<std::string>& notes)
 {
@@ -176,60 +215,33 @@ KitIndex refine_grid(const CellJob& job, const SessionSetup& setup, const std::m
             notes.push_back("grid refinement round " + std::to_string(round) + " failed: " + results[0].reason + results[1].reason);
             return grid;
         }
-        // miss ratios: interpolation error over the refinement bound, infinite where a run failed
         size_t slews = grid.slews.size(), loads = grid.loads.size();
-        auto ratio = [&](const std::string& low_id, const std::string& high_id, const std::string& middle_id, const char* name,
-                         bool average_of_four, const std::string& third = "", const std::string& fourth = "") {
-            auto get = [&](const BlockResult& result, const std::string& id, double& value) {
-                auto found = result.points.find(id);
-                if (found == result.points.end() || !found->second.ok)
-                    return false;
-                value = found->second.values.at(name);
-                return true;
-            };
-            double low, high, middle, extra_low = 0, extra_high = 0;
-            if (!get(results[0], low_id, low) || !get(results[0], high_id, high) || !get(results[1], middle_id, middle))
-                return std::numeric_limits<double>::infinity();
-            double interpolated = (low + high) / 2;
-            if (average_of_four) {
-                if (!get(results[0], third, extra_low) || !get(results[0], fourth, extra_high))
-                    return std::numeric_limits<double>::infinity();
-                interpolated = (low + high + extra_low + extra_high) / 4;
-            }
-            return std::fabs(interpolated - middle) / std::max(refine_share * std::fabs(middle), refine_floor);
-        };
         std::set<size_t> slew_gaps, load_gaps;
         for (const auto& event : events) {
-            auto id = [&](const std::string& slew, const std::string& load) { return event.id() + "_" + slew + "_" + load; };
-            auto at = [](const char* axis, size_t k) { return axis + std::to_string(k); };
+            auto id = [&](const char* slew_axis, size_t s, const char* load_axis, size_t l) {
+                return event.id() + "_" + slew_axis + std::to_string(s) + "_" + load_axis + std::to_string(l);
+            };
             for (const char* name : {"d", "t"}) {
-                std::vector<std::vector<double>> along_slew(slews, std::vector<double>(loads, 0)), along_load = along_slew;
-                for (size_t s = 0; s + 1 < slews; ++s)
-                    for (size_t l = 0; l < loads; ++l) {
-                        along_slew[s][l] = ratio(id(at("s", s), at("l", l)), id(at("s", s + 1), at("l", l)), id(at("ms", s), at("l", l)), name, false);
-                        if (along_slew[s][l] > 1)
-                            slew_gaps.insert(s);
-                    }
+                auto get = [&](const BlockResult& result, const std::string& point) {
+                    auto found = result.points.find(point);
+                    return found == result.points.end() || !found->second.ok ? std::nan("") : found->second.values.at(name);
+                };
+                GridSamples samples;
+                samples.on_grid.resize(slews, loads);
+                samples.mid_slew.resize(slews - 1, loads);
+                samples.mid_load.resize(slews, loads - 1);
+                samples.centre.resize(slews - 1, loads - 1);
                 for (size_t s = 0; s < slews; ++s)
-                    for (size_t l = 0; l + 1 < loads; ++l) {
-                        along_load[s][l] = ratio(id(at("s", s), at("l", l)), id(at("s", s), at("l", l + 1)), id(at("s", s), at("ml", l)), name, false);
-                        if (along_load[s][l] > 1)
-                            load_gaps.insert(l);
+                    for (size_t l = 0; l < loads; ++l) {
+                        samples.on_grid(s, l) = get(results[0], id("s", s, "l", l));
+                        if (s + 1 < slews)
+                            samples.mid_slew(s, l) = get(results[1], id("ms", s, "l", l));
+                        if (l + 1 < loads)
+                            samples.mid_load(s, l) = get(results[1], id("s", s, "ml", l));
+                        if (s + 1 < slews && l + 1 < loads)
+                            samples.centre(s, l) = get(results[1], id("ms", s, "ml", l));
                     }
-                // at a centre that misses, the axis that bends more is split
-                for (size_t s = 0; s + 1 < slews; ++s)
-                    for (size_t l = 0; l + 1 < loads; ++l) {
-                        double centre = ratio(id(at("s", s), at("l", l)), id(at("s", s + 1), at("l", l + 1)), id(at("ms", s), at("ml", l)), name,
-                                              true, id(at("s", s + 1), at("l", l)), id(at("s", s), at("l", l + 1)));
-                        if (centre <= 1)
-                            continue;
-                        double slew_bend = std::max(along_slew[s][l], along_slew[s][l + 1]);
-                        double load_bend = std::max(along_load[s][l], along_load[s + 1][l]);
-                        if (slew_bend >= load_bend)
-                            slew_gaps.insert(s);
-                        if (load_bend >= slew_bend)
-                            load_gaps.insert(l);
-                    }
+                find_gaps(samples, slew_gaps, load_gaps);
             }
         }
         if (slew_gaps.empty() && load_gaps.empty())

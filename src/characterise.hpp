@@ -9,6 +9,8 @@
 
 #include <nlohmann/json.hpp>
 
+#include <set>
+
 namespace ecmis {
 
 struct Thresholds {
@@ -42,6 +44,17 @@ Point cell_point(const CellJob& job, const Event& event, double slew, double loa
 
 // the shared deck, read-backs and folders of the cell's session
 SessionSetup cell_session(const CellJob& job);
+
+// one measurement on the grid and between its points; NaN where a run failed
+struct GridSamples {
+    Eigen::MatrixXd on_grid;       // slews x loads
+    Eigen::MatrixXd mid_slew;      // (slews - 1) x loads
+    Eigen::MatrixXd mid_load;      // slews x (loads - 1)
+    Eigen::MatrixXd centre;        // (slews - 1) x (loads - 1)
+};
+
+// grid intervals whose linear interpolation misses the run between its points by more than max(2.5%, 1 ps)
+void find_gaps(const GridSamples& samples, std::set<size_t>& slew_gaps, std::set<size_t>& load_gaps);
 
 // per split: nominal result tables as JSON, written to build/char/KIT/CORNER/CELL/SPLIT.json
 struct CellOutcome {
