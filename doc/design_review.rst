@@ -63,7 +63,7 @@ First review of the plan
    * - R10
      - ngspice hides failures with exit status 0: a failed reset reruns the old circuit, an unknown ``alterparam`` is skipped, and errors and markers arrive out of order.
      - high
-     - A read-back source per device in every point, any unexplained stderr line fails the split, a failed reset restarts the session, and vectors are destroyed before each measurement.
+     - A read-back source per device in every point, any unexplained stderr line fails the split, a failed reset restarts the session, and vectors are destroyed after each point's measurements.
      - ``Session.FailedResetThenGoodSplit``, ``Session.UnknownParameterGivesNoValue``, ``Session.FailedMeasurementGivesNoValueToThatPointOnly``, ``Session.ReadBackMismatchRejectsThePoint``, ``Session.StderrLineInPointFailsTheSplit`` on ``tests/cases/session``
 
 Second review of the plan
@@ -131,7 +131,7 @@ Changes made while building the first cells
    * - B3
      - A failed measurement failing the whole split would drop every arc of an offset for one edge outside its window.
      - medium
-     - A failed measurement fails only its point. Such points run again in a window four times longer, at most twice, and a point that still fails gets no value.
+     - A failed measurement fails only its point. Such points run again with the time after the ramp start four times longer, and sixteen times on a second retry, and a point that still fails gets no value.
      - ``Session.FailedMeasurementGivesNoValueToThatPointOnly``
    * - B4
      - Yosys' ABC stops on an assertion (``Nf_ManCutMatch``) with every sky130 library of this release, whose only multi-input cell is a21oi_1; no AIG node of two inputs finds a match. The SG13G2 libraries, which hold nand2_2, map.

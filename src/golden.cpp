@@ -1,5 +1,6 @@
 #include "golden.hpp"
 
+#include <cmath>
 #include <regex>
 
 namespace ecmis {
@@ -29,6 +30,12 @@ std::string golden_netlist(const Kit& kit, const Subcircuit& cell, const std::ma
         auto found = groups.find(device.name);
         if (found == groups.end())
             throw Error(cell.name + ": the groups file has no row for " + device.name);
+        // values under 1e-3 are metres, larger ones microns (sky130 netlists run with scale=1u)
+        double drawn = spice_number(device.param("l"));
+        if (drawn >= 1e-3)
+            drawn *= 1e-6;
+        if (std::fabs(drawn - kit.drawn_length) > 1e-12)
+            throw Error(cell.name + ": device " + device.name + " is drawn at l=" + device.param("l") + ", not at the kit's length");
         int group = found->second;
         if (group != 1 && group != 2)
             throw Error(cell.name + ": device " + device.name + " is in group " + std::to_string(group));

@@ -5,6 +5,7 @@
 #include "kit.hpp"
 #include "lef.hpp"
 #include "liberty.hpp"
+#include "report.hpp"
 
 #include <nlohmann/json.hpp>
 
@@ -287,7 +288,10 @@ int command_rates(const std::vector<std::string>& args)
 
     auto event = sensitised_events(job.cell.inputs, job.cell.functions).front();
     std::ostringstream table;
+    ReportSetup where;
+    where.build = build;
     table << "session rates of " << job.cell.name << " at " << job.corner.name << ", " << ngspice_version() << "\n";
+    table << run_id(job.kit.name, where);
     table << "model load and first reset: " << format_number(load_time, 3) << " s\n";
     table << "alterparam and reset: " << format_number(reset_time, 3) << " s\n";
     table << "transient " << event.id() << " (slew ps, load fF, s each):\n";

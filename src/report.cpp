@@ -126,7 +126,7 @@ std::string commit_of(const fs::path& root)
     return trim(head.out) + (trim(status.out).empty() ? "" : "+changes");
 }
 
-std::string run_id(const std::string& kit, const ReportSetup& setup)
+std::string run_line(const std::string& kit, const ReportSetup& setup)
 {
     std::string configuration;
     for (const auto& file : {setup.root / "kits" / (kit + ".toml"), setup.root / "signoff" / (kit + ".toml"),
@@ -385,6 +385,11 @@ std::string signoff_section(const std::string& kit, const SignoffReport& report,
 
 }
 
+std::string run_id(const std::string& kit, const ReportSetup& setup)
+{
+    return run_line(kit, setup);
+}
+
 std::vector<ReferenceEntry> read_reference(const fs::path& file, const std::string& corner)
 {
     auto lines = split_lines(read_text(file));
@@ -551,7 +556,7 @@ void check_median(const std::string& corner, double own_pct, const std::string& 
 std::string corner_report(const std::string& kit, const std::string& base, const ReportSetup& setup)
 {
     std::string text = "Ecmis report, " + kit + " " + base + "\n";
-    text += run_id(kit, setup) + "\n";
+    text += run_line(kit, setup) + "\n";
 
     auto jobs = read_jobs(setup.build / "char" / kit / base);
     text += built_section(kit, base, jobs, setup.build) + "\n";

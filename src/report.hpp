@@ -74,6 +74,9 @@ struct ReportSetup {
     std::optional<std::string> ci_seconds;
 };
 
+// date, commit and the hash of the kit's configuration, as a line
+std::string run_id(const std::string& kit, const ReportSetup& setup);
+
 std::string corner_report(const std::string& kit, const std::string& base, const ReportSetup& setup);
 
 // ecmis report --kits sky130,sg13g2 --corners tt_025C [--build DIR] [--out DIR]

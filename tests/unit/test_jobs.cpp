@@ -65,6 +65,9 @@ TEST(Golden, C21SwapsTheGroups)
     EXPECT_NEAR(spice_number(c12.transistor("XP0").param("l")), 122.2e-9, 1e-15);
     EXPECT_NEAR(spice_number(c21.transistor("XN0").param("l")), 122.2e-9, 1e-15);
     EXPECT_NEAR(spice_number(c21.transistor("XP0").param("l")), 137.8e-9, 1e-15);
+    Subcircuit longer = cell;
+    longer.transistors[1].set_param("l", "150.00n");
+    EXPECT_THROW(golden_netlist(kit, longer, groups, "tt_025C_g1l_12", false), Error);
     groups.erase("XP0");
     EXPECT_THROW(golden_netlist(kit, cell, groups, "tt_025C_g1l_12", false), Error);
 }

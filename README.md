@@ -1,6 +1,6 @@
 # Ecmis
 
-Ecmis characterises standard cells for double-patterned gate poly. The two poly exposures print two populations of gate length, so every transistor of a cell belongs to exposure group 1 or group 2, taken from the x order of its connected poly shape in the layout (read with Magic). Ecmis runs each cell in one ngspice session per corner, moves the two groups apart by 4, 8 and 12 percent of drawn length in both directions, and writes one Liberty library per split corner. Each library holds every cell in both colorings: C12 under the kit's name and C21 as `CELL_c21`.
+Ecmis characterises standard cells for double-patterned gate poly. The two poly exposures print two populations of gate length, so every transistor of a cell belongs to exposure group 1 or group 2, taken from the x order of its connected poly shape in the layout (read with Magic). Ecmis runs each cell at each corner in its own ngspice session, which loads the models once and loops over the splits. It moves the two groups apart by 4, 8 and 12 percent of drawn length in both directions, and writes one Liberty library per split corner. Each library holds every cell in both colorings: C12 under the kit's name and C21 as `CELL_c21`.
 
 The first cells are sky130_fd_sc_hd a21oi_1, inv_1 and buf_1 and sg13g2_stdcell nand2_2, inv_1 and buf_1, at tt_025C and its six split corners. Everything else that the requirements name is listed in `signoff/pending`.
 
@@ -13,7 +13,7 @@ Two commands do everything on a fresh machine, from the repository's root:
 | `make` | installs missing Debian packages, builds Ecmis, characterises the cells, writes the libraries under `build/lib/KIT/` and the reports under `reports/` |
 | `make test` | the above, the unit tests, `signoff run` on both kits, the Yosys mapping check, and prints `signoff/pending` |
 
-`make -j$(nproc)` runs one ngspice session per core. A session reads only the kit, its deck and the cache under `build/cache`, so a second run reruns only the splits whose deck changed.
+Both commands run one job per core, and each cell job at a corner is one ngspice session at a time (started again for a grid refinement round, a longer window or a restart). Results are cached per split under `build/cache`, keyed by the deck and every file it includes, so a second run reruns only the splits whose deck changed.
 
 ## Tools
 
