@@ -22,7 +22,7 @@ constexpr double window_growth = 4;
 // a grid interval is split where linear interpolation misses a direct run by half the arc bound of signoff
 constexpr double refine_share = 0.025;
 constexpr double refine_floor = 1e-12;
-constexpr int refine_rounds = 3;
+constexpr int refine_rounds = 4;
 
 std::string volts(double value)
 {
@@ -149,8 +149,10 @@ std::vector<Point> cell_points(const CellJob& job, const KitIndex& grid)
     return points;
 }
 
-void find_gaps(const GridSamples& samples, std::set<size_t>& slew_gaps, std::set<size_t>& load_gaps)
+void find_gaps(const GridSamples& samples, std::set<size_t>& slew_gaps, std::set<size_t>& load_gaps, const GridSamples* shape)
 {
+    if (samples.mid_slew.size() == 0 && !shape)
+        throw Error("grid refinement: no runs along the axes to choose from");
     // miss ratio: interpolation error over the refinement bound, infinite where a run failed
     auto ratio = [](double interpolated, double middle) {
         if (std::isnan(interpolated) || std::isnan(middle))
@@ -160,15 +162,16 @@ void find_gaps(const GridSamples& samples, std::set<size_t>& slew_gaps, std::set
     const auto& grid = samples.on_grid;
     long slews = grid.rows(), loads = grid.cols();
     Eigen::MatrixXd along_slew = Eigen::MatrixXd::Zero(slews, loads), along_load = along_slew;
+    const GridSamples& axes = samples.mid_slew.size() ? samples : *shape;
     for (long s = 0; s + 1 < slews; ++s)
         for (long l = 0; l < loads; ++l) {
-            along_slew(s, l) = ratio((grid(s, l) + grid(s + 1, l)) / 2, samples.mid_slew(s, l));
+            along_slew(s, l) = ratio((axes.on_grid(s, l) + axes.on_grid(s + 1, l)) / 2, axes.mid_slew(s, l));
             if (along_slew(s, l) > 1)
                 slew_gaps.insert(s);
         }
     for (long s = 0; s < slews; ++s)
         for (long l = 0; l + 1 < loads; ++l) {
-            along_load(s, l) = ratio((grid(s, l) + grid(s, l + 1)) / 2, samples.mid_load(s, l));
+            along_load(s, l) = ratio((axes.on_grid(s, l) + axes.on_grid(s, l + 1)) / 2, axes.mid_load(s, l));
             if (along_load(s, l) > 1)
                 load_gaps.insert(l);
         }
@@ -188,74 +191,103 @@ void find_gaps(const GridSamples& samples, std::set<size_t>& slew_gaps, std::set
         }
 }
 
-KitIndex refine_grid(const CellJob& job, const SessionSetup& setup, const std::map<std::string, double>& nominal, KitIndex grid,
-                     SessionCounts& counts, std::vector<std::string>& notes)
+KitIndex refine_grid(const CellJob& job, const SessionSetup& setup, KitIndex grid, SessionCounts& counts, std::vector<std::string>& notes)
 {
     auto events = sensitised_events(job.cell.inputs, job.cell.functions);
-    for (int round = 1; round <= refine_rounds; ++round) {
-        Block on_grid{"nominal", nominal, cell_points(job, grid)};
-        Block between{"refine" + std::to_string(round), nominal, {}};
-        for (const auto& event : events) {
-            for (size_t s = 0; s + 1 < grid.slews.size(); ++s)
-                for (size_t l = 0; l < grid.loads.size(); ++l)
-                    between.points.push_back(cell_point(job, event, (grid.slews[s] + grid.slews[s + 1]) / 2, grid.loads[l],
-                                                        event.id() + "_ms" + std::to_string(s) + "_l" + std::to_string(l), false));
-            for (size_t s = 0; s < grid.slews.size(); ++s)
-                for (size_t l = 0; l + 1 < grid.loads.size(); ++l)
-                    between.points.push_back(cell_point(job, event, grid.slews[s], (grid.loads[l] + grid.loads[l + 1]) / 2,
-                                                        event.id() + "_s" + std::to_string(s) + "_ml" + std::to_string(l), false));
-            for (size_t s = 0; s + 1 < grid.slews.size(); ++s)
-                for (size_t l = 0; l + 1 < grid.loads.size(); ++l)
-                    between.points.push_back(cell_point(job, event, (grid.slews[s] + grid.slews[s + 1]) / 2,
-                                                        (grid.loads[l] + grid.loads[l + 1]) / 2,
-                                                        event.id() + "_ms" + std::to_string(s) + "_ml" + std::to_string(l), false));
-        }
-        auto results = run_blocks(setup, {on_grid, between}, counts);
-        if (!results[0].ok || !results[1].ok) {
-            notes.push_back("grid refinement round " + std::to_string(round) + " failed: " + results[0].reason + results[1].reason);
-            return grid;
-        }
+    auto lengths = [&](const std::string& split) {
+        std::map<std::string, double> parameters;
+        for (const auto& [device, length] : split_lengths(split_named(split), job.devices, job.kit.drawn_length))
+            parameters["dl_" + device] = length;
+        return parameters;
+    };
+    // the nominal split is checked along each axis and at the centres, the 12% splits at the centres
+    const std::vector<std::string> checked = {"nominal", "g1l_12", "g1s_12"};
+
+    for (int round = 1; round <= refine_rounds + 1; ++round) {
         size_t slews = grid.slews.size(), loads = grid.loads.size();
+        auto mid_slew = [&](size_t s) { return (grid.slews[s] + grid.slews[s + 1]) / 2; };
+        auto mid_load = [&](size_t l) { return (grid.loads[l] + grid.loads[l + 1]) / 2; };
+        auto id = [](const Event& event, const char* slew_axis, size_t s, const char* load_axis, size_t l) {
+            return event.id() + "_" + slew_axis + std::to_string(s) + "_" + load_axis + std::to_string(l);
+        };
+        std::vector<Block> blocks;
+        for (const auto& split : checked) {
+            Block on_grid{split, lengths(split), cell_points(job, grid)};
+            Block between{split + "_between" + std::to_string(round), on_grid.parameters, {}};
+            for (const auto& event : events) {
+                for (size_t s = 0; split == "nominal" && s + 1 < slews; ++s)
+                    for (size_t l = 0; l < loads; ++l)
+                        between.points.push_back(cell_point(job, event, mid_slew(s), grid.loads[l], id(event, "ms", s, "l", l), false));
+                for (size_t s = 0; split == "nominal" && s < slews; ++s)
+                    for (size_t l = 0; l + 1 < loads; ++l)
+                        between.points.push_back(cell_point(job, event, grid.slews[s], mid_load(l), id(event, "s", s, "ml", l), false));
+                for (size_t s = 0; s + 1 < slews; ++s)
+                    for (size_t l = 0; l + 1 < loads; ++l)
+                        between.points.push_back(cell_point(job, event, mid_slew(s), mid_load(l), id(event, "ms", s, "ml", l), false));
+            }
+            blocks.push_back(on_grid);
+            blocks.push_back(between);
+        }
+        auto results = run_blocks(setup, blocks, counts);
+        for (const auto& result : results)
+            if (!result.ok) {
+                notes.push_back("grid refinement round " + std::to_string(round) + " failed in " + result.split + ": " + result.reason);
+                return grid;
+            }
+
         std::set<size_t> slew_gaps, load_gaps;
         for (const auto& event : events) {
-            auto id = [&](const char* slew_axis, size_t s, const char* load_axis, size_t l) {
-                return event.id() + "_" + slew_axis + std::to_string(s) + "_" + load_axis + std::to_string(l);
-            };
             for (const char* name : {"d", "t"}) {
-                auto get = [&](const BlockResult& result, const std::string& point) {
-                    auto found = result.points.find(point);
-                    return found == result.points.end() || !found->second.ok ? std::nan("") : found->second.values.at(name);
-                };
-                GridSamples samples;
-                samples.on_grid.resize(slews, loads);
-                samples.mid_slew.resize(slews - 1, loads);
-                samples.mid_load.resize(slews, loads - 1);
-                samples.centre.resize(slews - 1, loads - 1);
-                for (size_t s = 0; s < slews; ++s)
-                    for (size_t l = 0; l < loads; ++l) {
-                        samples.on_grid(s, l) = get(results[0], id("s", s, "l", l));
-                        if (s + 1 < slews)
-                            samples.mid_slew(s, l) = get(results[1], id("ms", s, "l", l));
-                        if (l + 1 < loads)
-                            samples.mid_load(s, l) = get(results[1], id("s", s, "ml", l));
-                        if (s + 1 < slews && l + 1 < loads)
-                            samples.centre(s, l) = get(results[1], id("ms", s, "ml", l));
+                GridSamples shape;
+                for (size_t c = 0; c < checked.size(); ++c) {
+                    const auto& on_grid = results[2 * c];
+                    const auto& between = results[2 * c + 1];
+                    auto get = [&](const BlockResult& result, const std::string& point) {
+                        auto found = result.points.find(point);
+                        return found == result.points.end() || !found->second.ok ? std::nan("") : found->second.values.at(name);
+                    };
+                    GridSamples samples;
+                    samples.on_grid.resize(slews, loads);
+                    samples.centre.resize(slews - 1, loads - 1);
+                    if (c == 0) {
+                        samples.mid_slew.resize(slews - 1, loads);
+                        samples.mid_load.resize(slews, loads - 1);
                     }
-                find_gaps(samples, slew_gaps, load_gaps);
+                    for (size_t s = 0; s < slews; ++s)
+                        for (size_t l = 0; l < loads; ++l) {
+                            samples.on_grid(s, l) = get(on_grid, id(event, "s", s, "l", l));
+                            if (c == 0 && s + 1 < slews)
+                                samples.mid_slew(s, l) = get(between, id(event, "ms", s, "l", l));
+                            if (c == 0 && l + 1 < loads)
+                                samples.mid_load(s, l) = get(between, id(event, "s", s, "ml", l));
+                            if (s + 1 < slews && l + 1 < loads)
+                                samples.centre(s, l) = get(between, id(event, "ms", s, "ml", l));
+                        }
+                    if (c == 0)
+                        shape = samples;
+                    find_gaps(samples, slew_gaps, load_gaps, c == 0 ? nullptr : &shape);
+                }
             }
         }
-        if (slew_gaps.empty() && load_gaps.empty())
+        if (slew_gaps.empty() && load_gaps.empty()) {
+            notes.push_back("refinement round " + std::to_string(round) + " found every interval within the bound");
             break;
+        }
+        if (round > refine_rounds) {
+            notes.push_back("refinement stopped after " + std::to_string(refine_rounds) + " rounds with " + std::to_string(slew_gaps.size()) +
+                            " slew and " + std::to_string(load_gaps.size()) + " load intervals still missing the bound");
+            break;
+        }
         KitIndex finer;
-        for (size_t s = 0; s < grid.slews.size(); ++s) {
+        for (size_t s = 0; s < slews; ++s) {
             finer.slews.push_back(grid.slews[s]);
             if (slew_gaps.count(s))
-                finer.slews.push_back((grid.slews[s] + grid.slews[s + 1]) / 2);
+                finer.slews.push_back(mid_slew(s));
         }
-        for (size_t l = 0; l < grid.loads.size(); ++l) {
+        for (size_t l = 0; l < loads; ++l) {
             finer.loads.push_back(grid.loads[l]);
             if (load_gaps.count(l))
-                finer.loads.push_back((grid.loads[l] + grid.loads[l + 1]) / 2);
+                finer.loads.push_back(mid_load(l));
         }
         notes.push_back("refinement round " + std::to_string(round) + " added " + std::to_string(slew_gaps.size()) + " slews and " +
                         std::to_string(load_gaps.size()) + " loads");
@@ -347,10 +379,7 @@ CellOutcome characterise(const CellJob& job)
     SessionSetup setup = cell_session(job);
 
     CellOutcome outcome;
-    std::map<std::string, double> nominal;
-    for (const auto& [device, length] : split_lengths(split_named("nominal"), job.devices, job.kit.drawn_length))
-        nominal["dl_" + device] = length;
-    KitIndex grid = job.refine ? refine_grid(job, setup, nominal, job.grid, outcome.counts, outcome.notes) : job.grid;
+    KitIndex grid = job.refine ? refine_grid(job, setup, job.grid, outcome.counts, outcome.notes) : job.grid;
     outcome.grid = grid;
     auto points = cell_points(job, grid);
     std::vector<Block> blocks;
@@ -471,6 +500,7 @@ CellTables cell_tables(const json& split, const std::string& name, std::vector<s
         throw Error(name + " split " + split.at("split").get<std::string>() + " failed: " + split.at("failed").get<std::string>());
 
     std::map<std::string, std::vector<double>> rise_charge, fall_charge;
+    std::set<std::string> rise_lost, fall_lost;
     std::map<std::pair<std::string, std::string>, std::set<std::string>> senses;
     std::map<std::tuple<std::string, std::string, bool>, ArcTables> arcs;
     std::map<std::tuple<std::string, std::string, bool>, std::string> broken;
@@ -479,13 +509,16 @@ CellTables cell_tables(const json& split, const std::string& name, std::vector<s
         bool input_rise = event.at("input_rise"), output_rise = event.at("output_rise");
         senses[{input, output}].insert(input_rise == output_rise ? "positive_unate" : "negative_unate");
         auto key = std::make_tuple(input, output, output_rise);
+        if (event.at("charge").is_null())
+            (input_rise ? rise_lost : fall_lost).insert(input);
+        else
+            (input_rise ? rise_charge : fall_charge)[input].push_back(std::fabs(event.at("charge").get<double>()));
         if (!event.at("missing").empty()) {
             broken[key] = event.at("missing")[0].get<std::string>() + (event.at("missing").size() > 1 ? " and " + std::to_string(event.at("missing").size() - 1) + " more" : "");
             continue;
         }
         if (event.at("charge").is_null())
             throw Error(name + ": no input charge measured for " + event.at("id").get<std::string>());
-        (input_rise ? rise_charge : fall_charge)[input].push_back(std::fabs(event.at("charge").get<double>()));
         StateTable state;
         state.side_state = event.at("side");
         for (Table* table : {&state.delay, &state.transition}) {
@@ -514,8 +547,8 @@ CellTables cell_tables(const json& split, const std::string& name, std::vector<s
         cell.arcs.push_back(arc);
     }
     for (const auto& input : cell.inputs) {
-        if (rise_charge[input].empty() || fall_charge[input].empty()) {
-            missing.push_back(name + " " + input + ": no capacitance, since an arc from it failed");
+        if (rise_charge[input].empty() || fall_charge[input].empty() || rise_lost.count(input) || fall_lost.count(input)) {
+            missing.push_back(name + " " + input + ": no capacitance, since its charge point failed");
             continue;
         }
         double rise = 0, fall = 0;

@@ -53,8 +53,10 @@ struct GridSamples {
     Eigen::MatrixXd centre;        // (slews - 1) x (loads - 1)
 };
 
-// grid intervals whose linear interpolation misses the run between its points by more than max(2.5%, 1 ps)
-void find_gaps(const GridSamples& samples, std::set<size_t>& slew_gaps, std::set<size_t>& load_gaps);
+// grid intervals whose linear interpolation misses the run between its points by more than max(2.5%, 1 ps);
+// samples with centres only take the axis to split at a missing centre from shape's runs along the axes
+void find_gaps(const GridSamples& samples, std::set<size_t>& slew_gaps, std::set<size_t>& load_gaps,
+               const GridSamples* shape = nullptr);
 
 // per split: nominal result tables as JSON, written to build/char/KIT/CORNER/CELL/SPLIT.json
 struct CellOutcome {

@@ -72,20 +72,24 @@ std::string corner_of(const std::string& base, const std::string& split)
 
 }
 
-void keep_shared_arcs(CellTables& first, CellTables& second)
+std::vector<std::string> keep_shared_arcs(CellTables& first, CellTables& second)
 {
     std::set<std::tuple<std::string, std::string, bool>> kept[2];
     CellTables* variants[2] = {&first, &second};
     for (int v = 0; v < 2; ++v)
         for (const auto& arc : variants[v]->arcs)
             kept[v].insert({arc.input, arc.output, arc.output_rise});
+    std::vector<std::string> gone;
     for (auto* variant : variants) {
         std::vector<ArcTables> arcs;
         for (const auto& arc : variant->arcs)
             if (kept[0].count({arc.input, arc.output, arc.output_rise}) && kept[1].count({arc.input, arc.output, arc.output_rise}))
                 arcs.push_back(arc);
+            else
+                gone.push_back(variant->name + " " + arc.input + " to " + arc.output + " " + (arc.output_rise ? "rise" : "fall"));
         variant->arcs = arcs;
     }
+    return gone;
 }
 
 std::string mirror_split(const std::string& split)
@@ -222,26 +226,37 @@ int command_liberty(const std::vector<std::string>& args)
                 variants.push_back(cell_tables(results[name][split], spec.name, lost));
                 variants.push_back(cell_tables(results[name][mirror_split(split)], spec.name + "_c21", lost));
             } catch (const Error& error) {
-                missing.push_back(spec.name + ": left out, " + error.what());
+                missing.push_back(spec.name + ": left out of both libraries of the offset, " + error.what());
                 continue;
             }
-            keep_shared_arcs(variants[0], variants[1]);
+            for (const auto& line : lost)
+                missing.push_back(line);
+
+            // a cell is in both libraries of an offset in both colorings, or in neither
+            bool complete = true;
+            for (const auto& variant : variants)
+                complete = complete && variant.capacitance.size() == spec.inputs.size();
+            if (!complete) {
+                missing.push_back(spec.name + ": left out of both libraries of the offset, an input has no capacitance");
+                continue;
+            }
+            for (const auto& gone : keep_shared_arcs(variants[0], variants[1]))
+                missing.push_back(gone + ": left out of both libraries of the offset");
             for (auto& variant : variants) {
                 variant.area = lef_area(expand(kit.lef), spec.name);
                 for (const auto& pin : read_pg_pins(expand(kit.header_lib), expand(kit.lef), spec.name))
                     variant.pg_pins.push_back(pin.name);
-                if (variant.capacitance.size() != spec.inputs.size()) {
-                    lost.push_back(variant.name + ": left out, an input has no capacitance");
-                    continue;
-                }
                 written.push_back(variant);
             }
-            for (const auto& line : lost)
-                missing.push_back(line);
         }
         LibraryInfo info{"ecmis_" + kit.name + "__" + corner_name, corner_name, corner.vdd, corner.temp, corner.process};
         fs::path folder = build / "lib" / kit.name;
-        write_text(folder / (corner_name + ".lib"), write_library(header, info, written));
+        if (written.empty()) {
+            fs::remove(folder / (corner_name + ".lib"));
+            missing.push_back(corner_name + ": no cell is left, so no library is written");
+        } else {
+            write_text(folder / (corner_name + ".lib"), write_library(header, info, written));
+        }
         std::string listing;
         for (const auto& line : missing)
             listing += line + "\n";

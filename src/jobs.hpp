@@ -12,7 +12,7 @@ struct Kit;
 struct CellTables;
 
 // an arc missing from either split of an offset leaves both libraries of that offset
-void keep_shared_arcs(CellTables& first, CellTables& second);
+std::vector<std::string> keep_shared_arcs(CellTables& first, CellTables& second);  // names of the arcs removed
 
 // the split whose lengths the C21 variant has in this split's corner
 std::string mirror_split(const std::string& split);

@@ -86,10 +86,13 @@ std::string included_text(const std::vector<fs::path>& files)
 
 }
 
+constexpr const char* session_rules = "ecmis session rules 2";
+
 std::string block_control(const Block& block, const std::vector<std::string>& readbacks)
 {
     std::ostringstream text;
     text << "echo @@split " << block.split << "\n";
+    text << "shell sh mark.sh @@split " << block.split << "\n";
     for (const auto& name : readbacks) {
         auto found = block.parameters.find(name);
         if (found == block.parameters.end())
@@ -111,6 +114,7 @@ std::string block_control(const Block& block, const std::vector<std::string>& re
         text << "destroy all\n";
         text << "echo @@end " << point.id << "\n";
     }
+    text << "shell sh mark.sh @@done " << block.split << "\n";
     text << "echo @@done " << block.split << "\n";
     return text.str();
 }
@@ -132,9 +136,18 @@ std::string ngspice_version()
 
 std::string cache_key(const SessionSetup& setup, const Block& block, const std::string& simulator_version)
 {
-    std::string text = simulator_version + "\n";
-    for (const auto& line : setup.spiceinit)
+    // results are cached already judged, so a change of these rules must change every key
+    std::string text = std::string(session_rules) + "\n" + simulator_version + "\n";
+    for (const auto& line : setup.spiceinit) {
         text += line + "\n";
+        auto words = split_words(line);
+        if (words.size() == 2 && lower(words[0]) == "osdi") {
+            std::string path = words[1];
+            if (path.size() >= 2 && (path.front() == '\'' || path.front() == '"'))
+                path = path.substr(1, path.size() - 2);
+            text += sha256_hex(read_text(path)) + "\n";
+        }
+    }
     text += setup.shared + "\n" + included_text(setup.included) + "\n" + block_control(block, setup.readbacks);
     return sha256_hex(text);
 }
@@ -207,7 +220,8 @@ std::vector<BlockResult> parse_session(const std::vector<std::pair<char, std::st
                                        const std::vector<std::string>& readbacks)
 {
     static const std::regex value_line(R"(^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(\s|$))");
-    static const std::regex measure_failure(R"(^\s*(?:error:\s*measure\s+(\S+)|meas\S*\s+\S+\s+(\S+).*failed!))", std::regex::icase);
+    static const std::regex stdout_failure(R"(^\s*meas\S*\s+\S+\s+(\S+).*failed!)", std::regex::icase);
+    static const std::regex stderr_measure(R"(^error:\s*measure\s+\S+)", std::regex::icase);
 
     std::vector<BlockResult> results(blocks.size());
     std::map<std::string, size_t> index;
@@ -217,75 +231,85 @@ std::vector<BlockResult> parse_session(const std::vector<std::pair<char, std::st
         index[blocks[k].split] = k;
     }
 
-    std::string setup_error;
-    long current = -1;
-    std::string point;
-    std::map<std::string, std::vector<double>> seen;
-    std::string point_error;
-    std::vector<bool> done(blocks.size(), false), broken(blocks.size(), false);
+    // stdout: markers, values and failed measurements, placed by point
+    std::vector<bool> done(blocks.size(), false);
     std::map<size_t, std::map<std::string, std::map<std::string, std::vector<double>>>> found;
     std::map<size_t, std::map<std::string, std::string>> point_errors;
-    std::map<size_t, std::string> block_errors;
-
-    // gmin stepping that ngspice reports as completed found the operating point, so the pair is no failure
-    std::vector<bool> benign(lines.size(), false);
-    for (size_t k = 0; k + 1 < lines.size(); ++k)
-        if (lines[k].first == 'e' && lines[k + 1].first == 'e' && trim(lines[k].second) == "Note: Starting dynamic gmin stepping" &&
-            trim(lines[k + 1].second) == "Note: Dynamic gmin stepping completed")
-            benign[k] = benign[k + 1] = true;
-
-    for (size_t at = 0; at < lines.size(); ++at) {
-        if (benign[at])
+    std::map<size_t, int> failed_measures;
+    long current = -1;
+    std::string point;
+    for (const auto& [stream, raw] : lines) {
+        if (stream != 'o')
             continue;
-        const auto& [stream, raw] = lines[at];
         std::string line = trim(raw);
+        std::smatch match;
         if (starts_with(line, "@@split ")) {
             auto name = line.substr(8);
             if (!index.count(name))
                 throw Error("the session printed an unknown split " + name);
             current = long(index[name]);
             point.clear();
-            continue;
-        }
-        if (starts_with(line, "@@point ")) {
+        } else if (starts_with(line, "@@point ") && current >= 0) {
             point = line.substr(8);
             found[current][point];
-            continue;
-        }
-        if (starts_with(line, "@@end ")) {
+        } else if (starts_with(line, "@@end ")) {
             point.clear();
-            continue;
-        }
-        if (starts_with(line, "@@done ")) {
-            if (current >= 0)
-                done[current] = true;
-            continue;
-        }
-        std::smatch match;
-        if (current < 0) {
-            if (stream == 'e' && !line.empty() && setup_error.empty())
-                setup_error = "before the first split: " + line;
-            continue;
-        }
-        if (!point.empty() && std::regex_search(line, match, measure_failure)) {
-            std::string name = lower(match[1].matched ? match[1].str() : match[2].str());
-            point_errors[current][point] = "measurement " + name + " failed";
-            continue;
-        }
-        if (stream == 'e') {
-            if (line.empty())
-                continue;
-            if (point.empty()) {
-                broken[current] = true;
-                if (!block_errors.count(current))
-                    block_errors[current] = "after reset: " + line;
-            } else if (!block_errors.count(current)) {
-                block_errors[current] = "in point " + point + ": " + line;
-            }
-            continue;
-        }
-        if (!point.empty() && std::regex_search(line, match, value_line))
+        } else if (starts_with(line, "@@done ") && current >= 0) {
+            done[current] = true;
+        } else if (current >= 0 && !point.empty() && std::regex_search(line, match, stdout_failure)) {
+            point_errors[current][point] = "measurement " + lower(match[1].str()) + " failed";
+            ++failed_measures[current];
+        } else if (current >= 0 && !point.empty() && std::regex_search(line, match, value_line)) {
             found[current][point][match[1].str()].push_back(std::stod(match[2].str()));
+        }
+    }
+
+    // stderr: placed by split only, between the markers that mark.sh writes there, since the two streams
+    // reach the reader in no fixed order
+    std::string setup_error;
+    std::map<size_t, std::vector<std::string>> errors;
+    long split = -1;
+    bool outside = true;
+    for (const auto& [stream, raw] : lines) {
+        if (stream != 'e')
+            continue;
+        std::string line = trim(raw);
+        if (starts_with(line, "@@split ")) {
+            auto name = line.substr(8);
+            if (!index.count(name))
+                throw Error("the session printed an unknown split " + name);
+            split = long(index[name]);
+            outside = false;
+        } else if (starts_with(line, "@@done ")) {
+            outside = true;
+        } else if (line.empty()) {
+            continue;
+        } else if (split < 0) {
+            if (setup_error.empty())
+                setup_error = "before the first split: " + line;
+        } else {
+            errors[split].push_back(outside ? "after the split: " + line : line);
+        }
+    }
+    std::map<size_t, std::string> block_errors;
+    for (auto& [k, found_errors] : errors) {
+        std::vector<std::string> left;
+        int measures = 0;
+        for (size_t at = 0; at < found_errors.size(); ++at) {
+            // gmin stepping that ngspice reports as completed found the operating point, so the pair is no failure
+            if (at + 1 < found_errors.size() && found_errors[at] == "Note: Starting dynamic gmin stepping" &&
+                found_errors[at + 1] == "Note: Dynamic gmin stepping completed") {
+                ++at;
+                continue;
+            }
+            if (std::regex_search(found_errors[at], stderr_measure) && measures < failed_measures[k]) {
+                ++measures;
+                continue;
+            }
+            left.push_back(found_errors[at]);
+        }
+        if (!left.empty())
+            block_errors[k] = "stderr: " + left.front() + (left.size() > 1 ? " (and " + std::to_string(left.size() - 1) + " more lines)" : "");
     }
 
     bool session_broken = !setup_error.empty();
@@ -303,8 +327,6 @@ std::vector<BlockResult> parse_session(const std::vector<std::pair<char, std::st
         if (block_errors.count(k)) {
             result.ok = false;
             result.reason = block_errors[k];
-            if (broken[k])
-                session_broken = true;
             continue;
         }
         result.ok = true;
@@ -396,6 +418,7 @@ std::vector<BlockResult> run_blocks(const SessionSetup& setup, const std::vector
         for (const auto& line : setup.spiceinit)
             init += line + "\n";
         write_text(folder / ".spiceinit", init);
+        write_text(folder / "mark.sh", "echo \"$*\" >&2\n");
         std::string deck_name = "session" + std::to_string(starts) + ".sp";
         write_text(folder / deck_name, deck);
         int status = 0;
@@ -428,7 +451,8 @@ std::vector<BlockResult> run_blocks(const SessionSetup& setup, const std::vector
                 for (const auto& [id, point] : parsed[b].points)
                     counts.failed_points += !point.ok;
                 write_text(setup.cache_folder / (keys[k] + ".json"), to_json(parsed[b]).dump(1));
-            } else if (starts_with(parsed[b].reason, "after reset") || starts_with(parsed[b].reason, "before the first split")) {
+            } else {
+                // a failed reset leaves the session running the old circuit, and stderr cannot tell when
                 broken = true;
             }
         }

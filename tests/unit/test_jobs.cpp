@@ -6,6 +6,8 @@
 
 #include <gtest/gtest.h>
 
+#include <functional>
+
 using namespace ecmis;
 
 TEST(Logic, A21oiEvents)
@@ -120,4 +122,84 @@ TEST(Jobs, CellTablesNameMissingArcs)
 
     split["failed"] = "after reset: could not find a valid modelname";
     EXPECT_THROW(cell_tables(split, "inv", missing), Error);
+}
+
+namespace {
+
+// a made-up sg13g2 inv_1 characterisation on a 2 x 1 grid; the charge is measured at slew 0
+nlohmann::json inverter_split(const std::string& split)
+{
+    auto event = [](const std::string& id, bool input_rise) {
+        return nlohmann::json{{"id", id}, {"input", "A"}, {"input_rise", input_rise}, {"output", "Y"}, {"output_rise", !input_rise},
+                              {"side", ""}, {"delay", {{2e-11}, {3e-11}}}, {"transition", {{4e-11}, {5e-11}}},
+                              {"missing", nlohmann::json::array()}, {"charge", input_rise ? -4.4e-15 : 4.4e-15}};
+    };
+    return {{"kit", "sg13g2"}, {"cell", "sg13g2_inv_1"}, {"corner", "tt_025C"}, {"split", split}, {"vdd", 1.2},
+            {"inputs", {"A"}}, {"functions", {{"Y", "!A"}}}, {"slews", {2e-11, 1e-10}}, {"loads", {1e-15}}, {"failed", ""},
+            {"events", {event("Ar_Yf", true), event("Af_Yr", false)}}};
+}
+
+fs::path write_splits(const std::string& name, const std::function<void(const std::string&, nlohmann::json&)>& change)
+{
+    fs::path build = fs::temp_directory_path() / ("ecmis_liberty_" + name);
+    fs::remove_all(build);
+    for (const auto& split : base_splits()) {
+        auto data = inverter_split(split.name);
+        change(split.name, data);
+        write_text(build / "char/sg13g2/tt_025C/inv_1" / (split.name + ".json"), data.dump());
+    }
+    return build;
+}
+
+bool holds(const fs::path& lib, const std::string& cell)
+{
+    return fs::exists(lib) && read_text(lib).find("cell (\"" + cell + "\")") != std::string::npos;
+}
+
+}
+
+TEST(Jobs, FailedChargeLeavesTheCellOutOfBothLibrariesOfTheOffset)
+{
+    auto build = write_splits("charge", [](const std::string& split, nlohmann::json& data) {
+        if (split == "g1s_04") {
+            data["events"][0]["delay"][0][0] = nullptr;
+            data["events"][0]["charge"] = nullptr;
+            data["events"][0]["missing"] = {"Ar_Yf_s0_l0: measurement d failed"};
+        }
+    });
+    ASSERT_EQ(command_liberty({"sg13g2", "tt_025C", "--cells", "inv_1", "--build", build.string()}), 0);
+    for (const char* corner : {"tt_025C_g1l_04", "tt_025C_g1s_04"}) {
+        fs::path lib = build / "lib/sg13g2" / (std::string(corner) + ".lib");
+        EXPECT_FALSE(holds(lib, "sg13g2_inv_1")) << corner;
+        EXPECT_FALSE(holds(lib, "sg13g2_inv_1_c21")) << corner;
+        EXPECT_NE(read_text(build / "lib/sg13g2" / (std::string(corner) + ".missing")).find("sg13g2_inv_1: left out"), std::string::npos);
+    }
+    for (const char* corner : {"tt_025C", "tt_025C_g1l_08", "tt_025C_g1s_12"}) {
+        fs::path lib = build / "lib/sg13g2" / (std::string(corner) + ".lib");
+        EXPECT_TRUE(holds(lib, "sg13g2_inv_1")) << corner;
+        EXPECT_TRUE(holds(lib, "sg13g2_inv_1_c21")) << corner;
+    }
+    fs::remove_all(build);
+}
+
+TEST(Jobs, FailedArcLeavesBothColoringsOfBothLibrariesAndIsNamed)
+{
+    auto build = write_splits("arc", [](const std::string& split, nlohmann::json& data) {
+        if (split == "g1l_08") {
+            data["events"][1]["delay"][1][0] = nullptr;
+            data["events"][1]["missing"] = {"Af_Yr_s1_l0: measurement d failed"};
+        }
+    });
+    ASSERT_EQ(command_liberty({"sg13g2", "tt_025C", "--cells", "inv_1", "--build", build.string()}), 0);
+    for (const char* corner : {"tt_025C_g1l_08", "tt_025C_g1s_08"}) {
+        std::string lib = read_text(build / "lib/sg13g2" / (std::string(corner) + ".lib"));
+        EXPECT_TRUE(holds(build / "lib/sg13g2" / (std::string(corner) + ".lib"), "sg13g2_inv_1"));
+        EXPECT_TRUE(holds(build / "lib/sg13g2" / (std::string(corner) + ".lib"), "sg13g2_inv_1_c21"));
+        EXPECT_EQ(lib.find("cell_rise"), std::string::npos) << corner;
+        EXPECT_NE(lib.find("cell_fall"), std::string::npos) << corner;
+        std::string missing = read_text(build / "lib/sg13g2" / (std::string(corner) + ".missing"));
+        EXPECT_NE(missing.find("A to Y rise"), std::string::npos) << corner;
+    }
+    EXPECT_NE(read_text(build / "lib/sg13g2/tt_025C_g1l_04.lib").find("cell_rise"), std::string::npos);
+    fs::remove_all(build);
 }

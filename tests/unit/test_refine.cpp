@@ -98,3 +98,18 @@ TEST(Refine, FailedRunSplitsItsInterval)
     find_gaps(samples, slews, loads);
     EXPECT_EQ(loads, std::set<size_t>{1});
 }
+
+TEST(Refine, SplitCentreTakesTheAxisFromTheNominalShape)
+{
+    auto nominal = bilinear(3, 3);
+    nominal.mid_load(1, 1) *= 1.02;
+    auto split = bilinear(3, 3);
+    split.mid_slew.resize(0, 0);
+    split.mid_load.resize(0, 0);
+    split.centre(1, 1) *= 1.04;
+    std::set<size_t> slews, loads;
+    find_gaps(split, slews, loads, &nominal);
+    EXPECT_TRUE(slews.empty());
+    EXPECT_EQ(loads, std::set<size_t>{1});
+    EXPECT_THROW(find_gaps(split, slews, loads), Error);
+}

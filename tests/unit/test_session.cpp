@@ -102,25 +102,85 @@ TEST(Session, ReadBackMismatchRejectsThePoint)
     EXPECT_FALSE(parse_session(lines, blocks, {"lpar"})[0].points.at("p1").ok);
 }
 
-TEST(Session, StderrLineInPointFailsTheSplit)
+TEST(Session, StderrLineInSplitFailsTheSplit)
 {
     std::vector<Block> blocks = {{"one", {{"lpar", 1.5e-6}}, {inverter_point("p1", 100e-12)}}};
     std::vector<std::pair<char, std::string>> lines = {
-        {'o', "@@split one"}, {'o', "@@point p1"}, {'e', "Error: Timestep too small"}, {'o', "d = 5.0e-11"},
-        {'o', "rb0 = 1.5e-06"}, {'o', "@@end p1"}, {'o', "@@done one"}};
-    auto results = parse_session(lines, blocks, {"lpar"});
-    EXPECT_FALSE(results[0].ok);
+        {'o', "@@split one"}, {'o', "@@point p1"}, {'o', "d = 5.0e-11"}, {'o', "rb0 = 1.5e-06"}, {'o', "@@end p1"}, {'o', "@@done one"},
+        {'e', "@@split one"}, {'e', "Error: Timestep too small"}, {'e', "@@done one"}};
+    EXPECT_FALSE(parse_session(lines, blocks, {"lpar"})[0].ok);
+    lines.erase(lines.begin() + 7);
+    EXPECT_TRUE(parse_session(lines, blocks, {"lpar"})[0].ok);
+    lines.insert(lines.begin() + 6, {'e', "Warning: before any split"});
+    EXPECT_FALSE(parse_session(lines, blocks, {"lpar"})[0].ok);
 }
 
 TEST(Session, CompletedGminSteppingIsNoFailure)
 {
     std::vector<Block> blocks = {{"one", {{"lpar", 1.5e-6}}, {inverter_point("p1", 100e-12)}}};
     std::vector<std::pair<char, std::string>> lines = {
-        {'o', "@@split one"}, {'o', "@@point p1"}, {'e', "Note: Starting dynamic gmin stepping"},
-        {'e', "Note: Dynamic gmin stepping completed"}, {'o', "d = 5.0e-11"}, {'o', "rb0 = 1.5e-06"}, {'o', "@@end p1"}, {'o', "@@done one"}};
+        {'o', "@@split one"}, {'o', "@@point p1"}, {'o', "d = 5.0e-11"}, {'o', "rb0 = 1.5e-06"}, {'o', "@@end p1"}, {'o', "@@done one"},
+        {'e', "@@split one"}, {'e', "Note: Starting dynamic gmin stepping"}, {'e', "Note: Dynamic gmin stepping completed"}, {'e', "@@done one"}};
     EXPECT_TRUE(parse_session(lines, blocks, {"lpar"})[0].ok);
-    lines[3] = {'e', "Warning: Dynamic gmin stepping failed"};
+    lines[8] = {'e', "Warning: Dynamic gmin stepping failed"};
     EXPECT_FALSE(parse_session(lines, blocks, {"lpar"})[0].ok);
-    lines.erase(lines.begin() + 3);
+    lines.erase(lines.begin() + 8);
     EXPECT_FALSE(parse_session(lines, blocks, {"lpar"})[0].ok);
+}
+
+// stderr reaches the reader late: a failed measurement still fails only its own point
+TEST(Session, StreamsInAnyOrder)
+{
+    std::vector<Block> blocks = {{"one", {{"lpar", 1.5e-6}}, {inverter_point("p1", 100e-12, true), inverter_point("p2", 100e-12)}},
+                                 {"two", {{"lpar", 1.6e-6}}, {inverter_point("p1", 100e-12)}}};
+    std::vector<std::pair<char, std::string>> out = {
+        {'o', "@@split one"}, {'o', "@@point p1"}, {'o', "d = 5.0e-11"}, {'o', "meas tran never trig v(a) val=0.9 rise=3 failed!"},
+        {'o', "rb0 = 1.5e-06"}, {'o', "@@end p1"}, {'o', "@@point p2"}, {'o', "d = 5.1e-11"}, {'o', "rb0 = 1.5e-06"}, {'o', "@@end p2"},
+        {'o', "@@done one"}, {'o', "@@split two"}, {'o', "@@point p1"}, {'o', "d = 5.5e-11"}, {'o', "rb0 = 1.6e-06"}, {'o', "@@end p1"},
+        {'o', "@@done two"}};
+    std::vector<std::pair<char, std::string>> err = {
+        {'e', "@@split one"}, {'e', "Error: measure  never  trig(TRIG) : out of interval"}, {'e', "@@done one"}, {'e', "@@split two"},
+        {'e', "@@done two"}};
+    for (int order = 0; order < 3; ++order) {
+        std::vector<std::pair<char, std::string>> lines;
+        if (order == 0) {
+            lines = out;
+            lines.insert(lines.end(), err.begin(), err.end());
+        } else if (order == 1) {
+            lines = err;
+            lines.insert(lines.end(), out.begin(), out.end());
+        } else {
+            for (size_t k = 0; k < std::max(out.size(), err.size()); ++k) {
+                if (k < err.size())
+                    lines.push_back(err[k]);
+                if (k < out.size())
+                    lines.push_back(out[k]);
+            }
+        }
+        auto results = parse_session(lines, blocks, {"lpar"});
+        ASSERT_TRUE(results[0].ok) << order << " " << results[0].reason;
+        EXPECT_FALSE(results[0].points.at("p1").ok);
+        EXPECT_TRUE(results[0].points.at("p2").ok);
+        EXPECT_TRUE(results[1].ok);
+        EXPECT_TRUE(results[1].points.at("p1").ok);
+    }
+    err.insert(err.begin() + 2, {'e', "Error: measure  other  trig(TRIG) : out of interval"});
+    auto lines = out;
+    lines.insert(lines.end(), err.begin(), err.end());
+    EXPECT_FALSE(parse_session(lines, blocks, {"lpar"})[0].ok);
+}
+
+TEST(Session, CacheKeyFollowsOsdiFiles)
+{
+    auto file = fs::temp_directory_path() / "ecmis_nokit_model.osdi";
+    write_text(file, "first");
+    auto setup = inverter_setup("osdi", {"lpar"});
+    setup.spiceinit.push_back("osdi '" + file.string() + "'");
+    Block block{"one", {{"lpar", 1.5e-6}}, {inverter_point("p1", 100e-12)}};
+    auto before = cache_key(setup, block, "ngspice-45");
+    write_text(file, "second");
+    EXPECT_NE(cache_key(setup, block, "ngspice-45"), before);
+    EXPECT_NE(cache_key(setup, block, "ngspice-46"), cache_key(setup, block, "ngspice-45"));
+    fs::remove(file);
+    EXPECT_THROW(cache_key(setup, block, "ngspice-45"), Error);
 }
