@@ -96,7 +96,7 @@ test: unit signoff yosys-map
 fault-pullup:
 	cmake -S . -B $(BUILD)/fault-cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
 	$(MAKE) -C $(BUILD)/fault-cmake --no-print-directory ecmis
-	$(BUILD)/fault-cmake/ecmis characterise sky130 a21oi_1 tt_025C --splits g1l_12,g1s_12
+	$(BUILD)/fault-cmake/ecmis characterise sky130 a21oi_1 tt_025C --splits g1l_12,g1s_12 --grid-from nominal
 	$(BUILD)/fault-cmake/ecmis liberty sky130 tt_025C --cells $(subst $(space),$(comma),$(SKY130_CELLS)) --splits g1l_12,g1s_12
 
 clean:

@@ -109,6 +109,8 @@ These cases were found by reading the plan. None of the parts they concern is bu
 Changes made while building the first cells
 -------------------------------------------
 
+The rows B1 to B4 were found while building. The changes were then reviewed by a reader who had no part in them and who worked cases through them on this machine, and the rows C1 to C4 are that review's faults.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 40 8 30 17
@@ -121,8 +123,8 @@ Changes made while building the first cells
    * - B1
      - On the kits' own index grids signoff's between-points check failed 8 of 630 sky130 items and 6 of 504 SG13G2 items, all in the slowest slew intervals (sky130 inv_1 fall at 1075 ps slew and 0.92 fF: 12.1 ps in the table against 15.8 ps).
      - high
-     - Each cell's session first runs the nominal split at the midpoints of every interval along each axis and at every cell centre. An interval whose linear interpolation misses by more than half of signoff's arc bound (2.5% or 1 ps) is split, at a centre that misses the axis that bends more, for at most three rounds.
-     - ``signoff run`` arcs, 630 of 630 and 504 of 504 items
+     - Each cell's session first runs the nominal split at the midpoints of every interval along each axis and at every cell centre, and the two 12% splits at every centre. An interval whose linear interpolation misses by more than half of signoff's arc bound (2.5% or 1 ps) is split, at a centre that misses the axis that bends more in the nominal runs, for at most four rounds and a closing check.
+     - ``Refine.*`` on made-up tables; ``signoff run`` arcs on every library
    * - B2
      - PSP on SG13G2 nand2_2 reports "Starting dynamic gmin stepping" on stderr at some operating points, which failed two whole splits.
      - medium
@@ -138,3 +140,23 @@ Changes made while building the first cells
      - medium
      - None until a two-input sky130 cell is built (nand3_2 and nor2_8 are in the first release). Each failing library stands in ``signoff/pending`` and is checked to fail still.
      - ``make yosys-map`` with ``scripts/listed.sh``; ``scripts.listed_and_map``
+   * - C1
+     - Two pipes do not keep stdout and stderr in order. With p1's measurement failing and p2 healthy, 79 of 200 runs placed the stderr line in p2 and failed it, and 1 of 100 runs with two splits failed a whole split and restarted the session.
+     - high
+     - stderr is placed by split only, between markers that ``mark.sh`` writes to stderr; a failed measurement is placed in its point by its stdout line, and its stderr companion is accepted in the same split; any other stderr line fails the split and restarts the session.
+     - ``Session.StreamsInAnyOrder``, ``Session.StderrLineInSplitFailsTheSplit``, and 60 repeats of ``Session.FailedMeasurementGivesNoValueToThatPointOnly``
+   * - C2
+     - One failed charge point in split g1s_04 of sky130 a21oi_1 left the C12 variant in one library of the offset and the C21 variant in the other, and the removed arc was not named.
+     - medium
+     - A cell is in both libraries of an offset in both colorings or in neither; the charge point counts apart from the other points of its event; every arc removed is named in ``CORNER.missing``.
+     - ``Jobs.FailedChargeLeavesTheCellOutOfBothLibrariesOfTheOffset``, ``Jobs.FailedArcLeavesBothColoringsOfBothLibrariesAndIsNamed``
+   * - C3
+     - The third refinement round added points that were never checked, and on SG13G2 nand2_2 the split g1l_12 missed by 4.8% at a centre (Af_Yr, 1885 to 2507 ps) where only the nominal split had been refined.
+     - medium
+     - Refinement also checks the centres of both 12% splits, runs at most four rounds, and a closing round checks the last grid; a grid that still misses is named in the cell's notes.
+     - ``Refine.SplitCentreTakesTheAxisFromTheNominalShape``; the notes in ``reports/KIT_tt_025C.txt``
+   * - C4
+     - The cache key held the ``osdi`` line of SG13G2's PSP model but not the file's content, and none of the acceptance rules, so a new model binary or a stricter parser reused old results.
+     - medium
+     - The key holds the SHA-256 of every ``osdi`` file and a version string of the session rules.
+     - ``Session.CacheKeyFollowsOsdiFiles``

@@ -143,7 +143,7 @@ A session is one ngspice process that runs splits of one cell at one corner in `
    * - ``{control}``
      - the control text of every split that runs
 
-The deck holds ``.option seed=1 noinit`` and ``set num_threads=1``. Ecmis writes ``.spiceinit`` with ``set num_threads=1``, ``set norefvalue``, ``set numdgt=10`` and the kit's ``spiceinit`` lines, and runs ``stdbuf -o0 -e0 ngspice -b`` so that stdout and stderr lines arrive in order, each tagged with its stream. The control text of one split is shown below for sky130 a21oi_1.
+The deck holds ``.option seed=1 noinit`` and ``set num_threads=1``. Ecmis writes ``.spiceinit`` with ``set num_threads=1``, ``set norefvalue``, ``set numdgt=10`` and the kit's ``spiceinit`` lines, and runs ``stdbuf -o0 -e0 ngspice -b`` with stdout and stderr on two pipes. The reader receives the two streams in no fixed order, so each stream is placed by markers of its own. ``echo`` writes the split and point markers to stdout, and ``shell sh mark.sh`` writes the split markers to stderr, so a stderr line is placed in its split but not in its point. A failed measurement is placed in its point by its stdout line ("meas ... failed!"), and its stderr companion ("Error: measure NAME") is accepted in the same split. The control text of one split is shown below for sky130 a21oi_1.
 
 .. code-block:: text
 
@@ -177,22 +177,22 @@ ngspice hides several failures behind exit status 0, so every line of the output
      - the point is accepted
    * - a read-back missing or different
      - the point gets no value
-   * - "Error: measure NAME" or "meas ... failed!" inside a point, or a measurement missing or repeated
+   * - "meas ... failed!" on stdout inside a point, or a measurement missing or repeated
      - the point gets no value and is run again in a longer window
-   * - any other stderr line inside a point
-     - the split fails
-   * - a stderr line in a split but outside a point (``alterparam``, ``reset``)
-     - the split fails, and the splits after it run in a new session
+   * - "Error: measure NAME" on stderr in a split, one for each failed measurement of the split
+     - no further failure
+   * - any other stderr line in a split
+     - the split fails, and the splits after it run in a new session, because a failed ``reset`` leaves ngspice running the old circuit
    * - a stderr line before the first split
      - the first split fails, and the others run in a new session
    * - no ``@@done`` line, because ngspice stopped
      - the split fails, and the splits after it run in a new session
-   * - "Note: Starting dynamic gmin stepping" directly followed by "Note: Dynamic gmin stepping completed"
+   * - "Note: Starting dynamic gmin stepping" directly followed on stderr by "Note: Dynamic gmin stepping completed"
      - no failure (a start without its completion is an ordinary stderr line)
 
 A run may start a new session at most twice. Splits still waiting after that fail with "no session left after 2 restarts".
 
-A split that finishes is cached in ``build/cache`` under the SHA-256 of the ngspice version line, the ``.spiceinit`` lines, the shared deck, the path and SHA-256 of every model file it reads (following ``.include`` and ``.lib FILE SECTION`` lines down), and the split's control text. A split that changes reruns alone. A failed split is never cached, and an unreadable cache file is deleted and its split run again.
+A split that finishes is cached in ``build/cache`` under the SHA-256 of a version string of these session rules, the ngspice version line, the ``.spiceinit`` lines and the content of every ``osdi`` file they load, the shared deck, the path and SHA-256 of every model file it reads (following ``.include`` and ``.lib FILE SECTION`` lines down), and the split's control text. A split that changes reruns alone. A failed split is never cached, and an unreadable cache file is deleted and its split run again.
 
 Points that failed on a measurement run again after the splits, in a block ``SPLIT_window1`` whose time after the ramp start is four times longer, and then in ``SPLIT_window2`` at sixteen times. A point that still fails has no value, and its reason ends in "(window 2)".
 
@@ -212,16 +212,16 @@ charge          integral of the switching input source's current over the whole 
 capacitance     mean of abs(charge) / VDD over the events where the pin rises (or falls)
 ==============  =============================================================================
 
-Thresholds are the header's percentages of VDD, taken for the edge in question. Charge is measured at one point per event, at the grid slew nearest 50 ps by ratio and at the smallest load. ``rise_capacitance`` and ``fall_capacitance`` are written apart, and ``capacitance`` is their mean.
+Thresholds are the header's percentages of VDD, taken for the edge in question. Charge is measured at one point per event, at the grid slew nearest 50 ps by ratio and at the smallest load. The capacitance of an edge needs the charge of every event of that edge, and is kept when another point of the event failed. ``rise_capacitance`` and ``fall_capacitance`` are written apart, and ``capacitance`` is their mean.
 
 An arc is one input, one output and one output edge, and its side states give one table each. The library takes, at every point, the largest value over the side states, delay and transition apart, because no ``when`` condition is written and the arc must hold the slowest side state. The timing sense is ``positive_unate`` or ``negative_unate`` when every event of the pin pair agrees, and ``non_unate`` otherwise.
 
-An arc with a point without a value, in any side state, is left out. An arc left out of a split or of its mirror is left out of both colorings of that library, so the two libraries of an offset lose it together. A split that failed leaves the cell out of its library, and an input without a capacitance leaves its variant out. Each of these is written to ``CORNER.missing``.
+An arc with a point without a value, in any side state, is left out. An arc left out of a split or of its mirror is left out of both colorings of that library, so the two libraries of an offset lose it together. A split that failed, or an input without a capacitance in either split of an offset, leaves the cell out of both libraries of that offset in both colorings. A corner with no cell left gets no library. Each of these, and every arc left out, is written to ``CORNER.missing``.
 
 Grid refinement
 ---------------
 
-The grid starts from the kit. It is ``index_1`` and ``index_2`` of the first ``cell_rise`` or ``cell_fall`` table of the cell's first output in the kit's ``header_lib``, converted to seconds and farads. Before the splits run, each cell runs the nominal split on the grid, at the midpoint of every slew interval and every load interval, and at the centre of every grid cell. For the delay and transition of every event, the linear interpolation at each midpoint (the mean of the four corners at a centre) is compared with the direct run. An interval whose interpolation misses by more than 2.5% of the direct value or 1 ps, whichever is larger, is split at its midpoint. This is half of signoff's arc bound. At a centre that misses, the axis that bends more is split, and both are split on a tie. Refinement runs at most three rounds, so the points that the third round adds are not checked again. A round that fails keeps the grid it started with and leaves a note.
+The grid starts from the kit. It is ``index_1`` and ``index_2`` of the first ``cell_rise`` or ``cell_fall`` table of the cell's first output in the kit's ``header_lib``, converted to seconds and farads. Before the splits run, each cell runs the nominal split on the grid, at the midpoint of every slew interval and every load interval, and at the centre of every grid cell, and the two 12% splits on the grid and at every centre. For the delay and transition of every event, the linear interpolation at each midpoint (the mean of the four corners at a centre) is compared with the direct run. An interval whose interpolation misses by more than 2.5% of the direct value or 1 ps, whichever is larger, is split at its midpoint. This is half of signoff's arc bound. At a centre that misses, the axis that bends more in the nominal runs along the axes is split, and both are split on a tie. Refinement runs at most four rounds, and a fifth round only checks the last grid. A note says whether the last check found every interval within the bound or how many intervals still miss it. A round that fails keeps the grid it started with and leaves a note.
 
 The current build (``build/char/KIT/tt_025C/CELL/summary.json``) ended with these grids.
 

@@ -138,11 +138,19 @@ int command_characterise(const std::vector<std::string>& args)
 {
     auto options = parse_options(args);
     if (options.words.size() != 3)
-        throw Error("usage: ecmis characterise KIT CELL CORNER [--splits a,b] [--build DIR]");
+        throw Error("usage: ecmis characterise KIT CELL CORNER [--splits a,b] [--grid-from SPLIT] [--build DIR]");
     fs::path build = build_folder(options);
     CellJob job = cell_job(options.words[0], options.words[1], options.words[2], build);
     if (options.named.count("splits"))
         job.splits = comma_list(options.named["splits"]);
+    // the grid of an earlier run, so that only the named splits are made again
+    if (options.named.count("grid-from")) {
+        auto earlier = nlohmann::json::parse(read_text(build / "char" / job.kit.name / job.corner.name / job.cell.short_name /
+                                                       (options.named["grid-from"] + ".json")));
+        job.grid.slews = earlier.at("slews").get<std::vector<double>>();
+        job.grid.loads = earlier.at("loads").get<std::vector<double>>();
+        job.refine = false;
+    }
     auto outcome = characterise(job);
 
     json summary = {{"cell", job.cell.name}, {"corner", job.corner.name}, {"splits", job.splits},
