@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it, each hunting one kind of failure with concrete cases on the machine's kits and tools. A second review of the plan added five cases. The changes made while the first cells were built were reviewed the same way, and their rows follow the plan's. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet says so and has a row in ``signoff/pending``.
+Before any design work, readers who had no part in the plan each hunted one kind of failure in it with concrete cases on the machine's kits and tools. A second reading of the plan added five cases. The changes made while the first cells were built were then worked through by one more reader who had no part in them, and their rows follow the plan's. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet says so and has a row in ``signoff/pending``.
 
-First review of the plan
-------------------------
+First reading of the plan
+-------------------------
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ First review of the plan
      - Devices are matched by their connections anchored on the ports, width per finger, and netgen's comparison must report a unique match.
      - ``Sg13g2Groups.Nand2FingersInOneDevice``, ``Sg13g2Groups.A21oiThreeShapes``, ``Sg13g2Groups.FingerWidthMismatchStops``
    * - R3
-     - The held-out prediction interpolated the nominal delay itself and missed by 17.6% at one a21oi_1 point before any length change.
+     - The unseen-split prediction interpolated the nominal delay itself and missed by 17.6% at one a21oi_1 point before any length change.
      - high
      - The prediction adds the fitted change to a direct nominal run at the unseen point.
      - not built yet (``ecmis:checks:unseen_split_prediction``)
@@ -61,13 +61,13 @@ First review of the plan
      - A failed arc leaves both libraries of its offset; the worse-of-two script fails on warning 1111 or a one-sided path.
      - ``Jobs.ArcMissingFromOneSplitLeavesBoth``, ``Jobs.CellTablesNameMissingArcs``; the script is not built yet (``ecmis:checks:worse_of_two``)
    * - R10
-     - ngspice hides failures with exit status 0: a failed reset reruns the old circuit, an unknown ``alterparam`` is skipped, and errors and markers arrive out of order.
+     - ngspice hides failures with exit status 0: a failed reset reruns the old circuit, an unknown ``alterparam`` is ignored, and errors and markers arrive out of order.
      - high
      - A read-back source per device in every point, any unexplained stderr line fails the split, a failed reset restarts the session, and vectors are destroyed after each point's measurements.
      - ``Session.FailedResetThenGoodSplit``, ``Session.UnknownParameterGivesNoValue``, ``Session.FailedMeasurementGivesNoValueToThatPointOnly``, ``Session.ReadBackMismatchRejectsThePoint``, ``Session.StderrLineInPointFailsTheSplit`` on ``tests/cases/session``
 
-Second review of the plan
--------------------------
+Second reading of the plan
+--------------------------
 
 These cases were found by reading the plan. None of the parts they concern is built yet, so each rule below is the one the part must keep, and each case stands in ``signoff/pending``.
 
@@ -81,7 +81,7 @@ These cases were found by reading the plan. None of the parts they concern is bu
      - Fix
      - Covered by
    * - S1
-     - A 60 ps arc whose delay moves 2.4 ps under a 4% single-device move passes the 5% held-out bound with a fitted change of zero, and pair tables have no finite-difference or held-out check.
+     - A 60 ps arc whose delay moves 2.4 ps under a 4% single-device move passes the 5% unseen-split bound with a fitted change of zero, and pair tables have no finite-difference or unseen-split check.
      - high
      - Bound the predicted change against the simulated change at unseen points and in playback, and run the finite-difference check on pair tables too.
      - not built yet (``ecmis:checks:predicted_change``, ``ecmis:checks:finite_differences``)
@@ -109,7 +109,7 @@ These cases were found by reading the plan. None of the parts they concern is bu
 Changes made while building the first cells
 -------------------------------------------
 
-The rows B1 to B4 were found while building. The changes were then reviewed by a reader who had no part in them and who worked cases through them on this machine, and the rows C1 to C4 are that review's faults.
+The rows B1 to B4 were found while building. A reader who had no part in the changes then worked cases through seven of them on this machine (grid refinement, session error rules, window retries, golden netlists, capacitance, both colorings per library, and the cache key), and the rows C1 to C4 are the faults found.
 
 .. list-table::
    :header-rows: 1

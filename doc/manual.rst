@@ -165,7 +165,7 @@ The deck holds ``.option seed=1 noinit`` and ``set num_threads=1``. Ecmis writes
    ...
    echo @@done g1l_12
 
-ngspice hides several failures behind exit status 0, so every line of the output is judged. A read-back shows the length that the point actually ran with, which catches an ``alterparam`` that was skipped and a ``reset`` that failed and left the old circuit running.
+ngspice hides several failures behind exit status 0, so every line of the output is judged. A read-back shows the length that the point actually ran with, which catches an ``alterparam`` that ngspice ignored and a ``reset`` that failed and left the old circuit running.
 
 .. list-table::
    :header-rows: 1

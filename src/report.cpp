@@ -117,7 +117,7 @@ std::string commit_of(const fs::path& root)
 {
     fs::path scratch = fs::temp_directory_path() / ("ecmis_report_git_" + std::to_string(getpid()));
     auto head = run_command({"git", "-C", fs::absolute(root).string(), "rev-parse", "--short", "HEAD"}, scratch);
-    auto status = run_command({"git", "-C", fs::absolute(root).string(), "status", "--porcelain"}, scratch);
+    auto status = run_command({"git", "-C", fs::absolute(root).string(), "status", "--porcelain", "--untracked-files=no"}, scratch);
     fs::remove_all(scratch);
     if (head.status != 0 || trim(head.out).empty())
         throw Error("git rev-parse failed in " + root.string() + ": " + trim(head.err));
