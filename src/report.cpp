@@ -111,14 +111,10 @@ int core_count()
     return static_cast<int>(std::thread::hardware_concurrency());
 }
 
-// git runs in a scratch folder because run_command leaves its output files in the folder it runs in,
-// and inside the work tree they would show as changes
 std::string commit_of(const fs::path& root)
 {
-    fs::path scratch = fs::temp_directory_path() / ("ecmis_report_git_" + std::to_string(getpid()));
-    auto head = run_command({"git", "-C", fs::absolute(root).string(), "rev-parse", "--short", "HEAD"}, scratch);
-    auto status = run_command({"git", "-C", fs::absolute(root).string(), "status", "--porcelain", "--untracked-files=no"}, scratch);
-    fs::remove_all(scratch);
+    auto head = run_command({"git", "rev-parse", "--short", "HEAD"}, root);
+    auto status = run_command({"git", "status", "--porcelain", "--untracked-files=no"}, root);
     if (head.status != 0 || trim(head.out).empty())
         throw Error("git rev-parse failed in " + root.string() + ": " + trim(head.err));
     if (status.status != 0)

@@ -3,13 +3,9 @@
 #include <nlohmann/json.hpp>
 
 #include <cmath>
-#include <fcntl.h>
-#include <poll.h>
 #include <regex>
 #include <set>
 #include <sstream>
-#include <sys/wait.h>
-#include <unistd.h>
 
 namespace ecmis {
 
@@ -150,70 +146,6 @@ std::string cache_key(const SessionSetup& setup, const Block& block, const std::
     }
     text += setup.shared + "\n" + included_text(setup.included) + "\n" + block_control(block, setup.readbacks);
     return sha256_hex(text);
-}
-
-std::vector<std::pair<char, std::string>> run_tagged(const std::vector<std::string>& argv, const fs::path& folder, int& status)
-{
-    int out_pipe[2], err_pipe[2];
-    if (pipe(out_pipe) != 0 || pipe(err_pipe) != 0)
-        throw Error("pipe failed");
-    fs::create_directories(folder);
-    pid_t pid = fork();
-    if (pid < 0)
-        throw Error("fork failed for " + argv[0]);
-    if (pid == 0) {
-        if (chdir(folder.c_str()) != 0)
-            _exit(127);
-        int nothing = open("/dev/null", O_RDONLY);
-        dup2(nothing, 0);
-        dup2(out_pipe[1], 1);
-        dup2(err_pipe[1], 2);
-        close(out_pipe[0]);
-        close(err_pipe[0]);
-        std::vector<char*> words;
-        for (const auto& word : argv)
-            words.push_back(const_cast<char*>(word.c_str()));
-        words.push_back(nullptr);
-        execvp(words[0], words.data());
-        _exit(127);
-    }
-    close(out_pipe[1]);
-    close(err_pipe[1]);
-    std::vector<std::pair<char, std::string>> lines;
-    std::string partial[2];
-    pollfd watched[2] = {{out_pipe[0], POLLIN, 0}, {err_pipe[0], POLLIN, 0}};
-    int open_count = 2;
-    char buffer[65536];
-    while (open_count > 0) {
-        if (poll(watched, 2, -1) < 0)
-            break;
-        for (int k = 0; k < 2; ++k) {
-            if (watched[k].fd < 0 || !(watched[k].revents & (POLLIN | POLLHUP | POLLERR)))
-                continue;
-            ssize_t count = read(watched[k].fd, buffer, sizeof buffer);
-            if (count <= 0) {
-                close(watched[k].fd);
-                watched[k].fd = -1;
-                --open_count;
-                continue;
-            }
-            partial[k].append(buffer, count);
-            size_t end;
-            while ((end = partial[k].find('\n')) != std::string::npos) {
-                lines.emplace_back(k == 0 ? 'o' : 'e', partial[k].substr(0, end));
-                partial[k].erase(0, end + 1);
-            }
-        }
-    }
-    for (int k = 0; k < 2; ++k)
-        if (!partial[k].empty())
-            lines.emplace_back(k == 0 ? 'o' : 'e', partial[k]);
-    int raw = 0;
-    waitpid(pid, &raw, 0);
-    status = WIFEXITED(raw) ? WEXITSTATUS(raw) : 128 + WTERMSIG(raw);
-    if (status == 127 && lines.empty())
-        throw Error("cannot run " + argv[0] + " (not installed or not on PATH)");
-    return lines;
 }
 
 std::vector<BlockResult> parse_session(const std::vector<std::pair<char, std::string>>& lines, const std::vector<Block>& blocks,

@@ -75,7 +75,4 @@ std::vector<BlockResult> run_blocks(const SessionSetup& setup, const std::vector
 
 std::string ngspice_version();
 
-// stdout and stderr of a command in the order they arrived, each line tagged 'o' or 'e'
-std::vector<std::pair<char, std::string>> run_tagged(const std::vector<std::string>& argv, const fs::path& folder, int& status);
-
 }

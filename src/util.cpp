@@ -8,6 +8,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fcntl.h>
+#include <poll.h>
 #include <fstream>
 #include <iomanip>
 #include <regex>
@@ -143,27 +144,27 @@ std::string format_number(double value, int digits)
     return text.str();
 }
 
-Outcome run_command(const std::vector<std::string>& argv, const fs::path& folder,
-                    const std::map<std::string, std::string>& environment)
+std::vector<std::pair<char, std::string>> run_tagged(const std::vector<std::string>& argv, const fs::path& folder, int& status,
+                                                     const std::map<std::string, std::string>& environment)
 {
+    int out_pipe[2], err_pipe[2];
     if (argv.empty())
         throw Error("empty command");
+    if (pipe(out_pipe) != 0 || pipe(err_pipe) != 0)
+        throw Error("pipe failed");
     fs::create_directories(folder);
-    fs::path out_file = folder / ".command.out", err_file = folder / ".command.err";
     pid_t pid = fork();
     if (pid < 0)
         throw Error("fork failed for " + argv[0]);
     if (pid == 0) {
         if (chdir(folder.c_str()) != 0)
             _exit(127);
-        int out = open(out_file.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-        int err = open(err_file.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
         int nothing = open("/dev/null", O_RDONLY);
-        if (out < 0 || err < 0 || nothing < 0)
-            _exit(127);
         dup2(nothing, 0);
-        dup2(out, 1);
-        dup2(err, 2);
+        dup2(out_pipe[1], 1);
+        dup2(err_pipe[1], 2);
+        close(out_pipe[0]);
+        close(err_pipe[0]);
         for (const auto& [key, value] : environment)
             setenv(key.c_str(), value.c_str(), 1);
         std::vector<char*> words;
@@ -173,16 +174,51 @@ Outcome run_command(const std::vector<std::string>& argv, const fs::path& folder
         execvp(words[0], words.data());
         _exit(127);
     }
-    int status = 0;
-    waitpid(pid, &status, 0);
-    Outcome outcome;
-    outcome.status = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
-    outcome.out = read_text(out_file);
-    outcome.err = read_text(err_file);
-    fs::remove(out_file);
-    fs::remove(err_file);
-    if (outcome.status == 127 && outcome.out.empty() && outcome.err.empty())
+    close(out_pipe[1]);
+    close(err_pipe[1]);
+    std::vector<std::pair<char, std::string>> lines;
+    std::string partial[2];
+    pollfd watched[2] = {{out_pipe[0], POLLIN, 0}, {err_pipe[0], POLLIN, 0}};
+    int open_count = 2;
+    char buffer[65536];
+    while (open_count > 0) {
+        if (poll(watched, 2, -1) < 0)
+            break;
+        for (int k = 0; k < 2; ++k) {
+            if (watched[k].fd < 0 || !(watched[k].revents & (POLLIN | POLLHUP | POLLERR)))
+                continue;
+            ssize_t count = read(watched[k].fd, buffer, sizeof buffer);
+            if (count <= 0) {
+                close(watched[k].fd);
+                watched[k].fd = -1;
+                --open_count;
+                continue;
+            }
+            partial[k].append(buffer, count);
+            size_t end;
+            while ((end = partial[k].find('\n')) != std::string::npos) {
+                lines.emplace_back(k == 0 ? 'o' : 'e', partial[k].substr(0, end));
+                partial[k].erase(0, end + 1);
+            }
+        }
+    }
+    for (int k = 0; k < 2; ++k)
+        if (!partial[k].empty())
+            lines.emplace_back(k == 0 ? 'o' : 'e', partial[k]);
+    int raw = 0;
+    waitpid(pid, &raw, 0);
+    status = WIFEXITED(raw) ? WEXITSTATUS(raw) : 128 + WTERMSIG(raw);
+    if (status == 127 && lines.empty())
         throw Error("cannot run " + argv[0] + " (not installed or not on PATH)");
+    return lines;
+}
+
+Outcome run_command(const std::vector<std::string>& argv, const fs::path& folder,
+                    const std::map<std::string, std::string>& environment)
+{
+    Outcome outcome;
+    for (const auto& [stream, line] : run_tagged(argv, folder, outcome.status, environment))
+        (stream == 'o' ? outcome.out : outcome.err) += line + "\n";
     return outcome;
 }
 

@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <map>
+#include <utility>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -33,7 +34,12 @@ struct Outcome {
     std::string err;
 };
 
-// argv[0] is looked up on PATH; output goes to files so that nothing is lost on a full pipe
+// stdout and stderr of a command, each line tagged 'o' or 'e'; the two streams are read as they come,
+// so their lines are in order within a stream but not across the two
+std::vector<std::pair<char, std::string>> run_tagged(const std::vector<std::string>& argv, const fs::path& folder, int& status,
+                                                     const std::map<std::string, std::string>& environment = {});
+
+// argv[0] is looked up on PATH
 Outcome run_command(const std::vector<std::string>& argv, const fs::path& folder,
                     const std::map<std::string, std::string>& environment = {});
 

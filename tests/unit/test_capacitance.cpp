@@ -1,5 +1,7 @@
 #include "characterise.hpp"
 
+#include "helpers.hpp"
+
 #include <gtest/gtest.h>
 
 #include <chrono>
@@ -80,21 +82,10 @@ double swing_average(const std::vector<BiasPoint>& points, double vdd)
 
 fs::path scratch(const std::string& name)
 {
-    fs::path folder = fs::temp_directory_path() / ("ecmis_capacitance_" + name + "_" + std::to_string(getpid()));
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
+    return ecmis::testing::scratch_folder("capacitance", name);
 }
 
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "";
-}
+using ecmis::testing::error_of;
 
 // input admittance at bias points across the swing, with the output at its operating point and loaded
 double small_signal_capacitance(const Kit& kit, const Corner& corner, double load, const fs::path& folder)

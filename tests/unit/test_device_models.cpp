@@ -1,6 +1,8 @@
 #include "device_models.hpp"
 #include "netlist.hpp"
 
+#include "helpers.hpp"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -38,21 +40,10 @@ const std::string small_library =
 
 fs::path scratch(const std::string& name)
 {
-    fs::path folder = fs::temp_directory_path() / ("ecmis_device_models_" + name + "_" + std::to_string(getpid()));
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
+    return ecmis::testing::scratch_folder("device_models", name);
 }
 
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "";
-}
+using ecmis::testing::error_of;
 
 int count(const std::string& text, const std::string& part)
 {

@@ -1,6 +1,8 @@
 #include "lef.hpp"
 #include "liberty.hpp"
 
+#include "helpers.hpp"
+
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -34,21 +36,10 @@ fs::path sg13g2_lef()
 
 fs::path scratch(const std::string& name)
 {
-    fs::path folder = fs::temp_directory_path() / ("ecmis_liberty_" + name);
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
+    return ecmis::testing::scratch_folder("liberty", name);
 }
 
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "";
-}
+using ecmis::testing::error_of;
 
 bool on_path(const std::string& program)
 {

@@ -1,5 +1,7 @@
 #include "report.hpp"
 
+#include "helpers.hpp"
+
 #include <gtest/gtest.h>
 
 #include <functional>
@@ -22,15 +24,7 @@ fs::path flow_copy(const std::string& name)
     return folder;
 }
 
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "";
-}
+using ecmis::testing::error_of;
 
 ReferenceEntry entry(const std::string& table, double error_pct)
 {

@@ -1,0 +1,31 @@
+#pragma once
+
+#include "util.hpp"
+
+#include <functional>
+#include <string>
+#include <unistd.h>
+
+namespace ecmis::testing {
+
+// an empty folder of the test's own under the system's temporary folder
+inline fs::path scratch_folder(const std::string& prefix, const std::string& name)
+{
+    fs::path folder = fs::temp_directory_path() / ("ecmis_" + prefix + "_" + name + "_" + std::to_string(getpid()));
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    return folder;
+}
+
+// the message of the Error that action throws, or empty when it throws none
+inline std::string error_of(const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "";
+}
+
+}
