@@ -223,7 +223,7 @@ Grid refinement
 
 The grid starts from the kit. It is ``index_1`` and ``index_2`` of the first ``cell_rise`` or ``cell_fall`` table of the cell's first output in the kit's ``header_lib``, converted to seconds and farads. Before the splits run, each cell runs the nominal split on the grid, at the midpoint of every slew interval and every load interval, and at the centre of every grid cell, and the two 12% splits on the grid and at every centre. For the delay and transition of every event, the linear interpolation at each midpoint (the mean of the four corners at a centre) is compared with the direct run. An interval whose interpolation misses by more than 2.5% of the direct value or 1 ps, whichever is larger, is split at its midpoint. This is half of signoff's arc bound. At a centre that misses, the axis that bends more in the nominal runs along the axes is split, and both are split on a tie. Refinement runs at most four rounds, and a fifth round only checks the last grid. A note says whether the last check found every interval within the bound or how many intervals still miss it. A round that fails keeps the grid it started with and leaves a note.
 
-The current build (``build/char/KIT/tt_025C/CELL/summary.json``) ended with these grids.
+The CI run of commit dacf917 ended with these grids (``reports/KIT_tt_025C.txt``).
 
 =======  ========  ===============  ================
 Kit      Cell      slews x loads    points a split
@@ -231,9 +231,9 @@ Kit      Cell      slews x loads    points a split
 sky130   a21oi_1   13 x 12          1560
 sky130   inv_1     12 x 16          384
 sky130   buf_1     9 x 7            126
-sg13g2   nand2_2   13 x 10          520
-sg13g2   inv_1     13 x 10          260
-sg13g2   buf_1     8 x 10           160
+sg13g2   nand2_2   13 x 11          572
+sg13g2   inv_1     13 x 11          286
+sg13g2   buf_1     10 x 10          200
 =======  ========  ===============  ================
 
 Liberty writer
@@ -356,7 +356,7 @@ Sign-off
 
 signoff reads every library with OpenSTA and Yosys and runs each cell's logic. Its arcs check simulates the golden netlists in ngspice and requires every delay and slew table to be within 5% or 2 ps of its run at a grid point, at a point between grid points and at any sharp bend, for the slowest side state. Pin capacitance, taken as charge over swing, must be within a factor of 1.35. Its reference check bounds the median error of delays and slews against the kit's tables of the same corner at 10% for an extracted netlist (sky130) and 25% for a plain one (SG13G2), and the split corners are held to the same bound. These bounds are signoff's own (``signoff help models`` and ``signoff help limits``). The last line of a run is its verdict, and only ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that all that failed stands in ``signoff/pending``.
 
-The planted fault ``tests/faults/pullup_other_group.patch`` puts the pull-up that B1 drives in sky130 a21oi_1 into the other group, in the session's split assignment only. signoff applies it in a copy of the project and runs ``make fault-pullup``, which characterises only the g1l_12 and g1s_12 splits of a21oi_1 and writes only the two 12% sky130 libraries. The fault must fail ``arcs:sky130_fd_sc_hd__a21oi_1/tt_025C_g1l_12/delay/B1-Y/rise``. In the last faults run (``build/signoff/sky130/report.json``) it was caught there with 115.6 ps in the table against 125.2 ps from ngspice (-7.6%, 6.26 ps allowed) at 53.13 ps slew and 2.647 fF.
+The planted fault ``tests/faults/pullup_other_group.patch`` puts the pull-up that B1 drives in sky130 a21oi_1 into the other group, in the session's split assignment only. signoff applies it in a copy of the project and runs ``make fault-pullup``, which characterises only the g1l_12 and g1s_12 splits of a21oi_1 and writes only the two 12% sky130 libraries. The fault must fail ``arcs:sky130_fd_sc_hd__a21oi_1/tt_025C_g1l_12/delay/B1-Y/rise``. In the CI run of commit dacf917 (``reports/sky130_tt_025C.txt``) it was caught there with 115.6 ps in the table against 125.2 ps from ngspice (-7.6%, 6.26 ps allowed) at 53.13 ps slew and 2.647 fF.
 
 ``signoff/pending`` holds one row per open item with its reason. Rows keyed ``sky130:`` or ``sg13g2:`` are judged by signoff under that configuration, and none stands now. Rows keyed ``ecmis:`` are the project's own. They name every part of the requirements that is not built yet (cells, corners, sweeps, models, checks and a second fault), and this manual does not describe those parts. A delay, slew or median that signoff judges is never pending, and ``make test`` enforces this.
 
@@ -384,4 +384,4 @@ Reports
 
 The median over a corner's delays and slews must agree with signoff's ``kit_median_error`` figure within 0.01 points, or the report stops because the table was read wrong. When signoff's report was made from libraries that have changed since, the comparison and the verdict are left out. ``.ci/run`` passes the CI wall time in ``ECMIS_CI_SECONDS``, and the report then adds it with the core count.
 
-``ecmis rates`` measures the cost of a session. ``reports/rates_sky130_a21oi_1.txt`` gives, for sky130 a21oi_1 at tt_025C with ngspice-45, 6.05 s for loading the models with the first reset, 0.24 s for each ``alterparam`` and ``reset``, and 0.0179 to 0.0269 s for one transient at the grid's extreme slews and loads.
+``ecmis rates`` measures the cost of a session. ``reports/rates_sky130_a21oi_1.txt`` holds its last run for sky130 a21oi_1 at tt_025C, with its run id, and ``doc/budget.rst`` restates the plan's budget from it.
