@@ -90,7 +90,7 @@ unit: $(ECMIS)
 test: unit signoff yosys-map
 	$(ECMIS) report --kits $(subst $(space),$(comma),$(KITS)) --corners $(subst $(space),$(comma),$(BASE_CORNERS))
 	@echo "signoff/pending:"; cat signoff/pending
-	@! grep -nE '^[^#[:space:]]+:(reference|arcs)([:[:space:]]|$$)' signoff/pending
+	bash scripts/accuracy-rows.sh signoff/pending
 
 # the build of the planted fault: only the two 12% split corners of sky130 a21oi_1 are made again
 fault-pullup:

@@ -64,7 +64,7 @@ First reading of the plan
      - ngspice hides failures with exit status 0: a failed reset reruns the old circuit, an unknown ``alterparam`` is ignored, and errors and markers arrive out of order.
      - high
      - A read-back source per device in every point, any unexplained stderr line fails the split, a failed reset restarts the session, and vectors are destroyed after each point's measurements.
-     - ``Session.FailedResetThenGoodSplit``, ``Session.UnknownParameterGivesNoValue``, ``Session.FailedMeasurementGivesNoValueToThatPointOnly``, ``Session.ReadBackMismatchRejectsThePoint``, ``Session.StderrLineInPointFailsTheSplit`` on ``tests/cases/session``
+     - ``Session.FailedResetThenGoodSplit``, ``Session.UnknownParameterGivesNoValue``, ``Session.FailedMeasurementGivesNoValueToThatPointOnly``, ``Session.ReadBackMismatchRejectsThePoint``, ``Session.StderrLineInSplitFailsTheSplit`` on ``tests/cases/session``
 
 Second reading of the plan
 --------------------------
@@ -109,7 +109,7 @@ These cases were found by reading the plan. None of the parts they concern is bu
 Changes made while building the first cells
 -------------------------------------------
 
-The rows B1 to B4 were found while building. A reader who had no part in the changes then worked cases through seven of them on this machine (grid refinement, session error rules, window retries, golden netlists, capacitance, both colorings per library, and the cache key), and the rows C1 to C4 are the faults found.
+The rows B1 to B5 were found while building. A reader who had no part in the changes then worked cases through seven of them on this machine (grid refinement, session error rules, window retries, golden netlists, capacitance, both colorings per library, and the cache key), and the rows C1 to C4 are the faults found.
 
 .. list-table::
    :header-rows: 1
@@ -140,6 +140,11 @@ The rows B1 to B4 were found while building. A reader who had no part in the cha
      - medium
      - None until a two-input sky130 cell is built (nand3_2 and nor2_8 are in the first release). Each failing library stands in ``signoff/pending`` and is checked to fail still.
      - ``make yosys-map`` with ``scripts/listed.sh``; ``scripts.listed_and_map``
+   * - B5
+     - ngspice's exit status was not read, so a session that printed every marker and then exited with an error kept and cached its results.
+     - medium
+     - A session with a non-zero exit status fails its first split, and the splits after it run in a new session.
+     - ``Session.ErrorExitStatusFailsTheSplits``
    * - C1
      - Two pipes do not keep stdout and stderr in order. With p1's measurement failing and p2 healthy, 79 of 200 runs placed the stderr line in p2 and failed it, and 1 of 100 runs with two splits failed a whole split and restarted the session.
      - high

@@ -187,6 +187,8 @@ ngspice hides several failures behind exit status 0, so every line of the output
      - the first split fails, and the others run in a new session
    * - no ``@@done`` line, because ngspice stopped
      - the split fails, and the splits after it run in a new session
+   * - ngspice exits with a non-zero status
+     - the first split of the session fails, and the splits after it run in a new session
    * - "Note: Starting dynamic gmin stepping" directly followed on stderr by "Note: Dynamic gmin stepping completed"
      - no failure (a start without its completion is an ordinary stderr line)
 

@@ -210,9 +210,15 @@ int command_liberty(const std::vector<std::string>& args)
     auto cells = comma_list(options.named["cells"]);
 
     std::map<std::string, std::map<std::string, json>> results;
+    std::map<std::string, std::vector<std::string>> pg_pins;
+    std::map<std::string, double> areas;
     for (const auto& name : cells) {
         const auto& spec = kit.cell(name);
-        add_pg_pins(header, read_pg_pins(expand(kit.header_lib), expand(kit.lef), spec.name));
+        auto pins = read_pg_pins(expand(kit.header_lib), expand(kit.lef), spec.name);
+        add_pg_pins(header, pins);
+        for (const auto& pin : pins)
+            pg_pins[name].push_back(pin.name);
+        areas[name] = lef_area(expand(kit.lef), spec.name);
         for (const auto& split : split_names()) {
             fs::path file = build / "char" / kit.name / base / spec.short_name / (split + ".json");
             if (!fs::exists(file))
@@ -251,9 +257,8 @@ int command_liberty(const std::vector<std::string>& args)
             for (const auto& gone : keep_shared_arcs(variants[0], variants[1]))
                 missing.push_back(gone + ": left out of both libraries of the offset");
             for (auto& variant : variants) {
-                variant.area = lef_area(expand(kit.lef), spec.name);
-                for (const auto& pin : read_pg_pins(expand(kit.header_lib), expand(kit.lef), spec.name))
-                    variant.pg_pins.push_back(pin.name);
+                variant.area = areas[name];
+                variant.pg_pins = pg_pins[name];
                 written.push_back(variant);
             }
         }

@@ -82,7 +82,7 @@ std::string included_text(const std::vector<fs::path>& files)
 
 }
 
-constexpr const char* session_rules = "ecmis session rules 2";
+constexpr const char* session_rules = "ecmis session rules 3";
 
 std::string block_control(const Block& block, const std::vector<std::string>& readbacks)
 {
@@ -363,6 +363,9 @@ std::vector<BlockResult> run_blocks(const SessionSetup& setup, const std::vector
         write_text(folder / ("session" + std::to_string(starts - 1) + ".log"), log);
 
         auto parsed = parse_session(lines, batch, setup.readbacks);
+        // a session that exits with an error may have printed anything, so its first split fails and the rest run again
+        if (status != 0 && parsed[0].ok)
+            parsed[0] = {batch[0].split, false, "ngspice exited with status " + std::to_string(status), false, {}};
         std::vector<size_t> again;
         bool broken = false;
         for (size_t b = 0; b < batch.size(); ++b) {

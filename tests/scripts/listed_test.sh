@@ -34,5 +34,13 @@ printf 'library (x) {\n  cell (' > "$work/garbled.lib"
 expect fail bash "$root/yosys/map.sh" "$work/garbled.lib"
 expect fail bash "$root/yosys/map.sh"
 
-echo "$((9 - failures)) passed, $failures failed"
+printf 'ecmis:checks:x  not built yet\n# sky130:arcs:y  a comment\n' > "$work/clean_pending"
+expect pass bash "$root/scripts/accuracy-rows.sh" "$work/clean_pending"
+printf 'sky130:reference:tt_025C/extracted  a miss\n' > "$work/reference_pending"
+expect fail bash "$root/scripts/accuracy-rows.sh" "$work/reference_pending"
+printf 'sg13g2:arcs  a miss\n' > "$work/arcs_pending"
+expect fail bash "$root/scripts/accuracy-rows.sh" "$work/arcs_pending"
+expect fail bash "$root/scripts/accuracy-rows.sh" "$work/nokit_pending"
+
+echo "$((13 - failures)) passed, $failures failed"
 [ $failures -eq 0 ]

@@ -184,3 +184,24 @@ TEST(Session, CacheKeyFollowsOsdiFiles)
     fs::remove(file);
     EXPECT_THROW(cache_key(setup, block, "ngspice-45"), Error);
 }
+
+TEST(Session, ErrorExitStatusFailsTheSplits)
+{
+    auto setup = inverter_setup("status", {"lpar"});
+    setup.shared = replace_all(setup.shared, "quit\n", "quit 3\n");
+    setup.restarts = 1;
+    std::vector<Block> blocks = {{"one", {{"lpar", 1.5e-6}}, {inverter_point("p1", 100e-12)}},
+                                 {"two", {{"lpar", 1.6e-6}}, {inverter_point("p1", 100e-12)}},
+                                 {"three", {{"lpar", 1.7e-6}}, {inverter_point("p1", 100e-12)}}};
+    SessionCounts counts;
+    auto results = run_blocks(setup, blocks, counts);
+    for (const auto& result : results) {
+        EXPECT_FALSE(result.ok) << result.split;
+        for (const auto& [id, point] : result.points)
+            EXPECT_FALSE(point.ok);
+    }
+    EXPECT_NE(results[0].reason.find("status 3"), std::string::npos);
+    EXPECT_EQ(counts.sessions, 2);
+    EXPECT_EQ(counts.cached_blocks, 0);
+    EXPECT_TRUE(fs::is_empty(setup.cache_folder));
+}
