@@ -2,21 +2,44 @@ BUILD := build
 CMAKE_DIR := $(BUILD)/cmake
 ECMIS := $(CMAKE_DIR)/ecmis
 JOBS ?= $(shell nproc)
+# ngspice sessions one cell job may run at once, so that the longest jobs do not hold up the rest
+SESSIONS ?= 3
 MAKEFLAGS += -j$(JOBS) --output-sync=target
 
-SKY130_CELLS := a21oi_1 inv_1 buf_1
-SG13G2_CELLS := nand2_2 inv_1 buf_1
-BASE_CORNERS := tt_025C
 KITS := sky130 sg13g2
+BASE_CORNERS := tt_025C tt_125C
+SPLITS := g1l_04 g1s_04 g1l_08 g1s_08 g1l_12 g1s_12
+
+# cell sets: make builds the main set, make test the CI sample, which fits CI's 20 minutes
+SET ?= $(if $(filter test,$(MAKECMDGOALS)),sample,main)
+
+main_sky130_tt_025C := a21oi_1 inv_1 buf_1 nand2_1
+main_sky130_tt_125C := a21oi_1 inv_1 buf_1 nand2_1
+main_sg13g2_tt_025C := nand2_2 a21oi_1 inv_1 buf_1
+main_sg13g2_tt_125C := nand2_2 a21oi_1 inv_1 buf_1
+main_fitted_sky130_tt_025C := a21oi_1
+main_fitted_sg13g2_tt_025C := nand2_2 a21oi_1
+
+sample_sky130_tt_025C := a21oi_1 inv_1 buf_1 nand2_1
+sample_sky130_tt_125C := inv_1 buf_1 nand2_1
+sample_sg13g2_tt_025C := nand2_2 inv_1 buf_1
+sample_sg13g2_tt_125C := nand2_2 inv_1 buf_1
+sample_fitted_sky130_tt_025C := a21oi_1
 
 comma := ,
 empty :=
 space := $(empty) $(empty)
-cells_of = $($(shell echo $(1) | tr a-z A-Z)_CELLS)
+listed = $(subst $(space),$(comma),$(strip $(1)))
+cells_of = $($(SET)_$(1)_$(2))
+fitted_of = $($(SET)_fitted_$(1)_$(2))
+configuration_of = $(if $(filter tt_025C,$(2)),$(1),$(1)_$(2))
 prefix_sky130 := sky130_fd_sc_hd__
 prefix_sg13g2 := sg13g2_
+netlist_of = $(if $(filter sky130,$(1)),$(BUILD)/extracted/$(prefix_sky130)$(2).spice)
+copies_of = $(if $(filter sky130,$(1)),$(BUILD)/models/sky130/ecmis_fets.spice)
+CHECKS := unseen differences direction
 
-.PHONY: all deps ecmis libraries signoff report test unit clean fault-pullup yosys-map
+.PHONY: all deps ecmis libraries fits checks gate signoff yosys-map report test unit cells clean fault-pullup FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -37,7 +60,7 @@ $(BUILD)/models/sky130/ecmis_fets.spice: $(ECMIS) kits/sky130.toml
 	$(ECMIS) devices sky130 $(BUILD)/models/sky130
 
 $(BUILD)/extracted/$(prefix_sky130)%.spice: signoff/sky130.toml | $(BUILD)/.deps
-	signoff extract signoff/sky130.toml $(prefix_sky130)$*
+	signoff extract signoff/sky130.toml $(prefix_sky130)$* --to $(BUILD)/extracted --out $(BUILD)/run/extract/$*
 
 $(BUILD)/groups/sky130/%.groups: $(BUILD)/extracted/$(prefix_sky130)%.spice $(ECMIS) magic/groups.tcl
 	$(ECMIS) groups sky130 $* $< $@ $(BUILD)/run/groups/sky130/$*
@@ -47,25 +70,57 @@ $(BUILD)/groups/sg13g2/%.groups: $(ECMIS) magic/groups.tcl kits/sg13g2.toml
 
 # one job per kit, cell and base corner
 define cell_rules
-$(BUILD)/char/$(1)/$(3)/$(2)/summary.json: $(BUILD)/groups/$(1)/$(2).groups $(if $(filter sky130,$(1)),$(BUILD)/extracted/$(prefix_sky130)$(2).spice) $(ECMIS) decks/session.sp kits/$(1).toml $(if $(filter sky130,$(1)),$(BUILD)/models/sky130/ecmis_fets.spice)
-	$(ECMIS) characterise $(1) $(2) $(3)
+$(BUILD)/char/$(1)/$(3)/$(2)/summary.json: $(BUILD)/groups/$(1)/$(2).groups $(call netlist_of,$(1),$(2)) $(ECMIS) decks/session.sp kits/$(1).toml $(call copies_of,$(1))
+	$(ECMIS) characterise $(1) $(2) $(3) --sessions $(SESSIONS) --build $(BUILD)
 
 $(BUILD)/golden/$(3)/$(prefix_$(1))$(2).sp: $(BUILD)/groups/$(1)/$(2).groups $(ECMIS)
-	$(ECMIS) golden $(1) $(2) $(3)
+	$(ECMIS) golden $(1) $(2) $(3) --build $(BUILD)
 endef
 
+# per-transistor sweep, fit and the three checks of a fitted cell, each one job
+define fitted_rules
+$(BUILD)/sweep/$(1)/$(3)/$(2).json: $(BUILD)/char/$(1)/$(3)/$(2)/summary.json $(BUILD)/groups/$(1)/$(2).groups $(call netlist_of,$(1),$(2)) $(ECMIS) kits/$(1).toml decks/session.sp $(call copies_of,$(1))
+	$(ECMIS) sweep $(1) $(2) $(3) --sessions $(SESSIONS) --build $(BUILD)
+
+$(BUILD)/fit/$(1)/$(3)/$(2).json: $(BUILD)/sweep/$(1)/$(3)/$(2).json $(ECMIS)
+	$(ECMIS) fit $(1) $(2) $(3) --build $(BUILD)
+
+$(foreach check,$(CHECKS),$(BUILD)/checks/$(1)/$(3)/$(2)/$(check).json): $(BUILD)/checks/$(1)/$(3)/$(2)/%.json: $(BUILD)/fit/$(1)/$(3)/$(2).json $(BUILD)/char/$(1)/$(3)/$(2)/summary.json $(call netlist_of,$(1),$(2)) $(ECMIS) kits/$(1).toml decks/session.sp $(call copies_of,$(1))
+	$(ECMIS) $$* $(1) $(2) $(3) --build $(BUILD)
+endef
+
+# the cell list is kept in a file that changes only with the list, so a library follows its set
 define corner_rules
-$(BUILD)/lib/$(1)/$(2).lib: $(foreach cell,$(call cells_of,$(1)),$(BUILD)/char/$(1)/$(2)/$(cell)/summary.json $(BUILD)/golden/$(2)/$(prefix_$(1))$(cell).sp)
-	$(ECMIS) liberty $(1) $(2) --cells $(subst $(space),$(comma),$(call cells_of,$(1)))
+$(BUILD)/sets/$(1)_$(2).cells: FORCE
+	@mkdir -p $$(@D)
+	@echo "$(call cells_of,$(1),$(2))" | cmp -s - $$@ || echo "$(call cells_of,$(1),$(2))" > $$@
+
+$(BUILD)/lib/$(1)/$(2).lib: $(BUILD)/sets/$(1)_$(2).cells $(foreach cell,$(call cells_of,$(1),$(2)),$(BUILD)/char/$(1)/$(2)/$(cell)/summary.json $(BUILD)/golden/$(2)/$(prefix_$(1))$(cell).sp) $(foreach cell,$(call fitted_of,$(1),$(2)),$(BUILD)/checks/$(1)/$(2)/$(cell)/unseen.json)
+	$(ECMIS) liberty $(1) $(2) --cells $(call listed,$(call cells_of,$(1),$(2))) --build $(BUILD)
+
+gate-$(1)-$(2): $(BUILD)/lib/$(1)/$(2).lib $(foreach cell,$(call fitted_of,$(1),$(2)),$(foreach check,$(CHECKS),$(BUILD)/checks/$(1)/$(2)/$(cell)/$(check).json))
+	$(ECMIS) gate $(1) $(2) --cells $(call listed,$(call fitted_of,$(1),$(2))) --build $(BUILD)
 endef
 
-$(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(foreach cell,$(call cells_of,$(kit)),$(eval $(call cell_rules,$(kit),$(cell),$(corner))))))
+$(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(foreach cell,$(call cells_of,$(kit),$(corner)),$(eval $(call cell_rules,$(kit),$(cell),$(corner))))))
+$(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(foreach cell,$(call fitted_of,$(kit),$(corner)),$(eval $(call fitted_rules,$(kit),$(cell),$(corner))))))
 $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(eval $(call corner_rules,$(kit),$(corner)))))
 
 LIBRARIES := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(BUILD)/lib/$(kit)/$(corner).lib))
-SPLITS := g1l_04 g1s_04 g1l_08 g1s_08 g1l_12 g1s_12
 ALL_LIBRARIES := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(foreach name,$(corner) $(addprefix $(corner)_,$(SPLITS)),$(BUILD)/lib/$(kit)/$(name).lib)))
+FITS := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(foreach cell,$(call fitted_of,$(kit),$(corner)),$(BUILD)/fit/$(kit)/$(corner)/$(cell).json)))
+CHECK_FILES := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(foreach cell,$(call fitted_of,$(kit),$(corner)),$(foreach check,$(CHECKS),$(BUILD)/checks/$(kit)/$(corner)/$(cell)/$(check).json))))
+GATES := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(if $(call fitted_of,$(kit),$(corner)),gate-$(kit)-$(corner))))
+CONFIGURATIONS := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(call configuration_of,$(kit),$(corner))))
+.PHONY: $(GATES)
+
 libraries: $(LIBRARIES)
+fits: $(FITS)
+checks: $(CHECK_FILES)
+gate: $(GATES)
+
+cells:
+	@$(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),echo "$(kit) $(corner) $(call cells_of,$(kit),$(corner)) fitted: $(call fitted_of,$(kit),$(corner))";))
 
 # a library that Yosys cannot map with fails, unless signoff/pending lists it as ecmis:yosys:PATH
 yosys-map: $(LIBRARIES)
@@ -73,31 +128,37 @@ yosys-map: $(LIBRARIES)
 	@cat $(BUILD)/yosys-map.txt
 	bash scripts/listed.sh $(BUILD)/yosys-map.txt ecmis:yosys signoff/pending $(words $(ALL_LIBRARIES))
 
-# signoff's verdict is its last line; only SIGNOFF PASS is signed off, and OPEN is accepted while signoff/pending lists what failed
-signoff: $(LIBRARIES)
-	@status=0; for kit in $(KITS); do \
-	    signoff run signoff/$$kit.toml > $(BUILD)/signoff-$$kit.txt 2>&1 || status=1; \
-	    cat $(BUILD)/signoff-$$kit.txt; \
-	done; exit $$status
+# the configurations name build/, so signoff judges only that folder; its verdict is its last line
+SIGNOFFS := $(addprefix signoff-,$(CONFIGURATIONS))
+.PHONY: $(SIGNOFFS)
+signoff: $(SIGNOFFS)
 
-report: $(LIBRARIES)
-	$(ECMIS) report --kits $(subst $(space),$(comma),$(KITS)) --corners $(subst $(space),$(comma),$(BASE_CORNERS))
+$(SIGNOFFS): signoff-%: $(LIBRARIES)
+	@[ "$(BUILD)" = build ] || { echo "signoff reads build/ as its configurations name it, not $(BUILD)"; exit 1; }
+	@status=0; signoff run signoff/$*.toml -D set=$(SET) -j $(JOBS) > $(BUILD)/signoff-$*.txt 2>&1 || status=1; \
+	    cat $(BUILD)/signoff-$*.txt; exit $$status
+
+define closing
+	$(ECMIS) report --kits $(call listed,$(KITS)) --corners $(call listed,$(BASE_CORNERS)) --build $(BUILD)
+	@echo "signoff/pending:"; cat signoff/pending
+	bash scripts/accuracy-rows.sh signoff/pending
+endef
+
+report: signoff yosys-map gate
+	$(closing)
 
 unit: $(ECMIS)
 	cd $(CMAKE_DIR) && ctest -j$(JOBS) --output-on-failure
 
-# an accuracy figure that signoff judges (kit median, delays and slews) never stands in signoff/pending
-test: unit signoff yosys-map
-	$(ECMIS) report --kits $(subst $(space),$(comma),$(KITS)) --corners $(subst $(space),$(comma),$(BASE_CORNERS))
-	@echo "signoff/pending:"; cat signoff/pending
-	bash scripts/accuracy-rows.sh signoff/pending
+test: unit signoff yosys-map gate
+	$(closing)
 
 # the build of the planted fault: only the two 12% split corners of sky130 a21oi_1 are made again
 fault-pullup:
 	cmake -S . -B $(BUILD)/fault-cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
 	$(MAKE) -C $(BUILD)/fault-cmake --no-print-directory ecmis
-	$(BUILD)/fault-cmake/ecmis characterise sky130 a21oi_1 tt_025C --splits g1l_12,g1s_12 --grid-from nominal
-	$(BUILD)/fault-cmake/ecmis liberty sky130 tt_025C --cells $(subst $(space),$(comma),$(SKY130_CELLS)) --splits g1l_12,g1s_12
+	$(BUILD)/fault-cmake/ecmis characterise sky130 a21oi_1 tt_025C --splits g1l_12,g1s_12 --grid-from nominal --sessions 2 --build $(BUILD)
+	$(BUILD)/fault-cmake/ecmis liberty sky130 tt_025C --cells $(call listed,$(call cells_of,sky130,tt_025C)) --splits g1l_12,g1s_12 --build $(BUILD)
 
 clean:
 	rm -rf $(BUILD)

@@ -370,7 +370,55 @@ SessionSetup cell_session(const CellJob& job)
     setup.readbacks = readbacks;
     setup.run_folder = job.build / "run" / job.kit.name / job.corner.name / job.cell.short_name;
     setup.cache_folder = job.build / "cache";
+    setup.parallel = job.sessions;
     return setup;
+}
+
+Point longer_window(const Point& point, int round)
+{
+    Point longer = point;
+    double growth = std::pow(window_growth, round);
+    longer.stop = (point.stop - ramp_start) * growth + ramp_start;
+    longer.max_step = longer.stop / steps_per_window;
+    for (auto& measure : longer.measures)
+        if (measure.name == "q")
+            measure.text = replace_all(measure.text, "to=" + format_number(point.stop, 12), "to=" + format_number(longer.stop, 12));
+    return longer;
+}
+
+void retry_windows(const SessionSetup& setup, const std::vector<Block>& blocks, std::vector<BlockResult>& results, SessionCounts& counts)
+{
+    for (int round = 1; round <= window_retries; ++round) {
+        std::vector<Block> retries;
+        std::vector<size_t> owners;
+        for (size_t k = 0; k < blocks.size(); ++k) {
+            if (!results[k].ok)
+                continue;
+            Block retry{blocks[k].split + "_window" + std::to_string(round), blocks[k].parameters, {}};
+            for (const auto& point : blocks[k].points) {
+                const auto& found = results[k].points[point.id];
+                if (found.ok || !starts_with(found.reason, "measurement"))
+                    continue;
+                retry.points.push_back(longer_window(point, round));
+            }
+            if (!retry.points.empty()) {
+                retries.push_back(retry);
+                owners.push_back(k);
+            }
+        }
+        if (retries.empty())
+            break;
+        auto again = run_blocks(setup, retries, counts);
+        for (size_t r = 0; r < retries.size(); ++r) {
+            if (!again[r].ok)
+                continue;
+            for (const auto& [id, point] : again[r].points)
+                if (point.ok)
+                    results[owners[r]].points[id] = point;
+                else
+                    results[owners[r]].points[id].reason = point.reason + " (window " + std::to_string(round) + ")";
+        }
+    }
 }
 
 CellOutcome characterise(const CellJob& job)
@@ -393,45 +441,7 @@ CellOutcome characterise(const CellJob& job)
 
     auto results = run_blocks(setup, blocks, outcome.counts);
 
-    // points whose edge fell outside the window run again in a longer one
-    for (int round = 1; round <= window_retries; ++round) {
-        std::vector<Block> retries;
-        std::vector<size_t> owners;
-        for (size_t k = 0; k < blocks.size(); ++k) {
-            if (!results[k].ok)
-                continue;
-            Block retry{blocks[k].split + "_window" + std::to_string(round), blocks[k].parameters, {}};
-            for (const auto& point : blocks[k].points) {
-                const auto& found = results[k].points[point.id];
-                if (found.ok || !starts_with(found.reason, "measurement"))
-                    continue;
-                Point longer = point;
-                double growth = std::pow(window_growth, round);
-                longer.stop = (point.stop - ramp_start) * growth + ramp_start;
-                longer.max_step = longer.stop / steps_per_window;
-                for (auto& measure : longer.measures)
-                    if (measure.name == "q")
-                        measure.text = replace_all(measure.text, "to=" + format_number(point.stop, 12), "to=" + format_number(longer.stop, 12));
-                retry.points.push_back(longer);
-            }
-            if (!retry.points.empty()) {
-                retries.push_back(retry);
-                owners.push_back(k);
-            }
-        }
-        if (retries.empty())
-            break;
-        auto again = run_blocks(setup, retries, outcome.counts);
-        for (size_t r = 0; r < retries.size(); ++r) {
-            if (!again[r].ok)
-                continue;
-            for (const auto& [id, point] : again[r].points)
-                if (point.ok)
-                    results[owners[r]].points[id] = point;
-                else
-                    results[owners[r]].points[id].reason = point.reason + " (window " + std::to_string(round) + ")";
-        }
-    }
+    retry_windows(setup, blocks, results, outcome.counts);
 
     auto events = sensitised_events(job.cell.inputs, job.cell.functions);
     for (size_t k = 0; k < blocks.size(); ++k) {

@@ -33,6 +33,7 @@ struct CellJob {
     fs::path device_copies;              // sky130 only
     fs::path build;                      // the build folder
     bool refine = true;                  // split grid intervals where interpolation misses
+    int sessions = 1;                    // ngspice sessions that may run at once
 };
 
 // the session's netlist: every device gets its own length parameter dl_NAME
@@ -67,6 +68,9 @@ struct CellOutcome {
     double seconds = 0;
 };
 CellOutcome characterise(const CellJob& job);
+
+// points whose edge fell outside the window run again in a window four and then sixteen times longer
+void retry_windows(const SessionSetup& setup, const std::vector<Block>& blocks, std::vector<BlockResult>& results, SessionCounts& counts);
 
 // the tables of one coloring from a split's JSON; arcs with a missing point are left out and named in missing
 CellTables cell_tables(const nlohmann::json& split, const std::string& name, std::vector<std::string>& missing);

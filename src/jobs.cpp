@@ -72,6 +72,20 @@ std::string corner_of(const std::string& base, const std::string& split)
 
 }
 
+int session_count(const std::string& text)
+{
+    size_t end = 0;
+    int count = 0;
+    try {
+        count = std::stoi(text, &end);
+    } catch (const std::exception&) {
+        end = 0;
+    }
+    if (end != text.size() || count < 1 || count > 64)
+        throw Error("--sessions takes a count from 1 to 64, not '" + text + "'");
+    return count;
+}
+
 std::vector<std::string> keep_shared_arcs(CellTables& first, CellTables& second)
 {
     std::set<std::tuple<std::string, std::string, bool>> kept[2];
@@ -138,9 +152,11 @@ int command_characterise(const std::vector<std::string>& args)
 {
     auto options = parse_options(args);
     if (options.words.size() != 3)
-        throw Error("usage: ecmis characterise KIT CELL CORNER [--splits a,b] [--grid-from SPLIT] [--build DIR]");
+        throw Error("usage: ecmis characterise KIT CELL CORNER [--splits a,b] [--grid-from SPLIT] [--sessions N] [--build DIR]");
     fs::path build = build_folder(options);
     CellJob job = cell_job(options.words[0], options.words[1], options.words[2], build);
+    if (options.named.count("sessions"))
+        job.sessions = session_count(options.named["sessions"]);
     if (options.named.count("splits"))
         job.splits = comma_list(options.named["splits"]);
     // the grid of an earlier run, so that only the named splits are made again

@@ -22,6 +22,12 @@ fs::path characterised_netlist(const Kit& kit, const std::string& cell, const fs
 
 std::vector<DeviceGroup> device_groups(const fs::path& groups_file);
 
+struct CellJob;
+
+// the value of --sessions
+int session_count(const std::string& text);
+CellJob cell_job(const std::string& kit_name, const std::string& cell, const std::string& corner, const fs::path& build);
+
 int command_characterise(const std::vector<std::string>& args);
 int command_golden(const std::vector<std::string>& args);
 int command_liberty(const std::vector<std::string>& args);

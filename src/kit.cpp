@@ -93,6 +93,9 @@ Kit parse_kit(const fs::path& file, bool check_paths)
         throw Error(where + ": length_mode is xl or l");
     kit.drawn_length = need_number(root, "drawn_length", where);
     kit.nominal_vdd = need_number(root, "nominal_vdd", where);
+    kit.session_transients = int(need_number(root, "session_transients", where));
+    if (kit.session_transients < 1)
+        throw Error(where + ": session_transients must be positive");
     kit.models = need_string(root, "models", where);
     kit.model_includes = strings(root["model_includes"], where + " model_includes");
     kit.spiceinit = strings(root["spiceinit"], where + " spiceinit");

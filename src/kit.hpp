@@ -38,6 +38,7 @@ struct Kit {
     std::string length_mode;             // "xl" (binned copy with dl) or "l" (l = L0 + dl)
     double drawn_length = 0;             // metres
     double nominal_vdd = 0;
+    int session_transients = 0;          // most transients one session may run; sweeps split into device blocks
     std::string models;                  // .lib line template, {process} filled in
     std::vector<std::string> model_includes;
     std::vector<std::string> spiceinit;

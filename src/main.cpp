@@ -1,4 +1,10 @@
 #include "device_models.hpp"
+#include "direction.hpp"
+#include "differences.hpp"
+#include "fits.hpp"
+#include "gate.hpp"
+#include "sweeps.hpp"
+#include "unseen.hpp"
 #include "groups.hpp"
 #include "jobs.hpp"
 #include "kit.hpp"
@@ -18,6 +24,12 @@ const char* usage = R"(usage: ecmis COMMAND ARGS
   golden KIT CELL CORNER           golden split netlists for signoff
   liberty KIT CORNER --cells a,b   the corner's nominal and split libraries
   rates KIT CELL CORNER            the session's rates: model load, reset, transients
+  sweep KIT CELL CORNER            each device alone and the group splits on the sensitivity grid
+  fit KIT CELL CORNER              per-transistor sensitivities from the sweep
+  unseen KIT CELL CORNER           the fit against direct runs at splits it never saw
+  differences KIT CELL CORNER      the fit's sensitivities against central differences
+  direction KIT CELL CORNER        the NAND direction check of the fit, with the DC sign run
+  gate KIT CORNER --cells a,b      the own checks against signoff/pending, and the published sensitivities
   report --kits a,b --corners c    reports/KIT_CORNER.txt from the build and signoff's report
 )";
 
@@ -37,6 +49,12 @@ int main(int argc, char** argv)
         {"golden", ecmis::command_golden},
         {"liberty", ecmis::command_liberty},
         {"rates", ecmis::command_rates},
+        {"sweep", ecmis::command_sweep},
+        {"fit", ecmis::command_fit},
+        {"unseen", ecmis::command_unseen},
+        {"differences", ecmis::command_differences},
+        {"direction", ecmis::command_direction},
+        {"gate", ecmis::command_gate},
         {"report", ecmis::command_report},
         {"kit", [](const std::vector<std::string>& args) {
              if (args.size() != 1)

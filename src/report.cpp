@@ -1,4 +1,6 @@
 #include "report.hpp"
+#include "checks.hpp"
+#include "gate.hpp"
 #include "splits.hpp"
 
 #include <nlohmann/json.hpp>
@@ -124,12 +126,41 @@ std::string commit_of(const fs::path& root)
 
 std::string run_line(const std::string& kit, const ReportSetup& setup)
 {
+    std::vector<fs::path> files = {setup.root / "kits" / (kit + ".toml"), setup.root / "decks" / "session.sp"};
+    for (const auto& folder : {setup.root / "signoff", setup.root / "signoff" / "cells"})
+        for (const auto& entry : fs::directory_iterator(folder))
+            if (starts_with(entry.path().filename().string(), kit) && entry.path().extension() == ".toml")
+                files.push_back(entry.path());
+    std::sort(files.begin() + 2, files.end());
     std::string configuration;
-    for (const auto& file : {setup.root / "kits" / (kit + ".toml"), setup.root / "signoff" / (kit + ".toml"),
-                             setup.root / "decks" / "session.sp"})
+    for (const auto& file : files)
         configuration += read_text(file);
     return "run " + utc_now() + ", commit " + commit_of(setup.root) + ", configuration "
            + sha256_hex(configuration).substr(0, 12) + "\n";
+}
+
+// one row a bin, with a bar scaled to the fullest bin of the last column
+std::vector<std::vector<std::string>> histogram_rows(const std::vector<std::string>& classes,
+                                                     const std::vector<std::vector<size_t>>& counts)
+{
+    size_t peak = 1;
+    for (const auto& row : counts)
+        peak = std::max(peak, row.back());
+    std::vector<std::vector<std::string>> rows = {{"error %"}};
+    for (const auto& name : classes)
+        rows[0].push_back(name);
+    rows[0].push_back("all");
+    rows[0].push_back("");
+    const auto& labels = histogram_labels();
+    for (size_t bin = 0; bin < labels.size(); ++bin) {
+        std::vector<std::string> row = {labels[bin]};
+        for (size_t count : counts[bin])
+            row.push_back(std::to_string(count));
+        size_t bar = counts[bin].back() ? std::max<size_t>(1, static_cast<size_t>(std::lround(40.0 * counts[bin].back() / peak))) : 0;
+        row.push_back(std::string(bar, '#'));
+        rows.push_back(row);
+    }
+    return rows;
 }
 
 struct Job {
@@ -293,32 +324,13 @@ std::string reference_section(const std::string& kit, const std::string& base, c
 
     // histogram over every corner of the report
     std::vector<std::string> kinds = delay_classes;
-    for (const auto& entry : everything)
+    std::vector<std::pair<std::string, double>> errors;
+    for (const auto& entry : everything) {
         if (std::find(kinds.begin(), kinds.end(), entry.table) == kinds.end())
             kinds.push_back(entry.table);
-    const auto& labels = histogram_labels();
-    std::vector<std::vector<size_t>> counts(labels.size(), std::vector<size_t>(kinds.size() + 1, 0));
-    for (const auto& entry : everything) {
-        size_t bin = histogram_bin(entry.error_pct);
-        counts[bin][std::find(kinds.begin(), kinds.end(), entry.table) - kinds.begin()]++;
-        counts[bin][kinds.size()]++;
+        errors.push_back({entry.table, entry.error_pct});
     }
-    size_t peak = 1;
-    for (const auto& row : counts)
-        peak = std::max(peak, row.back());
-    std::vector<std::vector<std::string>> histogram = {{"error %"}};
-    for (const auto& kind : kinds)
-        histogram[0].push_back(kind);
-    histogram[0].push_back("all");
-    histogram[0].push_back("");
-    for (size_t bin = 0; bin < labels.size(); ++bin) {
-        std::vector<std::string> row = {labels[bin]};
-        for (size_t count : counts[bin])
-            row.push_back(std::to_string(count));
-        size_t bar = counts[bin].back() ? std::max<size_t>(1, static_cast<size_t>(std::lround(40.0 * counts[bin].back() / peak))) : 0;
-        row.push_back(std::string(bar, '#'));
-        histogram.push_back(row);
-    }
+    auto histogram = histogram_rows(kinds, histogram_counts(errors, kinds));
     size_t compared = corners_of(base).size() - absent.size();
     text += "\nError histogram over all " + std::to_string(everything.size()) + " entries of " + std::to_string(compared)
             + (compared == 1 ? " compared corner" : " compared corners") + " (each bin holds its upper edge)\n";
@@ -376,6 +388,141 @@ std::string signoff_section(const std::string& kit, const SignoffReport& report,
             rows.push_back({item.name, item.status, item.text});
         text += columns(rows, "lll", "    ");
     }
+    return text;
+}
+
+struct FittedCell {
+    std::string cell;                                  // the folder's name, in short
+    std::map<std::string, CheckResult> results;        // by check
+    std::vector<fs::path> files;
+};
+
+const std::map<std::string, std::vector<std::string>>& check_kinds()
+{
+    static const std::map<std::string, std::vector<std::string>> kinds = {
+        {"unseen", {"value", "change"}}, {"differences", {"sensitivity"}}, {"direction", {"order", "other", "sign"}}};
+    return kinds;
+}
+
+CheckResult read_own_check(const fs::path& file, const std::string& check, const std::string& kit, const std::string& cell,
+                           const std::string& base)
+{
+    CheckResult result = read_check(file, check);
+    if (result.kit != kit || short_cell(result.cell) != cell || result.corner != base)
+        throw Error(file.string() + ": holds " + result.kit + " " + result.cell + " at " + result.corner + ", not " + kit + " " + cell
+                    + " at " + base);
+    const auto& kinds = check_kinds().at(check);
+    for (const auto& row : result.rows) {
+        try {
+            parse_arc(row.arc);
+        } catch (const Error& error) {
+            throw Error(file.string() + ": " + error.what());
+        }
+        if (std::find(delay_classes.begin(), delay_classes.end(), row.table) == delay_classes.end())
+            throw Error(file.string() + ": a row of " + row.arc + " has the table '" + row.table + "'");
+        if (std::find(kinds.begin(), kinds.end(), row.kind) == kinds.end())
+            throw Error(file.string() + ": a row of " + row.arc + " has the kind '" + row.kind + "'");
+    }
+    return result;
+}
+
+std::vector<FittedCell> read_fitted_cells(const fs::path& folder, const std::string& kit, const std::string& base)
+{
+    std::vector<fs::path> cells;
+    if (fs::is_directory(folder))
+        for (const auto& entry : fs::directory_iterator(folder))
+            if (entry.is_directory())
+                cells.push_back(entry.path());
+    std::sort(cells.begin(), cells.end());
+    std::vector<FittedCell> fitted;
+    for (const auto& path : cells) {
+        FittedCell cell{path.filename().string(), {}, {}};
+        for (const auto& check : gate_checks()) {
+            fs::path file = path / (check + ".json");
+            cell.results[check] = read_own_check(file, check, kit, cell.cell, base);
+            cell.files.push_back(file);
+        }
+        fitted.push_back(cell);
+    }
+    return fitted;
+}
+
+std::string kind_histogram(const std::vector<FittedCell>& fitted, const std::string& check, const std::string& kind,
+                           const std::string& title)
+{
+    std::vector<std::pair<std::string, double>> errors;
+    std::vector<ReferenceEntry> entries;
+    for (const auto& cell : fitted)
+        for (const auto& row : cell.results.at(check).rows)
+            if (row.kind == kind) {
+                errors.push_back({row.table, error_pct(row)});
+                entries.push_back({"", cell.cell, row.arc, "", row.table, "", 0, 0, error_pct(row)});
+            }
+    std::string text = title + ", |model - measured| / |measured| (kind " + kind + ", each bin holds its upper edge)\n";
+    if (errors.empty())
+        return text + "  no rows of this kind\n";
+
+    auto rows = histogram_rows(delay_classes, histogram_counts(errors, delay_classes));
+    std::vector<std::string> counted = {"rows"}, middle = {"median %"}, worst = {"worst %"};
+    for (const auto& summary : summarise_classes(entries)) {
+        counted.push_back(std::to_string(summary.entries));
+        middle.push_back(summary.entries ? fixed(summary.median_pct, 2) : "-");
+        worst.push_back(summary.entries ? fixed(summary.worst_pct, 2) : "-");
+    }
+    rows.insert(rows.end(), {counted, middle, worst});
+    return text + columns(rows, "lrrrrrl");
+}
+
+std::string direction_table(const std::vector<FittedCell>& fitted)
+{
+    const std::vector<std::string>& rules = check_kinds().at("direction");
+    std::vector<std::vector<std::string>> rows = {{"cell", "input"}};
+    for (const auto& rule : rules)
+        rows[0].insert(rows[0].end(), {rule + " rows", "misses"});
+    for (const auto& cell : fitted) {
+        std::map<std::string, std::map<std::string, std::pair<size_t, size_t>>> counts;
+        for (const auto& row : cell.results.at("direction").rows) {
+            auto& count = counts[parse_arc(row.arc).input][row.kind];
+            count.first++;
+            count.second += !row.pass;
+        }
+        for (const auto& [input, by_rule] : counts) {
+            std::vector<std::string> line = {cell.cell, input};
+            for (const auto& rule : rules) {
+                auto found = by_rule.find(rule);
+                auto count = found == by_rule.end() ? std::make_pair<size_t, size_t>(0, 0) : found->second;
+                line.insert(line.end(), {std::to_string(count.first), std::to_string(count.second)});
+            }
+            rows.push_back(line);
+        }
+    }
+    return "NAND direction, rows and misses of each rule by cell and NAND-type input\n" + columns(rows, "llrrrrrr");
+}
+
+std::string misses_table(const std::vector<FittedCell>& fitted)
+{
+    std::vector<std::vector<std::string>> rows = {
+        {"cell", "check", "arc", "table", "kind", "item", "slew ps", "load fF", "measured", "model", "allowed"}};
+    for (const auto& cell : fitted)
+        for (const auto& check : gate_checks())
+            for (const auto& row : cell.results.at(check).rows)
+                if (!row.pass)
+                    rows.push_back({cell.cell, check, row.arc, row.table, row.kind, row.item, fixed(row.slew, 2), fixed(row.load, 3),
+                                    fixed(row.measured, 4), fixed(row.model, 4), fixed(row.allowed, 4)});
+    if (rows.size() == 1)
+        return "Misses: none\n";
+    return "Misses, " + std::to_string(rows.size() - 1) + " rows (unseen splits in ps, finite differences and direction in ps/nm)\n"
+           + columns(rows, "llllllrrrrr");
+}
+
+std::string files_read(const std::vector<FittedCell>& fitted)
+{
+    std::string text = "  files read:\n";
+    for (const auto& cell : fitted)
+        for (size_t k = 0; k < cell.files.size(); ++k) {
+            const CheckResult& result = cell.results.at(gate_checks()[k]);
+            text += "    " + cell.files[k].string() + " (" + result.generator + ", " + std::to_string(result.rows.size()) + " rows)\n";
+        }
     return text;
 }
 
@@ -479,6 +626,21 @@ size_t histogram_bin(double error_pct)
     return bin;
 }
 
+std::vector<std::vector<size_t>> histogram_counts(const std::vector<std::pair<std::string, double>>& errors,
+                                                  const std::vector<std::string>& classes)
+{
+    std::vector<std::vector<size_t>> counts(histogram_labels().size(), std::vector<size_t>(classes.size() + 1, 0));
+    for (const auto& [name, error] : errors) {
+        size_t column = std::find(classes.begin(), classes.end(), name) - classes.begin();
+        if (column == classes.size())
+            throw Error("an error of class " + name + ", which the histogram does not have");
+        size_t bin = histogram_bin(error);
+        counts[bin][column]++;
+        counts[bin][classes.size()]++;
+    }
+    return counts;
+}
+
 std::optional<SignoffReport> read_signoff_report(const fs::path& file)
 {
     if (!fs::exists(file))
@@ -549,6 +711,21 @@ void check_median(const std::string& corner, double own_pct, const std::string& 
                     + fixed(figure_pct, 4) + "% in signoff's " + figure + ", so the table was read wrong");
 }
 
+std::string own_checks_section(const std::string& kit, const std::string& base, const fs::path& build)
+{
+    fs::path folder = build / "checks" / kit / base;
+    std::string text = "Own checks of the fitted cells, " + kit + " " + base + "\n";
+    auto fitted = read_fitted_cells(folder, kit, base);
+    if (fitted.empty())
+        return text + "  No cell is fitted at " + base + " (no cell folder under " + folder.string() + "), so there is nothing to show.\n";
+    text += files_read(fitted) + "\n";
+    text += kind_histogram(fitted, "unseen", "value", "Unseen splits, prediction against direct ngspice") + "\n";
+    text += kind_histogram(fitted, "unseen", "change", "Unseen splits, predicted change against the simulated change") + "\n";
+    text += kind_histogram(fitted, "differences", "sensitivity", "Finite differences, fitted a_i against the central difference") + "\n";
+    text += direction_table(fitted) + "\n";
+    return text + misses_table(fitted);
+}
+
 std::string corner_report(const std::string& kit, const std::string& base, const ReportSetup& setup)
 {
     std::string text = "Ecmis report, " + kit + " " + base + "\n";
@@ -558,20 +735,26 @@ std::string corner_report(const std::string& kit, const std::string& base, const
     text += built_section(kit, base, jobs, setup.build) + "\n";
     text += jobs_section(jobs) + "\n";
 
-    fs::path report_file = setup.build / "signoff" / kit / "report.json";
+    // the tt_025C configuration carries the kit's name, the others the base corner's too
+    std::string name = base == "tt_025C" ? kit : kit + "_" + base;
+    fs::path report_file = setup.build / "signoff" / name / "report.json";
     auto report = read_signoff_report(report_file);
+    std::string verdict;
     if (!report) {
-        text += "signoff has not run for " + kit + " (no " + report_file.string() + "), so there is no comparison with the kit's tables and no verdict.\n";
+        text += "signoff has not run for " + name + " (no " + report_file.string() + "), so there is no comparison with the kit's tables and no verdict.\n\n";
     } else {
         auto changed = changed_inputs(kit, *report, setup.build);
         if (!changed.empty()) {
             text += "signoff's report for " + kit + " was made from other libraries than these (" + std::to_string(changed.size())
-                    + " changed since, such as " + changed[0] + "), so it is left out until signoff runs again.\n";
+                    + " changed since, such as " + changed[0] + "), so it is left out until signoff runs again.\n\n";
         } else {
-            text += reference_section(kit, base, *report, setup.build) + "\n";
-            text += signoff_section(kit, *report, setup.build);
+            text += reference_section(name, base, *report, setup.build) + "\n";
+            verdict = signoff_section(name, *report, setup.build);
         }
     }
+    text += own_checks_section(kit, base, setup.build);
+    if (!verdict.empty())
+        text += "\n" + verdict;
 
     if (setup.ci_seconds) {
         double seconds = parse_number(*setup.ci_seconds, "ECMIS_CI_SECONDS");
@@ -614,7 +797,7 @@ int command_report(const std::vector<std::string>& args)
             std::string text = corner_report(kit, corner, setup);
             fs::path file = out / (kit + "_" + corner + ".txt");
             write_text(file, text);
-            std::cout << file.string() << "\n";
+            std::cout << file.string() << "\n" << run_line(kit, setup) << own_checks_section(kit, corner, setup.build) << "\n";
         }
     return 0;
 }

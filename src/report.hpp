@@ -40,6 +40,11 @@ std::vector<ClassSummary> summarise_classes(const std::vector<ReferenceEntry>& e
 const std::vector<std::string>& histogram_labels();
 size_t histogram_bin(double error_pct);
 
+// counts[bin][class] over the classes given and then "all", which counts every entry; an entry of
+// another class is an Error
+std::vector<std::vector<size_t>> histogram_counts(const std::vector<std::pair<std::string, double>>& errors,
+                                                  const std::vector<std::string>& classes);
+
 struct SignoffItem {
     std::string check;
     std::string name;
@@ -76,6 +81,10 @@ struct ReportSetup {
 
 // date, commit and the hash of the kit's configuration, as a line
 std::string run_id(const std::string& kit, const ReportSetup& setup);
+
+// the own checks of the fitted cells, one folder each under build/checks/KIT/BASE; a missing or
+// garbled check file is an Error
+std::string own_checks_section(const std::string& kit, const std::string& base, const fs::path& build);
 
 std::string corner_report(const std::string& kit, const std::string& base, const ReportSetup& setup);
 

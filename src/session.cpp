@@ -6,6 +6,7 @@
 #include <regex>
 #include <set>
 #include <sstream>
+#include <thread>
 
 namespace ecmis {
 
@@ -303,7 +304,63 @@ std::vector<BlockResult> parse_session(const std::vector<std::pair<char, std::st
     return results;
 }
 
+namespace {
+
+std::vector<BlockResult> run_serial(const SessionSetup& setup, const std::vector<Block>& blocks, SessionCounts& counts);
+
+void add_counts(SessionCounts& total, const SessionCounts& part)
+{
+    total.sessions += part.sessions;
+    total.transients += part.transients;
+    total.table_transients += part.table_transients;
+    total.cached_blocks += part.cached_blocks;
+    total.failed_points += part.failed_points;
+}
+
+}
+
 std::vector<BlockResult> run_blocks(const SessionSetup& setup, const std::vector<Block>& blocks, SessionCounts& counts)
+{
+    size_t parts = std::min(size_t(std::max(setup.parallel, 1)), blocks.size());
+    if (parts <= 1)
+        return run_serial(setup, blocks, counts);
+    ngspice_version();
+
+    std::vector<std::vector<Block>> dealt(parts);
+    for (size_t k = 0; k < blocks.size(); ++k)
+        dealt[k % parts].push_back(blocks[k]);
+    std::vector<std::vector<BlockResult>> found(parts);
+    std::vector<SessionCounts> part_counts(parts);
+    std::vector<std::string> errors(parts);
+    std::vector<std::thread> threads;
+    for (size_t p = 0; p < parts; ++p)
+        threads.emplace_back([&, p] {
+            SessionSetup part = setup;
+            part.parallel = 1;
+            part.run_folder = setup.run_folder / ("part" + std::to_string(p));
+            try {
+                found[p] = run_serial(part, dealt[p], part_counts[p]);
+            } catch (const std::exception& error) {
+                errors[p] = error.what();
+            }
+        });
+    for (auto& thread : threads)
+        thread.join();
+    for (const auto& error : errors)
+        if (!error.empty())
+            throw Error(error);
+
+    std::vector<BlockResult> results(blocks.size());
+    for (size_t k = 0; k < blocks.size(); ++k)
+        results[k] = found[k % parts][k / parts];
+    for (const auto& part : part_counts)
+        add_counts(counts, part);
+    return results;
+}
+
+namespace {
+
+std::vector<BlockResult> run_serial(const SessionSetup& setup, const std::vector<Block>& blocks, SessionCounts& counts)
 {
     std::string version = ngspice_version();
     std::vector<BlockResult> results(blocks.size());
@@ -394,6 +451,8 @@ std::vector<BlockResult> run_blocks(const SessionSetup& setup, const std::vector
         pending = again;
     }
     return results;
+}
+
 }
 
 }

@@ -52,6 +52,7 @@ struct SessionSetup {
     fs::path run_folder;
     fs::path cache_folder;
     int restarts = 2;                             // sessions started again after a failed reset or crash
+    int parallel = 1;                             // sessions that may run at once, each with its own folder
 };
 
 struct SessionCounts {
@@ -71,6 +72,8 @@ std::string cache_key(const SessionSetup& setup, const Block& block, const std::
 std::vector<BlockResult> parse_session(const std::vector<std::pair<char, std::string>>& lines, const std::vector<Block>& blocks,
                                        const std::vector<std::string>& readbacks);
 
+// with setup.parallel above 1, the blocks are dealt in turn to that many sessions, which run at once in
+// folders part0, part1 and so on under the run folder
 std::vector<BlockResult> run_blocks(const SessionSetup& setup, const std::vector<Block>& blocks, SessionCounts& counts);
 
 std::string ngspice_version();

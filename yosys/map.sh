@@ -15,7 +15,8 @@ for lib in "$@"; do
     fi
     log="$work/$(basename "$lib").log"
     if ! TMPDIR=/tmp yosys -q -l "$log" -p "read_verilog $here/small.v; synth -top small -flatten; abc -liberty $lib; opt_clean; stat -liberty $lib; write_verilog -noattr $work/mapped.v" >/dev/null 2>&1; then
-        echo "FAIL $lib: yosys stopped: $(grep -m1 -iE 'error|failed' "$log" || tail -n1 "$log")"; status=1; continue
+        reason=$(grep -m1 '^ERROR' "$log" || grep -m1 -iE 'error|failed' "$log" || tail -n1 "$log")
+        echo "FAIL $lib: yosys stopped: $reason"; status=1; continue
     fi
     unmapped=$(grep -cE '^\s+\\?\$_' "$work/mapped.v" || true)
     cells=$(grep -cE '^\s+\\?[A-Za-z][A-Za-z0-9_]*\s+[_A-Za-z\\]' "$work/mapped.v" || true)

@@ -34,6 +34,26 @@ printf 'library (x) {\n  cell (' > "$work/garbled.lib"
 expect fail bash "$root/yosys/map.sh" "$work/garbled.lib"
 expect fail bash "$root/yosys/map.sh"
 
+# ABC maps nothing without a gate of two inputs
+single() {
+    printf '  cell (%s) {\n    area : %s;\n    pin (A) { direction : input; }\n' "$1" "$2"
+    printf '    pin (Y) { direction : output; function : "%s"; }\n  }\n' "$3"
+}
+{ echo 'library (nokit_mapping) {'; single inv 1 '!A'; single buf 1 A; echo '}'; } > "$work/one_input.lib"
+{ echo 'library (nokit_mapping) {'; single inv 1 '!A'; single buf 1 A
+  printf '  cell (nand) {\n    area : 1.5;\n    pin (A) { direction : input; }\n    pin (B) { direction : input; }\n'
+  printf '    pin (Y) { direction : output; function : "!(A&B)"; }\n  }\n}\n'; } > "$work/two_input.lib"
+expect pass bash "$root/yosys/map.sh" "$work/two_input.lib"
+expect fail bash "$root/yosys/map.sh" "$work/one_input.lib"
+expect fail bash "$root/yosys/map.sh" "$work/two_input.lib" "$work/one_input.lib"
+
+# with no ecmis:yosys row, every library must map
+printf 'ecmis:checks:x  not built yet\n' > "$work/no_rows"
+printf 'PASS a.lib: 32 cells\nPASS b.lib: 32 cells\n' > "$work/mapped"
+expect pass bash "$root/scripts/listed.sh" "$work/mapped" ecmis:yosys "$work/no_rows" 2
+printf 'PASS a.lib: 32 cells\nFAIL b.lib: yosys stopped\n' > "$work/one_failed"
+expect fail bash "$root/scripts/listed.sh" "$work/one_failed" ecmis:yosys "$work/no_rows" 2
+
 printf 'ecmis:checks:x  not built yet\n# sky130:arcs:y  a comment\n' > "$work/clean_pending"
 expect pass bash "$root/scripts/accuracy-rows.sh" "$work/clean_pending"
 printf 'sky130:reference:tt_025C/extracted  a miss\n' > "$work/reference_pending"
@@ -42,5 +62,5 @@ printf 'sg13g2:arcs  a miss\n' > "$work/arcs_pending"
 expect fail bash "$root/scripts/accuracy-rows.sh" "$work/arcs_pending"
 expect fail bash "$root/scripts/accuracy-rows.sh" "$work/nokit_pending"
 
-echo "$((13 - failures)) passed, $failures failed"
+echo "$((18 - failures)) passed, $failures failed"
 [ $failures -eq 0 ]

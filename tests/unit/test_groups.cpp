@@ -75,9 +75,10 @@ protected:
         write_text(folder / "extract.toml",
                    "kind = \"models\"\nkit = \"sky130hd\"\n[[corner]]\nname = \"tt_025C\"\nprocess = \"tt\"\nvdd = 1.8\n"
                    "temp = 25\nlib = [\"build/lib/x.lib\"]\n[library]\ncells = [\"sky130_fd_sc_hd__nand3_2\", "
-                   "\"sky130_fd_sc_hd__mux2_1\", \"sky130_fd_sc_hd__a21oi_1\"]\nparasitics = \"c\"\n");
+                   "\"sky130_fd_sc_hd__mux2_1\", \"sky130_fd_sc_hd__a21oi_1\", \"sky130_fd_sc_hd__nand2_1\"]\n"
+                   "parasitics = \"c\"\n");
         auto outcome = run_command({"signoff", "extract", "extract.toml", "sky130_fd_sc_hd__nand3_2", "sky130_fd_sc_hd__mux2_1",
-                                    "sky130_fd_sc_hd__a21oi_1"},
+                                    "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__nand2_1"},
                                    folder);
         ASSERT_EQ(outcome.status, 0) << outcome.out << outcome.err;
     }
@@ -134,6 +135,20 @@ TEST_F(Sky130Groups, A21oiThreeShapes)
 {
     auto groups = assign_groups(kit, "a21oi_1", netlist("sky130_fd_sc_hd__a21oi_1"), scratch() / "a21oi_1");
     EXPECT_EQ(keyed(groups), expected("sky130_fd_sc_hd__a21oi_1"));
+}
+
+TEST_F(Sky130Groups, Nand2TwoShapes)
+{
+    auto groups = assign_groups(kit, "nand2_1", netlist("sky130_fd_sc_hd__nand2_1"), scratch() / "nand2_1");
+    EXPECT_EQ(keyed(groups), expected("sky130_fd_sc_hd__nand2_1"));
+    EXPECT_EQ(groups.rows.size(), 4u);
+    EXPECT_TRUE(groups.notes.empty());
+
+    std::map<std::string, double> edges;
+    for (const auto& row : groups.rows)
+        edges[std::string(1, row.type) + " " + row.gate_net] = row.gate_x;
+    EXPECT_NEAR(edges["n B"], 0.415, 1e-6);
+    EXPECT_NEAR(edges["p A"], 0.835, 1e-6);
 }
 
 TEST_F(Sky130Groups, ParallelFingersPairedBySize)

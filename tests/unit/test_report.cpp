@@ -215,3 +215,87 @@ TEST(Report, MissingCellJobsFail)
     fs::remove_all(setup.build / "char");
     EXPECT_NE(error_of([&] { corner_report("sky130", "tt_025C", setup); }), "");
 }
+
+TEST(Report, CheckHistogramCountedByHand)
+{
+    const std::vector<std::string> classes = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+    auto counts = histogram_counts({{"cell_fall", 1.0}, {"fall_transition", 6.0}, {"cell_rise", 3.0}, {"rise_transition", 1.0},
+                                    {"cell_rise", 2.0}, {"cell_fall", 50.0 + 1e-6}},
+                                   classes);
+    ASSERT_EQ(counts.size(), 6u);
+    EXPECT_EQ(counts[0], (std::vector<size_t>{1, 1, 1, 0, 3}));
+    EXPECT_EQ(counts[1], (std::vector<size_t>{1, 0, 0, 0, 1}));
+    EXPECT_EQ(counts[2], (std::vector<size_t>{0, 0, 0, 1, 1}));
+    EXPECT_EQ(counts[5], (std::vector<size_t>{0, 1, 0, 0, 1}));
+    EXPECT_NE(error_of([&] { histogram_counts({{"rise_constraint", 1.0}}, classes); }), "");
+}
+
+TEST(Report, OwnChecksSection)
+{
+    std::string text = own_checks_section("sky130", "tt_025C", cases() / "flow");
+    EXPECT_NE(text.find("test_cell_a/unseen.json (made-up rows for the report test, 6 rows)"), std::string::npos) << text;
+
+    // prediction rows: cell_fall 1%, fall_transition 6%, cell_rise 3%, rise_transition 1%
+    size_t value = text.find("prediction against direct ngspice");
+    ASSERT_NE(value, std::string::npos) << text;
+    auto line_after = [&](size_t from, const std::string& start) {
+        size_t at = text.find("\n  " + start, from);
+        return at == std::string::npos ? std::string() : text.substr(at + 1, text.find('\n', at + 1) - at - 1);
+    };
+    auto words = [](const std::string& line) { return split_words(line); };
+    EXPECT_EQ(words(line_after(value, "0-2 ")), (std::vector<std::string>{"0-2", "0", "1", "1", "0", "2", std::string(40, '#')}));
+    EXPECT_EQ(words(line_after(value, "5-10 ")), (std::vector<std::string>{"5-10", "0", "0", "0", "1", "1", std::string(20, '#')}));
+    EXPECT_EQ(words(line_after(value, "median %")), (std::vector<std::string>{"median", "%", "3.00", "1.00", "1.00", "6.00", "2.00"}));
+    EXPECT_EQ(words(line_after(value, "worst %")), (std::vector<std::string>{"worst", "%", "3.00", "1.00", "1.00", "6.00", "6.00"}));
+
+    size_t differences = text.find("fitted a_i against the central difference");
+    ASSERT_NE(differences, std::string::npos) << text;
+    EXPECT_EQ(words(line_after(differences, "25-50 ")), (std::vector<std::string>{"25-50", "0", "1", "0", "0", "1", std::string(40, '#')}));
+    EXPECT_EQ(words(line_after(differences, "rows")), (std::vector<std::string>{"rows", "0", "2", "1", "0", "3"}));
+
+    EXPECT_EQ(words(line_after(text.find("NAND direction"), "test_cell_a  A ")),
+              (std::vector<std::string>{"test_cell_a", "A", "1", "0", "1", "0", "1", "1"}));
+    EXPECT_EQ(words(line_after(text.find("NAND direction"), "test_cell_a  B ")),
+              (std::vector<std::string>{"test_cell_a", "B", "1", "0", "0", "0", "0", "0"}));
+    EXPECT_NE(text.find("Misses, 4 rows"), std::string::npos) << text;
+    EXPECT_EQ(words(line_after(text.find("Misses"), "test_cell_a  differences")),
+              (std::vector<std::string>{"test_cell_a", "differences", "A-Y/fall", "cell_fall", "sensitivity", "X1", "30.50", "2.200",
+                                        "0.1000", "0.1300", "0.0200"}));
+}
+
+TEST(Report, OwnChecksInTheWholeReport)
+{
+    ReportSetup setup;
+    setup.build = flow_copy("checks");
+    std::string text = corner_report("sky130", "tt_025C", setup);
+    size_t reference = text.find("Against the kit's tables"), own = text.find("Own checks of the fitted cells"),
+           verdict = text.find("verdict: SIGNOFF FAIL");
+    ASSERT_NE(own, std::string::npos) << text;
+    EXPECT_LT(reference, own);
+    EXPECT_LT(own, verdict);
+
+    fs::remove_all(setup.build / "checks");
+    text = corner_report("sky130", "tt_025C", setup);
+    EXPECT_NE(text.find("No cell is fitted at tt_025C"), std::string::npos) << text;
+}
+
+TEST(Report, GarbledOrMissingCheckFileFails)
+{
+    ReportSetup setup;
+    setup.build = flow_copy("check_garbled");
+    fs::path cell = setup.build / "checks" / "sky130" / "tt_025C" / "test_cell_a";
+    fs::copy_file(cases() / "check_garbled.json", cell / "unseen.json", fs::copy_options::overwrite_existing);
+    auto message = error_of([&] { corner_report("sky130", "tt_025C", setup); });
+    EXPECT_NE(message.find("garbled"), std::string::npos) << message;
+
+    setup.build = flow_copy("check_missing");
+    fs::remove(setup.build / "checks" / "sky130" / "tt_025C" / "test_cell_a" / "direction.json");
+    message = error_of([&] { corner_report("sky130", "tt_025C", setup); });
+    EXPECT_NE(message.find("direction.json"), std::string::npos) << message;
+
+    setup.build = flow_copy("check_nokit");
+    fs::path file = setup.build / "checks" / "sky130" / "tt_025C" / "test_cell_a" / "differences.json";
+    write_text(file, replace_all(read_text(file), "\"kit\": \"sky130\"", "\"kit\": \"nokit\""));
+    message = error_of([&] { own_checks_section("sky130", "tt_025C", setup.build); });
+    EXPECT_NE(message.find("nokit"), std::string::npos) << message;
+}

@@ -205,3 +205,26 @@ TEST(Session, ErrorExitStatusFailsTheSplits)
     EXPECT_EQ(counts.cached_blocks, 0);
     EXPECT_TRUE(fs::is_empty(setup.cache_folder));
 }
+
+TEST(Session, ParallelSessionsKeepTheOrderAndTheFailures)
+{
+    auto serial = inverter_setup("serial", {"lpar"});
+    auto parallel = inverter_setup("parallel", {"lpar"});
+    parallel.parallel = 3;
+    std::vector<Block> blocks;
+    for (int k = 0; k < 5; ++k)
+        blocks.push_back({"s" + std::to_string(k), {{"lpar", (1.2 + 0.1 * k) * 1e-6}}, {inverter_point("p1", 100e-12)}});
+    blocks.push_back({"short", {{"lpar", 0.5e-6}}, {inverter_point("p1", 100e-12)}});
+    SessionCounts one, three;
+    auto first = run_blocks(serial, blocks, one);
+    auto second = run_blocks(parallel, blocks, three);
+    ASSERT_EQ(second.size(), blocks.size());
+    for (size_t k = 0; k + 1 < blocks.size(); ++k) {
+        EXPECT_EQ(second[k].split, blocks[k].split);
+        ASSERT_TRUE(second[k].ok) << second[k].reason;
+        EXPECT_DOUBLE_EQ(second[k].points.at("p1").values.at("d"), first[k].points.at("p1").values.at("d"));
+    }
+    EXPECT_FALSE(second.back().ok);
+    EXPECT_TRUE(fs::exists(parallel.run_folder / "part2"));
+    EXPECT_EQ(three.transients, one.transients);
+}

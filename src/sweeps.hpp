@@ -1,0 +1,93 @@
+#pragma once
+
+#include "characterise.hpp"
+#include "splits.hpp"
+
+#include <Eigen/Dense>
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace ecmis {
+
+// one length vector of a sweep; moves in nm, devices not named stay at their drawn length
+struct SweepSplit {
+    std::string name;                          // nominal, g1l_12, X3_-6 (device X3 at -6%)
+    std::map<std::string, double> moves;
+    std::string block;                         // splits of one block share a session: a device, or "groups"
+};
+
+struct ArcSweep {
+    std::string input, output;
+    bool output_rise = true;
+    std::string side;                          // the side state the library writes
+    std::map<std::string, Eigen::MatrixXd> delay, transition;    // split -> ps, slews x loads
+
+    std::string name() const;                  // A1-Y/fall
+};
+
+// units: ps, fF and nm
+struct Sweep {
+    std::string kit, cell, corner;
+    double drawn_length = 0;
+    std::vector<DeviceGroup> devices;
+    std::vector<double> slews, loads;
+    std::vector<SweepSplit> splits;
+    std::vector<ArcSweep> arcs;
+};
+
+nlohmann::json table_json(const Eigen::MatrixXd& values);
+
+// a table of other size, or a value that is not a finite number, is an Error naming where
+Eigen::MatrixXd table_from_json(const nlohmann::json& rows, size_t row_count, size_t column_count, const std::string& where);
+
+std::string sweep_json(const Sweep& sweep);
+Sweep read_sweep(const fs::path& file);
+
+// one transient of a sweep, slew and load in SI
+struct SweepPoint {
+    Event event;
+    double slew = 0, load = 0;
+    std::string id;
+};
+
+// KIT CELL CORNER [--build DIR] [--sessions N]
+struct CellWords {
+    std::string kit, cell, corner;
+    fs::path build = "build";
+    int sessions = 1;
+};
+struct SweepContext {
+    CellJob job;
+    SessionSetup setup;
+};
+
+// the cell's job and session, run in build/run/KIT/CORNER/CELL/FOLDER
+SweepContext sweep_context(const CellWords& words, const std::string& folder);
+
+// one event per arc: the side state whose nominal delay is the largest at the most grid points, the
+// first on a tie, since the library writes the largest over the side states
+std::vector<Event> written_events(const nlohmann::json& nominal);
+
+std::string arc_name(const Event& event);
+
+// written_events of the cell's nominal characterisation at the context's corner
+std::vector<Event> nominal_events(const SweepContext& context, const fs::path& build);
+
+CellWords cell_words(const std::vector<std::string>& args, const std::string& usage);
+
+// four of the library's slews, first and last among them, evenly spread by index
+std::vector<double> sensitivity_slews(const std::vector<double>& slews);
+
+// nominal, the six group splits, and every device alone at -6, -2, +2 and +6% of the drawn length
+std::vector<SweepSplit> sweep_splits(const std::vector<DeviceGroup>& devices, double drawn_length);
+
+// blocks in sessions of at most the kit's count of transients, a block never cut; a point without a
+// value after the window retries is an Error that names it
+std::map<std::string, std::map<std::string, PointResult>> run_sweep(const SweepContext& context, const std::vector<SweepSplit>& splits,
+                                                                    const std::vector<SweepPoint>& points, SessionCounts& counts);
+
+int command_sweep(const std::vector<std::string>& args);
+
+}

@@ -1,0 +1,137 @@
+#include "fits.hpp"
+#include "helpers.hpp"
+#include "interpolation.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+
+using namespace ecmis;
+
+namespace {
+
+// every corner differs, and the last interval of each axis is wider than the first
+Eigen::MatrixXd corner_table()
+{
+    Eigen::MatrixXd values(3, 3);
+    values << 1, 3, 8,
+              2, 7, 11,
+              4, 9, 20;
+    return values;
+}
+
+// two devices with a known a and b at every point; a = 0.1 (s + 1) + 0.01 l for X1, b = -0.002 for both
+Sweep synthetic_sweep()
+{
+    Sweep sweep{"sky130", "test_cell", "tt_025C", 150, {{"X1", 'p', "A", 1}, {"X2", 'n', "A", 2}}, {10, 100, 400}, {1, 4}, {}, {}};
+    sweep.splits = sweep_splits(sweep.devices, sweep.drawn_length);
+    ArcSweep arc{"A", "Y", true, "", {}, {}};
+    for (const auto& split : sweep.splits) {
+        Eigen::MatrixXd delay(3, 2), transition(3, 2);
+        for (long s = 0; s < 3; ++s)
+            for (long l = 0; l < 2; ++l) {
+                double a1 = 0.1 * (s + 1) + 0.01 * l, a2 = -0.05 * (l + 1);
+                double m1 = split.moves.count("X1") ? split.moves.at("X1") : 0, m2 = split.moves.count("X2") ? split.moves.at("X2") : 0;
+                delay(s, l) = 50 + 10 * s + 5 * l + a1 * m1 - 0.002 * m1 * m1 + a2 * m2 - 0.002 * m2 * m2;
+                transition(s, l) = 30 + 2 * a1 * m1 + a2 * m2;
+            }
+        arc.delay[split.name] = delay;
+        arc.transition[split.name] = transition;
+    }
+    sweep.arcs.push_back(arc);
+    return sweep;
+}
+
+}
+
+TEST(Interpolation, OffGridInBothAxesAndLastInterval)
+{
+    std::vector<double> slews = {10, 20, 40}, loads = {1, 2, 5};
+    auto values = corner_table();
+    EXPECT_NEAR(bilinear(slews, loads, values, 30, 3.5), 11.75, 1e-12);
+    EXPECT_NEAR(bilinear(slews, loads, values, 12.5, 1.5), 2.625, 1e-12);
+    EXPECT_NEAR(bilinear(slews, loads, values, 40, 3.5), 14.5, 1e-12);
+    EXPECT_NEAR(bilinear(slews, loads, values, 20, 2), 7, 1e-12);
+    EXPECT_NEAR(bilinear(slews, loads, values, 40, 5), 20, 1e-12);
+    EXPECT_NEAR(bilinear(slews, loads, values, 10, 1), 1, 1e-12);
+}
+
+TEST(Interpolation, RefusesPointsOffTheTable)
+{
+    std::vector<double> slews = {10, 20, 40}, loads = {1, 2, 5};
+    auto values = corner_table();
+    EXPECT_THROW(bilinear(slews, loads, values, 40.001, 3), Error);
+    EXPECT_THROW(bilinear(slews, loads, values, 9.999, 3), Error);
+    EXPECT_THROW(bilinear(slews, loads, values, 20, 5.01), Error);
+    EXPECT_THROW(bilinear(slews, loads, values, 20, 0.5), Error);
+    EXPECT_THROW(bilinear(slews, loads, values, std::nan(""), 2), Error);
+    EXPECT_THROW(bilinear({10, 20}, loads, values, 15, 2), Error);
+    EXPECT_THROW(bilinear({10, 40, 20}, loads, values, 15, 2), Error);
+}
+
+TEST(Fits, RecoversKnownSensitivities)
+{
+    Fit fit = fit_sweep(synthetic_sweep());
+    ASSERT_EQ(fit.arcs.size(), 1u);
+    const auto& arc = fit.arcs[0];
+    for (long s = 0; s < 3; ++s)
+        for (long l = 0; l < 2; ++l) {
+            EXPECT_NEAR(arc.delay.linear.at("X1")(s, l), 0.1 * (s + 1) + 0.01 * l, 1e-9);
+            EXPECT_NEAR(arc.delay.linear.at("X2")(s, l), -0.05 * (l + 1), 1e-9);
+            EXPECT_NEAR(arc.delay.quadratic.at("X1")(s, l), -0.002, 1e-9);
+            EXPECT_NEAR(arc.transition.linear.at("X1")(s, l), 2 * (0.1 * (s + 1) + 0.01 * l), 1e-9);
+            EXPECT_NEAR(arc.transition.quadratic.at("X2")(s, l), 0, 1e-9);
+            EXPECT_LT(arc.delay.residual(s, l), 1e-9);
+        }
+}
+
+TEST(Fits, PredictedChangeByHand)
+{
+    Fit fit = fit_sweep(synthetic_sweep());
+    const auto& arc = fit.arcs[0];
+    // slew 250 ps is half way from 100 to 400, load 2.5 fF half way from 1 to 4
+    // a1 = 0.1 * 2.5 + 0.005 = 0.255, a2 = -0.075, b = -0.002; moves +6 and -3 nm
+    double expected = 0.255 * 6 - 0.002 * 36 + (-0.075) * (-3) - 0.002 * 9;
+    EXPECT_NEAR(predicted_change(arc, false, {{"X1", 6}, {"X2", -3}}, 250, 2.5), expected, 1e-9);
+    EXPECT_NEAR(sensitivity(arc, false, "X1", 250, 2.5), 0.255, 1e-9);
+    EXPECT_THROW(predicted_change(arc, false, {{"X9", 1}}, 250, 2.5), Error);
+    EXPECT_THROW(sensitivity(arc, false, "X1", 401, 2.5), Error);
+}
+
+TEST(Fits, FileRoundTripAndBadFiles)
+{
+    auto folder = ecmis::testing::scratch_folder("fits", "files");
+    Fit fit = fit_sweep(synthetic_sweep());
+    write_text(folder / "good.json", fit_json(fit));
+    Fit read = read_fit(folder / "good.json");
+    EXPECT_NEAR(read.arcs[0].delay.linear.at("X1")(2, 1), fit.arcs[0].delay.linear.at("X1")(2, 1), 1e-12);
+    EXPECT_EQ(read.arc("A-Y/rise").side, "");
+
+    EXPECT_NE(ecmis::testing::error_of([&] { read_fit(folder / "absent.json"); }).find("absent.json"), std::string::npos);
+    write_text(folder / "garbled.json", fit_json(fit).substr(0, 200));
+    EXPECT_NE(ecmis::testing::error_of([&] { read_fit(folder / "garbled.json"); }).find("garbled.json"), std::string::npos);
+    std::string text = fit_json(fit);
+    write_text(folder / "unknown.json", replace_all(text, "\"X2\": [", "\"X7\": ["));
+    EXPECT_NE(ecmis::testing::error_of([&] { read_fit(folder / "unknown.json"); }).find("X7"), std::string::npos);
+    write_text(folder / "type.json", replace_all(text, "\"type\": \"p\"", "\"type\": \"\""));
+    EXPECT_NE(ecmis::testing::error_of([&] { read_fit(folder / "type.json"); }).find("type.json"), std::string::npos);
+    auto first = text.find("\"a\": {");
+    write_text(folder / "short.json", text.substr(0, first) + replace_all(text.substr(first), "-0.05", "null"));
+    EXPECT_NE(ecmis::testing::error_of([&] { read_fit(folder / "short.json"); }), "");
+}
+
+TEST(Sweeps, SplitsAndSlews)
+{
+    auto splits = sweep_splits({{"X1", 'p', "A", 1}, {"X2", 'n', "A", 2}}, 150);
+    ASSERT_EQ(splits.size(), 7u + 8u);
+    EXPECT_EQ(splits[5].name, "g1l_12");
+    EXPECT_NEAR(splits[5].moves.at("X1"), 9, 1e-12);
+    EXPECT_NEAR(splits[5].moves.at("X2"), -9, 1e-12);
+    EXPECT_EQ(splits[7].name, "X1_-6");
+    EXPECT_NEAR(splits[7].moves.at("X1"), -9, 1e-12);
+    EXPECT_EQ(splits[7].moves.size(), 1u);
+    EXPECT_EQ(splits[14].name, "X2_+6");
+    auto slews = sensitivity_slews({1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13});
+    EXPECT_EQ(slews, (std::vector<double>{1, 5, 9, 13}));
+    EXPECT_THROW(sensitivity_slews({1, 2, 3}), Error);
+}

@@ -2,7 +2,16 @@
 
 Ecmis characterises standard cells for double-patterned gate poly. The two poly exposures print two populations of gate length, so every transistor of a cell belongs to exposure group 1 or group 2, taken from the x order of its connected poly shape in the layout (read with Magic). Ecmis runs each cell at each corner in its own ngspice session, which loads the models once and loops over the splits. It moves the two groups apart by 4, 8 and 12 percent of drawn length in both directions, and writes one Liberty library per split corner. Each library holds every cell in both colorings: C12 under the kit's name and C21 as `CELL_c21`.
 
-The first cells are sky130_fd_sc_hd a21oi_1, inv_1 and buf_1 and sg13g2_stdcell nand2_2, inv_1 and buf_1, at tt_025C and its six split corners. Everything else that the requirements name is listed in `signoff/pending`.
+For the fitted cells Ecmis also moves each transistor alone, fits per-transistor delay and slew sensitivities with Eigen, and checks the fits against direct ngspice runs at splits they never saw, against central differences, and against the NAND direction rule. An arc that misses the unseen-split check is left out of the split libraries.
+
+## Cells and corners
+
+| kit | cells | mapping cells | fitted at tt_025C |
+|---|---|---|---|
+| sky130_fd_sc_hd | a21oi_1 | inv_1, buf_1, nand2_1 | a21oi_1 |
+| sg13g2_stdcell | nand2_2, a21oi_1 | inv_1, buf_1 | nand2_2, a21oi_1 |
+
+The mapping cells are there so that Yosys can map with every written library, because ABC maps nothing without an inverter, a buffer and a gate of two inputs. Both kits are built at the base corners tt_025C and tt_125C (nominal supply, 25 C and 125 C), each with its six split corners, so a kit has 14 libraries under `build/lib/KIT/`. The kits ship no tables at 125 C, so only direct ngspice runs judge the hot corner. Everything else that the requirements name is listed in `signoff/pending`.
 
 ## Commands
 
@@ -10,16 +19,29 @@ Two commands do everything on a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | installs missing Debian packages, builds Ecmis, characterises the cells, writes the libraries under `build/lib/KIT/` and the reports under `reports/` |
-| `make test` | the above, the unit tests, `signoff run` on both kits, the Yosys mapping check, and prints `signoff/pending` |
+| `make` | the main job: installs missing Debian packages, builds Ecmis, characterises and fits the main set, writes the libraries, runs the own checks and their gate, `signoff run` on the four configurations and the Yosys mapping check, then writes the reports under `reports/` and prints their check histograms and `signoff/pending` |
+| `make test` | what CI runs through `.ci/run`: the unit tests and the same steps on the CI sample, then the reports and `signoff/pending` |
 
-Both commands run one job per core, and each cell job at a corner is one ngspice session at a time (started again for a grid refinement round, a longer window or a restart). Results are cached per split under `build/cache`, keyed by the deck and every file it includes, so a second run reruns only the splits whose deck changed.
+The whole main job does not fit CI's 20 minutes on this 8-core machine, so CI builds a fixed sample. It keeps what is fitted at tt_025C on sky130 and, at tt_125C, the inverter that the issue names, together with the buffer and the two-input gate that each library needs to map.
+
+| kit and corner | main job (`make`) | CI sample (`make test`) |
+|---|---|---|
+| sky130 tt_025C | a21oi_1, inv_1, buf_1, nand2_1; fitted: a21oi_1 | the same |
+| sky130 tt_125C | a21oi_1, inv_1, buf_1, nand2_1 | inv_1, buf_1, nand2_1 |
+| sg13g2 tt_025C | nand2_2, a21oi_1, inv_1, buf_1; fitted: nand2_2, a21oi_1 | nand2_2, inv_1, buf_1 |
+| sg13g2 tt_125C | nand2_2, a21oi_1, inv_1, buf_1 | nand2_2, inv_1, buf_1 |
+
+The sets are chosen by the make variable `SET` (`main`, or `sample` under `make test`), and `make cells` prints them. Both commands run one job per core, and each cell job at a corner is one ngspice session at a time. Results are cached per split under `build/cache`, keyed by the deck and every file it includes, so a second run reruns only the splits whose deck changed. A library is written again when the cell set of its corner changes, so `make` and `make test` can follow each other in one build folder.
+
+## Sign-off
+
+Sign-off is the machine's `signoff` command, and its last line is its verdict. Only `SIGNOFF PASS` is signed off. There is one configuration for each kit and base corner: `signoff/sky130.toml` and `signoff/sg13g2.toml` for tt_025C, and `signoff/sky130_tt_125C.toml` and `signoff/sg13g2_tt_125C.toml` for tt_125C. signoff judges every listed cell at every corner of a configuration, and it runs whole on what the command built, so each configuration takes its cell list from `signoff/cells/NAME.SET.toml` through `include` and the entry `set` of its `[vars]`. The entry is `main` by default, and `make test` passes `-D set=sample`. The planted pull-up fault stands in `signoff/sky130.toml` only.
+
+signoff reads every written library with OpenSTA and Yosys, runs the cells' logic, compares delays and slews with fresh ngspice runs of the golden split netlists, and compares the nominal and split corners with the kit's own tables. At tt_125C it has no kit table to compare with, so its reference check has nothing to judge there and the arcs check alone judges the tables. The configurations name `build/`, so `make signoff` runs only with the default build folder.
 
 ## Tools
 
-Ecmis needs ngspice, Magic, netgen, OpenSTA, Yosys and the process kits under `$PDK_ROOT`, which come with the machine, and the Debian packages that `scripts/install-deps.sh` installs (CMake, Eigen, toml++, nlohmann-json, OpenSSL, GoogleTest).
-
-Sign-off is the machine's `signoff` command, configured in `signoff/sky130.toml` and `signoff/sg13g2.toml`. It reads every written library with OpenSTA and Yosys, runs the cells' logic, compares delays and slews with fresh ngspice runs of the golden split netlists, and compares the nominal and split corners with the kit's own tables. Its last line is its verdict, and only `SIGNOFF PASS` is signed off.
+Ecmis needs ngspice, Magic, netgen, OpenSTA, Yosys, signoff and the process kits under `$PDK_ROOT`, which come with the machine, and the Debian packages that `scripts/install-deps.sh` installs (CMake, Eigen, toml++, nlohmann-json, OpenSSL, GoogleTest).
 
 ## Layout
 
@@ -30,7 +52,7 @@ Sign-off is the machine's `signoff` command, configured in `signoff/sky130.toml`
 | `decks/` | the ngspice session template |
 | `magic/` | the Magic script that reads devices and poly shapes |
 | `yosys/` | the mapping script and its small design |
-| `signoff/` | signoff configurations and the list of open items |
-| `tests/` | unit tests, `tests/cases` (the project's own inputs), `tests/faults` (planted bugs) |
-| `doc/` | the reference manual and the design review |
+| `signoff/` | signoff configurations, their cell lists under `signoff/cells/`, and the list of open items |
+| `tests/` | unit tests, `tests/cases` (the project's own inputs), `tests/faults` (planted bugs), `tests/scripts` (tests of the shell scripts) |
+| `doc/` | the reference manual, the design review and the budget |
 | `reports/` | one short report per kit and base corner, with its run id |
