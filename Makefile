@@ -95,7 +95,7 @@ $(BUILD)/sets/$(1)_$(2).cells: FORCE
 	@mkdir -p $$(@D)
 	@echo "$(call cells_of,$(1),$(2))" | cmp -s - $$@ || echo "$(call cells_of,$(1),$(2))" > $$@
 
-$(BUILD)/lib/$(1)/$(2).lib: $(BUILD)/sets/$(1)_$(2).cells $(foreach cell,$(call cells_of,$(1),$(2)),$(BUILD)/char/$(1)/$(2)/$(cell)/summary.json $(BUILD)/golden/$(2)/$(prefix_$(1))$(cell).sp) $(foreach cell,$(call fitted_of,$(1),$(2)),$(BUILD)/checks/$(1)/$(2)/$(cell)/unseen.json)
+$(BUILD)/lib/$(1)/$(2).lib: $(BUILD)/sets/$(1)_$(2).cells $(foreach cell,$(call cells_of,$(1),$(2)),$(BUILD)/char/$(1)/$(2)/$(cell)/summary.json $(BUILD)/golden/$(2)/$(prefix_$(1))$(cell).sp)
 	$(ECMIS) liberty $(1) $(2) --cells $(call listed,$(call cells_of,$(1),$(2))) --build $(BUILD)
 
 gate-$(1)-$(2): $(BUILD)/lib/$(1)/$(2).lib $(foreach cell,$(call fitted_of,$(1),$(2)),$(foreach check,$(CHECKS),$(BUILD)/checks/$(1)/$(2)/$(cell)/$(check).json))
@@ -133,7 +133,10 @@ SIGNOFFS := $(addprefix signoff-,$(CONFIGURATIONS))
 .PHONY: $(SIGNOFFS)
 signoff: $(SIGNOFFS)
 
-$(SIGNOFFS): signoff-%: $(LIBRARIES)
+# each configuration waits for its own corner's libraries only
+$(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(eval signoff-$(call configuration_of,$(kit),$(corner)): $(BUILD)/lib/$(kit)/$(corner).lib)))
+
+$(SIGNOFFS): signoff-%:
 	@[ "$(BUILD)" = build ] || { echo "signoff reads build/ as its configurations name it, not $(BUILD)"; exit 1; }
 	@status=0; signoff run signoff/$*.toml -D set=$(SET) -j $(JOBS) > $(BUILD)/signoff-$*.txt 2>&1 || status=1; \
 	    cat $(BUILD)/signoff-$*.txt; exit $$status

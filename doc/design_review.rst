@@ -29,7 +29,7 @@ First reading of the plan
      - The unseen-split prediction interpolated the nominal delay itself and missed by 17.6% at one a21oi_1 point before any length change.
      - high
      - The prediction adds the fitted change to a direct nominal run at the unseen point.
-     - not built yet (``ecmis:checks:unseen_split_prediction``)
+     - ``Unseen.ValueJustInsideAndJustPastBothLimits``, ``Unseen.SplitsAndPoints`` (points in the last interval of both axes), ``Interpolation.OffGridInBothAxesAndLastInterval``; the unseen-split run of sky130 a21oi_1 at tt_025C (``build/checks/sky130/tt_025C/a21oi_1/unseen.json``, summarised in ``reports/sky130_tt_025C.txt``)
    * - R4
      - Moving a21oi_1's A1 pull-up moves the A1 rise by only 2.1 to 3.6%, so the planted fault could pass signoff.
      - medium
@@ -84,7 +84,7 @@ These cases were found by reading the plan. None of the parts they concern is bu
      - A 60 ps arc whose delay moves 2.4 ps under a 4% single-device move passes the 5% unseen-split bound with a fitted change of zero, and pair tables have no finite-difference or unseen-split check.
      - high
      - Bound the predicted change against the simulated change at unseen points and in playback, and run the finite-difference check on pair tables too.
-     - not built yet (``ecmis:checks:predicted_change``, ``ecmis:checks:finite_differences``)
+     - ``Unseen.ZeroSensitivitiesFail`` (the case of this row: a 60 ps arc moving 2.4 ps passes the value bound and fails the change bound with zero sensitivities), ``Unseen.ChangeJustInsideAndJustPastBothLimits``, ``Differences.JustInsideAndJustPastBothLimits``; the unseen-split and finite-difference runs of sky130 a21oi_1. Pair tables and playback are not built yet (``ecmis:checks:finite_differences_pairs``, ``ecmis:checks:skew_playback``)
    * - S2
      - Two paths to one endpoint, each critical in one library, make the worse-of-two script fail on a path found in one library only.
      - high
@@ -99,7 +99,7 @@ These cases were found by reading the plan. None of the parts they concern is bu
      - The plan defers per-transistor fits at 125 C, which the first release requires.
      - medium
      - Run the per-transistor, pair and unseen-split sweeps at tt_125C too, with the same checks, and restate the budget.
-     - not built yet (``ecmis:models:sensitivities_tt_125C``, ``ecmis:corners:tt_125C``)
+     - The tt_125C libraries are built and signed off (``signoff/sky130_tt_125C.toml``, ``signoff/sg13g2_tt_125C.toml``); the sweeps and checks at tt_125C are not built yet (``ecmis:models:sensitivities_tt_125C``)
    * - S5
      - The skew model does not say which input its delay is measured from, which is 300 ps apart in a 300 ps skew and sets the playback bound.
      - medium
@@ -165,3 +165,141 @@ The rows B1 to B5 were found while building. A reader who had no part in the cha
      - medium
      - The key holds the SHA-256 of every ``osdi`` file and a version string of the session rules.
      - ``Session.CacheKeyFollowsOsdiFiles``
+
+Review of the plan after the first cells
+----------------------------------------
+
+One more reader, given only the requirements and the changed plan, worked these cases on this machine. They were fixed in the plan before the per-transistor sensitivities were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The (A1, B1) falling pair of sky130 a21oi_1 is a series edge whose far end matches B1's own arc (74.3 ps), not A1's (92.7 ps), so an end matched against the leading input's arc never converges.
+     - high
+     - Each end of the skew axis is matched against the arc of that end's causing input, and the axis grows in doublings under a count limit.
+     - not built yet (``ecmis:checks:skew_axis_ends``)
+   * - T2
+     - The causing input of a pair swaps at zero skew, so one causing input per pair misplaces Y by 2 ns on half the axis.
+     - high
+     - The skew model names the causing input for each half of the axis, side state and edge.
+     - not built yet (``ecmis:models:skew_model``)
+   * - T3
+     - The budget priced every cell at a21oi_1's cost per transient and counted fingers as transistors.
+     - high
+     - A transistor of the sweeps is a device of the characterised netlist with its fingers, and sessions are cut into blocks of devices under the kit file's ``session_transients``.
+     - ``Sweeps.SplitsAndSlews`` (one split per device and step), ``Fits.RecoversKnownSensitivities``, ``Session.ParallelSessionsKeepTheOrderAndTheFailures``; the sweep of sky130 a21oi_1 (six devices, 31 splits, 8,928 transients, ``doc/budget.rst``)
+   * - T4
+     - The sky130 libraries hold no two-input gate, so Yosys' ABC stops on every one of them.
+     - high
+     - Every sky130 library carries nand2_1 as a mapping cell.
+     - ``Sky130Groups.Nand2TwoShapes``, ``scripts.listed_and_map`` (a library of an inverter and a buffer must fail, one with a NAND2 must map), ``make yosys-map`` on all 28 libraries
+   * - T5
+     - SG13G2's nmos conducts more when longer at low gate drive, so a NAND direction check that asks both sensitivities to be positive fails on every SG13G2 NAND arc.
+     - medium
+     - Magnitudes are compared, and the sign expected of each device comes from a DC run of the kit's device at the corner at half and full drive.
+     - ``Direction.DcSignRunSg13g2`` (the nmos conducts more when longer at half drive and has no expected sign), ``Direction.DcSignRunOnTheKitNand2`` (XN0 at 32.29 uA at drawn length), ``Direction.OrderRuleInBothOrdersAndEqual``; ``ecmis direction`` on every fitted cell
+
+Changes made while building the sensitivities
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The plan leaves an arc that misses the unseen-split check out of both split libraries of its offset. On sky130 a21oi_1 every arc misses the change bound, so the 12% libraries would lose B1-Y/rise, which the planted pull-up fault must fail, and libraries whose tables come from direct runs that signoff passes would lose arcs for a fault of the fit.
+     - high
+     - The arc leaves the written sensitivity model instead: ``ecmis gate`` publishes ``build/sensitivities/KIT/CORNER/CELL.json`` without every arc that missed the unseen-split or finite-difference check, and every miss stands in ``signoff/pending`` by name with its figure. The libraries keep every arc.
+     - ``Gate.*`` (a missed arc is absent from the published file, a listed miss passes, an unlisted one fails, a stale row fails); signoff's faults check on the 12% libraries
+   * - U2
+     - The length response of the sky130 FET copies is not quadratic near the drawn length (nfet: 1.55 uA/nm between dl = -2 and -1 nm, 0.96 uA/nm between -0.5 and +1 nm; hvt pfet: largest current near -3 nm). On sky130 a21oi_1 the quadratic fit misses the change bound on 166 of 864 change rows, while all 864 value rows are within 5% or 2 ps; a quadratic through the grid points alone, with no slew or load interpolation, still misses 122.
+     - high
+     - None in this issue: the model form is the plan's. The misses are listed by arc, the published model leaves them out, and ``ecmis:weak:length_response_not_quadratic`` stands in ``signoff/pending``.
+     - the unseen-split and finite-difference runs of sky130 a21oi_1 (``reports/sky130_tt_025C.txt``)
+   * - U3
+     - The CI sample of the plan (sky130 a21oi_1 at both base corners with all sweeps, and every sample cell at tt_125C) and the issue's sample at tt_125C (inv_1 alone) do not both hold: a library of inv_1 alone cannot be mapped by Yosys, and the whole sample did not fit 20 minutes on 8 cores.
+     - medium
+     - ``make test`` builds a fixed sample (tt_125C: inv_1, buf_1 and each kit's two-input gate), ``make`` the main set, and each signoff configuration takes its cells from ``signoff/cells/NAME.SET.toml``.
+     - ``scripts.cell_sets``; the CI wall time in ``doc/budget.rst``
+   * - U4
+     - One cell job ran its sessions one after another, so sky130 a21oi_1 (35,000 transients with refinement) and its sweep held up the libraries and signoff.
+     - medium
+     - ``--sessions N`` deals the blocks of a run to N sessions that run at once, each in a folder of its own, and the results are merged in the blocks' order.
+     - ``Session.ParallelSessionsKeepTheOrderAndTheFailures``
+
+Review of the sensitivity changes
+---------------------------------
+
+A reader who had no part in the changes above was given the requirements and the changes, and worked cases through them on this machine (sweeps, fits and checks of sky130 a21oi_1 and SG13G2 nand2_2 at tt_025C, characterisations at tt_125C, hand-written ngspice decks, refits offline). The rows below are the faults found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The gate passes while sky130 a21oi_1 publishes none of its six arcs, because every miss is left out of the published model and listed.
+     - high
+     - None beyond U1: an accuracy gate's miss leaves the part out and lists it, as signoff does for a missed delay. The report and ``signoff/pending`` give every missed arc with its figure, and the closing figure of the run says how many arcs were published.
+     - ``Gate.*``; the gate's line "0 arcs published, 6 left out" in the CI log
+   * - V2
+     - The value rows (5% or 2 ps) pass on sky130 a21oi_1 at 862 of 864 points with the predicted change set to zero, so they cannot catch a factor of 2 or a swapped sign.
+     - high
+     - None: the value bound is the requirement's, and the change rows (row S1) are the rows that catch these cases. An arc misses when either row misses.
+     - ``Unseen.ZeroSensitivitiesFail``
+   * - V3
+     - The delay of sky130 a21oi_1's B1 pull-down bends sharply at the drawn length (B1-Y/fall at 1500 ps and 14 fF: -16.35, -4.66, +0.40, +1.51 ps at -6, -2, +2, +6%), and the bend sits at the effective length of the device, not at the offset. A quadratic misses its own group splits at 1135 of 3456 grid rows. One-sided quadratics, fitted to -6 and -2% and to +2 and +6% apart, cut the unseen-split change misses from 166 to 105 offline, with all six arcs still missing.
+     - high
+     - Not in this issue: the fit form is the plan's. Listed as ``ecmis:weak:length_response_not_quadratic`` with the one-sided fit as the proposed fix.
+     - the unseen-split and finite-difference runs of sky130 a21oi_1
+   * - V4
+     - SG13G2 nand2_2 B-Y/fall at 1387 ps and 504 fF: the transition change of the split (+1, -1) was -0.12 ps at the library runs' step (window / 200 = 165 ps) and +2.33 ps at 17 ps, against a predicted +2.32 ps.
+     - high
+     - The sweep, unseen-split and finite-difference runs take 1000 steps a window, five times the library runs', and a window retry keeps the ratio. On sky130 inv_1 this costs 1.9 times the core time of the sweep.
+     - the main job's runs of SG13G2 nand2_2 and a21oi_1 (``reports/sg13g2_tt_025C.txt``)
+   * - V5
+     - The side state is chosen on the nominal run, but the split libraries take the largest state at every point: SG13G2 a21oi_1 g1s_12 B1-Y/rise writes A1=0 A2=1 at 38 of 49 delay points, up to 131 ps (8.2%) slower than the swept A1=1 A2=0.
+     - high
+     - Not in this issue. Listed as ``ecmis:weak:sweep_side_state``: every state that wins at any point of any split must be swept and the prediction taken as the largest.
+     - not covered yet
+   * - V6
+     - The four sensitivity slews are never refined: with one-sided fits, the group-split changes at the nine library slews between them miss the change bound at 21% of rows, against 7.8% at the sensitivity slews.
+     - medium
+     - Not in this issue; ``ecmis:models:sensitivity_slews`` stands in ``signoff/pending``. The group-split tables already hold every library slew, so the decision costs no new runs.
+     - not covered yet
+   * - V7
+     - The least squares over single-device runs and group splits together gives a device that does not move an arc (X3, off in B1-Y/rise) a fitted abs(a) up to 0.0233 ps/nm, above the 0.02 floor at 4 of 48 points, from the group splits' misfit.
+     - medium
+     - Not in this issue: the plan fits both together. Listed as ``ecmis:weak:group_split_leak``.
+     - not covered yet
+   * - V8
+     - The direction check wrote its sign rows as passing where the DC run expects no sign (all 88 pull-down sign rows of SG13G2 nand2_2).
+     - medium
+     - Such a device set gets no sign rows; a note names it as not judged, with the reason.
+     - ``Direction.CheckOnMadeUpFit``, ``Direction.CheckSumsTheDevicesOfASet``, ``Direction.CommandOnSg13g2Nand2``
+   * - V9
+     - The gate passes a pending row for a kit, corner or cell that it does not judge (a row for kit nokit passed).
+     - low
+     - None: the CI sample gates fewer cells than the main job, whose rows must stand in the same list. Listed as ``ecmis:weak:gate_rows_outside_the_run``.
+     - not covered yet
+   * - V10
+     - Pipes to ngspice were inherited by the sessions started beside it, so one hung session kept the others' streams open.
+     - low
+     - The pipes are opened close-on-exec.
+     - ``Session.ParallelSessionsKeepTheOrderAndTheFailures``

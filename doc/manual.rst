@@ -4,7 +4,7 @@ Ecmis reference manual
 Design
 ------
 
-Ecmis characterises standard cells whose gate poly is printed in two exposures. Each exposure prints its own population of gate lengths, so every transistor of a cell is placed in exposure group 1 or group 2, and the Liberty libraries that Ecmis writes give the two groups different lengths. The cells built now are sky130_fd_sc_hd a21oi_1, inv_1 and buf_1 and sg13g2_stdcell nand2_2, inv_1 and buf_1, at the base corner tt_025C. inv_1 and buf_1 are marked ``mapping = true`` in the kit files because Yosys needs them to map with a library.
+Ecmis characterises standard cells whose gate poly is printed in two exposures. Each exposure prints its own population of gate lengths, so every transistor of a cell is placed in exposure group 1 or group 2, and the Liberty libraries that Ecmis writes give the two groups different lengths. The cells built now are sky130_fd_sc_hd a21oi_1 with the mapping cells inv_1, buf_1 and nand2_1, and sg13g2_stdcell nand2_2 and a21oi_1 with the mapping cells inv_1 and buf_1, at the base corners tt_025C and tt_125C. Mapping cells are marked ``mapping = true`` in the kit files, because Yosys' ABC maps nothing without an inverter, a buffer and a gate of two inputs. sky130 a21oi_1 and SG13G2 nand2_2 and a21oi_1 are fitted at tt_025C: their per-transistor sensitivities are swept, fitted and checked.
 
 A split moves the two groups in opposite directions by half of an offset d, given in percent of the kit's drawn length L0 (``drawn_length``, 0.15 um for sky130 and 0.13 um for SG13G2). The offset is the difference of the two group means, so at d = 12 each group moves by 6% of L0. The splits follow the two timing libraries G1L-G2S and G1S-G2L of Timing Yield-Aware Color Reassignment and Detailed Placement Perturbation for Double Patterning Lithography, slide 10, and each split of a base corner is a corner of its own.
 
@@ -22,7 +22,7 @@ g1s_12     -6% of L0    +6% of L0    tt_025C_g1s_12
 
 Every cell has two colorings. In C12 the leftmost coloring unit of the cell is in group 1, and in C21 it is in group 2 (same document, slides 3 and 10). The groups file records C12. C21 is the same cell with the groups swapped, so C21 in split g1l_DD has the lengths of C12 in g1s_DD. The library of a split therefore takes its C21 tables from the runs of the mirror split, and C21 costs no further simulation. The mirror of nominal is nominal, so the two variants of the nominal library are equal.
 
-Each of the seven corners of a kit is one Liberty file, ``build/lib/KIT/CORNER.lib``, with the library name ``ecmis_KIT__CORNER``. It holds every built cell twice, in C12 under the kit's name and in C21 as ``CELL_c21``. A file ``CORNER.missing`` beside it names every cell or arc that was left out, with the reason.
+Each of the seven corners of a kit and base corner is one Liberty file, ``build/lib/KIT/CORNER.lib``, with the library name ``ecmis_KIT__CORNER``. It holds every built cell twice, in C12 under the kit's name and in C21 as ``CELL_c21``. A file ``CORNER.missing`` beside it names every cell or arc that was left out, with the reason.
 
 The characterised netlist of a sky130 cell is the one that ``signoff extract`` writes from the kit's layout, parasitic capacitors included. SG13G2 cells are characterised from the kit's SPICE netlist. Signoff simulates the same netlists through the golden netlists described below.
 
@@ -57,6 +57,18 @@ The characterised netlist of a sky130 cell is the one that ``signoff extract`` w
    * - ``build/lib/KIT/CORNER.lib``, ``CORNER.missing``
      - ``ecmis liberty``
      - the library and what it leaves out
+   * - ``build/sweep/KIT/CORNER/CELL.json``
+     - ``ecmis sweep``
+     - delay and slew of every device alone and of the group splits on the sensitivity grid
+   * - ``build/fit/KIT/CORNER/CELL.json``
+     - ``ecmis fit``
+     - the fitted a_i and b_i tables of every arc
+   * - ``build/checks/KIT/CORNER/CELL/CHECK.json``
+     - ``ecmis unseen``, ``differences``, ``direction``
+     - the rows of one check of the fit
+   * - ``build/sensitivities/KIT/CORNER/CELL.json``
+     - ``ecmis gate``
+     - the published sensitivity model, without the arcs that missed
    * - ``reports/KIT_CORNER.txt``
      - ``ecmis report``
      - the report of one kit and base corner
@@ -277,6 +289,336 @@ Golden netlists
 
 ``ecmis golden KIT CELL CORNER`` writes ``build/golden/CORNER/CELL.sp`` and ``CELL_c21.sp`` for the base corner and each of its six split corners, and signoff simulates these files. The lengths come from the corner name alone, and the writer shares no code with the session's split assignment in ``src/splits.cpp``, so a fault in that assignment shows as a table that disagrees with signoff's run. At ``BASE_g1l_DD`` group 1 is at L0 (1 + DD/200) and group 2 at L0 (1 - DD/200), and ``g1s_DD`` is the reverse. The C21 file swaps the groups and names the subcircuit ``CELL_c21``. At the base corner the devices are unchanged. sky130 devices take the copy model with dl equal to the printed length minus L0, and SG13G2 devices take l equal to the printed length. The extracted parasitic capacitors stay in the netlist.
 
+Per-transistor sensitivities
+----------------------------
+
+The split libraries are written from direct runs, so their tables carry no fit error. The sensitivities carry the analysis: for every arc and every point of a sensitivity grid, the change of delay and of output slew is fitted as the sum over the cell's devices of a_i dL_i + b_i dL_i^2, with dL_i the length change of device i in nm. a_i is the device's sensitivity in ps/nm and b_i its curvature in ps/nm^2. A device is a device of the characterised netlist, so the fingers of one device move together.
+
+Sweep
+~~~~~
+
+``ecmis sweep KIT CELL CORNER`` runs one arc table per arc of the cell. The side state of each arc is the one whose nominal delay is the largest at the most points of the library's grid (the first on a tie), because the library writes the largest value over the side states. The sensitivity grid holds four of the library's slews (the first, the last and two spread evenly by index between them) and every load of the library's grid. Each arc table runs at these splits:
+
+==============================  ==============================================================
+Split                           Lengths
+==============================  ==============================================================
+``nominal``                     every device at its drawn length
+``g1l_DD``, ``g1s_DD``          the six group splits of the libraries
+``DEVICE_-6`` to ``DEVICE_+6``  one device alone at -6, -2, +2 and +6% of the kit's drawn length
+==============================  ==============================================================
+
+The sweep runs in the session of the characterisation (same deck, options and read-backs) in ``build/run/KIT/CORNER/CELL/sweep``, with 1000 time steps a window against the library runs' 200, because a change of a few tenths of a ps is lost in the step noise of a slow edge (SG13G2 nand2_2 at 504 fF moved 2.4 ps between a 165 ps and a 17 ps step). The unseen-split and finite-difference runs take the same steps. The splits of one device form a block, and the nominal and group splits another. Blocks are packed in order into sessions of at most ``session_transients`` transients (a kit file setting), and a block that alone passes the count is an error. ``--sessions N`` lets up to N sessions run at once, each in a folder ``partK`` of its own. Points whose edge falls outside the window run again as in the characterisation, and a point that still has no value stops the sweep with its name, so no fit is made from a partial table. The result is ``build/sweep/KIT/CORNER/CELL.json``, in ps, fF and nm.
+
+Fit
+~~~
+
+``ecmis fit KIT CELL CORNER`` solves, at every point of every arc table and for delay and slew apart, the least squares problem over the single-device runs and the six group splits together. There are two unknowns per device and 4 n + 6 equations for n devices, and a design matrix of lower rank is an error. The file ``build/fit/KIT/CORNER/CELL.json`` says that Ecmis generated it and holds the units, the devices with their groups, and per arc the side state, the axes, the nominal table, the tables of a_i and b_i per device and the rms residual of the least squares at each point.
+
+A prediction interpolates a_i and b_i bilinearly in slew and load and refuses a point outside the table. The predicted change of a split is the sum of a_i dL_i + b_i dL_i^2 over the moved devices, and the predicted value is a direct nominal run at the same point plus that change, so the nominal tables between grid points never enter the judgement of the fit.
+
+Unseen splits
+~~~~~~~~~~~~~
+
+``ecmis unseen KIT CELL CORNER`` runs splits that the fit never saw, at points between the sensitivity grid's points. The group splits move group 1 and group 2 by (+1, -1), (+3, -3), (+5, -5), (-5, +5), (+5, +1) and (-3, +5)% of the drawn length, and every device alone moves by +4 and -4%. Each arc is run at four points, 40% of the way through a slew interval and 60% through a load interval: the last interval of both axes, the first slew interval with a middle load interval, a middle slew interval with the first load interval, and a middle slew interval with the last load interval. Every point also runs at the nominal lengths.
+
+Each point, split and quantity gives two rows in ``build/checks/KIT/CORNER/CELL/unseen.json``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 25 25 40
+
+   * - Kind
+     - Measured
+     - Model
+     - Passes when the difference is at most
+   * - value
+     - the direct run, ps
+     - nominal run + predicted change
+     - 5% of the direct run or 2 ps, the larger
+   * - change
+     - direct run - nominal run, ps
+     - predicted change, ps
+     - 10% of the simulated change or 0.02 ps/nm times the split's largest move, the larger
+
+The value bound is the requirement's. The change bound keeps a fit of zero sensitivities from passing on an arc whose change is smaller than 5% of its delay (design review row S1).
+
+Finite differences
+~~~~~~~~~~~~~~~~~~
+
+``ecmis differences KIT CELL CORNER`` runs every device alone at +1 and -1% of the drawn length at one point of each arc table, 55% through a middle slew interval and 45% through a middle load interval. The central difference (D(+1%) - D(-1%)) / (2 x 1% of L0) is compared with the interpolated a_i, and the row passes when they agree within 10% of the difference or 0.02 ps/nm, the larger (``build/checks/KIT/CORNER/CELL/differences.json``).
+
+Findings of the first fits
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The length response of the sky130 FET copies is not quadratic near the drawn length. A DC run of ``ecmis_nfet_01v8`` (w = 0.65 um, l = 0.15 um, Vgs = Vds = 1.8 V, tt, 25 C) gives a current slope of 1.55 uA/nm between dl = -2 and -1 nm and 0.96 uA/nm between -0.5 and +1 nm, and ``ecmis_pfet_01v8_hvt`` (w = 1 um) carries its largest current near dl = -3 nm. A quadratic fitted over -6 to +6% therefore misses the change at small moves, and its a_i is a secant that differs from the slope over +-1%. The unseen-split and finite-difference reports give the misses by name, and every missed arc stands in ``signoff/pending``.
+
+NAND direction
+--------------
+
+In a NAND-type stack the output rises through one pull-up, driven by the switching input alone, and falls through pull-downs in series. The per-transistor fits must show what this implies. The rise delay moves with the length of the switching input's pull-up and hardly with the pull-up of any other input, and the fall delay moves less with the switching input's pull-down. Timing Yield-Aware Color Reassignment and Detailed Placement Perturbation for Double Patterning Lithography, slide 12, shows this for a NAND2. There the rise delay varies by about 10% with the switching input's pull-up and the fall delay by about 1%, and the rise through A1 is 97.30 ps or 97.26 ps when only the CD of A2's pull-up changes. ``ecmis direction`` judges the fit of one cell at one corner against these rules.
+
+An input X is NAND-type for an output Y when Y is negative unate in X and another input Z is 1 in every side state in which X switches Y. X and Z are then ANDed inside the inversion, and Z is a partner of X. Both conditions are read from the output's Liberty function in the kit file, through the events that the session runs, so no list of cells or pins is kept.
+
+=====================  ====================  ====================
+Cell                   NAND-type inputs      partners
+=====================  ====================  ====================
+sky130 a21oi_1         A1, A2                A2, A1
+sky130 nand3_2         A, B, C               the other two
+sg13g2 nand2_2         A, B                  B, A
+nor2_8, inv_1, buf_1   none
+=====================  ====================  ====================
+
+B1 of a21oi_1 is not NAND-type, because it switches Y with A1 and A2 at 0, 0 and at 0, 1 and at 1, 0. Running the check on a cell without a NAND-type input is an error.
+
+The devices of an arc are found by gate net and type in the fit's device list, which carries the groups file's columns.
+
+===================  ==============================================
+Device set           Devices
+===================  ==============================================
+driving pull-up      every p device whose gate net is X
+driving pull-down    every n device whose gate net is X
+partner pull-up      every p device whose gate net is the partner Z
+===================  ==============================================
+
+Gate nets are compared without regard to case. Where a set holds several devices (fingers written as devices of their own), their a_i are summed before a rule is applied. A NAND-type input without a driving pull-up, a driving pull-down or a pull-up for each partner is an error.
+
+Rules
+~~~~~
+
+The rules are applied at every point (slew, load) of the fit's arc tables, on the delay tables only. The rise arc is X-Y/rise (table ``cell_rise``) and the fall arc is X-Y/fall (table ``cell_fall``). The two arcs must be on the same grid. The transition tables get no rows, because the documents state the rule for delays, and the fitted transition sensitivities are judged by the unseen-split and finite-difference checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 60 30
+
+   * - Kind
+     - Rule
+     - Bound
+   * - order
+     - abs(a) of the rise arc to the driving pull-up is larger than abs(a) of the fall arc to the driving pull-down. Magnitudes are compared because SG13G2's fall sensitivities can be negative. Equal magnitudes miss.
+     - strictly larger
+   * - other
+     - abs(a) of the rise arc to each partner's pull-up is at most the bound. One row is written for each partner.
+     - max(10% of abs(a) of the driving pull-up, 0.02 ps/nm)
+   * - sign
+     - Where the DC sign run expects a sign for the driving pull-up (rise arc) or the driving pull-down (fall arc), the fitted a has that sign wherever abs(a) is above 0.02 ps/nm.
+     - 0.02 ps/nm
+   * -
+     - A device set without an expected sign gets no sign rows. A note of the result names it as not judged, with the reason, so a report can say why a fall arc of SG13G2 is not held to a sign.
+     -
+
+The 10% of the other rule is the project's limit, and the documents' own case lies far inside it (0.04 ps of 97.30 ps). 0.02 ps/nm is the sensitivity floor of the requirements.
+
+DC sign run
+~~~~~~~~~~~
+
+A longer channel usually conducts less and so slows the arc, and a positive a_i is expected. SG13G2's nmos shows a reverse short-channel effect and conducts more when longer at low gate drive, so the expected sign of each device is measured rather than assumed. One ngspice run per cell and corner measures every device of the characterised netlist in ``BUILD/run/KIT/CORNER/CELL/direction``, which holds ``direction.sp``, ``.spiceinit`` and ``direction.log``.
+
+The deck places six copies of each device, one for each gate drive and length step. Each copy keeps the netlist line's model and parameters and takes its own length parameter, which ``session_netlist`` writes as in the session. sky130 copies use the FET copies of ``BUILD/models/sky130/ecmis_fets.spice`` with ``dl``, and SG13G2 copies get l = L0 + dl. The models line, the kit's includes and ``spiceinit`` lines, and the corner's process and temperature are those of the session. Each copy has its own drain source and one read-back source for its length parameter, and a single ``op`` is printed.
+
+================  ===============================================
+Bias              Value
+================  ===============================================
+abs(Vds)          VDD of the corner
+abs(Vgs)          VDD/2 (half drive) and VDD (full drive)
+source and bulk   ground for n devices, VDD for p devices
+dL                -6%, 0 and +6% of the kit's ``drawn_length``
+================  ===============================================
+
+A device's expected sign is + when abs(Id) at +6% is below abs(Id) at -6% at both drives, and - when it is above at both. Otherwise the device has no expected sign, and the reason names the drive. The two ends decide, as they decide the linear term of a fit over symmetric steps. The sky130 hvt pfet shows why the middle point is not used. At full drive its current at -6% lies below the one at drawn length. The sign of a device set is the common sign of its devices, and a set whose devices disagree or lack a sign has none.
+
+The run fails with an error when ngspice writes any line to stderr (a completed dynamic gmin stepping aside), exits with a nonzero status, stops before its end marker, or prints a value that is missing, repeated, unreadable or not finite. It also fails when a read-back differs from its length, when a device conducts no more at full drive than at half drive, when the groups give a type that the model's polarity in the kit file contradicts, and when the fit and the netlist hold different devices. sky130 without ``BUILD/models/sky130/ecmis_fets.spice`` is an error as well.
+
+The run on the characterised netlists of sky130 a21oi_1 and SG13G2 nand2_2 measured the following currents, which every device of the same model and size repeats.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 26 26 14
+
+   * - Device
+     - Corner
+     - abs(Id) at half drive, uA
+     - abs(Id) at full drive, uA
+     - Expected sign
+   * - sky130 nfet_01v8, w 0.65
+     - tt_025C
+     - 33.41, 29.69, 29.21
+     - 311.8, 296.2, 288.4
+     - \+
+   * - sky130 pfet_01v8_hvt, w 1
+     - tt_025C
+     - 6.796, 3.620, 2.380
+     - 131.0, 133.7, 129.2
+     - \+
+   * - sky130 nfet_01v8, w 0.65
+     - tt_125C
+     - 37.16, 33.73, 33.38
+     - 272.3, 258.5, 251.4
+     - \+
+   * - sky130 pfet_01v8_hvt, w 1
+     - tt_125C
+     - 20.38, 14.64, 11.12
+     - 136.6, 149.2, 143.8
+     - none
+   * - SG13G2 sg13_lv_nmos, w 1.44u, ng 2
+     - tt_025C
+     - 30.00, 32.29, 35.12
+     - 571.2, 563.2, 559.7
+     - none
+   * - SG13G2 sg13_lv_pmos, w 2.24u, ng 2
+     - tt_025C
+     - 43.23, 37.74, 34.06
+     - 526.8, 473.4, 433.5
+     - \+
+   * - SG13G2 sg13_lv_nmos, w 1.44u, ng 2
+     - tt_125C
+     - 47.79, 50.11, 52.81
+     - 522.6, 514.3, 508.4
+     - none
+   * - SG13G2 sg13_lv_pmos, w 2.24u, ng 2
+     - tt_125C
+     - 63.46, 55.04, 49.27
+     - 512.8, 459.0, 418.0
+     - \+
+
+The values are given at dL of -6%, 0 and +6% (9 nm on sky130, 7.8 nm on SG13G2). The sign rule therefore judges the SG13G2 pull-ups and every sky130 device at tt_025C, but neither SG13G2 pull-down and no sky130 pull-up at tt_125C. Note that the sky130 pfet's current at -6% relies on the binned model below its shortest bin, because the FET copy moves xl and keeps the drawn l.
+
+Result
+~~~~~~
+
+``ecmis direction KIT CELL CORNER [--build DIR]`` reads ``BUILD/fit/KIT/CORNER/CELL.json`` (CELL in short, ``a21oi_1``) and the cell's characterised netlist, runs the DC sign run and writes ``BUILD/checks/KIT/CORNER/CELL/direction.json`` with the generator ``ecmis direction``. An earlier result is deleted first, so a failed run leaves none. Every row below has the common fields of a check row, and the notes hold one line per device with its six currents and its expected sign.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 28 32
+
+   * - Field
+     - order
+     - other
+     - sign
+   * - arc, table
+     - X-Y/rise, ``cell_rise``
+     - X-Y/rise, ``cell_rise``
+     - X-Y/rise, ``cell_rise`` or X-Y/fall, ``cell_fall``
+   * - item
+     - pull-up devices ``over`` pull-down devices (``X3 over X0``)
+     - ``partner Z:`` and its pull-up devices (``partner A2: X1``)
+     - the device set
+   * - slew_ps, load_ff
+     - the point of the arc tables
+     - the point
+     - the point
+   * - measured
+     - abs(a) of the fall arc to the pull-down, ps/nm
+     - abs(a) of the rise arc to the partner's pull-up, ps/nm
+     - the fitted a, signed, ps/nm
+   * - model
+     - abs(a) of the rise arc to the pull-up, ps/nm
+     - abs(a) of the rise arc to the pull-up, ps/nm
+     - the expected sign, 1, -1, or 0 for none
+   * - allowed
+     - the value that model must exceed (equal to measured)
+     - max(0.1 model, 0.02)
+     - 0.02
+   * - extra
+     - ``rise_pull_up`` and ``fall_pull_down``, signed
+     - ``rise_partner``, signed
+     - none
+
+For each NAND-type input and point the rows are written in the order order, other (one per partner), rise sign and fall sign, a sign row only where a sign is expected. The command prints one line with the number of rows, the number that miss and the arcs they belong to, and the file. It exits with status 0 when rows miss, since misses are judged by the build's gate, and with a nonzero status on any error. A missing or garbled fit file, a fit of another kit, cell or corner, a fit without a rise or fall arc of a NAND-type input or without a delay sensitivity of one of its devices, and a failed DC sign run are errors.
+
+Gate of the own checks
+----------------------
+
+``ecmis gate`` publishes the sensitivity model. For each named cell it reads the fit, ``build/fit/KIT/CORNER/CELL.json``, and three check files, ``build/checks/KIT/CORNER/CELL/unseen.json``, ``differences.json`` and ``direction.json``, with CELL in short. It writes ``build/sensitivities/KIT/CORNER/CELL.json``, which holds the fit without every arc that missed the unseen-split check or the finite-difference check, and it judges every miss against ``signoff/pending``.
+
+Only the sensitivity model is trimmed. The unseen-split and finite-difference checks judge the fitted change, while the split libraries are written from direct ngspice runs and judged by signoff, so a miss of the fit does not make a library table wrong. Every library therefore keeps every arc that its runs produced, and the planted pull-up fault is still caught in the 12% libraries. A NAND direction miss leaves the arc in the published model, because the direction rules come from the documents and give no accuracy figure.
+
+The unseen-split check is an accuracy gate and never stands in the pending list as a check. Every missed arc of every check stands there by name, with its reason, until it passes.
+
+An arc misses a check when any of its rows fails. Its worst row is the failing row farthest past its allowance, the largest \|model - measured\| / allowed, and of two rows equally far the first in the file. The relative error alone would rank first a row whose simulated change is close to zero. The worst row gives the figures that the published file and the gate's messages print, with its error \|model - measured\| / \|measured\| in percent.
+
+Published sensitivities
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The published file has the format of the fit file, with two fields changed or added.
+
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Field
+     - Contents
+   * - ``generator``
+     - ``ecmis gate, from the fit and its unseen-split and finite-difference check files``
+   * - ``kit``, ``cell``, ``corner``
+     - as in the fit, with the cell in full
+   * - ``units``, ``model``, ``drawn_length_nm``, ``devices``
+     - as in the fit
+   * - ``arcs``
+     - the fit's arcs that passed both checks, each with its axes and its ``delay`` and ``transition`` tables of ``nominal``, ``a``, ``b`` and ``residual``
+   * - ``left_out``
+     - one entry per left-out arc, in arc order
+
+Each ``left_out`` entry holds ``arc`` (``A1-Y/fall``) and ``missed``, which lists the worst row of each check that the arc missed.
+
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Field
+     - Contents
+   * - ``check``
+     - ``unseen`` or ``differences``
+   * - ``table``
+     - ``cell_rise``, ``cell_fall``, ``rise_transition`` or ``fall_transition``
+   * - ``kind``, ``item``
+     - the row's kind (``value``, ``change``, ``sensitivity``) and the split or device it is about
+   * - ``slew_ps``, ``load_ff``
+     - the point of the row
+   * - ``measured``, ``model``, ``allowed``
+     - in ps for the unseen splits and in ps/nm for the finite differences
+   * - ``error_pct``
+     - \|model - measured\| / \|measured\| in percent, null when the measured value is zero
+
+A cell is published only when its fit, its unseen-split file and its finite-difference file read and agree. Every arc of the fit must have rows in both checks, and every row must be about an arc of the fit. A missing direction file is a fault but does not stop the publication. When a cell is not published, a published file of an earlier run is removed, so that no model stands that this run could not judge. When every arc missed, the file is written with an empty ``arcs`` list, so that the ``left_out`` list still gives the figures.
+
+Pending rows
+~~~~~~~~~~~~
+
+Every missed arc stands in ``signoff/pending`` as one row, its key followed by its reason.
+
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Part of the key
+     - Contents
+   * - ``ecmis:CHECK:``
+     - ``unseen``, ``differences`` or ``direction``
+   * - KIT
+     - the kit file's name (``sky130``, ``sg13g2``)
+   * - CORNER
+     - the base corner (``tt_025C``)
+   * - CELL
+     - the kit's full name (``sky130_fd_sc_hd__a21oi_1``)
+   * - ARC
+     - input, output and output edge as the check files name them (``A1-Y/fall``)
+
+An example is ``ecmis:differences:sky130/tt_025C/sky130_fd_sc_hd__a21oi_1/A1-Y/fall`` followed by the reason.
+
+Faults
+~~~~~~
+
+The gate fails on any of the following faults, prints each one on a line that begins with ``FAIL`` and exits with status 1. Without a fault it exits with status 0.
+
+- A check file or the fit is missing, is not valid JSON, lacks a field, or is about another kit, corner or cell. A check file has no rows, holds another check, or has a row that names an arc the cell does not have.
+- A missed arc has no pending row, or its row gives no reason. The message gives the worst row, so that the row can be written from it.
+- The published text would hold an arc that missed the unseen-split or finite-difference check, its ``left_out`` list does not name such an arc or names one that missed neither, it lacks an arc that passed, or it holds an arc that the fit does not hold.
+- An arc of the fit has no row in the unseen-split or finite-difference check, or a row of either check is about an arc that the fit does not hold.
+- A pending row of a gated cell at the gated kit and corner names an arc under which no row fails. The row must be removed.
+- A row puts the unseen-split check itself on the list. This is any row whose key holds ``unseen`` or ``predicted_change`` and is not a per-arc ``ecmis:unseen:`` row, for example ``ecmis:checks:unseen_split_prediction``.
+- A row keyed ``ecmis:unseen:``, ``ecmis:differences:`` or ``ecmis:direction:`` does not parse, or a row is listed twice.
+
+Rows of cells that are not named with ``--cells`` and rows of another corner are not judged. Before the faults the gate prints one line per cell and check with the rows, the failing rows, the missed arcs, for the unseen splits and the finite differences the worst \|error\| in percent over all rows, and the largest \|model - measured\| over all rows as a multiple of its allowance. No percent is printed for the direction check, because its rows compare two different sensitivities. A row measured at zero makes the worst percent ``inf``. A line per cell then gives the arcs published and left out and the published file, or says that nothing was published.
+
 Commands
 --------
 
@@ -299,7 +641,7 @@ Commands
      - KIT CELL NETLIST OUTFILE RUNFOLDER
      - the groups file, Magic and netgen files in RUNFOLDER, notes on stdout
    * - ``characterise``
-     - KIT CELL CORNER [--splits a,b] [--build DIR]
+     - KIT CELL CORNER [--splits a,b] [--grid-from SPLIT] [--sessions N] [--build DIR]
      - ``build/char/KIT/CORNER/CELL/SPLIT.json`` and ``summary.json``
    * - ``golden``
      - KIT CELL CORNER [--build DIR]
@@ -310,6 +652,21 @@ Commands
    * - ``rates``
      - KIT CELL CORNER [--build DIR] [--out FILE]
      - the session rates on stdout and in FILE, from runs in ``build/rates``
+   * - ``sweep``
+     - KIT CELL CORNER [--sessions N] [--build DIR]
+     - ``build/sweep/KIT/CORNER/CELL.json``
+   * - ``fit``
+     - KIT CELL CORNER [--build DIR]
+     - ``build/fit/KIT/CORNER/CELL.json``
+   * - ``unseen``, ``differences``
+     - KIT CELL CORNER [--sessions N] [--build DIR]
+     - ``build/checks/KIT/CORNER/CELL/unseen.json`` or ``differences.json``
+   * - ``direction``
+     - KIT CELL CORNER [--build DIR]
+     - ``build/checks/KIT/CORNER/CELL/direction.json``
+   * - ``gate``
+     - KIT CORNER --cells a,b [--build DIR] [--pending FILE]
+     - ``build/sensitivities/KIT/CORNER/CELL.json`` per cell, one line per cell and check, a ``FAIL`` line per fault, and the verdict; status 1 on any fault. The pending list is ``signoff/pending`` unless ``--pending`` names another
    * - ``report``
      - --kits a,b --corners c [--build DIR] [--out DIR]
      - ``DIR/KIT_CORNER.txt``, by default under ``reports/``
@@ -320,7 +677,64 @@ Commands
 Make targets
 ------------
 
-``make -j$(nproc)`` runs one job per kit, cell and base corner. ``JOBS`` sets the parallelism of the CMake build and of ``ctest`` (default ``nproc``).
+The Makefile has one target for every job of a kit, cell and base corner, so ``make -j$(nproc)`` fills the cores with one ngspice thread each. Every ``ecmis`` command is given ``--build $(BUILD)``. ``JOBS`` sets the parallelism of make, of the CMake build, of ``ctest`` and of signoff (default ``nproc``).
+
+Two sets of cells are built. The main set is built by ``make``, and the CI sample by ``make test``, because the main set does not fit CI's 20 minutes on this 8-core machine. The make variable ``SET`` holds ``main``, or ``sample`` when ``test`` is a goal, and ``make cells`` prints the sets. The sample keeps the fitted sky130 a21oi_1 at tt_025C. At tt_125C it keeps inv_1, the sample that the issue names, with buf_1 and the two-input gate, because ABC maps nothing without an inverter, a buffer and a gate of two inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Kit and corner
+     - Main set
+     - CI sample
+   * - sky130 tt_025C
+     - a21oi_1, inv_1, buf_1, nand2_1; fitted: a21oi_1
+     - the same
+   * - sky130 tt_125C
+     - a21oi_1, inv_1, buf_1, nand2_1
+     - inv_1, buf_1, nand2_1
+   * - sg13g2 tt_025C
+     - nand2_2, a21oi_1, inv_1, buf_1; fitted: nand2_2, a21oi_1
+     - nand2_2, inv_1, buf_1
+   * - sg13g2 tt_125C
+     - nand2_2, a21oi_1, inv_1, buf_1
+     - nand2_2, inv_1, buf_1
+
+A fitted cell gets a per-transistor sweep, a fit and the three own checks at its corner. No cell is fitted at tt_125C yet.
+
+The cell list of each kit and corner is kept in ``build/sets/KIT_CORNER.cells``, which is written only when the list changes. Every library depends on it, so a library is written again when ``make`` follows ``make test`` in one build folder, or the reverse.
+
+The jobs of one cell at one corner are shown below. CELL is the short name (``a21oi_1``), and every sky130 job that runs ngspice also reads the extracted netlist and the device copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Command
+     - Reads
+     - Writes
+   * - ``characterise``
+     - the groups file, the netlist, ``kits/KIT.toml``, ``decks/session.sp``
+     - ``build/char/KIT/CORNER/CELL/summary.json`` and the split files
+   * - ``golden``
+     - the groups file
+     - ``build/golden/CORNER/*.sp``
+   * - ``sweep`` (fitted)
+     - ``summary.json`` and ``nominal.json`` of the cell, the groups file, the netlist, ``kits/KIT.toml``, ``decks/session.sp``
+     - ``build/sweep/KIT/CORNER/CELL.json``
+   * - ``fit`` (fitted)
+     - the sweep
+     - ``build/fit/KIT/CORNER/CELL.json``
+   * - ``unseen``, ``differences``, ``direction`` (fitted)
+     - the fit, the characterisation, the netlist, ``kits/KIT.toml``, ``decks/session.sp``
+     - ``build/checks/KIT/CORNER/CELL/CHECK.json``
+   * - ``liberty``, one job per kit and corner
+     - the characterisation and golden netlists of every cell of the set
+     - the seven libraries of the corner under ``build/lib/KIT/``
+   * - ``gate``, one job per kit and corner with a fitted cell
+     - the libraries, the three check files of every fitted cell, ``signoff/pending``
+     - ``build/sensitivities/KIT/CORNER/CELL.json``; a miss not listed in ``signoff/pending`` fails the make
 
 .. list-table::
    :header-rows: 1
@@ -335,17 +749,23 @@ Make targets
    * - ``ecmis``
      - builds ``build/cmake/ecmis`` in Release mode
    * - ``libraries``
-     - groups, device copies, characterisation, golden netlists and all 14 libraries
-   * - ``report``
-     - the libraries, then ``ecmis report`` for both kits at tt_025C
-   * - ``unit``
-     - the unit tests and ``scripts.listed_and_map`` with ``ctest``
+     - groups, device copies, characterisation, golden netlists and all 28 libraries
+   * - ``fits``, ``checks``
+     - the fits, or the three check files, of every fitted cell
+   * - ``gate``
+     - ``ecmis gate`` for every kit and corner with a fitted cell
+   * - ``cells``
+     - prints the cells and fitted cells of each kit and corner in the current set
    * - ``signoff``
-     - ``signoff run`` on both configurations, printed to ``build/signoff-KIT.txt``, and fails when either run exits non-zero
+     - ``signoff run -D set=SET`` on the four configurations, printed to ``build/signoff-NAME.txt``, and fails when a run exits non-zero or when ``BUILD`` is not ``build``
    * - ``yosys-map``
-     - the Yosys mapping check on all 14 libraries
+     - the Yosys mapping check on all 28 libraries
+   * - ``report``
+     - ``signoff``, ``yosys-map`` and ``gate``, then ``ecmis report`` for both kits at both base corners, which prints the check histograms, then prints ``signoff/pending`` and fails when a pending row names signoff's ``reference`` or ``arcs`` check
+   * - ``unit``
+     - the unit tests, ``scripts.listed_and_map`` and ``scripts.cell_sets`` with ``ctest``
    * - ``test``
-     - ``unit``, ``signoff`` and ``yosys-map``, then the report, then prints ``signoff/pending``, and fails when a pending row names signoff's ``reference`` or ``arcs`` check
+     - ``unit`` and the steps of ``report`` on the CI sample
    * - ``fault-pullup``
      - the planted fault's build, run by signoff in a patched copy of the project
    * - ``clean``
@@ -354,15 +774,44 @@ Make targets
 Sign-off
 --------
 
-``signoff/sky130.toml`` and ``signoff/sg13g2.toml`` are signoff configurations of kind ``models`` for the kits ``sky130hd`` and ``ihp-sg13g2``. Each lists the seven corners with their one library, every cell in both variants, and ``netlist = "build/golden/{corner}/{cell}.sp"``. The sky130 configuration includes the device copies and holds the planted fault. Ecmis writes no runner, parser or judge for what signoff checks.
+There is one signoff configuration of kind ``models`` for each kit and base corner. Each lists the seven corners of its base corner with their one library, and ``netlist = "build/golden/{corner}/{cell}.sp"``. signoff judges every listed cell at every corner of a configuration, so the hot corner has configurations of its own. The sky130 configurations include the device copies. Ecmis writes no runner, parser or judge for what signoff checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 16 32
+
+   * - File
+     - Name
+     - Kit
+     - Corners
+   * - ``signoff/sky130.toml``
+     - ``sky130``
+     - ``sky130hd``
+     - tt_025C and its splits
+   * - ``signoff/sky130_tt_125C.toml``
+     - ``sky130_tt_125C``
+     - ``sky130hd``
+     - tt_125C and its splits
+   * - ``signoff/sg13g2.toml``
+     - ``sg13g2``
+     - ``ihp-sg13g2``
+     - tt_025C and its splits
+   * - ``signoff/sg13g2_tt_125C.toml``
+     - ``sg13g2_tt_125C``
+     - ``ihp-sg13g2``
+     - tt_125C and its splits
+
+signoff runs whole on what a command built, so a configuration must list exactly the cells of that build. Each configuration therefore takes its ``[library]`` cells, both colorings of each, from ``signoff/cells/NAME.SET.toml`` with ``include = "signoff/cells/NAME.$set.toml"``. The entry ``set`` of its ``[vars]`` is ``main``, and the Makefile passes ``-D set=$(SET)``. ``scripts.cell_sets`` compares every cell file with ``make cells`` in both sets. signoff writes its report to ``build/signoff/NAME/``.
 
 signoff reads every library with OpenSTA and Yosys and runs each cell's logic. Its arcs check simulates the golden netlists in ngspice and requires every delay and slew table to be within 5% or 2 ps of its run at a grid point, at a point between grid points and at any sharp bend, for the slowest side state. Pin capacitance, taken as charge over swing, must be within a factor of 1.35. Its reference check bounds the median error of delays and slews against the kit's tables of the same corner at 10% for an extracted netlist (sky130) and 25% for a plain one (SG13G2), and the split corners are held to the same bound. These bounds are signoff's own (``signoff help models`` and ``signoff help limits``). The last line of a run is its verdict, and only ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that all that failed stands in ``signoff/pending``.
 
-The planted fault ``tests/faults/pullup_other_group.patch`` puts the pull-up that B1 drives in sky130 a21oi_1 into the other group, in the session's split assignment only. signoff applies it in a copy of the project and runs ``make fault-pullup``, which characterises only the g1l_12 and g1s_12 splits of a21oi_1 and writes only the two 12% sky130 libraries. The fault must fail ``arcs:sky130_fd_sc_hd__a21oi_1/tt_025C_g1l_12/delay/B1-Y/rise``. In the CI run of commit dacf917 (``reports/sky130_tt_025C.txt``) it was caught there with 115.6 ps in the table against 125.2 ps from ngspice (-7.6%, 6.26 ps allowed) at 53.13 ps slew and 2.647 fF.
+Neither kit ships a table within 2 C of 125 C (sky130's nearest typical table is tt_100C_1v80), so at tt_125C the reference check has nothing to compare. For each of the seven corners signoff then prints that it "was not compared: the kit ships none of its cells at tt, 1.8 V, 125 C" (1.2 V for SG13G2), ends with "no table was compared with the kit's", and marks the reference check N/A. Only the arcs check, which runs ngspice directly, judges the tables at the hot corner.
 
-``signoff/pending`` holds one row per open item with its reason. Rows keyed ``sky130:`` or ``sg13g2:`` are judged by signoff under that configuration, and none stands now. Rows keyed ``ecmis:`` are the project's own. They name every part of the requirements that is not built yet (cells, corners, sweeps, models, checks and a second fault), and this manual does not describe those parts. A delay, slew or median that signoff judges is never pending, and ``make test`` enforces this.
+The planted fault ``tests/faults/pullup_other_group.patch`` stands in ``signoff/sky130.toml`` only. It puts the pull-up that B1 drives in sky130 a21oi_1 into the other group, in the session's split assignment only. signoff applies it in a copy of the project and runs ``make fault-pullup SET=$set``, which characterises only the g1l_12 and g1s_12 splits of a21oi_1 and writes only the two 12% sky130 libraries of tt_025C. The fault must fail ``arcs:sky130_fd_sc_hd__a21oi_1/tt_025C_g1l_12/delay/B1-Y/rise``.
 
-``yosys/map.sh`` maps ``yosys/small.v`` (``y = ~((a & b) | c)`` and ``z = (a ^ d) | ~(b & c)``) with each library through ``synth``, ``abc -liberty`` and ``stat``. A library fails when Yosys stops, when an internal gate is left, or when no library cell is used. ``scripts/listed.sh`` then requires that the check gave one result per library, that every failing library stands in ``signoff/pending`` as ``ecmis:yosys:PATH``, and that every such row still fails. In ``build/yosys-map.txt`` the seven SG13G2 libraries map with 32 cells each, and the seven sky130 libraries fail because ABC stops on an assertion (``Nf_ManCutMatch``, "ABC failed with status 6"). Their only multi-input cell is a21oi_1, and each stands in ``signoff/pending``.
+``signoff/pending`` holds one row per open item with its reason. Rows keyed by a configuration's name are judged by signoff under that configuration, and none stands now. Rows keyed ``ecmis:`` are the project's own. A delay, slew or median that signoff judges is never pending, and both ``make`` and ``make test`` enforce this.
+
+``yosys/map.sh`` maps ``yosys/small.v`` (``y = ~((a & b) | c)`` and ``z = (a ^ d) | ~(b & c)``) with each library through ``synth``, ``abc -liberty`` and ``stat``. A library fails when Yosys stops, when an internal gate is left, or when no library cell is used. ``scripts/listed.sh`` then requires that the check gave one result per library, that every failing library stands in ``signoff/pending`` as ``ecmis:yosys:PATH``, and that every such row still fails. No such row stands, so a library that does not map fails the make. Every sky130 library carries nand2_1, because ABC stopped on an assertion (``Nf_ManCutMatch``) when a21oi_1, inv_1 and buf_1 were the only cells. In a build of the CI sample all 28 libraries map, the seven sky130 tt_025C libraries with 26 cells each and the other 21 with 32 each. ``scripts.listed_and_map`` holds a made-up library of an inverter and a buffer, which must fail, and the same library with a two-input NAND, which must map.
 
 Reports
 -------
@@ -381,8 +830,12 @@ Reports
      - per cell the sessions, splits, points a split, transients run, transients behind the tables, cached blocks, failed points, grid and wall time, then the refinement notes
    * - Against the kit's tables
      - from signoff's ``models/reference.CORNER.csv``, per corner and arc class the entries, median and worst error, a histogram in bins of 0-2, 2-5, 5-10, 10-25, 25-50 and above 50%, and the five worst entries
+   * - Own checks of the fitted cells
+     - the check files read, with their generator and row count, then three histograms of \|model - measured\| / \|measured\| by arc class (the unseen-split prediction, kind ``value``, the unseen-split predicted change, kind ``change``, and the finite differences, kind ``sensitivity``), each with its row counts, median and worst, then the rows and misses of each direction rule per cell and NAND-type input, then every failing row with its cell, check, arc, table, kind, item, slew, load, measured value, model value and allowed difference
    * - signoff
-     - the verdict from ``build/signoff-KIT.txt``, the checks not run, the failing items and the planted faults
+     - the verdict from ``build/signoff-NAME.txt``, the checks not run, the failing items and the planted faults
+
+The own-checks section follows the comparison with the kit's tables and comes before the signoff verdict. It reads every cell folder under ``build/checks/KIT/CORNER``, and each folder must hold all three check files. A missing or garbled file, a file about another kit, corner or cell, a table other than the four delay and slew tables, or a kind that its check does not write stops the report. When no cell is fitted at the corner, the section says so. The histograms use the bins of the comparison with the kit's tables. Figures of the unseen splits are in ps and those of the finite differences and the direction rules in ps/nm. ``ecmis report`` also prints the run id and this section on standard output for each kit and corner, so that the main job ends with it.
 
 The median over a corner's delays and slews must agree with signoff's ``kit_median_error`` figure within 0.01 points, or the report stops because the table was read wrong. When signoff's report was made from libraries that have changed since, the comparison and the verdict are left out. ``.ci/run`` passes the CI wall time in ``ECMIS_CI_SECONDS``, and the report then adds it with the core count.
 

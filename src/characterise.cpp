@@ -379,7 +379,7 @@ Point longer_window(const Point& point, int round)
     Point longer = point;
     double growth = std::pow(window_growth, round);
     longer.stop = (point.stop - ramp_start) * growth + ramp_start;
-    longer.max_step = longer.stop / steps_per_window;
+    longer.max_step = point.max_step * (longer.stop / point.stop);
     for (auto& measure : longer.measures)
         if (measure.name == "q")
             measure.text = replace_all(measure.text, "to=" + format_number(point.stop, 12), "to=" + format_number(longer.stop, 12));

@@ -237,9 +237,16 @@ void add_input_rows(const Fit& fit, const NandInput& nand, const std::map<std::s
                 result.rows.push_back(row);
             }
 
-            result.rows.push_back(placed(sign_row(rise_up, up_sign), rise, up_sign ? up : up + ": " + up_reason, s, l));
-            result.rows.push_back(placed(sign_row(fall_down, down_sign), fall, down_sign ? down : down + ": " + down_reason, s, l));
+            // a device set without an expected sign is not judged, so it gets a note and no row
+            if (up_sign)
+                result.rows.push_back(placed(sign_row(rise_up, up_sign), rise, up, s, l));
+            if (down_sign)
+                result.rows.push_back(placed(sign_row(fall_down, down_sign), fall, down, s, l));
         }
+    if (!up_sign)
+        result.notes.push_back("sign of " + rise.name() + " to " + up + " not judged: " + up_reason);
+    if (!down_sign)
+        result.notes.push_back("sign of " + fall.name() + " to " + down + " not judged: " + down_reason);
 }
 
 std::string microamps(const std::array<double, 3>& current)

@@ -13,6 +13,9 @@ using json = nlohmann::json;
 namespace {
 
 constexpr double ps = 1e12, ff = 1e15;
+// five times the library runs' steps a window: a change of a few tenths of a ps must not drown in the
+// step noise of a slow edge (SG13G2 nand2_2 at 504 fF moved 2.4 ps between 165 ps and 17 ps steps)
+constexpr double sweep_steps = 1000;
 
 std::string percent(double value)
 {
@@ -39,8 +42,10 @@ Block split_block(const SweepContext& context, const SweepSplit& split, const st
             throw Error(context.job.cell.name + ": split " + split.name + " moves " + device + ", which the cell does not hold");
         block.parameters["dl_" + device] = move * 1e-9;
     }
-    for (const auto& point : points)
+    for (const auto& point : points) {
         block.points.push_back(cell_point(context.job, point.event, point.slew, point.load, point.id, false));
+        block.points.back().max_step = block.points.back().stop / sweep_steps;
+    }
     return block;
 }
 

@@ -150,7 +150,8 @@ std::vector<std::pair<char, std::string>> run_tagged(const std::vector<std::stri
     int out_pipe[2], err_pipe[2];
     if (argv.empty())
         throw Error("empty command");
-    if (pipe(out_pipe) != 0 || pipe(err_pipe) != 0)
+    // close-on-exec, so that a command started at the same time in another thread holds no copy of these pipes
+    if (pipe2(out_pipe, O_CLOEXEC) != 0 || pipe2(err_pipe, O_CLOEXEC) != 0)
         throw Error("pipe failed");
     fs::create_directories(folder);
     pid_t pid = fork();

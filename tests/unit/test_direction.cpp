@@ -272,8 +272,8 @@ TEST(Direction, CheckOnMadeUpFit)
     auto result = direction_check(nand2_fit(2.0, 0.05, -0.4), nand_inputs({"A", "B"}, {{"Y", "!(A&B)"}}), nand2_currents());
     EXPECT_EQ(result.check, "direction");
     EXPECT_EQ(result.generator, "ecmis direction");
-    // per input and point: order, other, a rise sign and a fall sign
-    ASSERT_EQ(result.rows.size(), 2u * 4u * 4u);
+    // per input and point: order, other and a rise sign; the pull-downs have no expected sign
+    ASSERT_EQ(result.rows.size(), 2u * 4u * 3u);
     for (const auto& row : result.rows)
         EXPECT_TRUE(row.pass) << row.arc << " " << row.kind << " " << row.item;
     auto order = rows_of(result, "order", "A-Y/rise");
@@ -282,11 +282,11 @@ TEST(Direction, CheckOnMadeUpFit)
     EXPECT_EQ(order[0].item, "XP0 over XN0");
     EXPECT_DOUBLE_EQ(order[0].extra.at("fall_pull_down"), -0.4);
     EXPECT_EQ(rows_of(result, "other", "B-Y/rise")[0].item, "partner A: XP0");
-    auto fall_sign = rows_of(result, "sign", "A-Y/fall");
-    ASSERT_EQ(fall_sign.size(), 4u);
-    EXPECT_EQ(fall_sign[0].table, "cell_fall");
-    EXPECT_DOUBLE_EQ(fall_sign[0].model, 0);
-    EXPECT_NE(fall_sign[0].item.find("XN0: no expected sign"), std::string::npos);
+    EXPECT_TRUE(rows_of(result, "sign", "A-Y/fall").empty());
+    bool noted = false;
+    for (const auto& note : result.notes)
+        noted = noted || note.find("sign of A-Y/fall to XN0 not judged: no expected sign") != std::string::npos;
+    EXPECT_TRUE(noted);
     EXPECT_DOUBLE_EQ(rows_of(result, "sign", "A-Y/rise")[0].model, 1);
 }
 
@@ -312,9 +312,12 @@ TEST(Direction, CheckSumsTheDevicesOfASet)
 
     currents["XP0b"] = made_up_currents("XP0b", 'p', -1, -1);
     auto mixed = direction_check(fit, nand_inputs({"A", "B"}, {{"Y", "!(A&B)"}}), currents);
-    auto sign = rows_of(mixed, "sign", "A-Y/rise");
-    EXPECT_DOUBLE_EQ(sign[0].model, 0);
-    EXPECT_NE(sign[0].item.find("devices' expected signs disagree"), std::string::npos) << sign[0].item;
+    EXPECT_TRUE(rows_of(mixed, "sign", "A-Y/rise").empty());
+    bool noted = false;
+    for (const auto& note : mixed.notes)
+        noted = noted || note.find("sign of A-Y/rise to XP0+XP0b not judged: no expected sign, the devices' expected signs disagree") !=
+                             std::string::npos;
+    EXPECT_TRUE(noted);
 }
 
 TEST(Direction, CheckMissesAtOnePoint)
@@ -524,11 +527,18 @@ TEST(Direction, CommandOnSg13g2Nand2)
     auto result = read_check(check_file(build, "sg13g2", "tt_025C", "nand2_2", "direction"), "direction");
     EXPECT_EQ(result.generator, "ecmis direction");
     EXPECT_EQ(result.cell, "sg13g2_nand2_2");
-    EXPECT_EQ(result.rows.size(), 32u);
+    // the pull-downs have no expected sign, so each point holds order, other and the rise sign
+    EXPECT_EQ(result.rows.size(), 24u);
     // the pull-ups expect +, so B's negative rise sensitivity misses its sign and its order against 0.4
     EXPECT_EQ(result.missed_arcs(), std::vector<std::string>{"B-Y/rise"});
-    ASSERT_EQ(result.notes.size(), 4u);
-    EXPECT_NE(result.notes[0].find("expected sign none"), std::string::npos) << result.notes[0];
+    ASSERT_EQ(result.notes.size(), 6u);
+    size_t unsigned_devices = 0, not_judged = 0;
+    for (const auto& note : result.notes) {
+        unsigned_devices += note.find("expected sign none") != std::string::npos;
+        not_judged += note.find("not judged") != std::string::npos;
+    }
+    EXPECT_EQ(unsigned_devices, 2u);
+    EXPECT_EQ(not_judged, 2u);
     EXPECT_TRUE(fs::exists(build / "run" / "sg13g2" / "tt_025C" / "nand2_2" / "direction" / "direction.log"));
 
     // a run that fails leaves no check of an earlier run behind

@@ -135,3 +135,34 @@ TEST(Sweeps, SplitsAndSlews)
     EXPECT_EQ(slews, (std::vector<double>{1, 5, 9, 13}));
     EXPECT_THROW(sensitivity_slews({1, 2, 3}), Error);
 }
+
+namespace {
+
+nlohmann::json event_json(const std::string& side, const std::vector<std::vector<double>>& delay)
+{
+    return {{"input", "B1"}, {"input_rise", true}, {"output", "Y"}, {"output_rise", false}, {"side", side}, {"delay", delay}};
+}
+
+}
+
+TEST(Sweeps, WrittenSideStateInBothOrders)
+{
+    // the slower state wins three of four points, whichever comes first
+    auto slow = event_json("A1=0 A2=1", {{10, 20}, {30, 5}});
+    auto fast = event_json("A1=1 A2=0", {{9, 19}, {29, 6}});
+    for (bool slow_first : {true, false}) {
+        nlohmann::json nominal = {{"events", slow_first ? nlohmann::json::array({slow, fast}) : nlohmann::json::array({fast, slow})}};
+        auto events = written_events(nominal);
+        ASSERT_EQ(events.size(), 1u);
+        EXPECT_EQ(events[0].side_text(), "A1=0 A2=1");
+        EXPECT_EQ(arc_name(events[0]), "B1-Y/fall");
+    }
+    // a tie of two points each goes to the first
+    auto even = event_json("A1=1 A2=0", {{11, 19}, {31, 4}});
+    nlohmann::json nominal = {{"events", nlohmann::json::array({even, slow})}};
+    EXPECT_EQ(written_events(nominal)[0].side_text(), "A1=1 A2=0");
+    auto missing = event_json("A1=0 A2=0", {{1, 1}, {1, 1}});
+    missing["delay"][0][0] = nullptr;
+    nominal = {{"events", nlohmann::json::array({slow, missing})}};
+    EXPECT_THROW(written_events(nominal), Error);
+}

@@ -2,7 +2,7 @@
 
 Ecmis characterises standard cells for double-patterned gate poly. The two poly exposures print two populations of gate length, so every transistor of a cell belongs to exposure group 1 or group 2, taken from the x order of its connected poly shape in the layout (read with Magic). Ecmis runs each cell at each corner in its own ngspice session, which loads the models once and loops over the splits. It moves the two groups apart by 4, 8 and 12 percent of drawn length in both directions, and writes one Liberty library per split corner. Each library holds every cell in both colorings: C12 under the kit's name and C21 as `CELL_c21`.
 
-For the fitted cells Ecmis also moves each transistor alone, fits per-transistor delay and slew sensitivities with Eigen, and checks the fits against direct ngspice runs at splits they never saw, against central differences, and against the NAND direction rule. An arc that misses the unseen-split check is left out of the split libraries.
+For the fitted cells Ecmis also moves each transistor alone, fits per-transistor delay and slew sensitivities with Eigen, and checks the fits against direct ngspice runs at splits they never saw, against central differences, and against the NAND direction rule. The published sensitivity model (`build/sensitivities/`) leaves out every arc that misses the unseen-split or finite-difference check, and every miss stands in `signoff/pending` by name. The libraries are written from direct runs and keep every arc.
 
 ## Cells and corners
 
@@ -22,7 +22,7 @@ Two commands do everything on a fresh machine, from the repository's root:
 | `make` | the main job: installs missing Debian packages, builds Ecmis, characterises and fits the main set, writes the libraries, runs the own checks and their gate, `signoff run` on the four configurations and the Yosys mapping check, then writes the reports under `reports/` and prints their check histograms and `signoff/pending` |
 | `make test` | what CI runs through `.ci/run`: the unit tests and the same steps on the CI sample, then the reports and `signoff/pending` |
 
-The whole main job does not fit CI's 20 minutes on this 8-core machine, so CI builds a fixed sample. It keeps what is fitted at tt_025C on sky130 and, at tt_125C, the inverter that the issue names, together with the buffer and the two-input gate that each library needs to map.
+The whole main job does not fit CI's 20 minutes on this 8-core machine, so CI builds a fixed sample. It keeps what is fitted at tt_025C on sky130 and, at tt_125C, the inverter, together with the buffer and the two-input gate that each library needs to map.
 
 | kit and corner | main job (`make`) | CI sample (`make test`) |
 |---|---|---|
@@ -31,11 +31,11 @@ The whole main job does not fit CI's 20 minutes on this 8-core machine, so CI bu
 | sg13g2 tt_025C | nand2_2, a21oi_1, inv_1, buf_1; fitted: nand2_2, a21oi_1 | nand2_2, inv_1, buf_1 |
 | sg13g2 tt_125C | nand2_2, a21oi_1, inv_1, buf_1 | nand2_2, inv_1, buf_1 |
 
-The sets are chosen by the make variable `SET` (`main`, or `sample` under `make test`), and `make cells` prints them. Both commands run one job per core, and each cell job at a corner is one ngspice session at a time. Results are cached per split under `build/cache`, keyed by the deck and every file it includes, so a second run reruns only the splits whose deck changed. A library is written again when the cell set of its corner changes, so `make` and `make test` can follow each other in one build folder.
+The sets are chosen by the make variable `SET` (`main`, or `sample` under `make test`), and `make cells` prints them. Both commands run one job per core, and a cell job runs up to `SESSIONS` (3) ngspice sessions at once, each single-threaded. Results are cached per split under `build/cache`, keyed by the deck and every file it includes, so a second run reruns only the splits whose deck changed. A library is written again when the cell set of its corner changes, so `make` and `make test` can follow each other in one build folder.
 
 ## Sign-off
 
-Sign-off is the machine's `signoff` command, and its last line is its verdict. Only `SIGNOFF PASS` is signed off. There is one configuration for each kit and base corner: `signoff/sky130.toml` and `signoff/sg13g2.toml` for tt_025C, and `signoff/sky130_tt_125C.toml` and `signoff/sg13g2_tt_125C.toml` for tt_125C. signoff judges every listed cell at every corner of a configuration, and it runs whole on what the command built, so each configuration takes its cell list from `signoff/cells/NAME.SET.toml` through `include` and the entry `set` of its `[vars]`. The entry is `main` by default, and `make test` passes `-D set=sample`. The planted pull-up fault stands in `signoff/sky130.toml` only.
+Sign-off is the machine's `signoff` command, a tool the project needs (`signoff help`), and its last line is its verdict. Only `SIGNOFF PASS` is signed off. There is one configuration for each kit and base corner: `signoff/sky130.toml` and `signoff/sg13g2.toml` for tt_025C, and `signoff/sky130_tt_125C.toml` and `signoff/sg13g2_tt_125C.toml` for tt_125C. signoff judges every listed cell at every corner of a configuration, and it runs whole on what the command built, so each configuration takes its cell list from `signoff/cells/NAME.SET.toml` through `include` and the entry `set` of its `[vars]`. The entry is `main` by default, and `make test` passes `-D set=sample`. The planted pull-up fault stands in `signoff/sky130.toml` only.
 
 signoff reads every written library with OpenSTA and Yosys, runs the cells' logic, compares delays and slews with fresh ngspice runs of the golden split netlists, and compares the nominal and split corners with the kit's own tables. At tt_125C it has no kit table to compare with, so its reference check has nothing to judge there and the arcs check alone judges the tables. The configurations name `build/`, so `make signoff` runs only with the default build folder.
 
