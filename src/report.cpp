@@ -116,7 +116,8 @@ int core_count()
 std::string commit_of(const fs::path& root)
 {
     auto head = run_command({"git", "rev-parse", "--short", "HEAD"}, root);
-    auto status = run_command({"git", "status", "--porcelain", "--untracked-files=no"}, root);
+    // the reports themselves are left out, since a run rewrites them before it names its commit
+    auto status = run_command({"git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)reports"}, root);
     if (head.status != 0 || trim(head.out).empty())
         throw Error("git rev-parse failed in " + root.string() + ": " + trim(head.err));
     if (status.status != 0)
@@ -292,7 +293,7 @@ std::string reference_section(const std::string& kit, const std::string& base, c
                 throw Error("signoff's report has " + figure->first + " but no " + csv.string());
             std::string line = corner + ": no comparison, signoff wrote no reference table for it";
             for (const auto& note : report.reference_notes)
-                if (starts_with(note, "corner " + corner + ":"))
+                if (starts_with(note, "corner " + corner + ":") || starts_with(note, "corner " + corner + " was not compared:"))
                     line += " (signoff: " + note.substr(note.find(':') + 2) + ")";
             absent.push_back(line);
             continue;
@@ -320,7 +321,8 @@ std::string reference_section(const std::string& kit, const std::string& base, c
         text += "  Each \"all\" median covers the delays and slews of the corner and agrees with signoff's figure within "
                 + fixed(median_tolerance_pct, 2) + " points.\n";
     if (everything.empty())
-        return text;
+        return text + "  No table of this base corner was compared with the kit's, so only signoff's direct ngspice runs (its arcs "
+                      "check) judge these libraries.\n";
 
     // histogram over every corner of the report
     std::vector<std::string> kinds = delay_classes;
