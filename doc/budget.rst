@@ -22,91 +22,87 @@ Session rates
    * - average transient of sky130 a21oi_1 in the CI run of commit dacf917 (30,810 transients in 473 s, sessions included)
      - 0.015 s
 
-Counts of the first cells
--------------------------
+Counts of the cells built now
+-----------------------------
 
-The CI run of commit dacf917 characterised every cell of the first issue from an empty cache. Its reports are ``reports/sky130_tt_025C.txt`` and ``reports/sg13g2_tt_025C.txt``. Transients behind the tables count every block, cached or run, including the grid refinement.
+The main job of commit 78b11b6 wrote every library and every fit of the main set, and its closing steps ran again at commit 32c6931 (the same code) once the pending rows of the misses stood, with the characterisations served from the cache of earlier runs of the same decks. The transients behind each library's tables count every block, cached or run, including the grid refinement.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Grid (slews x loads)
-     - Points a split
-     - Transients behind the tables
-     - Wall time, one core
+     - tt_025C grid (slews x loads)
+     - tt_025C transients
+     - tt_125C grid
+     - tt_125C transients
    * - sky130 a21oi_1
      - 13 x 12
-     - 1,560
      - 35,490
-     - 473 s
+     - 14 x 12
+     - 36,330
    * - sky130 inv_1
      - 12 x 16
-     - 384
      - 8,154
-     - 62 s
+     - 13 x 13
+     - 7,664
    * - sky130 buf_1
      - 9 x 7
-     - 126
      - 2,446
-     - 41 s
+     - 8 x 7
+     - 2,244
+   * - sky130 nand2_1
+     - 12 x 13
+     - 14,196
+     - 11 x 11
+     - 11,472
    * - SG13G2 nand2_2
      - 13 x 11
-     - 572
      - 19,056
-     - 395 s
+     - 13 x 11
+     - 19,296
+   * - SG13G2 a21oi_1
+     - 13 x 10
+     - 43,690
+     - 13 x 11
+     - 47,640
    * - SG13G2 inv_1
      - 13 x 11
-     - 286
      - 9,528
-     - 86 s
+     - 13 x 11
+     - 9,528
    * - SG13G2 buf_1
      - 10 x 10
-     - 200
      - 5,192
-     - 96 s
+     - 10 x 9
+     - 5,156
 
-The grid refinement costs more than the seven splits themselves. For a21oi_1, the seven splits on the final grid are 10,920 transients, and the refinement rounds and their closing check are the other 24,570.
-
-Restated plan
--------------
-
-At 0.015 s a transient, the plan's counts (8 slews by 8 loads) come to the core times below. A refined grid has about 2.4 times the kit's points (a21oi_1: 156 against 49 on the kit's 7 by 7), and the refinement itself costs about twice the splits, so the nominal and split rows are given for both.
+The fitted cells add these runs at tt_025C, each at 1000 time steps a window, which cost 1.9 times the core time of a library run on sky130 inv_1's sweep.
 
 .. list-table::
    :header-rows: 1
 
-   * - Job
-     - Transients
-     - Core time
-   * - a21oi_1, one corner, nominal and six splits, plan grid
-     - 4,480
-     - 1.1 min
-   * - a21oi_1, one corner, refined grid with refinement (measured)
-     - 35,490
-     - 7.9 min
-   * - a21oi_1, tt_025C, per transistor
-     - 3,840
-     - 1.0 min
-   * - a21oi_1, tt_025C, pairs
-     - 4,104
-     - 1.0 min
-   * - fa_1, one corner, nominal and six splits, plan grid
-     - 16,128
-     - 4.0 min
-   * - fa_1, one corner, refined grid with refinement (estimate, a21oi_1's factor of 7.9)
-     - about 127,000
-     - about 32 min
-   * - fa_1, tt_025C, per transistor
-     - 64,512
-     - 16 min
-   * - fa_1, tt_025C, pairs
-     - 54,432
-     - 14 min
+   * - Cell
+     - Sweep: splits, transients
+     - Unseen splits: splits, transients
+     - Finite differences: splits, transients
+   * - sky130 a21oi_1 (6 devices, 6 arcs)
+     - 31, 8,928
+     - 19, 456
+     - 12, 72
+   * - SG13G2 nand2_2 (4 devices, 4 arcs)
+     - 23, 4,048
+     - 15, 240
+     - 8, 32
+   * - SG13G2 a21oi_1 (6 devices, 6 arcs)
+     - 31, 7,440
+     - 19, 456
+     - 12, 72
 
-fa_1 at one corner would take about half an hour of one core with refinement, so its nominal and split sweeps must also run in blocks of devices or of events in parallel sessions to keep the full build (14 cells, 14 corners a kit) within 90 minutes on 8 cores. The full build is not built yet, and its time is not measured.
+A cell job runs up to three sessions at once (``SESSIONS``). The CI sample, the full main job and their measured times are below.
 
 CI
 --
 
-``.ci/run`` on a clean clone of commit dacf917 with an empty HOME took 677 s on this 8-core machine, and passed, against the 20 minutes that CI is given here. The longest job was sky130 a21oi_1 (473 s), and signoff's planted fault took 142 s, because its build keeps the clean run's grid and makes only the two 12% splits again. An earlier CI run (commit 71661bd), whose fault build refined the grid again, took 1,028 s with 497 s in the fault. The time on a 2-core machine is not measured.
+``.ci/run`` on a clean clone of commit 715df75 with an empty HOME took 1,029 s on this 8-core machine, against the 20 minutes that CI is given here. The longest chain was sky130 a21oi_1's characterisation (462 s, three sessions at once, 30,810 transients run) followed by signoff's sky130 run, whose planted fault took 292 s. The sweep, fit and checks of a21oi_1 ran beside signoff and held nothing up. The time on a 2-core machine is not measured.
+
+The main job has not been timed from an empty cache. Its longest cell jobs are SG13G2 a21oi_1 at both base corners (43,690 and 47,640 transients, about 1.9 times sky130 a21oi_1's cost a transient), so it is expected to take longer than CI on this machine.

@@ -58,10 +58,8 @@ int command_differences(const std::vector<std::string>& args)
     double step = step_percent / 100 * fit.drawn_length;
 
     std::vector<SweepPoint> points;
-    for (const auto& event : nominal_events(context, words.build)) {
+    for (const auto& event : fitted_events(context, fit, words.build)) {
         const auto& arc = fit.arc(arc_name(event));
-        if (arc.side != event.side_text())
-            throw Error(arc.name() + ": the fit holds side state " + arc.side + ", the characterisation writes " + event.side_text());
         auto [slew, load] = difference_point(arc.slews, arc.loads);
         points.push_back({event, slew * 1e-12, load * 1e-15, event.id() + "_fd"});
     }

@@ -97,6 +97,17 @@ std::vector<CheckRow> judge_unseen(const ArcFit& arc, bool transition, const Swe
     return {value, moved};
 }
 
+std::vector<Event> fitted_events(const SweepContext& context, const Fit& fit, const fs::path& build)
+{
+    auto events = nominal_events(context, build);
+    for (const auto& event : events) {
+        const auto& arc = fit.arc(arc_name(event));
+        if (arc.side != event.side_text())
+            throw Error(arc.name() + ": the fit holds side state " + arc.side + ", the characterisation writes " + event.side_text());
+    }
+    return events;
+}
+
 int command_unseen(const std::vector<std::string>& args)
 {
     auto words = cell_words(args, "ecmis unseen KIT CELL CORNER [--build DIR] [--sessions N]");
@@ -106,16 +117,11 @@ int command_unseen(const std::vector<std::string>& args)
     auto splits = unseen_splits(fit.devices, fit.drawn_length);
 
     std::vector<SweepPoint> points;
-    std::map<std::string, std::vector<std::pair<double, double>>> at;
-    for (const auto& event : nominal_events(context, words.build)) {
+    for (const auto& event : fitted_events(context, fit, words.build)) {
         const auto& arc = fit.arc(arc_name(event));
-        if (arc.side != event.side_text())
-            throw Error(arc.name() + ": the fit holds side state " + arc.side + ", the characterisation writes " + event.side_text());
-        at[arc.name()] = unseen_points(arc.slews, arc.loads);
-        for (size_t k = 0; k < at[arc.name()].size(); ++k) {
-            auto [slew, load] = at[arc.name()][k];
-            points.push_back({event, slew * 1e-12, load * 1e-15, event.id() + "_u" + std::to_string(k)});
-        }
+        auto placed = unseen_points(arc.slews, arc.loads);
+        for (size_t k = 0; k < placed.size(); ++k)
+            points.push_back({event, placed[k].first * 1e-12, placed[k].second * 1e-15, event.id() + "_u" + std::to_string(k)});
     }
     SessionCounts counts;
     auto found = run_sweep(context, splits, points, counts);

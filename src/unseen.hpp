@@ -27,6 +27,9 @@ std::vector<std::pair<double, double>> unseen_points(const std::vector<double>& 
 std::vector<CheckRow> judge_unseen(const ArcFit& arc, bool transition, const SweepSplit& split, double slew, double load, double nominal,
                                    double simulated);
 
+// the characterisation's written events, each checked against the side state that the fit holds
+std::vector<Event> fitted_events(const SweepContext& context, const Fit& fit, const fs::path& build);
+
 // table name of an arc's delay or transition: cell_rise, cell_fall, rise_transition, fall_transition
 std::string table_name(bool output_rise, bool transition);
 
