@@ -2,7 +2,6 @@
 #include "unseen.hpp"
 
 #include <cmath>
-#include <iostream>
 
 namespace ecmis {
 
@@ -51,38 +50,31 @@ CheckRow judge_difference(const ArcFit& arc, bool transition, const std::string&
 int command_differences(const std::vector<std::string>& args)
 {
     auto words = cell_words(args, "ecmis differences KIT CELL CORNER [--build DIR] [--sessions N]");
-    auto context = sweep_context(words, "differences");
-    const auto& job = context.job;
-    Fit fit = read_fit(fit_file(words.build, job.kit.name, job.corner.name, job.cell.short_name));
-    auto splits = difference_splits(fit.devices, fit.drawn_length);
-    double step = step_percent / 100 * fit.drawn_length;
+    auto run = fitted_run(words, "differences");
+    const auto& job = run.context.job;
+    auto splits = difference_splits(run.fit.devices, run.fit.drawn_length);
+    double step = step_percent / 100 * run.fit.drawn_length;
 
     std::vector<SweepPoint> points;
-    for (const auto& event : fitted_events(context, fit, words.build)) {
-        const auto& arc = fit.arc(arc_name(event));
+    for (const auto& event : run.events) {
+        const auto& arc = run.fit.arc(arc_name(event));
         auto [slew, load] = difference_point(arc.slews, arc.loads);
         points.push_back({event, slew * 1e-12, load * 1e-15, event.id() + "_fd"});
     }
     SessionCounts counts;
-    auto found = run_sweep(context, splits, points, counts);
+    auto found = run_sweep(run.context, splits, points, counts);
 
     CheckResult result{"differences", job.kit.name, job.cell.name, job.corner.name, "ecmis differences", {}, {}};
     for (const auto& point : points) {
-        const auto& arc = fit.arc(arc_name(point.event));
-        for (bool transition : {false, true}) {
-            const char* key = transition ? "t" : "d";
-            double scale = 1e12 / (transition ? job.thresholds.derate : 1);
-            for (const auto& device : fit.devices) {
-                double longer = found.at(device.device + "_+1").at(point.id).values.at(key) * scale;
-                double shorter = found.at(device.device + "_-1").at(point.id).values.at(key) * scale;
+        const auto& arc = run.fit.arc(arc_name(point.event));
+        for (bool transition : {false, true})
+            for (const auto& device : run.fit.devices) {
+                double longer = point_ps(found.at(device.device + "_+1").at(point.id), transition, job.thresholds.derate);
+                double shorter = point_ps(found.at(device.device + "_-1").at(point.id), transition, job.thresholds.derate);
                 result.rows.push_back(judge_difference(arc, transition, device.device, point.slew * 1e12, point.load * 1e15, longer, shorter, step));
             }
-        }
     }
-    result.notes.push_back(std::to_string(counts.transients) + " transients run, " + std::to_string(counts.cached_blocks) + " splits cached");
-    write_check(result, check_file(words.build, job.kit.name, job.corner.name, job.cell.short_name, "differences"));
-    std::cout << job.kit.name << " " << job.cell.name << " " << job.corner.name << " finite differences: " << result.rows.size() << " rows, "
-              << result.missed_arcs().size() << " arcs missed\n";
+    close_check(result, run, words, counts, "finite differences");
     return 0;
 }
 

@@ -221,6 +221,11 @@ std::map<std::string, std::map<std::string, PointResult>> run_sweep(const SweepC
     return found;
 }
 
+double point_ps(const PointResult& point, bool transition, double derate)
+{
+    return transition ? point.values.at("t") / derate * ps : point.values.at("d") * ps;
+}
+
 std::string sweep_json(const Sweep& sweep)
 {
     json devices = json::array(), splits = json::array(), arcs = json::array();
@@ -336,9 +341,9 @@ int command_sweep(const std::vector<std::string>& args)
             Eigen::MatrixXd delay(slews.size(), loads.size()), transition(slews.size(), loads.size());
             for (size_t s = 0; s < slews.size(); ++s)
                 for (size_t l = 0; l < loads.size(); ++l) {
-                    const auto& values = found[split.name].at(event.id() + "_s" + std::to_string(s) + "_l" + std::to_string(l)).values;
-                    delay(s, l) = values.at("d") * ps;
-                    transition(s, l) = values.at("t") / job.thresholds.derate * ps;
+                    const auto& point = found[split.name].at(event.id() + "_s" + std::to_string(s) + "_l" + std::to_string(l));
+                    delay(s, l) = point_ps(point, false, job.thresholds.derate);
+                    transition(s, l) = point_ps(point, true, job.thresholds.derate);
                 }
             arc.delay[split.name] = delay;
             arc.transition[split.name] = transition;

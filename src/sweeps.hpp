@@ -88,6 +88,9 @@ std::vector<SweepSplit> sweep_splits(const std::vector<DeviceGroup>& devices, do
 std::map<std::string, std::map<std::string, PointResult>> run_sweep(const SweepContext& context, const std::vector<SweepSplit>& splits,
                                                                     const std::vector<SweepPoint>& points, SessionCounts& counts);
 
+// a point's delay or transition in ps, the transition divided by the library's slew derate
+double point_ps(const PointResult& point, bool transition, double derate);
+
 int command_sweep(const std::vector<std::string>& args);
 
 }

@@ -97,54 +97,59 @@ std::vector<CheckRow> judge_unseen(const ArcFit& arc, bool transition, const Swe
     return {value, moved};
 }
 
-std::vector<Event> fitted_events(const SweepContext& context, const Fit& fit, const fs::path& build)
+FittedRun fitted_run(const CellWords& words, const std::string& folder)
 {
-    auto events = nominal_events(context, build);
-    for (const auto& event : events) {
-        const auto& arc = fit.arc(arc_name(event));
+    FittedRun run{sweep_context(words, folder), {}, {}};
+    const auto& job = run.context.job;
+    run.fit = read_fit(fit_file(words.build, job.kit.name, job.corner.name, job.cell.short_name));
+    run.events = nominal_events(run.context, words.build);
+    for (const auto& event : run.events) {
+        const auto& arc = run.fit.arc(arc_name(event));
         if (arc.side != event.side_text())
             throw Error(arc.name() + ": the fit holds side state " + arc.side + ", the characterisation writes " + event.side_text());
     }
-    return events;
+    return run;
+}
+
+void close_check(CheckResult& result, const FittedRun& run, const CellWords& words, const SessionCounts& counts, const std::string& title)
+{
+    const auto& job = run.context.job;
+    result.notes.push_back(std::to_string(counts.transients) + " transients run, " + std::to_string(counts.cached_blocks) + " splits cached");
+    write_check(result, check_file(words.build, job.kit.name, job.corner.name, job.cell.short_name, result.check));
+    std::cout << job.kit.name << " " << job.cell.name << " " << job.corner.name << " " << title << ": " << result.rows.size() << " rows, "
+              << result.missed_arcs().size() << " arcs missed\n";
 }
 
 int command_unseen(const std::vector<std::string>& args)
 {
     auto words = cell_words(args, "ecmis unseen KIT CELL CORNER [--build DIR] [--sessions N]");
-    auto context = sweep_context(words, "unseen");
-    const auto& job = context.job;
-    Fit fit = read_fit(fit_file(words.build, job.kit.name, job.corner.name, job.cell.short_name));
-    auto splits = unseen_splits(fit.devices, fit.drawn_length);
+    auto run = fitted_run(words, "unseen");
+    const auto& job = run.context.job;
+    auto splits = unseen_splits(run.fit.devices, run.fit.drawn_length);
 
     std::vector<SweepPoint> points;
-    for (const auto& event : fitted_events(context, fit, words.build)) {
-        const auto& arc = fit.arc(arc_name(event));
+    for (const auto& event : run.events) {
+        const auto& arc = run.fit.arc(arc_name(event));
         auto placed = unseen_points(arc.slews, arc.loads);
         for (size_t k = 0; k < placed.size(); ++k)
             points.push_back({event, placed[k].first * 1e-12, placed[k].second * 1e-15, event.id() + "_u" + std::to_string(k)});
     }
     SessionCounts counts;
-    auto found = run_sweep(context, splits, points, counts);
+    auto found = run_sweep(run.context, splits, points, counts);
 
     CheckResult result{"unseen", job.kit.name, job.cell.name, job.corner.name, "ecmis unseen", {}, {}};
     for (const auto& point : points) {
-        const auto& arc = fit.arc(arc_name(point.event));
-        double slew = point.slew * 1e12, load = point.load * 1e15;
+        const auto& arc = run.fit.arc(arc_name(point.event));
         for (bool transition : {false, true}) {
-            const char* key = transition ? "t" : "d";
-            double scale = 1e12 / (transition ? job.thresholds.derate : 1);
-            double nominal = found.at("nominal").at(point.id).values.at(key) * scale;
+            double nominal = point_ps(found.at("nominal").at(point.id), transition, job.thresholds.derate);
             for (const auto& split : splits)
                 if (split.name != "nominal")
-                    for (const auto& row : judge_unseen(arc, transition, split, slew, load, nominal,
-                                                        found.at(split.name).at(point.id).values.at(key) * scale))
+                    for (const auto& row : judge_unseen(arc, transition, split, point.slew * 1e12, point.load * 1e15, nominal,
+                                                        point_ps(found.at(split.name).at(point.id), transition, job.thresholds.derate)))
                         result.rows.push_back(row);
         }
     }
-    result.notes.push_back(std::to_string(counts.transients) + " transients run, " + std::to_string(counts.cached_blocks) + " splits cached");
-    write_check(result, check_file(words.build, job.kit.name, job.corner.name, job.cell.short_name, "unseen"));
-    std::cout << job.kit.name << " " << job.cell.name << " " << job.corner.name << " unseen splits: " << result.rows.size() << " rows, "
-              << result.missed_arcs().size() << " arcs missed\n";
+    close_check(result, run, words, counts, "unseen splits");
     return 0;
 }
 

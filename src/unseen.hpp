@@ -27,8 +27,17 @@ std::vector<std::pair<double, double>> unseen_points(const std::vector<double>& 
 std::vector<CheckRow> judge_unseen(const ArcFit& arc, bool transition, const SweepSplit& split, double slew, double load, double nominal,
                                    double simulated);
 
-// the characterisation's written events, each checked against the side state that the fit holds
-std::vector<Event> fitted_events(const SweepContext& context, const Fit& fit, const fs::path& build);
+// a fitted cell's session, its fit, and the characterisation's written events, each checked against
+// the side state that the fit holds
+struct FittedRun {
+    SweepContext context;
+    Fit fit;
+    std::vector<Event> events;
+};
+FittedRun fitted_run(const CellWords& words, const std::string& folder);
+
+// adds the run's counts to the notes, writes the check file and prints its line
+void close_check(CheckResult& result, const FittedRun& run, const CellWords& words, const SessionCounts& counts, const std::string& title);
 
 // table name of an arc's delay or transition: cell_rise, cell_fall, rise_transition, fall_transition
 std::string table_name(bool output_rise, bool transition);

@@ -166,3 +166,19 @@ TEST(Sweeps, WrittenSideStateInBothOrders)
     nominal = {{"events", nlohmann::json::array({slow, missing})}};
     EXPECT_THROW(written_events(nominal), Error);
 }
+
+TEST(Sweeps, FileRoundTripAndBadFiles)
+{
+    auto folder = ecmis::testing::scratch_folder("sweeps", "files");
+    Sweep sweep = synthetic_sweep();
+    write_text(folder / "good.json", sweep_json(sweep));
+    Sweep read = read_sweep(folder / "good.json");
+    EXPECT_DOUBLE_EQ(read.arcs[0].delay.at("X2_+6")(2, 1), sweep.arcs[0].delay.at("X2_+6")(2, 1));
+    EXPECT_EQ(read.splits.size(), sweep.splits.size());
+    EXPECT_NE(ecmis::testing::error_of([&] { read_sweep(folder / "absent.json"); }).find("absent.json"), std::string::npos);
+    write_text(folder / "garbled.json", sweep_json(sweep).substr(0, 300));
+    EXPECT_NE(ecmis::testing::error_of([&] { read_sweep(folder / "garbled.json"); }).find("garbled.json"), std::string::npos);
+    // a split named in the list but without its table
+    write_text(folder / "short.json", replace_all(sweep_json(sweep), "\"X2_+6\": [", "\"X2_+7\": ["));
+    EXPECT_NE(ecmis::testing::error_of([&] { read_sweep(folder / "short.json"); }).find("short.json"), std::string::npos);
+}
