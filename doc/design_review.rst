@@ -303,3 +303,93 @@ A reader who had no part in the changes above was given the requirements and the
      - low
      - The pipes are opened close-on-exec.
      - ``Session.ParallelSessionsKeepTheOrderAndTheFailures``
+
+Changes of the sensitivity method
+---------------------------------
+
+The first fits missed the unseen-split change bound on every fitted arc. Probes of single devices at fine length steps, slews and time steps found three causes, and the method was changed for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - sky130's nfet copy bends at l + dl = 149.75 nm in the kit's bin for widths from 0.55 to 1 um (w = 0.65 um, Vgs = 0.9 V: -0.34 uA/nm below the bend, -0.042 uA/nm above it). The delay of a21oi_1 A2-Y/fall at 990 ps and 66 fF moves 0.45 ps/nm with X5 shorter and 0.03 ps/nm with X5 longer, so one quadratic over -6 to +6% misses both sides. Refitted offline on the runs of the first fits, the quadratic missed 144 of 864 change rows, one-sided quadratics 73, a quartic 105.
+     - high
+     - Each device's a and b are fitted apart for the longer and the shorter side. The published sensitivity is the central difference of the fitted change at +-1% of L0, the quantity that the finite-difference check measures and a small symmetric move sees.
+     - ``Fits.RecoversKnownSensitivities``, ``Fits.PredictedChangeByHand``, ``Unseen.EachMoveTakesItsOwnSide``, ``Fits.FileRoundTripAndBadFiles``; the unseen-split and finite-difference runs of the main job
+   * - W2
+     - The sensitivity of SG13G2 nand2_2's A-Y/fall transition to XN0 is flat up to 952 ps of input slew and changes sign before 2507 ps (probe at 504 fF, +4%: -2.23 ps up to 952 ps, +2.34 ps at 2507 ps). With four sensitivity slews the change at 1387 ps was interpolated as -0.13 ps against a simulated -1.14 ps.
+     - high
+     - The sensitivity grid holds every slew of the library's refined grid, whose refinement already placed slews where the delay bends. The sweep costs 3.25 times the transients of four slews on a 13-slew grid.
+     - ``Sweeps.SplitsAndSlews``; the main job's sweeps
+   * - W3
+     - The characterisation's window suits the weakest cell at the largest load (0.5 ns plus 60 ps/fF after the ramp). SG13G2 nand2_2 A-Y/rise at 2134 ps and 504 fF ran 34 ns at 1000 steps, and the transition change of XN1 at +4% came out 0.26 ps against 0.00 ps at 4000 steps, above the 0.104 ps floor of the change bound.
+     - high
+     - Sweep, unseen-split and finite-difference points end three nominal edges (the largest absolute delay plus transition at the grid points around the point) and 50 ps after the input ramp, never later than the characterisation's window. Within the shorter window the runs take 500 steps. The unseen-split runs of sky130 a21oi_1 at 500 and 1000 steps differ by 0.0014 ps in the median change and 0.083 ps at most, and miss the change bound at 25 and 30 of 864 rows.
+     - ``Sweeps.NominalEdgeTakesTheLargestCorner``, ``Sweeps.EdgeWindowNeverPassesTheCharacterisation``; the unseen-split runs of sky130 a21oi_1 at both step counts
+
+Review of the sensitivity method changes
+----------------------------------------
+
+A reader who had no part in rows W1 to W3 was given the requirements, the plan and the change, and worked cases through it on this machine (a sweep of sky130 a21oi_1 from an empty cache, single devices at fine length steps in copies of the check decks, DC sweeps of the sky130 nfet copy at 25 and 125 C, and refits of the main job's sweep offline). The rows below are the faults found. The manual now gives the bend of X2 as a spread over gate drive. X7 was answered by 500 steps a window (row W3) and four sessions for a fitted cell's sweep and checks, and the CI time is in ``doc/budget.rst``. The other rows are not fixed in this change, and each stands in ``signoff/pending`` or in the arc rows of the checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The shorter side is anchored at the drawn length, but the sky130 nfet's delay response keeps its longer-side slope down to about -0.25 nm and then steepens over the first 3 nm. X0 in A1-Y/fall at the finite-difference point (246.3 ps, 7.87 fF) was run alone at 16 lengths in a copy of the differences deck. The changes are -0.039, -0.327, -0.899 and -3.864 ps at -0.25, -1.5, -3 and -9 nm, and +0.230 ps at +1.5 nm. The shorter-side quadratic through the -3 and -9 nm runs gives -0.401 ps at -1.5 nm, 23% too large. The published sensitivity is therefore 0.210 ps/nm against a simulated central difference of 0.186 ps/nm. That is 13% and 0.024 ps/nm off, so the point misses the 10% or 0.02 ps/nm bound and is the one miss in ``differences.json``. At the unseen point 1372.6 ps, 65.78 fF the split (+1,-1) simulates -0.781 ps and is predicted as -1.332 ps. Run alone, X0 at -1.5 nm gives -1.682 ps against a fitted -2.099 ps, and X5 at +1.5 nm gives +0.860 ps against a fitted +0.832 ps. X0 and X5 run together give -0.820 ps, which is their sum within 0.002 ps. The miss therefore comes from the form of X0's shorter side and not from the series interaction. At 125 C (the same deck at ``.temp 125``) the shorter quadratic is 18% too large at -1.5 nm. There it gives 0.181 ps/nm against 0.164 ps/nm, which passes only on the 0.02 floor.
+     - high
+     - A run at -1% and +1% of every device, with a cubic term on each side so that each side has three unknowns and three runs. At the two probed points a cubic through -1.5, -3 and -9 nm misses by 0.5% at -2.25 nm, 2.9% at -4.5 nm and 5.4% at -6 nm (``X0_-4``, simulated -12.07 ps). Replacing the ±2% runs with ±1% runs, with no runs added, misses by 10 to 14% at -3 to -6 nm. The fix was tried offline on the whole cell with the 12 runs at ±1% made here (11,232 transients, every grid point) and the main job's 31 splits. The finite-difference misses fall from 1 to 0 and the change misses from 30 to 24. The (+1,-1) rows of A1-Y/fall at 1372.6 ps and 65.78 fF still miss (-0.956 against -0.781 ps), because the group splits shift the term of each of the six devices there by about -0.03 ps (the leak of X3). A cubic fitted from the single-device runs alone predicts -0.769 ps there, but it misses 58 group rows against 22 for the one-sided quadratic. The cubic therefore needs the interaction terms proposed under X3. The fix adds two runs per device, 43 splits instead of 31 on a21oi_1 (see X7).
+     - the finite-difference row of X0 in A1-Y/fall and the (+1,-1) change rows of A1-Y/fall are miss rows in ``build/checks/sky130/tt_025C/a21oi_1``. No unit test covers them.
+   * - X2
+     - The manual places the bend at l + dl = 149.75 nm. A DC sweep of ``ecmis_nfet_01v8`` (w = 0.65 um, l = 0.15 um, Vds = 1.8 V, dl from -3 to +0.5 nm in 0.025 nm steps, tt) finds the largest change of slope at a length that moves with gate drive. At 25 C it sits at dl = -0.175, -0.225, -0.35, -0.50 and -0.65 nm for Vgs = 0.6, 0.9, 1.2, 1.5 and 1.8 V. At 125 C it sits at -0.175, -0.225, -0.35, -0.475 and -0.60 nm. Temperature moves the bend by at most 0.05 nm (at 1.8 V), and it sharpens the bend at 0.9 V, where the slope ratio rises from 5.0 to 6.2. Below 0.9 V the current rises with length just above the bend (+0.014 uA/nm at 0.6 V and +0.028 uA/nm at 0.75 V, 25 C). During a transient the device passes through every gate drive, so no knot at one fixed length can follow the bend.
+     - medium
+     - The manual gives the bend as a spread of lengths that depends on gate drive, with these figures. The fix of X1 needs no knot. The tt_125C sweep, when it is built, needs the same form, because the bend sits within 0.05 nm of its position at 25 C.
+     - not covered yet
+   * - X3
+     - Each side of a device now has two unknowns and exactly two single-device runs, so the six group splits' misfit can move every device's terms at no cost in its own runs. Devices that hardly move an arc therefore receive a fitted change. In A1-Y/rise the single runs of X1, X2 and X5 move the rise transition by at most 0.005 ps at the four grid points around 1372.6 ps and 65.78 fF. At that point each is nevertheless predicted at -0.12 ps for a -4% move, against simulated 0.000, 0.000 and +0.002 ps and a bound of 0.12 ps. X2 and X3 in A2-Y/rise's delay show the same. Over every grid point, the largest fitted change at ±6 nm of a device whose four runs leave the point unchanged is 0.138 ps (X1, A1-Y/rise transition, 1075 ps, 74.2 fF). An offline refit of the main job's 31 sweep splits (read from ``build/cache``, checked to reproduce every model value of ``unseen.json``) accounts for the misses. Of the 30 change misses, 10 pass when the fit takes the single-device runs alone. Five of those 10 are these devices, three are single moves of the turning-off nfets X0 and X5, and two are (+1,-1) rows of A1-Y/rise. The fit from single-device runs alone still misses 33 rows in all, so the group splits help elsewhere. Group splits weighted by 0.3 leave 24 misses and halve the leak (0.079 ps).
+     - high
+     - Not in this change's scope. It is V7, now with misses. Fit each side from its own single-device runs, then fit the group splits' residual as terms of device pairs that conduct in series (not tried here). A fixed weight is no fix, because it trades these rows for interaction rows.
+     - the change rows of A1-Y/rise and A2-Y/rise at 1372.6 ps, 65.78 fF are miss rows in ``unseen.json``. No unit test covers them.
+   * - X4
+     - The delay of sky130 a21oi_1's A2-Y/fall has its largest value at X5's drawn length whenever the input is slow, so a move either way speeds the arc. At 1500 ps and 0.5 fF the sweep's X5 runs give -2.399, -0.461, -1.873 and -5.082 ps at -9, -3, +3 and +9 nm. The published central difference is -0.256 ps/nm. It is below -0.02 ps/nm at 46 points, at slews from 467 ps upwards. The DC run takes the expected sign from the ends, ±9 nm at 0.9 and 1.8 V, and expects +, so the 46 sign rows miss. The committed report from the quadratic a_i had 8 sign misses on A2. One signed figure cannot hold this device. Under G1S-G2L at 4% X5 moves -3 nm, where the sensitivity predicts +0.77 ps and the run gives -0.46 ps.
+     - high
+     - Publish and judge the slope of each side (the longer side at +1% and the shorter side at -1%), and take the expected sign for each side from a DC run at the gate drive where the arc switches. Below 0.9 V the nfet's current rises with length above the bend (X2). The cost rules must state which side they take.
+     - the sign rows of X5 in A2-Y/fall are miss rows in ``direction.json``. No unit test covers them.
+   * - X5
+     - The NAND direction verdict depends on the step. At ±1% all 312 order rows of sky130 a21oi_1 pass, whereas the committed report from the quadratic a_i missed 23 of 96. The fit's own one-sided changes at the moves that the libraries make fail the order rule at many points. With a group 6% shorter (9 nm, the 12% offset), the fall change to the pull-down is at least the rise change to the pull-up (X0 and X3 for A1, X5 and X1 for A2) at 58 of 156 points of A1 and at 39 of 156 points of A2. At 4% shorter (6 nm, the 8% offset) the counts are 41 and 30. They were computed from ``build/fit/sky130/tt_025C/a21oi_1.json`` as the secant f(h)/h of each side, for h = -9 and -6 nm. The longer side passes everywhere. SG13G2 nand2_2 (fit of 17:59) passes on both sides at every step. SG13G2 a21oi_1 (fit of 17:49) misses 12 of 260 order rows at ±1%, and on the longer side it misses 18 at 4% and 21 at 6%.
+     - medium
+     - Judge the order and partner rules on each side at the moves of the written offsets (2, 4 and 6% per group) as well as at ±1%, and report each verdict with its step.
+     - not covered yet
+   * - X6
+     - The change still interpolates badly between library points, in load as well as in slew. B1-Y/rise transition, X4 at ±4%, at 234.4 ps and 0.89 fF: the simulated changes are -0.7185 and +1.5817 ps, against predictions of -0.572 and +1.254 ps with a bound of 0.12 and 0.158 ps. These rows miss with and without the group splits in the fit. The fit in dL is right at the four grid corners (202.4 and 282.3 ps, 0.5 and 1.15 fF), where it gives -0.590, -0.249, -0.448 and -1.122 ps at +6 nm against simulated -0.581, -0.239, -0.442 and -1.114 ps. Bilinear interpolation of the simulated corner changes gives -0.563 ps. Re-running the corners with a tenth of the step moved each change by at most 0.007 ps, so step noise is ruled out.
+     - medium
+     - Refine the sensitivity grid on the change itself: add slews and loads where a group-split change that was run directly misses its bilinear value by more than the change bound. The group-split tables already hold every library point, so the test costs no runs.
+     - the X4 change rows of B1-Y/rise are miss rows in ``unseen.json``. No unit test covers them.
+   * - X7
+     - Every library slew triples the sweep of the CI cell. sky130 a21oi_1 at tt_025C now has 31 splits x 6 arcs x 13 slews x 12 loads = 29,016 transients, against 8,928 before. ``ecmis sweep sky130 a21oi_1 tt_025C --sessions 2 --build /tmp/review_w/build`` from an empty cache was stopped after its first two sessions. Those sessions ran 11,232 transients in 1,398 CPU seconds (``time``, user and sys), or 0.124 s a transient at 1000 steps a window, while the machine's load average was 8 to 12. At that rate the whole sweep needs about 60 core-minutes, or about 20 minutes of wall time with three sessions (``SESSIONS``). That alone fills CI's 20 minutes on 8 cores, and the 462 s characterisation runs ahead of it, so the sweep no longer hides behind signoff. The old sweep of 8,928 transients needed about 6 minutes at the same rate. On 2 cores the CI sample grows by about 42 core-minutes. sky130 a21oi_1 at tt_125C has 14 library slews (31,248 transients), and the X1 fix would add 39% more.
+     - high
+     - Measure ``.ci/run`` with this change before it lands. Take the sensitivity slews from the change test of X6 instead of every library slew, and split the sweep into more sessions only where cores are free.
+     - not covered yet (no CI run of this change)
+   * - X8
+     - ``nominal_edge`` throws when any of the four nominal values around a sweep point is null, so one failed nominal point stops the sweep of every arc of the cell. Before this change the sweep did not read those values. No nominal file of the build holds a null today (16 files at both base corners).
+     - low
+     - Leave out the arcs whose points have no nominal edge, and list them with the reason, as for a failed point.
+     - ``Sweeps.NominalEdgeTakesTheLargestCorner`` tests the error, not the leaving out
+   * - X9
+     - In SG13G2 the shorter side of an nmos can rise to a maximum near -2% and fall steeply beyond it, which a quadratic through the -2 and -6% runs cannot follow. The four change misses of SG13G2 nand2_2 (``unseen.json`` of 18:00) are all ``XN0_-4`` at 504 fF. In A-Y/fall at 282.8 ps and 504 fF, XN0 was run alone in a copy of the unseen deck. The transition changes by +0.297, +0.422, -0.049 and -1.923 ps at -1, -2, -4 and -6%, and by -0.968 ps at +2%. A tenth of the step moved each figure by at most 0.005 ps. The shorter quadratic through the -2 and -6% runs gives -0.219 ps at -4%, against -0.049 ps simulated and a bound of 0.104 ps. The fitted table interpolates to -0.190 ps. SG13G2 a21oi_1 misses in the same way (``XN1_-4``, A1-Y/fall and A2-Y/fall at 252 fF).
+     - medium
+     - The fix of X1. With a -1% run and a cubic term the shorter side gives -0.069 ps at -4% (transition) and 2.003 ps against 2.021 ps (delay).
+     - the ``XN0_-4`` change rows of SG13G2 nand2_2 are miss rows in ``unseen.json``. No unit test covers them.

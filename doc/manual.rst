@@ -62,7 +62,7 @@ The characterised netlist of a sky130 cell is the one that ``signoff extract`` w
      - delay and slew of every device alone and of the group splits on the sensitivity grid
    * - ``build/fit/KIT/CORNER/CELL.json``
      - ``ecmis fit``
-     - the fitted a_i and b_i tables of every arc
+     - the fitted sensitivity and the two sides' a and b tables of every arc
    * - ``build/checks/KIT/CORNER/CELL/CHECK.json``
      - ``ecmis unseen``, ``differences``, ``direction``
      - the rows of one check of the fit
@@ -292,12 +292,14 @@ Golden netlists
 Per-transistor sensitivities
 ----------------------------
 
-The split libraries are written from direct runs, so their tables carry no fit error. The sensitivities carry the analysis: for every arc and every point of a sensitivity grid, the change of delay and of output slew is fitted as the sum over the cell's devices of a_i dL_i + b_i dL_i^2, with dL_i the length change of device i in nm. a_i is the device's sensitivity in ps/nm and b_i its curvature in ps/nm^2. A device is a device of the characterised netlist, so the fingers of one device move together.
+The split libraries are written from direct runs, so their tables carry no fit error. The sensitivities carry the analysis: for every arc and every point of a sensitivity grid, the change of delay and of output slew is fitted as a sum over the cell's devices. Each device contributes a dL + b dL^2, with dL its length change in nm, and a and b are fitted apart for the longer side (dL >= 0) and the shorter side (dL < 0). The sensitivity of a device is the central difference of its fitted change over +-1% of the drawn length, (f(h) - f(-h)) / 2h with h = 1% of L0, in ps/nm. Where the response is smooth this is the slope at the drawn length, and where it bends at the drawn length it is the mean slope that a small symmetric move sees. A device is a device of the characterised netlist, so the fingers of one device move together.
+
+The two sides are fitted apart because the length response of sky130's nfet bends sharply within half a nm of the drawn length, as given under Findings below. A single quadratic over -6 to +6% cannot follow the bend, and the one-sided form needs no extra runs, because the sweep already holds two moves on each side of every device.
 
 Sweep
 ~~~~~
 
-``ecmis sweep KIT CELL CORNER`` runs one arc table per arc of the cell. The side state of each arc is the one whose nominal delay is the largest at the most points of the library's grid (the first on a tie), because the library writes the largest value over the side states. The sensitivity grid holds four of the library's slews (the first, the last and two spread evenly by index between them) and every load of the library's grid. Each arc table runs at these splits:
+``ecmis sweep KIT CELL CORNER`` runs one arc table per arc of the cell. The side state of each arc is the one whose nominal delay is the largest at the most points of the library's grid (the first on a tie), because the library writes the largest value over the side states. The sensitivity grid holds every slew and every load of the library's grid. The library's refinement places slews where the delay bends, and the change bends at the same places: SG13G2 nand2_2's fall transition at 504 fF moves -2.23 ps under a +4% move of XN0 at every library slew up to 952 ps and +2.34 ps at 2507 ps, so a grid of four slews (641 and 2507 ps neighbours) interpolated the change at 1387 ps as -0.13 ps against a simulated -1.14 ps. Each arc table runs at these splits:
 
 ==============================  ==============================================================
 Split                           Lengths
@@ -307,14 +309,24 @@ Split                           Lengths
 ``DEVICE_-6`` to ``DEVICE_+6``  one device alone at -6, -2, +2 and +6% of the kit's drawn length
 ==============================  ==============================================================
 
-The sweep runs in the session of the characterisation (same deck, options and read-backs) in ``build/run/KIT/CORNER/CELL/sweep``, with 1000 time steps a window against the library runs' 200, because a change of a few tenths of a ps is lost in the step noise of a slow edge (SG13G2 nand2_2 at 504 fF moved 2.4 ps between a 165 ps and a 17 ps step). The unseen-split and finite-difference runs take the same steps. The splits of one device form a block, and the nominal and group splits another. Blocks are packed in order into sessions of at most ``session_transients`` transients (a kit file setting), and a block that alone passes the count is an error. ``--sessions N`` lets up to N sessions run at once, each in a folder ``partK`` of its own. Points whose edge falls outside the window run again as in the characterisation, and a point that still has no value stops the sweep with its name, so no fit is made from a partial table. The result is ``build/sweep/KIT/CORNER/CELL.json``, in ps, fF and nm.
+The sweep runs in the session of the characterisation (same deck, options and read-backs) in ``build/run/KIT/CORNER/CELL/sweep``, with 500 time steps a window against the library runs' 200, because a change of a few tenths of a ps is lost in the step noise of a slow edge (SG13G2 nand2_2 at 504 fF moved 2.4 ps between a 165 ps and a 17 ps step). The window of a sweep point ends three nominal edges (the largest absolute delay plus transition of the written state at the grid points around the point) and 50 ps after the input ramp, and never later than the characterisation's window, which suits the weakest cell at the largest load. At SG13G2 nand2_2's 504 fF and 2134 ps the characterisation's 34 ns window at 1000 steps put 0.26 ps of step noise on a transition change that is 0.00 ps at 4000 steps. The unseen-split and finite-difference runs take the same steps. The splits of one device form a block, and the nominal and group splits another. Blocks are packed in order into sessions of at most ``session_transients`` transients (a kit file setting), and a block that alone passes the count is an error. ``--sessions N`` lets up to N sessions run at once, each in a folder ``partK`` of its own. Points whose edge falls outside the window run again as in the characterisation, and a point that still has no value stops the sweep with its name, so no fit is made from a partial table. The result is ``build/sweep/KIT/CORNER/CELL.json``, in ps, fF and nm.
 
 Fit
 ~~~
 
-``ecmis fit KIT CELL CORNER`` solves, at every point of every arc table and for delay and slew apart, the least squares problem over the single-device runs and the six group splits together. There are two unknowns per device and 4 n + 6 equations for n devices, and a design matrix of lower rank is an error. The file ``build/fit/KIT/CORNER/CELL.json`` says that Ecmis generated it and holds the units, the devices with their groups, and per arc the side state, the axes, the nominal table, the tables of a_i and b_i per device and the rms residual of the least squares at each point.
+``ecmis fit KIT CELL CORNER`` solves, at every point of every arc table and for delay and slew apart, the least squares problem over the single-device runs and the six group splits together. There are four unknowns per device (a and b of each side) and 4 n + 6 equations for n devices, and a design matrix of lower rank is an error. The file ``build/fit/KIT/CORNER/CELL.json`` says that Ecmis generated it and holds the units, the devices with their groups, and per arc the side state, the axes, the nominal table, the rms residual of the least squares at each point and these tables per device:
 
-A prediction interpolates a_i and b_i bilinearly in slew and load and refuses a point outside the table. The predicted change of a split is the sum of a_i dL_i + b_i dL_i^2 over the moved devices, and the predicted value is a direct nominal run at the same point plus that change, so the nominal tables between grid points never enter the judgement of the fit.
+===============  ========  ===========================================================
+Table            Unit      Content
+===============  ========  ===========================================================
+``sensitivity``  ps/nm     central difference of the fitted change at +-1% of L0
+``longer.a``     ps/nm     slope term where the device is longer than drawn
+``longer.b``     ps/nm^2   curvature term where the device is longer than drawn
+``shorter.a``    ps/nm     slope term where the device is shorter than drawn
+``shorter.b``    ps/nm^2   curvature term where the device is shorter than drawn
+===============  ========  ===========================================================
+
+A file whose sensitivity is not the central difference of its two sides is refused. A prediction interpolates each side's a and b bilinearly in slew and load and refuses a point outside the table. The predicted change of a split is the sum over the moved devices of a dL + b dL^2, each with the side of its own move, and the predicted value is a direct nominal run at the same point plus that change, so the nominal tables between grid points never enter the judgement of the fit.
 
 Unseen splits
 ~~~~~~~~~~~~~
@@ -345,12 +357,12 @@ The value bound is the requirement's. The change bound keeps a fit of zero sensi
 Finite differences
 ~~~~~~~~~~~~~~~~~~
 
-``ecmis differences KIT CELL CORNER`` runs every device alone at +1 and -1% of the drawn length at one point of each arc table, 55% through a middle slew interval and 45% through a middle load interval. The central difference (D(+1%) - D(-1%)) / (2 x 1% of L0) is compared with the interpolated a_i, and the row passes when they agree within 10% of the difference or 0.02 ps/nm, the larger (``build/checks/KIT/CORNER/CELL/differences.json``).
+``ecmis differences KIT CELL CORNER`` runs every device alone at +1 and -1% of the drawn length at one point of each arc table, 55% through a middle slew interval and 45% through a middle load interval. The central difference (D(+1%) - D(-1%)) / (2 x 1% of L0) is compared with the interpolated sensitivity, and the row passes when they agree within 10% of the difference or 0.02 ps/nm, the larger (``build/checks/KIT/CORNER/CELL/differences.json``).
 
 Findings of the first fits
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The length response of the sky130 FET copies is not quadratic near the drawn length. A DC run of ``ecmis_nfet_01v8`` (w = 0.65 um, l = 0.15 um, Vgs = Vds = 1.8 V, tt, 25 C) gives a current slope of 1.55 uA/nm between dl = -2 and -1 nm and 0.96 uA/nm between -0.5 and +1 nm, and ``ecmis_pfet_01v8_hvt`` (w = 1 um) carries its largest current near dl = -3 nm. A quadratic fitted over -6 to +6% therefore misses the change at small moves, and its a_i is a secant that differs from the slope over +-1%. The unseen-split and finite-difference reports give the misses by name, and every missed arc stands in ``signoff/pending``.
+The length response of the sky130 FET copies bends at the drawn length. A DC run of ``ecmis_nfet_01v8`` (w = 0.65 um, l = 0.15 um, Vds = 1.8 V, tt, 25 C) gives a current slope of -0.34 uA/nm at Vgs = 0.9 V for dl below -0.3 nm and -0.042 uA/nm above -0.2 nm, and of -1.51 and -0.97 uA/nm at Vgs = 1.8 V. The threshold voltage bends at the same length. At Vgs = 0.9 V the bend sits at l + dl = 149.75 nm whatever the drawn length (at l = 0.16 um it moves to dl = -10.25 nm), and it moves with gate drive, from dl = -0.175 nm at 0.6 V to -0.65 nm at 1.8 V (l = 0.15 um, within 0.05 nm at 125 C). It shows only in the kit's bin for widths from 0.55 to 1 um: w = 0.42 and 1 um run straight through it. Most nfets of sky130_fd_sc_hd are 0.65 um wide. In sky130 a21oi_1 the delay of A2-Y/fall at 990 ps and 66 fF moves by 0.45 ps/nm with X5 shorter than drawn and 0.03 ps/nm with X5 longer. ``ecmis_pfet_01v8_hvt`` (w = 1 um) carries its largest current at dl = -3.5 nm and Vgs = -1.8 V, a smooth peak. The one-sided fit follows both shapes.
 
 NAND direction
 --------------
@@ -380,7 +392,7 @@ driving pull-down    every n device whose gate net is X
 partner pull-up      every p device whose gate net is the partner Z
 ===================  ==============================================
 
-Gate nets are compared without regard to case. Where a set holds several devices (fingers written as devices of their own), their a_i are summed before a rule is applied. A NAND-type input without a driving pull-up, a driving pull-down or a pull-up for each partner is an error.
+Gate nets are compared without regard to case. Where a set holds several devices (fingers written as devices of their own), their sensitivities are summed before a rule is applied. A NAND-type input without a driving pull-up, a driving pull-down or a pull-up for each partner is an error.
 
 Rules
 ~~~~~
@@ -412,7 +424,7 @@ The 10% of the other rule is the project's limit, and the documents' own case li
 DC sign run
 ~~~~~~~~~~~
 
-A longer channel usually conducts less and so slows the arc, and a positive a_i is expected. SG13G2's nmos shows a reverse short-channel effect and conducts more when longer at low gate drive, so the expected sign of each device is measured rather than assumed. One ngspice run per cell and corner measures every device of the characterised netlist in ``BUILD/run/KIT/CORNER/CELL/direction``, which holds ``direction.sp``, ``.spiceinit`` and ``direction.log``.
+A longer channel usually conducts less and so slows the arc, and a positive sensitivity is expected. SG13G2's nmos shows a reverse short-channel effect and conducts more when longer at low gate drive, so the expected sign of each device is measured rather than assumed. One ngspice run per cell and corner measures every device of the characterised netlist in ``BUILD/run/KIT/CORNER/CELL/direction``, which holds ``direction.sp``, ``.spiceinit`` and ``direction.log``.
 
 The deck places six copies of each device, one for each gate drive and length step. Each copy keeps the netlist line's model and parameters and takes its own length parameter, which ``session_netlist`` writes as in the session. sky130 copies use the FET copies of ``BUILD/models/sky130/ecmis_fets.spice`` with ``dl``, and SG13G2 copies get l = L0 + dl. The models line, the kit's includes and ``spiceinit`` lines, and the corner's process and temperature are those of the session. Each copy has its own drain source and one read-back source for its length parameter, and a single ``op`` is printed.
 

@@ -100,6 +100,11 @@ std::string session_netlist(const Kit& kit, const Subcircuit& cell)
     return write_subcircuit(copy);
 }
 
+double ramp_end(const Thresholds& thresholds, bool rise, double slew)
+{
+    return ramp_start + ramp_time(thresholds, rise, slew);
+}
+
 Point cell_point(const CellJob& job, const Event& event, double slew, double load, const std::string& id, bool charge)
 {
     const auto& t = job.thresholds;

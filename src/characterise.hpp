@@ -43,6 +43,9 @@ std::string session_netlist(const Kit& kit, const Subcircuit& cell);
 std::vector<Point> cell_points(const CellJob& job, const KitIndex& grid);
 Point cell_point(const CellJob& job, const Event& event, double slew, double load, const std::string& id, bool charge);
 
+// the time at which a point's input ramp ends, s
+double ramp_end(const Thresholds& thresholds, bool rise, double slew);
+
 // the shared deck, read-backs and folders of the cell's session
 SessionSetup cell_session(const CellJob& job);
 

@@ -10,7 +10,7 @@
 
 namespace ecmis {
 
-// a_i within 10% of the central difference or 0.02 ps/nm, the larger
+// the fitted sensitivity within 10% of the central difference or 0.02 ps/nm, the larger
 double allowed_sensitivity(double difference);
 
 // every device alone at +1 and -1% of the drawn length; moves in nm

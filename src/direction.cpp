@@ -186,10 +186,10 @@ double summed(const ArcFit& arc, const std::vector<std::string>& devices, size_t
 {
     double total = 0;
     for (const auto& device : devices) {
-        auto found = arc.delay.linear.find(device);
-        if (found == arc.delay.linear.end())
+        auto found = arc.delay.devices.find(device);
+        if (found == arc.delay.devices.end())
             throw Error(arc.name() + ": the fit holds no delay sensitivity of device " + device);
-        const auto& table = found->second;
+        const auto& table = found->second.sensitivity;
         if (table.rows() != long(arc.slews.size()) || table.cols() != long(arc.loads.size()))
             throw Error(arc.name() + ": the delay sensitivity of " + device + " is off the arc's axes");
         total += table(slew, load);

@@ -13,12 +13,33 @@
 namespace ecmis {
 
 // units of the fit and sweep files: ps, fF and nm
+
+// one side of a device's response: change = a dL + b dL^2 on that side of the drawn length
+struct SideFit {
+    Eigen::MatrixXd a;                 // ps/nm, slews x loads
+    Eigen::MatrixXd b;                 // ps/nm^2
+};
+
+struct DeviceFit {
+    SideFit longer;                    // dL >= 0
+    SideFit shorter;                   // dL < 0
+    Eigen::MatrixXd sensitivity;       // central difference of the fitted change at +-1% of L0, ps/nm
+};
+
 struct QuantityFit {
     Eigen::MatrixXd nominal;                           // ps, slews x loads
-    std::map<std::string, Eigen::MatrixXd> linear;     // device -> a_i, ps/nm
-    std::map<std::string, Eigen::MatrixXd> quadratic;  // device -> b_i, ps/nm^2
+    std::map<std::string, DeviceFit> devices;
     Eigen::MatrixXd residual;                          // rms residual of the least squares, ps
 };
+
+// the half step of the published sensitivity, nm
+double sensitivity_step(double drawn_length);
+
+// the published sensitivity of one device from its two sides, at the half step h: (f(h) - f(-h)) / 2h
+Eigen::MatrixXd central_difference(const SideFit& longer, const SideFit& shorter, double step);
+
+// a device whose two sides share a and b, for made-up fits
+DeviceFit symmetric_device(const Eigen::MatrixXd& a, const Eigen::MatrixXd& b);
 
 struct ArcFit {
     std::string input, output;
@@ -41,13 +62,17 @@ struct Fit {
     const ArcFit& arc(const std::string& name) const;
 };
 
-// interpolated a_i at a point; a device the fit does not hold or a point off the table is an Error
+// the fitted tables of one device; a device the fit does not hold is an Error
+const DeviceFit& device_fit(const ArcFit& arc, bool transition, const std::string& device);
+
+// interpolated sensitivity at a point; a device the fit does not hold or a point off the table is an Error
 double sensitivity(const ArcFit& arc, bool transition, const std::string& device, double slew, double load);
 
-// sum over the moved devices of a_i dL_i + b_i dL_i^2, each interpolated at the point; moves in nm
+// sum over the moved devices of a dL + b dL^2 of the side each move takes, each interpolated at the point; moves in nm
 double predicted_change(const ArcFit& arc, bool transition, const std::map<std::string, double>& moves, double slew, double load);
 
-// least squares at every point of every arc, over the single-device runs and the group splits together
+// least squares at every point of every arc, over the single-device runs and the group splits together,
+// with each device's longer and shorter side fitted apart
 Fit fit_sweep(const Sweep& sweep);
 
 std::string fit_json(const Fit& fit);

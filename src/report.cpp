@@ -723,7 +723,7 @@ std::string own_checks_section(const std::string& kit, const std::string& base, 
     text += files_read(fitted) + "\n";
     text += kind_histogram(fitted, "unseen", "value", "Unseen splits, prediction against direct ngspice") + "\n";
     text += kind_histogram(fitted, "unseen", "change", "Unseen splits, predicted change against the simulated change") + "\n";
-    text += kind_histogram(fitted, "differences", "sensitivity", "Finite differences, fitted a_i against the central difference") + "\n";
+    text += kind_histogram(fitted, "differences", "sensitivity", "Finite differences, fitted sensitivity against the central difference") + "\n";
     text += direction_table(fitted) + "\n";
     return text + misses_table(fitted);
 }

@@ -13,9 +13,34 @@ using json = nlohmann::json;
 namespace {
 
 constexpr double ps = 1e12, ff = 1e15;
-// five times the library runs' steps a window: a change of a few tenths of a ps must not drown in the
-// step noise of a slow edge (SG13G2 nand2_2 at 504 fF moved 2.4 ps between 165 ps and 17 ps steps)
-constexpr double sweep_steps = 1000;
+// 2.5 times the library runs' steps a window, within the edge window below: a change of a few tenths of a ps
+// must not drown in the step noise of a slow edge (SG13G2 nand2_2 at 504 fF moved 2.4 ps between 165 ps and 17 ps steps)
+constexpr double sweep_steps = 500;
+// the characterisation's window suits the weakest cell at the largest load; a sweep point ends three
+// nominal edges after its ramp, so that the step follows the edge (SG13G2 nand2_2 at 504 fF and 2134 ps:
+// a 34 ns window gave 0.26 ps of step noise on a transition change that is 0.01 ps)
+constexpr double edge_tails = 3;
+constexpr double edge_margin = 50e-12;
+
+// grid interval holding a value, the last interval for the last value
+size_t interval_of(const std::vector<double>& axis, double value, const std::string& name)
+{
+    const double slack = 1e-9 * (axis.back() - axis.front());
+    if (axis.size() < 2 || value < axis.front() - slack || value > axis.back() + slack)
+        throw Error("a sweep point's " + name + " lies off the characterisation's grid");
+    size_t at = 0;
+    while (at + 2 < axis.size() && value > axis[at + 1])
+        ++at;
+    return at;
+}
+
+const json& written_state(const json& nominal, const Event& event)
+{
+    for (const auto& state : nominal.at("events"))
+        if (state.at("id").get<std::string>() == event.id())
+            return state;
+    throw Error("the nominal characterisation holds no state " + event.id());
+}
 
 std::string percent(double value)
 {
@@ -44,7 +69,8 @@ Block split_block(const SweepContext& context, const SweepSplit& split, const st
     }
     for (const auto& point : points) {
         block.points.push_back(cell_point(context.job, point.event, point.slew, point.load, point.id, false));
-        block.points.back().max_step = block.points.back().stop / sweep_steps;
+        double edge = nominal_edge(context.nominal, point.event, point.slew, point.load);
+        edge_window(block.points.back(), context.job.thresholds, point.event, point.slew, edge);
     }
     return block;
 }
@@ -115,12 +141,38 @@ std::string arc_name(const Event& event)
 
 SweepContext sweep_context(const CellWords& words, const std::string& folder)
 {
-    SweepContext context{cell_job(words.kit, words.cell, words.corner, words.build), {}};
+    SweepContext context{cell_job(words.kit, words.cell, words.corner, words.build), {}, {}};
     context.job.refine = false;
     context.job.sessions = words.sessions;
     context.setup = cell_session(context.job);
     context.setup.run_folder = context.setup.run_folder / folder;
+    context.nominal = nominal_run(context, words.build);
     return context;
+}
+
+double nominal_edge(const json& nominal, const Event& event, double slew, double load)
+{
+    auto slews = nominal.at("slews").get<std::vector<double>>(), loads = nominal.at("loads").get<std::vector<double>>();
+    size_t s = interval_of(slews, slew, "slew"), l = interval_of(loads, load, "load");
+    const json& state = written_state(nominal, event);
+    double edge = 0;
+    for (size_t row : {s, s + 1})
+        for (size_t column : {l, l + 1}) {
+            const auto& delay = state.at("delay").at(row).at(column);
+            const auto& transition = state.at("transition").at(row).at(column);
+            if (delay.is_null() || transition.is_null())
+                throw Error("the nominal state " + event.id() + " has no value at slew " + std::to_string(row) + ", load " +
+                            std::to_string(column));
+            edge = std::max(edge, std::fabs(delay.get<double>()) + transition.get<double>());
+        }
+    return edge;
+}
+
+void edge_window(Point& point, const Thresholds& thresholds, const Event& event, double slew, double edge)
+{
+    double stop = ramp_end(thresholds, event.input_rise, slew) + edge_tails * edge + edge_margin;
+    point.stop = std::min(point.stop, stop);
+    point.max_step = point.stop / sweep_steps;
 }
 
 std::vector<Event> written_events(const json& nominal)
@@ -168,12 +220,9 @@ std::vector<Event> written_events(const json& nominal)
 
 std::vector<double> sensitivity_slews(const std::vector<double>& slews)
 {
-    if (slews.size() < 4)
-        throw Error("the library's grid has " + std::to_string(slews.size()) + " slews, fewer than the sweep's four");
-    std::vector<double> picked;
-    for (size_t k = 0; k < 4; ++k)
-        picked.push_back(slews[size_t(std::lround(k * (slews.size() - 1) / 3.0))]);
-    return picked;
+    if (slews.size() < 2)
+        throw Error("the library's grid has " + std::to_string(slews.size()) + " slews, fewer than two");
+    return slews;
 }
 
 std::vector<SweepSplit> sweep_splits(const std::vector<DeviceGroup>& devices, double drawn_length)
@@ -310,9 +359,9 @@ json nominal_run(const SweepContext& context, const fs::path& build)
     }
 }
 
-std::vector<Event> nominal_events(const SweepContext& context, const fs::path& build)
+std::vector<Event> nominal_events(const SweepContext& context, const fs::path&)
 {
-    return written_events(nominal_run(context, build));
+    return written_events(context.nominal);
 }
 
 int command_sweep(const std::vector<std::string>& args)
@@ -321,7 +370,7 @@ int command_sweep(const std::vector<std::string>& args)
     fs::path build = words.build;
     auto context = sweep_context(words, "sweep");
     const auto& job = context.job;
-    json nominal = nominal_run(context, build);
+    const json& nominal = context.nominal;
 
     Sweep sweep{job.kit.name, job.cell.name, job.corner.name, job.kit.drawn_length * 1e9, job.devices, {}, {}, {}, {}};
     std::vector<double> slews = sensitivity_slews(nominal.at("slews").get<std::vector<double>>());

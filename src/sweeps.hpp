@@ -61,10 +61,22 @@ struct CellWords {
 struct SweepContext {
     CellJob job;
     SessionSetup setup;
+    nlohmann::json nominal;            // the cell's nominal characterisation at the corner
 };
 
-// the cell's job and session, run in build/run/KIT/CORNER/CELL/FOLDER
+// build/char/KIT/CORNER/CELL/nominal.json of the context's cell; a missing or garbled file is an Error
+nlohmann::json nominal_run(const SweepContext& context, const fs::path& build);
+
+// the cell's job, session and nominal characterisation, run in build/run/KIT/CORNER/CELL/FOLDER
 SweepContext sweep_context(const CellWords& words, const std::string& folder);
+
+// the written state's nominal |delay| + transition in seconds, the largest at the grid points around the point;
+// a state the characterisation does not hold or a point off its grid is an Error
+double nominal_edge(const nlohmann::json& nominal, const Event& event, double slew, double load);
+
+// the window of a sweep point: it ends three nominal edges after the input ramp, never later than the
+// characterisation's, with sweep_steps steps
+void edge_window(Point& point, const Thresholds& thresholds, const Event& event, double slew, double edge);
 
 // one event per arc: the side state whose nominal delay is the largest at the most grid points, the
 // first on a tie, since the library writes the largest over the side states
@@ -77,7 +89,8 @@ std::vector<Event> nominal_events(const SweepContext& context, const fs::path& b
 
 CellWords cell_words(const std::vector<std::string>& args, const std::string& usage);
 
-// four of the library's slews, first and last among them, evenly spread by index
+// the sensitivity grid's slews: every slew of the library's grid, so that the change is never interpolated
+// across a slew that the library's refinement placed
 std::vector<double> sensitivity_slews(const std::vector<double>& slews);
 
 // nominal, the six group splits, and every device alone at -6, -2, +2 and +6% of the drawn length

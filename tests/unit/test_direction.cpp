@@ -15,6 +15,14 @@ namespace {
 const std::vector<DeviceGroup> nand2_devices = {
     {"XP1", 'p', "B", 1}, {"XP0", 'p', "A", 2}, {"XN1", 'n', "B", 1}, {"XN0", 'n', "A", 2}};
 
+// both sides and the sensitivity of a symmetric device at one point
+void set_slope(DeviceFit& device, long slew, long load, double a)
+{
+    device.longer.a(slew, load) = a;
+    device.shorter.a(slew, load) = a;
+    device.sensitivity(slew, load) = a;
+}
+
 QuantityFit constant_quantity(const std::map<std::string, double>& linear, size_t slews, size_t loads)
 {
     QuantityFit quantity;
@@ -22,8 +30,8 @@ QuantityFit constant_quantity(const std::map<std::string, double>& linear, size_
     quantity.residual = Eigen::MatrixXd::Zero(long(slews), long(loads));
     for (const auto& device : nand2_devices) {
         double a = linear.count(device.device) ? linear.at(device.device) : 0;
-        quantity.linear[device.device] = Eigen::MatrixXd::Constant(long(slews), long(loads), a);
-        quantity.quadratic[device.device] = Eigen::MatrixXd::Zero(long(slews), long(loads));
+        quantity.devices[device.device] =
+            symmetric_device(Eigen::MatrixXd::Constant(long(slews), long(loads), a), Eigen::MatrixXd::Zero(long(slews), long(loads)));
     }
     return quantity;
 }
@@ -296,8 +304,7 @@ TEST(Direction, CheckSumsTheDevicesOfASet)
     fit.devices.push_back({"XP0b", 'p', "A", 1});
     for (auto& arc : fit.arcs) {
         double a = arc.name() == "A-Y/rise" ? -1.5 : 0;
-        arc.delay.linear["XP0b"] = Eigen::MatrixXd::Constant(2, 2, a);
-        arc.delay.quadratic["XP0b"] = Eigen::MatrixXd::Zero(2, 2);
+        arc.delay.devices["XP0b"] = symmetric_device(Eigen::MatrixXd::Constant(2, 2, a), Eigen::MatrixXd::Zero(2, 2));
     }
     auto currents = nand2_currents();
     currents["XP0b"] = made_up_currents("XP0b", 'p', 1, 1);
@@ -326,9 +333,9 @@ TEST(Direction, CheckMissesAtOnePoint)
     // A-Y/fall at slew 100 ps and load 1 fF: the pull-down outweighs the pull-up
     for (auto& arc : fit.arcs)
         if (arc.name() == "A-Y/fall")
-            arc.delay.linear["XN0"](1, 0) = 2.5;
+            set_slope(arc.delay.devices["XN0"], 1, 0, 2.5);
         else if (arc.name() == "B-Y/rise")
-            arc.delay.linear["XP0"](0, 1) = 0.25;
+            set_slope(arc.delay.devices["XP0"], 0, 1, 0.25);
     auto currents = nand2_currents();
     currents["XN0"] = made_up_currents("XN0", 'n', -1, -1);
     auto result = direction_check(fit, nand_inputs({"A", "B"}, {{"Y", "!(A&B)"}}), currents);
@@ -349,7 +356,7 @@ TEST(Direction, CheckOnBrokenFitIsAnError)
     EXPECT_NE(error_of([&] { direction_check(no_fall, nands, nand2_currents()); }).find("no arc A-Y/fall"), std::string::npos);
 
     Fit no_table = nand2_fit(2.0, 0.05, 0.4);
-    no_table.arcs[0].delay.linear.erase("XP1");
+    no_table.arcs[0].delay.devices.erase("XP1");
     EXPECT_NE(error_of([&] { direction_check(no_table, nands, nand2_currents()); }).find("device XP1"), std::string::npos);
 
     Fit other_grid = nand2_fit(2.0, 0.05, 0.4);
@@ -520,7 +527,7 @@ TEST(Direction, CommandOnSg13g2Nand2)
     Fit fit = nand2_fit(2.0, 0.05, -0.4);
     for (auto& arc : fit.arcs)
         if (arc.name() == "B-Y/rise")
-            arc.delay.linear["XP1"](1, 1) = -0.3;
+            set_slope(arc.delay.devices["XP1"], 1, 1, -0.3);
     write_text(fit_path(build), fit_json(fit));
     EXPECT_EQ(command_direction({"sg13g2", "nand2_2", "tt_025C", "--build", build.string()}), 0);
 

@@ -43,8 +43,7 @@ QuantityFit quantity(double nominal)
     made.nominal = Eigen::MatrixXd::Constant(2, 2, nominal);
     made.residual = Eigen::MatrixXd::Zero(2, 2);
     for (const char* device : {"X0", "X1"}) {
-        made.linear[device] = Eigen::MatrixXd::Constant(2, 2, 0.3);
-        made.quadratic[device] = Eigen::MatrixXd::Constant(2, 2, 0.01);
+        made.devices[device] = symmetric_device(Eigen::MatrixXd::Constant(2, 2, 0.3), Eigen::MatrixXd::Constant(2, 2, 0.01));
     }
     return made;
 }
@@ -268,7 +267,7 @@ TEST(Gate, PublishedFileLeavesMissedArcsOut)
     EXPECT_NE(published["generator"].get<std::string>().find("ecmis gate"), std::string::npos);
     EXPECT_EQ(published["cell"], a21oi);
     EXPECT_EQ(published["devices"].size(), 2u);
-    EXPECT_DOUBLE_EQ(published["arcs"][0]["delay"]["a"]["X1"][1][0].get<double>(), 0.3);
+    EXPECT_DOUBLE_EQ(published["arcs"][0]["delay"]["sensitivity"]["X1"][1][0].get<double>(), 0.3);
     EXPECT_TRUE(published_faults(*gated.fit, gated.results, text).empty()) << joined(published_faults(*gated.fit, gated.results, text));
 
     // every arc missed, so none is published

@@ -248,7 +248,7 @@ TEST(Report, OwnChecksSection)
     EXPECT_EQ(words(line_after(value, "median %")), (std::vector<std::string>{"median", "%", "3.00", "1.00", "1.00", "6.00", "2.00"}));
     EXPECT_EQ(words(line_after(value, "worst %")), (std::vector<std::string>{"worst", "%", "3.00", "1.00", "1.00", "6.00", "6.00"}));
 
-    size_t differences = text.find("fitted a_i against the central difference");
+    size_t differences = text.find("fitted sensitivity against the central difference");
     ASSERT_NE(differences, std::string::npos) << text;
     EXPECT_EQ(words(line_after(differences, "25-50 ")), (std::vector<std::string>{"25-50", "0", "1", "0", "0", "1", std::string(40, '#')}));
     EXPECT_EQ(words(line_after(differences, "rows")), (std::vector<std::string>{"rows", "0", "2", "1", "0", "3"}));

@@ -15,8 +15,7 @@ ArcFit flat_arc(double a)
     for (QuantityFit* quantity : {&arc.delay, &arc.transition}) {
         quantity->nominal = Eigen::MatrixXd::Constant(2, 2, 60);
         quantity->residual = Eigen::MatrixXd::Zero(2, 2);
-        quantity->linear["X1"] = Eigen::MatrixXd::Constant(2, 2, a);
-        quantity->quadratic["X1"] = Eigen::MatrixXd::Zero(2, 2);
+        quantity->devices["X1"] = symmetric_device(Eigen::MatrixXd::Constant(2, 2, a), Eigen::MatrixXd::Zero(2, 2));
     }
     return arc;
 }
@@ -73,6 +72,20 @@ TEST(Unseen, ZeroSensitivitiesFail)
     EXPECT_TRUE(row_of(rows, "value").pass);
     EXPECT_FALSE(row_of(rows, "change").pass);
     EXPECT_TRUE(row_of(judge_unseen(flat_arc(0.4), false, split, 50, 3, 60, 62.4), "change").pass);
+}
+
+TEST(Unseen, EachMoveTakesItsOwnSide)
+{
+    // longer side 0.1 ps/nm, shorter side 0.5 ps/nm: a +6 nm move predicts 0.6 ps, a -6 nm move -3 ps
+    auto arc = flat_arc(0);
+    auto& device = arc.delay.devices["X1"];
+    device.longer.a.setConstant(0.1);
+    device.shorter.a.setConstant(0.5);
+    EXPECT_TRUE(row_of(judge_unseen(arc, false, {"X1_+4", {{"X1", 6}}, "X1"}, 50, 3, 60, 60.6), "change").pass);
+    EXPECT_TRUE(row_of(judge_unseen(arc, false, {"X1_-4", {{"X1", -6}}, "X1"}, 50, 3, 60, 57), "change").pass);
+    // the sides swapped
+    EXPECT_FALSE(row_of(judge_unseen(arc, false, {"X1_+4", {{"X1", 6}}, "X1"}, 50, 3, 60, 63), "change").pass);
+    EXPECT_FALSE(row_of(judge_unseen(arc, false, {"X1_-4", {{"X1", -6}}, "X1"}, 50, 3, 60, 59.4), "change").pass);
 }
 
 TEST(Unseen, SplitsAndPoints)
