@@ -41,7 +41,7 @@ netlist_of = $(if $(filter sky130,$(1)),$(BUILD)/extracted/$(prefix_sky130)$(2).
 copies_of = $(if $(filter sky130,$(1)),$(BUILD)/models/sky130/ecmis_fets.spice)
 CHECKS := unseen differences direction
 
-.PHONY: all deps ecmis libraries fits checks gate signoff yosys-map report test unit cells clean fault-pullup FORCE
+.PHONY: all deps ecmis libraries fits checks gate costs signoff yosys-map report test unit cells clean fault-pullup FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -100,6 +100,9 @@ $(BUILD)/sets/$(1)_$(2).cells: FORCE
 $(BUILD)/lib/$(1)/$(2).lib: $(BUILD)/sets/$(1)_$(2).cells $(foreach cell,$(call cells_of,$(1),$(2)),$(BUILD)/char/$(1)/$(2)/$(cell)/summary.json $(BUILD)/golden/$(2)/$(prefix_$(1))$(cell).sp)
 	$(ECMIS) liberty $(1) $(2) --cells $(call listed,$(call cells_of,$(1),$(2))) --build $(BUILD)
 
+$(BUILD)/costs/$(1)/$(2).csv: $(foreach cell,$(call fitted_of,$(1),$(2)),$(BUILD)/fit/$(1)/$(2)/$(cell).json $(BUILD)/checks/$(1)/$(2)/$(cell)/direction.json $(BUILD)/groups/$(1)/$(cell).groups) $(ECMIS)
+	$(ECMIS) costs $(1) $(2) --cells $(call listed,$(call fitted_of,$(1),$(2))) --build $(BUILD)
+
 gate-$(1)-$(2): $(BUILD)/lib/$(1)/$(2).lib $(foreach cell,$(call fitted_of,$(1),$(2)),$(foreach check,$(CHECKS),$(BUILD)/checks/$(1)/$(2)/$(cell)/$(check).json))
 	$(ECMIS) gate $(1) $(2) --cells $(call listed,$(call fitted_of,$(1),$(2))) --build $(BUILD)
 endef
@@ -112,6 +115,7 @@ LIBRARIES := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(BUILD)/lib
 ALL_LIBRARIES := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(foreach name,$(corner) $(addprefix $(corner)_,$(SPLITS)),$(BUILD)/lib/$(kit)/$(name).lib)))
 FITS := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(foreach cell,$(call fitted_of,$(kit),$(corner)),$(BUILD)/fit/$(kit)/$(corner)/$(cell).json)))
 CHECK_FILES := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(foreach cell,$(call fitted_of,$(kit),$(corner)),$(foreach check,$(CHECKS),$(BUILD)/checks/$(kit)/$(corner)/$(cell)/$(check).json))))
+COSTS := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(if $(call fitted_of,$(kit),$(corner)),$(BUILD)/costs/$(kit)/$(corner).csv)))
 GATES := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(if $(call fitted_of,$(kit),$(corner)),gate-$(kit)-$(corner))))
 CONFIGURATIONS := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(call configuration_of,$(kit),$(corner))))
 .PHONY: $(GATES)
@@ -120,6 +124,7 @@ libraries: $(LIBRARIES)
 fits: $(FITS)
 checks: $(CHECK_FILES)
 gate: $(GATES)
+costs: $(COSTS)
 
 cells:
 	@$(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),echo "$(kit) $(corner) $(call cells_of,$(kit),$(corner)) fitted: $(call fitted_of,$(kit),$(corner))";))
@@ -149,13 +154,13 @@ define closing
 	bash scripts/accuracy-rows.sh signoff/pending
 endef
 
-report: signoff yosys-map gate
+report: signoff yosys-map gate costs
 	$(closing)
 
 unit: $(ECMIS)
 	cd $(CMAKE_DIR) && ctest -j$(JOBS) --output-on-failure
 
-test: unit signoff yosys-map gate
+test: unit signoff yosys-map gate costs
 	$(closing)
 
 # the build of the planted fault: only the two 12% split corners of sky130 a21oi_1 are made again

@@ -76,33 +76,39 @@ The main job of commit 78b11b6 wrote every library and every fit of the main set
      - 10 x 9
      - 5,156
 
-The fitted cells add these runs at tt_025C, each at 1000 time steps a window, which cost 1.9 times the core time of a library run on sky130 inv_1's sweep.
+The fitted cells add these runs at tt_025C. The sweep holds every slew and load of the library's grid (design review row W2), and every run takes 500 time steps in a window that ends three nominal edges after the input ramp (row W3).
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Sweep grid (slews x loads)
      - Sweep: splits, transients
      - Unseen splits: splits, transients
      - Finite differences: splits, transients
    * - sky130 a21oi_1 (6 devices, 6 arcs)
-     - 31, 8,928
+     - 13 x 12
+     - 31, 29,016
      - 19, 456
      - 12, 72
    * - SG13G2 nand2_2 (4 devices, 4 arcs)
-     - 23, 4,048
+     - 13 x 11
+     - 23, 13,156
      - 15, 240
      - 8, 32
    * - SG13G2 a21oi_1 (6 devices, 6 arcs)
-     - 31, 7,440
+     - 13 x 10
+     - 31, 24,180
      - 19, 456
      - 12, 72
+
+With the characterisations cached, ``make checks`` at commit 0db192c ran the three cells' sweeps, fits and checks in 12 minutes on this machine, each sweep with four sessions at once (``SWEEP_SESSIONS``).
 
 A cell job runs up to three sessions at once (``SESSIONS``). The CI sample, the full main job and their measured times are below.
 
 CI
 --
 
-``.ci/run`` on a clean clone of commit 715df75 with an empty HOME took 1,029 s on this 8-core machine, against the 20 minutes that CI is given here. The longest chain was sky130 a21oi_1's characterisation (462 s, three sessions at once, 30,810 transients run) followed by signoff's sky130 run, whose planted fault took 292 s. The sweep, fit and checks of a21oi_1 ran beside signoff and held nothing up. The time on a 2-core machine is not measured.
+``.ci/run`` on a clean clone of commit 0db192c with an empty HOME took 1,057 s on this 8-core machine, against the 20 minutes that CI is given here. The longest chain was sky130 a21oi_1's characterisation (509 s, three sessions at once, 30,810 transients run) followed by its sweep of 29,016 transients with four sessions at once, its fit and its checks, which ran beside signoff's sky130 run (planted fault 317 s) and ended after it. The earlier sweep of four slews at 1000 steps (commit 715df75, 1,029 s) ran beside signoff instead. The time on a 2-core machine is not measured.
 
 The main job has not been timed from an empty cache. Its longest cell jobs are SG13G2 a21oi_1 at both base corners (43,690 and 47,640 transients, about 1.9 times sky130 a21oi_1's cost a transient), so it is expected to take longer than CI on this machine.

@@ -555,6 +555,7 @@ Published sensitivities
 
 The published file has the format of the fit file, with two fields changed or added.
 
+.. list-table::
    :header-rows: 1
    :widths: 22 78
 
@@ -567,12 +568,13 @@ The published file has the format of the fit file, with two fields changed or ad
    * - ``units``, ``model``, ``drawn_length_nm``, ``devices``
      - as in the fit
    * - ``arcs``
-     - the fit's arcs that passed both checks, each with its axes and its ``delay`` and ``transition`` tables of ``nominal``, ``a``, ``b`` and ``residual``
+     - the fit's arcs that passed both checks, each with its axes and its ``delay`` and ``transition`` tables of ``nominal``, ``sensitivity``, ``longer``, ``shorter`` and ``residual``
    * - ``left_out``
      - one entry per left-out arc, in arc order
 
 Each ``left_out`` entry holds ``arc`` (``A1-Y/fall``) and ``missed``, which lists the worst row of each check that the arc missed.
 
+.. list-table::
    :header-rows: 1
    :widths: 22 78
 
@@ -630,6 +632,61 @@ The gate fails on any of the following faults, prints each one on a line that be
 - A row keyed ``ecmis:unseen:``, ``ecmis:differences:`` or ``ecmis:direction:`` does not parse, or a row is listed twice.
 
 Rows of cells that are not named with ``--cells`` and rows of another corner are not judged. Before the faults the gate prints one line per cell and check with the rows, the failing rows, the missed arcs, for the unseen splits and the finite differences the worst \|error\| in percent over all rows, and the largest \|model - measured\| over all rows as a multiple of its allowance. No percent is printed for the direction check, because its rows compare two different sensitivities. A row measured at zero makes the worst percent ``inf``. A line per cell then gives the arcs published and left out and the published file, or says that nothing was published.
+
+Coloring cost rules
+-------------------
+
+Timing Yield-Aware Color Reassignment and Detailed Placement Perturbation for Double Patterning Lithography, slides 13 and 14, give each transistor a cost of -1 in group 1 and +1 in group 2 and combine the costs of the transistors that switch an arc by fixed rules. ``ecmis costs`` derives that cost for every fitted arc from the characterised netlist and the groups file, computes the same cost weighted by the fitted sensitivities, and writes both for each coloring to ``build/costs/KIT/CORNER.csv``. In coloring C21 the groups swap, so every cost changes sign.
+
+The derivation works on the transistor netlist alone. The netlist is cut into stages, the channel-connected sets of transistors that share a drain or source net other than a supply. The input and side levels of the arc are applied before and after the switch, every stage's output is evaluated at switch level, and the stages whose output changes are taken in order from the input. In each switching stage the conducting network after the switch (the pull-up for a rising output, the pull-down for a falling one) is reduced between the stage's output and the supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Topology
+     - Cost
+     - Slide 14 example
+   * - one device
+     - its own cost
+     - NAND2 A1 to ZN rise through MP1: -1
+   * - parallel devices of which one conducts
+     - the conducting device alone, since a device that is off is not in the network
+     - the NAND2 rise above, with MP2 off
+   * - series devices
+     - the mean over the places of the stack, where a device or a parallel set holds one place, so a stack of three devices is the mean of three
+     - NAND2 A1 to ZN fall through MN1 and MN2: 0
+   * - fingers (conducting devices in parallel with one gate) and other conducting branches in parallel
+     - the mean over the branches, each weighing the same
+     - none on the slide
+   * - several stages
+     - the sum over the stages
+     - AND2 A1 to Z fall: -1 + -1 = -2, buffer A to Z rise: -1 + 1 = 0
+
+A device of the kit netlist counts once, so SG13G2's fingers written as one device with ``ng=2`` have one cost. A network that does not reduce to one element through series and parallel steps, a floating or fighting net, and an arc that moves no output are errors.
+
+The fitted cost of an arc takes the same conducting devices. For each stage it is the sum over the devices of a_i times the device's cost, divided by the sum of the absolute values of a_i, and the stages add. a_i is the device's delay sensitivity at the fit's middle slew and load (the grid points at index (n - 1) / 2 of each axis). A stage whose devices all have a zero sensitivity is an error. A rule misses an arc when the two costs differ in sign (their product is negative) or by more than 0.5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Column
+     - Contents
+   * - ``cell``, ``coloring``
+     - the cell in full, ``C12`` or ``C21``
+   * - ``arc``, ``edge``, ``side``
+     - input and output (``A1-Y``), the output edge, the written side state of the fit
+   * - ``stages``
+     - the number of switching stages
+   * - ``rule_cost``, ``fitted_cost``
+     - the two costs
+   * - ``rule``
+     - the rules that decided, ``single``, ``series``, ``fingers`` or ``parallel``, joined by ``+``, with ``stages`` where there are several
+   * - ``devices``
+     - the conducting devices, stages apart by ``|``
+
+The report gives, for each kit and base corner with fitted cells, the Pearson correlation of the two costs over all arcs and per class (rise and fall, one stage and several), every miss of coloring C12 with its rule and devices, and the documents' 0.902 (slide 15, one path over 1,300 colorings) for comparison only. A class with fewer than two rows or with a constant cost has no correlation, and the report says so. Where the costs differ in sign, the report adds the DC sign notes of the NAND direction check on that arc, because SG13G2's nmos conducts more when longer at low gate drive (design review row T5) and so can turn the sign of a pull-down's sensitivity.
 
 Commands
 --------
@@ -713,7 +770,7 @@ Two sets of cells are built. The main set is built by ``make``, and the CI sampl
      - nand2_2, a21oi_1, inv_1, buf_1
      - nand2_2, inv_1, buf_1
 
-A fitted cell gets a per-transistor sweep, a fit and the three own checks at its corner. No cell is fitted at tt_125C yet.
+A fitted cell gets a per-transistor sweep, a fit and the three own checks at its corner, and each corner with fitted cells gets ``build/costs/KIT/CORNER.csv`` (target ``costs``). No cell is fitted at tt_125C yet.
 
 The cell list of each kit and corner is kept in ``build/sets/KIT_CORNER.cells``, which is written only when the list changes. Every library depends on it, so a library is written again when ``make`` follows ``make test`` in one build folder, or the reverse.
 
@@ -844,6 +901,8 @@ Reports
      - from signoff's ``models/reference.CORNER.csv``, per corner and arc class the entries, median and worst error, a histogram in bins of 0-2, 2-5, 5-10, 10-25, 25-50 and above 50%, and the five worst entries
    * - Own checks of the fitted cells
      - the check files read, with their generator and row count, then three histograms of \|model - measured\| / \|measured\| by arc class (the unseen-split prediction, kind ``value``, the unseen-split predicted change, kind ``change``, and the finite differences, kind ``sensitivity``), each with its row counts, median and worst, then the rows and misses of each direction rule per cell and NAND-type input, then every failing row with its cell, check, arc, table, kind, item, slew, load, measured value, model value and allowed difference
+   * - Cost rules against the fitted sensitivities
+     - the file read, the correlation of the rule's and the fitted cost over all arcs and per class, the documents' figure, and every miss of coloring C12 (section Coloring cost rules)
    * - signoff
      - the verdict from ``build/signoff-NAME.txt``, the checks not run, the failing items and the planted faults
 

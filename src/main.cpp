@@ -1,3 +1,4 @@
+#include "costs.hpp"
 #include "device_models.hpp"
 #include "direction.hpp"
 #include "differences.hpp"
@@ -30,6 +31,7 @@ const char* usage = R"(usage: ecmis COMMAND ARGS
   differences KIT CELL CORNER      the fit's sensitivities against central differences
   direction KIT CELL CORNER        the NAND direction check of the fit, with the DC sign run
   gate KIT CORNER --cells a,b      the own checks against signoff/pending, and the published sensitivities
+  costs KIT CORNER --cells a,b     build/costs/KIT/CORNER.csv: the coloring cost rules against the fits
   report --kits a,b --corners c    reports/KIT_CORNER.txt from the build and signoff's report
 )";
 
@@ -55,6 +57,7 @@ int main(int argc, char** argv)
         {"differences", ecmis::command_differences},
         {"direction", ecmis::command_direction},
         {"gate", ecmis::command_gate},
+        {"costs", ecmis::command_costs},
         {"report", ecmis::command_report},
         {"kit", [](const std::vector<std::string>& args) {
              if (args.size() != 1)

@@ -1,4 +1,5 @@
 #include "report.hpp"
+#include "costs.hpp"
 #include "checks.hpp"
 #include "gate.hpp"
 #include "splits.hpp"
@@ -754,7 +755,9 @@ std::string corner_report(const std::string& kit, const std::string& base, const
             verdict = signoff_section(name, *report, setup.build);
         }
     }
-    text += own_checks_section(kit, base, setup.build);
+    text += own_checks_section(kit, base, setup.build) + "\n";
+    bool fitted = !read_fitted_cells(setup.build / "checks" / kit / base, kit, base).empty();
+    text += costs_section(kit, base, setup.build, fitted);
     if (!verdict.empty())
         text += "\n" + verdict;
 

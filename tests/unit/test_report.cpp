@@ -273,6 +273,18 @@ TEST(Report, OwnChecksInTheWholeReport)
     ASSERT_NE(own, std::string::npos) << text;
     EXPECT_LT(reference, own);
     EXPECT_LT(own, verdict);
+    size_t costs = text.find("Cost rules against the fitted sensitivities, sky130 tt_025C");
+    ASSERT_NE(costs, std::string::npos) << text;
+    EXPECT_LT(own, costs);
+    EXPECT_LT(costs, verdict);
+    EXPECT_NE(text.find("all arcs:               6 rows, correlation"), std::string::npos) << text;
+    EXPECT_NE(text.find("rise, several stages:   0 rows, correlation not defined"), std::string::npos) << text;
+    // the B1-Y/fall row of C12 differs in sign; the fixture's cell folder holds no direction file for a21oi_1
+    EXPECT_NE(text.find("a21oi_1 B1-Y/fall (A1=1 A2=0, single of X2): rule -1, fitted 0.3, the signs differ"), std::string::npos) << text;
+    EXPECT_EQ(text.find("A1-Y/rise (A2=1"), std::string::npos) << text;
+
+    fs::remove(setup.build / "costs" / "sky130" / "tt_025C.csv");
+    EXPECT_NE(error_of([&] { corner_report("sky130", "tt_025C", setup); }).find("tt_025C.csv"), std::string::npos);
 
     fs::remove_all(setup.build / "checks");
     text = corner_report("sky130", "tt_025C", setup);

@@ -1,0 +1,50 @@
+#pragma once
+
+#include "cost_rules.hpp"
+#include "fits.hpp"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace ecmis {
+
+// one arc, side state and coloring of build/costs/KIT/CORNER.csv
+struct CostRow {
+    std::string cell;                  // full name
+    std::string coloring;              // C12 or C21
+    std::string arc;                   // A1-Y
+    std::string edge;                  // rise or fall of the output
+    std::string side;                  // A2=1 B1=0
+    int stages = 1;
+    double rule = 0;
+    double fitted = 0;
+    std::string decided;               // the rule that decided, as ArcRuleCost::rule
+    std::string devices;               // the conducting devices, stages apart by '|'
+};
+
+// a rule misses when the two costs differ in sign or by more than 0.5
+bool cost_misses(double rule, double fitted);
+
+// Pearson correlation; fewer than two pairs, unequal lengths or a constant series is an Error
+double pearson(const std::vector<double>& first, const std::vector<double>& second);
+
+// per stage, the sum over its devices of a_i times the device's cost over the sum of |a_i|, summed over
+// the stages; a_i is the delay sensitivity at the fit's middle slew and load; a device the fit does not hold
+// or a stage whose devices all have a zero a_i is an Error
+double fitted_cost(const ArcFit& arc, const ArcRuleCost& rule, const std::map<std::string, int>& groups, bool c21);
+
+// the rows of one fitted cell at both colorings, for the fit's arcs and written side states
+std::vector<CostRow> cell_costs(const Subcircuit& netlist, const CostRails& rails, const std::map<std::string, int>& groups,
+                                const Fit& fit, const std::map<std::string, std::string>& functions);
+
+std::string costs_csv(const std::vector<CostRow>& rows);
+std::vector<CostRow> read_costs(const fs::path& file);
+
+// the report's section of one kit and corner from build/costs/KIT/CORNER.csv
+std::string costs_section(const std::string& kit, const std::string& corner, const fs::path& build, bool fitted);
+
+// KIT CORNER --cells a,b [--build DIR]
+int command_costs(const std::vector<std::string>& args);
+
+}

@@ -1,0 +1,5 @@
+# Coloring cost cases
+
+nand2.sp, and2.sp and buf.sp were written from the schematics of the NAND2, AND2 and BUFFER examples in Timing Yield-Aware Color Reassignment and Detailed Placement Perturbation for Double Patterning Lithography, slide 13/14. Their .groups files hold the slides' exposure groups, one "DEVICE GROUP" line per transistor.
+
+The other cells (fingers, nand3, oai21, branches, spur, fanout, bridge, open, pass, dead) were written for the reduction rules and the error cases of the cost derivation and have no counterpart in the slides.
