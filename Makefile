@@ -20,7 +20,9 @@ main_sky130_tt_125C := a21oi_1 inv_1 buf_1 nand2_1
 main_sg13g2_tt_025C := nand2_2 a21oi_1 inv_1 buf_1
 main_sg13g2_tt_125C := nand2_2 a21oi_1 inv_1 buf_1
 main_fitted_sky130_tt_025C := a21oi_1
+main_fitted_sky130_tt_125C := a21oi_1
 main_fitted_sg13g2_tt_025C := nand2_2 a21oi_1
+main_fitted_sg13g2_tt_125C := nand2_2 a21oi_1
 
 sample_sky130_tt_025C := a21oi_1 inv_1 buf_1 nand2_1
 sample_sky130_tt_125C := inv_1 buf_1 nand2_1

@@ -304,10 +304,10 @@ A reader who had no part in the changes above was given the requirements and the
      - The pipes are opened close-on-exec.
      - ``Session.ParallelSessionsKeepTheOrderAndTheFailures``
 
-Changes of the sensitivity method
----------------------------------
+Changes of the sensitivity method and the cost rules
+----------------------------------------------------
 
-The first fits missed the unseen-split change bound on every fitted arc. Probes of single devices at fine length steps, slews and time steps found three causes, and the method was changed for each.
+The first fits missed the unseen-split change bound on every fitted arc. Probes of single devices at fine length steps, slews and time steps found three causes, and the method was changed for each (rows W1 to W3). Rows W4 and W5 are choices of the cost-rule derivation where the slides give no case, and row W6 is a conflict of the plan's CI sample with the CI budget.
 
 .. list-table::
    :header-rows: 1
@@ -333,6 +333,21 @@ The first fits missed the unseen-split change bound on every fitted arc. Probes 
      - high
      - Sweep, unseen-split and finite-difference points end three nominal edges (the largest absolute delay plus transition at the grid points around the point) and 50 ps after the input ramp, never later than the characterisation's window. Within the shorter window the runs take 500 steps. The unseen-split runs of sky130 a21oi_1 at 500 and 1000 steps differ by 0.0014 ps in the median change and 0.083 ps at most, and miss the change bound at 25 and 30 of 864 rows.
      - ``Sweeps.NominalEdgeTakesTheLargestCorner``, ``Sweeps.EdgeWindowNeverPassesTheCharacterisation``; the unseen-split runs of sky130 a21oi_1 at both step counts
+   * - W4
+     - The slides average series transistors and take the activated one of a parallel set, but give no case of a parallel set inside a stack. In an OAI21 pull-down, B's nfet (group 1) in series with A1's and A2's nfets in parallel (groups 1 and 2, both on) gives -1/3 when every device of the stack counts and -1/2 when the parallel set counts as one place.
+     - low
+     - A device or a parallel set holds one place in a series chain, so the fingers of one device weigh as much as a single device. Parallel branches weigh the same.
+     - ``CostRules.ParallelSetInSeries``, ``CostRules.EveryBranchWeighsTheSame``, ``CostRules.ThreeDeviceStackIsTheMeanOfThree``
+   * - W5
+     - In a cell with several outputs one input can switch stages that do not lead to the arc's output (sky130 fa_1: A rising with B = 0 and CIN = 1 switches the SUM stages as well as COUT). Counting every switching stage would add their cost to the A to COUT arc.
+     - low
+     - Only the switching stages on the way from the input to the arc's output count.
+     - ``CostRules.StagesOffThePathDoNotCount``
+   * - W6
+     - The sensitivities issue asks CI's sample to carry sky130 a21oi_1's sweeps at tt_125C as well. CI took 1,050 s at commit e09ca09 with a21oi_1 fitted at tt_025C only. At tt_125C a21oi_1 adds its characterisation (36,330 transients at the CI run's 0.05 core-seconds each) and its sweep (31,248 transients), about an hour of core time, or some 460 s more on 8 cores at best.
+     - medium
+     - The main set fits every fitted cell at both base corners, and the CI sample keeps tt_025C only. ``ecmis:models:sensitivities_tt_125C`` stays in ``signoff/pending`` with this reason.
+     - the CI wall time in ``doc/budget.rst``
 
 Review of the sensitivity method changes
 ----------------------------------------

@@ -761,16 +761,16 @@ Two sets of cells are built. The main set is built by ``make``, and the CI sampl
      - a21oi_1, inv_1, buf_1, nand2_1; fitted: a21oi_1
      - the same
    * - sky130 tt_125C
-     - a21oi_1, inv_1, buf_1, nand2_1
+     - a21oi_1, inv_1, buf_1, nand2_1; fitted: a21oi_1
      - inv_1, buf_1, nand2_1
    * - sg13g2 tt_025C
      - nand2_2, a21oi_1, inv_1, buf_1; fitted: nand2_2, a21oi_1
      - nand2_2, inv_1, buf_1
    * - sg13g2 tt_125C
-     - nand2_2, a21oi_1, inv_1, buf_1
+     - nand2_2, a21oi_1, inv_1, buf_1; fitted: nand2_2, a21oi_1
      - nand2_2, inv_1, buf_1
 
-A fitted cell gets a per-transistor sweep, a fit and the three own checks at its corner, and each corner with fitted cells gets ``build/costs/KIT/CORNER.csv`` (target ``costs``). No cell is fitted at tt_125C yet.
+A fitted cell gets a per-transistor sweep, a fit and the three own checks at its corner, and each corner with fitted cells gets ``build/costs/KIT/CORNER.csv`` (target ``costs``). The main set fits the same cells at both base corners. The CI sample fits sky130 a21oi_1 at tt_025C only, because its characterisation and sweep at tt_125C would take CI past 20 minutes (``doc/budget.rst``).
 
 The cell list of each kit and corner is kept in ``build/sets/KIT_CORNER.cells``, which is written only when the list changes. Every library depends on it, so a library is written again when ``make`` follows ``make test`` in one build folder, or the reverse.
 

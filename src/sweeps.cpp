@@ -25,8 +25,10 @@ constexpr double edge_margin = 50e-12;
 // grid interval holding a value, the last interval for the last value
 size_t interval_of(const std::vector<double>& axis, double value, const std::string& name)
 {
+    if (axis.size() < 2)
+        throw Error("the characterisation's grid has fewer than two points of " + name);
     const double slack = 1e-9 * (axis.back() - axis.front());
-    if (axis.size() < 2 || value < axis.front() - slack || value > axis.back() + slack)
+    if (value < axis.front() - slack || value > axis.back() + slack)
         throw Error("a sweep point's " + name + " lies off the characterisation's grid");
     size_t at = 0;
     while (at + 2 < axis.size() && value > axis[at + 1])
@@ -359,7 +361,7 @@ json nominal_run(const SweepContext& context, const fs::path& build)
     }
 }
 
-std::vector<Event> nominal_events(const SweepContext& context, const fs::path&)
+std::vector<Event> nominal_events(const SweepContext& context)
 {
     return written_events(context.nominal);
 }

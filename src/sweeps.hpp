@@ -85,7 +85,7 @@ std::vector<Event> written_events(const nlohmann::json& nominal);
 std::string arc_name(const Event& event);
 
 // written_events of the cell's nominal characterisation at the context's corner
-std::vector<Event> nominal_events(const SweepContext& context, const fs::path& build);
+std::vector<Event> nominal_events(const SweepContext& context);
 
 CellWords cell_words(const std::vector<std::string>& args, const std::string& usage);
 

@@ -102,7 +102,7 @@ FittedRun fitted_run(const CellWords& words, const std::string& folder)
     FittedRun run{sweep_context(words, folder), {}, {}};
     const auto& job = run.context.job;
     run.fit = read_fit(fit_file(words.build, job.kit.name, job.corner.name, job.cell.short_name));
-    run.events = nominal_events(run.context, words.build);
+    run.events = nominal_events(run.context);
     for (const auto& event : run.events) {
         const auto& arc = run.fit.arc(arc_name(event));
         if (arc.side != event.side_text())

@@ -2,11 +2,11 @@
 
 Ecmis characterises standard cells for double-patterned gate poly. The two poly exposures print two populations of gate length, so every transistor of a cell belongs to exposure group 1 or group 2, taken from the x order of its connected poly shape in the layout (read with Magic). Ecmis runs each cell at each corner in its own ngspice session, which loads the models once and loops over the splits. It moves the two groups apart by 4, 8 and 12 percent of drawn length in both directions, and writes one Liberty library per split corner. Each library holds every cell in both colorings: C12 under the kit's name and C21 as `CELL_c21`.
 
-For the fitted cells Ecmis also moves each transistor alone, fits per-transistor delay and slew sensitivities with Eigen, and checks the fits against direct ngspice runs at splits they never saw, against central differences, and against the NAND direction rule. The published sensitivity model (`build/sensitivities/`) leaves out every arc that misses the unseen-split or finite-difference check, and every miss stands in `signoff/pending` by name. The libraries are written from direct runs and keep every arc.
+For the fitted cells Ecmis also moves each transistor alone, fits per-transistor delay and slew sensitivities with Eigen, and checks the fits against direct ngspice runs at splits they never saw, against central differences, and against the NAND direction rule. It also compares the coloring cost rules of the ICCAD 2009 slides, derived from each netlist, with the same cost weighted by the fitted sensitivities (`build/costs/`). The published sensitivity model (`build/sensitivities/`) leaves out every arc that misses the unseen-split or finite-difference check, and every miss stands in `signoff/pending` by name. The libraries are written from direct runs and keep every arc.
 
 ## Cells and corners
 
-| kit | cells | mapping cells | fitted at tt_025C |
+| kit | cells | mapping cells | fitted at tt_025C and tt_125C |
 |---|---|---|---|
 | sky130_fd_sc_hd | a21oi_1 | inv_1, buf_1, nand2_1 | a21oi_1 |
 | sg13g2_stdcell | nand2_2, a21oi_1 | inv_1, buf_1 | nand2_2, a21oi_1 |
@@ -27,9 +27,9 @@ The whole main job does not fit CI's 20 minutes on this 8-core machine, so CI bu
 | kit and corner | main job (`make`) | CI sample (`make test`) |
 |---|---|---|
 | sky130 tt_025C | a21oi_1, inv_1, buf_1, nand2_1; fitted: a21oi_1 | the same |
-| sky130 tt_125C | a21oi_1, inv_1, buf_1, nand2_1 | inv_1, buf_1, nand2_1 |
+| sky130 tt_125C | a21oi_1, inv_1, buf_1, nand2_1; fitted: a21oi_1 | inv_1, buf_1, nand2_1 |
 | sg13g2 tt_025C | nand2_2, a21oi_1, inv_1, buf_1; fitted: nand2_2, a21oi_1 | nand2_2, inv_1, buf_1 |
-| sg13g2 tt_125C | nand2_2, a21oi_1, inv_1, buf_1 | nand2_2, inv_1, buf_1 |
+| sg13g2 tt_125C | nand2_2, a21oi_1, inv_1, buf_1; fitted: nand2_2, a21oi_1 | nand2_2, inv_1, buf_1 |
 
 The sets are chosen by the make variable `SET` (`main`, or `sample` under `make test`), and `make cells` prints them. Both commands run one job per core, and a cell job runs up to `SESSIONS` (3) ngspice sessions at once, each single-threaded. A fitted cell's sweep and its unseen-split and finite-difference runs come last in the longest chain and run up to `SWEEP_SESSIONS` (4). Results are cached per split under `build/cache`, keyed by the deck and every file it includes, so a second run reruns only the splits whose deck changed. A library is written again when the cell set of its corner changes, so `make` and `make test` can follow each other in one build folder.
 
