@@ -102,7 +102,9 @@ The fitted cells add these runs at tt_025C. The sweep holds every slew and load 
      - 19, 456
      - 12, 72
 
-With the characterisations cached, ``make checks`` at commit 0db192c ran the three cells' sweeps, fits and checks in 12 minutes on this machine, each sweep with four sessions at once (``SWEEP_SESSIONS``).
+At tt_125C the main set fits the same cells on the grids of their tt_125C libraries: sky130 a21oi_1 31 splits and 31,248 transients (14 x 12), SG13G2 nand2_2 13,156 (13 x 11) and SG13G2 a21oi_1 26,598 (13 x 11), with unseen-split and finite-difference runs of the same counts as at tt_025C.
+
+With the characterisations cached, ``make checks`` at commit 0db192c ran the three cells' sweeps, fits and checks at tt_025C in 12 minutes on this machine, each sweep with four sessions at once (``SWEEP_SESSIONS``). ``make checks costs`` with the tt_125C cells added (the tree of commit a0ea334) ran their sweeps, fits, checks and both corners' costs in 16 minutes, and the closing ``make report`` of commit a0ea334, with every run served from the cache and signoff run again on all four configurations, took 6.6 minutes.
 
 A cell job runs up to three sessions at once (``SESSIONS``). The CI sample, the full main job and their measured times are below.
 
