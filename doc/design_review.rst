@@ -99,7 +99,7 @@ These cases were found by reading the plan. None of the parts they concern is bu
      - The plan defers per-transistor fits at 125 C, which the first release requires.
      - medium
      - Run the per-transistor, pair and unseen-split sweeps at tt_125C too, with the same checks, and restate the budget.
-     - The tt_125C libraries are built and signed off (``signoff/sky130_tt_125C.toml``, ``signoff/sg13g2_tt_125C.toml``); the sweeps and checks at tt_125C are not built yet (``ecmis:models:sensitivities_tt_125C``)
+     - The tt_125C libraries are built and signed off (``signoff/sky130_tt_125C.toml``, ``signoff/sg13g2_tt_125C.toml``). The per-transistor sweeps, fits, unseen-split and finite-difference checks and cost rules at tt_125C run in the main job (``reports/*_tt_125C.txt`` of commit a0ea334) but not in CI (row W6); pair sweeps are not built yet (``ecmis:models:sensitivities_tt_125C``, ``ecmis:sweeps:pairs``)
    * - S5
      - The skew model does not say which input its delay is measured from, which is 300 ps apart in a 300 ps skew and sets the playback bound.
      - medium

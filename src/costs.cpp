@@ -57,18 +57,6 @@ std::string stage_devices(const ArcRuleCost& rule)
     return text;
 }
 
-std::vector<std::string> split_list(const std::string& text)
-{
-    std::vector<std::string> items;
-    std::stringstream stream(text);
-    for (std::string item; std::getline(stream, item, ',');)
-        if (!trim(item).empty())
-            items.push_back(trim(item));
-    if (items.empty())
-        throw Error("an empty cell list");
-    return items;
-}
-
 std::vector<std::string> csv_fields(const std::string& line)
 {
     std::vector<std::string> fields;
@@ -296,7 +284,10 @@ int command_costs(const std::vector<std::string>& args)
         models.push_back(model);
     }
     std::vector<CostRow> rows;
-    for (const auto& name : split_list(named["cells"])) {
+    auto cells = comma_list(named["cells"]);
+    if (cells.empty())
+        throw Error(usage);
+    for (const auto& name : cells) {
         const auto& spec = kit.cell(name);
         Fit fit = read_fit(fit_file(build, kit.name, words[1], spec.short_name));
         fs::path groups_file = build / "groups" / kit.name / (spec.short_name + ".groups");

@@ -507,10 +507,8 @@ GateInputs gate_inputs(const Kit& kit, const std::string& corner, const std::str
                        const fs::path& pending)
 {
     GateInputs inputs{kit.name, kit.corner(corner).name, {}, ""};
-    std::stringstream list(cells);
-    for (std::string cell; std::getline(list, cell, ',');)
-        if (!trim(cell).empty())
-            inputs.cells.push_back(read_gated_cell(build, kit, inputs.corner, kit.cell(trim(cell))));
+    for (const auto& cell : comma_list(cells))
+        inputs.cells.push_back(read_gated_cell(build, kit, inputs.corner, kit.cell(cell)));
     if (inputs.cells.empty())
         throw Error("ecmis gate: no cell named");
     if (!fs::exists(pending))

@@ -41,16 +41,6 @@ Options parse_options(const std::vector<std::string>& args)
     return options;
 }
 
-std::vector<std::string> comma_list(const std::string& text)
-{
-    std::vector<std::string> items;
-    std::stringstream stream(text);
-    for (std::string item; std::getline(stream, item, ',');)
-        if (!item.empty())
-            items.push_back(item);
-    return items;
-}
-
 fs::path build_folder(const Options& options)
 {
     auto found = options.named.find("build");

@@ -780,15 +780,7 @@ int command_report(const std::vector<std::string>& args)
             throw Error("option " + args[k] + " needs a value");
         named[key] = args[k + 1];
     }
-    auto list = [](const std::string& text) {
-        std::vector<std::string> items;
-        std::stringstream stream(text);
-        for (std::string item; std::getline(stream, item, ',');)
-            if (!trim(item).empty())
-                items.push_back(trim(item));
-        return items;
-    };
-    auto kits = list(named["kits"]), corners = list(named["corners"]);
+    auto kits = comma_list(named["kits"]), corners = comma_list(named["corners"]);
     if (kits.empty() || corners.empty())
         throw Error("usage: ecmis report --kits a,b --corners c [--build DIR] [--out DIR]");
 

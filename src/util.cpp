@@ -97,6 +97,16 @@ std::string trim(const std::string& text)
     return text.substr(first, last - first + 1);
 }
 
+std::vector<std::string> comma_list(const std::string& text)
+{
+    std::vector<std::string> items;
+    std::stringstream stream(text);
+    for (std::string item; std::getline(stream, item, ',');)
+        if (!trim(item).empty())
+            items.push_back(trim(item));
+    return items;
+}
+
 bool starts_with(const std::string& text, const std::string& start)
 {
     return text.compare(0, start.size(), start) == 0;

@@ -22,6 +22,9 @@ std::vector<std::string> split_words(const std::string& line);
 std::vector<std::string> split_lines(const std::string& text);
 std::string lower(std::string text);
 std::string trim(const std::string& text);
+
+// the items of a comma-separated list, each trimmed, empty items left out
+std::vector<std::string> comma_list(const std::string& text);
 bool starts_with(const std::string& text, const std::string& start);
 std::string replace_all(std::string text, const std::string& from, const std::string& to);
 std::string sha256_hex(const std::string& data);
