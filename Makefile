@@ -4,8 +4,8 @@ ECMIS := $(CMAKE_DIR)/ecmis
 JOBS ?= $(shell nproc)
 # ngspice sessions one cell job may run at once, so that the longest jobs do not hold up the rest
 SESSIONS ?= 3
-# sessions of a fitted cell's sweep and checks, which run after its characterisation at the end of the longest chain
-SWEEP_SESSIONS ?= 4
+# sessions of a fitted cell's characterisation, sweep and checks, which make up the longest chain
+FITTED_SESSIONS ?= 6
 MAKEFLAGS += -j$(JOBS) --output-sync=target
 
 KITS := sky130 sg13g2
@@ -75,7 +75,7 @@ $(BUILD)/groups/sg13g2/%.groups: $(ECMIS) magic/groups.tcl kits/sg13g2.toml
 # one job per kit, cell and base corner
 define cell_rules
 $(BUILD)/char/$(1)/$(3)/$(2)/summary.json: $(BUILD)/groups/$(1)/$(2).groups $(call netlist_of,$(1),$(2)) $(ECMIS) decks/session.sp kits/$(1).toml $(call copies_of,$(1))
-	$(ECMIS) characterise $(1) $(2) $(3) --sessions $(SESSIONS) --build $(BUILD)
+	$(ECMIS) characterise $(1) $(2) $(3) --sessions $(if $(filter $(2),$(call fitted_of,$(1),$(3))),$(FITTED_SESSIONS),$(SESSIONS)) --build $(BUILD)
 
 $(BUILD)/golden/$(3)/$(prefix_$(1))$(2).sp: $(BUILD)/groups/$(1)/$(2).groups $(ECMIS)
 	$(ECMIS) golden $(1) $(2) $(3) --build $(BUILD)
@@ -84,13 +84,13 @@ endef
 # per-transistor sweep, fit and the three checks of a fitted cell, each one job
 define fitted_rules
 $(BUILD)/sweep/$(1)/$(3)/$(2).json: $(BUILD)/char/$(1)/$(3)/$(2)/summary.json $(BUILD)/groups/$(1)/$(2).groups $(call netlist_of,$(1),$(2)) $(ECMIS) kits/$(1).toml decks/session.sp $(call copies_of,$(1))
-	$(ECMIS) sweep $(1) $(2) $(3) --sessions $(SWEEP_SESSIONS) --build $(BUILD)
+	$(ECMIS) sweep $(1) $(2) $(3) --sessions $(FITTED_SESSIONS) --build $(BUILD)
 
 $(BUILD)/fit/$(1)/$(3)/$(2).json: $(BUILD)/sweep/$(1)/$(3)/$(2).json $(ECMIS)
 	$(ECMIS) fit $(1) $(2) $(3) --build $(BUILD)
 
 $(foreach check,$(CHECKS),$(BUILD)/checks/$(1)/$(3)/$(2)/$(check).json): $(BUILD)/checks/$(1)/$(3)/$(2)/%.json: $(BUILD)/fit/$(1)/$(3)/$(2).json $(BUILD)/char/$(1)/$(3)/$(2)/summary.json $(call netlist_of,$(1),$(2)) $(ECMIS) kits/$(1).toml decks/session.sp $(call copies_of,$(1))
-	$(ECMIS) $$* $(1) $(2) $(3) $$(if $$(filter direction,$$*),,--sessions $(SWEEP_SESSIONS)) --build $(BUILD)
+	$(ECMIS) $$* $(1) $(2) $(3) $$(if $$(filter direction,$$*),,--sessions $(FITTED_SESSIONS)) --build $(BUILD)
 endef
 
 # the cell list is kept in a file that changes only with the list, so a library follows its set

@@ -104,13 +104,13 @@ The fitted cells add these runs at tt_025C. The sweep holds every slew and load 
 
 At tt_125C the main set fits the same cells on the grids of their tt_125C libraries: sky130 a21oi_1 31 splits and 31,248 transients (14 x 12), SG13G2 nand2_2 13,156 (13 x 11) and SG13G2 a21oi_1 26,598 (13 x 11), with unseen-split and finite-difference runs of the same counts as at tt_025C.
 
-With the characterisations cached, ``make checks`` at commit 0db192c ran the three cells' sweeps, fits and checks at tt_025C in 12 minutes on this machine, each sweep with four sessions at once (``SWEEP_SESSIONS``). ``make checks costs`` with the tt_125C cells added (the tree just before commit a0ea334, whose code differs only in the order of one error check of the sweep and the signature of one function) ran their sweeps, fits, checks and both corners' costs in 16 minutes, and the closing ``make report`` of commit a0ea334, with every run served from the cache and signoff run again on all four configurations, took 6.6 minutes.
+With the characterisations cached, ``make checks`` at commit 0db192c ran the three cells' sweeps, fits and checks at tt_025C in 12 minutes on this machine, each sweep with four sessions at once. ``make checks costs`` with the tt_125C cells added (the tree just before commit a0ea334, whose code differs only in the order of one error check of the sweep and the signature of one function) ran their sweeps, fits, checks and both corners' costs in 16 minutes, and the closing ``make report`` of commit a0ea334, with every run served from the cache and signoff run again on all four configurations, took 6.6 minutes.
 
-A cell job runs up to three sessions at once (``SESSIONS``). The CI sample, the full main job and their measured times are below.
+A cell job runs up to three sessions at once (``SESSIONS``), and the characterisation, sweep and checks of a fitted cell up to six (``FITTED_SESSIONS``), because they make up the longest chain. The CI sample, the full main job and their measured times are below.
 
 CI
 --
 
-``.ci/run`` on a clean clone of commit 0db192c with an empty HOME took 1,057 s on this 8-core machine, against the 20 minutes that CI is given here. The longest chain was sky130 a21oi_1's characterisation (509 s, three sessions at once, 30,810 transients run) followed by its sweep of 29,016 transients with four sessions at once, its fit and its checks, which ran beside signoff's sky130 run (planted fault 317 s) and ended after it. The earlier sweep of four slews at 1000 steps (commit 715df75, 1,029 s) ran beside signoff instead. The same CI took 1,050 s at commit e09ca09 and 1,155 s at commit 7350c1f, whose CI sample and sweeps are those of 0db192c with the cost rules added, so a run varies by about a tenth and the margin to 20 minutes is small. The time on a 2-core machine is not measured.
+``.ci/run`` on a clean clone of commit 0db192c with an empty HOME took 1,057 s on this 8-core machine, against the 20 minutes that CI is given here. The longest chain was sky130 a21oi_1's characterisation (509 s, three sessions at once, 30,810 transients run) followed by its sweep of 29,016 transients with four sessions at once, its fit and its checks, which ran beside signoff's sky130 run (planted fault 317 s) and ended after it. The earlier sweep of four slews at 1000 steps (commit 715df75, 1,029 s) ran beside signoff instead. The same CI took 1,050 s at commit e09ca09 and 1,155 s at commit 7350c1f, whose CI sample and sweeps are those of 0db192c with the cost rules added, so a run varies by about a tenth and the margin to 20 minutes is small. Commit 16b2b60 took 1,212 s, past the 20 minutes, with a fitted cell's jobs at three and four sessions, and the fitted cell's jobs were then given six sessions so that the longest chain takes a larger share of the cores. The time on a 2-core machine is not measured.
 
 The main job has not been timed from an empty cache. Its longest cell jobs are SG13G2 a21oi_1 at both base corners (43,690 and 47,640 transients, about 1.9 times sky130 a21oi_1's cost a transient), so it is expected to take longer than CI on this machine.

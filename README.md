@@ -31,7 +31,7 @@ The whole main job does not fit CI's 20 minutes on this 8-core machine, so CI bu
 | sg13g2 tt_025C | nand2_2, a21oi_1, inv_1, buf_1; fitted: nand2_2, a21oi_1 | nand2_2, inv_1, buf_1 |
 | sg13g2 tt_125C | nand2_2, a21oi_1, inv_1, buf_1; fitted: nand2_2, a21oi_1 | nand2_2, inv_1, buf_1 |
 
-The sets are chosen by the make variable `SET` (`main`, or `sample` under `make test`), and `make cells` prints them. Both commands run one job per core, and a cell job runs up to `SESSIONS` (3) ngspice sessions at once, each single-threaded. A fitted cell's sweep and its unseen-split and finite-difference runs come last in the longest chain and run up to `SWEEP_SESSIONS` (4). Results are cached per split under `build/cache`, keyed by the deck and every file it includes, so a second run reruns only the splits whose deck changed. A library is written again when the cell set of its corner changes, so `make` and `make test` can follow each other in one build folder.
+The sets are chosen by the make variable `SET` (`main`, or `sample` under `make test`), and `make cells` prints them. Both commands run one job per core, and a cell job runs up to `SESSIONS` (3) ngspice sessions at once, each single-threaded. A fitted cell's characterisation, sweep and unseen-split and finite-difference runs make up the longest chain and run up to `FITTED_SESSIONS` (6). Results are cached per split under `build/cache`, keyed by the deck and every file it includes, so a second run reruns only the splits whose deck changed. A library is written again when the cell set of its corner changes, so `make` and `make test` can follow each other in one build folder.
 
 ## Sign-off
 
