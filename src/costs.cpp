@@ -16,18 +16,6 @@ constexpr double cost_limit = 0.5;
 // slide 15: one timing path over 1,300 colorings
 constexpr double documents_correlation = 0.902;
 
-std::map<std::string, bool> side_levels(const std::string& side)
-{
-    std::map<std::string, bool> levels;
-    for (const auto& word : split_words(side)) {
-        auto equals = word.find('=');
-        if (equals == std::string::npos || equals + 2 != word.size() || (word.back() != '0' && word.back() != '1'))
-            throw Error("side state '" + side + "' is not of the form A=1 B=0");
-        levels[word.substr(0, equals)] = word.back() == '1';
-    }
-    return levels;
-}
-
 // the input edge that moves the output the fit's way, read from the cell's function
 Event fit_event(const ArcFit& arc, const std::map<std::string, std::string>& functions)
 {

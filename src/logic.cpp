@@ -127,6 +127,18 @@ std::string Event::side_text() const
     return text;
 }
 
+std::map<std::string, bool> side_levels(const std::string& text)
+{
+    std::map<std::string, bool> levels;
+    for (const auto& word : split_words(text)) {
+        auto equals = word.find('=');
+        if (equals == std::string::npos || equals == 0 || equals + 2 != word.size() || (word.back() != '0' && word.back() != '1'))
+            throw Error("side state '" + text + "' is not of the form A=1 B=0");
+        levels[word.substr(0, equals)] = word.back() == '1';
+    }
+    return levels;
+}
+
 std::string Event::id() const
 {
     std::string text = input + (input_rise ? "r" : "f") + "_" + output + (output_rise ? "r" : "f");

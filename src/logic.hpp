@@ -28,6 +28,9 @@ struct Event {
     std::string id() const;                 // A1r_Yf_A2=1_B1=0
 };
 
+// the levels of a side_text ("A2=1 B1=0"); a word of another form is an Error
+std::map<std::string, bool> side_levels(const std::string& text);
+
 // every single-input change that moves an output, in a fixed order
 std::vector<Event> sensitised_events(const std::vector<std::string>& inputs, const std::map<std::string, std::string>& functions);
 

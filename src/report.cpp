@@ -429,7 +429,8 @@ CheckResult read_own_check(const fs::path& file, const std::string& check, const
     return result;
 }
 
-std::vector<FittedCell> read_fitted_cells(const fs::path& folder, const std::string& kit, const std::string& base)
+// one folder per fitted cell under build/checks/KIT/CORNER, sorted
+std::vector<fs::path> fitted_cell_folders(const fs::path& folder)
 {
     std::vector<fs::path> cells;
     if (fs::is_directory(folder))
@@ -437,6 +438,12 @@ std::vector<FittedCell> read_fitted_cells(const fs::path& folder, const std::str
             if (entry.is_directory())
                 cells.push_back(entry.path());
     std::sort(cells.begin(), cells.end());
+    return cells;
+}
+
+std::vector<FittedCell> read_fitted_cells(const fs::path& folder, const std::string& kit, const std::string& base)
+{
+    auto cells = fitted_cell_folders(folder);
     std::vector<FittedCell> fitted;
     for (const auto& path : cells) {
         FittedCell cell{path.filename().string(), {}, {}};
@@ -756,7 +763,7 @@ std::string corner_report(const std::string& kit, const std::string& base, const
         }
     }
     text += own_checks_section(kit, base, setup.build) + "\n";
-    bool fitted = !read_fitted_cells(setup.build / "checks" / kit / base, kit, base).empty();
+    bool fitted = !fitted_cell_folders(setup.build / "checks" / kit / base).empty();
     text += costs_section(kit, base, setup.build, fitted);
     if (!verdict.empty())
         text += "\n" + verdict;

@@ -59,7 +59,19 @@ std::vector<SweepPoint> arc_points(const std::vector<Event>& events, const std::
     return points;
 }
 
-Block split_block(const SweepContext& context, const SweepSplit& split, const std::vector<SweepPoint>& points)
+// the points of every split, each with its edge window
+std::vector<Point> sweep_points(const SweepContext& context, const std::vector<SweepPoint>& points)
+{
+    std::vector<Point> built;
+    for (const auto& point : points) {
+        built.push_back(cell_point(context.job, point.event, point.slew, point.load, point.id, false));
+        double edge = nominal_edge(context.nominal, point.event, point.slew, point.load);
+        edge_window(built.back(), context.job.thresholds, point.event, point.slew, edge);
+    }
+    return built;
+}
+
+Block split_block(const SweepContext& context, const SweepSplit& split, const std::vector<Point>& points)
 {
     Block block{split.name, {}, {}};
     for (const auto& device : context.job.devices)
@@ -69,11 +81,7 @@ Block split_block(const SweepContext& context, const SweepSplit& split, const st
             throw Error(context.job.cell.name + ": split " + split.name + " moves " + device + ", which the cell does not hold");
         block.parameters["dl_" + device] = move * 1e-9;
     }
-    for (const auto& point : points) {
-        block.points.push_back(cell_point(context.job, point.event, point.slew, point.load, point.id, false));
-        double edge = nominal_edge(context.nominal, point.event, point.slew, point.load);
-        edge_window(block.points.back(), context.job.thresholds, point.event, point.slew, edge);
-    }
+    block.points = points;
     return block;
 }
 
@@ -210,12 +218,8 @@ std::vector<Event> written_events(const json& nominal)
             if (wins[k] > wins[chosen])
                 chosen = k;
         const auto& state = *states[chosen];
-        Event event{state.at("input"), state.at("input_rise"), state.at("output"), state.at("output_rise"), {}};
-        for (const auto& word : split_words(state.at("side").get<std::string>())) {
-            auto equals = word.find('=');
-            event.side[word.substr(0, equals)] = word.substr(equals + 1) == "1";
-        }
-        events.push_back(event);
+        events.push_back({state.at("input"), state.at("input_rise"), state.at("output"), state.at("output_rise"),
+                          side_levels(state.at("side").get<std::string>())});
     }
     return events;
 }
@@ -248,8 +252,9 @@ std::map<std::string, std::map<std::string, PointResult>> run_sweep(const SweepC
 {
     std::vector<Block> blocks;
     std::vector<std::string> owners;
+    auto built = sweep_points(context, points);
     for (const auto& split : splits) {
-        blocks.push_back(split_block(context, split, points));
+        blocks.push_back(split_block(context, split, built));
         owners.push_back(split.block);
     }
     std::map<std::string, std::map<std::string, PointResult>> found;

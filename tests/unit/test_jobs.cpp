@@ -203,3 +203,13 @@ TEST(Jobs, FailedArcLeavesBothColoringsOfBothLibrariesAndIsNamed)
     EXPECT_NE(read_text(build / "lib/sg13g2/tt_025C_g1l_04.lib").find("cell_rise"), std::string::npos);
     fs::remove_all(build);
 }
+
+TEST(Logic, SideLevelsReadTheSideText)
+{
+    Event event{"A1", true, "Y", false, {{"A2", true}, {"B1", false}}};
+    EXPECT_EQ(side_levels(event.side_text()), event.side);
+    EXPECT_TRUE(side_levels("").empty());
+    EXPECT_THROW(side_levels("A2=1 B1"), Error);
+    EXPECT_THROW(side_levels("A2=2"), Error);
+    EXPECT_THROW(side_levels("=1"), Error);
+}
