@@ -30,20 +30,29 @@ sample_sg13g2_tt_025C := nand2_2 inv_1 buf_1
 sample_sg13g2_tt_125C := nand2_2 inv_1 buf_1
 sample_fitted_sky130_tt_025C := a21oi_1
 
+# cells with pair sweeps, the skew model and its playback
+main_pairs_sky130_tt_025C := a21oi_1
+main_pairs_sky130_tt_125C := a21oi_1
+main_pairs_sg13g2_tt_025C := nand2_2 a21oi_1
+main_pairs_sg13g2_tt_125C := nand2_2 a21oi_1
+sample_pairs_sky130_tt_025C := a21oi_1
+
 comma := ,
 empty :=
 space := $(empty) $(empty)
 listed = $(subst $(space),$(comma),$(strip $(1)))
 cells_of = $($(SET)_$(1)_$(2))
 fitted_of = $($(SET)_fitted_$(1)_$(2))
+pairs_of = $($(SET)_pairs_$(1)_$(2))
 configuration_of = $(if $(filter tt_025C,$(2)),$(1),$(1)_$(2))
 prefix_sky130 := sky130_fd_sc_hd__
 prefix_sg13g2 := sg13g2_
 netlist_of = $(if $(filter sky130,$(1)),$(BUILD)/extracted/$(prefix_sky130)$(2).spice)
 copies_of = $(if $(filter sky130,$(1)),$(BUILD)/models/sky130/ecmis_fets.spice)
 CHECKS := unseen differences direction
+PAIR_CHECKS := playback pair_differences
 
-.PHONY: all deps ecmis libraries fits checks gate costs signoff yosys-map report test unit cells clean fault-pullup FORCE
+.PHONY: all deps ecmis libraries fits checks gate pairs costs signoff yosys-map report test unit cells clean fault-pullup fault-skew FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -93,6 +102,21 @@ $(foreach check,$(CHECKS),$(BUILD)/checks/$(1)/$(3)/$(2)/$(check).json): $(BUILD
 	$(ECMIS) $$* $(1) $(2) $(3) $$(if $$(filter direction,$$*),,--sessions $(FITTED_SESSIONS)) --build $(BUILD)
 endef
 
+# pair sweep, skew model and its two checks of a cell, each one job
+define pair_rules
+$(BUILD)/pairs/$(1)/$(3)/$(2).json: $(BUILD)/groups/$(1)/$(2).groups $(call netlist_of,$(1),$(2)) $(ECMIS) kits/$(1).toml decks/session.sp $(call copies_of,$(1))
+	$(ECMIS) pairs $(1) $(2) $(3) --sessions $(FITTED_SESSIONS) --build $(BUILD)
+
+$(BUILD)/pairs/$(1)/$(3)/$(2).model.json: $(BUILD)/pairs/$(1)/$(3)/$(2).json $(ECMIS)
+	$(ECMIS) skew $(1) $(2) $(3) --build $(BUILD)
+
+$(BUILD)/checks/$(1)/$(3)/$(2)/playback.json: $(BUILD)/pairs/$(1)/$(3)/$(2).model.json $(ECMIS) kits/$(1).toml decks/session.sp $(call copies_of,$(1))
+	$(ECMIS) playback $(1) $(2) $(3) --sessions $(SESSIONS) --build $(BUILD)
+
+$(BUILD)/checks/$(1)/$(3)/$(2)/pair_differences.json: $(BUILD)/pairs/$(1)/$(3)/$(2).model.json $(ECMIS) kits/$(1).toml decks/session.sp $(call copies_of,$(1))
+	$(ECMIS) pair-differences $(1) $(2) $(3) --sessions $(SESSIONS) --build $(BUILD)
+endef
+
 # the cell list is kept in a file that changes only with the list, so a library follows its set
 define corner_rules
 $(BUILD)/sets/$(1)_$(2).cells: FORCE
@@ -105,12 +129,16 @@ $(BUILD)/lib/$(1)/$(2).lib: $(BUILD)/sets/$(1)_$(2).cells $(foreach cell,$(call 
 $(BUILD)/costs/$(1)/$(2).csv: $(foreach cell,$(call fitted_of,$(1),$(2)),$(BUILD)/fit/$(1)/$(2)/$(cell).json $(BUILD)/checks/$(1)/$(2)/$(cell)/direction.json $(BUILD)/groups/$(1)/$(cell).groups) $(ECMIS)
 	$(ECMIS) costs $(1) $(2) --cells $(call listed,$(call fitted_of,$(1),$(2))) --build $(BUILD)
 
+pair-gate-$(1)-$(2): $(foreach cell,$(call pairs_of,$(1),$(2)),$(foreach check,$(PAIR_CHECKS),$(BUILD)/checks/$(1)/$(2)/$(cell)/$(check).json))
+	$(ECMIS) pair-gate $(1) $(2) --cells $(call listed,$(call pairs_of,$(1),$(2))) --build $(BUILD)
+
 gate-$(1)-$(2): $(BUILD)/lib/$(1)/$(2).lib $(foreach cell,$(call fitted_of,$(1),$(2)),$(foreach check,$(CHECKS),$(BUILD)/checks/$(1)/$(2)/$(cell)/$(check).json))
 	$(ECMIS) gate $(1) $(2) --cells $(call listed,$(call fitted_of,$(1),$(2))) --build $(BUILD)
 endef
 
 $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(foreach cell,$(call cells_of,$(kit),$(corner)),$(eval $(call cell_rules,$(kit),$(cell),$(corner))))))
 $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(foreach cell,$(call fitted_of,$(kit),$(corner)),$(eval $(call fitted_rules,$(kit),$(cell),$(corner))))))
+$(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(foreach cell,$(call pairs_of,$(kit),$(corner)),$(eval $(call pair_rules,$(kit),$(cell),$(corner))))))
 $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(eval $(call corner_rules,$(kit),$(corner)))))
 
 LIBRARIES := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(BUILD)/lib/$(kit)/$(corner).lib))
@@ -118,18 +146,20 @@ ALL_LIBRARIES := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(foreac
 FITS := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(foreach cell,$(call fitted_of,$(kit),$(corner)),$(BUILD)/fit/$(kit)/$(corner)/$(cell).json)))
 CHECK_FILES := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(foreach cell,$(call fitted_of,$(kit),$(corner)),$(foreach check,$(CHECKS),$(BUILD)/checks/$(kit)/$(corner)/$(cell)/$(check).json))))
 COSTS := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(if $(call fitted_of,$(kit),$(corner)),$(BUILD)/costs/$(kit)/$(corner).csv)))
+PAIR_GATES := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(if $(call pairs_of,$(kit),$(corner)),pair-gate-$(kit)-$(corner))))
 GATES := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(if $(call fitted_of,$(kit),$(corner)),gate-$(kit)-$(corner))))
 CONFIGURATIONS := $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(call configuration_of,$(kit),$(corner))))
-.PHONY: $(GATES)
+.PHONY: $(GATES) $(PAIR_GATES)
 
 libraries: $(LIBRARIES)
 fits: $(FITS)
 checks: $(CHECK_FILES)
-gate: $(GATES)
+gate: $(GATES) $(PAIR_GATES)
+pairs: $(PAIR_GATES)
 costs: $(COSTS)
 
 cells:
-	@$(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),echo "$(kit) $(corner) $(call cells_of,$(kit),$(corner)) fitted: $(call fitted_of,$(kit),$(corner))";))
+	@$(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),echo "$(kit) $(corner) $(call cells_of,$(kit),$(corner)) fitted: $(call fitted_of,$(kit),$(corner)) pairs: $(call pairs_of,$(kit),$(corner))";))
 
 # a library that Yosys cannot map with fails, unless signoff/pending lists it as ecmis:yosys:PATH
 yosys-map: $(LIBRARIES)
@@ -144,6 +174,9 @@ signoff: $(SIGNOFFS)
 
 # each configuration waits for its own corner's libraries only
 $(foreach kit,$(KITS),$(foreach corner,$(BASE_CORNERS),$(eval signoff-$(call configuration_of,$(kit),$(corner)): $(BUILD)/lib/$(kit)/$(corner).lib)))
+
+# the skew fault's command plays back sky130 a21oi_1's model in signoff's copy of build/, so it must be there
+signoff-sky130: $(foreach check,$(PAIR_CHECKS),$(BUILD)/checks/sky130/tt_025C/a21oi_1/$(check).json)
 
 $(SIGNOFFS): signoff-%:
 	@[ "$(BUILD)" = build ] || { echo "signoff reads build/ as its configurations name it, not $(BUILD)"; exit 1; }
@@ -171,6 +204,14 @@ fault-pullup:
 	$(MAKE) -C $(BUILD)/fault-cmake --no-print-directory ecmis
 	$(BUILD)/fault-cmake/ecmis characterise sky130 a21oi_1 tt_025C --splits g1l_12,g1s_12 --grid-from nominal --sessions 2 --build $(BUILD)
 	$(BUILD)/fault-cmake/ecmis liberty sky130 tt_025C --cells $(call listed,$(call cells_of,sky130,tt_025C)) --splits g1l_12,g1s_12 --build $(BUILD)
+
+# the check of the planted skew fault: sky130 a21oi_1's skew model at tt_025C written again, played back and gated
+fault-skew:
+	cmake -S . -B $(BUILD)/fault-cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
+	$(MAKE) -C $(BUILD)/fault-cmake --no-print-directory ecmis
+	$(BUILD)/fault-cmake/ecmis skew sky130 a21oi_1 tt_025C --build $(BUILD)
+	$(BUILD)/fault-cmake/ecmis playback sky130 a21oi_1 tt_025C --sessions 2 --build $(BUILD)
+	$(BUILD)/fault-cmake/ecmis pair-gate sky130 tt_025C --cells a21oi_1 --build $(BUILD)
 
 clean:
 	rm -rf $(BUILD)

@@ -84,7 +84,7 @@ These cases were found by reading the plan. None of the parts they concern is bu
      - A 60 ps arc whose delay moves 2.4 ps under a 4% single-device move passes the 5% unseen-split bound with a fitted change of zero, and pair tables have no finite-difference or unseen-split check.
      - high
      - Bound the predicted change against the simulated change at unseen points and in playback, and run the finite-difference check on pair tables too.
-     - ``Unseen.ZeroSensitivitiesFail`` (the case of this row: a 60 ps arc moving 2.4 ps passes the value bound and fails the change bound with zero sensitivities), ``Unseen.ChangeJustInsideAndJustPastBothLimits``, ``Differences.JustInsideAndJustPastBothLimits``; the unseen-split and finite-difference runs of sky130 a21oi_1. Pair tables and playback are not built yet (``ecmis:checks:finite_differences_pairs``, ``ecmis:checks:skew_playback``)
+     - ``Unseen.ZeroSensitivitiesFail`` (the case of this row: a 60 ps arc moving 2.4 ps passes the value bound and fails the change bound with zero sensitivities), ``Unseen.ChangeJustInsideAndJustPastBothLimits``, ``Differences.JustInsideAndJustPastBothLimits``; the unseen-split and finite-difference runs of sky130 a21oi_1. For pair tables: ``Playback.ZeroSensitivitiesFailTheChange``, ``Playback.ChangeJustInsideAndJustPastTenPercent``, ``Playback.ChangeJustInsideAndJustPastTheFloorPerNanometre``; the playback and pair finite-difference runs of sky130 a21oi_1 (``build/checks/sky130/tt_025C/a21oi_1/playback.json``, ``pair_differences.json``, summarised in ``reports/sky130_tt_025C.txt``)
    * - S2
      - Two paths to one endpoint, each critical in one library, make the worse-of-two script fail on a path found in one library only.
      - high
@@ -94,7 +94,7 @@ These cases were found by reading the plan. None of the parts they concern is bu
      - With the skew axis ending at 3 input slews, nand3_2's two pull-ups still share the output edge at the largest load, and the model refuses the case.
      - medium
      - Extend the skew axis at both ends until delay and slew match the single-input arc within the playback bound, and check the match at each end.
-     - not built yet (``ecmis:checks:skew_axis_ends``)
+     - ``Pairs.EndMatchJustInsideAndJustPastBothBounds``, ``Pairs.AxisGrowsOnlyAtTheMissingEndAndStopsAtTheCount``; the axis ends of every pair table in the pair sweep and the model, listed in the report, and playback at both ends of the axis in the last load interval
    * - S4
      - The plan defers per-transistor fits at 125 C, which the first release requires.
      - medium
@@ -104,7 +104,7 @@ These cases were found by reading the plan. None of the parts they concern is bu
      - The skew model does not say which input its delay is measured from, which is 300 ps apart in a 300 ps skew and sets the playback bound.
      - medium
      - Measure the delay from the input that causes the output edge: the earlier one for parallel devices, the later one for series devices.
-     - not built yet (``ecmis:checks:skew_playback``)
+     - ``Pairs.Nand2RiseIsSeriesAndFallIsParallel``, ``Pairs.A21oiHasSixPairsEachWithOneSideState``, ``Pairs.PointSkewsTheSecondInputAndMeasuresFromTheCausingOne``; playback of sky130 a21oi_1's three series and three parallel tables, whose positive ends lie past the delay (1,243 ps at 74 fF for ``A1,A2-Y/rise@B1=0``)
 
 Changes made while building the first cells
 -------------------------------------------
@@ -184,12 +184,12 @@ One more reader, given only the requirements and the changed plan, worked these 
      - The (A1, B1) falling pair of sky130 a21oi_1 is a series edge whose far end matches B1's own arc (74.3 ps), not A1's (92.7 ps), so an end matched against the leading input's arc never converges.
      - high
      - Each end of the skew axis is matched against the arc of that end's causing input, and the axis grows in doublings under a count limit.
-     - not built yet (``ecmis:checks:skew_axis_ends``)
+     - ``Pairs.EndEventsTakeTheOtherInputAtItsLevelThen``, ``Pairs.AxisGrowsOnlyAtTheMissingEndAndStopsAtTheCount`` (a pair that reaches the count), ``Pairs.GapOfAnEndThatNeverMatchedNamesItsFigures``; the pair sweep of sky130 a21oi_1, whose ``A1,B1-Y/rise@A2=1`` negative end took two doublings
    * - T2
      - The causing input of a pair swaps at zero skew, so one causing input per pair misplaces Y by 2 ns on half the axis.
      - high
      - The skew model names the causing input for each half of the axis, side state and edge.
-     - not built yet (``ecmis:models:skew_model``)
+     - ``Pairs.Nand2RiseIsSeriesAndFallIsParallel`` (both halves of a NAND2's rise and fall), ``Playback.RowsNameTheCausingInputOfTheModel`` (the causing input read from the model file); the planted fault ``skew_lead_swapped``
    * - T3
      - The budget priced every cell at a21oi_1's cost per transient and counted fingers as transistors.
      - high
@@ -408,3 +408,38 @@ A reader who had no part in rows W1 to W3 was given the requirements, the plan a
      - medium
      - The fix of X1. With a -1% run and a cubic term the shorter side gives -0.069 ps at -4% (transition) and 2.003 ps against 2.021 ps (delay).
      - the ``XN0_-4`` change rows of SG13G2 nand2_2 are miss rows in ``unseen.json``. No unit test covers them.
+
+Changes made while building the pairs
+-------------------------------------
+
+The pair sweeps, the skew model and its playback were built on sky130 a21oi_1 at tt_025C. Rows P1 to P4 are changes from the plan found while building them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With an absolute skew axis, the knee where the later input of a parallel pair stops mattering moves with the load: sky130 a21oi_1 ``A1,A2-Y/rise@B1=0`` reaches its single-input arc near 245 ps of skew at 6 fF and near 1,100 ps at 74 fF. The refined table needed 30 skews and 11 loads, the cell 35,650 transients, and playback still missed 131 of 1,152 change rows, up to 9.96 times the allowance, between loads.
+     - high
+     - The axis is relative, skew = u x scale, with the input slew as the scale of a series edge and the larger of the slew and that half's single-input delay for a parallel edge, interpolated linearly in load. The same table needs 14 relative skews and 5 loads, the cell 10,122 transients, and playback misses 51 of 2,304 rows, up to 2.31 times the allowance.
+     - ``Pairs.ScaleIsLinearInLoadPerHalfAndRefusesOffItsLoads``, ``Pairs.ScaleOfASeriesEdgeIsTheSlew``, ``SkewModel.RelativeSkewTakesEachHalfsScaleAtTheLoad``; the playback run of sky130 a21oi_1 at tt_025C
+   * - P2
+     - Running every split on the nominal grid as refined costs about 30 runs for every refined point, which CI cannot hold.
+     - medium
+     - The nominal table is refined, and the splits run on the searched axes (at least nine relative skews and five loads). The value adds the two, each interpolated on its own axes. Where the change bends between the searched points, playback misses, and the table stands in ``signoff/pending``.
+     - playback's change rows at the held-out splits and in the last load interval
+   * - P3
+     - The plan runs each device of a pair at +6 and -6% only, which gives two runs for the four unknowns of the one-sided fit of a device (row W1), so the least squares has no unique solution.
+     - medium
+     - The pair sweep runs the splits of the per-transistor sweep, each device at -6, -2, +2 and +6%, so the pair tables are fitted as the arcs are.
+     - ``SkewModel.FitRecoversLinearSlopes``; the budget in ``doc/budget.rst``
+   * - P4
+     - The plan's CI sample carries the pair sweeps of sky130 a21oi_1 at both base corners. CI ran at about 1,050 s of its 1,200 s before the pairs, and one corner's pair sweep, playback and planted fault add about 10,800 transients.
+     - medium
+     - CI runs the pairs of sky130 a21oi_1 at tt_025C, and the main set at both base corners. ``ecmis:models:skew_model_tt_125C`` stands in ``signoff/pending``.
+     - the CI wall time in ``doc/budget.rst``

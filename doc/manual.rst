@@ -688,6 +688,69 @@ The fitted cost of an arc takes the same conducting devices. For each stage it i
 
 The report gives, for each kit and base corner with fitted cells, the Pearson correlation of the two costs over all arcs and per class (rise and fall, one stage and several), every miss of coloring C12 with its rule and devices, and the documents' 0.902 (slide 15, one path over 1,300 colorings) for comparison only. A class with fewer than two rows or with a constant cost has no correlation, and the report says so. Where the costs differ in sign, the report adds the DC sign notes of the NAND direction check on that arc, because SG13G2's nmos conducts more when longer at low gate drive (design review row T5) and so can turn the sign of a pull-down's sensitivity.
 
+Two inputs switching together
+-----------------------------
+
+When two inputs of a gate switch the same way close together, the devices that are on at the same time share the output edge, and no single-input arc holds the result. Ecmis sweeps every such pair of the cells with pair sweeps (the fitted cells, at both base corners in the main set and sky130 a21oi_1 at tt_025C in the CI sample), fits per-device sensitivities over skew and load, and writes its own skew model, whose file is described in ``doc/skew_model.rst``. No timing tool of the flow reads that model, so it is judged by playback in ngspice.
+
+Pairs
+~~~~~
+
+A pair is two inputs that switch in the same direction and make one output edge, at a side state of the other inputs in which each of the two can switch the output alone. The pairs are derived from the cell's function in the kit file. For each output, each two inputs in the kit's input order, both directions and every side state, the output must differ before and after both inputs switch, and each input must move the output at one level of the other at least. An XOR has no pair, because its output returns, and mux2_1's A0 and A1 with S fixed are no pair, because only one of them can move the output.
+
+The skew is t50(second) - t50(first). The delay is measured from the causing input, the input after whose arrival the output moves when the two arrive in order. It is the earlier input where either input alone switches the output (parallel devices) and the later one where the edge needs both (series devices). It swaps at zero skew, so it is named for each half of the axis. sky130 a21oi_1 has six pairs.
+
+==========================  ========  ======================  ======================
+Pair                        Edge      Causing at skew < 0     Causing at skew >= 0
+==========================  ========  ======================  ======================
+``A1,A2-Y/fall@B1=0``       series    A1                      A2
+``A1,A2-Y/rise@B1=0``       parallel  A2                      A1
+``A1,B1-Y/fall@A2=1``       parallel  B1                      A1
+``A1,B1-Y/rise@A2=1``       series    A1                      B1
+``A2,B1-Y/fall@A1=1``       parallel  B1                      A2
+``A2,B1-Y/rise@A1=1``       series    A2                      B1
+==========================  ========  ======================  ======================
+
+Pair sweep
+~~~~~~~~~~
+
+``ecmis pairs KIT CELL CORNER`` runs in the cell's session (``build/run/KIT/CORNER/CELL/pairs``) and needs the groups file and the netlist only, not the characterisation. Both inputs ramp at the middle slew of the kit's grid, at five loads of the kit's grid (the first, the last and three between by index).
+
+1. Each end's causing input switches alone at every load, with the other input at the level it has then, in a characterisation window. These runs give every load its nominal edge, which sets the windows below as in the per-transistor sweep, and the skew scale of each half.
+2. The relative skew axis u = -3, -2, -1, -0.5, 0, 0.5, 1, 2, 3 runs at nominal lengths with the single-input arcs of both ends in edge windows. Where an end misses that arc by more than 5% or 2 ps in delay or transition at a load, the end is doubled, up to six times for each load and end. An end that still misses leaves the pair out of the model with its measured gap.
+3. The nominal runs are refined twice: midpoints of every interval of both axes and the centres run, and the grid's ``find_gaps`` adds a point where a straight line misses the run by more than 2.5% or 1 ps.
+4. Every split of the per-transistor sweep (nominal, the six group splits, every device alone at -6, -2, +2 and +6%) runs on the searched axes of step 2, in blocks of devices under ``session_transients``.
+
+The skew of a point is u x scale. For a series edge the scale is the input slew. For a parallel edge it is the larger of the input slew and the single-input delay of that half's causing input at the load, because the later input stops mattering once the output has crossed its threshold. The pair sweep of sky130 a21oi_1 at tt_025C with an absolute axis in ps, run while this was built, needed 30 skews and 11 loads for ``A1,A2-Y/rise@B1=0``, whose knee moved from 245 ps at 6 fF to 1,100 ps at 74 fF, and 35,650 transients in all. With the relative axis the table needs 14 skews and 5 loads, and the cell 10,122 transients (design review row P1).
+
+The window of a pair point ends three nominal edges and 50 ps after the later ramp, with 500 steps over the part of the window that a single-input point would have, so the step follows the edge and not the quiet time between the ramps. The result is ``build/pairs/KIT/CORNER/CELL.json``.
+
+Fit and model
+~~~~~~~~~~~~~
+
+``ecmis skew KIT CELL CORNER`` runs the per-transistor fit (one-sided a and b per device, by least squares over the single-device runs and the group splits) at every point of every pair table, over u in place of slew, and writes the candidate model ``build/pairs/KIT/CORNER/CELL.model.json``. A value of the model is its nominal table on the refined axes plus the fitted change on the searched axes, each bilinear in u and load, and a point off the axes is refused.
+
+Playback
+~~~~~~~~
+
+``ecmis playback KIT CELL CORNER`` drives the golden netlist of each split in its own ngspice session, from ``golden_netlist_at``, which shares no code with the session's split assignment. It runs nominal, the six written split corners and two held-out splits, group 1 at +3% and group 2 at -3%, and group 1 at -5% and group 2 at +5%. The points are placed in u and load off both grids, on both halves, in the first and last skew intervals and at both ends of the axis, each in a middle and in the last load interval, and are turned into a skew by the model's scale. The causing input is read from the model file, never from the run. The bounds are those of the unseen splits.
+
+=========  ===============================================================================================
+Row        Passes when
+=========  ===============================================================================================
+value      \|model - simulated\| is within 5% of the simulated value or 2 ps, the larger
+change     \|model change - simulated change\| is within 10% of the simulated change or 0.02 ps/nm of the split's largest device move, the larger, both against the golden nominal run
+=========  ===============================================================================================
+
+``ecmis pair-differences KIT CELL CORNER`` moves every device alone by +1 and -1% of the drawn length at one off-grid point of every pair table and compares the central difference with the interpolated sensitivity, within 10% or 0.02 ps/nm.
+
+Pair gate
+~~~~~~~~~
+
+``ecmis pair-gate KIT CORNER --cells a,b`` reads the candidate model and both check files of every cell and publishes ``build/skew/KIT/CORNER/CELL.json`` without the tables that missed playback or the pair differences, each named in ``left_out`` with its worst row. A missed table must stand in ``signoff/pending`` as ``ecmis:playback:KIT/CORNER/CELL/PAIR`` or ``ecmis:pair_differences:KIT/CORNER/CELL/PAIR``, and a table the sweep left out as ``ecmis:skew_axis_ends:KIT/CORNER/CELL/PAIR``. The faults are those of the gate of the own checks, for pair tables, and any of them fails the make.
+
+The planted fault ``tests/faults/skew_lead_swapped.patch`` swaps, in the skew model writer, which input of each pair of sky130 a21oi_1 leads the skew. It is a ``[[fault]]`` of ``signoff/sky130.toml`` whose command, ``make fault-skew``, writes the model again with the patched writer, plays it back and runs the pair gate, which must fail with "missed the playback check".
+
 Commands
 --------
 

@@ -58,35 +58,16 @@ DeviceFit empty_device(long slews, long loads)
     return {{zero, zero}, {zero, zero}, zero};
 }
 
-QuantityFit fit_quantity(const Sweep& sweep, const std::map<std::string, Eigen::MatrixXd>& tables)
-{
-    long slews = long(sweep.slews.size()), loads = long(sweep.loads.size());
-    QuantityFit fit;
-    fit.nominal = tables.at("nominal");
-    fit.residual = Eigen::MatrixXd::Zero(slews, loads);
-    for (const auto& device : sweep.devices)
-        fit.devices[device.device] = empty_device(slews, loads);
-    for (long s = 0; s < slews; ++s)
-        for (long l = 0; l < loads; ++l) {
-            Eigen::VectorXd solution = solve_point(sweep, tables, s, l, fit.residual(s, l));
-            for (size_t d = 0; d < sweep.devices.size(); ++d) {
-                auto& device = fit.devices[sweep.devices[d].device];
-                long at = long(d) * terms;
-                device.longer.a(s, l) = solution(at);
-                device.longer.b(s, l) = solution(at + 1);
-                device.shorter.a(s, l) = solution(at + 2);
-                device.shorter.b(s, l) = solution(at + 3);
-            }
-        }
-    double step = sensitivity_step(sweep.drawn_length);
-    for (auto& [name, device] : fit.devices)
-        device.sensitivity = central_difference(device.longer, device.shorter, step);
-    return fit;
-}
-
 json side_json(const SideFit& side)
 {
     return {{"a", table_json(side.a)}, {"b", table_json(side.b)}};
+}
+
+SideFit read_side(const json& data, size_t slews, size_t loads, const std::string& where)
+{
+    return {table_from_json(data.at("a"), slews, loads, where), table_from_json(data.at("b"), slews, loads, where)};
+}
+
 }
 
 json quantity_json(const QuantityFit& fit)
@@ -99,11 +80,6 @@ json quantity_json(const QuantityFit& fit)
     }
     return {{"nominal", table_json(fit.nominal)}, {"sensitivity", sensitivity}, {"longer", longer}, {"shorter", shorter},
             {"residual", table_json(fit.residual)}};
-}
-
-SideFit read_side(const json& data, size_t slews, size_t loads, const std::string& where)
-{
-    return {table_from_json(data.at("a"), slews, loads, where), table_from_json(data.at("b"), slews, loads, where)};
 }
 
 QuantityFit read_quantity(const json& data, const std::vector<DeviceGroup>& devices, size_t slews, size_t loads, double step,
@@ -133,6 +109,8 @@ QuantityFit read_quantity(const json& data, const std::vector<DeviceGroup>& devi
     return fit;
 }
 
+namespace {
+
 ArcFit read_arc(const json& arc, const std::vector<DeviceGroup>& devices, double step, const std::string& where)
 {
     ArcFit fit;
@@ -159,6 +137,32 @@ double sensitivity_step(double drawn_length)
 Eigen::MatrixXd central_difference(const SideFit& longer, const SideFit& shorter, double step)
 {
     return (longer.a + shorter.a) / 2 + (longer.b - shorter.b) * (step / 2);
+}
+
+QuantityFit fit_quantity(const Sweep& sweep, const std::map<std::string, Eigen::MatrixXd>& tables)
+{
+    long slews = long(sweep.slews.size()), loads = long(sweep.loads.size());
+    QuantityFit fit;
+    fit.nominal = tables.at("nominal");
+    fit.residual = Eigen::MatrixXd::Zero(slews, loads);
+    for (const auto& device : sweep.devices)
+        fit.devices[device.device] = empty_device(slews, loads);
+    for (long s = 0; s < slews; ++s)
+        for (long l = 0; l < loads; ++l) {
+            Eigen::VectorXd solution = solve_point(sweep, tables, s, l, fit.residual(s, l));
+            for (size_t d = 0; d < sweep.devices.size(); ++d) {
+                auto& device = fit.devices[sweep.devices[d].device];
+                long at = long(d) * terms;
+                device.longer.a(s, l) = solution(at);
+                device.longer.b(s, l) = solution(at + 1);
+                device.shorter.a(s, l) = solution(at + 2);
+                device.shorter.b(s, l) = solution(at + 3);
+            }
+        }
+    double step = sensitivity_step(sweep.drawn_length);
+    for (auto& [name, device] : fit.devices)
+        device.sensitivity = central_difference(device.longer, device.shorter, step);
+    return fit;
 }
 
 DeviceFit symmetric_device(const Eigen::MatrixXd& a, const Eigen::MatrixXd& b)

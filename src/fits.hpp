@@ -71,11 +71,22 @@ double sensitivity(const ArcFit& arc, bool transition, const std::string& device
 // sum over the moved devices of a dL + b dL^2 of the side each move takes, each interpolated at the point; moves in nm
 double predicted_change(const ArcFit& arc, bool transition, const std::map<std::string, double>& moves, double slew, double load);
 
+// the fit of one quantity's tables (split -> slews x loads, or any two axes of the sweep's sizes)
+QuantityFit fit_quantity(const Sweep& sweep, const std::map<std::string, Eigen::MatrixXd>& tables);
+
 // least squares at every point of every arc, over the single-device runs and the group splits together,
 // with each device's longer and shorter side fitted apart
 Fit fit_sweep(const Sweep& sweep);
 
 std::string fit_json(const Fit& fit);
+
+// one quantity's nominal, sensitivity, longer, shorter and residual tables, as the fit file holds them
+nlohmann::json quantity_json(const QuantityFit& fit);
+
+// a table off its axes, a value that is not finite, a device outside the list or without its tables, or a
+// sensitivity that is not the central difference of its sides at the step is an Error naming where
+QuantityFit read_quantity(const nlohmann::json& data, const std::vector<DeviceGroup>& devices, size_t slews, size_t loads, double step,
+                          const std::string& where);
 
 // build/fit/KIT/CORNER/CELL.json, CELL in short
 fs::path fit_file(const fs::path& build, const std::string& kit, const std::string& corner, const std::string& cell);

@@ -24,13 +24,6 @@ std::string check_title(const std::string& check)
     return "NAND direction";
 }
 
-// how many times its allowance a row is off; a relative error alone would rank a tiny simulated change first
-double excess(const CheckRow& row)
-{
-    double off = std::fabs(row.model - row.measured);
-    return row.allowed > 0 ? off / row.allowed : (off > 0 ? INFINITY : 0);
-}
-
 std::string miss_text(const ArcMiss& miss)
 {
     const CheckRow& row = miss.worst;
@@ -74,26 +67,6 @@ void read_or_record(GatedCell& gated, const fs::path& file, Read read)
     } catch (const std::exception& error) {
         gated.unread.push_back(file.string() + ": garbled (" + error.what() + ")");
     }
-}
-
-struct PendingRow {
-    std::string key, reason;
-};
-
-std::vector<PendingRow> pending_rows(const std::string& text)
-{
-    std::vector<PendingRow> rows;
-    for (const auto& line : split_lines(text)) {
-        std::string row = trim(line);
-        if (row.empty() || row[0] == '#')
-            continue;
-        size_t gap = row.find_first_of(" \t");
-        if (gap == std::string::npos)
-            rows.push_back({row, ""});
-        else
-            rows.push_back({row.substr(0, gap), trim(row.substr(gap))});
-    }
-    return rows;
 }
 
 struct GateKey {
@@ -232,6 +205,28 @@ std::string pending_key(const std::string& check, const std::string& kit, const 
                         const std::string& arc)
 {
     return "ecmis:" + check + ":" + kit + "/" + corner + "/" + cell + "/" + arc;
+}
+
+double excess(const CheckRow& row)
+{
+    double off = std::fabs(row.model - row.measured);
+    return row.allowed > 0 ? off / row.allowed : (off > 0 ? INFINITY : 0);
+}
+
+std::vector<PendingRow> pending_rows(const std::string& text)
+{
+    std::vector<PendingRow> rows;
+    for (const auto& line : split_lines(text)) {
+        std::string row = trim(line);
+        if (row.empty() || row[0] == '#')
+            continue;
+        size_t gap = row.find_first_of(" \t");
+        if (gap == std::string::npos)
+            rows.push_back({row, ""});
+        else
+            rows.push_back({row.substr(0, gap), trim(row.substr(gap))});
+    }
+    return rows;
 }
 
 const std::vector<std::string>& accuracy_checks()

@@ -29,6 +29,17 @@ struct ArcMiss {
 // each missed arc once, in arc order; of two rows equally far past their allowance the first stands
 std::vector<ArcMiss> arc_misses(const CheckResult& result);
 
+// how many times its allowance a row is off; a relative error alone would rank a tiny simulated change first
+double excess(const CheckRow& row);
+
+// a pending row's key and the reason written after it
+struct PendingRow {
+    std::string key, reason;
+};
+
+// the rows of a pending list, without blank and comment lines
+std::vector<PendingRow> pending_rows(const std::string& text);
+
 // unseen, differences, direction
 const std::vector<std::string>& gate_checks();
 

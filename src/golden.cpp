@@ -18,10 +18,9 @@ GoldenLengths golden_lengths(const std::string& corner, double drawn_length)
     return match[2] == "l" ? GoldenLengths{longer, shorter} : GoldenLengths{shorter, longer};
 }
 
-std::string golden_netlist(const Kit& kit, const Subcircuit& cell, const std::map<std::string, int>& groups, const std::string& corner,
-                           bool c21)
+std::string golden_netlist_at(const Kit& kit, const Subcircuit& cell, const std::map<std::string, int>& groups,
+                              const GoldenLengths& lengths, const std::string& title, bool c21)
 {
-    GoldenLengths lengths = golden_lengths(corner, kit.drawn_length);
     bool nominal = lengths.group1 == kit.drawn_length && lengths.group2 == kit.drawn_length;
     Subcircuit written = cell;
     if (c21)
@@ -54,7 +53,15 @@ std::string golden_netlist(const Kit& kit, const Subcircuit& cell, const std::ma
     if (groups.size() != cell.transistors.size())
         throw Error(cell.name + ": the groups file holds " + std::to_string(groups.size()) + " devices and the netlist " +
                     std::to_string(cell.transistors.size()));
-    return write_subcircuit(written, written.name + " at " + corner + ", golden netlist written by ecmis golden");
+    return write_subcircuit(written, title);
+}
+
+std::string golden_netlist(const Kit& kit, const Subcircuit& cell, const std::map<std::string, int>& groups, const std::string& corner,
+                           bool c21)
+{
+    std::string name = cell.name + (c21 ? "_c21" : "");
+    return golden_netlist_at(kit, cell, groups, golden_lengths(corner, kit.drawn_length),
+                             name + " at " + corner + ", golden netlist written by ecmis golden", c21);
 }
 
 }

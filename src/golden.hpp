@@ -17,6 +17,10 @@ struct GoldenLengths {
 
 GoldenLengths golden_lengths(const std::string& corner, double drawn_length);
 
+// the golden netlist at any group lengths, the corner-named splits and playback's held-out splits alike
+std::string golden_netlist_at(const Kit& kit, const Subcircuit& cell, const std::map<std::string, int>& groups,
+                              const GoldenLengths& lengths, const std::string& title, bool c21);
+
 std::string golden_netlist(const Kit& kit, const Subcircuit& cell, const std::map<std::string, int>& groups, const std::string& corner,
                            bool c21);
 

@@ -4,7 +4,10 @@
 #include "differences.hpp"
 #include "fits.hpp"
 #include "gate.hpp"
+#include "pair_gate.hpp"
 #include "sweeps.hpp"
+#include "pairs.hpp"
+#include "playback.hpp"
 #include "unseen.hpp"
 #include "groups.hpp"
 #include "jobs.hpp"
@@ -26,11 +29,16 @@ const char* usage = R"(usage: ecmis COMMAND ARGS
   liberty KIT CORNER --cells a,b   the corner's nominal and split libraries
   rates KIT CELL CORNER            the session's rates: model load, reset, transients
   sweep KIT CELL CORNER            each device alone and the group splits on the sensitivity grid
+  pairs KIT CELL CORNER            two inputs switching together over skew and load, nominal and splits
+  skew KIT CELL CORNER             the candidate skew model: the fit of the pair sweep
   fit KIT CELL CORNER              per-transistor sensitivities from the sweep
   unseen KIT CELL CORNER           the fit against direct runs at splits it never saw
   differences KIT CELL CORNER      the fit's sensitivities against central differences
+  playback KIT CELL CORNER         the candidate skew model against ngspice on golden split netlists
+  pair-differences KIT CELL CORNER the skew model's sensitivities against central differences
   direction KIT CELL CORNER        the NAND direction check of the fit, with the DC sign run
   gate KIT CORNER --cells a,b      the own checks against signoff/pending, and the published sensitivities
+  pair-gate KIT CORNER --cells a,b the pair checks against signoff/pending, and the published skew model
   costs KIT CORNER --cells a,b     build/costs/KIT/CORNER.csv: the coloring cost rules against the fits
   report --kits a,b --corners c    reports/KIT_CORNER.txt from the build and signoff's report
 )";
@@ -52,11 +60,16 @@ int main(int argc, char** argv)
         {"liberty", ecmis::command_liberty},
         {"rates", ecmis::command_rates},
         {"sweep", ecmis::command_sweep},
+        {"pairs", ecmis::command_pairs},
+        {"skew", ecmis::command_skew},
         {"fit", ecmis::command_fit},
         {"unseen", ecmis::command_unseen},
         {"differences", ecmis::command_differences},
+        {"playback", ecmis::command_playback},
+        {"pair-differences", ecmis::command_pair_differences},
         {"direction", ecmis::command_direction},
         {"gate", ecmis::command_gate},
+        {"pair-gate", ecmis::command_pair_gate},
         {"costs", ecmis::command_costs},
         {"report", ecmis::command_report},
         {"kit", [](const std::vector<std::string>& args) {

@@ -2,6 +2,7 @@
 #include "costs.hpp"
 #include "checks.hpp"
 #include "gate.hpp"
+#include "skew_model.hpp"
 #include "splits.hpp"
 
 #include <nlohmann/json.hpp>
@@ -536,6 +537,166 @@ std::string files_read(const std::vector<FittedCell>& fitted)
     return text;
 }
 
+
+struct PairCell {
+    std::string cell;                                  // in short, from the model file's name
+    fs::path model_file;
+    SkewModel model;
+    std::map<std::string, CheckResult> results;        // by check
+    std::vector<fs::path> files;
+};
+
+const std::vector<std::string> pair_classes = {"series rise", "series fall", "parallel rise", "parallel fall"};
+
+const std::map<std::string, std::vector<std::string>>& pair_check_kinds()
+{
+    static const std::map<std::string, std::vector<std::string>> kinds = {{"playback", {"value", "change"}},
+                                                                          {"pair_differences", {"sensitivity"}}};
+    return kinds;
+}
+
+std::string pair_class(const Pair& pair)
+{
+    return std::string(pair.series() ? "series " : "parallel ") + (pair.output_rise ? "rise" : "fall");
+}
+
+// one candidate skew model per pair cell under build/pairs/KIT/CORNER, sorted
+std::vector<fs::path> pair_model_files(const fs::path& folder)
+{
+    const std::string suffix = ".model.json";
+    std::vector<fs::path> files;
+    if (fs::is_directory(folder))
+        for (const auto& entry : fs::directory_iterator(folder)) {
+            std::string name = entry.path().filename().string();
+            if (entry.is_regular_file() && name.size() > suffix.size() && name.substr(name.size() - suffix.size()) == suffix)
+                files.push_back(entry.path());
+        }
+    std::sort(files.begin(), files.end());
+    return files;
+}
+
+CheckResult read_pair_check(const fs::path& file, const std::string& check, const PairCell& cell, const std::string& kit,
+                            const std::string& base)
+{
+    CheckResult result = read_check(file, check);
+    if (result.kit != kit || short_cell(result.cell) != cell.cell || result.corner != base)
+        throw Error(file.string() + ": holds " + result.kit + " " + result.cell + " at " + result.corner + ", not " + kit + " " + cell.cell
+                    + " at " + base);
+    const auto& kinds = pair_check_kinds().at(check);
+    for (const auto& row : result.rows) {
+        try {
+            cell.model.table(row.arc);
+        } catch (const Error& error) {
+            throw Error(file.string() + ": " + error.what());
+        }
+        if (std::find(delay_classes.begin(), delay_classes.end(), row.table) == delay_classes.end())
+            throw Error(file.string() + ": a row of " + row.arc + " has the table '" + row.table + "'");
+        if (std::find(kinds.begin(), kinds.end(), row.kind) == kinds.end())
+            throw Error(file.string() + ": a row of " + row.arc + " has the kind '" + row.kind + "'");
+    }
+    return result;
+}
+
+// a cell with a candidate model must have both pair checks beside it
+std::vector<PairCell> read_pair_cells(const fs::path& build, const std::string& kit, const std::string& base)
+{
+    std::vector<PairCell> cells;
+    for (const auto& file : pair_model_files(build / "pairs" / kit / base)) {
+        std::string name = file.filename().string();
+        PairCell cell{name.substr(0, name.size() - std::string(".model.json").size()), file, read_skew_model(file), {}, {}};
+        const SkewModel& model = cell.model;
+        if (model.kit != kit || short_cell(model.cell) != cell.cell || model.corner != base)
+            throw Error(file.string() + ": holds the skew model of " + model.kit + " " + model.cell + " at " + model.corner + ", not "
+                        + kit + " " + cell.cell + " at " + base);
+        for (const auto& [check, kinds] : pair_check_kinds()) {
+            fs::path checked = check_file(build, kit, base, cell.cell, check);
+            cell.results[check] = read_pair_check(checked, check, cell, kit, base);
+            cell.files.push_back(checked);
+        }
+        cells.push_back(cell);
+    }
+    return cells;
+}
+
+std::string pair_histogram(const std::vector<PairCell>& cells, const std::string& check, const std::string& kind, const std::string& title)
+{
+    std::vector<std::pair<std::string, double>> errors;
+    for (const auto& cell : cells)
+        for (const auto& row : cell.results.at(check).rows)
+            if (row.kind == kind)
+                errors.push_back({pair_class(cell.model.table(row.arc).pair), error_pct(row)});
+    std::string text = title + ", |model - measured| / |measured| by pair class (kind " + kind + ", each bin holds its upper edge)\n";
+    if (errors.empty())
+        return text + "  no rows of this kind\n";
+
+    auto rows = histogram_rows(pair_classes, histogram_counts(errors, pair_classes));
+    std::vector<std::string> counted = {"rows"}, middle = {"median %"}, worst = {"worst %"};
+    for (size_t k = 0; k <= pair_classes.size(); ++k) {
+        std::vector<double> values;
+        for (const auto& [name, error] : errors)
+            if (k == pair_classes.size() || name == pair_classes[k])
+                values.push_back(error);
+        counted.push_back(std::to_string(values.size()));
+        middle.push_back(values.empty() ? "-" : fixed(median(values), 2));
+        worst.push_back(values.empty() ? "-" : fixed(*std::max_element(values.begin(), values.end()), 2));
+    }
+    rows.insert(rows.end(), {counted, middle, worst});
+    return text + columns(rows, "lrrrrrl");
+}
+
+std::string axis_ends_table(const std::vector<PairCell>& cells)
+{
+    std::vector<std::vector<std::string>> rows = {{"cell", "pair", "end", "load fF", "skew ps", "causing", "doublings", "pair delay",
+                                                   "single delay", "pair slew", "single slew", "converged"}};
+    std::vector<std::string> left_out;
+    for (const auto& cell : cells) {
+        for (const auto& table : cell.model.tables)
+            for (const auto& end : table.ends)
+                rows.push_back({cell.cell, table.name(), end.positive ? "positive" : "negative", fixed(end.load, 3), fixed(end.skew, 1),
+                                end.causing, std::to_string(end.doublings), fixed(end.pair_delay, 2), fixed(end.single_delay, 2),
+                                fixed(end.pair_transition, 2), fixed(end.single_transition, 2), end.converged ? "yes" : "no"});
+        for (const auto& out : cell.model.left_out)
+            left_out.push_back(cell.cell + " " + out.pair + ": " + out.reason);
+    }
+    std::string text = "Skew axis ends against the causing input's single-input arc (delays and slews in ps)\n" + columns(rows, "lllrrlrrrrrl");
+    if (left_out.empty())
+        return text + "  left out by the sweep: none\n";
+    text += "  left out by the sweep:\n";
+    for (const auto& line : left_out)
+        text += "    " + line + "\n";
+    return text;
+}
+
+std::string pair_misses(const std::vector<PairCell>& cells)
+{
+    std::vector<std::vector<std::string>> rows = {
+        {"cell", "check", "pair", "class", "table", "kind", "item", "skew ps", "load fF", "measured", "model", "allowed"}};
+    for (const auto& cell : cells)
+        for (const auto& [check, result] : cell.results)
+            for (const auto& row : result.rows)
+                if (!row.pass)
+                    rows.push_back({cell.cell, check, row.arc, pair_class(cell.model.table(row.arc).pair), row.table, row.kind, row.item,
+                                    fixed(row.slew, 2), fixed(row.load, 3), fixed(row.measured, 4), fixed(row.model, 4), fixed(row.allowed, 4)});
+    if (rows.size() == 1)
+        return "Pair misses: none\n";
+    return "Pair misses, " + std::to_string(rows.size() - 1) + " rows (playback in ps, pair finite differences in ps/nm)\n"
+           + columns(rows, "lllllllrrrrr");
+}
+
+std::string pair_files_read(const std::vector<PairCell>& cells)
+{
+    std::string text = "  files read:\n";
+    for (const auto& cell : cells) {
+        text += "    " + cell.model_file.string() + " (" + std::to_string(cell.model.tables.size()) + " pair tables, "
+                + std::to_string(cell.model.left_out.size()) + " left out by the sweep)\n";
+        for (const auto& file : cell.files) {
+            const CheckResult& result = cell.results.at(file.stem().string());
+            text += "    " + file.string() + " (" + result.generator + ", " + std::to_string(result.rows.size()) + " rows)\n";
+        }
+    }
+    return text;
+}
+
 }
 
 std::string run_id(const std::string& kit, const ReportSetup& setup)
@@ -736,6 +897,22 @@ std::string own_checks_section(const std::string& kit, const std::string& base, 
     return text + misses_table(fitted);
 }
 
+std::string pair_checks_section(const std::string& kit, const std::string& base, const fs::path& build)
+{
+    fs::path folder = build / "pairs" / kit / base;
+    std::string text = "Pairs, playback of the skew model and the pair finite differences, " + kit + " " + base + "\n";
+    auto cells = read_pair_cells(build, kit, base);
+    if (cells.empty())
+        return text + "  No pairs were run for " + kit + " at " + base + " (no candidate skew model under " + folder.string() + ").\n";
+    text += pair_files_read(cells) + "\n";
+    text += pair_histogram(cells, "playback", "value", "Playback, the skew model's value against direct ngspice") + "\n";
+    text += pair_histogram(cells, "playback", "change", "Playback, predicted change against the simulated change") + "\n";
+    text += pair_histogram(cells, "pair_differences", "sensitivity", "Pair finite differences, fitted sensitivity against the central difference")
+            + "\n";
+    text += axis_ends_table(cells) + "\n";
+    return text + pair_misses(cells);
+}
+
 std::string corner_report(const std::string& kit, const std::string& base, const ReportSetup& setup)
 {
     std::string text = "Ecmis report, " + kit + " " + base + "\n";
@@ -763,6 +940,7 @@ std::string corner_report(const std::string& kit, const std::string& base, const
         }
     }
     text += own_checks_section(kit, base, setup.build) + "\n";
+    text += pair_checks_section(kit, base, setup.build) + "\n";
     bool fitted = !fitted_cell_folders(setup.build / "checks" / kit / base).empty();
     text += costs_section(kit, base, setup.build, fitted);
     if (!verdict.empty())
@@ -801,7 +979,8 @@ int command_report(const std::vector<std::string>& args)
             std::string text = corner_report(kit, corner, setup);
             fs::path file = out / (kit + "_" + corner + ".txt");
             write_text(file, text);
-            std::cout << file.string() << "\n" << run_line(kit, setup) << own_checks_section(kit, corner, setup.build) << "\n";
+            std::cout << file.string() << "\n" << run_line(kit, setup) << own_checks_section(kit, corner, setup.build) << "\n"
+                      << pair_checks_section(kit, corner, setup.build) << "\n";
         }
     return 0;
 }

@@ -86,6 +86,10 @@ std::string run_id(const std::string& kit, const ReportSetup& setup);
 // garbled check file is an Error
 std::string own_checks_section(const std::string& kit, const std::string& base, const fs::path& build);
 
+// playback and the pair finite differences of every cell with a candidate skew model under
+// build/pairs/KIT/BASE, by pair class, with the skew axis ends; a model without its check files is an Error
+std::string pair_checks_section(const std::string& kit, const std::string& base, const fs::path& build);
+
 std::string corner_report(const std::string& kit, const std::string& base, const ReportSetup& setup);
 
 // ecmis report --kits sky130,sg13g2 --corners tt_025C [--build DIR] [--out DIR]

@@ -13,15 +13,6 @@ using json = nlohmann::json;
 namespace {
 
 constexpr double ps = 1e12, ff = 1e15;
-// 2.5 times the library runs' steps a window, within the edge window below: a change of a few tenths of a ps
-// must not drown in the step noise of a slow edge (SG13G2 nand2_2 at 504 fF moved 2.4 ps between 165 ps and 17 ps steps)
-constexpr double sweep_steps = 500;
-// the characterisation's window suits the weakest cell at the largest load; a sweep point ends three
-// nominal edges after its ramp, so that the step follows the edge (SG13G2 nand2_2 at 504 fF and 2134 ps:
-// a 34 ns window gave 0.26 ps of step noise on a transition change that is 0.01 ps)
-constexpr double edge_tails = 3;
-constexpr double edge_margin = 50e-12;
-
 // grid interval holding a value, the last interval for the last value
 size_t interval_of(const std::vector<double>& axis, double value, const std::string& name)
 {
@@ -71,14 +62,14 @@ std::vector<Point> sweep_points(const SweepContext& context, const std::vector<S
     return built;
 }
 
-Block split_block(const SweepContext& context, const SweepSplit& split, const std::vector<Point>& points)
+Block split_block(const CellJob& job, const SweepSplit& split, const std::vector<Point>& points)
 {
     Block block{split.name, {}, {}};
-    for (const auto& device : context.job.devices)
+    for (const auto& device : job.devices)
         block.parameters["dl_" + device.device] = 0;
     for (const auto& [device, move] : split.moves) {
         if (!block.parameters.count("dl_" + device))
-            throw Error(context.job.cell.name + ": split " + split.name + " moves " + device + ", which the cell does not hold");
+            throw Error(job.cell.name + ": split " + split.name + " moves " + device + ", which the cell does not hold");
         block.parameters["dl_" + device] = move * 1e-9;
     }
     block.points = points;
@@ -247,21 +238,21 @@ std::vector<SweepSplit> sweep_splits(const std::vector<DeviceGroup>& devices, do
     return splits;
 }
 
-std::map<std::string, std::map<std::string, PointResult>> run_sweep(const SweepContext& context, const std::vector<SweepSplit>& splits,
-                                                                    const std::vector<SweepPoint>& points, SessionCounts& counts)
+std::map<std::string, std::map<std::string, PointResult>> run_split_blocks(const CellJob& job, const SessionSetup& setup,
+                                                                           const std::vector<SweepSplit>& splits,
+                                                                           const std::vector<Point>& points, SessionCounts& counts)
 {
     std::vector<Block> blocks;
     std::vector<std::string> owners;
-    auto built = sweep_points(context, points);
     for (const auto& split : splits) {
-        blocks.push_back(split_block(context, split, built));
+        blocks.push_back(split_block(job, split, points));
         owners.push_back(split.block);
     }
     std::map<std::string, std::map<std::string, PointResult>> found;
     std::vector<std::string> failures;
-    for (const auto& session : sessions_of(blocks, owners, size_t(context.job.kit.session_transients))) {
-        auto results = run_blocks(context.setup, session, counts);
-        retry_windows(context.setup, session, results, counts);
+    for (const auto& session : sessions_of(blocks, owners, size_t(job.kit.session_transients))) {
+        auto results = run_blocks(setup, session, counts);
+        retry_windows(setup, session, results, counts);
         for (size_t k = 0; k < session.size(); ++k) {
             if (!results[k].ok)
                 failures.push_back("split " + session[k].split + ": " + results[k].reason);
@@ -272,9 +263,15 @@ std::map<std::string, std::map<std::string, PointResult>> run_sweep(const SweepC
         }
     }
     if (!failures.empty())
-        throw Error(context.job.cell.name + " at " + context.job.corner.name + ": " + std::to_string(failures.size()) +
+        throw Error(job.cell.name + " at " + job.corner.name + ": " + std::to_string(failures.size()) +
                     " sweep runs gave no value, the first " + failures.front());
     return found;
+}
+
+std::map<std::string, std::map<std::string, PointResult>> run_sweep(const SweepContext& context, const std::vector<SweepSplit>& splits,
+                                                                    const std::vector<SweepPoint>& points, SessionCounts& counts)
+{
+    return run_split_blocks(context.job, context.setup, splits, sweep_points(context, points), counts);
 }
 
 double point_ps(const PointResult& point, bool transition, double derate)

@@ -11,6 +11,15 @@
 
 namespace ecmis {
 
+// 2.5 times the library runs' steps a window, within the edge window below: a change of a few tenths of a ps
+// must not drown in the step noise of a slow edge (SG13G2 nand2_2 at 504 fF moved 2.4 ps between 165 ps and 17 ps steps)
+constexpr double sweep_steps = 500;
+// the characterisation's window suits the weakest cell at the largest load; a sweep point ends three
+// nominal edges after its ramp, so that the step follows the edge (SG13G2 nand2_2 at 504 fF and 2134 ps:
+// a 34 ns window gave 0.26 ps of step noise on a transition change that is 0.01 ps)
+constexpr double edge_tails = 3;
+constexpr double edge_margin = 50e-12;
+
 // one length vector of a sweep; moves in nm, devices not named stay at their drawn length
 struct SweepSplit {
     std::string name;                          // nominal, g1l_12, X3_-6 (device X3 at -6%)
@@ -100,6 +109,11 @@ std::vector<SweepSplit> sweep_splits(const std::vector<DeviceGroup>& devices, do
 // value after the window retries is an Error that names it
 std::map<std::string, std::map<std::string, PointResult>> run_sweep(const SweepContext& context, const std::vector<SweepSplit>& splits,
                                                                     const std::vector<SweepPoint>& points, SessionCounts& counts);
+
+// run_sweep on points already built, for sweeps that are not tied to the nominal characterisation
+std::map<std::string, std::map<std::string, PointResult>> run_split_blocks(const CellJob& job, const SessionSetup& setup,
+                                                                           const std::vector<SweepSplit>& splits,
+                                                                           const std::vector<Point>& points, SessionCounts& counts);
 
 // a point's delay or transition in ps, the transition divided by the library's slew derate
 double point_ps(const PointResult& point, bool transition, double derate);

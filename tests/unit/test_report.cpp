@@ -1,6 +1,9 @@
+#include "checks.hpp"
 #include "report.hpp"
+#include "skew_model.hpp"
 
 #include "helpers.hpp"
+#include "skew_tables.hpp"
 
 #include <gtest/gtest.h>
 
@@ -310,4 +313,153 @@ TEST(Report, GarbledOrMissingCheckFileFails)
     write_text(file, replace_all(read_text(file), "\"kit\": \"sky130\"", "\"kit\": \"nokit\""));
     message = error_of([&] { own_checks_section("sky130", "tt_025C", setup.build); });
     EXPECT_NE(message.find("nokit"), std::string::npos) << message;
+}
+
+namespace {
+
+QuantityFit flat_quantity(double nominal)
+{
+    QuantityFit made;
+    made.nominal = Eigen::MatrixXd::Constant(2, 2, nominal);
+    made.residual = Eigen::MatrixXd::Zero(2, 2);
+    made.devices["X1"] = symmetric_device(Eigen::MatrixXd::Constant(2, 2, 0.3), Eigen::MatrixXd::Constant(2, 2, 0.01));
+    return made;
+}
+
+SkewTable pair_table(const Pair& pair)
+{
+    ArcFit fit{pair.causing_positive, pair.output, pair.output_rise, "", {-90, 90}, {1, 4}, flat_quantity(60), flat_quantity(30)};
+    return ecmis::testing::on_fit_axes(pair, fit, {{false, 4, -180, pair.causing_negative, 1, 61.5, 61, 31, 30.5, true}, {true, 4, 360, pair.causing_positive, 2, 58, 57.75, 29, 29.5, true}});
+}
+
+// test_cell_a's parallel fall (either input pulls Y down, the earlier causes it) and series rise (the later causes it)
+SkewModel pair_model()
+{
+    SkewModel model{"sky130", "test_cell_a", "tt_025C", 150, 40, {{"X1", 'p', "A", 1}}, {}, {}};
+    model.tables.push_back(pair_table({"A", "B", true, "Y", false, {}, "B", "A"}));
+    model.tables.push_back(pair_table({"A", "B", false, "Y", true, {}, "A", "B"}));
+    model.left_out.push_back({"A,B-Z/fall", "the negative end at 4 fF stayed 2.6 ps from A's arc after 6 doublings"});
+    return model;
+}
+
+CheckRow pair_row(const std::string& pair, const std::string& kind, double measured, double model, bool pass)
+{
+    CheckRow made;
+    made.arc = pair;
+    made.table = pair.find("/rise") != std::string::npos ? "cell_rise" : "cell_fall";
+    made.kind = kind;
+    made.item = "g1s_08";
+    made.slew = 45;
+    made.load = 2.5;
+    made.measured = measured;
+    made.model = model;
+    made.allowed = 5;
+    made.pass = pass;
+    return made;
+}
+
+// playback values: parallel fall 1%, 3% and 7%, series rise 30%; one change row and two sensitivities
+void write_pairs(const fs::path& build)
+{
+    write_text(candidate_model_file(build, "sky130", "tt_025C", "test_cell_a"), skew_model_json(pair_model()));
+    CheckResult playback{"playback", "sky130", "test_cell_a", "tt_025C", "made-up playback rows", {}, {}};
+    playback.rows = {pair_row("A,B-Y/fall", "value", 100, 101, true), pair_row("A,B-Y/fall", "value", 100, 103, true),
+                     pair_row("A,B-Y/fall", "value", 100, 107, false), pair_row("A,B-Y/rise", "value", 50, 65, false),
+                     pair_row("A,B-Y/rise", "change", 5, 5.2, true)};
+    write_check(playback, check_file(build, "sky130", "tt_025C", "test_cell_a", "playback"));
+    CheckResult differences{"pair_differences", "sky130", "test_cell_a", "tt_025C", "made-up sensitivity rows", {}, {}};
+    differences.rows = {pair_row("A,B-Y/fall", "sensitivity", 0.5, 0.505, true), pair_row("A,B-Y/rise", "sensitivity", 0.5, 0.495, true)};
+    write_check(differences, check_file(build, "sky130", "tt_025C", "test_cell_a", "pair_differences"));
+}
+
+std::string line_from(const std::string& text, size_t from, const std::string& start)
+{
+    size_t at = text.find("\n  " + start, from);
+    return at == std::string::npos ? std::string() : text.substr(at + 1, text.find('\n', at + 1) - at - 1);
+}
+
+}
+
+TEST(Report, PairSectionCountedByHand)
+{
+    fs::path build = flow_copy("pairs");
+    write_pairs(build);
+    std::string text = pair_checks_section("sky130", "tt_025C", build);
+    EXPECT_NE(text.find("test_cell_a/playback.json (made-up playback rows, 5 rows)"), std::string::npos) << text;
+
+    size_t value = text.find("Playback, the skew model's value against direct ngspice");
+    ASSERT_NE(value, std::string::npos) << text;
+    auto words = [&](size_t from, const std::string& start) { return split_words(line_from(text, from, start)); };
+    std::string bar(40, '#');
+    EXPECT_EQ(words(value, "0-2 "), (std::vector<std::string>{"0-2", "0", "0", "0", "1", "1", bar}));
+    EXPECT_EQ(words(value, "2-5 "), (std::vector<std::string>{"2-5", "0", "0", "0", "1", "1", bar}));
+    EXPECT_EQ(words(value, "5-10 "), (std::vector<std::string>{"5-10", "0", "0", "0", "1", "1", bar}));
+    EXPECT_EQ(words(value, "10-25 "), (std::vector<std::string>{"10-25", "0", "0", "0", "0", "0"}));
+    EXPECT_EQ(words(value, "25-50 "), (std::vector<std::string>{"25-50", "1", "0", "0", "0", "1", bar}));
+    EXPECT_EQ(words(value, "rows "), (std::vector<std::string>{"rows", "1", "0", "0", "3", "4"}));
+    EXPECT_EQ(words(value, "median %"), (std::vector<std::string>{"median", "%", "30.00", "-", "-", "3.00", "5.00"}));
+    EXPECT_EQ(words(value, "worst %"), (std::vector<std::string>{"worst", "%", "30.00", "-", "-", "7.00", "30.00"}));
+
+    size_t change = text.find("Playback, predicted change");
+    ASSERT_NE(change, std::string::npos) << text;
+    EXPECT_EQ(words(change, "rows "), (std::vector<std::string>{"rows", "1", "0", "0", "0", "1"}));
+    size_t differences = text.find("Pair finite differences");
+    ASSERT_NE(differences, std::string::npos) << text;
+    EXPECT_EQ(words(differences, "0-2 "), (std::vector<std::string>{"0-2", "1", "0", "0", "1", "2", bar}));
+
+    size_t ends = text.find("Skew axis ends");
+    ASSERT_NE(ends, std::string::npos) << text;
+    EXPECT_EQ(words(ends, "test_cell_a  A,B-Y/rise  positive"),
+              (std::vector<std::string>{"test_cell_a", "A,B-Y/rise", "positive", "4.000", "360.0", "B", "2", "58.00", "57.75", "29.00", "29.50", "yes"}));
+    EXPECT_NE(text.find("test_cell_a A,B-Z/fall: the negative end at 4 fF stayed 2.6 ps"), std::string::npos) << text;
+
+    // every miss by name, with its pair class
+    EXPECT_NE(text.find("Pair misses, 2 rows"), std::string::npos) << text;
+    EXPECT_EQ(words(text.find("Pair misses"), "test_cell_a  playback  A,B-Y/rise"),
+              (std::vector<std::string>{"test_cell_a", "playback", "A,B-Y/rise", "series", "rise", "cell_rise", "value", "g1s_08", "45.00",
+                                        "2.500", "50.0000", "65.0000", "5.0000"}));
+    EXPECT_NE(line_from(text, text.find("Pair misses"), "test_cell_a  playback  A,B-Y/fall").find("parallel fall"), std::string::npos) << text;
+
+    ReportSetup setup;
+    setup.build = build;
+    text = corner_report("sky130", "tt_025C", setup);
+    size_t own = text.find("Own checks of the fitted cells"), pairs = text.find("Pairs, playback of the skew model");
+    ASSERT_NE(pairs, std::string::npos) << text;
+    EXPECT_LT(own, pairs);
+    EXPECT_NE(text.find("configuration "), std::string::npos) << text;
+}
+
+TEST(Report, NoPairsSaysSo)
+{
+    std::string text = pair_checks_section("sky130", "tt_025C", cases() / "flow");
+    EXPECT_NE(text.find("No pairs were run for sky130 at tt_025C"), std::string::npos) << text;
+}
+
+TEST(Report, MissingOrStrangePairCheckFails)
+{
+    fs::path build = flow_copy("pairs_missing");
+    write_pairs(build);
+    fs::path playback = check_file(build, "sky130", "tt_025C", "test_cell_a", "playback");
+    fs::remove(playback);
+    auto message = error_of([&] { pair_checks_section("sky130", "tt_025C", build); });
+    EXPECT_NE(message.find("playback.json: no playback check was written"), std::string::npos) << message;
+    ReportSetup setup;
+    setup.build = build;
+    EXPECT_NE(error_of([&] { corner_report("sky130", "tt_025C", setup); }).find("playback.json"), std::string::npos);
+
+    write_pairs(build);
+    write_text(playback, replace_all(read_text(playback), "A,B-Y/rise", "A,B-Y/rise@C=1"));
+    message = error_of([&] { pair_checks_section("sky130", "tt_025C", build); });
+    EXPECT_NE(message.find("has no pair table A,B-Y/rise@C=1"), std::string::npos) << message;
+
+    write_pairs(build);
+    fs::path differences = check_file(build, "sky130", "tt_025C", "test_cell_a", "pair_differences");
+    write_text(differences, read_text(differences).substr(0, 200));
+    message = error_of([&] { pair_checks_section("sky130", "tt_025C", build); });
+    EXPECT_NE(message.find("pair_differences.json: garbled"), std::string::npos) << message;
+
+    write_pairs(build);
+    write_text(candidate_model_file(build, "sky130", "tt_025C", "test_cell_a"), "{\"tables\": [");
+    message = error_of([&] { pair_checks_section("sky130", "tt_025C", build); });
+    EXPECT_NE(message.find("test_cell_a.model.json"), std::string::npos) << message;
 }
