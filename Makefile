@@ -7,6 +7,8 @@ SESSIONS ?= 3
 # sessions of a fitted cell's characterisation, sweep and checks, which make up the longest chain
 FITTED_SESSIONS ?= 6
 MAKEFLAGS += -j$(JOBS) --output-sync=target
+# ccache rewrites paths under the tree relative to the build folder, so a copy of the tree hits the same entries
+export CCACHE_BASEDIR := $(CURDIR)
 
 KITS := sky130 sg13g2
 BASE_CORNERS := tt_025C tt_125C

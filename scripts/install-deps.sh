@@ -2,7 +2,7 @@
 # installs the Debian packages that the build and the tests use, where missing
 set -euo pipefail
 
-packages=(cmake g++ make git libeigen3-dev libtomlplusplus-dev nlohmann-json3-dev libssl-dev libgtest-dev coreutils)
+packages=(cmake g++ make git ccache libeigen3-dev libtomlplusplus-dev nlohmann-json3-dev libssl-dev libgtest-dev coreutils)
 missing=()
 for package in "${packages[@]}"; do
     dpkg-query -W -f='${Status}' "$package" 2>/dev/null | grep -q "install ok installed" || missing+=("$package")

@@ -244,10 +244,24 @@ struct Placed {
     const SkewTable* table = nullptr;
     double skew = 0, load = 0;
     std::string id;
+    bool devices = false;          // the single-device splits run here too
 };
 
-// one session of each split, each with the golden netlist of its lengths in place of the session netlist
-std::vector<SessionRun> golden_runs(const PairRun& run, const std::vector<Point>& points)
+// the golden netlist of a split; a device that moves alone is written as the only device of group 1
+std::string split_netlist(const PairRun& run, const PlaybackSplit& split, const std::string& title)
+{
+    const auto& job = run.job;
+    double drawn = job.kit.drawn_length;
+    std::map<std::string, int> groups;
+    for (const auto& device : job.devices)
+        groups[device.device] = split.device.empty() ? device.group : (device.device == split.device ? 1 : 2);
+    GoldenLengths lengths = split.name == "nominal" ? GoldenLengths{drawn, drawn} : playback_lengths(split, drawn);
+    return golden_netlist_at(job.kit, run.cell, groups, lengths, title, false);
+}
+
+// one session of each split, each with the golden netlist of its lengths in place of the session netlist; the
+// single devices run the points marked for them
+std::vector<SessionRun> golden_runs(const PairRun& run, const std::vector<Point>& points, const std::vector<bool>& devices)
 {
     const auto& job = run.job;
     SessionSetup base = cell_session(job);
@@ -256,20 +270,20 @@ std::vector<SessionRun> golden_runs(const PairRun& run, const std::vector<Point>
         throw Error(job.cell.name + ": the session deck does not hold the session netlist");
     base.readbacks.clear();
     base.parallel = 1;
-    std::map<std::string, int> groups;
-    for (const auto& device : job.devices)
-        groups[device.device] = device.group;
 
-    double drawn = job.kit.drawn_length;
-    std::vector<std::pair<std::string, GoldenLengths>> lengths = {{"nominal", {drawn, drawn}}};
-    for (const auto& split : playback_splits())
-        lengths.push_back({split.name, playback_lengths(split, drawn)});
+    std::vector<PlaybackSplit> splits = {{"nominal", 0, 0, false, ""}};
+    for (const auto& list : {playback_splits(), playback_device_splits(run.model.devices)})
+        splits.insert(splits.end(), list.begin(), list.end());
+    std::vector<Point> marked;
+    for (size_t k = 0; k < points.size(); ++k)
+        if (devices[k])
+            marked.push_back(points[k]);
     std::vector<SessionRun> runs;
-    for (const auto& [name, at] : lengths) {
-        SessionRun session{base, {{name, {}, points}}};
-        std::string title = job.cell.name + " at " + job.corner.name + " split " + name + ", golden netlist written by ecmis playback";
-        session.setup.shared = replace_all(base.shared, session_text, golden_netlist_at(job.kit, run.cell, groups, at, title, false));
-        session.setup.run_folder = base.run_folder / "playback" / name;
+    for (const auto& split : splits) {
+        SessionRun session{base, {{split.name, {}, split.device.empty() ? points : marked}}};
+        std::string title = job.cell.name + " at " + job.corner.name + " split " + split.name + ", golden netlist written by ecmis playback";
+        session.setup.shared = replace_all(base.shared, session_text, split_netlist(run, split, title));
+        session.setup.run_folder = base.run_folder / "playback" / split.name;
         // a split's points must fit in one session
         packed(session.blocks, job.kit.session_transients, job.cell.name);
         runs.push_back(session);
@@ -329,10 +343,19 @@ std::vector<PlaybackSplit> playback_splits()
         for (bool longer : {true, false}) {
             double half = offset / 2.0;
             std::string name = std::string(longer ? "g1l_" : "g1s_") + (offset < 10 ? "0" : "") + std::to_string(offset);
-            splits.push_back({name, longer ? half : -half, longer ? -half : half, false});
+            splits.push_back({name, longer ? half : -half, longer ? -half : half, false, ""});
         }
-    for (const auto& [first, second] : std::vector<std::pair<double, double>>{{3, -3}, {-5, 5}})
-        splits.push_back({"held_" + signed_percent(first) + "_" + signed_percent(second), first, second, true});
+    for (const auto& [first, second] : std::vector<std::pair<double, double>>{{3, -3}, {-5, 5}, {5, 1}, {-3, 5}})
+        splits.push_back({"held_" + signed_percent(first) + "_" + signed_percent(second), first, second, true, ""});
+    return splits;
+}
+
+std::vector<PlaybackSplit> playback_device_splits(const std::vector<DeviceGroup>& devices)
+{
+    std::vector<PlaybackSplit> splits;
+    for (const auto& device : devices)
+        for (double percent : {4.0, -4.0})
+            splits.push_back({device.device + "_" + signed_percent(percent), percent, 0, true, device.device});
     return splits;
 }
 
@@ -344,6 +367,12 @@ GoldenLengths playback_lengths(const PlaybackSplit& split, double drawn_length)
 std::map<std::string, double> playback_moves(const PlaybackSplit& split, const std::vector<DeviceGroup>& devices, double drawn_length)
 {
     std::map<std::string, double> moves;
+    if (!split.device.empty()) {
+        bool known = std::any_of(devices.begin(), devices.end(), [&](const DeviceGroup& device) { return device.device == split.device; });
+        if (!known)
+            throw Error("split " + split.name + " moves device " + split.device + ", which the model does not hold");
+        return {{split.device, split.group1 / 100 * drawn_length}};
+    }
     for (const auto& device : devices) {
         if (device.group != 1 && device.group != 2)
             throw Error("device " + device.device + " is in group " + std::to_string(device.group));
@@ -378,6 +407,24 @@ std::vector<std::pair<double, double>> playback_points(const std::vector<double>
     return points;
 }
 
+std::vector<std::pair<double, double>> interval_points(const std::vector<double>& skews, const std::vector<double>& loads)
+{
+    if (loads.size() < 2)
+        throw Error("playback points need two loads at least");
+    skew_halves(skews);
+    std::vector<double> placed_skews = {skews.front()}, placed_loads;
+    for (size_t k = 0; k + 1 < skews.size(); ++k)
+        placed_skews.push_back(within(skews, k, k % 2 ? far_share : near_share));
+    placed_skews.push_back(skews.back());
+    for (size_t k = 0; k + 1 < loads.size(); ++k)
+        placed_loads.push_back(within(loads, k, k % 2 ? near_share : far_share));
+    std::vector<std::pair<double, double>> points;
+    for (double load : placed_loads)
+        for (double skew : placed_skews)
+            points.push_back({skew, load});
+    return points;
+}
+
 std::vector<CheckRow> judge_playback(const SkewTable& table, bool transition, const PlaybackSplit& split,
                                      const std::map<std::string, double>& moves, double skew, double load, double nominal,
                                      double simulated)
@@ -405,28 +452,34 @@ int command_playback(const std::vector<std::string>& args)
 
     std::vector<Placed> placed;
     std::vector<Point> points;
+    std::vector<bool> devices;
     for (const auto& table : run.model.tables) {
-        auto at = playback_points(playback_axis(table.skews, table.fit.slews), playback_axis(table.loads, table.fit.loads));
-        for (size_t k = 0; k < at.size(); ++k) {
-            double skew = table.scale.skew(at[k].first, at[k].second);
-            placed.push_back({&table, skew, at[k].second, table.pair.id() + "_p" + std::to_string(k)});
-            points.push_back(table_point(run, table, skew, at[k].second, placed.back().id));
-        }
+        auto sparse = playback_points(playback_axis(table.skews, table.fit.slews), playback_axis(table.loads, table.fit.loads));
+        auto dense = interval_points(table.fit.slews, table.fit.loads);
+        for (const auto& [at, marked] : {std::make_pair(&sparse, true), std::make_pair(&dense, false)})
+            for (const auto& [relative, load] : *at) {
+                double skew = table.scale.skew(relative, load);
+                placed.push_back({&table, skew, load, table.pair.id() + "_p" + std::to_string(placed.size()), marked});
+                points.push_back(table_point(run, table, skew, load, placed.back().id));
+                devices.push_back(marked);
+            }
     }
     SessionCounts counts;
-    auto found = run_sessions(golden_runs(run, points), words.sessions, counts, job.cell.name);
+    auto found = run_sessions(golden_runs(run, points, devices), words.sessions, counts, job.cell.name);
+    auto device_splits = playback_device_splits(run.model.devices);
 
     CheckResult result{"playback", job.kit.name, job.cell.name, job.corner.name, "ecmis playback", {}, {}};
     double derate = job.thresholds.derate;
     for (const auto& point : placed)
         for (bool transition : {false, true}) {
             double nominal = found_ps(found, "nominal", point.id, transition, derate);
-            for (const auto& split : playback_splits()) {
-                auto moves = playback_moves(split, run.model.devices, run.model.drawn_length);
-                double simulated = found_ps(found, split.name, point.id, transition, derate);
-                for (const auto& row : judge_playback(*point.table, transition, split, moves, point.skew, point.load, nominal, simulated))
-                    result.rows.push_back(row);
-            }
+            for (const auto& list : {playback_splits(), point.devices ? device_splits : std::vector<PlaybackSplit>{}})
+                for (const auto& split : list) {
+                    auto moves = playback_moves(split, run.model.devices, run.model.drawn_length);
+                    double simulated = found_ps(found, split.name, point.id, transition, derate);
+                    for (const auto& row : judge_playback(*point.table, transition, split, moves, point.skew, point.load, nominal, simulated))
+                        result.rows.push_back(row);
+                }
         }
     close_pair_check(result, run, words, counts, "playback");
     return 0;

@@ -11,20 +11,25 @@
 
 namespace ecmis {
 
-// a split of the playback, by the percent each group moves; the six written split corners and two held out
+// a split of the playback, by the percent each group moves, or one device alone by group1's percent
 struct PlaybackSplit {
-    std::string name;          // g1l_04 .. g1s_12, held_+3_-3, held_-5_+5
+    std::string name;          // g1l_04 .. g1s_12, held_+3_-3, X3_-4
     double group1 = 0;         // percent of the drawn length
     double group2 = 0;
     bool held_out = false;
+    std::string device;        // the device that moves alone, or empty for a group split
 };
 
+// the six written split corners and four held out: (+3,-3), (-5,+5), (+5,+1) and (-3,+5)%
 std::vector<PlaybackSplit> playback_splits();
+
+// every device alone at +4 and -4%, held out
+std::vector<PlaybackSplit> playback_device_splits(const std::vector<DeviceGroup>& devices);
 
 // the group lengths of a split's golden netlist, metres
 GoldenLengths playback_lengths(const PlaybackSplit& split, double drawn_length);
 
-// each device's move in nm by its group; a device in another group than 1 or 2 is an Error
+// each device's move in nm by its group, or the one device's move; a device in another group than 1 or 2 is an Error
 std::map<std::string, double> playback_moves(const PlaybackSplit& split, const std::vector<DeviceGroup>& devices, double drawn_length);
 
 // the values of a table's refined nominal axis and of its fit's axis together, values closer than 1e-9 of the span
@@ -34,6 +39,10 @@ std::vector<double> playback_axis(const std::vector<double>& refined, const std:
 // off-grid points of a pair table (ps, fF): on both halves of the skew axis, in the first and the last
 // skew interval, and at both ends of the axis, each at a load in the middle and in the last load interval
 std::vector<std::pair<double, double>> playback_points(const std::vector<double>& skews, const std::vector<double>& loads);
+
+// a point inside every interval of the searched axes (0.4 and 0.6 of the way in turn) and both ends of the skew
+// axis, at a load inside every load interval; the group splits run here, the single devices at playback_points
+std::vector<std::pair<double, double>> interval_points(const std::vector<double>& skews, const std::vector<double>& loads);
 
 // value and change rows of one quantity at one point and split; the bounds of the unseen splits
 std::vector<CheckRow> judge_playback(const SkewTable& table, bool transition, const PlaybackSplit& split,

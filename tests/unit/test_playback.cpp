@@ -5,6 +5,8 @@
 
 #include <gtest/gtest.h>
 
+#include <set>
+
 #include <algorithm>
 
 using namespace ecmis;
@@ -67,11 +69,12 @@ bool strictly_inside(const std::vector<std::pair<double, double>>& points, doubl
 
 }
 
-TEST(Playback, SplitsHoldTheWrittenCornersAndTwoHeldOut)
+TEST(Playback, SplitsHoldTheWrittenCornersAndFourHeldOut)
 {
     auto splits = playback_splits();
-    ASSERT_EQ(splits.size(), 8u);
-    std::vector<std::string> names = {"g1l_04", "g1s_04", "g1l_08", "g1s_08", "g1l_12", "g1s_12", "held_+3_-3", "held_-5_+5"};
+    ASSERT_EQ(splits.size(), 10u);
+    std::vector<std::string> names = {"g1l_04", "g1s_04", "g1l_08", "g1s_08", "g1l_12", "g1s_12", "held_+3_-3", "held_-5_+5",
+                                      "held_+5_+1", "held_-3_+5"};
     for (size_t k = 0; k < names.size(); ++k)
         EXPECT_EQ(splits[k].name, names[k]);
     for (size_t k = 0; k < 6; ++k) {
@@ -86,6 +89,48 @@ TEST(Playback, SplitsHoldTheWrittenCornersAndTwoHeldOut)
     EXPECT_DOUBLE_EQ(splits[7].group1, -5);
     EXPECT_DOUBLE_EQ(splits[7].group2, 5);
     EXPECT_TRUE(splits[6].held_out && splits[7].held_out);
+    // the uneven splits move both groups the same way
+    EXPECT_DOUBLE_EQ(splits[8].group1, 5);
+    EXPECT_DOUBLE_EQ(splits[8].group2, 1);
+    EXPECT_DOUBLE_EQ(splits[9].group1, -3);
+    EXPECT_DOUBLE_EQ(splits[9].group2, 5);
+    for (const auto& split : splits)
+        EXPECT_TRUE(split.device.empty()) << split.name;
+}
+
+TEST(Playback, EachDeviceAloneAtBothSignsMovesOnlyItself)
+{
+    auto splits = playback_device_splits(devices);
+    ASSERT_EQ(splits.size(), 2 * devices.size());
+    EXPECT_EQ(splits[0].name, devices[0].device + "_+4");
+    EXPECT_EQ(splits[1].name, devices[0].device + "_-4");
+    auto moves = playback_moves(splits[1], devices, 150);
+    ASSERT_EQ(moves.size(), 1u);
+    EXPECT_DOUBLE_EQ(moves.at(devices[0].device), -6);
+    auto unknown = splits[0];
+    unknown.device = "X9";
+    EXPECT_THROW(playback_moves(unknown, devices, 150), Error);
+}
+
+TEST(Playback, IntervalPointsFillEveryIntervalOfBothAxes)
+{
+    std::vector<double> skews = {-3, -2, -1, -0.5, 0, 0.5, 1, 2, 3}, loads = {0.5, 2.6, 6.1, 32, 74};
+    auto points = interval_points(skews, loads);
+    ASSERT_EQ(points.size(), (skews.size() + 1) * (loads.size() - 1));
+    for (size_t k = 0; k + 1 < skews.size(); ++k)
+        EXPECT_TRUE(strictly_inside(points, skews[k], skews[k + 1])) << k;
+    std::set<double> placed_loads;
+    for (const auto& [skew, load] : points) {
+        placed_loads.insert(load);
+        EXPECT_FALSE(on_grid(loads, load)) << load;
+        bool end = skew == skews.front() || skew == skews.back();
+        EXPECT_TRUE(end || !on_grid(skews, skew)) << skew;
+    }
+    ASSERT_EQ(placed_loads.size(), loads.size() - 1);
+    // the last load interval at 0.4 of the way: 32 + 0.4 x 42
+    EXPECT_NEAR(*placed_loads.rbegin(), 48.8, 1e-9);
+    EXPECT_THROW(interval_points({0, 1, 2}, loads), Error);
+    EXPECT_THROW(interval_points(skews, {1}), Error);
 }
 
 TEST(Playback, WrittenCornersHaveTheGoldenLengths)
