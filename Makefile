@@ -212,7 +212,7 @@ fault-skew:
 	cmake -S . -B $(BUILD)/fault-cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
 	$(MAKE) -C $(BUILD)/fault-cmake --no-print-directory ecmis
 	$(BUILD)/fault-cmake/ecmis skew sky130 a21oi_1 tt_025C --build $(BUILD)
-	$(BUILD)/fault-cmake/ecmis playback sky130 a21oi_1 tt_025C --sessions 2 --build $(BUILD)
+	$(BUILD)/fault-cmake/ecmis playback sky130 a21oi_1 tt_025C --sessions 4 --build $(BUILD)
 	$(BUILD)/fault-cmake/ecmis pair-gate sky130 tt_025C --cells a21oi_1 --build $(BUILD)
 
 clean:

@@ -443,3 +443,48 @@ The pair sweeps, the skew model and its playback were built on sky130 a21oi_1 at
      - medium
      - CI runs the pairs of sky130 a21oi_1 at tt_025C, and the main set at both base corners. ``ecmis:models:skew_model_tt_125C`` stands in ``signoff/pending``.
      - the CI wall time in ``doc/budget.rst``
+
+Review of the pair sweeps and the skew model
+--------------------------------------------
+
+A reader who had no part in rows P1 to P4 was given the requirements, the plan and the change (commit 7ea4b03), and worked cases through it on this machine. The pair sweep of sky130 a21oi_1 at tt_025C was run again from an empty cache (``ecmis pairs sky130 a21oi_1 tt_025C --sessions 2``, identical tables), and SG13G2 nand2_2's pair sweep was run at tt_025C. Off-grid points were run in copies of playback's golden session decks (``build/run/sky130/tt_025C/a21oi_1/playback/SPLIT``) with their own control sections, and the planted fault was built and played back in a copy of the tree. The causing inputs of all six a21oi_1 tables and both nand2_2 tables agree with the cells' functions, and each end's single-input run agrees with ``build/char/sky130/tt_025C/a21oi_1/nominal.json`` at the middle slew within 0.13% (delay) and 0.38% (transition). The model's nominal tables were checked at 729 off-grid points on every table (the first load interval, the last and the intervals around zero skew), and the worst point used 53% of the playback bound. The rows below are the faults found. Y1, Y3 and Y5 are fixed in this change, and Y2, Y4 and Y6 stand in ``signoff/pending`` as weak rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - Playback places six relative skews and two loads on each table: both ends, the first and last skew intervals, one interval in the middle of each half, the middle load interval and the last one. It never runs the intervals next to zero skew, where the causing input swaps and the change bends most, nor the load intervals below the middle. ``A1,B1-Y/rise@A2=1`` passed all 192 change rows (u = -12, -9.6, -1.4, 0.7, 2.6 and 3 at 4.02 and 57.4 fF) and is the one table of ``build/skew/sky130/tt_025C/a21oi_1.json``. Run at the quarter points of every searched skew interval in the middle of each searched load interval, at six of playback's splits, it misses 58 of 1,440 change rows, all at 1.57 and 4.37 fF. The worst is ``held_-5_+5``'s rise transition at u = 0.25 (30.6 ps) and 4.37 fF: a simulated change of -1.058 ps against a predicted -0.709 ps, with 0.150 ps allowed (2.3 times). ``g1s_12``'s delay at u = -0.75 (-91.9 ps) and 4.37 fF changes by +0.706 ps against a predicted +0.433 ps (0.180 ps allowed). A tenth of the time step moved these changes by at most 0.005 ps. Row P2 relies on playback's change rows to find such tables, so the table is published with misses.
+     - high
+     - Playback runs the group splits at a point inside every interval of the searched skew axis and at both ends, at a load inside every searched load interval (``interval_points``), 40 points a table of nine skews and five loads. With the splits of Y3, sky130 a21oi_1 at tt_025C runs 4,428 transients in place of 648, and ``A1,B1-Y/rise@A2=1`` now misses 42 change rows, worst 2.34 times the allowance, and leaves the published model.
+     - ``Playback.IntervalPointsFillEveryIntervalOfBothAxes``; the playback run of sky130 a21oi_1 at tt_025C
+   * - Y2
+     - The change is interpolated on the searched axes alone, so it misses where the nominal refinement already found a bend. In ``A1,B1-Y/rise@A2=1`` at the searched load 2.65 fF, the fit matches ``g1s_12`` within 0.013 ps at the searched skews u = -1, -0.5 and 0. At u = -0.25, a skew of the refined nominal axis, the delay changes by -0.767 ps against a predicted -1.020 ps (0.180 ps allowed), and the transition by -0.300 ps against -0.552 ps. At 0.5 fF and u = -0.75 the delay change is +2.096 ps against +1.774 ps (0.210 ps allowed). The change also bends between searched loads. At u = 2.25, where the pair gives B1's own arc, ``g1s_12`` changes the delay by -5.175, -4.993, -4.722, -4.983 and -5.301 ps at 0.5, 1.0, 1.57, 2.0 and 2.65 fF. At 1.57 fF the prediction is -5.232 ps, with 0.472 ps allowed.
+     - medium
+     - Run one group split (``g1s_12``) on the refined nominal axes, which costs one run a point, and add to the searched axes every skew and load where its change misses the bilinear value from the searched points by more than the change bound. This is the test of row X6 applied to pairs. For this table the skew u = -0.25 adds 150 transients over the 30 splits.
+     - Not fixed: it adds split runs to a CI run that is near its budget. ``ecmis:weak:pair_change_grid`` stands in ``signoff/pending``, and the tables it spoils are left out of the model by playback.
+   * - Y3
+     - Playback runs only group splits, and both held-out splits lie on the line of the fitted group splits: (+3,-3) sits between ``g1l_04`` and ``g1l_08``, and (-5,+5) sits between ``g1s_08`` and ``g1s_12``. No single-device or asymmetric split ever tests a pair table's per-device terms. At playback's own points of the published table ``A1,B1-Y/rise@A2=1``, X3 alone at -4% (-6 nm) misses 11 of its 24 change rows, and the groups at (+1,-1) miss one (0.048 against 0.018 ps, 0.030 ps allowed, at -171.5 ps and 4.02 fF). At u = 3 (367.4 ps) and 57.4 fF the delay change is -1.571 ps against a predicted -1.304 ps (0.157 ps allowed), and the transition change -3.110 ps against -2.771 ps (0.311 ps allowed). The eight playback splits pass at the same points. In this pair X3 (A1's pull-up) conducts alone in series with X4, whereas in the library's B1-Y/rise arc (A1 = 0, A2 = 0) it sits in parallel with X1 and moves the delay by 0.001 ps. The arcs' unseen-split check therefore never sees X3 in this role. The miss has the shorter-side form of row X1, a quadratic through the -2 and -6% runs.
+     - medium
+     - Playback runs every device alone at +4 and -4% at its 12 points of the first placement, and the uneven groups (+5,+1) and (-3,+5) with the other group splits at every point. A device alone is written by the golden writer as the only device of group 1.
+     - ``Playback.SplitsHoldTheWrittenCornersAndFourHeldOut``, ``Playback.EachDeviceAloneAtBothSignsMovesOnlyItself``; the playback run of sky130 a21oi_1 at tt_025C
+   * - Y4
+     - ``skew_lead_swapped.patch`` swaps ``first`` and ``second`` but leaves ``causing.negative`` and ``causing.positive`` on their halves. The patched model therefore names the earlier input of every series half and the later input of every parallel half, against the cell's function. Playback measures from that input and catches the fault because each delay is off by about the skew. Of 1,152 value rows, 823 miss, 240 measured delays are negative (down to -2,041 ps), and the worst row is 264 times its allowance. A writer that swaps the lead and names the causing inputs by the function for the swapped order (both swaps, built and played back the same way) is still caught on all six tables, with 569 value misses. On the series table ``A2,A1-Y/fall@B1=0``, however, its worst value row is only 1.51 times the allowance (transition 61.30 against 56.99 ps at ``g1l_12``, -367.4 ps, 4.02 fF). The recorded margin measures the mislabelled causing input and not a mirrored table. Any reader that checks the causing inputs against the function would refuse this model before playback. ``read_skew_model`` and ``pair_run`` do not make that check.
+     - low
+     - The patch also swaps the causing inputs, so that it plants a mirrored table that is consistent with the function, and the fault's margin is recorded from that run. ``pair_run`` compares each table's causing inputs with ``input_pairs`` of the kit's function and fails on a mismatch.
+     - Not fixed: the patch plants the bug the requirements name (the other input leads the skew), and the margin recorded in the report is that of this patch. ``ecmis:weak:skew_fault_margin`` stands in ``signoff/pending`` with the 1.51 times of the consistent swap.
+   * - Y5
+     - ``doc/budget.rst`` holds the pair counts but no CI time with the pairs, and row P4 names that time as its cover. The pairs add the following to the CI sample, measured here or in the budget. The pair sweep takes 12.8 core-minutes (budget, 768 core-s, and 571 core-s in the run made here). Playback's 648 transients and the differences' 72 take about 130 core-s. ``make fault-skew`` compiles the whole tree into an empty ``fault-cmake`` (380 core-s, ``make -j2 ecmis``, 3 min 20 s) and plays back again (117 core-s). In all that is about 1,400 core-s, or about 175 s on eight busy cores. CI took 1,017 s at commit d1ff26b and between 1,050 and 1,212 s at other commits, so the sum is 1,190 to 1,390 s against 1,200 s. ``signoff-sky130`` now also waits for both pair checks. The time on 2 cores against its 60 minutes is not measured, and the pairs add about 23 core-minutes to it.
+     - medium
+     - Measure ``.ci/run`` at this commit and record it in ``doc/budget.rst``. If the run passes 1,200 s, let the fault's build reuse the copy's objects (for example through ccache), so that only ``src/skew_model.cpp`` is compiled again, and start the pair sweep ahead of the characterisation of the fitted cell.
+     - ``.ci/run`` at commit 07045f1 took 1,644 s, of which signoff's faults check took 880 s, two full compiles of the tree and a playback in sequence after the characterisation. The build now runs through ccache, and only the file that holds the tree's path carries it, so a copy of the tree compiles the patched file and that one file again. The CI time after the change is in ``doc/budget.rst``.
+   * - Y6
+     - An end converges when the pair is within the whole playback bound of the single-input arc, but for a series edge with a stack node the pair does not approach that arc within the axis. SG13G2 nand2_2 ``A,B-Y/fall`` at 1 fF was accepted at +988 ps with a transition of 53.19 ps against B's 50.71 ps (4.9%, 98% of the bound) and a delay of 80.83 against 83.31 ps. At four times the end (3,953 ps) the pair still gives 52.70 ps (3.9%) and 81.35 ps (-2.4%), because the node between XN0 and XN1, charged through XN0 when A rises, has not reached its DC level. sky130 a21oi_1 ``A1,B1-Y/rise@A2=1`` at 0.5 fF ends at -1,470 ps after two doublings, with 114.20 ps against A1's 119.62 ps (-4.5%). The model says that a skew beyond an end is timed by the single-input arc. There that arc is up to 3.9% from the transistor-level value before the Liberty file's own interpolation error is added. No row misses the 5% bound.
+     - low
+     - Converge each end on the pair itself (within 2.5% or 1 ps of the pair at twice the end, the refinement's bound). Write the remaining gap to the single-input arc in the end's entry, and let ``doc/skew_model.rst`` say that a skew beyond the end takes the arc plus that gap.
+     - Not fixed. ``ecmis:weak:series_end_gap`` stands in ``signoff/pending`` with the 3.9% of SG13G2 nand2_2.

@@ -4,7 +4,7 @@ Ecmis reference manual
 Design
 ------
 
-Ecmis characterises standard cells whose gate poly is printed in two exposures. Each exposure prints its own population of gate lengths, so every transistor of a cell is placed in exposure group 1 or group 2, and the Liberty libraries that Ecmis writes give the two groups different lengths. The cells built now are sky130_fd_sc_hd a21oi_1 with the mapping cells inv_1, buf_1 and nand2_1, and sg13g2_stdcell nand2_2 and a21oi_1 with the mapping cells inv_1 and buf_1, at the base corners tt_025C and tt_125C. Mapping cells are marked ``mapping = true`` in the kit files, because Yosys' ABC maps nothing without an inverter, a buffer and a gate of two inputs. sky130 a21oi_1 and SG13G2 nand2_2 and a21oi_1 are fitted at tt_025C: their per-transistor sensitivities are swept, fitted and checked.
+Ecmis characterises standard cells whose gate poly is printed in two exposures. Each exposure prints its own population of gate lengths, so every transistor of a cell is placed in exposure group 1 or group 2, and the Liberty libraries that Ecmis writes give the two groups different lengths. The cells built now are sky130_fd_sc_hd a21oi_1 with the mapping cells inv_1, buf_1 and nand2_1, and sg13g2_stdcell nand2_2 and a21oi_1 with the mapping cells inv_1 and buf_1, at the base corners tt_025C and tt_125C. Mapping cells are marked ``mapping = true`` in the kit files, because Yosys' ABC maps nothing without an inverter, a buffer and a gate of two inputs. sky130 a21oi_1 and SG13G2 nand2_2 and a21oi_1 are fitted at tt_025C: their per-transistor sensitivities are swept, fitted and checked. The same cells are paired: every two inputs that switch together are swept over skew and load, and the skew model that Ecmis writes for them is played back in ngspice.
 
 A split moves the two groups in opposite directions by half of an offset d, given in percent of the kit's drawn length L0 (``drawn_length``, 0.15 um for sky130 and 0.13 um for SG13G2). The offset is the difference of the two group means, so at d = 12 each group moves by 6% of L0. The splits follow the two timing libraries G1L-G2S and G1S-G2L of Timing Yield-Aware Color Reassignment and Detailed Placement Perturbation for Double Patterning Lithography, slide 10, and each split of a base corner is a corner of its own.
 
@@ -733,7 +733,20 @@ Fit and model
 Playback
 ~~~~~~~~
 
-``ecmis playback KIT CELL CORNER`` drives the golden netlist of each split in its own ngspice session, from ``golden_netlist_at``, which shares no code with the session's split assignment. It runs nominal, the six written split corners and two held-out splits, group 1 at +3% and group 2 at -3%, and group 1 at -5% and group 2 at +5%. The points are placed in u and load off both grids, on both halves, in the first and last skew intervals and at both ends of the axis, each in a middle and in the last load interval, and are turned into a skew by the model's scale. The causing input is read from the model file, never from the run. The bounds are those of the unseen splits.
+``ecmis playback KIT CELL CORNER`` drives the golden netlist of each split in its own ngspice session, from ``golden_netlist_at``, which shares no code with the session's split assignment. The points are placed in u and load off both grids and turned into a skew by the model's scale. The causing input is read from the model file, never from the run. The bounds are those of the unseen splits.
+
+=====================================================  ==================================================================================
+Splits                                                 Points of every table
+=====================================================  ==================================================================================
+nominal, the six written split corners                 inside every interval of the searched skew axis (0.4 and 0.6 of the way in turn)
+                                                       and at both ends, at a load inside every searched load interval
+held out: groups at (+3,-3), (-5,+5), (+5,+1) and      the same
+(-3,+5)% of group 1 and group 2
+held out: every device alone at +4 and -4%             both ends, the first and last skew intervals and one interval in the middle of
+                                                       each half, at a load in the middle and in the last load interval
+=====================================================  ==================================================================================
+
+A device that moves alone is written by the golden writer as the only device of group 1, with every other device in group 2 at its drawn length. For sky130 a21oi_1 this is 4,428 transients a corner.
 
 =========  ===============================================================================================
 Row        Passes when
@@ -749,7 +762,7 @@ Pair gate
 
 ``ecmis pair-gate KIT CORNER --cells a,b`` reads the candidate model and both check files of every cell and publishes ``build/skew/KIT/CORNER/CELL.json`` without the tables that missed playback or the pair differences, each named in ``left_out`` with its worst row. A missed table must stand in ``signoff/pending`` as ``ecmis:playback:KIT/CORNER/CELL/PAIR`` or ``ecmis:pair_differences:KIT/CORNER/CELL/PAIR``, and a table the sweep left out as ``ecmis:skew_axis_ends:KIT/CORNER/CELL/PAIR``. The faults are those of the gate of the own checks, for pair tables, and any of them fails the make.
 
-The planted fault ``tests/faults/skew_lead_swapped.patch`` swaps, in the skew model writer, which input of each pair of sky130 a21oi_1 leads the skew. It is a ``[[fault]]`` of ``signoff/sky130.toml`` whose command, ``make fault-skew``, writes the model again with the patched writer, plays it back and runs the pair gate, which must fail with "missed the playback check".
+The planted fault ``tests/faults/skew_lead_swapped.patch`` swaps, in the skew model writer, which input of each pair of sky130 a21oi_1 leads the skew, and leaves the causing inputs as they were. It is a ``[[fault]]`` of ``signoff/sky130.toml`` whose command, ``make fault-skew``, builds Ecmis in ``build/fault-cmake``, writes the model again with the patched writer, plays it back and runs the pair gate, which must fail with "missed the playback check". signoff runs the command once on a clean copy, where it must pass, and once on the patched copy.
 
 Commands
 --------
@@ -799,6 +812,18 @@ Commands
    * - ``gate``
      - KIT CORNER --cells a,b [--build DIR] [--pending FILE]
      - ``build/sensitivities/KIT/CORNER/CELL.json`` per cell, one line per cell and check, a ``FAIL`` line per fault, and the verdict; status 1 on any fault. The pending list is ``signoff/pending`` unless ``--pending`` names another
+   * - ``pairs``
+     - KIT CELL CORNER [--sessions N] [--build DIR]
+     - ``build/pairs/KIT/CORNER/CELL.json``
+   * - ``skew``
+     - KIT CELL CORNER [--build DIR]
+     - ``build/pairs/KIT/CORNER/CELL.model.json``, the candidate skew model
+   * - ``playback``, ``pair-differences``
+     - KIT CELL CORNER [--sessions N] [--build DIR]
+     - ``build/checks/KIT/CORNER/CELL/playback.json`` or ``pair_differences.json``
+   * - ``pair-gate``
+     - KIT CORNER --cells a,b [--build DIR] [--pending FILE]
+     - ``build/skew/KIT/CORNER/CELL.json`` per cell, the lines and faults as for ``gate``; status 1 on any fault
    * - ``report``
      - --kits a,b --corners c [--build DIR] [--out DIR]
      - ``DIR/KIT_CORNER.txt``, by default under ``reports/``
@@ -833,7 +858,7 @@ Two sets of cells are built. The main set is built by ``make``, and the CI sampl
      - nand2_2, a21oi_1, inv_1, buf_1; fitted: nand2_2, a21oi_1
      - nand2_2, inv_1, buf_1
 
-A fitted cell gets a per-transistor sweep, a fit and the three own checks at its corner, and each corner with fitted cells gets ``build/costs/KIT/CORNER.csv`` (target ``costs``). The main set fits the same cells at both base corners. The CI sample fits sky130 a21oi_1 at tt_025C only, because its characterisation and sweep at tt_125C would take CI past 20 minutes (``doc/budget.rst``).
+A fitted cell gets a per-transistor sweep, a fit and the three own checks at its corner, and each corner with fitted cells gets ``build/costs/KIT/CORNER.csv`` (target ``costs``). The main set fits the same cells at both base corners. The CI sample fits sky130 a21oi_1 at tt_025C only, because its characterisation and sweep at tt_125C would take CI past 20 minutes (``doc/budget.rst``). The paired cells are the fitted ones, and each gets a pair sweep, a candidate skew model, playback and the pair differences, and each corner with paired cells a pair gate (target ``pairs``). The CI sample pairs sky130 a21oi_1 at tt_025C only (design review row P4).
 
 The cell list of each kit and corner is kept in ``build/sets/KIT_CORNER.cells``, which is written only when the list changes. Every library depends on it, so a library is written again when ``make`` follows ``make test`` in one build folder, or the reverse.
 
@@ -864,6 +889,12 @@ The jobs of one cell at one corner are shown below. CELL is the short name (``a2
    * - ``liberty``, one job per kit and corner
      - the characterisation and golden netlists of every cell of the set
      - the seven libraries of the corner under ``build/lib/KIT/``
+   * - ``pairs``, ``skew``, ``playback``, ``pair-differences`` (paired)
+     - the groups file, the netlist, ``kits/KIT.toml``, ``decks/session.sp``; then the pair sweep, then the candidate model
+     - ``build/pairs/KIT/CORNER/CELL.json``, ``CELL.model.json``, ``build/checks/KIT/CORNER/CELL/playback.json`` and ``pair_differences.json``
+   * - ``pair-gate``, one job per kit and corner with a paired cell
+     - the candidate models and both pair checks of every paired cell, ``signoff/pending``
+     - ``build/skew/KIT/CORNER/CELL.json``; a miss not listed in ``signoff/pending`` fails the make
    * - ``gate``, one job per kit and corner with a fitted cell
      - the libraries, the three check files of every fitted cell, ``signoff/pending``
      - ``build/sensitivities/KIT/CORNER/CELL.json``; a miss not listed in ``signoff/pending`` fails the make
@@ -885,7 +916,9 @@ The jobs of one cell at one corner are shown below. CELL is the short name (``a2
    * - ``fits``, ``checks``
      - the fits, or the three check files, of every fitted cell
    * - ``gate``
-     - ``ecmis gate`` for every kit and corner with a fitted cell
+     - ``ecmis gate`` for every kit and corner with a fitted cell and ``ecmis pair-gate`` for every one with a paired cell
+   * - ``pairs``
+     - the pair sweeps, skew models, playback and pair differences of every paired cell, and their pair gates
    * - ``cells``
      - prints the cells and fitted cells of each kit and corner in the current set
    * - ``signoff``
@@ -899,7 +932,9 @@ The jobs of one cell at one corner are shown below. CELL is the short name (``a2
    * - ``test``
      - ``unit`` and the steps of ``report`` on the CI sample
    * - ``fault-pullup``
-     - the planted fault's build, run by signoff in a patched copy of the project
+     - the planted pull-up fault's build, run by signoff in a patched copy of the project
+   * - ``fault-skew``
+     - the planted skew fault's command: the skew model of sky130 a21oi_1 at tt_025C written again, played back and gated
    * - ``clean``
      - removes ``build/``
 

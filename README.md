@@ -43,7 +43,7 @@ signoff reads every written library with OpenSTA and Yosys, runs the cells' logi
 
 ## Tools
 
-Ecmis needs ngspice, Magic, netgen, OpenSTA, Yosys, signoff and the process kits under `$PDK_ROOT`, which come with the machine, and the Debian packages that `scripts/install-deps.sh` installs (CMake, Eigen, toml++, nlohmann-json, OpenSSL, GoogleTest).
+Ecmis needs ngspice, Magic, netgen, OpenSTA, Yosys, signoff and the process kits under `$PDK_ROOT`, which come with the machine, and the Debian packages that `scripts/install-deps.sh` installs (CMake, ccache, Eigen, toml++, nlohmann-json, OpenSSL, GoogleTest). The build runs through ccache, so that signoff's copies of the tree, in which the planted faults rebuild Ecmis, compile only the patched file again.
 
 ## Layout
 
