@@ -38,6 +38,8 @@ main_pairs_sky130_tt_125C := a21oi_1
 main_pairs_sg13g2_tt_025C := nand2_2 a21oi_1
 main_pairs_sg13g2_tt_125C := nand2_2 a21oi_1
 sample_pairs_sky130_tt_025C := a21oi_1
+# CI's sample of a21oi_1's pairs: (A1, B1) both ways, a parallel and a series edge; the main set runs every pair
+sample_pair_tables_sky130_tt_025C_a21oi_1 := A1,B1-Y/fall@A2=1 A1,B1-Y/rise@A2=1
 
 comma := ,
 empty :=
@@ -46,6 +48,7 @@ listed = $(subst $(space),$(comma),$(strip $(1)))
 cells_of = $($(SET)_$(1)_$(2))
 fitted_of = $($(SET)_fitted_$(1)_$(2))
 pairs_of = $($(SET)_pairs_$(1)_$(2))
+pair_tables_of = $(addprefix --pair ,$($(SET)_pair_tables_$(1)_$(2)_$(3)))
 configuration_of = $(if $(filter tt_025C,$(2)),$(1),$(1)_$(2))
 prefix_sky130 := sky130_fd_sc_hd__
 prefix_sg13g2 := sg13g2_
@@ -106,8 +109,12 @@ endef
 
 # pair sweep, skew model and its two checks of a cell, each one job
 define pair_rules
-$(BUILD)/pairs/$(1)/$(3)/$(2).json: $(BUILD)/groups/$(1)/$(2).groups $(call netlist_of,$(1),$(2)) $(ECMIS) kits/$(1).toml decks/session.sp $(call copies_of,$(1))
-	$(ECMIS) pairs $(1) $(2) $(3) --sessions $(FITTED_SESSIONS) --build $(BUILD)
+$(BUILD)/sets/pairs_$(1)_$(3)_$(2).tables: FORCE
+	@mkdir -p $$(@D)
+	@echo "$(call pair_tables_of,$(1),$(3),$(2))" | cmp -s - $$@ || echo "$(call pair_tables_of,$(1),$(3),$(2))" > $$@
+
+$(BUILD)/pairs/$(1)/$(3)/$(2).json: $(BUILD)/sets/pairs_$(1)_$(3)_$(2).tables $(BUILD)/groups/$(1)/$(2).groups $(call netlist_of,$(1),$(2)) $(ECMIS) kits/$(1).toml decks/session.sp $(call copies_of,$(1))
+	$(ECMIS) pairs $(1) $(2) $(3) $(call pair_tables_of,$(1),$(3),$(2)) --sessions $(FITTED_SESSIONS) --build $(BUILD)
 
 $(BUILD)/pairs/$(1)/$(3)/$(2).model.json: $(BUILD)/pairs/$(1)/$(3)/$(2).json $(ECMIS)
 	$(ECMIS) skew $(1) $(2) $(3) --build $(BUILD)

@@ -106,7 +106,7 @@ At tt_125C the main set fits the same cells on the grids of their tt_125C librar
 
 With the characterisations cached, ``make checks`` at commit 0db192c ran the three cells' sweeps, fits and checks at tt_025C in 12 minutes on this machine, each sweep with four sessions at once. ``make checks costs`` with the tt_125C cells added (the tree just before commit a0ea334, whose code differs only in the order of one error check of the sweep and the signature of one function) ran their sweeps, fits, checks and both corners' costs in 16 minutes, and the closing ``make report`` of commit a0ea334, with every run served from the cache and signoff run again on all four configurations, took 6.6 minutes.
 
-The pair sweeps run on every fitted cell at both base corners in the main set. Each pair table runs nominal on its searched axes refined twice, and the 30 other splits of the per-transistor sweep on the searched axes alone (design review rows P1 to P3). The counts below are the transients run by the pair sweeps of the main job at commit 7ea4b03 (``make pairs SET=main``), with four sessions for each of the six jobs at once on this machine, 12 minutes in all. sky130 a21oi_1 at tt_025C is counted from its own run of the same decks just before, whose splits the main job took from the cache. Playback runs 12 points a table at nine golden netlists, and the pair finite differences one point a table at two runs a device.
+The pair sweeps run on every fitted cell at both base corners in the main set. Each pair table runs nominal on its searched axes refined twice, and the 30 other splits of the per-transistor sweep on the searched axes alone (design review rows P1 to P3). The counts below are the transients run by the pair sweeps of the main job at commit 7ea4b03 (``make pairs SET=main``), with four sessions for each of the six jobs at once on this machine, 12 minutes in all. sky130 a21oi_1 at tt_025C is counted from its own run of the same decks just before, whose splits the main job took from the cache. Playback runs nominal and ten group splits at a point in every searched interval of a table, and every device alone at +4 and -4% at 12 points of it (design review rows Y1 and Y3), and the pair finite differences one point a table at two runs a device. Its counts are those of the main job's playback at commit a10dc4a (``make pairs SET=main``, 7 minutes with the pair sweeps served from the cache, and sky130 a21oi_1 at tt_025C served from a run of the same decks just before).
 
 .. list-table::
    :header-rows: 1
@@ -121,19 +121,19 @@ The pair sweeps run on every fitted cell at both base corners in the main set. E
      - 6
      - 10,122
      - 10,140
-     - 648
+     - 4,428
      - 72
    * - SG13G2 nand2_2 (4 devices)
      - 2
      - 2,634
      - 2,678
-     - 216
+     - 1,336
      - 16
    * - SG13G2 a21oi_1 (6 devices)
      - 6
      - 10,926
      - 9,916
-     - 648
+     - 4,560 and 4,296
      - 72
 
 sky130 a21oi_1's pair sweep at tt_025C, alone on the machine with six sessions, took 2.5 minutes and 12.8 core-minutes. With an absolute skew axis and every split on the refined grid it ran 35,650 transients, 30 core-minutes (row P1).

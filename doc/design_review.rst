@@ -439,7 +439,7 @@ The pair sweeps, the skew model and its playback were built on sky130 a21oi_1 at
      - The pair sweep runs the splits of the per-transistor sweep, each device at -6, -2, +2 and +6%, so the pair tables are fitted as the arcs are.
      - ``SkewModel.FitRecoversLinearSlopes``; the budget in ``doc/budget.rst``
    * - P4
-     - The plan's CI sample carries the pair sweeps of sky130 a21oi_1 at both base corners. CI ran at about 1,050 s of its 1,200 s before the pairs, and one corner's pair sweep, playback and planted fault add about 10,800 transients.
+     - The plan's CI sample carries the pair sweeps of sky130 a21oi_1 at both base corners. CI ran at about 1,050 s of its 1,200 s before the pairs, and one corner's pair sweep (10,122 transients), playback (4,428) and the planted fault's playback (4,428 more) add about 19,000 transients.
      - medium
      - CI runs the pairs of sky130 a21oi_1 at tt_025C, and the main set at both base corners. ``ecmis:models:skew_model_tt_125C`` stands in ``signoff/pending``.
      - the CI wall time in ``doc/budget.rst``

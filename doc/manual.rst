@@ -760,7 +760,7 @@ change     \|model change - simulated change\| is within 10% of the simulated ch
 Pair gate
 ~~~~~~~~~
 
-``ecmis pair-gate KIT CORNER --cells a,b`` reads the candidate model and both check files of every cell and publishes ``build/skew/KIT/CORNER/CELL.json`` without the tables that missed playback or the pair differences, each named in ``left_out`` with its worst row. A missed table must stand in ``signoff/pending`` as ``ecmis:playback:KIT/CORNER/CELL/PAIR`` or ``ecmis:pair_differences:KIT/CORNER/CELL/PAIR``, and a table the sweep left out as ``ecmis:skew_axis_ends:KIT/CORNER/CELL/PAIR``. The faults are those of the gate of the own checks, for pair tables, and any of them fails the make.
+``ecmis pair-gate KIT CORNER --cells a,b`` reads the candidate model and both check files of every cell and publishes ``build/skew/KIT/CORNER/CELL.json`` without the tables that missed playback or the pair differences, each named in ``left_out`` with its worst row. A missed table must stand in ``signoff/pending`` as ``ecmis:playback:KIT/CORNER/CELL/PAIR`` or ``ecmis:pair_differences:KIT/CORNER/CELL/PAIR``, and a table the sweep left out as ``ecmis:skew_axis_ends:KIT/CORNER/CELL/PAIR``. The faults are those of the gate of the own checks, for pair tables, and any of them fails the make. A row of a pair that the build does not sweep is not judged, because the CI sample sweeps two of sky130 a21oi_1's six pairs, (A1, B1) rising and falling, a parallel and a series edge (``ecmis pairs --pair NAME``), while the main set sweeps them all.
 
 The planted fault ``tests/faults/skew_lead_swapped.patch`` swaps, in the skew model writer, which input of each pair of sky130 a21oi_1 leads the skew, and leaves the causing inputs as they were. It is a ``[[fault]]`` of ``signoff/sky130.toml`` whose command, ``make fault-skew``, builds Ecmis in ``build/fault-cmake``, writes the model again with the patched writer, plays it back and runs the pair gate, which must fail with "missed the playback check". signoff runs the command once on a clean copy, where it must pass, and once on the patched copy.
 

@@ -182,8 +182,16 @@ std::vector<std::string> missed_row_faults(const PairGateInputs& inputs, const s
 }
 
 // whether anything under a pending row of a gated cell still fails; nothing is known when its file did not read
+// nothing when the row cannot be judged here: a check that did not read, or a table this build does not sweep
 std::optional<bool> still_failing(const PairGatedCell& gated, const PairKey& key)
 {
+    if (gated.model) {
+        const auto& tables = gated.model->tables;
+        bool swept = left_out_names(*gated.model).count(key.table) > 0 ||
+                     std::any_of(tables.begin(), tables.end(), [&](const SkewTable& table) { return table.name() == key.table; });
+        if (!swept)
+            return std::nullopt;
+    }
     if (key.check == "skew_axis_ends") {
         if (!gated.model)
             return std::nullopt;

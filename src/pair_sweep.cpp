@@ -308,7 +308,13 @@ void add_ends(PairTable& table, const Search& search, const Found& found, double
 
 int command_pairs(const std::vector<std::string>& args)
 {
-    auto words = cell_words(args, "ecmis pairs KIT CELL CORNER [--build DIR] [--sessions N]");
+    std::vector<std::string> rest, names;
+    for (size_t k = 0; k < args.size(); ++k)
+        if (args[k] == "--pair" && k + 1 < args.size())
+            names.push_back(args[++k]);
+        else
+            rest.push_back(args[k]);
+    auto words = cell_words(rest, "ecmis pairs KIT CELL CORNER [--pair NAME]... [--build DIR] [--sessions N]");
     CellJob job = cell_job(words.kit, words.cell, words.corner, words.build);
     job.sessions = words.sessions;
     job.refine = false;
@@ -317,7 +323,7 @@ int command_pairs(const std::vector<std::string>& args)
     double slew = job.grid.slews.at(job.grid.slews.size() / 2);
 
     std::vector<Search> searches;
-    for (const auto& pair : input_pairs(job.cell.inputs, job.cell.functions))
+    for (const auto& pair : chosen_pairs(input_pairs(job.cell.inputs, job.cell.functions), names))
         searches.push_back({pair, first_skews(), chosen_loads(job.grid.loads), {}, {}, {}, ""});
     if (searches.empty())
         throw Error(job.cell.name + " has no pair of inputs that switch one output edge together");

@@ -120,6 +120,23 @@ std::vector<Pair> input_pairs(const std::vector<std::string>& inputs, const std:
     return pairs;
 }
 
+std::vector<Pair> chosen_pairs(const std::vector<Pair>& pairs, const std::vector<std::string>& names)
+{
+    if (names.empty())
+        return pairs;
+    std::string known;
+    for (const auto& pair : pairs)
+        known += (known.empty() ? "" : " ") + pair.name();
+    for (const auto& name : names)
+        if (std::none_of(pairs.begin(), pairs.end(), [&](const Pair& pair) { return pair.name() == name; }))
+            throw Error("no pair " + name + "; the cell's pairs are " + known);
+    std::vector<Pair> chosen;
+    for (const auto& pair : pairs)
+        if (std::find(names.begin(), names.end(), pair.name()) != names.end())
+            chosen.push_back(pair);
+    return chosen;
+}
+
 Event end_event(const Pair& pair, bool positive_end)
 {
     const std::string& causing = positive_end ? pair.causing_positive : pair.causing_negative;

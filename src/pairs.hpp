@@ -35,6 +35,9 @@ struct Pair {
 // can switch the output alone, so mux2_1's A0 and A1 with S fixed are no pair
 std::vector<Pair> input_pairs(const std::vector<std::string>& inputs, const std::map<std::string, std::string>& functions);
 
+// the named pairs in the order of pairs, or every pair when no name is given; a name of no pair is an Error
+std::vector<Pair> chosen_pairs(const std::vector<Pair>& pairs, const std::vector<std::string>& names);
+
 // the causing input switching alone at one end of the axis, the other input at its level at that time
 Event end_event(const Pair& pair, bool positive_end);
 

@@ -220,6 +220,17 @@ TEST(PairGate, StaleRowFails)
     EXPECT_TRUE(faults.empty()) << joined(faults);
 }
 
+TEST(PairGate, RowOfATableThisBuildDoesNotSweepIsNotJudged)
+{
+    // a sample of the cell's pairs: a row of a pair that the model neither holds nor left out stands unjudged
+    std::string unswept = pending_key("playback", "sky130", "tt_025C", a21oi, "A2,B1-Y/rise@A1=1") + "  made-up\n";
+    auto faults = pair_gate_faults(inputs_for(gated_with_miss(), needed_rows() + unswept));
+    EXPECT_TRUE(faults.empty()) << joined(faults);
+    // while a row of a table the model holds is judged
+    faults = pair_gate_faults(inputs_for(gated_with_miss(), needed_rows() + listed("pair_differences", series_name)));
+    EXPECT_EQ(faults.size(), 1u) << joined(faults);
+}
+
 TEST(PairGate, RowTwiceFails)
 {
     auto faults = pair_gate_faults(inputs_for(gated_with_miss(), needed_rows() + listed("playback", parallel_name)));

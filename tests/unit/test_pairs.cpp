@@ -225,3 +225,16 @@ TEST(Pairs, GapOfAnEndThatNeverMatchedNamesItsFigures)
     for (const char* part : {"negative end at 74.17 fF", "A1's single-input arc", "6 doublings", "-23500 ps", "620.5 against 600.25"})
         EXPECT_NE(gap.find(part), std::string::npos) << gap;
 }
+
+TEST(Pairs, ChosenPairsKeepTheCellsOrderAndRefuseAnUnknownName)
+{
+    auto pairs = input_pairs({"A1", "A2", "B1"}, {{"Y", "!((A1&A2)|B1)"}});
+    EXPECT_EQ(chosen_pairs(pairs, {}).size(), pairs.size());
+    auto chosen = chosen_pairs(pairs, {"A1,B1-Y/rise@A2=1", "A1,B1-Y/fall@A2=1"});
+    ASSERT_EQ(chosen.size(), 2u);
+    EXPECT_EQ(chosen[0].name(), "A1,B1-Y/fall@A2=1");
+    EXPECT_EQ(chosen[1].name(), "A1,B1-Y/rise@A2=1");
+    auto message = error_of([&] { chosen_pairs(pairs, {"A1,B1-Y/rise@A2=0"}); });
+    EXPECT_NE(message.find("no pair A1,B1-Y/rise@A2=0"), std::string::npos) << message;
+    EXPECT_NE(message.find("A2,B1-Y/fall@A1=1"), std::string::npos) << message;
+}
