@@ -69,9 +69,10 @@ $(BUILD)/.deps: scripts/install-deps.sh
 	mkdir -p $(BUILD) && touch $@
 
 ecmis: $(ECMIS)
-$(ECMIS): $(BUILD)/.deps $(wildcard src/*.cpp src/*.hpp tests/unit/*.cpp) CMakeLists.txt
+# the flow waits for the command alone; the unit tests are built by their own target
+$(ECMIS): $(BUILD)/.deps $(wildcard src/*.cpp src/*.hpp) CMakeLists.txt
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
-	$(MAKE) -C $(CMAKE_DIR) --no-print-directory
+	$(MAKE) -C $(CMAKE_DIR) --no-print-directory ecmis
 	touch $@
 
 $(BUILD)/models/sky130/ecmis_fets.spice: $(ECMIS) kits/sky130.toml
@@ -107,23 +108,24 @@ $(foreach check,$(CHECKS),$(BUILD)/checks/$(1)/$(3)/$(2)/$(check).json): $(BUILD
 	$(ECMIS) $$* $(1) $(2) $(3) $$(if $$(filter direction,$$*),,--sessions $(FITTED_SESSIONS)) --build $(BUILD)
 endef
 
-# pair sweep, skew model and its two checks of a cell, each one job
+# pair sweep, skew model and its two checks of a cell, each one job, run at a lower priority than the fitted
+# cell's characterisation and sweep, which make up the longest chain of CI
 define pair_rules
 $(BUILD)/sets/pairs_$(1)_$(3)_$(2).tables: FORCE
 	@mkdir -p $$(@D)
 	@echo "$(call pair_tables_of,$(1),$(3),$(2))" | cmp -s - $$@ || echo "$(call pair_tables_of,$(1),$(3),$(2))" > $$@
 
 $(BUILD)/pairs/$(1)/$(3)/$(2).json: $(BUILD)/sets/pairs_$(1)_$(3)_$(2).tables $(BUILD)/groups/$(1)/$(2).groups $(call netlist_of,$(1),$(2)) $(ECMIS) kits/$(1).toml decks/session.sp $(call copies_of,$(1))
-	$(ECMIS) pairs $(1) $(2) $(3) $(call pair_tables_of,$(1),$(3),$(2)) --sessions $(FITTED_SESSIONS) --build $(BUILD)
+	nice -n 5 $(ECMIS) pairs $(1) $(2) $(3) $(call pair_tables_of,$(1),$(3),$(2)) --sessions $(FITTED_SESSIONS) --build $(BUILD)
 
 $(BUILD)/pairs/$(1)/$(3)/$(2).model.json: $(BUILD)/pairs/$(1)/$(3)/$(2).json $(ECMIS)
-	$(ECMIS) skew $(1) $(2) $(3) --build $(BUILD)
+	nice -n 5 $(ECMIS) skew $(1) $(2) $(3) --build $(BUILD)
 
 $(BUILD)/checks/$(1)/$(3)/$(2)/playback.json: $(BUILD)/pairs/$(1)/$(3)/$(2).model.json $(ECMIS) kits/$(1).toml decks/session.sp $(call copies_of,$(1))
-	$(ECMIS) playback $(1) $(2) $(3) --sessions $(SESSIONS) --build $(BUILD)
+	nice -n 5 $(ECMIS) playback $(1) $(2) $(3) --sessions $(SESSIONS) --build $(BUILD)
 
 $(BUILD)/checks/$(1)/$(3)/$(2)/pair_differences.json: $(BUILD)/pairs/$(1)/$(3)/$(2).model.json $(ECMIS) kits/$(1).toml decks/session.sp $(call copies_of,$(1))
-	$(ECMIS) pair-differences $(1) $(2) $(3) --sessions $(SESSIONS) --build $(BUILD)
+	nice -n 5 $(ECMIS) pair-differences $(1) $(2) $(3) --sessions $(SESSIONS) --build $(BUILD)
 endef
 
 # the cell list is kept in a file that changes only with the list, so a library follows its set
@@ -202,6 +204,7 @@ report: signoff yosys-map gate costs
 	$(closing)
 
 unit: $(ECMIS)
+	$(MAKE) -C $(CMAKE_DIR) --no-print-directory ecmis_tests
 	cd $(CMAKE_DIR) && ctest -j$(JOBS) --output-on-failure
 
 test: unit signoff yosys-map gate costs
