@@ -145,4 +145,24 @@ CI
 
 ``.ci/run`` on a clean clone of commit 0db192c with an empty HOME took 1,057 s on this 8-core machine, against the 20 minutes that CI is given here. The longest chain was sky130 a21oi_1's characterisation (509 s, three sessions at once, 30,810 transients run) followed by its sweep of 29,016 transients with four sessions at once, its fit and its checks, which ran beside signoff's sky130 run (planted fault 317 s) and ended after it. The earlier sweep of four slews at 1000 steps (commit 715df75, 1,029 s) ran beside signoff instead. The same CI took 1,050 s at commit e09ca09 and 1,155 s at commit 7350c1f, whose CI sample and sweeps are those of 0db192c with the cost rules added, so a run varies by about a tenth and the margin to 20 minutes is small. Commit 16b2b60 took 1,212 s, past the 20 minutes, with a fitted cell's jobs at three and four sessions, and the fitted cell's jobs were then given six sessions so that the longest chain takes a larger share of the cores. With them, CI at commit d1ff26b took 1,017 s, and sky130 a21oi_1's characterisation (516 s) had ended within the first ten minutes of the run, against ten to fifteen minutes at commit 0db192c (read from the logs at intervals). The time on a 2-core machine is not measured.
 
+The pairs added to CI's sample its pair sweep, playback and pair differences of sky130 a21oi_1 at tt_025C and the planted skew fault, whose command signoff runs on a clean copy of the tree and on the patched one. The CI runs of that work, all green on clean clones with an empty HOME:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - CI time
+     - Change
+   * - 07045f1
+     - 1,644 s
+     - all six pairs, playback at 12 points a table; signoff's faults check took 880 s, because the skew fault's command compiled the whole tree twice in sequence after a21oi_1's characterisation (625 s)
+   * - 7a3260f
+     - 1,277 s
+     - the build through ccache, so a copy compiles the patched file and the file that holds the tree's path (faults check 307 s); playback in every searched interval (design review rows Y1, Y3)
+   * - 1cb00c2
+     - 1,276 s
+     - two of the six pairs in CI (3,568 pair sweep transients); a21oi_1's characterisation took 505 s but ended about 15 minutes into the run
+
+The pairs therefore cost CI about 160 to 260 s over the runs before them, most of it as contention with the characterisation of a21oi_1 at the start of the run, and CI passes the 20 minutes of the plan. The last row of this table gives the time after the flow stopped waiting for the unit tests' build and the pair jobs ran at a lower priority.
+
 The main job has not been timed from an empty cache. Its longest cell jobs are SG13G2 a21oi_1 at both base corners (43,690 and 47,640 transients, about 1.9 times sky130 a21oi_1's cost a transient), so it is expected to take longer than CI on this machine.

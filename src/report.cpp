@@ -667,20 +667,29 @@ std::string axis_ends_table(const std::vector<PairCell>& cells)
     return text;
 }
 
+// one line a missed table and check: its failing rows and the row farthest past its allowance
 std::string pair_misses(const std::vector<PairCell>& cells)
 {
-    std::vector<std::vector<std::string>> rows = {
-        {"cell", "check", "pair", "class", "table", "kind", "item", "skew ps", "load fF", "measured", "model", "allowed"}};
+    std::vector<std::vector<std::string>> rows = {{"cell", "check", "pair", "class", "failing", "worst table", "kind", "item", "skew ps",
+                                                   "load fF", "measured", "model", "allowed", "times"}};
     for (const auto& cell : cells)
         for (const auto& [check, result] : cell.results)
-            for (const auto& row : result.rows)
-                if (!row.pass)
-                    rows.push_back({cell.cell, check, row.arc, pair_class(cell.model.table(row.arc).pair), row.table, row.kind, row.item,
-                                    fixed(row.slew, 2), fixed(row.load, 3), fixed(row.measured, 4), fixed(row.model, 4), fixed(row.allowed, 4)});
+            for (const auto& miss : arc_misses(result)) {
+                size_t failing = 0, total = 0;
+                for (const auto& row : result.rows)
+                    if (row.arc == miss.arc) {
+                        ++total;
+                        failing += row.pass ? 0 : 1;
+                    }
+                const CheckRow& row = miss.worst;
+                rows.push_back({cell.cell, check, row.arc, pair_class(cell.model.table(row.arc).pair),
+                                std::to_string(failing) + " of " + std::to_string(total), row.table, row.kind, row.item, fixed(row.slew, 2),
+                                fixed(row.load, 3), fixed(row.measured, 4), fixed(row.model, 4), fixed(row.allowed, 4), fixed(excess(row), 2)});
+            }
     if (rows.size() == 1)
         return "Pair misses: none\n";
-    return "Pair misses, " + std::to_string(rows.size() - 1) + " rows (playback in ps, pair finite differences in ps/nm)\n"
-           + columns(rows, "lllllllrrrrr");
+    return "Pair misses, " + std::to_string(rows.size() - 1) + " tables and checks, each with its worst row (playback in ps, pair finite "
+           "differences in ps/nm)\n" + columns(rows, "llllrlllrrrrrr");
 }
 
 std::string pair_files_read(const std::vector<PairCell>& cells)

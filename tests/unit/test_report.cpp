@@ -413,11 +413,11 @@ TEST(Report, PairSectionCountedByHand)
               (std::vector<std::string>{"test_cell_a", "A,B-Y/rise", "positive", "4.000", "360.0", "B", "2", "58.00", "57.75", "29.00", "29.50", "yes"}));
     EXPECT_NE(text.find("test_cell_a A,B-Z/fall: the negative end at 4 fF stayed 2.6 ps"), std::string::npos) << text;
 
-    // every miss by name, with its pair class
-    EXPECT_NE(text.find("Pair misses, 2 rows"), std::string::npos) << text;
+    // every missed table by name, with its pair class, its failing rows and its worst row: |65 - 50| / 5 = 3 times
+    EXPECT_NE(text.find("Pair misses, 2 tables and checks"), std::string::npos) << text;
     EXPECT_EQ(words(text.find("Pair misses"), "test_cell_a  playback  A,B-Y/rise"),
-              (std::vector<std::string>{"test_cell_a", "playback", "A,B-Y/rise", "series", "rise", "cell_rise", "value", "g1s_08", "45.00",
-                                        "2.500", "50.0000", "65.0000", "5.0000"}));
+              (std::vector<std::string>{"test_cell_a", "playback", "A,B-Y/rise", "series", "rise", "1", "of", "2", "cell_rise", "value",
+                                        "g1s_08", "45.00", "2.500", "50.0000", "65.0000", "5.0000", "3.00"}));
     EXPECT_NE(line_from(text, text.find("Pair misses"), "test_cell_a  playback  A,B-Y/fall").find("parallel fall"), std::string::npos) << text;
 
     ReportSetup setup;
