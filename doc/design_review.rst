@@ -441,7 +441,7 @@ The pair sweeps, the skew model and its playback were built on sky130 a21oi_1 at
    * - P4
      - The plan's CI sample carries the pair sweeps of sky130 a21oi_1 at both base corners. CI ran at about 1,050 s of its 1,200 s before the pairs, and one corner's pair sweep (10,122 transients), playback (4,428) and the planted fault's playback (4,428 more) add about 19,000 transients.
      - medium
-     - CI runs two of the six pairs of sky130 a21oi_1 at tt_025C, (A1, B1) rising and falling, a parallel and a series edge (``ecmis pairs --pair``), and the main set every pair at both base corners. ``ecmis:models:skew_model_tt_125C`` stands in ``signoff/pending``. With all six pairs and the denser playback of row Y1, CI took 1,277 s at commit 7a3260f.
+     - CI runs two of the six pairs of sky130 a21oi_1 at tt_025C, (A1, B1) rising and falling, a parallel and a series edge (``ecmis pairs --pair``), and the main set every pair at both base corners. ``ecmis:models:skew_model_tt_125C`` stands in ``signoff/pending``. With all six pairs and the denser playback of row Y1, CI took 1,277 s at commit 7a3260f, and with two pairs and the pair jobs at a lower priority 1,154 s at commit 099f60f.
      - the CI wall time in ``doc/budget.rst``
 
 Review of the pair sweeps and the skew model

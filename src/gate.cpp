@@ -514,9 +514,8 @@ GateInputs gate_inputs(const Kit& kit, const std::string& corner, const std::str
 
 }
 
-int command_gate(const std::vector<std::string>& args)
+GateWords gate_words(const std::vector<std::string>& args, const std::string& usage)
 {
-    const std::string usage = "usage: ecmis gate KIT CORNER --cells a,b [--build DIR] [--pending FILE]";
     std::vector<std::string> words;
     std::map<std::string, std::string> named = {{"build", "build"}, {"pending", "signoff/pending"}};
     for (size_t k = 0; k < args.size(); ++k) {
@@ -531,15 +530,20 @@ int command_gate(const std::vector<std::string>& args)
     }
     if (words.size() != 2 || !named.count("cells"))
         throw Error(usage);
+    return {words[0], words[1], named["cells"], named["build"], named["pending"]};
+}
 
-    Kit kit = load_kit(words[0]);
-    GateInputs inputs = gate_inputs(kit, words[1], named["cells"], named["build"], named["pending"]);
+int command_gate(const std::vector<std::string>& args)
+{
+    auto named = gate_words(args, "usage: ecmis gate KIT CORNER --cells a,b [--build DIR] [--pending FILE]");
+    Kit kit = load_kit(named.kit);
+    GateInputs inputs = gate_inputs(kit, named.corner, named.cells, named.build, named.pending);
     auto faults = gate_faults(inputs);
     for (const auto& gated : inputs.cells)
         for (const auto& check : gate_checks())
             std::cout << summary_line(inputs, gated, check) << "\n";
     for (const auto& gated : inputs.cells)
-        std::cout << publish(named["build"], inputs, gated) << "\n";
+        std::cout << publish(named.build, inputs, gated) << "\n";
     for (const auto& fault : faults)
         std::cout << "FAIL " << fault << "\n";
     std::cout << "gate " << kit.name << " " << inputs.corner << ": " << (faults.empty() ? "PASS" : "FAIL") << ", " << faults.size()

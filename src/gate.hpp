@@ -88,6 +88,13 @@ struct GateInputs {
 
 std::vector<std::string> gate_faults(const GateInputs& inputs);
 
+// the words of a gate command: KIT CORNER --cells a,b [--build DIR] [--pending FILE]; anything else is the usage as an Error
+struct GateWords {
+    std::string kit, corner, cells;
+    fs::path build = "build", pending = "signoff/pending";
+};
+GateWords gate_words(const std::vector<std::string>& args, const std::string& usage);
+
 // ecmis gate KIT CORNER --cells a,b [--build DIR] [--pending FILE]
 int command_gate(const std::vector<std::string>& args);
 

@@ -502,24 +502,9 @@ PairGateInputs pair_gate_inputs(const Kit& kit, const std::string& corner, const
 
 int command_pair_gate(const std::vector<std::string>& args)
 {
-    const std::string usage = "usage: ecmis pair-gate KIT CORNER --cells a,b [--build DIR] [--pending FILE]";
-    std::vector<std::string> words;
-    std::map<std::string, std::string> named = {{"build", "build"}, {"pending", "signoff/pending"}};
-    for (size_t k = 0; k < args.size(); ++k) {
-        if (!starts_with(args[k], "--")) {
-            words.push_back(args[k]);
-            continue;
-        }
-        std::string key = args[k].substr(2);
-        if ((key != "cells" && !named.count(key)) || k + 1 >= args.size())
-            throw Error(usage);
-        named[key] = args[++k];
-    }
-    if (words.size() != 2 || !named.count("cells"))
-        throw Error(usage);
-
-    Kit kit = load_kit(words[0]);
-    PairGateInputs inputs = pair_gate_inputs(kit, words[1], named["cells"], named["build"], named["pending"]);
+    auto named = gate_words(args, "usage: ecmis pair-gate KIT CORNER --cells a,b [--build DIR] [--pending FILE]");
+    Kit kit = load_kit(named.kit);
+    PairGateInputs inputs = pair_gate_inputs(kit, named.corner, named.cells, named.build, named.pending);
     auto faults = pair_gate_faults(inputs);
     for (const auto& gated : inputs.cells) {
         for (const auto& check : pair_checks())
@@ -529,7 +514,7 @@ int command_pair_gate(const std::vector<std::string>& args)
                       << (gated.model->left_out.size() == 1 ? " table" : " tables") << " left out by the sweep\n";
     }
     for (const auto& gated : inputs.cells)
-        std::cout << publish(named["build"], inputs, gated, faults) << "\n";
+        std::cout << publish(named.build, inputs, gated, faults) << "\n";
     for (const auto& fault : faults)
         std::cout << "FAIL " << fault << "\n";
     std::cout << "pair-gate " << kit.name << " " << inputs.corner << ": " << (faults.empty() ? "PASS" : "FAIL") << ", " << faults.size()

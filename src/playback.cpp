@@ -120,15 +120,6 @@ Point table_point(const PairRun& run, const SkewTable& table, double skew, doubl
     return point;
 }
 
-void add_counts(SessionCounts& total, const SessionCounts& part)
-{
-    total.sessions += part.sessions;
-    total.transients += part.transients;
-    total.table_transients += part.table_transients;
-    total.cached_blocks += part.cached_blocks;
-    total.failed_points += part.failed_points;
-}
-
 struct SessionRun {
     SessionSetup setup;
     std::vector<Block> blocks;

@@ -308,6 +308,8 @@ namespace {
 
 std::vector<BlockResult> run_serial(const SessionSetup& setup, const std::vector<Block>& blocks, SessionCounts& counts);
 
+}
+
 void add_counts(SessionCounts& total, const SessionCounts& part)
 {
     total.sessions += part.sessions;
@@ -315,8 +317,6 @@ void add_counts(SessionCounts& total, const SessionCounts& part)
     total.table_transients += part.table_transients;
     total.cached_blocks += part.cached_blocks;
     total.failed_points += part.failed_points;
-}
-
 }
 
 std::vector<BlockResult> run_blocks(const SessionSetup& setup, const std::vector<Block>& blocks, SessionCounts& counts)

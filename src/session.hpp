@@ -63,6 +63,9 @@ struct SessionCounts {
     int failed_points = 0;
 };
 
+// adds part's counts to total
+void add_counts(SessionCounts& total, const SessionCounts& part);
+
 // control text of one split block, as it is keyed and run
 std::string block_control(const Block& block, const std::vector<std::string>& readbacks);
 
