@@ -168,7 +168,10 @@ The pairs added to CI's sample its pair sweep, playback and pair differences of 
    * - 197ed73
      - 1,134 s
      - the same flow, with the two gates sharing one argument parser (faults check 258 s)
+   * - 91fbbf5
+     - 1,234 s
+     - the budget text alone changed against 197ed73 (faults check 276 s)
 
-The pairs cost CI about 160 to 260 s over the runs before them, most of it as contention with the characterisation of a21oi_1 at the start of the run. With the flow no longer waiting for the unit tests' build and the pair jobs at a lower priority, CI is back within the 20 minutes of the plan, with 45 to 65 s to spare, while runs of one commit have differed by a tenth.
+The pairs cost CI about 160 to 260 s over the runs before them, most of it as contention with the characterisation of a21oi_1 at the start of the run. With the flow no longer waiting for the unit tests' build and the pair jobs at a lower priority, CI came back within the 20 minutes of the plan in two runs, by 45 and 65 s, and passed it by 34 s in the third, with the same code. Runs of one commit differ by a tenth, so the plan's 20 minutes are not held reliably, and ``ecmis:budget:ci_wall_time`` stands in ``signoff/pending``.
 
 The main job has not been timed from an empty cache. Its longest cell jobs are SG13G2 a21oi_1 at both base corners (43,690 and 47,640 transients, about 1.9 times sky130 a21oi_1's cost a transient), so it is expected to take longer than CI on this machine.
