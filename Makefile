@@ -31,6 +31,9 @@ sample_sky130_tt_125C := inv_1 buf_1 nand2_1
 sample_sg13g2_tt_025C := nand2_2 inv_1 buf_1
 sample_sg13g2_tt_125C := nand2_2 inv_1 buf_1
 sample_fitted_sky130_tt_025C := a21oi_1
+# CI's sample of a21oi_1's swept arcs: the rise and fall of the NAND-type input A1, so that the direction check runs,
+# and the B1 rise that the pull-up fault acts on; the main set sweeps every arc
+sample_sweep_arcs_sky130_tt_025C_a21oi_1 := A1-Y/rise A1-Y/fall B1-Y/rise
 
 # cells with pair sweeps, the skew model and its playback
 main_pairs_sky130_tt_025C := a21oi_1
@@ -49,6 +52,7 @@ cells_of = $($(SET)_$(1)_$(2))
 fitted_of = $($(SET)_fitted_$(1)_$(2))
 pairs_of = $($(SET)_pairs_$(1)_$(2))
 pair_tables_of = $(addprefix --pair ,$($(SET)_pair_tables_$(1)_$(2)_$(3)))
+sweep_arcs_of = $(addprefix --arc ,$($(SET)_sweep_arcs_$(1)_$(2)_$(3)))
 configuration_of = $(if $(filter tt_025C,$(2)),$(1),$(1)_$(2))
 prefix_sky130 := sky130_fd_sc_hd__
 prefix_sg13g2 := sg13g2_
@@ -98,8 +102,12 @@ endef
 
 # per-transistor sweep, fit and the three checks of a fitted cell, each one job
 define fitted_rules
-$(BUILD)/sweep/$(1)/$(3)/$(2).json: $(BUILD)/char/$(1)/$(3)/$(2)/summary.json $(BUILD)/groups/$(1)/$(2).groups $(call netlist_of,$(1),$(2)) $(ECMIS) kits/$(1).toml decks/session.sp $(call copies_of,$(1))
-	$(ECMIS) sweep $(1) $(2) $(3) --sessions $(FITTED_SESSIONS) --build $(BUILD)
+$(BUILD)/sets/sweep_$(1)_$(3)_$(2).arcs: FORCE
+	@mkdir -p $$(@D)
+	@echo "$(call sweep_arcs_of,$(1),$(3),$(2))" | cmp -s - $$@ || echo "$(call sweep_arcs_of,$(1),$(3),$(2))" > $$@
+
+$(BUILD)/sweep/$(1)/$(3)/$(2).json: $(BUILD)/sets/sweep_$(1)_$(3)_$(2).arcs $(BUILD)/char/$(1)/$(3)/$(2)/summary.json $(BUILD)/groups/$(1)/$(2).groups $(call netlist_of,$(1),$(2)) $(ECMIS) kits/$(1).toml decks/session.sp $(call copies_of,$(1))
+	$(ECMIS) sweep $(1) $(2) $(3) $(call sweep_arcs_of,$(1),$(3),$(2)) --sessions $(FITTED_SESSIONS) --build $(BUILD)
 
 $(BUILD)/fit/$(1)/$(3)/$(2).json: $(BUILD)/sweep/$(1)/$(3)/$(2).json $(ECMIS)
 	$(ECMIS) fit $(1) $(2) $(3) --build $(BUILD)

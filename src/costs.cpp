@@ -233,7 +233,8 @@ std::string costs_section(const std::string& kit, const std::string& corner, con
     fs::path file = build / "costs" / kit / (corner + ".csv");
     auto rows = read_costs(file);
     text += "  Read " + file.string() + ". The rule's cost follows ICCAD 2009, slides 13 and 14. The fitted cost weighs each conducting "
-            "device's cost by its delay sensitivity at the fit's middle slew and load. Both colorings are counted, so each arc gives "
+            "device's cost by its delay sensitivity at the fit's middle slew and load. The fitted cost takes the central difference at "
+            "+-1% of L0, the mean of the longer and shorter slopes at 1%. Both colorings are counted, so each arc gives "
             "two rows of opposite sign.\n";
     text += class_lines(rows);
     text += "  The documents give " + format_number(documents_correlation, 3) + " over 1,300 colorings of one path (slide 15), "

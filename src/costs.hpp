@@ -30,8 +30,9 @@ bool cost_misses(double rule, double fitted);
 double pearson(const std::vector<double>& first, const std::vector<double>& second);
 
 // per stage, the sum over its devices of a_i times the device's cost over the sum of |a_i|, summed over
-// the stages; a_i is the delay sensitivity at the fit's middle slew and load; a device the fit does not hold
-// or a stage whose devices all have a zero a_i is an Error
+// the stages; a_i is the delay sensitivity at the fit's middle slew and load, the central difference at
+// +-1% of L0 and so the mean of the longer and shorter slopes at 1%; a device the fit does not hold or a
+// stage whose devices all have a zero a_i is an Error
 double fitted_cost(const ArcFit& arc, const ArcRuleCost& rule, const std::map<std::string, int>& groups, bool c21);
 
 // the rows of one fitted cell at both colorings, for the fit's arcs and written side states

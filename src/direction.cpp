@@ -33,15 +33,27 @@ std::string joined(const std::vector<std::string>& names, const std::string& bet
     return text;
 }
 
-// the ends decide, as they decide the linear term of a fit over symmetric steps. sky130's hvt pfet at
-// full drive is not monotone (its current at -6% lies below the one at 0), yet falls from end to end.
-int trend(const std::array<double, 3>& current)
+// +1 when |Id| falls from the side's shorter end to its longer end
+int side_trend(const std::array<double, 3>& current, Side side)
 {
-    if (current[0] > current[2])
-        return 1;
-    if (current[0] < current[2])
-        return -1;
-    return 0;
+    size_t shorter_end = side == Side::longer ? 1 : 0;
+    double from = current[shorter_end], to = current[shorter_end + 1];
+    return (from > to) - (from < to);
+}
+
+std::string side_name(Side side)
+{
+    return side == Side::longer ? "longer" : "shorter";
+}
+
+std::string sign_text(int sign)
+{
+    return sign > 0 ? "+" : sign < 0 ? "-" : "none";
+}
+
+std::string percent_text(double step)
+{
+    return (step > 0 ? "+" : "") + format_number(step) + "%";
 }
 
 std::string probe_name(const std::string& device, int drive, int step)
@@ -148,7 +160,8 @@ std::vector<std::string> error_lines(const std::vector<std::pair<char, std::stri
     return left;
 }
 
-int combined_sign(const std::vector<std::string>& devices, const std::map<std::string, DeviceCurrents>& currents, std::string& reason)
+int combined_sign(const std::vector<std::string>& devices, const std::map<std::string, DeviceCurrents>& currents, Side side,
+                  std::string& reason)
 {
     std::set<int> signs;
     reason.clear();
@@ -156,9 +169,9 @@ int combined_sign(const std::vector<std::string>& devices, const std::map<std::s
         auto found = currents.find(device);
         if (found == currents.end())
             throw Error("the DC sign run holds no device " + device);
-        signs.insert(found->second.expected_sign());
-        if (reason.empty() && !found->second.reason().empty())
-            reason = "no expected sign, " + (devices.size() > 1 ? device + " " : "") + found->second.reason();
+        signs.insert(found->second.expected_sign(side));
+        if (reason.empty() && !found->second.reason(side).empty())
+            reason = "no expected sign, " + (devices.size() > 1 ? device + " " : "") + found->second.reason(side);
     }
     if (signs.size() == 1 && *signs.begin() != 0)
         return *signs.begin();
@@ -167,7 +180,8 @@ int combined_sign(const std::vector<std::string>& devices, const std::map<std::s
     return 0;
 }
 
-const ArcFit& find_arc(const Fit& fit, const NandInput& nand, bool output_rise)
+// the fit's arc, or none when the fit does not hold it
+const ArcFit* held_arc(const Fit& fit, const NandInput& nand, bool output_rise)
 {
     const ArcFit* found = nullptr;
     for (const auto& arc : fit.arcs) {
@@ -177,76 +191,140 @@ const ArcFit& find_arc(const Fit& fit, const NandInput& nand, bool output_rise)
             throw Error(fit.cell + ": the fit holds the arc " + arc.name() + " twice");
         found = &arc;
     }
-    if (!found)
-        throw Error(fit.cell + ": the fit holds no arc " + nand.input + "-" + nand.output + "/" + (output_rise ? "rise" : "fall"));
-    return *found;
+    return found;
 }
 
-double summed(const ArcFit& arc, const std::vector<std::string>& devices, size_t slew, size_t load)
+std::string arc_name(const NandInput& nand, bool output_rise)
+{
+    return nand.input + "-" + nand.output + "/" + (output_rise ? "rise" : "fall");
+}
+
+// the secant slope R(move) / move of a device set, its devices' responses summed
+double set_slope(const ArcFit& arc, const std::vector<std::string>& devices, double move, size_t slew, size_t load)
 {
     double total = 0;
     for (const auto& device : devices) {
         auto found = arc.delay.devices.find(device);
         if (found == arc.delay.devices.end())
-            throw Error(arc.name() + ": the fit holds no delay sensitivity of device " + device);
-        const auto& table = found->second.sensitivity;
-        if (table.rows() != long(arc.slews.size()) || table.cols() != long(arc.loads.size()))
-            throw Error(arc.name() + ": the delay sensitivity of " + device + " is off the arc's axes");
-        total += table(slew, load);
+            throw Error(arc.name() + ": the fit holds no delay response of device " + device);
+        for (const auto& table : found->second.changes)
+            if (table.rows() != long(arc.slews.size()) || table.cols() != long(arc.loads.size()))
+                throw Error(arc.name() + ": the delay changes of " + device + " are off the arc's axes");
+        total += side_slope(arc, false, device, move, arc.slews[slew], arc.loads[load]);
     }
     return total;
 }
 
-CheckRow placed(CheckRow row, const ArcFit& arc, const std::string& item, size_t slew, size_t load)
+CheckRow placed(CheckRow row, const ArcFit& arc, const std::string& item, size_t slew, size_t load, double step)
 {
     row.arc = arc.name();
     row.table = arc.output_rise ? "cell_rise" : "cell_fall";
-    row.item = item;
+    row.item = item + " at " + percent_text(step);
     row.slew = arc.slews[slew];
     row.load = arc.loads[load];
+    row.extra["step_percent"] = step;
     return row;
 }
 
-void add_input_rows(const Fit& fit, const NandInput& nand, const std::map<std::string, DeviceCurrents>& currents, CheckResult& result)
+// one NAND-type input whose rise and fall arcs the fit holds
+struct JudgedInput {
+    const ArcFit& rise;
+    const ArcFit& fall;
+    ArcDevices devices;
+    std::string up, down;
+    int up_sign = 0, down_sign = 0;
+};
+
+// every point at one signed step, in percent of the drawn length
+void add_step_rows(const JudgedInput& input, double step, CheckResult& result)
 {
-    ArcDevices devices = arc_devices(nand, fit.devices);
-    const ArcFit& rise = find_arc(fit, nand, true);
-    const ArcFit& fall = find_arc(fit, nand, false);
-    if (rise.slews != fall.slews || rise.loads != fall.loads)
-        throw Error(fit.cell + ": the arcs " + rise.name() + " and " + fall.name() + " are on different grids");
-    if (rise.slews.empty() || rise.loads.empty())
-        throw Error(fit.cell + ": the arc " + rise.name() + " has no points");
-
-    std::string up_reason, down_reason;
-    int up_sign = combined_sign(devices.pull_up, currents, up_reason);
-    int down_sign = combined_sign(devices.pull_down, currents, down_reason);
-    std::string up = joined(devices.pull_up), down = joined(devices.pull_down);
-
+    const ArcFit &rise = input.rise, &fall = input.fall;
+    double move = step / 100 * rise.drawn_length;
     for (size_t s = 0; s < rise.slews.size(); ++s)
         for (size_t l = 0; l < rise.loads.size(); ++l) {
-            double rise_up = summed(rise, devices.pull_up, s, l);
-            double fall_down = summed(fall, devices.pull_down, s, l);
-            CheckRow order = placed(order_row(rise_up, fall_down), rise, up + " over " + down, s, l);
-            order.extra = {{"rise_pull_up", rise_up}, {"fall_pull_down", fall_down}};
+            double rise_up = set_slope(rise, input.devices.pull_up, move, s, l);
+            double fall_down = set_slope(fall, input.devices.pull_down, move, s, l);
+            CheckRow order = placed(order_row(rise_up, fall_down), rise, input.up + " over " + input.down, s, l, step);
+            order.extra["rise_pull_up"] = rise_up;
+            order.extra["fall_pull_down"] = fall_down;
             result.rows.push_back(order);
 
-            for (const auto& [partner, partner_devices] : devices.partner_pull_ups) {
-                double other = summed(rise, partner_devices, s, l);
-                CheckRow row = placed(other_row(rise_up, other), rise, "partner " + partner + ": " + joined(partner_devices), s, l);
-                row.extra = {{"rise_partner", other}};
+            for (const auto& [partner, partner_devices] : input.devices.partner_pull_ups) {
+                double other = set_slope(rise, partner_devices, move, s, l);
+                CheckRow row = placed(other_row(rise_up, other), rise, "partner " + partner + ": " + joined(partner_devices), s, l, step);
+                row.extra["rise_partner"] = other;
                 result.rows.push_back(row);
             }
 
             // a device set without an expected sign is not judged, so it gets a note and no row
-            if (up_sign)
-                result.rows.push_back(placed(sign_row(rise_up, up_sign), rise, up, s, l));
-            if (down_sign)
-                result.rows.push_back(placed(sign_row(fall_down, down_sign), fall, down, s, l));
+            if (input.up_sign)
+                result.rows.push_back(placed(sign_row(rise_up, input.up_sign), rise, input.up, s, l, step));
+            if (input.down_sign)
+                result.rows.push_back(placed(sign_row(fall_down, input.down_sign), fall, input.down, s, l, step));
         }
-    if (!up_sign)
-        result.notes.push_back("sign of " + rise.name() + " to " + up + " not judged: " + up_reason);
-    if (!down_sign)
-        result.notes.push_back("sign of " + fall.name() + " to " + down + " not judged: " + down_reason);
+}
+
+void add_input_rows(const Fit& fit, const NandInput& nand, const ArcFit& rise, const ArcFit& fall,
+                    const std::map<std::string, DeviceCurrents>& currents, CheckResult& result)
+{
+    JudgedInput input{rise, fall, arc_devices(nand, fit.devices), "", ""};
+    if (rise.slews != fall.slews || rise.loads != fall.loads)
+        throw Error(fit.cell + ": the arcs " + rise.name() + " and " + fall.name() + " are on different grids");
+    if (rise.slews.empty() || rise.loads.empty())
+        throw Error(fit.cell + ": the arc " + rise.name() + " has no points");
+    for (const ArcFit* arc : {&rise, &fall})
+        if (arc->drawn_length != fit.drawn_length)
+            throw Error(fit.cell + ": the arc " + arc->name() + " has a drawn length of " + format_number(arc->drawn_length) +
+                        " nm, the fit " + format_number(fit.drawn_length) + " nm");
+    input.up = joined(input.devices.pull_up);
+    input.down = joined(input.devices.pull_down);
+
+    for (Side side : {Side::longer, Side::shorter}) {
+        std::string up_reason, down_reason;
+        input.up_sign = combined_sign(input.devices.pull_up, currents, side, up_reason);
+        input.down_sign = combined_sign(input.devices.pull_down, currents, side, down_reason);
+        for (double step : judged_steps())
+            add_step_rows(input, side == Side::longer ? step : -step, result);
+
+        std::string on_side = " on the " + side_name(side) + " side not judged: ";
+        if (!input.up_sign)
+            result.notes.push_back("sign of " + rise.name() + " to " + input.up + on_side + up_reason);
+        if (!input.down_sign)
+            result.notes.push_back("sign of " + fall.name() + " to " + input.down + on_side + down_reason);
+    }
+}
+
+// "+1, +2, +4 and +6%"
+std::string step_list(int sign)
+{
+    std::vector<std::string> texts;
+    for (double step : judged_steps())
+        texts.push_back((sign > 0 ? "+" : "-") + format_number(step));
+    std::string last = texts.back();
+    texts.pop_back();
+    return joined(texts, ", ") + " and " + last + "%";
+}
+
+std::vector<std::string> method_notes()
+{
+    return {"judged on the delay tables at the secant slope R(m) / m of each device set, R summed over its devices, for moves m of " +
+                step_list(1) + " of the drawn length on the longer side and " + step_list(-1) +
+                " on the shorter side; each row's item and step_percent give its move",
+            "the expected sign of each side comes from the DC run at |Vgs| = VDD/2, where the arc's input crosses its threshold: |Id| at "
+            "+6% against 0 on the longer side and at 0 against -6% on the shorter side; the full-drive run is listed for reference only"};
+}
+
+// an input with an arc that the fit does not hold, or empty
+std::string unfitted_note(const NandInput& nand, const ArcFit* rise, const ArcFit* fall)
+{
+    if (rise && fall)
+        return "";
+    std::vector<std::string> missing;
+    if (!rise)
+        missing.push_back(arc_name(nand, true));
+    if (!fall)
+        missing.push_back(arc_name(nand, false));
+    return nand.input + ": " + joined(missing, " and ") + " not in the fit, not judged";
 }
 
 std::string microamps(const std::array<double, 3>& current)
@@ -256,11 +334,16 @@ std::string microamps(const std::array<double, 3>& current)
 
 std::string current_note(const DeviceCurrents& found, double vdd, double drawn_length)
 {
-    int sign = found.expected_sign();
     std::string step = format_number(dc_step * drawn_length * 1e9, 4);
-    return found.device + " (" + std::string(1, found.type) + "): |Id| " + microamps(found.half) + " uA at |Vgs| " +
-           format_number(vdd / 2, 4) + " V and " + microamps(found.full) + " uA at " + format_number(vdd, 4) + " V, for dL -" + step +
-           ", 0 and +" + step + " nm; expected sign " + (sign > 0 ? "+" : sign < 0 ? "-" : "none, " + found.reason());
+    std::string text = found.device + " (" + std::string(1, found.type) + "): |Id| " + microamps(found.half) + " uA at |Vgs| " +
+                       format_number(vdd / 2, 4) + " V and " + microamps(found.full) + " uA at " + format_number(vdd, 4) + " V, for dL -" +
+                       step + ", 0 and +" + step + " nm; expected sign";
+    for (Side side : {Side::longer, Side::shorter}) {
+        int sign = found.expected_sign(side);
+        text += (side == Side::longer ? " " : ", ") + side_name(side) + " " + sign_text(sign) + (sign ? "" : " (" + found.reason(side) + ")");
+    }
+    return text + "; at full drive, for reference: longer " + sign_text(found.full_drive_sign(Side::longer)) + ", shorter " +
+           sign_text(found.full_drive_sign(Side::shorter));
 }
 
 std::vector<std::string> command_words(const std::vector<std::string>& args, fs::path& build)
@@ -344,21 +427,30 @@ ArcDevices arc_devices(const NandInput& nand, const std::vector<DeviceGroup>& de
     return found;
 }
 
-int DeviceCurrents::expected_sign() const
+int DeviceCurrents::expected_sign(Side side) const
 {
-    int half_trend = trend(half);
-    return half_trend == trend(full) ? half_trend : 0;
+    return side_trend(half, side);
 }
 
-std::string DeviceCurrents::reason() const
+int DeviceCurrents::full_drive_sign(Side side) const
 {
-    int half_trend = trend(half), full_trend = trend(full);
-    if (half_trend != 0 && half_trend == full_trend)
+    return side_trend(full, side);
+}
+
+std::string DeviceCurrents::reason(Side side) const
+{
+    if (expected_sign(side))
         return "";
-    if (half_trend == 0 || full_trend == 0)
-        return std::string("|Id| is the same at both ends at ") + (half_trend == 0 ? "half" : "full") + " drive";
-    return std::string("|Id| ") + (half_trend > 0 ? "falls" : "rises") + " with length at half drive and " +
-           (full_trend > 0 ? "falls" : "rises") + " at full drive";
+    return std::string("|Id| at half drive is the same at ") + (side == Side::longer ? "0 and +6%" : "-6% and 0");
+}
+
+std::vector<double> judged_steps()
+{
+    std::set<double> steps = {1};
+    for (const auto& split : base_splits())
+        if (split.group1 != 0)
+            steps.insert(std::round(std::fabs(split.group1) * 100 * 1e6) / 1e6);
+    return {steps.begin(), steps.end()};
 }
 
 std::string dc_deck(const DcRun& run)
@@ -500,8 +592,23 @@ CheckResult direction_check(const Fit& fit, const std::vector<NandInput>& nands,
     result.kit = fit.kit;
     result.cell = fit.cell;
     result.corner = fit.corner;
-    for (const auto& nand : nands)
-        add_input_rows(fit, nand, currents, result);
+    result.notes = method_notes();
+
+    std::vector<std::string> left_out;
+    for (const auto& nand : nands) {
+        const ArcFit* rise = held_arc(fit, nand, true);
+        const ArcFit* fall = held_arc(fit, nand, false);
+        std::string unfitted = unfitted_note(nand, rise, fall);
+        if (unfitted.empty()) {
+            add_input_rows(fit, nand, *rise, *fall, currents, result);
+            continue;
+        }
+        result.notes.push_back(unfitted);
+        left_out.push_back(unfitted);
+    }
+    if (left_out.size() == nands.size())
+        throw Error(fit.cell + ": the fit holds both arcs of no NAND-type input (" + joined(left_out, "; ") +
+                    "), so the direction check has nothing to judge");
     return result;
 }
 

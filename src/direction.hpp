@@ -28,6 +28,8 @@ struct ArcDevices {
 };
 ArcDevices arc_devices(const NandInput& nand, const std::vector<DeviceGroup>& devices);
 
+enum class Side { longer, shorter };
+
 // |Id| in A at |Vds| = VDD, at dL = -6%, 0 and +6% of the kit's drawn length
 struct DeviceCurrents {
     std::string device;
@@ -35,8 +37,11 @@ struct DeviceCurrents {
     std::array<double, 3> half{};      // |Vgs| = VDD/2
     std::array<double, 3> full{};      // |Vgs| = VDD
 
-    int expected_sign() const;         // +1 when |Id| at +6% is below -6% at both drives, -1 when above at both, 0 otherwise
-    std::string reason() const;        // why there is no expected sign, empty when there is one
+    // at half drive, where the arc's input crosses its threshold: +1 when |Id| falls toward the side's longer
+    // end (+6% against 0 on the longer side, 0 against -6% on the shorter), -1 when it rises, 0 when it is flat
+    int expected_sign(Side side) const;
+    int full_drive_sign(Side side) const;      // the same at full drive, for the notes only
+    std::string reason(Side side) const;       // why there is no expected sign, empty when there is one
 };
 
 constexpr double dc_step = 0.06;       // length steps of the DC run, fraction of the drawn length
@@ -63,12 +68,18 @@ std::map<std::string, DeviceCurrents> dc_sign_run(const DcRun& run);
 constexpr double other_share = 0.10;           // partner pull-up against the driving pull-up
 constexpr double sensitivity_floor = 0.02;     // ps/nm
 
-// rules at one point; a in ps/nm, expected sign +1, -1 or 0
+// moves of the rules in percent of the drawn length, each taken on both sides: 1 and the group moves of
+// the written offsets
+std::vector<double> judged_steps();
+
+// rules at one point and move; slopes in ps/nm, expected sign +1, -1 or 0
 CheckRow order_row(double rise_pull_up, double fall_pull_down);
 CheckRow other_row(double rise_pull_up, double rise_partner);
 CheckRow sign_row(double fitted, int expected);
 
-// every NAND-type input of the fit's cell on its delay tables
+// every NAND-type input of the fit's cell on its delay tables, on each side and at each judged step; an
+// input whose rise or fall arc the fit does not hold is noted and not judged, and a fit that holds both
+// arcs of no NAND-type input is an Error
 CheckResult direction_check(const Fit& fit, const std::vector<NandInput>& nands, const std::map<std::string, DeviceCurrents>& currents);
 
 // ecmis direction KIT CELL CORNER [--build DIR]

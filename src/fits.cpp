@@ -1,6 +1,7 @@
 #include "fits.hpp"
 #include "interpolation.hpp"
 #include "kit.hpp"
+#include "response.hpp"
 
 #include <nlohmann/json.hpp>
 
@@ -14,119 +15,209 @@ using json = nlohmann::json;
 
 namespace {
 
-constexpr long terms = 4;    // longer a, longer b, shorter a, shorter b
+const char* const interaction_terms[] = {"a_longer", "a_shorter", "b_longer", "b_shorter", "c"};
 
-void design_row(Eigen::MatrixXd& design, long row, size_t device, double move)
+Eigen::MatrixXd& term(InteractionFit& fit, size_t k)
 {
-    double longer = std::max(move, 0.0), shorter = std::min(move, 0.0);
-    long column = long(device) * terms;
-    design(row, column) = longer;
-    design(row, column + 1) = longer * longer;
-    design(row, column + 2) = shorter;
-    design(row, column + 3) = shorter * shorter;
+    Eigen::MatrixXd* terms[] = {&fit.a_longer, &fit.a_shorter, &fit.b_longer, &fit.b_shorter, &fit.c};
+    return *terms[k];
 }
 
-// least squares of one table point: four unknowns a device, in the order of design_row
-Eigen::VectorXd solve_point(const Sweep& sweep, const std::map<std::string, Eigen::MatrixXd>& tables, long s, long l, double& residual)
+const Eigen::MatrixXd& term(const InteractionFit& fit, size_t k)
 {
-    size_t devices = sweep.devices.size();
-    std::vector<const SweepSplit*> moved;
-    for (const auto& split : sweep.splits)
-        if (!split.moves.empty())
-            moved.push_back(&split);
-    Eigen::MatrixXd design = Eigen::MatrixXd::Zero(long(moved.size()), terms * long(devices));
-    Eigen::VectorXd change(long(moved.size()));
-    double nominal = tables.at("nominal")(s, l);
-    for (size_t k = 0; k < moved.size(); ++k) {
-        for (size_t d = 0; d < devices; ++d) {
-            auto found = moved[k]->moves.find(sweep.devices[d].device);
-            design_row(design, long(k), d, found == moved[k]->moves.end() ? 0 : found->second);
+    return term(const_cast<InteractionFit&>(fit), k);
+}
+
+Response response_at(const std::vector<double>& steps, double drawn_length, const std::vector<double>& changes)
+{
+    std::vector<double> moves;
+    for (double step : steps)
+        moves.push_back(step / 100 * drawn_length);
+    return Response(moves, changes);
+}
+
+// the device's runs at one table point, or interpolated between points
+std::vector<double> changes_at(const DeviceFit& device, long s, long l)
+{
+    std::vector<double> changes;
+    for (const auto& table : device.changes)
+        changes.push_back(table(s, l));
+    return changes;
+}
+
+std::vector<double> changes_at(const DeviceFit& device, const ArcFit& arc, double slew, double load)
+{
+    std::vector<double> changes;
+    for (const auto& table : device.changes)
+        changes.push_back(bilinear(arc.slews, arc.loads, table, slew, load));
+    return changes;
+}
+
+double step_percent(double move, double drawn_length)
+{
+    return std::round(move / drawn_length * 100 * 1e6) / 1e6;
+}
+
+// a device's own runs among the tables, by step
+std::map<double, Eigen::MatrixXd> own_runs(const std::string& device, double drawn_length, const std::vector<SweepSplit>& splits,
+                                           const std::map<std::string, Eigen::MatrixXd>& tables)
+{
+    std::map<double, Eigen::MatrixXd> runs;
+    const Eigen::MatrixXd& nominal = tables.at("nominal");
+    for (const auto& split : splits)
+        if (split.moves.size() == 1 && split.moves.begin()->first == device && tables.count(split.name))
+            runs[step_percent(split.moves.begin()->second, drawn_length)] = tables.at(split.name) - nominal;
+    return runs;
+}
+
+std::map<std::string, int> group_map(const std::vector<DeviceGroup>& devices)
+{
+    std::map<std::string, int> groups;
+    for (const auto& device : devices)
+        groups[device.device] = device.group;
+    return groups;
+}
+
+struct GroupTable {
+    double x = 0, y = 0;
+    std::map<std::string, double> moves;
+    Eigen::MatrixXd change;
+};
+
+std::vector<GroupTable> group_tables(const std::vector<DeviceGroup>& devices, const std::vector<SweepSplit>& splits,
+                                     const std::map<std::string, Eigen::MatrixXd>& tables)
+{
+    auto groups = group_map(devices);
+    std::vector<GroupTable> found;
+    for (const auto& split : splits) {
+        if (split.moves.size() < 2 || !tables.count(split.name))
+            continue;
+        GroupTable table;
+        if (!group_moves(split.moves, groups, table.x, table.y))
+            throw Error("split " + split.name + " moves several devices but not whole groups, so it has no place in the fit");
+        table.moves = split.moves;
+        table.change = tables.at(split.name) - tables.at("nominal");
+        found.push_back(table);
+    }
+    return found;
+}
+
+void fit_interactions(QuantityFit& fit, double drawn_length, const std::vector<GroupTable>& runs)
+{
+    long slews = fit.nominal.rows(), loads = fit.nominal.cols();
+    for (size_t k = 0; k < 5; ++k)
+        term(fit.interaction, k) = Eigen::MatrixXd::Zero(slews, loads);
+    fit.residual = Eigen::MatrixXd::Zero(slews, loads);
+    for (long s = 0; s < slews; ++s)
+        for (long l = 0; l < loads; ++l) {
+            std::map<std::string, Response> responses;
+            for (const auto& [name, device] : fit.devices)
+                responses.emplace(name, response_at(device.steps, drawn_length, changes_at(device, s, l)));
+            std::vector<GroupRun> residuals;
+            for (const auto& run : runs) {
+                double own = 0;
+                for (const auto& [device, move] : run.moves)
+                    own += responses.at(device).at(move);
+                residuals.push_back({run.x, run.y, run.change(s, l) - own});
+            }
+            Interaction terms = fit_interaction(residuals, fit.residual(s, l));
+            double values[] = {terms.a_longer, terms.a_shorter, terms.b_longer, terms.b_shorter, terms.c};
+            for (size_t k = 0; k < 5; ++k)
+                term(fit.interaction, k)(s, l) = values[k];
         }
-        change(long(k)) = tables.at(moved[k]->name)(s, l) - nominal;
-    }
-    Eigen::ColPivHouseholderQR<Eigen::MatrixXd> solver(design);
-    if (solver.rank() < terms * long(devices))
-        throw Error(sweep.cell + ": the sweep's splits do not determine both sides of every device");
-    Eigen::VectorXd solution = solver.solve(change);
-    residual = std::sqrt((design * solution - change).squaredNorm() / double(moved.size()));
-    return solution;
 }
 
-DeviceFit empty_device(long slews, long loads)
+json device_json(const DeviceFit& device)
 {
-    Eigen::MatrixXd zero = Eigen::MatrixXd::Zero(slews, loads);
-    return {{zero, zero}, {zero, zero}, zero};
+    json changes = json::array();
+    for (const auto& table : device.changes)
+        changes.push_back(table_json(table));
+    return {{"steps_percent", device.steps}, {"changes", changes}, {"screened_out", device.screened_out},
+            {"sensitivity", table_json(device.sensitivity)}, {"slope_longer", table_json(device.slope_longer)},
+            {"slope_shorter", table_json(device.slope_shorter)}};
 }
 
-json side_json(const SideFit& side)
+bool same_table(const Eigen::MatrixXd& read, const Eigen::MatrixXd& made)
 {
-    return {{"a", table_json(side.a)}, {"b", table_json(side.b)}};
+    double scale = std::max(1.0, made.cwiseAbs().maxCoeff());
+    return (read - made).cwiseAbs().maxCoeff() <= 1e-9 * scale;
 }
 
-SideFit read_side(const json& data, size_t slews, size_t loads, const std::string& where)
+DeviceFit read_device(const json& data, size_t slews, size_t loads, double drawn_length, const std::string& name, const std::string& where)
 {
-    return {table_from_json(data.at("a"), slews, loads, where), table_from_json(data.at("b"), slews, loads, where)};
+    std::vector<double> steps = data.at("steps_percent").get<std::vector<double>>();
+    std::vector<Eigen::MatrixXd> changes;
+    for (const auto& table : data.at("changes"))
+        changes.push_back(table_from_json(table, slews, loads, where));
+    if (changes.size() != steps.size())
+        throw Error(where + ": device " + name + " has " + std::to_string(changes.size()) + " change tables for " +
+                    std::to_string(steps.size()) + " steps");
+    bool screened = data.at("screened_out").get<bool>();
+    if (screened != (steps == std::vector<double>{-6, 6}) || (!screened && steps != device_steps()))
+        throw Error(where + ": device " + name + " has steps that are neither every step nor the screening's +-6%");
+    DeviceFit device = device_from_runs(steps, changes, drawn_length, screened);
+    const char* keys[] = {"sensitivity", "slope_longer", "slope_shorter"};
+    const Eigen::MatrixXd* made[] = {&device.sensitivity, &device.slope_longer, &device.slope_shorter};
+    for (size_t k = 0; k < 3; ++k)
+        if (!same_table(table_from_json(data.at(keys[k]), slews, loads, where), *made[k]))
+            throw Error(where + ": the " + keys[k] + " of device " + name + " is not the one of its runs");
+    return device;
 }
 
-}
-
-json quantity_json(const QuantityFit& fit)
+ArcFit read_arc(const json& arc, const Fit& fit, const std::string& where)
 {
-    json sensitivity = json::object(), longer = json::object(), shorter = json::object();
-    for (const auto& [name, device] : fit.devices) {
-        sensitivity[name] = table_json(device.sensitivity);
-        longer[name] = side_json(device.longer);
-        shorter[name] = side_json(device.shorter);
-    }
-    return {{"nominal", table_json(fit.nominal)}, {"sensitivity", sensitivity}, {"longer", longer}, {"shorter", shorter},
-            {"residual", table_json(fit.residual)}};
+    ArcFit read;
+    read.input = arc.at("input");
+    read.output = arc.at("output");
+    read.output_rise = arc.at("output_rise");
+    read.side = arc.at("side");
+    read.slews = arc.at("slews_ps").get<std::vector<double>>();
+    read.loads = arc.at("loads_ff").get<std::vector<double>>();
+    read.drawn_length = fit.drawn_length;
+    read.groups = group_map(fit.devices);
+    if (read.slews.size() < 2 || read.loads.size() < 2)
+        throw Error(where + ": arc " + read.name() + " has fewer than two points on an axis");
+    read.delay = read_quantity(arc.at("delay"), fit.devices, read.slews.size(), read.loads.size(), fit.drawn_length, where);
+    read.transition = read_quantity(arc.at("transition"), fit.devices, read.slews.size(), read.loads.size(), fit.drawn_length, where);
+    return read;
 }
 
-QuantityFit read_quantity(const json& data, const std::vector<DeviceGroup>& devices, size_t slews, size_t loads, double step,
-                          const std::string& where)
+
+size_t grid_index(const std::vector<double>& axis, double value, const std::string& where)
 {
-    QuantityFit fit;
-    fit.nominal = table_from_json(data.at("nominal"), slews, loads, where);
-    fit.residual = table_from_json(data.at("residual"), slews, loads, where);
-    for (const char* key : {"sensitivity", "longer", "shorter"})
-        for (const auto& [device, table] : data.at(key).items()) {
-            bool known = false;
-            for (const auto& group : devices)
-                known = known || group.device == device;
-            if (!known)
-                throw Error(where + ": the fit names device " + device + ", which its device list does not hold");
+    double slack = 1e-9 * std::max(1.0, std::fabs(axis.back() - axis.front()));
+    for (size_t k = 0; k < axis.size(); ++k)
+        if (std::fabs(axis[k] - value) <= slack)
+            return k;
+    throw Error(where + ": a screening point lies off the arc's grid");
+}
+
+// a screened-out device's +-6% table: each grid point takes the change at its nearest screening point
+Eigen::MatrixXd filled(const ArcSweep& arc, bool transition, const std::string& split)
+{
+    const Screening& screening = arc.screening;
+    const auto& values = transition ? screening.transition : screening.delay;
+    const auto& nominal = transition ? arc.transition.at("nominal") : arc.delay.at("nominal");
+    if (!values.count(split) || !values.count("nominal") || values.at(split).size() != screening.points.size() ||
+        values.at("nominal").size() != screening.points.size() || screening.points.empty())
+        throw Error("arc " + arc.name() + ": the screening has no run of " + split + " at every screening point");
+    std::vector<std::pair<double, double>> places;
+    for (const auto& [slew, load] : screening.points)
+        places.push_back({double(grid_index(arc.slews, slew, arc.name())) / double(arc.slews.size() - 1),
+                          double(grid_index(arc.loads, load, arc.name())) / double(arc.loads.size() - 1)});
+    Eigen::MatrixXd table = nominal;
+    for (long s = 0; s < nominal.rows(); ++s)
+        for (long l = 0; l < nominal.cols(); ++l) {
+            double u = double(s) / double(nominal.rows() - 1), v = double(l) / double(nominal.cols() - 1);
+            size_t nearest = 0;
+            for (size_t k = 1; k < places.size(); ++k)
+                if (std::hypot(places[k].first - u, places[k].second - v) <
+                    std::hypot(places[nearest].first - u, places[nearest].second - v))
+                    nearest = k;
+            table(s, l) += values.at(split).at(nearest) - values.at("nominal").at(nearest);
         }
-    for (const auto& device : devices) {
-        const auto& name = device.device;
-        if (!data.at("sensitivity").contains(name) || !data.at("longer").contains(name) || !data.at("shorter").contains(name))
-            throw Error(where + ": the fit has no table for device " + name);
-        DeviceFit read{read_side(data.at("longer").at(name), slews, loads, where), read_side(data.at("shorter").at(name), slews, loads, where),
-                       table_from_json(data.at("sensitivity").at(name), slews, loads, where)};
-        if (!read.sensitivity.isApprox(central_difference(read.longer, read.shorter, step), 1e-6))
-            throw Error(where + ": the sensitivity of device " + name + " is not the central difference of its two sides");
-        fit.devices[name] = read;
-    }
-    return fit;
+    return table;
 }
-
-namespace {
-
-ArcFit read_arc(const json& arc, const std::vector<DeviceGroup>& devices, double step, const std::string& where)
-{
-    ArcFit fit;
-    fit.input = arc.at("input");
-    fit.output = arc.at("output");
-    fit.output_rise = arc.at("output_rise");
-    fit.side = arc.at("side");
-    fit.slews = arc.at("slews_ps").get<std::vector<double>>();
-    fit.loads = arc.at("loads_ff").get<std::vector<double>>();
-    if (fit.slews.size() < 2 || fit.loads.size() < 2)
-        throw Error(where + ": arc " + fit.name() + " has fewer than two points on an axis");
-    fit.delay = read_quantity(arc.at("delay"), devices, fit.slews.size(), fit.loads.size(), step, where);
-    fit.transition = read_quantity(arc.at("transition"), devices, fit.slews.size(), fit.loads.size(), step, where);
-    return fit;
-}
-
 }
 
 double sensitivity_step(double drawn_length)
@@ -134,40 +225,58 @@ double sensitivity_step(double drawn_length)
     return 0.01 * drawn_length;
 }
 
-Eigen::MatrixXd central_difference(const SideFit& longer, const SideFit& shorter, double step)
+Interaction InteractionFit::at(double slew, double load, const std::vector<double>& slews, const std::vector<double>& loads) const
 {
-    return (longer.a + shorter.a) / 2 + (longer.b - shorter.b) * (step / 2);
+    double values[5];
+    for (size_t k = 0; k < 5; ++k)
+        values[k] = bilinear(slews, loads, term(*this, k), slew, load);
+    return {values[0], values[1], values[2], values[3], values[4]};
 }
 
-QuantityFit fit_quantity(const Sweep& sweep, const std::map<std::string, Eigen::MatrixXd>& tables)
+DeviceFit device_from_runs(const std::vector<double>& steps, const std::vector<Eigen::MatrixXd>& changes, double drawn_length,
+                           bool screened_out)
 {
-    long slews = long(sweep.slews.size()), loads = long(sweep.loads.size());
-    QuantityFit fit;
-    fit.nominal = tables.at("nominal");
-    fit.residual = Eigen::MatrixXd::Zero(slews, loads);
-    for (const auto& device : sweep.devices)
-        fit.devices[device.device] = empty_device(slews, loads);
+    if (steps.empty() || changes.size() != steps.size() || !std::is_sorted(steps.begin(), steps.end()))
+        throw Error("a device's runs need ascending steps, one change table each");
+    long slews = changes[0].rows(), loads = changes[0].cols();
+    DeviceFit device{steps, changes, screened_out, Eigen::MatrixXd(slews, loads), Eigen::MatrixXd(slews, loads),
+                     Eigen::MatrixXd(slews, loads)};
+    double step = sensitivity_step(drawn_length);
     for (long s = 0; s < slews; ++s)
         for (long l = 0; l < loads; ++l) {
-            Eigen::VectorXd solution = solve_point(sweep, tables, s, l, fit.residual(s, l));
-            for (size_t d = 0; d < sweep.devices.size(); ++d) {
-                auto& device = fit.devices[sweep.devices[d].device];
-                long at = long(d) * terms;
-                device.longer.a(s, l) = solution(at);
-                device.longer.b(s, l) = solution(at + 1);
-                device.shorter.a(s, l) = solution(at + 2);
-                device.shorter.b(s, l) = solution(at + 3);
-            }
+            Response response = response_at(steps, drawn_length, changes_at(device, s, l));
+            double longer = response.at(step), shorter = response.at(-step);
+            device.sensitivity(s, l) = (longer - shorter) / (2 * step);
+            device.slope_longer(s, l) = longer / step;
+            device.slope_shorter(s, l) = -shorter / step;
         }
-    double step = sensitivity_step(sweep.drawn_length);
-    for (auto& [name, device] : fit.devices)
-        device.sensitivity = central_difference(device.longer, device.shorter, step);
-    return fit;
+    return device;
 }
 
-DeviceFit symmetric_device(const Eigen::MatrixXd& a, const Eigen::MatrixXd& b)
+QuantityFit fit_quantity(double drawn_length, const std::vector<DeviceGroup>& devices, const std::vector<SweepSplit>& splits,
+                         const std::map<std::string, Eigen::MatrixXd>& tables)
 {
-    return {{a, b}, {a, b}, a};
+    if (!tables.count("nominal"))
+        throw Error("a fit needs the nominal table");
+    QuantityFit fit;
+    fit.nominal = tables.at("nominal");
+    for (const auto& device : devices) {
+        auto runs = own_runs(device.device, drawn_length, splits, tables);
+        std::vector<double> steps;
+        std::vector<Eigen::MatrixXd> changes;
+        for (const auto& [step, change] : runs) {
+            steps.push_back(step);
+            changes.push_back(change);
+        }
+        if (runs.empty() || steps.front() >= 0 || steps.back() <= 0)
+            throw Error("device " + device.device + " has no own run on one side of its drawn length");
+        bool screened = steps == std::vector<double>{-6, 6};
+        if (!screened && steps != device_steps())
+            throw Error("device " + device.device + " has runs at some steps but not at all of -6, -4, -2, -1, +1, +2, +4 and +6%");
+        fit.devices[device.device] = device_from_runs(steps, changes, drawn_length, screened);
+    }
+    fit_interactions(fit, drawn_length, group_tables(devices, splits, tables));
+    return fit;
 }
 
 fs::path fit_file(const fs::path& build, const std::string& kit, const std::string& corner, const std::string& cell)
@@ -207,28 +316,117 @@ double sensitivity(const ArcFit& arc, bool transition, const std::string& device
     return bilinear(arc.slews, arc.loads, device_fit(arc, transition, device).sensitivity, slew, load);
 }
 
+double device_change(const ArcFit& arc, bool transition, const std::string& device, double move, double slew, double load)
+{
+    const DeviceFit& fitted = device_fit(arc, transition, device);
+    if (!(arc.drawn_length > 0))
+        throw Error("arc " + arc.name() + " has no drawn length, so its steps have no length");
+    return response_at(fitted.steps, arc.drawn_length, changes_at(fitted, arc, slew, load)).at(move);
+}
+
+double side_slope(const ArcFit& arc, bool transition, const std::string& device, double move, double slew, double load)
+{
+    if (move == 0)
+        throw Error("a side slope needs a move off the drawn length");
+    return device_change(arc, transition, device, move, slew, load) / move;
+}
+
+bool group_moves(const std::map<std::string, double>& moves, const std::map<std::string, int>& groups, double& x, double& y)
+{
+    if (moves.size() != groups.size() || groups.empty())
+        return false;
+    bool seen[2] = {false, false};
+    double group_move[2] = {0, 0};
+    for (const auto& [device, group] : groups) {
+        auto found = moves.find(device);
+        if (found == moves.end() || (group != 1 && group != 2))
+            return false;
+        size_t k = size_t(group - 1);
+        if (seen[k] && std::fabs(group_move[k] - found->second) > 1e-9)
+            return false;
+        seen[k] = true;
+        group_move[k] = found->second;
+    }
+    x = group_move[0];
+    y = group_move[1];
+    return true;
+}
+
 double predicted_change(const ArcFit& arc, bool transition, const std::map<std::string, double>& moves, double slew, double load)
 {
     double change = 0;
-    for (const auto& [device, move] : moves) {
-        const auto& fitted = device_fit(arc, transition, device);
-        const SideFit& side = move >= 0 ? fitted.longer : fitted.shorter;
-        double a = bilinear(arc.slews, arc.loads, side.a, slew, load);
-        double b = bilinear(arc.slews, arc.loads, side.b, slew, load);
-        change += a * move + b * move * move;
+    size_t moved = 0;
+    for (const auto& [device, move] : moves)
+        if (move != 0) {
+            change += device_change(arc, transition, device, move, slew, load);
+            ++moved;
+        }
+    if (moved <= 1)
+        return change;
+    double x = 0, y = 0;
+    if (!group_moves(moves, arc.groups, x, y))
+        throw Error("arc " + arc.name() + ": a move of several devices that is not a move of whole groups has no fitted interaction");
+    return change + arc.quantity(transition).interaction.at(slew, load, arc.slews, arc.loads).value(x, y);
+}
+
+json quantity_json(const QuantityFit& fit)
+{
+    json devices = json::object(), interaction = json::object();
+    for (const auto& [name, device] : fit.devices)
+        devices[name] = device_json(device);
+    for (size_t k = 0; k < 5; ++k)
+        interaction[interaction_terms[k]] = table_json(term(fit.interaction, k));
+    return {{"nominal", table_json(fit.nominal)}, {"devices", devices}, {"interaction", interaction}, {"residual", table_json(fit.residual)}};
+}
+
+QuantityFit read_quantity(const json& data, const std::vector<DeviceGroup>& devices, size_t slews, size_t loads, double drawn_length,
+                          const std::string& where)
+{
+    QuantityFit fit;
+    fit.nominal = table_from_json(data.at("nominal"), slews, loads, where);
+    fit.residual = table_from_json(data.at("residual"), slews, loads, where);
+    for (size_t k = 0; k < 5; ++k)
+        term(fit.interaction, k) = table_from_json(data.at("interaction").at(interaction_terms[k]), slews, loads, where);
+    auto groups = group_map(devices);
+    for (const auto& [device, table] : data.at("devices").items())
+        if (!groups.count(device))
+            throw Error(where + ": the fit names device " + device + ", which its device list does not hold");
+    for (const auto& device : devices) {
+        if (!data.at("devices").contains(device.device))
+            throw Error(where + ": the fit has no runs of device " + device.device);
+        fit.devices[device.device] = read_device(data.at("devices").at(device.device), slews, loads, drawn_length, device.device, where);
     }
-    return change;
+    return fit;
+}
+
+ArcFit fit_arc(const Sweep& sweep, const ArcSweep& arc)
+{
+    auto delay = arc.delay, transition = arc.transition;
+    for (const auto& device : sweep.devices) {
+        if (std::find(arc.stepped.begin(), arc.stepped.end(), device.device) != arc.stepped.end())
+            continue;
+        for (const auto& split : device_splits(device, sweep.drawn_length))
+            if (std::fabs(std::fabs(step_percent(split.moves.begin()->second, sweep.drawn_length)) - 6) < 1e-9) {
+                delay[split.name] = filled(arc, false, split.name);
+                transition[split.name] = filled(arc, true, split.name);
+            }
+    }
+    ArcFit fitted{arc.input, arc.output, arc.output_rise, arc.side, arc.slews, arc.loads, {}, {}, sweep.drawn_length,
+                  group_map(sweep.devices)};
+    try {
+        fitted.delay = fit_quantity(sweep.drawn_length, sweep.devices, sweep.splits, delay);
+        fitted.transition = fit_quantity(sweep.drawn_length, sweep.devices, sweep.splits, transition);
+    } catch (const Error& error) {
+        throw Error(sweep.cell + " " + arc.name() + ": " + error.what());
+    }
+    return fitted;
 }
 
 Fit fit_sweep(const Sweep& sweep)
 {
     Fit fit{sweep.kit, sweep.cell, sweep.corner, sweep.drawn_length, sweep.devices, {}};
-    for (const auto& arc : sweep.arcs) {
-        ArcFit fitted{arc.input, arc.output, arc.output_rise, arc.side, sweep.slews, sweep.loads, {}, {}};
-        fitted.delay = fit_quantity(sweep, arc.delay);
-        fitted.transition = fit_quantity(sweep, arc.transition);
-        fit.arcs.push_back(fitted);
-    }
+    for (const auto& arc : sweep.arcs)
+        fit.arcs.push_back(fit_arc(sweep, arc));
     return fit;
 }
 
@@ -242,11 +440,13 @@ std::string fit_json(const Fit& fit)
                         {"slews_ps", arc.slews}, {"loads_ff", arc.loads}, {"delay", quantity_json(arc.delay)},
                         {"transition", quantity_json(arc.transition)}});
     json data = {{"generator", "ecmis fit, from the per-transistor sweep"}, {"kit", fit.kit}, {"cell", fit.cell}, {"corner", fit.corner},
-                 {"units", {{"slew", "ps"}, {"load", "fF"}, {"nominal", "ps"}, {"sensitivity", "ps/nm"}, {"a", "ps/nm"}, {"b", "ps/nm^2"},
-                            {"residual", "ps"}, {"length", "nm"}}},
-                 {"model", "change = sum over devices of a dL + b dL^2, dL in nm, with a and b of the longer side where dL >= 0 "
-                           "and of the shorter side where dL < 0"},
-                 {"sensitivity", "central difference of the fitted change at +-1% of the drawn length: (f(h) - f(-h)) / 2h"},
+                 {"units", {{"slew", "ps"}, {"load", "fF"}, {"nominal", "ps"}, {"changes", "ps"}, {"sensitivity", "ps/nm"},
+                            {"slope", "ps/nm"}, {"interaction", "ps/nm^2"}, {"residual", "ps"}, {"length", "nm"}}},
+                 {"model", "change = sum over the moved devices of R(dL), each side of R a monotone piecewise cubic through the origin "
+                           "and the device's own runs at steps_percent of the drawn length, plus for a move of whole groups "
+                           "A x^2 + B y^2 + C x y of the group 1 and group 2 moves x and y in nm, A and B of the side of their own move"},
+                 {"sensitivity", "(R(h) - R(-h)) / 2h at h = 1% of the drawn length, from two direct runs; slope_longer R(h) / h, "
+                                 "slope_shorter -R(-h) / h"},
                  {"drawn_length_nm", fit.drawn_length}, {"devices", devices}, {"arcs", arcs}};
     return data.dump(1) + "\n";
 }
@@ -264,7 +464,7 @@ Fit read_fit(const fs::path& file)
         if (fit.devices.empty() || data.at("arcs").empty())
             throw Error(where + ": the fit holds no device or no arc");
         for (const auto& arc : data.at("arcs"))
-            fit.arcs.push_back(read_arc(arc, fit.devices, sensitivity_step(fit.drawn_length), where));
+            fit.arcs.push_back(read_arc(arc, fit, where));
         return fit;
     } catch (const Error&) {
         throw;
@@ -281,10 +481,17 @@ int command_fit(const std::vector<std::string>& args)
     Fit fit = fit_sweep(sweep);
     write_text(fit_file(words.build, words.kit, words.corner, cell), fit_json(fit));
     double worst = 0;
-    for (const auto& arc : fit.arcs)
+    size_t screened = 0, held = 0;
+    for (const auto& arc : fit.arcs) {
         worst = std::max({worst, arc.delay.residual.maxCoeff(), arc.transition.residual.maxCoeff()});
+        for (const auto& [name, device] : arc.delay.devices) {
+            screened += device.screened_out;
+            ++held;
+        }
+    }
     std::cout << words.kit << " " << fit.cell << " " << words.corner << " fit: " << fit.arcs.size() << " arcs, " << fit.devices.size()
-              << " devices, largest rms residual " << format_number(worst, 3) << " ps\n";
+              << " devices, " << screened << " of " << held << " arc devices screened out, largest rms interaction residual "
+              << format_number(worst, 3) << " ps\n";
     return 0;
 }
 

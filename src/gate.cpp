@@ -124,8 +124,11 @@ std::vector<std::string> stale_row_faults(const GateInputs& inputs, const std::v
             auto result = gated.results.find(key.check);
             if (gated.cell != key.cell || result == gated.results.end())
                 continue;
+            // an arc that the check did not judge (CI sweeps a subset of arcs) leaves its row unjudged
+            bool judged = std::any_of(result->second.rows.begin(), result->second.rows.end(),
+                                      [&](const CheckRow& row) { return row.arc == key.arc; });
             auto missed = result->second.missed_arcs();
-            if (std::find(missed.begin(), missed.end(), key.arc) == missed.end())
+            if (judged && std::find(missed.begin(), missed.end(), key.arc) == missed.end())
                 faults.push_back(pending_key(key.check, key.kit, key.corner, key.cell, key.arc)
                                  + ": nothing under the pending row fails, so the row must be removed");
         }

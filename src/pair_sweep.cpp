@@ -1,4 +1,5 @@
 #include "jobs.hpp"
+#include "pair_grid.hpp"
 #include "pairs.hpp"
 #include "unseen.hpp"
 
@@ -280,19 +281,172 @@ std::vector<double> chosen_loads(const std::vector<double>& grid)
     return loads;
 }
 
-// searched holds the axes of the splits, refined those of the nominal runs
-PairTable table_of(const Search& searched, const Search& refined, const Found& nominal, const std::map<std::string, Found>& moved,
-                   const std::vector<SweepSplit>& splits, double derate)
+// one table's change axes while they grow; the search gives its points their scale and windows
+struct Grown {
+    const Search* search = nullptr;
+    PairTable table;
+};
+
+// the runs so far: nominal by point id, every other split by split and point id
+struct PairStore {
+    const CellJob& job;
+    const SessionSetup& setup;
+    double slew;
+    Found& nominal;
+    std::map<std::string, Found> moved;
+    SessionCounts& counts;
+};
+
+using Wanted = std::map<std::string, std::vector<Point>>;
+
+void want_grid(Wanted& wanted, const PairStore& store, const Grown& grown, const std::vector<SweepSplit>& splits)
 {
-    PairTable table{searched.pair, searched.skews, searched.loads, {}, {}, {}, refined.skews, refined.loads,
-                    sampled(refined, nominal, refined.skews, refined.loads, false, derate),
-                    sampled(refined, nominal, refined.skews, refined.loads, true, derate), searched.scale};
-    for (const auto& split : splits) {
-        const Found& found = split.name == "nominal" ? nominal : moved.at(split.name);
-        table.delay[split.name] = sampled(searched, found, searched.skews, searched.loads, false, derate);
-        table.transition[split.name] = sampled(searched, found, searched.skews, searched.loads, true, derate);
+    for (const auto& split : splits)
+        for (double load : grown.table.loads)
+            for (double skew : grown.table.skews)
+                wanted[split.name].push_back(skew_point(store.job, *grown.search, store.slew, skew, load));
+}
+
+void want_centres(Wanted& wanted, const PairStore& store, const Grown& grown)
+{
+    std::vector<std::string> splits = centre_splits();
+    splits.insert(splits.begin(), "nominal");
+    for (const auto& split : splits)
+        for (double load : centres_of(grown.table.loads))
+            for (double skew : centres_of(grown.table.skews))
+                wanted[split].push_back(skew_point(store.job, *grown.search, store.slew, skew, load));
+}
+
+// every wanted point that the store lacks: nominal in its own blocks, each other split on its own points in its device's block
+void run_wanted(PairStore& store, const PairSweep& sweep, const Wanted& wanted)
+{
+    auto nominal = wanted.find("nominal");
+    if (nominal != wanted.end())
+        run_nominal(store.job, store.setup, nominal->second, store.nominal, store.counts);
+    std::vector<SweepSplit> splits;
+    std::vector<std::vector<Point>> points;
+    for (const auto& split : sweep.splits) {
+        auto found = wanted.find(split.name);
+        if (split.name == "nominal" || found == wanted.end())
+            continue;
+        const Found& held = store.moved[split.name];
+        std::vector<Point> missing;
+        std::set<std::string> ids;
+        for (const auto& point : found->second)
+            if (!held.count(point.id) && ids.insert(point.id).second)
+                missing.push_back(point);
+        if (!missing.empty()) {
+            splits.push_back(split);
+            points.push_back(missing);
+        }
     }
-    return table;
+    if (splits.empty())
+        return;
+    for (const auto& [split, results] : run_split_points(store.job, store.setup, splits, points, store.counts))
+        store.moved[split].insert(results.begin(), results.end());
+}
+
+Eigen::MatrixXd stored(const PairStore& store, const Grown& grown, const std::string& split, bool transition,
+                       const std::vector<double>& skews, const std::vector<double>& loads)
+{
+    const Found* found = &store.nominal;
+    if (split != "nominal") {
+        auto runs = store.moved.find(split);
+        if (runs == store.moved.end())
+            throw Error(grown.table.pair.name() + ": the pair sweep has no run of " + split);
+        found = &runs->second;
+    }
+    Eigen::MatrixXd values(long(skews.size()), long(loads.size()));
+    for (size_t s = 0; s < skews.size(); ++s)
+        for (size_t l = 0; l < loads.size(); ++l) {
+            std::string id = pair_id(grown.table.pair, skews[s], loads[l]);
+            auto point = found->find(id);
+            if (point == found->end())
+                throw Error("the pair sweep has no run of " + split + " at " + id);
+            values(long(s), long(l)) = point_ps(point->second, transition, store.job.thresholds.derate);
+        }
+    return values;
+}
+
+// the table's runs on its change axes and at its centres, from the store
+void fill(const PairStore& store, const PairSweep& sweep, Grown& grown)
+{
+    PairTable& table = grown.table;
+    for (auto* runs : {&table.delay, &table.transition, &table.centre_delay, &table.centre_transition})
+        runs->clear();
+    for (const auto& split : table_splits(sweep.devices, sweep.drawn_length, table.stepped)) {
+        table.delay[split.name] = stored(store, grown, split.name, false, table.skews, table.loads);
+        table.transition[split.name] = stored(store, grown, split.name, true, table.skews, table.loads);
+    }
+    std::vector<std::string> centres = centre_splits();
+    centres.insert(centres.begin(), "nominal");
+    auto skews = centres_of(table.skews), loads = centres_of(table.loads);
+    for (const auto& split : centres) {
+        table.centre_delay[split] = stored(store, grown, split, false, skews, loads);
+        table.centre_transition[split] = stored(store, grown, split, true, skews, loads);
+    }
+}
+
+// a device once stepped stays stepped, though its floor is judged again on every grid
+void step(const PairSweep& sweep, PairTable& table)
+{
+    auto past = past_floor_devices(sweep, table);
+    std::vector<std::string> stepped;
+    for (const auto& device : sweep.devices)
+        if (std::find(past.begin(), past.end(), device.device) != past.end() ||
+            std::find(table.stepped.begin(), table.stepped.end(), device.device) != table.stepped.end())
+            stepped.push_back(device.device);
+    table.stepped = stepped;
+}
+
+// every table's splits on its change axes and at its centres, then the devices past the floor there at every step
+void run_tables(PairStore& store, const PairSweep& sweep, std::vector<Grown>& grown)
+{
+    Wanted wanted;
+    for (const auto& one : grown) {
+        want_grid(wanted, store, one, table_splits(sweep.devices, sweep.drawn_length, one.table.stepped));
+        want_centres(wanted, store, one);
+    }
+    run_wanted(store, sweep, wanted);
+
+    wanted.clear();
+    for (auto& one : grown) {
+        fill(store, sweep, one);
+        step(sweep, one.table);
+        want_grid(wanted, store, one, table_splits(sweep.devices, sweep.drawn_length, one.table.stepped));
+    }
+    run_wanted(store, sweep, wanted);
+    for (auto& one : grown)
+        fill(store, sweep, one);
+}
+
+void grow_change_axes(PairStore& store, const PairSweep& sweep, std::vector<Grown>& grown)
+{
+    run_tables(store, sweep, grown);
+    for (int round = 1;; ++round) {
+        bool grew = false;
+        for (auto& one : grown)
+            grew = change_round(sweep, one.table, round) || grew;
+        if (!grew)
+            return;
+        run_tables(store, sweep, grown);
+    }
+}
+
+// searched holds the searched axes, on which the change axes start, and refined the axes of the nominal runs
+Grown grown_table(const Search& searched, const Search& refined, const Found& nominal, double derate)
+{
+    Grown grown{&searched, {}};
+    PairTable& table = grown.table;
+    table.pair = searched.pair;
+    table.skews = searched.skews;
+    table.loads = searched.loads;
+    table.nominal_skews = refined.skews;
+    table.nominal_loads = refined.loads;
+    table.nominal_delay = sampled(refined, nominal, refined.skews, refined.loads, false, derate);
+    table.nominal_transition = sampled(refined, nominal, refined.skews, refined.loads, true, derate);
+    table.scale = searched.scale;
+    return grown;
 }
 
 void add_ends(PairTable& table, const Search& search, const Found& found, double derate)
@@ -341,29 +495,27 @@ int command_pairs(const std::vector<std::string>& args)
 
     PairSweep sweep{job.kit.name, job.cell.name, job.corner.name, job.kit.drawn_length * 1e9, slew * ps, job.devices,
                     sweep_splits(job.devices, job.kit.drawn_length * 1e9), {}, {}};
-    std::vector<SweepSplit> moved;
-    std::vector<Point> points;
-    for (const auto& split : sweep.splits)
-        if (split.name != "nominal")
-            moved.push_back(split);
-    for (const auto& search : searched)
-        if (search.gap.empty())
-            for (double load : search.loads)
-                for (double skew : search.skews)
-                    points.push_back(skew_point(job, search, slew, skew, load));
-    auto runs = points.empty() ? std::map<std::string, Found>{} : run_split_blocks(job, setup, moved, points, counts);
+    std::vector<Grown> grown;
+    for (size_t k = 0; k < searches.size(); ++k)
+        if (searches[k].gap.empty())
+            grown.push_back(grown_table(searched[k], searches[k], found, job.thresholds.derate));
+    PairStore store{job, setup, slew, found, {}, counts};
+    grow_change_axes(store, sweep, grown);
 
-    for (size_t k = 0; k < searches.size(); ++k) {
+    size_t stepped = 0;
+    for (size_t k = 0, kept_table = 0; k < searches.size(); ++k) {
         if (!searches[k].gap.empty()) {
             sweep.left_out.push_back({searches[k].pair.name(), searches[k].gap});
             continue;
         }
-        sweep.tables.push_back(table_of(searched[k], searches[k], found, runs, sweep.splits, job.thresholds.derate));
+        sweep.tables.push_back(grown[kept_table++].table);
         add_ends(sweep.tables.back(), searched[k], found, job.thresholds.derate);
+        stepped += sweep.tables.back().stepped.size();
     }
     write_text(pair_sweep_file(words.build, job.kit.name, job.corner.name, job.cell.short_name), pair_sweep_json(sweep));
     std::cout << job.kit.name << " " << job.cell.name << " " << job.corner.name << " pairs: " << sweep.tables.size() << " tables, "
-              << sweep.left_out.size() << " left out, " << counts.sessions << " sessions, " << counts.transients << " transients run, "
+              << sweep.left_out.size() << " left out, " << stepped << " of " << sweep.tables.size() * job.devices.size()
+              << " table devices stepped, " << counts.sessions << " sessions, " << counts.transients << " transients run, "
               << counts.cached_blocks << " cached blocks\n";
     return 0;
 }

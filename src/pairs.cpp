@@ -1,4 +1,5 @@
 #include "pairs.hpp"
+#include "change_grid.hpp"
 #include "jobs.hpp"
 #include "unseen.hpp"
 
@@ -250,6 +251,48 @@ std::string end_gap(const AxisEnd& end)
            format_number(end.pair_transition, 5) + " against " + format_number(end.single_transition, 5) + " ps";
 }
 
+std::vector<SweepSplit> table_splits(const std::vector<DeviceGroup>& devices, double drawn_length, const std::vector<std::string>& stepped)
+{
+    auto splits = group_splits(devices, drawn_length);
+    double outer = 0.06 * drawn_length;
+    for (const auto& device : devices) {
+        bool every = std::find(stepped.begin(), stepped.end(), device.device) != stepped.end();
+        for (const auto& split : device_splits(device, drawn_length))
+            if (every || std::fabs(std::fabs(split.moves.begin()->second) - outer) <= 1e-9 * outer)
+                splits.push_back(split);
+    }
+    return splits;
+}
+
+std::vector<std::string> past_floor_devices(const PairSweep& sweep, const PairTable& table)
+{
+    Screening screening;
+    for (double skew : table.skews)
+        for (double load : table.loads)
+            screening.points.push_back({skew, load});
+    for (const auto& split : table_splits(sweep.devices, sweep.drawn_length, {}))
+        for (bool transition : {false, true}) {
+            const auto& tables = transition ? table.transition : table.delay;
+            auto found = tables.find(split.name);
+            if (found == tables.end())
+                continue;
+            auto& values = (transition ? screening.transition : screening.delay)[split.name];
+            for (long s = 0; s < found->second.rows(); ++s)
+                for (long l = 0; l < found->second.cols(); ++l)
+                    values.push_back(found->second(s, l));
+        }
+
+    std::vector<std::string> past;
+    for (const auto& device : sweep.devices)
+        try {
+            if (past_floor(screening, device.device, sweep.drawn_length))
+                past.push_back(device.device);
+        } catch (const Error& error) {
+            throw Error("pair table " + table.pair.name() + ": " + error.what());
+        }
+    return past;
+}
+
 fs::path pair_sweep_file(const fs::path& build, const std::string& kit, const std::string& corner, const std::string& cell)
 {
     return build / "pairs" / kit / corner / (cell + ".json");
@@ -294,6 +337,24 @@ AxisEnd read_end(const json& data)
             data.at("converged")};
 }
 
+json tables_json(const std::map<std::string, Eigen::MatrixXd>& tables)
+{
+    json data = json::object();
+    for (const auto& [split, values] : tables)
+        data[split] = table_json(values);
+    return data;
+}
+
+std::map<std::string, Eigen::MatrixXd> read_tables(const json& data, size_t rows, size_t columns, const std::string& where)
+{
+    if (!data.is_object())
+        throw Error(where + ": the runs of a pair table are not an object by split");
+    std::map<std::string, Eigen::MatrixXd> tables;
+    for (const auto& [split, values] : data.items())
+        tables[split] = table_from_json(values, rows, columns, where + " (" + split + ")");
+    return tables;
+}
+
 void check_axis(const std::vector<double>& axis, const std::string& what, const std::string& where)
 {
     if (axis.size() < 2)
@@ -303,6 +364,75 @@ void check_axis(const std::vector<double>& axis, const std::string& what, const 
             throw Error(where + ": a " + what + " axis does not increase");
 }
 
+void check_size(const Eigen::MatrixXd& values, size_t rows, size_t columns, const std::string& what, const std::string& where)
+{
+    if (values.rows() != long(rows) || values.cols() != long(columns))
+        throw Error(where + ": " + what + " is not " + std::to_string(rows) + " x " + std::to_string(columns));
+}
+
+void check_runs(const PairSweep& sweep, const PairTable& table, const std::string& where)
+{
+    std::set<std::string> known, own;
+    for (const auto& split : sweep.splits)
+        known.insert(split.name);
+    for (const auto& split : table_splits(sweep.devices, sweep.drawn_length, table.stepped)) {
+        own.insert(split.name);
+        if (!known.count(split.name))
+            throw Error(where + ": the sweep's splits lack " + split.name);
+        for (const auto* tables : {&table.delay, &table.transition}) {
+            auto found = tables->find(split.name);
+            if (found == tables->end())
+                throw Error(where + ": no run of split " + split.name);
+            check_size(found->second, table.skews.size(), table.loads.size(), "the run of " + split.name, where);
+        }
+    }
+    for (const auto* tables : {&table.delay, &table.transition})
+        for (const auto& [split, values] : *tables)
+            if (!own.count(split))
+                throw Error(where + ": a run of split " + split + ", which is none of the table's splits");
+}
+
+void check_centres(const PairTable& table, const std::string& where)
+{
+    std::vector<std::string> splits = centre_splits();
+    splits.insert(splits.begin(), "nominal");
+    for (const auto* tables : {&table.centre_delay, &table.centre_transition}) {
+        for (const auto& split : splits) {
+            auto found = tables->find(split);
+            if (found == tables->end())
+                throw Error(where + ": no centre run of split " + split);
+            check_size(found->second, table.skews.size() - 1, table.loads.size() - 1, "the centre run of " + split, where);
+        }
+        if (tables->size() != splits.size())
+            throw Error(where + ": a centre run of a split other than nominal and the 12% splits");
+    }
+}
+
+}
+
+void check_pair_table(const PairSweep& sweep, const PairTable& table)
+{
+    std::string where = sweep.cell + " pair table " + table.pair.name();
+    check_axis(table.skews, "change skew", where);
+    check_axis(table.loads, "change load", where);
+    if (!table.nominal_skews.empty() && !table.nominal_loads.empty()) {
+        double skew_slack = 1e-9 * (table.nominal_skews.back() - table.nominal_skews.front());
+        double load_slack = 1e-9 * (table.nominal_loads.back() - table.nominal_loads.front());
+        if (table.skews.front() < table.nominal_skews.front() - skew_slack || table.skews.back() > table.nominal_skews.back() + skew_slack ||
+            table.loads.front() < table.nominal_loads.front() - load_slack || table.loads.back() > table.nominal_loads.back() + load_slack)
+            throw Error(where + ": the change axes pass the ends of the nominal axes");
+    }
+    std::set<std::string> devices, stepped;
+    for (const auto& device : sweep.devices)
+        devices.insert(device.device);
+    for (const auto& device : table.stepped)
+        if (!devices.count(device) || !stepped.insert(device).second)
+            throw Error(where + ": stepped device " + device + " is not a device of the sweep, or is given twice");
+    check_runs(sweep, table, where);
+    check_centres(table, where);
+    for (const auto& device : past_floor_devices(sweep, table))
+        if (!stepped.count(device))
+            throw Error(where + ": device " + device + " moves the table past the change floor but was not stepped");
 }
 
 std::string pair_sweep_json(const PairSweep& sweep)
@@ -313,18 +443,17 @@ std::string pair_sweep_json(const PairSweep& sweep)
     for (const auto& split : sweep.splits)
         splits.push_back({{"name", split.name}, {"moves", split.moves}, {"block", split.block}});
     for (const auto& table : sweep.tables) {
-        json delay = json::object(), transition = json::object(), ends = json::array();
-        for (const auto& [split, values] : table.delay)
-            delay[split] = table_json(values);
-        for (const auto& [split, values] : table.transition)
-            transition[split] = table_json(values);
+        json ends = json::array();
         for (const auto& end : table.ends)
             ends.push_back(end_json(end));
         json nominal = {{"relative_skews", table.nominal_skews}, {"loads_ff", table.nominal_loads},
                         {"delay", table_json(table.nominal_delay)}, {"transition", table_json(table.nominal_transition)}};
         json scale = {{"loads_ff", table.scale.loads}, {"negative_ps", table.scale.negative}, {"positive_ps", table.scale.positive}};
-        tables.push_back({{"pair", pair_json(table.pair)}, {"relative_skews", table.skews}, {"loads_ff", table.loads}, {"delay", delay},
-                          {"transition", transition}, {"ends", ends}, {"nominal", nominal}, {"scale", scale}});
+        tables.push_back({{"pair", pair_json(table.pair)}, {"relative_skews", table.skews}, {"loads_ff", table.loads},
+                          {"stepped", table.stepped}, {"rounds", table.rounds}, {"delay", tables_json(table.delay)},
+                          {"transition", tables_json(table.transition)}, {"centre_delay", tables_json(table.centre_delay)},
+                          {"centre_transition", tables_json(table.centre_transition)}, {"ends", ends}, {"nominal", nominal},
+                          {"scale", scale}});
     }
     for (const auto& out : sweep.left_out)
         left_out.push_back({{"pair", out.pair}, {"reason", out.reason}});
@@ -350,8 +479,8 @@ PairSweep read_pair_sweep(const fs::path& file)
         for (const auto& entry : data.at("tables")) {
             const json& nominal = entry.at("nominal");
             const json& scale = entry.at("scale");
-            PairTable table{read_pair(entry.at("pair")), entry.at("relative_skews"), entry.at("loads_ff"), {}, {}, {},
-                            nominal.at("relative_skews"), nominal.at("loads_ff"), {}, {},
+            PairTable table{read_pair(entry.at("pair")), entry.at("relative_skews"), entry.at("loads_ff"), {}, {}, entry.at("stepped"),
+                            {}, {}, entry.at("rounds"), {}, nominal.at("relative_skews"), nominal.at("loads_ff"), {}, {},
                             {scale.at("loads_ff"), scale.at("negative_ps"), scale.at("positive_ps")}};
             check_axis(table.scale.loads, "scale load", where);
             table.scale.at(table.scale.loads.front(), false);
@@ -362,13 +491,14 @@ PairSweep read_pair_sweep(const fs::path& file)
             table.nominal_delay = table_from_json(nominal.at("delay"), table.nominal_skews.size(), table.nominal_loads.size(), where);
             table.nominal_transition =
                 table_from_json(nominal.at("transition"), table.nominal_skews.size(), table.nominal_loads.size(), where);
-            for (const auto& split : sweep.splits) {
-                table.delay[split.name] = table_from_json(entry.at("delay").at(split.name), table.skews.size(), table.loads.size(), where);
-                table.transition[split.name] =
-                    table_from_json(entry.at("transition").at(split.name), table.skews.size(), table.loads.size(), where);
-            }
+            size_t skews = table.skews.size(), loads = table.loads.size();
+            table.delay = read_tables(entry.at("delay"), skews, loads, where);
+            table.transition = read_tables(entry.at("transition"), skews, loads, where);
+            table.centre_delay = read_tables(entry.at("centre_delay"), skews - 1, loads - 1, where);
+            table.centre_transition = read_tables(entry.at("centre_transition"), skews - 1, loads - 1, where);
             for (const auto& end : entry.at("ends"))
                 table.ends.push_back(read_end(end));
+            check_pair_table(sweep, table);
             sweep.tables.push_back(table);
         }
         for (const auto& out : data.at("left_out"))

@@ -74,11 +74,15 @@ struct AxisEnd {
 };
 
 // units: ps, fF and nm; tables are relative skews (u) x loads. The nominal runs hold the searched axes refined
-// where a straight line between points misses; every split runs on the searched axes alone
+// where a straight line between points misses. The splits run on the change axes: the searched axes with the
+// cells split where the fit missed the 12% splits at a centre
 struct PairTable {
     Pair pair;
-    std::vector<double> skews, loads;                            // the searched axes, u and fF
-    std::map<std::string, Eigen::MatrixXd> delay, transition;    // by split, on the searched axes
+    std::vector<double> skews, loads;                            // the change axes, u and fF
+    std::map<std::string, Eigen::MatrixXd> delay, transition;    // by split, on the change axes
+    std::vector<std::string> stepped;                            // devices past the change floor here, run at every step
+    std::map<std::string, Eigen::MatrixXd> centre_delay, centre_transition;   // nominal and the 12% splits at the cell centres
+    std::vector<std::string> rounds;                             // what each round of the centre test found
     std::vector<AxisEnd> ends;
     std::vector<double> nominal_skews, nominal_loads;            // the refined axes
     Eigen::MatrixXd nominal_delay, nominal_transition;
@@ -96,10 +100,22 @@ struct PairSweep {
     double drawn_length = 0;                   // nm
     double slew = 0;                           // ps, the kit grid's middle slew
     std::vector<DeviceGroup> devices;
-    std::vector<SweepSplit> splits;
+    std::vector<SweepSplit> splits;            // every split that a table may run
     std::vector<PairTable> tables;
     std::vector<PairLeftOut> left_out;
 };
+
+// the splits of a pair table: the group splits, every device at -6 and +6%, and each stepped device at every step
+std::vector<SweepSplit> table_splits(const std::vector<DeviceGroup>& devices, double drawn_length, const std::vector<std::string>& stepped);
+
+// the devices whose -6 or +6% run moves the table's delay or transition past the change floor at any point,
+// in the sweep's order; a missing run is an Error
+std::vector<std::string> past_floor_devices(const PairSweep& sweep, const PairTable& table);
+
+// a table without a run of one of its splits or with a run of another, a table off its axes, a stepped device
+// the sweep does not hold, a device past the change floor that is not stepped, change axes past the nominal
+// axes' ends, or centre tables off the cells of the change axes, is an Error naming the table
+void check_pair_table(const PairSweep& sweep, const PairTable& table);
 
 // an end matches when delay and transition are both within the playback bound of the single-input arc
 bool end_matches(double pair_value, double single_value);

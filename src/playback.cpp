@@ -372,10 +372,10 @@ std::map<std::string, double> playback_moves(const PlaybackSplit& split, const s
     return moves;
 }
 
-std::vector<double> playback_axis(const std::vector<double>& refined, const std::vector<double>& searched)
+std::vector<double> playback_axis(const std::vector<double>& refined, const std::vector<double>& change)
 {
     std::vector<double> axis = refined;
-    axis.insert(axis.end(), searched.begin(), searched.end());
+    axis.insert(axis.end(), change.begin(), change.end());
     std::sort(axis.begin(), axis.end());
     double slack = axis.empty() ? 0 : 1e-9 * (axis.back() - axis.front());
     axis.erase(std::unique(axis.begin(), axis.end(), [&](double a, double b) { return b - a <= slack; }), axis.end());

@@ -34,13 +34,13 @@ std::map<std::string, double> playback_moves(const PlaybackSplit& split, const s
 
 // the values of a table's refined nominal axis and of its fit's axis together, values closer than 1e-9 of the span
 // taken once, so that playback points land on neither grid
-std::vector<double> playback_axis(const std::vector<double>& refined, const std::vector<double>& searched);
+std::vector<double> playback_axis(const std::vector<double>& refined, const std::vector<double>& change);
 
 // off-grid points of a pair table (ps, fF): on both halves of the skew axis, in the first and the last
 // skew interval, and at both ends of the axis, each at a load in the middle and in the last load interval
 std::vector<std::pair<double, double>> playback_points(const std::vector<double>& skews, const std::vector<double>& loads);
 
-// a point inside every interval of the searched axes (0.4 and 0.6 of the way in turn) and both ends of the skew
+// a point inside every interval of the change axes (0.4 and 0.6 of the way in turn) and both ends of the skew
 // axis, at a load inside every load interval; the group splits run here, the single devices at playback_points
 std::vector<std::pair<double, double>> interval_points(const std::vector<double>& skews, const std::vector<double>& loads);
 

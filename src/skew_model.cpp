@@ -22,19 +22,6 @@ std::string side_text(const std::map<std::string, bool>& side)
     return text;
 }
 
-// every split of the sweep must have a table of the pair's axes before the least squares reads it
-void check_tables(const PairSweep& sweep, const PairTable& table)
-{
-    for (const auto* tables : {&table.delay, &table.transition})
-        for (const auto& split : sweep.splits) {
-            auto found = tables->find(split.name);
-            if (found == tables->end())
-                throw Error(sweep.cell + ": pair table " + table.pair.name() + " has no table of split " + split.name);
-            if (found->second.rows() != long(table.skews.size()) || found->second.cols() != long(table.loads.size()))
-                throw Error(sweep.cell + ": pair table " + table.pair.name() + " of split " + split.name + " is not skews x loads");
-        }
-}
-
 json end_json(const AxisEnd& end)
 {
     return {{"positive", end.positive},
@@ -139,16 +126,18 @@ AxisEnd read_end(const json& data, const Pair& pair, const std::string& where)
     return end;
 }
 
-SkewTable read_table(const json& data, const std::vector<DeviceGroup>& devices, double step, const std::string& where)
+SkewTable read_table(const json& data, const std::vector<DeviceGroup>& devices, double drawn_length, const std::string& where)
 {
     SkewTable table;
     table.pair = read_pair(data, where);
     const Pair& pair = table.pair;
     auto skews = read_axis(data.at("relative_skews"), where, "relative skews of pair table " + pair.name());
     auto loads = read_axis(data.at("loads_ff"), where, "loads of pair table " + pair.name());
-    table.fit = {pair.causing_positive, pair.output, pair.output_rise, side_text(pair.side), skews, loads, {}, {}};
-    table.fit.delay = read_quantity(data.at("delay"), devices, skews.size(), loads.size(), step, where);
-    table.fit.transition = read_quantity(data.at("transition"), devices, skews.size(), loads.size(), step, where);
+    table.fit = {pair.causing_positive, pair.output, pair.output_rise, side_text(pair.side), skews, loads, {}, {}, drawn_length, {}};
+    for (const auto& device : devices)
+        table.fit.groups[device.device] = device.group;
+    table.fit.delay = read_quantity(data.at("delay"), devices, skews.size(), loads.size(), drawn_length, where);
+    table.fit.transition = read_quantity(data.at("transition"), devices, skews.size(), loads.size(), drawn_length, where);
     for (const auto& end : data.at("ends"))
         table.ends.push_back(read_end(end, pair, where));
     const json& nominal = data.at("nominal");
@@ -158,7 +147,7 @@ SkewTable read_table(const json& data, const std::vector<DeviceGroup>& devices, 
     table.transition = table_from_json(nominal.at("transition"), table.skews.size(), table.loads.size(), where);
     if (table.skews.front() != skews.front() || table.skews.back() != skews.back() || table.loads.front() != loads.front() ||
         table.loads.back() != loads.back())
-        throw Error(where + ": pair table " + pair.name() + " has refined axes that do not span its searched axes");
+        throw Error(where + ": pair table " + pair.name() + " has refined axes that do not span its change axes");
     const json& scale = data.at("scale");
     table.scale = {read_axis(scale.at("loads_ff"), where, "scale loads of pair table " + pair.name()),
                    scale.at("negative_ps").get<std::vector<double>>(), scale.at("positive_ps").get<std::vector<double>>()};
@@ -186,7 +175,7 @@ SkewModel read_model_data(const json& data, const std::string& where)
         throw Error(where + ": the model holds no device");
     std::set<std::string> names;
     for (const auto& table : data.at("tables")) {
-        model.tables.push_back(read_table(table, model.devices, sensitivity_step(model.drawn_length), where));
+        model.tables.push_back(read_table(table, model.devices, model.drawn_length, where));
         if (!names.insert(model.tables.back().name()).second)
             throw Error(where + ": pair table " + model.tables.back().name() + " is given twice");
     }
@@ -215,6 +204,23 @@ const SkewTable& SkewModel::table(const std::string& table_name) const
     throw Error("the skew model of " + cell + " at " + corner + " has no pair table " + table_name);
 }
 
+ArcFit fit_table(const PairSweep& sweep, const PairTable& table)
+{
+    check_pair_table(sweep, table);
+    const Pair& pair = table.pair;
+    ArcFit fit{pair.causing_positive, pair.output, pair.output_rise, side_text(pair.side), table.skews, table.loads, {}, {},
+               sweep.drawn_length, {}};
+    for (const auto& device : sweep.devices)
+        fit.groups[device.device] = device.group;
+    try {
+        fit.delay = fit_quantity(sweep.drawn_length, sweep.devices, sweep.splits, table.delay);
+        fit.transition = fit_quantity(sweep.drawn_length, sweep.devices, sweep.splits, table.transition);
+    } catch (const Error& error) {
+        throw Error(sweep.cell + " pair table " + pair.name() + ": " + error.what());
+    }
+    return fit;
+}
+
 SkewModel fit_pairs(const PairSweep& sweep)
 {
     SkewModel model{sweep.kit, sweep.cell, sweep.corner, sweep.drawn_length, sweep.slew, sweep.devices, {}, sweep.left_out};
@@ -227,13 +233,8 @@ SkewModel fit_pairs(const PairSweep& sweep)
         for (const auto& end : table.ends)
             if (!end.converged)
                 throw Error(sweep.cell + ": pair table " + table.pair.name() + " has an end that did not converge, and the sweep does not leave it out");
-        check_tables(sweep, table);
-        Sweep axes{sweep.kit, sweep.cell, sweep.corner, sweep.drawn_length, sweep.devices, table.skews, table.loads, sweep.splits, {}};
-        const Pair& pair = table.pair;
-        ArcFit fit{pair.causing_positive, pair.output, pair.output_rise, side_text(pair.side), table.skews, table.loads,
-                   fit_quantity(axes, table.delay), fit_quantity(axes, table.transition)};
-        model.tables.push_back({pair, fit, table.ends, table.nominal_skews, table.nominal_loads, table.nominal_delay,
-                                table.nominal_transition, table.scale});
+        model.tables.push_back({table.pair, fit_table(sweep, table), table.ends, table.nominal_skews, table.nominal_loads,
+                                table.nominal_delay, table.nominal_transition, table.scale});
     }
     return model;
 }
@@ -249,8 +250,8 @@ double model_value(const SkewTable& table, bool transition, const std::map<std::
         for (double end : {axis.front(), axis.back()})
             if (std::fabs(relative - end) <= slack)
                 relative = end;
-        return bilinear(table.skews, table.loads, table.nominal(transition), relative, load) +
-               predicted_change(fit, transition, moves, relative, load);
+        double nominal = bilinear(table.skews, table.loads, table.nominal(transition), relative, load);
+        return moves.empty() ? nominal : nominal + predicted_change(fit, transition, moves, relative, load);
     } catch (const Error& error) {
         throw Error("pair table " + table.name() + ": " + error.what());
     }
@@ -268,11 +269,13 @@ std::string skew_model_json(const SkewModel& model)
     json data = {{"generator", "ecmis skew, from the pair sweep build/pairs/KIT/CORNER/CELL.json"},
                  {"kit", model.kit}, {"cell", model.cell}, {"corner", model.corner},
                  {"units", {{"relative_skews", "skew over the table's scale"}, {"skew", "ps"}, {"load", "fF"}, {"delay", "ps"}, {"transition", "ps"}, {"length", "nm"}, {"sensitivity", "ps/nm"},
-                            {"a", "ps/nm"}, {"b", "ps/nm^2"}, {"residual", "ps"}}},
+                            {"changes", "ps"}, {"slope", "ps/nm"}, {"interaction", "ps/nm^2"}, {"residual", "ps"}}},
                  {"skew", "t50(second) - t50(first); the delay is taken from causing.negative where skew < 0 and from causing.positive "
                           "where skew >= 0, and is added to that input's arrival"},
-                 {"value", "nominal + sum over devices of a dL + b dL^2, each table bilinear in relative skew and load and never "
-                           "extrapolated, dL in nm, a and b of the longer side where dL >= 0 and of the shorter side where dL < 0"},
+                 {"value", "nominal + the fitted change, both bilinear in relative skew and load and never extrapolated: the sum over the "
+                           "moved devices of each device's response R(dL), monotone piecewise cubic on each side through the origin and its "
+                           "own runs at steps_percent of the drawn length, plus A x^2 + B y^2 + C x y of the group moves for a move of whole "
+                           "groups; dL, x and y in nm"},
                  {"relative_skew", "skew / scale, the scale interpolated linearly in load from scale.negative_ps where skew < 0 and "
                                    "from scale.positive_ps where skew >= 0"},
                  {"drawn_length_nm", model.drawn_length}, {"slew_ps", model.slew}, {"devices", devices}, {"tables", tables},

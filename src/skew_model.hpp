@@ -8,7 +8,7 @@
 
 namespace ecmis {
 
-// one pair table of the model: the nominal tables on the refined axes, and the fit on the searched axes,
+// one pair table of the model: the nominal tables on the refined axes, and the fit on the change axes,
 // whose fit.slews holds the relative skews and fit.loads the loads (fF), so the fit's interpolation and
 // predicted change serve the pair tables as they are
 struct SkewTable {
@@ -35,11 +35,16 @@ struct SkewModel {
     const SkewTable& table(const std::string& name) const;
 };
 
+// the fit of one pair table from the runs it holds, on its change axes; a table that check_pair_table
+// refuses is an Error
+ArcFit fit_table(const PairSweep& sweep, const PairTable& table);
+
 // the fit of every pair table of the sweep, with the sweep's left-out pairs carried over
 SkewModel fit_pairs(const PairSweep& sweep);
 
 // the model's value at a point: its nominal table plus the fitted change, each interpolated on its own axes at
-// the relative skew of the point; moves in nm, skew in ps, load in fF; a point off the axes is an Error
+// the relative skew of the point; moves in nm, none for the nominal value, skew in ps, load in fF; a point off
+// the axes is an Error
 double model_value(const SkewTable& table, bool transition, const std::map<std::string, double>& moves, double skew, double load);
 
 std::string skew_model_json(const SkewModel& model);

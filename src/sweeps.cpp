@@ -1,9 +1,13 @@
 #include "sweeps.hpp"
+#include "change_grid.hpp"
+#include "fits.hpp"
 #include "jobs.hpp"
 
 #include <nlohmann/json.hpp>
 
+#include <algorithm>
 #include <cmath>
+#include <set>
 #include <iostream>
 
 namespace ecmis {
@@ -38,16 +42,6 @@ const json& written_state(const json& nominal, const Event& event)
 std::string percent(double value)
 {
     return (value > 0 ? "+" : "") + format_number(value, 3);
-}
-
-std::vector<SweepPoint> arc_points(const std::vector<Event>& events, const std::vector<double>& slews, const std::vector<double>& loads)
-{
-    std::vector<SweepPoint> points;
-    for (const auto& event : events)
-        for (size_t s = 0; s < slews.size(); ++s)
-            for (size_t l = 0; l < loads.size(); ++l)
-                points.push_back({event, slews[s], loads[l], event.id() + "_s" + std::to_string(s) + "_l" + std::to_string(l)});
-    return points;
 }
 
 // the points of every split, each with its edge window
@@ -222,33 +216,92 @@ std::vector<double> sensitivity_slews(const std::vector<double>& slews)
     return slews;
 }
 
-std::vector<SweepSplit> sweep_splits(const std::vector<DeviceGroup>& devices, double drawn_length)
+const std::vector<double>& device_steps()
+{
+    static const std::vector<double> steps = {-6, -4, -2, -1, 1, 2, 4, 6};
+    return steps;
+}
+
+std::vector<SweepSplit> group_splits(const std::vector<DeviceGroup>& devices, double drawn_length)
 {
     std::vector<SweepSplit> splits;
-    for (const auto& split : base_splits()) {
-        SweepSplit moved{split.name, {}, "groups"};
+    auto moved = [&](const std::string& name, double group1, double group2) {
+        SweepSplit split{name, {}, "groups"};
         for (const auto& device : devices)
-            if (split.name != "nominal")
-                moved.moves[device.device] = (device.group == 1 ? split.group1 : split.group2) * drawn_length;
-        splits.push_back(moved);
-    }
-    for (const auto& device : devices)
-        for (double share : {-6.0, -2.0, 2.0, 6.0})
-            splits.push_back({device.device + "_" + percent(share), {{device.device, share / 100 * drawn_length}}, device.device});
+            split.moves[device.device] = (device.group == 1 ? group1 : group2) * drawn_length;
+        return split;
+    };
+    for (const auto& split : base_splits())
+        splits.push_back(split.name == "nominal" ? SweepSplit{"nominal", {}, "groups"} : moved(split.name, split.group1, split.group2));
+    for (int group : {1, 2})
+        for (double share : {-6.0, 6.0})
+            splits.push_back(moved("group" + std::to_string(group) + "_" + percent(share), group == 1 ? share / 100 : 0,
+                                   group == 2 ? share / 100 : 0));
     return splits;
 }
 
-std::map<std::string, std::map<std::string, PointResult>> run_split_blocks(const CellJob& job, const SessionSetup& setup,
-                                                                           const std::vector<SweepSplit>& splits,
-                                                                           const std::vector<Point>& points, SessionCounts& counts)
+std::vector<SweepSplit> device_splits(const DeviceGroup& device, double drawn_length)
+{
+    std::vector<SweepSplit> splits;
+    for (double share : device_steps())
+        splits.push_back({device.device + "_" + percent(share), {{device.device, share / 100 * drawn_length}}, device.device});
+    return splits;
+}
+
+std::vector<SweepSplit> sweep_splits(const std::vector<DeviceGroup>& devices, double drawn_length)
+{
+    auto splits = group_splits(devices, drawn_length);
+    for (const auto& device : devices)
+        for (const auto& split : device_splits(device, drawn_length))
+            splits.push_back(split);
+    return splits;
+}
+
+double change_floor(double move)
+{
+    return 0.02 * std::fabs(move);
+}
+
+bool past_floor(const Screening& screening, const std::string& device, double drawn_length)
+{
+    bool past = false;
+    for (const auto* values : {&screening.delay, &screening.transition})
+        for (double share : {-6.0, 6.0}) {
+            std::string split = device + "_" + percent(share);
+            if (!values->count(split) || !values->count("nominal"))
+                throw Error("the screening holds no run of " + split);
+            const auto& moved = values->at(split);
+            const auto& nominal = values->at("nominal");
+            if (moved.size() != screening.points.size() || nominal.size() != screening.points.size())
+                throw Error("the screening run " + split + " does not hold every screening point");
+            for (size_t k = 0; k < moved.size(); ++k)
+                past = past || std::fabs(moved[k] - nominal[k]) > change_floor(share / 100 * drawn_length);
+        }
+    return past;
+}
+
+std::vector<std::pair<size_t, size_t>> screening_points(size_t slews, size_t loads)
+{
+    if (slews < 2 || loads < 2)
+        throw Error("a screened table needs two slews and two loads at least");
+    std::vector<std::pair<size_t, size_t>> points = {{0, 0}, {0, loads - 1}, {slews - 1, 0}, {slews - 1, loads - 1}};
+    std::pair<size_t, size_t> middle = {(slews - 1) / 2, (loads - 1) / 2};
+    if (std::find(points.begin(), points.end(), middle) == points.end())
+        points.push_back(middle);
+    return points;
+}
+
+SweepRuns run_split_points(const CellJob& job, const SessionSetup& setup, const std::vector<SweepSplit>& splits,
+                           const std::vector<std::vector<Point>>& points, SessionCounts& counts)
 {
     std::vector<Block> blocks;
     std::vector<std::string> owners;
-    for (const auto& split : splits) {
-        blocks.push_back(split_block(job, split, points));
-        owners.push_back(split.block);
-    }
-    std::map<std::string, std::map<std::string, PointResult>> found;
+    for (size_t k = 0; k < splits.size(); ++k)
+        if (!points.at(k).empty()) {
+            blocks.push_back(split_block(job, splits[k], points[k]));
+            owners.push_back(splits[k].block);
+        }
+    SweepRuns found;
     std::vector<std::string> failures;
     for (const auto& session : sessions_of(blocks, owners, size_t(job.kit.session_transients))) {
         auto results = run_blocks(setup, session, counts);
@@ -268,6 +321,13 @@ std::map<std::string, std::map<std::string, PointResult>> run_split_blocks(const
     return found;
 }
 
+std::map<std::string, std::map<std::string, PointResult>> run_split_blocks(const CellJob& job, const SessionSetup& setup,
+                                                                           const std::vector<SweepSplit>& splits,
+                                                                           const std::vector<Point>& points, SessionCounts& counts)
+{
+    return run_split_points(job, setup, splits, std::vector<std::vector<Point>>(splits.size(), points), counts);
+}
+
 std::map<std::string, std::map<std::string, PointResult>> run_sweep(const SweepContext& context, const std::vector<SweepSplit>& splits,
                                                                     const std::vector<SweepPoint>& points, SessionCounts& counts)
 {
@@ -279,6 +339,89 @@ double point_ps(const PointResult& point, bool transition, double derate)
     return transition ? point.values.at("t") / derate * ps : point.values.at("d") * ps;
 }
 
+namespace {
+
+json tables_json(const std::map<std::string, Eigen::MatrixXd>& tables)
+{
+    json data = json::object();
+    for (const auto& [split, table] : tables)
+        data[split] = table_json(table);
+    return data;
+}
+
+std::map<std::string, Eigen::MatrixXd> read_tables(const json& data, size_t rows, size_t columns, const std::string& where)
+{
+    std::map<std::string, Eigen::MatrixXd> tables;
+    for (const auto& [split, table] : data.items())
+        tables[split] = table_from_json(table, rows, columns, where + " (" + split + ")");
+    return tables;
+}
+
+json arc_json(const ArcSweep& arc)
+{
+    json points = json::array();
+    for (const auto& [slew, load] : arc.screening.points)
+        points.push_back({slew, load});
+    return {{"input", arc.input}, {"output", arc.output}, {"output_rise", arc.output_rise}, {"side", arc.side},
+            {"slews_ps", arc.slews}, {"loads_ff", arc.loads}, {"stepped", arc.stepped}, {"rounds", arc.rounds},
+            {"delay", tables_json(arc.delay)}, {"transition", tables_json(arc.transition)},
+            {"centre_delay", tables_json(arc.centre_delay)}, {"centre_transition", tables_json(arc.centre_transition)},
+            {"screening", {{"points", points}, {"delay", arc.screening.delay}, {"transition", arc.screening.transition}}}};
+}
+
+// every split an arc's fit needs: the group splits, and each stepped device at every step
+void check_arc(const Sweep& sweep, const ArcSweep& arc, const std::string& where)
+{
+    auto needed = group_splits(sweep.devices, sweep.drawn_length);
+    for (const auto& device : sweep.devices)
+        if (std::find(arc.stepped.begin(), arc.stepped.end(), device.device) != arc.stepped.end())
+            for (const auto& split : device_splits(device, sweep.drawn_length))
+                needed.push_back(split);
+    for (const auto& split : needed)
+        if (!arc.delay.count(split.name) || !arc.transition.count(split.name))
+            throw Error(where + ": arc " + arc.name() + " has no run of split " + split.name);
+    std::vector<std::string> centres = centre_splits();
+    centres.insert(centres.begin(), "nominal");
+    for (const auto& split : centres)
+        if (!arc.centre_delay.count(split) || !arc.centre_transition.count(split))
+            throw Error(where + ": arc " + arc.name() + " has no centre run of split " + split);
+    for (const auto& [slew, load] : arc.screening.points)
+        if (std::find(arc.slews.begin(), arc.slews.end(), slew) == arc.slews.end() ||
+            std::find(arc.loads.begin(), arc.loads.end(), load) == arc.loads.end())
+            throw Error(where + ": arc " + arc.name() + " has a screening point off its grid");
+    try {
+        for (const auto& device : sweep.devices)
+            past_floor(arc.screening, device.device, sweep.drawn_length);
+    } catch (const Error& error) {
+        throw Error(where + ": arc " + arc.name() + ": " + error.what());
+    }
+}
+
+ArcSweep read_arc(const json& arc, const std::string& where)
+{
+    ArcSweep read{arc.at("input"), arc.at("output"), arc.at("output_rise"), arc.at("side"), arc.at("slews_ps"), arc.at("loads_ff"),
+                  {}, {}, {}, arc.at("stepped"), {}, {}, arc.at("rounds")};
+    size_t slews = read.slews.size(), loads = read.loads.size();
+    if (slews < 2 || loads < 2)
+        throw Error(where + ": arc " + read.name() + " has fewer than two points on an axis");
+    read.delay = read_tables(arc.at("delay"), slews, loads, where);
+    read.transition = read_tables(arc.at("transition"), slews, loads, where);
+    read.centre_delay = read_tables(arc.at("centre_delay"), slews - 1, loads - 1, where);
+    read.centre_transition = read_tables(arc.at("centre_transition"), slews - 1, loads - 1, where);
+    for (const auto& point : arc.at("screening").at("points"))
+        read.screening.points.push_back({point.at(0).get<double>(), point.at(1).get<double>()});
+    read.screening.delay = arc.at("screening").at("delay").get<std::map<std::string, std::vector<double>>>();
+    read.screening.transition = arc.at("screening").at("transition").get<std::map<std::string, std::vector<double>>>();
+    for (const auto* values : {&read.screening.delay, &read.screening.transition})
+        for (const auto& [split, found] : *values)
+            for (double value : found)
+                if (!std::isfinite(value))
+                    throw Error(where + ": the screening run " + split + " holds a value that is not finite");
+    return read;
+}
+
+}
+
 std::string sweep_json(const Sweep& sweep)
 {
     json devices = json::array(), splits = json::array(), arcs = json::array();
@@ -286,19 +429,11 @@ std::string sweep_json(const Sweep& sweep)
         devices.push_back({{"device", device.device}, {"type", std::string(1, device.type)}, {"gate", device.gate}, {"group", device.group}});
     for (const auto& split : sweep.splits)
         splits.push_back({{"name", split.name}, {"moves", split.moves}, {"block", split.block}});
-    for (const auto& arc : sweep.arcs) {
-        json delay = json::object(), transition = json::object();
-        for (const auto& [split, table] : arc.delay)
-            delay[split] = table_json(table);
-        for (const auto& [split, table] : arc.transition)
-            transition[split] = table_json(table);
-        arcs.push_back({{"input", arc.input}, {"output", arc.output}, {"output_rise", arc.output_rise}, {"side", arc.side},
-                        {"delay", delay}, {"transition", transition}});
-    }
+    for (const auto& arc : sweep.arcs)
+        arcs.push_back(arc_json(arc));
     json data = {{"generator", "ecmis sweep"}, {"kit", sweep.kit}, {"cell", sweep.cell}, {"corner", sweep.corner},
                  {"units", {{"slew", "ps"}, {"load", "fF"}, {"delay", "ps"}, {"transition", "ps"}, {"length", "nm"}}},
-                 {"drawn_length_nm", sweep.drawn_length}, {"devices", devices}, {"slews_ps", sweep.slews}, {"loads_ff", sweep.loads},
-                 {"splits", splits}, {"arcs", arcs}};
+                 {"drawn_length_nm", sweep.drawn_length}, {"devices", devices}, {"splits", splits}, {"arcs", arcs}};
     return data.dump(1) + "\n";
 }
 
@@ -309,20 +444,17 @@ Sweep read_sweep(const fs::path& file)
     std::string where = file.string();
     try {
         json data = json::parse(read_text(file));
-        Sweep sweep{data.at("kit"), data.at("cell"), data.at("corner"), data.at("drawn_length_nm"), {}, data.at("slews_ps"),
-                    data.at("loads_ff"), {}, {}};
+        Sweep sweep{data.at("kit"), data.at("cell"), data.at("corner"), data.at("drawn_length_nm"), {}, {}, {}};
         for (const auto& device : data.at("devices"))
             sweep.devices.push_back({device.at("device"), device.at("type").get<std::string>().at(0), device.at("gate"), device.at("group")});
         for (const auto& split : data.at("splits"))
             sweep.splits.push_back({split.at("name"), split.at("moves").get<std::map<std::string, double>>(), split.at("block")});
         for (const auto& arc : data.at("arcs")) {
-            ArcSweep read{arc.at("input"), arc.at("output"), arc.at("output_rise"), arc.at("side"), {}, {}};
-            for (const auto& split : sweep.splits) {
-                read.delay[split.name] = table_from_json(arc.at("delay").at(split.name), sweep.slews.size(), sweep.loads.size(), where);
-                read.transition[split.name] = table_from_json(arc.at("transition").at(split.name), sweep.slews.size(), sweep.loads.size(), where);
-            }
-            sweep.arcs.push_back(read);
+            sweep.arcs.push_back(read_arc(arc, where));
+            check_arc(sweep, sweep.arcs.back(), where);
         }
+        if (sweep.devices.empty() || sweep.arcs.empty())
+            throw Error(where + ": the sweep holds no device or no arc");
         return sweep;
     } catch (const Error&) {
         throw;
@@ -368,46 +500,261 @@ std::vector<Event> nominal_events(const SweepContext& context)
     return written_events(context.nominal);
 }
 
+namespace {
+
+std::string point_id(const Event& event, double slew, double load)
+{
+    return event.id() + "_s" + std::to_string(std::llround(slew * 1000)) + "_l" + std::to_string(std::llround(load * 1000));
+}
+
+struct ArcState {
+    Event event;
+    ArcSweep arc;
+};
+
+// one sweep's runs so far: split -> point id -> delay and transition in ps
+struct SweepStore {
+    const SweepContext& context;
+    Sweep sweep;
+    std::map<std::string, std::map<std::string, std::pair<double, double>>> values;
+    SessionCounts counts;
+};
+
+using Wanted = std::map<std::string, std::vector<SweepPoint>>;
+
+void want(Wanted& wanted, const std::string& split, const Event& event, double slew, double load)
+{
+    wanted[split].push_back({event, slew * 1e-12, load * 1e-15, point_id(event, slew, load)});
+}
+
+void want_grid(Wanted& wanted, const ArcState& state, const std::vector<std::string>& splits)
+{
+    for (const auto& split : splits)
+        for (double slew : state.arc.slews)
+            for (double load : state.arc.loads)
+                want(wanted, split, state.event, slew, load);
+}
+
+void want_centres(Wanted& wanted, const ArcState& state)
+{
+    std::vector<std::string> splits = centre_splits();
+    splits.insert(splits.begin(), "nominal");
+    for (const auto& split : splits)
+        for (double slew : centres_of(state.arc.slews))
+            for (double load : centres_of(state.arc.loads))
+                want(wanted, split, state.event, slew, load);
+}
+
+// every wanted point that the store lacks, run in one go
+void run_wanted(SweepStore& store, const Wanted& wanted)
+{
+    std::vector<SweepSplit> splits;
+    std::vector<std::vector<Point>> points;
+    for (const auto& split : store.sweep.splits) {
+        auto found = wanted.find(split.name);
+        if (found == wanted.end())
+            continue;
+        std::vector<SweepPoint> missing;
+        std::set<std::string> seen;
+        for (const auto& point : found->second)
+            if (!store.values[split.name].count(point.id) && seen.insert(point.id).second)
+                missing.push_back(point);
+        if (missing.empty())
+            continue;
+        splits.push_back(split);
+        points.push_back(sweep_points(store.context, missing));
+    }
+    if (splits.empty())
+        return;
+    double derate = store.context.job.thresholds.derate;
+    auto runs = run_split_points(store.context.job, store.context.setup, splits, points, store.counts);
+    for (const auto& [split, results] : runs)
+        for (const auto& [id, result] : results)
+            store.values[split][id] = {point_ps(result, false, derate), point_ps(result, true, derate)};
+}
+
+double stored(const SweepStore& store, const std::string& split, const std::string& id, bool transition)
+{
+    auto found = store.values.find(split);
+    if (found == store.values.end() || !found->second.count(id))
+        throw Error(store.sweep.cell + ": the sweep has no run of " + split + " at " + id);
+    const auto& value = found->second.at(id);
+    return transition ? value.second : value.first;
+}
+
+Eigen::MatrixXd stored_table(const SweepStore& store, const ArcState& state, const std::string& split, bool transition,
+                             const std::vector<double>& slews, const std::vector<double>& loads)
+{
+    Eigen::MatrixXd table(slews.size(), loads.size());
+    for (size_t s = 0; s < slews.size(); ++s)
+        for (size_t l = 0; l < loads.size(); ++l)
+            table(long(s), long(l)) = stored(store, split, point_id(state.event, slews[s], loads[l]), transition);
+    return table;
+}
+
+std::vector<std::string> grid_splits(const SweepStore& store, const ArcState& state)
+{
+    std::vector<std::string> names;
+    for (const auto& split : group_splits(store.sweep.devices, store.sweep.drawn_length))
+        names.push_back(split.name);
+    for (const auto& device : store.sweep.devices)
+        if (std::find(state.arc.stepped.begin(), state.arc.stepped.end(), device.device) != state.arc.stepped.end())
+            for (const auto& split : device_splits(device, store.sweep.drawn_length))
+                names.push_back(split.name);
+    return names;
+}
+
+// the arc's tables on its current grid, from the store
+void fill_arc(const SweepStore& store, ArcState& state)
+{
+    ArcSweep& arc = state.arc;
+    arc.delay.clear();
+    arc.transition.clear();
+    for (const auto& split : grid_splits(store, state)) {
+        arc.delay[split] = stored_table(store, state, split, false, arc.slews, arc.loads);
+        arc.transition[split] = stored_table(store, state, split, true, arc.slews, arc.loads);
+    }
+    arc.centre_delay.clear();
+    arc.centre_transition.clear();
+    std::vector<std::string> centres = centre_splits();
+    centres.insert(centres.begin(), "nominal");
+    for (const auto& split : centres) {
+        arc.centre_delay[split] = stored_table(store, state, split, false, centres_of(arc.slews), centres_of(arc.loads));
+        arc.centre_transition[split] = stored_table(store, state, split, true, centres_of(arc.slews), centres_of(arc.loads));
+    }
+}
+
+std::vector<std::string> screened_splits(const SweepStore& store)
+{
+    std::vector<std::string> names = {"nominal"};
+    for (const auto& device : store.sweep.devices)
+        for (double share : {-6.0, 6.0})
+            names.push_back(device.device + "_" + percent(share));
+    return names;
+}
+
+// every device at +-6% at the screening points, then the devices past the floor at every step on the whole grid
+void screen_and_step(SweepStore& store, std::vector<ArcState>& states)
+{
+    Wanted wanted;
+    std::vector<std::string> groups;
+    for (const auto& split : group_splits(store.sweep.devices, store.sweep.drawn_length))
+        groups.push_back(split.name);
+    for (auto& state : states) {
+        for (const auto& [s, l] : screening_points(state.arc.slews.size(), state.arc.loads.size()))
+            state.arc.screening.points.push_back({state.arc.slews[s], state.arc.loads[l]});
+        want_grid(wanted, state, groups);
+        want_centres(wanted, state);
+        for (const auto& split : screened_splits(store))
+            for (const auto& [slew, load] : state.arc.screening.points)
+                want(wanted, split, state.event, slew, load);
+    }
+    run_wanted(store, wanted);
+
+    wanted.clear();
+    for (auto& state : states) {
+        for (const auto& split : screened_splits(store))
+            for (const auto& [slew, load] : state.arc.screening.points) {
+                std::string id = point_id(state.event, slew, load);
+                state.arc.screening.delay[split].push_back(stored(store, split, id, false));
+                state.arc.screening.transition[split].push_back(stored(store, split, id, true));
+            }
+        for (const auto& device : store.sweep.devices)
+            if (past_floor(state.arc.screening, device.device, store.sweep.drawn_length))
+                state.arc.stepped.push_back(device.device);
+        want_grid(wanted, state, grid_splits(store, state));
+    }
+    run_wanted(store, wanted);
+}
+
+// rounds of the centre test: a cell whose centre misses splits both of its intervals
+void grow_change_grid(SweepStore& store, std::vector<ArcState>& states)
+{
+    for (int round = 1;; ++round) {
+        Wanted wanted;
+        for (auto& state : states) {
+            fill_arc(store, state);
+            auto misses = centre_misses(fit_arc(store.sweep, state.arc), state.arc, store.sweep.drawn_length);
+            std::string label = "round " + std::to_string(round) + ": ";
+            if (misses.empty()) {
+                state.arc.rounds.push_back(label + "every centre within half the change bound");
+                continue;
+            }
+            std::set<size_t> slews, loads;
+            for (const auto& miss : misses) {
+                slews.insert(miss.slew);
+                loads.insert(miss.load);
+            }
+            if (round > change_rounds) {
+                state.arc.rounds.push_back(label + std::to_string(misses.size()) + " centre rows missed half the change bound, " +
+                                           "and the count of rounds is spent");
+                continue;
+            }
+            state.arc.slews = split_intervals(state.arc.slews, slews);
+            state.arc.loads = split_intervals(state.arc.loads, loads);
+            state.arc.rounds.push_back(label + std::to_string(misses.size()) + " centre rows missed half the change bound; added " +
+                                       std::to_string(slews.size()) + " slews and " + std::to_string(loads.size()) + " loads");
+            want_grid(wanted, state, grid_splits(store, state));
+            want_centres(wanted, state);
+        }
+        if (wanted.empty())
+            return;
+        run_wanted(store, wanted);
+    }
+}
+
+}
+
 int command_sweep(const std::vector<std::string>& args)
 {
-    auto words = cell_words(args, "ecmis sweep KIT CELL CORNER [--build DIR] [--sessions N]");
-    fs::path build = words.build;
+    std::vector<std::string> rest, chosen;
+    for (size_t k = 0; k < args.size(); ++k)
+        if (args[k] == "--arc" && k + 1 < args.size())
+            chosen.push_back(args[++k]);
+        else
+            rest.push_back(args[k]);
+    auto words = cell_words(rest, "ecmis sweep KIT CELL CORNER [--arc A1-Y/rise]... [--build DIR] [--sessions N]");
     auto context = sweep_context(words, "sweep");
     const auto& job = context.job;
-    const json& nominal = context.nominal;
+    SweepStore store{context, {job.kit.name, job.cell.name, job.corner.name, job.kit.drawn_length * 1e9, job.devices, {}, {}}, {}, {}};
+    store.sweep.splits = sweep_splits(job.devices, store.sweep.drawn_length);
 
-    Sweep sweep{job.kit.name, job.cell.name, job.corner.name, job.kit.drawn_length * 1e9, job.devices, {}, {}, {}, {}};
-    std::vector<double> slews = sensitivity_slews(nominal.at("slews").get<std::vector<double>>());
-    std::vector<double> loads = nominal.at("loads").get<std::vector<double>>();
-    for (double slew : slews)
-        sweep.slews.push_back(slew * ps);
-    for (double load : loads)
-        sweep.loads.push_back(load * ff);
-    sweep.splits = sweep_splits(job.devices, sweep.drawn_length);
+    std::vector<double> slews, loads;
+    for (double slew : sensitivity_slews(context.nominal.at("slews").get<std::vector<double>>()))
+        slews.push_back(slew * ps);
+    for (double load : context.nominal.at("loads").get<std::vector<double>>())
+        loads.push_back(load * ff);
+    std::vector<ArcState> states;
+    for (const auto& event : chosen_events(written_events(context.nominal), chosen))
+        states.push_back({event, {event.input, event.output, event.output_rise, event.side_text(), slews, loads, {}, {}, {}, {}, {}, {}, {}}});
 
-    auto events = written_events(nominal);
-    SessionCounts counts;
-    auto found = run_sweep(context, sweep.splits, arc_points(events, slews, loads), counts);
-    for (const auto& event : events) {
-        ArcSweep arc{event.input, event.output, event.output_rise, event.side_text(), {}, {}};
-        for (const auto& split : sweep.splits) {
-            Eigen::MatrixXd delay(slews.size(), loads.size()), transition(slews.size(), loads.size());
-            for (size_t s = 0; s < slews.size(); ++s)
-                for (size_t l = 0; l < loads.size(); ++l) {
-                    const auto& point = found[split.name].at(event.id() + "_s" + std::to_string(s) + "_l" + std::to_string(l));
-                    delay(s, l) = point_ps(point, false, job.thresholds.derate);
-                    transition(s, l) = point_ps(point, true, job.thresholds.derate);
-                }
-            arc.delay[split.name] = delay;
-            arc.transition[split.name] = transition;
-        }
-        sweep.arcs.push_back(arc);
+    screen_and_step(store, states);
+    grow_change_grid(store, states);
+    size_t stepped = 0;
+    for (auto& state : states) {
+        fill_arc(store, state);
+        stepped += state.arc.stepped.size();
+        store.sweep.arcs.push_back(state.arc);
     }
-    write_text(build / "sweep" / job.kit.name / job.corner.name / (job.cell.short_name + ".json"), sweep_json(sweep));
-    std::cout << job.kit.name << " " << job.cell.name << " " << job.corner.name << " sweep: " << sweep.splits.size() << " splits, "
-              << events.size() << " arcs, " << counts.sessions << " sessions, " << counts.transients << " transients run, "
-              << counts.cached_blocks << " cached splits\n";
+    write_text(words.build / "sweep" / job.kit.name / job.corner.name / (job.cell.short_name + ".json"), sweep_json(store.sweep));
+    std::cout << job.kit.name << " " << job.cell.name << " " << job.corner.name << " sweep: " << states.size() << " arcs, " << stepped
+              << " of " << states.size() * job.devices.size() << " arc devices past the change floor, " << store.counts.sessions
+              << " sessions, " << store.counts.transients << " transients run, " << store.counts.cached_blocks << " cached splits\n";
     return 0;
+}
+
+std::vector<Event> chosen_events(const std::vector<Event>& events, const std::vector<std::string>& names)
+{
+    if (names.empty())
+        return events;
+    std::vector<Event> chosen;
+    for (const auto& name : names) {
+        auto found = std::find_if(events.begin(), events.end(), [&](const Event& event) { return arc_name(event) == name; });
+        if (found == events.end())
+            throw Error("the cell has no written arc " + name);
+        chosen.push_back(*found);
+    }
+    return chosen;
 }
 
 }

@@ -22,16 +22,27 @@ constexpr double edge_margin = 50e-12;
 
 // one length vector of a sweep; moves in nm, devices not named stay at their drawn length
 struct SweepSplit {
-    std::string name;                          // nominal, g1l_12, X3_-6 (device X3 at -6%)
+    std::string name;                          // nominal, g1l_12, group1_+6, X3_-6 (device X3 at -6%)
     std::map<std::string, double> moves;
     std::string block;                         // splits of one block share a session: a device, or "groups"
+};
+
+// the +-6% runs of every device at the screening points of one arc's table
+struct Screening {
+    std::vector<std::pair<double, double>> points;                 // slew ps, load fF, on the arc's grid
+    std::map<std::string, std::vector<double>> delay, transition;  // split -> ps at each point, nominal included
 };
 
 struct ArcSweep {
     std::string input, output;
     bool output_rise = true;
     std::string side;                          // the side state the library writes
-    std::map<std::string, Eigen::MatrixXd> delay, transition;    // split -> ps, slews x loads
+    std::vector<double> slews, loads;          // the arc's sensitivity grid, ps and fF
+    std::map<std::string, Eigen::MatrixXd> delay, transition;    // split -> ps on the grid, splits run on the whole grid
+    Screening screening;
+    std::vector<std::string> stepped;          // devices past the change floor, run at every step on the whole grid
+    std::map<std::string, Eigen::MatrixXd> centre_delay, centre_transition;   // nominal and the 12% splits at the cell centres
+    std::vector<std::string> rounds;           // what each round of the change grid found
 
     std::string name() const;                  // A1-Y/fall
 };
@@ -41,8 +52,7 @@ struct Sweep {
     std::string kit, cell, corner;
     double drawn_length = 0;
     std::vector<DeviceGroup> devices;
-    std::vector<double> slews, loads;
-    std::vector<SweepSplit> splits;
+    std::vector<SweepSplit> splits;            // every split that any arc ran
     std::vector<ArcSweep> arcs;
 };
 
@@ -102,8 +112,27 @@ CellWords cell_words(const std::vector<std::string>& args, const std::string& us
 // across a slew that the library's refinement placed
 std::vector<double> sensitivity_slews(const std::vector<double>& slews);
 
-// nominal, the six group splits, and every device alone at -6, -2, +2 and +6% of the drawn length
+// the steps of a device's own runs, percent of the drawn length
+const std::vector<double>& device_steps();
+
+// nominal, the six group splits and each group alone at -6 and +6%, all in the block "groups"
+std::vector<SweepSplit> group_splits(const std::vector<DeviceGroup>& devices, double drawn_length);
+
+// one device alone at each step of device_steps, in the device's block
+std::vector<SweepSplit> device_splits(const DeviceGroup& device, double drawn_length);
+
+// group_splits, then every device at every step
 std::vector<SweepSplit> sweep_splits(const std::vector<DeviceGroup>& devices, double drawn_length);
+
+// the change floor of a move: 0.02 ps per nm of it
+double change_floor(double move);
+
+// whether a device's +-6% runs move any screening point by more than the change floor, on delay or transition;
+// a split or value the screening lacks is an Error
+bool past_floor(const Screening& screening, const std::string& device, double drawn_length);
+
+// the screening points of a grid: its four corners and its middle point
+std::vector<std::pair<size_t, size_t>> screening_points(size_t slews, size_t loads);
 
 // blocks in sessions of at most the kit's count of transients, a block never cut; a point without a
 // value after the window retries is an Error that names it
@@ -115,8 +144,16 @@ std::map<std::string, std::map<std::string, PointResult>> run_split_blocks(const
                                                                            const std::vector<SweepSplit>& splits,
                                                                            const std::vector<Point>& points, SessionCounts& counts);
 
+// each split on its own points; a split with no point is not run
+using SweepRuns = std::map<std::string, std::map<std::string, PointResult>>;
+SweepRuns run_split_points(const CellJob& job, const SessionSetup& setup, const std::vector<SweepSplit>& splits,
+                           const std::vector<std::vector<Point>>& points, SessionCounts& counts);
+
 // a point's delay or transition in ps, the transition divided by the library's slew derate
 double point_ps(const PointResult& point, bool transition, double derate);
+
+// the written arcs named (A1-Y/rise), in the order named, or every one where none is named; an unknown name is an Error
+std::vector<Event> chosen_events(const std::vector<Event>& events, const std::vector<std::string>& names);
 
 int command_sweep(const std::vector<std::string>& args);
 

@@ -9,7 +9,7 @@ namespace ecmis {
 namespace {
 
 constexpr double value_share = 0.05, value_floor = 2;           // ps
-constexpr double change_share = 0.10, change_floor = 0.02;      // ps/nm
+constexpr double change_share = 0.10;
 // off-grid points sit this far into their interval, so that no point lies at a centre
 constexpr double slew_position = 0.4, load_position = 0.6;
 
@@ -40,7 +40,7 @@ double allowed_value(double simulated)
 
 double allowed_change(double simulated_change, double move)
 {
-    return std::max(change_share * std::fabs(simulated_change), change_floor * move);
+    return std::max(change_share * std::fabs(simulated_change), change_floor(move));
 }
 
 std::string table_name(bool output_rise, bool transition)
@@ -61,7 +61,7 @@ std::vector<SweepSplit> unseen_splits(const std::vector<DeviceGroup>& devices, d
         splits.push_back(split);
     }
     for (const auto& device : devices)
-        for (int share : {4, -4})
+        for (int share : {3, -3, 5, -5})
             splits.push_back({device.device + "_" + signed_percent(share), {{device.device, share / 100.0 * drawn_length}}, device.device});
     return splits;
 }
@@ -102,7 +102,13 @@ FittedRun fitted_run(const CellWords& words, const std::string& folder)
     FittedRun run{sweep_context(words, folder), {}, {}};
     const auto& job = run.context.job;
     run.fit = read_fit(fit_file(words.build, job.kit.name, job.corner.name, job.cell.short_name));
-    run.events = nominal_events(run.context);
+    for (const auto& event : nominal_events(run.context)) {
+        bool fitted = false;
+        for (const auto& arc : run.fit.arcs)
+            fitted = fitted || arc.name() == arc_name(event);
+        if (fitted)
+            run.events.push_back(event);
+    }
     for (const auto& event : run.events) {
         const auto& arc = run.fit.arc(arc_name(event));
         if (arc.side != event.side_text())

@@ -16,7 +16,7 @@ double allowed_value(double simulated);
 double allowed_change(double simulated_change, double largest_move);
 
 // group moves (+1,-1), (+3,-3), (+5,-5), (-5,+5), (+5,+1) and (-3,+5)% of the drawn length, then every
-// device alone at +4 and -4%; moves in nm
+// device alone at +3, -3, +5 and -5%; moves in nm
 std::vector<SweepSplit> unseen_splits(const std::vector<DeviceGroup>& devices, double drawn_length);
 
 // points between grid points, slew and load in the axes' unit: the last interval of both axes, and the
@@ -27,8 +27,8 @@ std::vector<std::pair<double, double>> unseen_points(const std::vector<double>& 
 std::vector<CheckRow> judge_unseen(const ArcFit& arc, bool transition, const SweepSplit& split, double slew, double load, double nominal,
                                    double simulated);
 
-// a fitted cell's session, its fit, and the characterisation's written events, each checked against
-// the side state that the fit holds
+// a fitted cell's session, its fit, and the characterisation's written events of the arcs that the fit holds,
+// each checked against the side state that the fit holds
 struct FittedRun {
     SweepContext context;
     Fit fit;

@@ -9,20 +9,44 @@ using ecmis::testing::scratch_folder;
 
 namespace {
 
-// one arc on a 3 x 3 grid whose middle point holds the given delay sensitivities
-ArcFit middle_arc(const std::map<std::string, double>& middle)
+constexpr double drawn_length = 130;
+const std::vector<double> run_steps = {-6, -4, -2, -1, 1, 2, 4, 6};
+
+// made-up runs on a 3 x 3 grid, R = slope * move with the slope of each side; 9 ps/nm off the middle point
+DeviceFit middle_device(double longer, double shorter)
 {
-    ArcFit arc{"A", "Y", false, "B=1", {10, 100, 1000}, {1, 10, 100}, {}, {}};
+    std::vector<Eigen::MatrixXd> changes;
+    for (double step : run_steps) {
+        double move = step / 100 * drawn_length;
+        Eigen::MatrixXd change = Eigen::MatrixXd::Constant(3, 3, 9 * move);
+        change(1, 1) = (step > 0 ? longer : shorter) * move;
+        changes.push_back(change);
+    }
+    return device_from_runs(run_steps, changes, drawn_length, false);
+}
+
+// one arc whose middle point holds the given slopes of the longer and shorter side
+ArcFit sided_arc(const std::map<std::string, std::pair<double, double>>& middle)
+{
+    ArcFit arc{"A", "Y", false, "B=1", {10, 100, 1000}, {1, 10, 100}, {}, {}, drawn_length, {}};
     for (QuantityFit* quantity : {&arc.delay, &arc.transition}) {
         quantity->nominal = Eigen::MatrixXd::Constant(3, 3, 50);
         quantity->residual = Eigen::MatrixXd::Zero(3, 3);
-        for (const auto& [device, a] : middle) {
-            Eigen::MatrixXd table = Eigen::MatrixXd::Constant(3, 3, 9);
-            table(1, 1) = a;
-            quantity->devices[device] = symmetric_device(table, Eigen::MatrixXd::Zero(3, 3));
-        }
+        Eigen::MatrixXd zero = Eigen::MatrixXd::Zero(3, 3);
+        quantity->interaction = {zero, zero, zero, zero, zero};
+        for (const auto& [device, slopes] : middle)
+            quantity->devices[device] = middle_device(slopes.first, slopes.second);
     }
     return arc;
+}
+
+// the same slope on both sides, so the sensitivity is the given one
+ArcFit middle_arc(const std::map<std::string, double>& middle)
+{
+    std::map<std::string, std::pair<double, double>> sides;
+    for (const auto& [device, a] : middle)
+        sides[device] = {a, a};
+    return sided_arc(sides);
 }
 
 ArcRuleCost stages_of(const std::vector<std::vector<std::string>>& devices)
@@ -43,7 +67,7 @@ void write_nand2_groups(const fs::path& file, const std::string& extra = "")
 
 Fit nand2_fit(const std::vector<DeviceGroup>& devices)
 {
-    Fit fit{"sg13g2", "sg13g2_nand2_2", "tt_025C", 130, devices, {}};
+    Fit fit{"sg13g2", "sg13g2_nand2_2", "tt_025C", drawn_length, devices, {}};
     std::map<std::string, double> middle;
     for (const auto& device : devices)
         middle[device.device] = device.type == 'p' ? 0.8 : 0.2;
@@ -90,6 +114,21 @@ TEST(Costs, FittedCostByHand)
     EXPECT_NE(error_of([&] { fitted_cost(arc, stages_of({{"XN9"}}), {{"XN9", 1}}, false); }).find("XN9"), std::string::npos);
     auto flat = middle_arc({{"XN1", 0}, {"XN0", 0}});
     EXPECT_NE(error_of([&] { fitted_cost(flat, stages_of({{"XN1", "XN0"}}), nand2_groups, false); }).find("zero sensitivity"),
+              std::string::npos);
+}
+
+TEST(Costs, FittedCostTakesTheMeanOfBothSidesAtOnePercent)
+{
+    // XN1 (group 1) 0.1 longer and 0.5 shorter, XN0 (group 2) 0.2 on both sides: (0.3 * -1 + 0.2 * 1) / 0.5 = -0.2
+    auto arc = sided_arc({{"XN1", {0.1, 0.5}}, {"XN0", {0.2, 0.2}}});
+    EXPECT_NEAR(fitted_cost(arc, stages_of({{"XN1", "XN0"}}), nand2_groups, false), -0.2, 1e-12);
+    // either side alone would give 0.33 or -0.43
+    auto swapped = sided_arc({{"XN1", {0.5, 0.1}}, {"XN0", {0.2, 0.2}}});
+    EXPECT_NEAR(fitted_cost(swapped, stages_of({{"XN1", "XN0"}}), nand2_groups, false), -0.2, 1e-12);
+
+    // sides of opposite sign that cancel leave the stage with a zero sensitivity
+    auto cancelled = sided_arc({{"XN1", {0.3, -0.3}}});
+    EXPECT_NE(error_of([&] { fitted_cost(cancelled, stages_of({{"XN1"}}), nand2_groups, false); }).find("zero sensitivity"),
               std::string::npos);
 }
 

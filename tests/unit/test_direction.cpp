@@ -5,6 +5,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <functional>
 
 using namespace ecmis;
 using ecmis::testing::error_of;
@@ -15,63 +16,125 @@ namespace {
 const std::vector<DeviceGroup> nand2_devices = {
     {"XP1", 'p', "B", 1}, {"XP0", 'p', "A", 2}, {"XN1", 'n', "B", 1}, {"XN0", 'n', "A", 2}};
 
-// both sides and the sensitivity of a symmetric device at one point
-void set_slope(DeviceFit& device, long slew, long load, double a)
+const std::vector<DeviceGroup> a21oi_devices = {{"X0", 'n', "A1", 2}, {"X1", 'p', "A2", 1}, {"X2", 'n', "B1", 1},
+                                                {"X3", 'p', "A1", 2}, {"X4", 'p', "B1", 1}, {"X5", 'n', "A2", 1}};
+
+constexpr double drawn_length = 130;
+const std::vector<double> run_steps = {-6, -4, -2, -1, 1, 2, 4, 6};
+const std::vector<double> slews = {10, 100}, loads = {1, 5};
+
+// the secant slope R(move) / move in ps/nm at a step in percent and a point
+using Slope = std::function<double(double step, long slew, long load)>;
+
+Slope constant(double slope)
 {
-    device.longer.a(slew, load) = a;
-    device.shorter.a(slew, load) = a;
-    device.sensitivity(slew, load) = a;
+    return [slope](double, long, long) { return slope; };
 }
 
-QuantityFit constant_quantity(const std::map<std::string, double>& linear, size_t slews, size_t loads)
+Slope sided(double longer, double shorter)
+{
+    return [longer, shorter](double step, long, long) { return step > 0 ? longer : shorter; };
+}
+
+// made-up change tables, R = slope * move at every run
+DeviceFit made_up_device(const Slope& slope, double length)
+{
+    std::vector<Eigen::MatrixXd> changes;
+    for (double step : run_steps) {
+        Eigen::MatrixXd change(long(slews.size()), long(loads.size()));
+        for (long s = 0; s < change.rows(); ++s)
+            for (long l = 0; l < change.cols(); ++l)
+                change(s, l) = slope(step, s, l) * step / 100 * length;
+        changes.push_back(change);
+    }
+    return device_from_runs(run_steps, changes, length, false);
+}
+
+QuantityFit made_up_quantity(const std::vector<DeviceGroup>& devices, const std::map<std::string, Slope>& slopes, double length)
 {
     QuantityFit quantity;
-    quantity.nominal = Eigen::MatrixXd::Constant(long(slews), long(loads), 50);
-    quantity.residual = Eigen::MatrixXd::Zero(long(slews), long(loads));
-    for (const auto& device : nand2_devices) {
-        double a = linear.count(device.device) ? linear.at(device.device) : 0;
-        quantity.devices[device.device] =
-            symmetric_device(Eigen::MatrixXd::Constant(long(slews), long(loads), a), Eigen::MatrixXd::Zero(long(slews), long(loads)));
-    }
+    Eigen::MatrixXd zero = Eigen::MatrixXd::Zero(long(slews.size()), long(loads.size()));
+    quantity.nominal = Eigen::MatrixXd::Constant(zero.rows(), zero.cols(), 50);
+    quantity.residual = zero;
+    quantity.interaction = {zero, zero, zero, zero, zero};
+    for (const auto& device : devices)
+        quantity.devices[device.device] = made_up_device(slopes.count(device.device) ? slopes.at(device.device) : constant(0), length);
     return quantity;
 }
 
-// every table constant: the rise through A or B sees its own pull-up, the other pull-up and the fall the pull-down
-Fit nand2_fit(double pull_up, double partner, double pull_down)
+ArcFit made_up_arc(const std::string& input, bool rise, const std::string& side, const std::vector<DeviceGroup>& devices,
+                   const std::map<std::string, Slope>& slopes, double length = drawn_length)
 {
-    Fit fit;
-    fit.kit = "sg13g2";
-    fit.cell = "sg13g2_nand2_2";
-    fit.corner = "tt_025C";
-    fit.drawn_length = 130;
-    fit.devices = nand2_devices;
-    std::vector<double> slews = {10, 100}, loads = {1, 5};
+    ArcFit arc{input, "Y", rise, side, slews, loads, {}, {}, length, {}};
+    for (const auto& device : devices)
+        arc.groups[device.device] = device.group;
+    arc.delay = made_up_quantity(devices, slopes, length);
+    arc.transition = made_up_quantity(devices, slopes, length);
+    return arc;
+}
+
+// the rise through A or B sees its own pull-up and the other pull-up, the fall its pull-down
+Fit nand2_fit(const Slope& pull_up, const Slope& partner, const Slope& pull_down)
+{
+    Fit fit{"sg13g2", "sg13g2_nand2_2", "tt_025C", drawn_length, nand2_devices, {}};
     for (const std::string input : {"A", "B"}) {
         std::string other = input == "A" ? "B" : "A";
         std::string up = input == "A" ? "XP0" : "XP1", other_up = input == "A" ? "XP1" : "XP0";
         std::string down = input == "A" ? "XN0" : "XN1";
-        for (bool rise : {true, false}) {
-            ArcFit arc{input, "Y", rise, other + "=1", slews, loads, {}, {}};
-            auto linear = rise ? std::map<std::string, double>{{up, pull_up}, {other_up, partner}}
-                               : std::map<std::string, double>{{down, pull_down}};
-            arc.delay = constant_quantity(linear, slews.size(), loads.size());
-            arc.transition = constant_quantity(linear, slews.size(), loads.size());
-            fit.arcs.push_back(arc);
-        }
+        fit.arcs.push_back(made_up_arc(input, true, other + "=1", nand2_devices, {{up, pull_up}, {other_up, partner}}));
+        fit.arcs.push_back(made_up_arc(input, false, other + "=1", nand2_devices, {{down, pull_down}}));
     }
     return fit;
 }
 
-DeviceCurrents made_up_currents(const std::string& device, char type, int trend_half, int trend_full)
+Fit nand2_fit(double pull_up, double partner, double pull_down)
+{
+    return nand2_fit(constant(pull_up), constant(partner), constant(pull_down));
+}
+
+const std::vector<NandInput> nand2_inputs = nand_inputs({"A", "B"}, {{"Y", "!(A&B)"}});
+
+// the arcs of CI's sweep of a21oi_1: A1-Y/rise, A1-Y/fall and B1-Y/rise
+Fit a21oi_fit(const std::vector<std::string>& arcs)
+{
+    Fit fit{"sky130", "sky130_fd_sc_hd__a21oi_1", "tt_025C", 150, a21oi_devices, {}};
+    std::map<std::string, Slope> rise = {{"X3", constant(1.2)}, {"X1", constant(0.01)}, {"X4", constant(0.3)}};
+    std::map<std::string, Slope> fall = {{"X0", constant(0.5)}};
+    for (const auto& name : arcs) {
+        bool output_rise = name.find("rise") != std::string::npos;
+        std::string input = name.substr(0, name.find('-'));
+        std::string side = input == "B1" ? "A1=0 A2=0" : "A2=1 B1=0";
+        fit.arcs.push_back(made_up_arc(input, output_rise, side, a21oi_devices, output_rise ? rise : fall, fit.drawn_length));
+    }
+    return fit;
+}
+
+std::vector<NandInput> a21oi_inputs()
+{
+    Kit sky130 = load_kit("sky130");
+    const auto& cell = sky130.cell("a21oi_1");
+    return nand_inputs(cell.inputs, cell.functions);
+}
+
+DeviceCurrents made_up_currents(const std::string& device, char type, std::array<double, 3> half, std::array<double, 3> full)
 {
     DeviceCurrents currents;
     currents.device = device;
     currents.type = type;
-    for (int step = 0; step < 3; ++step) {
-        currents.half[step] = 50e-6 * (1 - 0.05 * trend_half * (step - 1));
-        currents.full[step] = 300e-6 * (1 - 0.05 * trend_full * (step - 1));
-    }
+    currents.half = half;
+    currents.full = full;
     return currents;
+}
+
+// |Id| falls (trend +1) or rises (-1) with length on both sides
+DeviceCurrents made_up_currents(const std::string& device, char type, int trend_half, int trend_full)
+{
+    std::array<double, 3> half, full;
+    for (int step = 0; step < 3; ++step) {
+        half[size_t(step)] = 50e-6 * (1 - 0.05 * trend_half * (step - 1));
+        full[size_t(step)] = 300e-6 * (1 - 0.05 * trend_full * (step - 1));
+    }
+    return made_up_currents(device, type, half, full);
 }
 
 // pull-ups slower when longer at both drives, pull-downs faster when longer at half drive
@@ -83,12 +146,51 @@ std::map<std::string, DeviceCurrents> nand2_currents()
             {"XN1", made_up_currents("XN1", 'n', -1, 1)}};
 }
 
+std::map<std::string, DeviceCurrents> a21oi_currents()
+{
+    std::map<std::string, DeviceCurrents> currents;
+    for (const auto& device : a21oi_devices)
+        currents[device.device] = made_up_currents(device.device, device.type, 1, 1);
+    return currents;
+}
+
+bool noted(const CheckResult& result, const std::string& words)
+{
+    for (const auto& note : result.notes)
+        if (note.find(words) != std::string::npos)
+            return true;
+    return false;
+}
+
 std::vector<CheckRow> rows_of(const CheckResult& result, const std::string& kind, const std::string& arc)
 {
     std::vector<CheckRow> found;
     for (const auto& row : result.rows)
         if (row.kind == kind && row.arc == arc)
             found.push_back(row);
+    return found;
+}
+
+std::vector<CheckRow> rows_of(const CheckResult& result, const std::string& kind, const std::string& arc, double step)
+{
+    std::vector<CheckRow> found;
+    for (const auto& row : rows_of(result, kind, arc))
+        if (row.extra.at("step_percent") == step)
+            found.push_back(row);
+    return found;
+}
+
+std::pair<size_t, size_t> counts(size_t passing, size_t missed)
+{
+    return {passing, missed};
+}
+
+// passing and missed rows of one kind and arc by signed step
+std::map<double, std::pair<size_t, size_t>> verdicts(const CheckResult& result, const std::string& kind, const std::string& arc)
+{
+    std::map<double, std::pair<size_t, size_t>> found;
+    for (const auto& row : rows_of(result, kind, arc))
+        (row.pass ? found[row.extra.at("step_percent")].first : found[row.extra.at("step_percent")].second)++;
     return found;
 }
 
@@ -253,119 +355,286 @@ TEST(Direction, SignRule)
     EXPECT_DOUBLE_EQ(sign_row(0.3, -1).model, -1);
 }
 
-TEST(Direction, ExpectedSignFromTheTwoDrives)
+TEST(Direction, JudgedStepsAreOnePercentAndTheWrittenGroupMoves)
 {
-    EXPECT_EQ(made_up_currents("X", 'p', 1, 1).expected_sign(), 1);
-    EXPECT_TRUE(made_up_currents("X", 'p', 1, 1).reason().empty());
-    EXPECT_EQ(made_up_currents("X", 'n', -1, -1).expected_sign(), -1);
-    EXPECT_EQ(made_up_currents("X", 'n', -1, 1).expected_sign(), 0);
-    EXPECT_NE(made_up_currents("X", 'n', -1, 1).reason().find("rises with length at half drive and falls"), std::string::npos);
-    EXPECT_EQ(made_up_currents("X", 'n', 1, -1).expected_sign(), 0);
-    EXPECT_EQ(made_up_currents("X", 'n', 0, 1).expected_sign(), 0);
-    EXPECT_NE(made_up_currents("X", 'n', 0, 1).reason().find("same at both ends at half drive"), std::string::npos);
-    EXPECT_EQ(made_up_currents("X", 'n', 1, 0).expected_sign(), 0);
+    EXPECT_EQ(judged_steps(), (std::vector<double>{1, 2, 4, 6}));
+}
 
-    // the ends decide, whatever the middle does
-    auto bent = made_up_currents("X", 'n', 1, 1);
-    bent.full = {3.0e-4, 3.1e-4, 2.9e-4};
-    EXPECT_EQ(bent.expected_sign(), 1);
-    bent.full = {2.9e-4, 2.8e-4, 3.0e-4};
-    EXPECT_EQ(bent.expected_sign(), 0);
-    bent.half = {2.9e-5, 3.1e-5, 3.0e-5};
-    EXPECT_EQ(bent.expected_sign(), -1);
+TEST(Direction, ExpectedSignOfEachSideFromHalfDrive)
+{
+    auto falling = made_up_currents("X", 'p', 1, 1);
+    EXPECT_EQ(falling.expected_sign(Side::longer), 1);
+    EXPECT_EQ(falling.expected_sign(Side::shorter), 1);
+    EXPECT_TRUE(falling.reason(Side::longer).empty());
+    auto rising = made_up_currents("X", 'n', -1, -1);
+    EXPECT_EQ(rising.expected_sign(Side::longer), -1);
+    EXPECT_EQ(rising.expected_sign(Side::shorter), -1);
+
+    // the full drive is noted only, even where it disagrees
+    auto half_decides = made_up_currents("X", 'n', -1, 1);
+    EXPECT_EQ(half_decides.expected_sign(Side::longer), -1);
+    EXPECT_EQ(half_decides.full_drive_sign(Side::longer), 1);
+    EXPECT_EQ(half_decides.full_drive_sign(Side::shorter), 1);
+
+    // sky130's nfet below 0.9 V: the current falls steeply toward the bend and rises just above it
+    auto bend = made_up_currents("X", 'n', {60e-6, 50e-6, 51e-6}, {3.2e-4, 3.0e-4, 2.9e-4});
+    EXPECT_EQ(bend.expected_sign(Side::longer), -1);
+    EXPECT_EQ(bend.expected_sign(Side::shorter), 1);
+
+    // not monotone over the run the other way: a peak at the drawn length
+    auto peak = made_up_currents("X", 'n', {50e-6, 55e-6, 51e-6}, {3.2e-4, 3.0e-4, 2.9e-4});
+    EXPECT_EQ(peak.expected_sign(Side::longer), 1);
+    EXPECT_EQ(peak.expected_sign(Side::shorter), -1);
+
+    // a side whose |Id| does not change has no expected sign
+    auto flat_longer = made_up_currents("X", 'n', {55e-6, 50e-6, 50e-6}, {3.2e-4, 3.0e-4, 2.9e-4});
+    EXPECT_EQ(flat_longer.expected_sign(Side::longer), 0);
+    EXPECT_EQ(flat_longer.reason(Side::longer), "|Id| at half drive is the same at 0 and +6%");
+    EXPECT_EQ(flat_longer.expected_sign(Side::shorter), 1);
+    EXPECT_TRUE(flat_longer.reason(Side::shorter).empty());
+    auto flat_shorter = made_up_currents("X", 'n', {50e-6, 50e-6, 55e-6}, {3.2e-4, 3.0e-4, 2.9e-4});
+    EXPECT_EQ(flat_shorter.expected_sign(Side::shorter), 0);
+    EXPECT_EQ(flat_shorter.reason(Side::shorter), "|Id| at half drive is the same at -6% and 0");
+    EXPECT_EQ(flat_shorter.expected_sign(Side::longer), -1);
 }
 
 TEST(Direction, CheckOnMadeUpFit)
 {
-    auto result = direction_check(nand2_fit(2.0, 0.05, -0.4), nand_inputs({"A", "B"}, {{"Y", "!(A&B)"}}), nand2_currents());
+    auto result = direction_check(nand2_fit(2.0, 0.05, -0.4), nand2_inputs, nand2_currents());
     EXPECT_EQ(result.check, "direction");
     EXPECT_EQ(result.generator, "ecmis direction");
-    // per input and point: order, other and a rise sign; the pull-downs have no expected sign
-    ASSERT_EQ(result.rows.size(), 2u * 4u * 3u);
+    // per input, side, step and point: order, other, a rise sign and a fall sign
+    ASSERT_EQ(result.rows.size(), 2u * 2u * 4u * 4u * 4u);
     for (const auto& row : result.rows)
         EXPECT_TRUE(row.pass) << row.arc << " " << row.kind << " " << row.item;
     auto order = rows_of(result, "order", "A-Y/rise");
-    ASSERT_EQ(order.size(), 4u);
+    ASSERT_EQ(order.size(), 32u);
     EXPECT_EQ(order[0].table, "cell_rise");
-    EXPECT_EQ(order[0].item, "XP0 over XN0");
-    EXPECT_DOUBLE_EQ(order[0].extra.at("fall_pull_down"), -0.4);
-    EXPECT_EQ(rows_of(result, "other", "B-Y/rise")[0].item, "partner A: XP0");
-    EXPECT_TRUE(rows_of(result, "sign", "A-Y/fall").empty());
-    bool noted = false;
-    for (const auto& note : result.notes)
-        noted = noted || note.find("sign of A-Y/fall to XN0 not judged: no expected sign") != std::string::npos;
-    EXPECT_TRUE(noted);
-    EXPECT_DOUBLE_EQ(rows_of(result, "sign", "A-Y/rise")[0].model, 1);
+    EXPECT_EQ(order[0].item, "XP0 over XN0 at +1%");
+    EXPECT_DOUBLE_EQ(order[0].extra.at("step_percent"), 1);
+    EXPECT_NEAR(order[0].extra.at("fall_pull_down"), -0.4, 1e-12);
+    EXPECT_NEAR(order[0].model, 2.0, 1e-12);
+    for (double step : {1, 2, 4, 6, -1, -2, -4, -6}) {
+        auto at_step = rows_of(result, "order", "A-Y/rise", step);
+        ASSERT_EQ(at_step.size(), 4u) << step;
+        EXPECT_EQ(at_step[0].item, "XP0 over XN0 at " + std::string(step > 0 ? "+" : "") + format_number(step) + "%");
+    }
+    EXPECT_EQ(rows_of(result, "other", "B-Y/rise", -6)[0].item, "partner A: XP0 at -6%");
+    EXPECT_NEAR(rows_of(result, "other", "B-Y/rise", -6)[0].extra.at("rise_partner"), 0.05, 1e-12);
+    EXPECT_EQ(rows_of(result, "sign", "A-Y/fall", 4)[0].item, "XN0 at +4%");
+    EXPECT_DOUBLE_EQ(rows_of(result, "sign", "A-Y/fall", 4)[0].model, -1);
+    EXPECT_DOUBLE_EQ(rows_of(result, "sign", "A-Y/rise", -2)[0].model, 1);
+    EXPECT_TRUE(noted(result, "for moves m of +1, +2, +4 and +6% of the drawn length on the longer side and -1, -2, -4 and -6% on "
+                              "the shorter side"));
+    EXPECT_TRUE(noted(result, "|Id| at +6% against 0 on the longer side and at 0 against -6% on the shorter side"));
+    EXPECT_FALSE(noted(result, "not judged"));
+}
+
+TEST(Direction, OrderOnEachSideInBothOrders)
+{
+    auto up_larger = direction_check(nand2_fit(sided(0.9, 0.8), constant(0), sided(0.5, 0.7)), nand2_inputs, nand2_currents());
+    auto down_larger = direction_check(nand2_fit(sided(0.5, 0.7), constant(0), sided(0.9, 0.8)), nand2_inputs, nand2_currents());
+    for (const char* arc : {"A-Y/rise", "B-Y/rise"})
+        for (double step : {1, 2, 4, 6, -1, -2, -4, -6}) {
+            EXPECT_EQ(verdicts(up_larger, "order", arc)[step], counts(4, 0)) << arc << " " << step;
+            EXPECT_EQ(verdicts(down_larger, "order", arc)[step], counts(0, 4)) << arc << " " << step;
+        }
+    auto longer = rows_of(down_larger, "order", "A-Y/rise", 1)[0];
+    EXPECT_NEAR(longer.model, 0.5, 1e-12);
+    EXPECT_NEAR(longer.measured, 0.9, 1e-12);
+    auto shorter = rows_of(down_larger, "order", "A-Y/rise", -1)[0];
+    EXPECT_NEAR(shorter.model, 0.7, 1e-12);
+    EXPECT_NEAR(shorter.measured, 0.8, 1e-12);
+}
+
+TEST(Direction, SidesAreJudgedApart)
+{
+    // the pull-up outweighs the pull-down on the longer side only
+    auto result = direction_check(nand2_fit(sided(1.0, 0.3), constant(0), sided(-0.4, -0.5)), nand2_inputs, nand2_currents());
+    for (const char* arc : {"A-Y/rise", "B-Y/rise"})
+        for (double step : {1, 2, 4, 6}) {
+            EXPECT_EQ(verdicts(result, "order", arc)[step], counts(4, 0)) << arc << " " << step;
+            EXPECT_EQ(verdicts(result, "order", arc)[-step], counts(0, 4)) << arc << " " << -step;
+        }
+    EXPECT_EQ(rows_of(result, "order", "A-Y/rise", -1)[0].item, "XP0 over XN0 at -1%");
+    EXPECT_EQ(result.missed_arcs(), (std::vector<std::string>{"A-Y/rise", "B-Y/rise"}));
+}
+
+TEST(Direction, StepDependentVerdict)
+{
+    // the pull-down's secant grows with the step and passes the pull-up's 2.0 ps/nm at 6% only
+    Slope growing = [](double step, long, long) {
+        double size = std::fabs(step);
+        return size == 6 ? 2.1 : size == 4 ? 1.9 : 0.4;
+    };
+    auto result = direction_check(nand2_fit(constant(2.0), constant(0), growing), nand2_inputs, nand2_currents());
+    for (double step : {1, 2, 4, -1, -2, -4})
+        EXPECT_EQ(verdicts(result, "order", "A-Y/rise")[step], counts(4, 0)) << step;
+    for (double step : {6, -6})
+        EXPECT_EQ(verdicts(result, "order", "A-Y/rise")[step], counts(0, 4)) << step;
+    auto missed = rows_of(result, "order", "A-Y/rise", 6)[0];
+    EXPECT_EQ(missed.item, "XP0 over XN0 at +6%");
+    EXPECT_NEAR(missed.measured, 2.1, 1e-12);
+
+    // the partner rule at its bound: 0.2 of 2.0 ps/nm passes at 1% and misses at 6%
+    Slope partner = [](double step, long, long) { return std::fabs(step) == 6 ? 0.2001 : 0.2; };
+    auto other = direction_check(nand2_fit(constant(2.0), partner, constant(-0.4)), nand2_inputs, nand2_currents());
+    EXPECT_EQ(verdicts(other, "other", "A-Y/rise")[1], counts(4, 0));
+    EXPECT_EQ(verdicts(other, "other", "A-Y/rise")[-6], counts(0, 4));
+}
+
+TEST(Direction, SignRowsOfEachSideFromHalfDrive)
+{
+    // X4's shape in A-Y/fall: a move either way speeds the arc
+    Fit fit = nand2_fit(constant(2.0), constant(0), sided(-0.3, 0.4));
+    auto with_pull_downs = [](std::array<double, 3> half) {
+        auto currents = nand2_currents();
+        for (const char* device : {"XN0", "XN1"})
+            currents[device] = made_up_currents(device, 'n', half, {3.2e-4, 3.0e-4, 2.9e-4});
+        return currents;
+    };
+    auto bend = with_pull_downs({60e-6, 50e-6, 51e-6});
+    auto result = direction_check(fit, nand2_inputs, bend);
+    for (double step : {1, 2, 4, 6}) {
+        EXPECT_EQ(verdicts(result, "sign", "A-Y/fall")[step], counts(4, 0)) << step;
+        EXPECT_EQ(verdicts(result, "sign", "A-Y/fall")[-step], counts(4, 0)) << -step;
+    }
+    EXPECT_DOUBLE_EQ(rows_of(result, "sign", "A-Y/fall", 1)[0].model, -1);
+    EXPECT_NEAR(rows_of(result, "sign", "A-Y/fall", 1)[0].measured, -0.3, 1e-12);
+    EXPECT_DOUBLE_EQ(rows_of(result, "sign", "A-Y/fall", -1)[0].model, 1);
+    EXPECT_NEAR(rows_of(result, "sign", "A-Y/fall", -1)[0].measured, 0.4, 1e-12);
+
+    // the mirrored currents expect the opposite sign on each side, so every row of XN0 misses
+    auto mirrored = with_pull_downs({49e-6, 50e-6, 40e-6});
+    auto missed = direction_check(fit, nand2_inputs, mirrored);
+    for (double step : {1, 2, 4, 6, -1, -2, -4, -6})
+        EXPECT_EQ(verdicts(missed, "sign", "A-Y/fall")[step], counts(0, 4)) << step;
+    EXPECT_EQ(missed.missed_arcs(), (std::vector<std::string>{"A-Y/fall", "B-Y/fall"}));
+
+    // a flat side has no expected sign: no rows there, and a note with the reason
+    auto flat = with_pull_downs({55e-6, 50e-6, 50e-6});
+    auto unsigned_side = direction_check(fit, nand2_inputs, flat);
+    EXPECT_TRUE(rows_of(unsigned_side, "sign", "A-Y/fall", 1).empty());
+    EXPECT_EQ(rows_of(unsigned_side, "sign", "A-Y/fall", -1).size(), 4u);
+    EXPECT_TRUE(noted(unsigned_side, "sign of A-Y/fall to XN0 on the longer side not judged: no expected sign, |Id| at half drive "
+                                     "is the same at 0 and +6%"));
+    EXPECT_FALSE(noted(unsigned_side, "on the shorter side not judged"));
 }
 
 TEST(Direction, CheckSumsTheDevicesOfASet)
 {
     Fit fit = nand2_fit(2.0, 0.05, -0.4);
     fit.devices.push_back({"XP0b", 'p', "A", 1});
-    for (auto& arc : fit.arcs) {
-        double a = arc.name() == "A-Y/rise" ? -1.5 : 0;
-        arc.delay.devices["XP0b"] = symmetric_device(Eigen::MatrixXd::Constant(2, 2, a), Eigen::MatrixXd::Zero(2, 2));
-    }
+    for (auto& arc : fit.arcs)
+        arc.delay.devices["XP0b"] = made_up_device(constant(arc.name() == "A-Y/rise" ? -1.5 : 0), drawn_length);
     auto currents = nand2_currents();
     currents["XP0b"] = made_up_currents("XP0b", 'p', 1, 1);
-    auto result = direction_check(fit, nand_inputs({"A", "B"}, {{"Y", "!(A&B)"}}), currents);
-    auto order = rows_of(result, "order", "A-Y/rise");
+    auto result = direction_check(fit, nand2_inputs, currents);
+    auto order = rows_of(result, "order", "A-Y/rise", -4);
     ASSERT_EQ(order.size(), 4u);
-    EXPECT_EQ(order[0].item, "XP0+XP0b over XN0");
-    EXPECT_DOUBLE_EQ(order[0].model, 0.5);
+    EXPECT_EQ(order[0].item, "XP0+XP0b over XN0 at -4%");
+    EXPECT_NEAR(order[0].model, 0.5, 1e-12);
     EXPECT_TRUE(order[0].pass);
-    EXPECT_DOUBLE_EQ(rows_of(result, "other", "A-Y/rise")[0].allowed, 0.05);
-    EXPECT_DOUBLE_EQ(rows_of(result, "sign", "A-Y/rise")[0].measured, 0.5);
+    EXPECT_NEAR(rows_of(result, "other", "A-Y/rise", 2)[0].allowed, 0.05, 1e-12);
+    EXPECT_NEAR(rows_of(result, "sign", "A-Y/rise", 6)[0].measured, 0.5, 1e-12);
 
     currents["XP0b"] = made_up_currents("XP0b", 'p', -1, -1);
-    auto mixed = direction_check(fit, nand_inputs({"A", "B"}, {{"Y", "!(A&B)"}}), currents);
+    auto mixed = direction_check(fit, nand2_inputs, currents);
     EXPECT_TRUE(rows_of(mixed, "sign", "A-Y/rise").empty());
-    bool noted = false;
-    for (const auto& note : mixed.notes)
-        noted = noted || note.find("sign of A-Y/rise to XP0+XP0b not judged: no expected sign, the devices' expected signs disagree") !=
-                             std::string::npos;
-    EXPECT_TRUE(noted);
+    for (const char* side : {"longer", "shorter"})
+        EXPECT_TRUE(noted(mixed, std::string("sign of A-Y/rise to XP0+XP0b on the ") + side +
+                                     " side not judged: no expected sign, the devices' expected signs disagree"));
 }
 
 TEST(Direction, CheckMissesAtOnePoint)
 {
+    // A-Y/fall at slew 100 ps and load 1 fF on the longer side: the pull-down outweighs the pull-up and turns positive;
+    // B-Y/rise at 10 ps and 5 fF at -6%: the partner XP0 moves the rise
+    Slope down = [](double step, long s, long l) { return step > 0 && s == 1 && l == 0 ? 2.5 : -0.4; };
+    Slope partner = [](double step, long s, long l) { return step == -6 && s == 0 && l == 1 ? 0.25 : 0.05; };
     Fit fit = nand2_fit(2.0, 0.05, -0.4);
-    // A-Y/fall at slew 100 ps and load 1 fF: the pull-down outweighs the pull-up
     for (auto& arc : fit.arcs)
         if (arc.name() == "A-Y/fall")
-            set_slope(arc.delay.devices["XN0"], 1, 0, 2.5);
+            arc.delay.devices["XN0"] = made_up_device(down, drawn_length);
         else if (arc.name() == "B-Y/rise")
-            set_slope(arc.delay.devices["XP0"], 0, 1, 0.25);
-    auto currents = nand2_currents();
-    currents["XN0"] = made_up_currents("XN0", 'n', -1, -1);
-    auto result = direction_check(fit, nand_inputs({"A", "B"}, {{"Y", "!(A&B)"}}), currents);
+            arc.delay.devices["XP0"] = made_up_device(partner, drawn_length);
+    auto result = direction_check(fit, nand2_inputs, nand2_currents());
     std::vector<std::string> missed;
     for (const auto& row : result.rows)
         if (!row.pass)
-            missed.push_back(row.kind + " " + row.arc + " " + format_number(row.slew) + " " + format_number(row.load));
-    // XN0 now expects a negative sign, which its fitted -0.4 ps/nm has, except at the point moved to +2.5
-    EXPECT_EQ(missed, (std::vector<std::string>{"order A-Y/rise 100 1", "sign A-Y/fall 100 1", "other B-Y/rise 10 5"}));
+            missed.push_back(row.kind + " " + row.arc + " " + format_number(row.slew) + " " + format_number(row.load) + " " +
+                             format_number(row.extra.at("step_percent")));
+    // XN0 expects a negative sign, which its fitted -0.4 ps/nm has, except where it was moved to +2.5
+    std::vector<std::string> expected;
+    for (const char* step : {"1", "2", "4", "6"})
+        expected.insert(expected.end(), {std::string("order A-Y/rise 100 1 ") + step, std::string("sign A-Y/fall 100 1 ") + step});
+    expected.push_back("other B-Y/rise 10 5 -6");
+    EXPECT_EQ(missed, expected);
     EXPECT_EQ(result.missed_arcs(), (std::vector<std::string>{"A-Y/fall", "A-Y/rise", "B-Y/rise"}));
+}
+
+TEST(Direction, InputWithoutItsArcsInTheFitIsNotedNotJudged)
+{
+    auto result = direction_check(a21oi_fit({"A1-Y/rise", "A1-Y/fall", "B1-Y/rise"}), a21oi_inputs(), a21oi_currents());
+    EXPECT_TRUE(noted(result, "A2: A2-Y/rise and A2-Y/fall not in the fit, not judged"));
+    ASSERT_EQ(result.rows.size(), 2u * 4u * 4u * 4u);
+    for (const auto& row : result.rows) {
+        EXPECT_TRUE(row.arc == "A1-Y/rise" || row.arc == "A1-Y/fall") << row.arc;
+        EXPECT_TRUE(row.pass) << row.arc << " " << row.kind << " " << row.item;
+    }
+    EXPECT_EQ(rows_of(result, "other", "A1-Y/rise", 1)[0].item, "partner A2: X1 at +1%");
+
+    // one arc missing leaves the input out as well
+    auto no_fall = direction_check(a21oi_fit({"A1-Y/rise", "A1-Y/fall", "A2-Y/rise"}), a21oi_inputs(), a21oi_currents());
+    EXPECT_TRUE(noted(no_fall, "A2: A2-Y/fall not in the fit, not judged"));
+    EXPECT_TRUE(rows_of(no_fall, "order", "A2-Y/rise").empty());
+    EXPECT_EQ(rows_of(no_fall, "order", "A1-Y/rise").size(), 32u);
+}
+
+TEST(Direction, FitWithoutTheArcsOfAnyNandInputFails)
+{
+    auto message = error_of([] { direction_check(a21oi_fit({"B1-Y/rise"}), a21oi_inputs(), a21oi_currents()); });
+    EXPECT_NE(message.find("holds both arcs of no NAND-type input"), std::string::npos) << message;
+    EXPECT_NE(message.find("A1: A1-Y/rise and A1-Y/fall not in the fit"), std::string::npos) << message;
+    EXPECT_NE(message.find("A2: A2-Y/rise and A2-Y/fall not in the fit"), std::string::npos) << message;
+
+    // each input holds one of its arcs only
+    message = error_of([] { direction_check(a21oi_fit({"A1-Y/rise", "A2-Y/fall"}), a21oi_inputs(), a21oi_currents()); });
+    EXPECT_NE(message.find("A1: A1-Y/fall not in the fit"), std::string::npos) << message;
+    EXPECT_NE(message.find("A2: A2-Y/rise not in the fit"), std::string::npos) << message;
 }
 
 TEST(Direction, CheckOnBrokenFitIsAnError)
 {
-    auto nands = nand_inputs({"A", "B"}, {{"Y", "!(A&B)"}});
-    Fit no_fall = nand2_fit(2.0, 0.05, 0.4);
-    no_fall.arcs.erase(no_fall.arcs.begin() + 1);
-    EXPECT_NE(error_of([&] { direction_check(no_fall, nands, nand2_currents()); }).find("no arc A-Y/fall"), std::string::npos);
+    Fit twice = nand2_fit(2.0, 0.05, 0.4);
+    twice.arcs.push_back(twice.arcs[1]);
+    EXPECT_NE(error_of([&] { direction_check(twice, nand2_inputs, nand2_currents()); }).find("A-Y/fall twice"), std::string::npos);
 
     Fit no_table = nand2_fit(2.0, 0.05, 0.4);
     no_table.arcs[0].delay.devices.erase("XP1");
-    EXPECT_NE(error_of([&] { direction_check(no_table, nands, nand2_currents()); }).find("device XP1"), std::string::npos);
+    EXPECT_NE(error_of([&] { direction_check(no_table, nand2_inputs, nand2_currents()); }).find("device XP1"), std::string::npos);
+
+    Fit off_axes = nand2_fit(2.0, 0.05, 0.4);
+    off_axes.arcs[0].delay.devices["XP0"].changes[3] = Eigen::MatrixXd::Zero(3, 2);
+    EXPECT_NE(error_of([&] { direction_check(off_axes, nand2_inputs, nand2_currents()); }).find("off the arc's axes"), std::string::npos);
 
     Fit other_grid = nand2_fit(2.0, 0.05, 0.4);
     other_grid.arcs[1].loads = {1, 6};
-    EXPECT_NE(error_of([&] { direction_check(other_grid, nands, nand2_currents()); }).find("different grids"), std::string::npos);
+    EXPECT_NE(error_of([&] { direction_check(other_grid, nand2_inputs, nand2_currents()); }).find("different grids"), std::string::npos);
+
+    Fit other_length = nand2_fit(2.0, 0.05, 0.4);
+    other_length.arcs[1].drawn_length = 0;
+    EXPECT_NE(error_of([&] { direction_check(other_length, nand2_inputs, nand2_currents()); }).find("drawn length"), std::string::npos);
+
+    // runs at +-4% only give no slope at +-6%
+    Fit short_runs = nand2_fit(2.0, 0.05, 0.4);
+    short_runs.arcs[0].delay.devices["XP0"] =
+        device_from_runs({-4, 4}, {Eigen::MatrixXd::Constant(2, 2, -5.2), Eigen::MatrixXd::Constant(2, 2, 5.2)}, drawn_length, false);
+    EXPECT_NE(error_of([&] { direction_check(short_runs, nand2_inputs, nand2_currents()); }).find("outside the runs"), std::string::npos);
 
     auto no_current = nand2_currents();
     no_current.erase("XN1");
-    EXPECT_NE(error_of([&] { direction_check(nand2_fit(2.0, 0.05, 0.4), nands, no_current); }).find("XN1"), std::string::npos);
+    EXPECT_NE(error_of([&] { direction_check(nand2_fit(2.0, 0.05, 0.4), nand2_inputs, no_current); }).find("XN1"), std::string::npos);
     EXPECT_FALSE(error_of([&] { direction_check(nand2_fit(2.0, 0.05, 0.4), {}, nand2_currents()); }).empty());
 }
 
@@ -376,7 +645,9 @@ TEST(Direction, DcOutputRead)
     ASSERT_EQ(found.count("XN"), 1u);
     EXPECT_DOUBLE_EQ(found["XN"].half[2], 3.4e-5);
     EXPECT_DOUBLE_EQ(found["XN"].full[0], 3.0e-4);
-    EXPECT_EQ(found["XN"].expected_sign(), 0);
+    EXPECT_EQ(found["XN"].expected_sign(Side::longer), -1);
+    EXPECT_EQ(found["XN"].expected_sign(Side::shorter), -1);
+    EXPECT_EQ(found["XN"].full_drive_sign(Side::longer), 1);
 
     auto gmin = one_device_output(good_currents);
     gmin.push_back({'e', "Note: Starting dynamic gmin stepping"});
@@ -436,7 +707,8 @@ TEST(Direction, DcSignRunSky130)
     ASSERT_EQ(found.size(), 2u);
     for (const char* device : {"XN", "XP"}) {
         const auto& currents = found.at(device);
-        EXPECT_EQ(currents.expected_sign(), 1) << device << ": " << currents.reason();
+        for (Side side : {Side::longer, Side::shorter})
+            EXPECT_EQ(currents.expected_sign(side), 1) << device << ": " << currents.reason(side);
         EXPECT_GT(currents.half[0], currents.half[1]) << device;
         EXPECT_GT(currents.half[1], currents.half[2]) << device;
         EXPECT_GT(currents.full[0], currents.full[2]) << device;
@@ -445,6 +717,8 @@ TEST(Direction, DcSignRunSky130)
     // the hvt pfet at full drive conducts less at -6% than at drawn length, and least at +6%
     EXPECT_LT(found.at("XP").full[0], found.at("XP").full[1]);
     EXPECT_GT(found.at("XP").full[1], found.at("XP").full[2]);
+    EXPECT_EQ(found.at("XP").full_drive_sign(Side::shorter), -1);
+    EXPECT_EQ(found.at("XP").full_drive_sign(Side::longer), 1);
     EXPECT_TRUE(fs::exists(folder / "run" / "direction.log"));
 }
 
@@ -458,8 +732,10 @@ TEST(Direction, DcSignRunSg13g2)
     EXPECT_LT(nmos.half[0], nmos.half[1]);
     EXPECT_LT(nmos.half[1], nmos.half[2]);
     EXPECT_GT(nmos.full[0], nmos.full[2]);
-    EXPECT_EQ(nmos.expected_sign(), 0);
-    EXPECT_EQ(found.at("XP").expected_sign(), 1) << found.at("XP").reason();
+    for (Side side : {Side::longer, Side::shorter}) {
+        EXPECT_EQ(nmos.expected_sign(side), -1);
+        EXPECT_EQ(found.at("XP").expected_sign(side), 1) << found.at("XP").reason(side);
+    }
 }
 
 TEST(Direction, DcSignRunOnTheKitNand2)
@@ -476,10 +752,12 @@ TEST(Direction, DcSignRunOnTheKitNand2)
     ASSERT_EQ(found.size(), 4u);
     EXPECT_NEAR(found.at("XN0").half[1] * 1e6, 32.3, 0.1);
     EXPECT_LT(found.at("XN0").half[0], found.at("XN0").half[2]);
-    EXPECT_EQ(found.at("XN0").expected_sign(), 0);
-    EXPECT_EQ(found.at("XN1").expected_sign(), 0);
-    EXPECT_EQ(found.at("XP0").expected_sign(), 1);
-    EXPECT_EQ(found.at("XP1").expected_sign(), 1);
+    for (Side side : {Side::longer, Side::shorter}) {
+        EXPECT_EQ(found.at("XN0").expected_sign(side), -1);
+        EXPECT_EQ(found.at("XN1").expected_sign(side), -1);
+        EXPECT_EQ(found.at("XP0").expected_sign(side), 1);
+        EXPECT_EQ(found.at("XP1").expected_sign(side), 1);
+    }
 }
 
 TEST(Direction, DcSignRunFailures)
@@ -524,28 +802,38 @@ TEST(Direction, CommandWithoutUsableInputsFails)
 TEST(Direction, CommandOnSg13g2Nand2)
 {
     fs::path build = scratch_folder("direction", "command");
+    Slope turned = [](double, long s, long l) { return s == 1 && l == 1 ? -0.3 : 2.0; };
     Fit fit = nand2_fit(2.0, 0.05, -0.4);
     for (auto& arc : fit.arcs)
         if (arc.name() == "B-Y/rise")
-            set_slope(arc.delay.devices["XP1"], 1, 1, -0.3);
+            arc.delay.devices["XP1"] = made_up_device(turned, drawn_length);
     write_text(fit_path(build), fit_json(fit));
     EXPECT_EQ(command_direction({"sg13g2", "nand2_2", "tt_025C", "--build", build.string()}), 0);
 
     auto result = read_check(check_file(build, "sg13g2", "tt_025C", "nand2_2", "direction"), "direction");
     EXPECT_EQ(result.generator, "ecmis direction");
     EXPECT_EQ(result.cell, "sg13g2_nand2_2");
-    // the pull-downs have no expected sign, so each point holds order, other and the rise sign
-    EXPECT_EQ(result.rows.size(), 24u);
-    // the pull-ups expect +, so B's negative rise sensitivity misses its sign and its order against 0.4
+    // every device has an expected sign on both sides at half drive, so each input, side, step and point holds four rows
+    EXPECT_EQ(result.rows.size(), 256u);
+    // the pull-ups expect +, so B's rise slope of -0.3 ps/nm at one point misses its sign, its order against 0.4 and its partner's
+    // 0.05 against 0.03 at every move
     EXPECT_EQ(result.missed_arcs(), std::vector<std::string>{"B-Y/rise"});
+    std::map<double, size_t> missed;
+    for (const auto& row : result.rows)
+        if (!row.pass) {
+            EXPECT_EQ(row.slew, 100);
+            EXPECT_EQ(row.load, 5);
+            missed[row.extra.at("step_percent")]++;
+        }
+    EXPECT_EQ(missed, (std::map<double, size_t>{{-6, 3}, {-4, 3}, {-2, 3}, {-1, 3}, {1, 3}, {2, 3}, {4, 3}, {6, 3}}));
     ASSERT_EQ(result.notes.size(), 6u);
-    size_t unsigned_devices = 0, not_judged = 0;
+    size_t pull_downs = 0, pull_ups = 0;
     for (const auto& note : result.notes) {
-        unsigned_devices += note.find("expected sign none") != std::string::npos;
-        not_judged += note.find("not judged") != std::string::npos;
+        pull_downs += note.find("(n): ") != std::string::npos && note.find("expected sign longer -, shorter -; at full drive, for reference") != std::string::npos;
+        pull_ups += note.find("(p): ") != std::string::npos && note.find("expected sign longer +, shorter +; at full drive, for reference") != std::string::npos;
     }
-    EXPECT_EQ(unsigned_devices, 2u);
-    EXPECT_EQ(not_judged, 2u);
+    EXPECT_EQ(pull_downs, 2u);
+    EXPECT_EQ(pull_ups, 2u);
     EXPECT_TRUE(fs::exists(build / "run" / "sg13g2" / "tt_025C" / "nand2_2" / "direction" / "direction.log"));
 
     // a run that fails leaves no check of an earlier run behind

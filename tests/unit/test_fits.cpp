@@ -3,12 +3,17 @@
 #include "interpolation.hpp"
 
 #include <gtest/gtest.h>
+#include <nlohmann/json.hpp>
 
+#include <algorithm>
 #include <cmath>
 
 using namespace ecmis;
+using ecmis::testing::error_of;
 
 namespace {
+
+constexpr double drawn = 150;
 
 // every corner differs, and the last interval of each axis is wider than the first
 Eigen::MatrixXd corner_table()
@@ -20,28 +25,133 @@ Eigen::MatrixXd corner_table()
     return values;
 }
 
-// two devices with a known a and b at every point; X1: a = 0.1 (s + 1) + 0.01 l, b = -0.002 on both sides;
-// X2: a = -0.05 (l + 1) and b = -0.002 where longer, a three times as large and b = +0.004 where shorter
+// X4 never moves the arc, so that group 2 holds two devices as in the fitted cells
+std::vector<DeviceGroup> three_devices()
+{
+    return {{"X1", 'p', "A", 1}, {"X2", 'n', "A", 2}, {"X3", 'p', "B", 1}, {"X4", 'n', "B", 2}};
+}
+
+// own responses at the fractional table index (s, l): X1 bends, X2 and X3 are straight on each side
+double own_change(const std::string& device, double move, bool transition, double s, double l)
+{
+    if (device == "X4")
+        return 0;
+    double a1 = 0.1 + 0.05 * s + 0.01 * l, a2 = -0.05 + 0.01 * s - 0.02 * l, a3 = 0.03 + 0.01 * s + 0.02 * l;
+    if (transition)
+        return device == "X1" ? 2 * a1 * move : device == "X2" ? a2 * move : 0;
+    if (device == "X1")
+        return a1 * move - 0.002 * move * move;
+    if (device == "X2")
+        return a2 * move * (move < 0 ? 3 : 1);
+    return a3 * move * (move < 0 ? 0.5 : 1);
+}
+
+Interaction known_interaction(bool transition, double s, double l)
+{
+    if (transition)
+        return {0, 0, 0, 0, 0.001};
+    return {0.002 + 0.001 * s, 0.001, -0.001 + 0.0005 * l, 0.003, -0.004 + 0.001 * s - 0.0005 * l};
+}
+
+double split_value(const SweepSplit& split, bool transition, double s, double l)
+{
+    double value = transition ? 30 + 3 * s + 2 * l : 50 + 10 * s + 5 * l + s * l;
+    size_t moved = 0;
+    for (const auto& [device, move] : split.moves) {
+        value += own_change(device, move, transition, s, l);
+        moved += move != 0;
+    }
+    if (moved > 1)
+        value += known_interaction(transition, s, l).value(split.moves.at("X1"), split.moves.at("X2"));
+    return value;
+}
+
+Eigen::MatrixXd split_table(const SweepSplit& split, bool transition, long size, double offset)
+{
+    Eigen::MatrixXd table(size, size);
+    for (long s = 0; s < size; ++s)
+        for (long l = 0; l < size; ++l)
+            table(s, l) = split_value(split, transition, double(s) + offset, double(l) + offset);
+    return table;
+}
+
+const SweepSplit& split_of(const Sweep& sweep, const std::string& name)
+{
+    for (const auto& split : sweep.splits)
+        if (split.name == name)
+            return split;
+    throw Error("no split " + name);
+}
+
+void add_screening(const Sweep& sweep, ArcSweep& arc)
+{
+    std::vector<std::string> names = {"nominal"};
+    for (const auto& device : sweep.devices)
+        for (const char* step : {"_-6", "_+6"})
+            names.push_back(device.device + step);
+    for (const auto& [s, l] : screening_points(3, 3)) {
+        arc.screening.points.push_back({arc.slews[s], arc.loads[l]});
+        for (const auto& name : names) {
+            arc.screening.delay[name].push_back(split_value(split_of(sweep, name), false, double(s), double(l)));
+            arc.screening.transition[name].push_back(split_value(split_of(sweep, name), true, double(s), double(l)));
+        }
+    }
+}
+
+// slews 10, 100, 400 ps and loads 1, 4, 10 fF; every device stepped
 Sweep synthetic_sweep()
 {
-    Sweep sweep{"sky130", "test_cell", "tt_025C", 150, {{"X1", 'p', "A", 1}, {"X2", 'n', "A", 2}}, {10, 100, 400}, {1, 4}, {}, {}};
-    sweep.splits = sweep_splits(sweep.devices, sweep.drawn_length);
-    ArcSweep arc{"A", "Y", true, "", {}, {}};
+    Sweep sweep{"sky130", "test_cell", "tt_025C", drawn, three_devices(), {}, {}};
+    sweep.splits = sweep_splits(sweep.devices, drawn);
+    ArcSweep arc;
+    arc.input = "A";
+    arc.output = "Y";
+    arc.side = "B=1";
+    arc.slews = {10, 100, 400};
+    arc.loads = {1, 4, 10};
+    arc.stepped = {"X1", "X2", "X3"};
+    arc.rounds = {"round 1: every centre within half the change bound"};
     for (const auto& split : sweep.splits) {
-        Eigen::MatrixXd delay(3, 2), transition(3, 2);
-        for (long s = 0; s < 3; ++s)
-            for (long l = 0; l < 2; ++l) {
-                double a1 = 0.1 * (s + 1) + 0.01 * l, a2 = -0.05 * (l + 1);
-                double m1 = split.moves.count("X1") ? split.moves.at("X1") : 0, m2 = split.moves.count("X2") ? split.moves.at("X2") : 0;
-                double x2 = m2 >= 0 ? a2 * m2 - 0.002 * m2 * m2 : 3 * a2 * m2 + 0.004 * m2 * m2;
-                delay(s, l) = 50 + 10 * s + 5 * l + a1 * m1 - 0.002 * m1 * m1 + x2;
-                transition(s, l) = 30 + 2 * a1 * m1 + a2 * m2;
-            }
-        arc.delay[split.name] = delay;
-        arc.transition[split.name] = transition;
+        arc.delay[split.name] = split_table(split, false, 3, 0);
+        arc.transition[split.name] = split_table(split, true, 3, 0);
     }
+    for (const char* name : {"nominal", "g1l_12", "g1s_12"}) {
+        arc.centre_delay[name] = split_table(split_of(sweep, name), false, 2, 0.5);
+        arc.centre_transition[name] = split_table(split_of(sweep, name), true, 2, 0.5);
+    }
+    add_screening(sweep, arc);
     sweep.arcs.push_back(arc);
     return sweep;
+}
+
+// X3 below the change floor: only its screening runs, which differ from its curve
+Sweep screened_sweep()
+{
+    Sweep sweep = synthetic_sweep();
+    ArcSweep& arc = sweep.arcs[0];
+    arc.stepped = {"X1", "X2"};
+    for (const auto& split : device_splits(sweep.devices[2], drawn)) {
+        arc.delay.erase(split.name);
+        arc.transition.erase(split.name);
+    }
+    for (size_t k = 0; k < 5; ++k) {
+        arc.screening.delay["X3_+6"][k] = arc.screening.delay["nominal"][k] + 0.4 + 0.1 * double(k);
+        arc.screening.delay["X3_-6"][k] = arc.screening.delay["nominal"][k] - 0.2 - 0.05 * double(k);
+        arc.screening.transition["X3_+6"][k] = arc.screening.transition["nominal"][k] + 0.1 + 0.02 * double(k);
+        arc.screening.transition["X3_-6"][k] = arc.screening.transition["nominal"][k] - 0.05 - 0.01 * double(k);
+    }
+    return sweep;
+}
+
+bool same(const Eigen::MatrixXd& read, const Eigen::MatrixXd& made)
+{
+    return read.rows() == made.rows() && read.cols() == made.cols() && (read - made).cwiseAbs().maxCoeff() <= 1e-12;
+}
+
+double table_change(const ArcSweep& arc, bool transition, const std::string& split, long s, long l)
+{
+    const auto& tables = transition ? arc.transition : arc.delay;
+    return tables.at(split)(s, l) - tables.at("nominal")(s, l);
 }
 
 }
@@ -71,188 +181,429 @@ TEST(Interpolation, RefusesPointsOffTheTable)
     EXPECT_THROW(bilinear({10, 40, 20}, loads, values, 15, 2), Error);
 }
 
-TEST(Fits, RecoversKnownSensitivities)
+TEST(Fits, OwnResponseReproducedAtItsRunsWithoutInteraction)
 {
-    Fit fit = fit_sweep(synthetic_sweep());
-    ASSERT_EQ(fit.arcs.size(), 1u);
-    const auto& arc = fit.arcs[0];
-    for (long s = 0; s < 3; ++s)
-        for (long l = 0; l < 2; ++l) {
-            const auto& x1 = arc.delay.devices.at("X1");
-            const auto& x2 = arc.delay.devices.at("X2");
-            double a2 = -0.05 * (l + 1);
-            EXPECT_NEAR(x1.longer.a(s, l), 0.1 * (s + 1) + 0.01 * l, 1e-9);
-            EXPECT_NEAR(x1.shorter.a(s, l), 0.1 * (s + 1) + 0.01 * l, 1e-9);
-            EXPECT_NEAR(x1.longer.b(s, l), -0.002, 1e-9);
-            EXPECT_NEAR(x1.sensitivity(s, l), 0.1 * (s + 1) + 0.01 * l, 1e-9);
-            EXPECT_NEAR(x2.longer.a(s, l), a2, 1e-9);
-            EXPECT_NEAR(x2.shorter.a(s, l), 3 * a2, 1e-9);
-            EXPECT_NEAR(x2.longer.b(s, l), -0.002, 1e-9);
-            EXPECT_NEAR(x2.shorter.b(s, l), 0.004, 1e-9);
-            // central difference at +-1.5 nm by hand: (a2 1.5 - 0.002 2.25 - (-3 a2 1.5 + 0.004 2.25)) / 3
-            EXPECT_NEAR(x2.sensitivity(s, l), (a2 * 1.5 - 0.0045 + 3 * a2 * 1.5 - 0.009) / 3, 1e-9);
-            EXPECT_NEAR(arc.transition.devices.at("X1").longer.a(s, l), 2 * (0.1 * (s + 1) + 0.01 * l), 1e-9);
-            EXPECT_NEAR(arc.transition.devices.at("X2").shorter.b(s, l), 0, 1e-9);
-            EXPECT_LT(arc.delay.residual(s, l), 1e-9);
+    Sweep sweep = synthetic_sweep();
+    const ArcSweep& runs = sweep.arcs[0];
+    const ArcFit arc = fit_sweep(sweep).arcs.at(0);
+    ASSERT_GT(std::fabs(arc.delay.interaction.c(0, 0)), 1e-3);
+    for (const auto& device : sweep.devices)
+        for (const auto& split : device_splits(device, drawn))
+            for (bool transition : {false, true})
+                for (long s = 0; s < 3; ++s)
+                    for (long l = 0; l < 3; ++l) {
+                        double direct = table_change(runs, transition, split.name, s, l);
+                        double slew = runs.slews[size_t(s)], load = runs.loads[size_t(l)];
+                        double move = split.moves.at(device.device);
+                        EXPECT_NEAR(device_change(arc, transition, device.device, move, slew, load), direct, 1e-9) << split.name;
+                        EXPECT_NEAR(predicted_change(arc, transition, split.moves, slew, load), direct, 1e-9) << split.name;
+                    }
+}
+
+TEST(Fits, SingleMoveOffTheGridAndBetweenRuns)
+{
+    const ArcFit arc = fit_sweep(synthetic_sweep()).arcs.at(0);
+    // 250 ps and 7 fF: half way into the last interval of both axes, index (1.5, 1.5)
+    // a1 = 0.19, a2 = -0.065 (three times that where shorter), a3 = 0.075 (half that where shorter)
+    EXPECT_NEAR(predicted_change(arc, false, {{"X2", 4.5}}, 250, 7), -0.2925, 1e-12);
+    EXPECT_NEAR(predicted_change(arc, false, {{"X2", -4.5}}, 250, 7), 0.8775, 1e-12);
+    EXPECT_NEAR(predicted_change(arc, false, {{"X3", 4.5}}, 250, 7), 0.3375, 1e-12);
+    EXPECT_NEAR(predicted_change(arc, false, {{"X3", -4.5}}, 250, 7), -0.16875, 1e-12);
+    EXPECT_NEAR(predicted_change(arc, false, {{"X1", 6}}, 250, 7), 0.19 * 6 - 0.072, 1e-12);
+    EXPECT_NEAR(predicted_change(arc, false, {{"X1", -9}}, 250, 7), -0.19 * 9 - 0.162, 1e-12);
+    EXPECT_NEAR(predicted_change(arc, true, {{"X1", 4.5}}, 250, 7), 1.71, 1e-12);
+    // 55 ps and 2.5 fF: the first interval of both axes, a2 = -0.055
+    EXPECT_NEAR(predicted_change(arc, false, {{"X2", 4.5}}, 55, 2.5), -0.2475, 1e-12);
+    EXPECT_EQ(predicted_change(arc, false, {{"X2", 0}}, 250, 7), 0);
+}
+
+TEST(Fits, GroupSplitIsResponsesPlusKnownInteraction)
+{
+    Sweep sweep = synthetic_sweep();
+    const ArcSweep& runs = sweep.arcs[0];
+    const ArcFit arc = fit_sweep(sweep).arcs.at(0);
+
+    // the fitted terms at every point
+    for (bool transition : {false, true})
+        for (long s = 0; s < 3; ++s)
+            for (long l = 0; l < 3; ++l) {
+                const auto& fitted = arc.quantity(transition).interaction;
+                auto known = known_interaction(transition, double(s), double(l));
+                EXPECT_NEAR(fitted.a_longer(s, l), known.a_longer, 1e-9);
+                EXPECT_NEAR(fitted.a_shorter(s, l), known.a_shorter, 1e-9);
+                EXPECT_NEAR(fitted.b_longer(s, l), known.b_longer, 1e-9);
+                EXPECT_NEAR(fitted.b_shorter(s, l), known.b_shorter, 1e-9);
+                EXPECT_NEAR(fitted.c(s, l), known.c, 1e-9);
+                EXPECT_LT(arc.quantity(transition).residual(s, l), 1e-9);
+            }
+
+    // every group run at every point
+    auto splits = group_splits(sweep.devices, drawn);
+    ASSERT_EQ(splits[0].name, "nominal");
+    for (size_t k = 1; k < splits.size(); ++k)
+        for (bool transition : {false, true})
+            for (long s = 0; s < 3; ++s)
+                for (long l = 0; l < 3; ++l)
+                    EXPECT_NEAR(predicted_change(arc, transition, splits[k].moves, runs.slews[size_t(s)], runs.loads[size_t(l)]),
+                                table_change(runs, transition, splits[k].name, s, l), 1e-9) << splits[k].name;
+
+    // g1l_12 off the grid by hand
+    // X1 0.19 * 9 - 0.162, X3 0.075 * 9, X2 3 * 0.065 * 9, interaction 81 * (0.0035 + 0.003 + 0.00325)
+    std::map<std::string, double> g1l_12 = {{"X1", 9}, {"X3", 9}, {"X2", -9}, {"X4", -9}};
+    EXPECT_NEAR(predicted_change(arc, false, g1l_12, 250, 7), 1.548 + 0.675 + 1.755 + 0.78975, 1e-9);
+
+    // a group move between runs
+    std::map<std::string, double> longer = {{"X1", 4.5}, {"X3", 4.5}, {"X2", -4.5}, {"X4", -4.5}};
+    double own = device_change(arc, false, "X1", 4.5, 250, 7) + 0.3375 + 0.8775;
+    EXPECT_NEAR(predicted_change(arc, false, longer, 250, 7), own + 20.25 * 0.00975, 1e-9);
+    std::map<std::string, double> shorter = {{"X1", -4.5}, {"X3", -4.5}, {"X2", 4.5}, {"X4", 4.5}};
+    own = device_change(arc, false, "X1", -4.5, 250, 7) - 0.16875 - 0.2925;
+    EXPECT_NEAR(predicted_change(arc, false, shorter, 250, 7), own + 20.25 * 0.004, 1e-9);
+}
+
+TEST(Fits, SensitivityAndSlopesAreTheOnePercentRuns)
+{
+    Sweep sweep = synthetic_sweep();
+    const ArcSweep& runs = sweep.arcs[0];
+    const ArcFit arc = fit_sweep(sweep).arcs.at(0);
+    EXPECT_DOUBLE_EQ(sensitivity_step(drawn), 1.5);
+
+    // central difference and secants of the runs
+    for (const auto& device : sweep.devices)
+        for (bool transition : {false, true})
+            for (long s = 0; s < 3; ++s)
+                for (long l = 0; l < 3; ++l) {
+                    double longer = table_change(runs, transition, device.device + "_+1", s, l);
+                    double shorter = table_change(runs, transition, device.device + "_-1", s, l);
+                    const DeviceFit& fitted = device_fit(arc, transition, device.device);
+                    EXPECT_NEAR(fitted.sensitivity(s, l), (longer - shorter) / 3, 1e-12);
+                    EXPECT_NEAR(fitted.slope_longer(s, l), longer / 1.5, 1e-12);
+                    EXPECT_NEAR(fitted.slope_shorter(s, l), -shorter / 1.5, 1e-12);
+                }
+
+    // by hand at the corners
+    const DeviceFit& x1 = device_fit(arc, false, "X1");
+    const DeviceFit& x2 = device_fit(arc, false, "X2");
+    EXPECT_NEAR(x1.sensitivity(2, 0), 0.2, 1e-12);
+    EXPECT_NEAR(x1.slope_longer(2, 0), 0.197, 1e-12);
+    EXPECT_NEAR(x1.slope_shorter(2, 0), 0.203, 1e-12);
+    EXPECT_NEAR(x2.sensitivity(0, 2), -0.18, 1e-12);
+    EXPECT_NEAR(x2.slope_longer(0, 2), -0.09, 1e-12);
+    EXPECT_NEAR(x2.slope_shorter(0, 2), -0.27, 1e-12);
+
+    // off the grid in both axes
+    EXPECT_NEAR(sensitivity(arc, false, "X1", 250, 7), 0.19, 1e-12);
+    EXPECT_NEAR(sensitivity(arc, false, "X2", 250, 7), -0.13, 1e-12);
+    EXPECT_NEAR(side_slope(arc, false, "X2", 1.5, 250, 7), -0.065, 1e-12);
+    EXPECT_NEAR(side_slope(arc, false, "X2", -1.5, 250, 7), -0.195, 1e-12);
+    EXPECT_THROW(side_slope(arc, false, "X2", 0, 250, 7), Error);
+    EXPECT_THROW(sensitivity(arc, false, "X1", 401, 7), Error);
+    EXPECT_THROW(sensitivity(arc, false, "X9", 250, 7), Error);
+}
+
+TEST(Fits, ScreenedOutDeviceIsStraightOnEachSide)
+{
+    Sweep sweep = screened_sweep();
+    const ArcSweep& runs = sweep.arcs[0];
+    const ArcFit arc = fit_sweep(sweep).arcs.at(0);
+    const DeviceFit& x3 = device_fit(arc, false, "X3");
+    EXPECT_TRUE(x3.screened_out);
+    EXPECT_EQ(x3.steps, std::vector<double>({-6, 6}));
+    EXPECT_FALSE(device_fit(arc, false, "X1").screened_out);
+    EXPECT_EQ(device_fit(arc, false, "X1").steps, device_steps());
+
+    // the screening points take their own runs
+    auto points = screening_points(3, 3);
+    for (bool transition : {false, true})
+        for (size_t k = 0; k < points.size(); ++k) {
+            const auto& values = transition ? runs.screening.transition : runs.screening.delay;
+            double longer = values.at("X3_+6")[k] - values.at("nominal")[k];
+            double shorter = values.at("X3_-6")[k] - values.at("nominal")[k];
+            double slew = runs.slews[points[k].first], load = runs.loads[points[k].second];
+            EXPECT_NEAR(device_change(arc, transition, "X3", 9, slew, load), longer, 1e-12);
+            EXPECT_NEAR(device_change(arc, transition, "X3", -9, slew, load), shorter, 1e-12);
+            EXPECT_NEAR(sensitivity(arc, transition, "X3", slew, load), (longer - shorter) / 18, 1e-12);
         }
+
+    // straight on each side at every point
+    for (double slew : {10.0, 100.0, 250.0, 400.0})
+        for (double load : {1.0, 4.0, 7.0, 10.0})
+            for (double move : {9.0, -9.0}) {
+                double end = device_change(arc, false, "X3", move, slew, load);
+                EXPECT_NEAR(device_change(arc, false, "X3", move / 2, slew, load), end / 2, 1e-12);
+                EXPECT_NEAR(device_change(arc, false, "X3", move / 6, slew, load), end / 6, 1e-12);
+                EXPECT_NEAR(predicted_change(arc, false, {{"X3", move / 3}}, slew, load), end / 3, 1e-12);
+            }
 }
 
-TEST(Fits, PredictedChangeByHand)
+TEST(Fits, RefusesADeviceWithoutARunOnOneSide)
 {
-    Fit fit = fit_sweep(synthetic_sweep());
-    const auto& arc = fit.arcs[0];
-    // slew 250 ps is half way from 100 to 400, load 2.5 fF half way from 1 to 4
-    // a1 = 0.1 * 2.5 + 0.005 = 0.255, b1 = -0.002; X2 moves shorter: a = 3 * -0.075, b = +0.004; moves +6 and -3 nm
-    double expected = 0.255 * 6 - 0.002 * 36 + (-0.225) * (-3) + 0.004 * 9;
-    EXPECT_NEAR(predicted_change(arc, false, {{"X1", 6}, {"X2", -3}}, 250, 2.5), expected, 1e-9);
-    // the longer side of X2 at +3 nm
-    EXPECT_NEAR(predicted_change(arc, false, {{"X2", 3}}, 250, 2.5), -0.075 * 3 - 0.002 * 9, 1e-9);
-    EXPECT_NEAR(sensitivity(arc, false, "X1", 250, 2.5), 0.255, 1e-9);
-    EXPECT_THROW(predicted_change(arc, false, {{"X9", 1}}, 250, 2.5), Error);
-    EXPECT_THROW(sensitivity(arc, false, "X1", 401, 2.5), Error);
+    for (const char* side : {"-", "+"}) {
+        Sweep sweep = synthetic_sweep();
+        for (const char* step : {"6", "4", "2", "1"}) {
+            sweep.arcs[0].delay.erase(std::string("X2_") + side + step);
+            sweep.arcs[0].transition.erase(std::string("X2_") + side + step);
+        }
+        std::string error = error_of([&] { fit_sweep(sweep); });
+        EXPECT_NE(error.find("device X2"), std::string::npos) << side << ": " << error;
+    }
 }
 
-TEST(Fits, FileRoundTripAndBadFiles)
+TEST(Fits, RefusesASplitOfSeveralDevicesThatIsNotAGroupMove)
 {
-    auto folder = ecmis::testing::scratch_folder("fits", "files");
-    Fit fit = fit_sweep(synthetic_sweep());
+    std::vector<SweepSplit> splits = {{"X1_X2_pair", {{"X1", 3}, {"X2", -3}}, "pairs"},
+                                      {"group1_apart", {{"X1", 3}, {"X3", 4.5}, {"X2", -3}}, "pairs"}};
+    for (const auto& split : splits) {
+        Sweep sweep = synthetic_sweep();
+        sweep.splits.push_back(split);
+        sweep.arcs[0].delay[split.name] = sweep.arcs[0].delay.at("nominal");
+        sweep.arcs[0].transition[split.name] = sweep.arcs[0].transition.at("nominal");
+        EXPECT_NE(error_of([&] { fit_sweep(sweep); }).find(split.name), std::string::npos) << split.name;
+    }
+}
+
+TEST(Fits, PredictedChangeRefusesOtherMovesAndMovesPastSixPercent)
+{
+    const ArcFit arc = fit_sweep(synthetic_sweep()).arcs.at(0);
+    EXPECT_THROW(predicted_change(arc, false, {{"X1", 3}, {"X2", -3}}, 250, 7), Error);
+    EXPECT_THROW(predicted_change(arc, false, {{"X1", 3}, {"X3", 4.5}, {"X2", -3}}, 250, 7), Error);
+    EXPECT_THROW(predicted_change(arc, false, {{"X9", 1}}, 250, 7), Error);
+
+    // 6% of 150 nm is 9 nm
+    EXPECT_NO_THROW(predicted_change(arc, false, {{"X1", 9}}, 250, 7));
+    EXPECT_NO_THROW(predicted_change(arc, false, {{"X1", -9}}, 250, 7));
+    EXPECT_THROW(predicted_change(arc, false, {{"X1", 9.01}}, 250, 7), Error);
+    EXPECT_THROW(predicted_change(arc, false, {{"X1", -9.01}}, 250, 7), Error);
+    EXPECT_THROW(predicted_change(arc, true, {{"X2", -9.01}}, 250, 7), Error);
+    EXPECT_THROW(predicted_change(arc, false, {{"X1", 9.01}, {"X3", 9.01}, {"X2", 0}}, 250, 7), Error);
+    EXPECT_THROW(predicted_change(arc, false, {{"X1", -3}, {"X3", -3}, {"X2", 9.01}}, 250, 7), Error);
+    EXPECT_THROW(predicted_change(arc, false, {{"X1", 3}}, 401, 7), Error);
+}
+
+namespace {
+
+struct CaseTables {
+    std::vector<DeviceGroup> devices;
+    double drawn_length = 0;
+    std::vector<double> slews, loads;
+    std::map<std::string, Eigen::MatrixXd> delay;
+};
+
+CaseTables read_case(const std::string& name)
+{
+    CaseTables read;
+    for (const auto& line : split_lines(read_text(project_root() / "tests/cases/fits" / name))) {
+        auto words = split_words(line);
+        if (words.empty() || words[0][0] == '#')
+            continue;
+        if (words[0] == "device") {
+            read.devices.push_back({words.at(1), 'n', "A", std::stoi(words.at(2))});
+            continue;
+        }
+        std::vector<double> numbers;
+        for (size_t k = 1; k < words.size(); ++k)
+            numbers.push_back(std::stod(words[k]));
+        if (words[0] == "drawn_length")
+            read.drawn_length = numbers.at(0);
+        else if (words[0] == "slews")
+            read.slews = numbers;
+        else if (words[0] == "loads")
+            read.loads = numbers;
+        else {
+            Eigen::MatrixXd table(long(read.slews.size()), long(read.loads.size()));
+            EXPECT_EQ(numbers.size(), read.slews.size() * read.loads.size()) << line;
+            for (size_t k = 0; k < numbers.size(); ++k)
+                table(long(k / read.loads.size()), long(k % read.loads.size())) = numbers[k];
+            read.delay[words[0]] = table;
+        }
+    }
+    return read;
+}
+
+}
+
+TEST(Fits, X3InertDevices)
+{
+    // made-up numbers
+    auto tables = read_case("inert_devices.txt");
+    ASSERT_FALSE(tables.devices.empty());
+    auto splits = sweep_splits(tables.devices, tables.drawn_length);
+    ArcFit arc{"A", "Y", true, "", tables.slews, tables.loads, {}, {}, tables.drawn_length, {}};
+    for (const auto& device : tables.devices)
+        arc.groups[device.device] = device.group;
+    arc.delay = fit_quantity(tables.drawn_length, tables.devices, splits, tables.delay);
+    arc.transition = arc.delay;
+
+    // each device alone: exactly unchanged, on and off the grid
+    std::vector<double> slews = tables.slews, loads = tables.loads;
+    slews.push_back((tables.slews[0] + tables.slews[1]) / 2);
+    loads.push_back((tables.loads[0] + tables.loads[1]) / 3);
+    for (const auto& device : tables.devices)
+        for (const auto& split : device_splits(device, tables.drawn_length))
+            for (double slew : slews)
+                for (double load : loads) {
+                    EXPECT_EQ(predicted_change(arc, false, split.moves, slew, load), 0) << split.name;
+                    double half = split.moves.begin()->second / 2;
+                    EXPECT_EQ(predicted_change(arc, false, {{device.device, half}}, slew, load), 0) << split.name;
+                }
+
+    // the group runs' change is all interaction
+    const Eigen::MatrixXd& nominal = tables.delay.at("nominal");
+    double residual = 0;
+    for (const auto& split : group_splits(tables.devices, tables.drawn_length)) {
+        if (split.moves.empty())
+            continue;
+        for (long s = 0; s < nominal.rows(); ++s)
+            for (long l = 0; l < nominal.cols(); ++l) {
+                double direct = tables.delay.at(split.name)(s, l) - nominal(s, l);
+                double x = 0, y = 0;
+                ASSERT_TRUE(group_moves(split.moves, arc.groups, x, y)) << split.name;
+                double slew = tables.slews[size_t(s)], load = tables.loads[size_t(l)];
+                EXPECT_NEAR(arc.delay.interaction.at(slew, load, tables.slews, tables.loads).value(x, y), direct, 1e-9) << split.name;
+                EXPECT_NEAR(predicted_change(arc, false, split.moves, slew, load), direct, 1e-9) << split.name;
+                residual = std::max(residual, std::fabs(direct));
+            }
+    }
+    EXPECT_GT(residual, 0.1);
+}
+
+namespace {
+
+// the five terms of the interaction at every point of a 2 x 2 table, own responses straight
+void expect_terms_recovered(const Interaction& known)
+{
+    auto devices = three_devices();
+    std::map<std::string, Eigen::MatrixXd> tables;
+    std::vector<SweepSplit> splits = sweep_splits(devices, drawn);
+    for (const auto& split : splits) {
+        Eigen::MatrixXd table(2, 2);
+        for (long s = 0; s < 2; ++s)
+            for (long l = 0; l < 2; ++l) {
+                table(s, l) = 40 + 7 * s + 3 * l;
+                for (const auto& [device, move] : split.moves)
+                    table(s, l) += (device == "X2" ? -0.04 - 0.01 * s : 0.06 + 0.02 * l) * move;
+                if (split.moves.size() > 1)
+                    table(s, l) += known.value(split.moves.at("X1"), split.moves.at("X2"));
+            }
+        tables[split.name] = table;
+    }
+    QuantityFit fit = fit_quantity(drawn, devices, splits, tables);
+    EXPECT_TRUE(fit.interaction.a_longer.isApproxToConstant(known.a_longer, 1e-7));
+    EXPECT_TRUE(fit.interaction.a_shorter.isApproxToConstant(known.a_shorter, 1e-7));
+    EXPECT_TRUE(fit.interaction.b_longer.isApproxToConstant(known.b_longer, 1e-7));
+    EXPECT_TRUE(fit.interaction.b_shorter.isApproxToConstant(known.b_shorter, 1e-7));
+    EXPECT_TRUE(fit.interaction.c.isApproxToConstant(known.c, 1e-7));
+    EXPECT_LT(fit.residual.maxCoeff(), 1e-9);
+}
+
+}
+
+TEST(Fits, InteractionTermsWithALargerThanC)
+{
+    expect_terms_recovered({0.006, 0.004, 0.002, -0.001, 0.001});
+}
+
+TEST(Fits, InteractionTermsWithCLargerThanA)
+{
+    expect_terms_recovered({0.001, -0.0005, 0.002, 0.0015, 0.006});
+}
+
+TEST(Fits, FileRoundTrip)
+{
+    auto folder = ecmis::testing::scratch_folder("fits", "round_trip");
+    Fit fit = fit_sweep(screened_sweep());
     write_text(folder / "good.json", fit_json(fit));
     Fit read = read_fit(folder / "good.json");
-    EXPECT_NEAR(read.arcs[0].delay.devices.at("X2").shorter.a(2, 1), fit.arcs[0].delay.devices.at("X2").shorter.a(2, 1), 1e-12);
-    EXPECT_NEAR(read.arcs[0].delay.devices.at("X2").sensitivity(2, 1), fit.arcs[0].delay.devices.at("X2").sensitivity(2, 1), 1e-12);
-    EXPECT_EQ(read.arc("A-Y/rise").side, "");
+    EXPECT_EQ(read.kit, "sky130");
+    EXPECT_EQ(read.cell, "test_cell");
+    EXPECT_EQ(read.corner, "tt_025C");
+    EXPECT_EQ(read.drawn_length, drawn);
+    ASSERT_EQ(read.devices.size(), 3u);
+    EXPECT_EQ(read.devices[1].group, 2);
+    EXPECT_EQ(read.devices[2].type, 'p');
 
-    EXPECT_NE(ecmis::testing::error_of([&] { read_fit(folder / "absent.json"); }).find("absent.json"), std::string::npos);
-    write_text(folder / "garbled.json", fit_json(fit).substr(0, 200));
-    EXPECT_NE(ecmis::testing::error_of([&] { read_fit(folder / "garbled.json"); }).find("garbled.json"), std::string::npos);
-    std::string text = fit_json(fit);
-    write_text(folder / "unknown.json", replace_all(text, "\"X2\": [", "\"X7\": ["));
-    EXPECT_NE(ecmis::testing::error_of([&] { read_fit(folder / "unknown.json"); }).find("X7"), std::string::npos);
-    write_text(folder / "type.json", replace_all(text, "\"type\": \"p\"", "\"type\": \"\""));
-    EXPECT_NE(ecmis::testing::error_of([&] { read_fit(folder / "type.json"); }).find("type.json"), std::string::npos);
-    // a sensitivity table that is not the central difference of the sides: its first value set to 9
-    auto sensitivity = text.find("\"sensitivity\": {");
-    auto first_x1 = text.find("\"X1\": [", sensitivity);
-    write_text(folder / "sensitivity.json", text.substr(0, first_x1) + "\"X1\": [[9" + text.substr(text.find(",", first_x1)));
-    EXPECT_NE(ecmis::testing::error_of([&] { read_fit(folder / "sensitivity.json"); }).find("not the central difference"), std::string::npos);
-    auto first = text.find("\"longer\": {");
-    write_text(folder / "short.json", text.substr(0, first) + replace_all(text.substr(first), "-0.05", "null"));
-    EXPECT_NE(ecmis::testing::error_of([&] { read_fit(folder / "short.json"); }), "");
-}
-
-TEST(Sweeps, SplitsAndSlews)
-{
-    auto splits = sweep_splits({{"X1", 'p', "A", 1}, {"X2", 'n', "A", 2}}, 150);
-    ASSERT_EQ(splits.size(), 7u + 8u);
-    EXPECT_EQ(splits[5].name, "g1l_12");
-    EXPECT_NEAR(splits[5].moves.at("X1"), 9, 1e-12);
-    EXPECT_NEAR(splits[5].moves.at("X2"), -9, 1e-12);
-    EXPECT_EQ(splits[7].name, "X1_-6");
-    EXPECT_NEAR(splits[7].moves.at("X1"), -9, 1e-12);
-    EXPECT_EQ(splits[7].moves.size(), 1u);
-    EXPECT_EQ(splits[14].name, "X2_+6");
-    auto slews = sensitivity_slews({1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13});
-    EXPECT_EQ(slews.size(), 13u);
-    EXPECT_THROW(sensitivity_slews({1}), Error);
-}
-
-namespace {
-
-nlohmann::json event_json(const std::string& side, const std::vector<std::vector<double>>& delay)
-{
-    return {{"input", "B1"}, {"input_rise", true}, {"output", "Y"}, {"output_rise", false}, {"side", side}, {"delay", delay}};
-}
-
-}
-
-TEST(Sweeps, WrittenSideStateInBothOrders)
-{
-    // the slower state wins three of four points, whichever comes first
-    auto slow = event_json("A1=0 A2=1", {{10, 20}, {30, 5}});
-    auto fast = event_json("A1=1 A2=0", {{9, 19}, {29, 6}});
-    for (bool slow_first : {true, false}) {
-        nlohmann::json nominal = {{"events", slow_first ? nlohmann::json::array({slow, fast}) : nlohmann::json::array({fast, slow})}};
-        auto events = written_events(nominal);
-        ASSERT_EQ(events.size(), 1u);
-        EXPECT_EQ(events[0].side_text(), "A1=0 A2=1");
-        EXPECT_EQ(arc_name(events[0]), "B1-Y/fall");
+    const ArcFit& made = fit.arcs[0];
+    const ArcFit& back = read.arc("A-Y/rise");
+    EXPECT_EQ(back.side, "B=1");
+    EXPECT_EQ(back.slews, made.slews);
+    EXPECT_EQ(back.loads, made.loads);
+    EXPECT_EQ(back.groups, made.groups);
+    for (bool transition : {false, true}) {
+        const auto& before = made.quantity(transition);
+        const auto& after = back.quantity(transition);
+        EXPECT_TRUE(same(after.nominal, before.nominal));
+        EXPECT_TRUE(same(after.interaction.c, before.interaction.c));
+        EXPECT_TRUE(same(after.interaction.a_shorter, before.interaction.a_shorter));
+        EXPECT_TRUE(same(after.residual, before.residual));
+        for (const auto& [name, device] : before.devices) {
+            const DeviceFit& other = after.devices.at(name);
+            EXPECT_EQ(other.steps, device.steps);
+            EXPECT_EQ(other.screened_out, device.screened_out);
+            EXPECT_TRUE(same(other.sensitivity, device.sensitivity));
+            EXPECT_TRUE(same(other.changes.back(), device.changes.back()));
+        }
     }
-    // a tie of two points each goes to the first
-    auto even = event_json("A1=1 A2=0", {{11, 19}, {31, 4}});
-    nlohmann::json nominal = {{"events", nlohmann::json::array({even, slow})}};
-    EXPECT_EQ(written_events(nominal)[0].side_text(), "A1=1 A2=0");
-    auto missing = event_json("A1=0 A2=0", {{1, 1}, {1, 1}});
-    missing["delay"][0][0] = nullptr;
-    nominal = {{"events", nlohmann::json::array({slow, missing})}};
-    EXPECT_THROW(written_events(nominal), Error);
-}
-
-TEST(Sweeps, FileRoundTripAndBadFiles)
-{
-    auto folder = ecmis::testing::scratch_folder("sweeps", "files");
-    Sweep sweep = synthetic_sweep();
-    write_text(folder / "good.json", sweep_json(sweep));
-    Sweep read = read_sweep(folder / "good.json");
-    EXPECT_DOUBLE_EQ(read.arcs[0].delay.at("X2_+6")(2, 1), sweep.arcs[0].delay.at("X2_+6")(2, 1));
-    EXPECT_EQ(read.splits.size(), sweep.splits.size());
-    EXPECT_NE(ecmis::testing::error_of([&] { read_sweep(folder / "absent.json"); }).find("absent.json"), std::string::npos);
-    write_text(folder / "garbled.json", sweep_json(sweep).substr(0, 300));
-    EXPECT_NE(ecmis::testing::error_of([&] { read_sweep(folder / "garbled.json"); }).find("garbled.json"), std::string::npos);
-    // a split named in the list but without its table
-    write_text(folder / "short.json", replace_all(sweep_json(sweep), "\"X2_+6\": [", "\"X2_+7\": ["));
-    EXPECT_NE(ecmis::testing::error_of([&] { read_sweep(folder / "short.json"); }).find("short.json"), std::string::npos);
+    EXPECT_TRUE(back.delay.devices.at("X3").screened_out);
+    std::map<std::string, double> g1s_12 = {{"X1", -9}, {"X3", -9}, {"X2", 9}};
+    EXPECT_NEAR(predicted_change(back, false, g1s_12, 250, 7), predicted_change(made, false, g1s_12, 250, 7), 1e-12);
 }
 
 namespace {
 
-// one written state on a 2 x 3 grid whose points all differ, in seconds and farads
-nlohmann::json edge_nominal()
+nlohmann::json good_fit()
 {
-    nlohmann::json state = {{"id", "Ar_Yf_B1"}, {"input", "A"}, {"input_rise", true}, {"output", "Y"}, {"output_rise", false},
-                            {"side", "B=1"},
-                            {"delay", {{10e-12, 20e-12, 40e-12}, {30e-12, 50e-12, 90e-12}}},
-                            {"transition", {{5e-12, 8e-12, 30e-12}, {7e-12, 9e-12, 60e-12}}}};
-    return {{"slews", {10e-12, 100e-12}}, {"loads", {1e-15, 4e-15, 9e-15}}, {"events", {state}}};
+    return nlohmann::json::parse(fit_json(fit_sweep(synthetic_sweep())));
 }
 
-Event edge_event()
+std::string read_error(const fs::path& folder, const std::string& name, const std::string& text)
 {
-    return {"A", true, "Y", false, {{"B", true}}};
+    write_text(folder / name, text);
+    return error_of([&] { read_fit(folder / name); });
 }
 
 }
 
-TEST(Sweeps, NominalEdgeTakesTheLargestCorner)
+TEST(Fits, ReadFitRefusesBadFiles)
 {
-    auto nominal = edge_nominal();
-    // first load interval: corners 15, 28, 37, 59 ps
-    EXPECT_NEAR(nominal_edge(nominal, edge_event(), 50e-12, 2e-15), 59e-12, 1e-18);
-    // last interval of both axes: corners 28, 70, 59, 150 ps
-    EXPECT_NEAR(nominal_edge(nominal, edge_event(), 99e-12, 8.9e-15), 150e-12, 1e-18);
-    EXPECT_NEAR(nominal_edge(nominal, edge_event(), 100e-12, 9e-15), 150e-12, 1e-18);
-    EXPECT_THROW(nominal_edge(nominal, edge_event(), 101e-12, 2e-15), Error);
-    EXPECT_THROW(nominal_edge(nominal, edge_event(), 50e-12, 0.5e-15), Error);
-    Event other{"A", true, "Y", false, {{"B", false}}};
-    EXPECT_THROW(nominal_edge(nominal, other, 50e-12, 2e-15), Error);
-    nominal["events"][0]["transition"][1][1] = nullptr;
-    EXPECT_THROW(nominal_edge(nominal, edge_event(), 50e-12, 2e-15), Error);
-}
+    auto folder = ecmis::testing::scratch_folder("fits", "bad_files");
+    std::string text = good_fit().dump(1);
 
-TEST(Sweeps, EdgeWindowNeverPassesTheCharacterisation)
-{
-    Thresholds thresholds;
-    thresholds.lower_rise = 0.2;
-    thresholds.upper_rise = 0.8;
-    thresholds.derate = 1;
-    Point point;
-    point.stop = 30e-9;
-    // 600 ps slew over 20-80% is a 1 ns ramp from 50 ps; three 1 ns edges and 50 ps after it, 500 steps
-    edge_window(point, thresholds, edge_event(), 600e-12, 1e-9);
-    EXPECT_NEAR(point.stop, 4.1e-9, 1e-18);
-    EXPECT_NEAR(point.max_step, 8.2e-12, 1e-20);
-    Point short_point;
-    short_point.stop = 2e-9;
-    edge_window(short_point, thresholds, edge_event(), 600e-12, 1e-9);
-    EXPECT_NEAR(short_point.stop, 2e-9, 1e-18);
-    EXPECT_NEAR(short_point.max_step, 4e-12, 1e-20);
+    EXPECT_NE(error_of([&] { read_fit(folder / "absent.json"); }).find("absent.json"), std::string::npos);
+    EXPECT_NE(read_error(folder, "garbled.json", text.substr(0, text.size() / 2)).find("garbled.json"), std::string::npos);
+
+    // a sensitivity not the one of its runs
+    auto data = good_fit();
+    data["arcs"][0]["delay"]["devices"]["X1"]["sensitivity"][2][1] = data["arcs"][0]["delay"]["devices"]["X1"]["sensitivity"][2][1].get<double>() + 0.001;
+    EXPECT_NE(read_error(folder, "sensitivity.json", data.dump(1)).find("sensitivity of device X1"), std::string::npos);
+    data = good_fit();
+    data["arcs"][0]["transition"]["devices"]["X2"]["slope_shorter"][0][0] = 0.5;
+    EXPECT_NE(read_error(folder, "slope.json", data.dump(1)).find("slope_shorter of device X2"), std::string::npos);
+
+    // a table of wrong size
+    data = good_fit();
+    data["arcs"][0]["delay"]["devices"]["X2"]["changes"][3].erase(2);
+    EXPECT_NE(read_error(folder, "rows.json", data.dump(1)).find("3 rows"), std::string::npos);
+    data = good_fit();
+    data["arcs"][0]["delay"]["interaction"]["c"][1].push_back(0.1);
+    EXPECT_NE(read_error(folder, "columns.json", data.dump(1)).find("3 values"), std::string::npos);
+    data = good_fit();
+    data["arcs"][0]["delay"]["devices"]["X1"]["changes"].erase(0);
+    EXPECT_NE(read_error(folder, "steps.json", data.dump(1)).find("7 change tables"), std::string::npos);
+
+    // an unknown device, and a device without its runs
+    data = good_fit();
+    data["arcs"][0]["delay"]["devices"]["X7"] = data["arcs"][0]["delay"]["devices"]["X2"];
+    data["arcs"][0]["delay"]["devices"].erase("X2");
+    EXPECT_NE(read_error(folder, "unknown.json", data.dump(1)).find("X7"), std::string::npos);
+    data = good_fit();
+    data["arcs"][0]["transition"]["devices"].erase("X3");
+    EXPECT_NE(read_error(folder, "missing.json", data.dump(1)).find("X3"), std::string::npos);
+
+    // a value that is not a number
+    data = good_fit();
+    data["arcs"][0]["delay"]["nominal"][1][1] = "52.5";
+    EXPECT_NE(read_error(folder, "string.json", data.dump(1)).find("string.json"), std::string::npos);
+    data = good_fit();
+    data["arcs"][0]["delay"]["interaction"]["a_longer"][0][0] = nullptr;
+    EXPECT_NE(read_error(folder, "null.json", data.dump(1)).find("null.json"), std::string::npos);
 }

@@ -42,9 +42,12 @@ QuantityFit quantity(double nominal)
     QuantityFit made;
     made.nominal = Eigen::MatrixXd::Constant(2, 2, nominal);
     made.residual = Eigen::MatrixXd::Zero(2, 2);
-    for (const char* device : {"X0", "X1"}) {
-        made.devices[device] = symmetric_device(Eigen::MatrixXd::Constant(2, 2, 0.3), Eigen::MatrixXd::Constant(2, 2, 0.01));
-    }
+    // made-up runs at +-6% of 150 nm, 0.3 ps/nm and 0.01 ps/nm^2
+    std::vector<Eigen::MatrixXd> changes = {Eigen::MatrixXd::Constant(2, 2, -0.3 * 9 + 0.01 * 81), Eigen::MatrixXd::Constant(2, 2, 0.3 * 9 + 0.01 * 81)};
+    for (const char* device : {"X0", "X1"})
+        made.devices[device] = device_from_runs({-6, 6}, changes, 150, true);
+    for (auto* term : {&made.interaction.a_longer, &made.interaction.a_shorter, &made.interaction.b_longer, &made.interaction.b_shorter, &made.interaction.c})
+        *term = Eigen::MatrixXd::Zero(2, 2);
     return made;
 }
 
@@ -53,7 +56,8 @@ Fit made_fit(const std::string& cell, const std::vector<std::string>& arcs)
     Fit fit{"sky130", cell, "tt_025C", 150, {{"X0", 'n', "A", 1}, {"X1", 'p', "A", 2}}, {}};
     for (const auto& name : arcs) {
         ArcName arc = parse_arc(name);
-        fit.arcs.push_back({arc.input, arc.output, arc.output_rise, "made-up side", {20, 80}, {1, 4}, quantity(50), quantity(30)});
+        fit.arcs.push_back({arc.input, arc.output, arc.output_rise, "made-up side", {20, 80}, {1, 4}, quantity(50), quantity(30), 150,
+                            {{"X0", 1}, {"X1", 2}}});
     }
     return fit;
 }

@@ -37,17 +37,14 @@ const std::string swept_name = "A2,B1-Y/fall@A1=1";
 
 QuantityFit quantity(double nominal)
 {
-    QuantityFit made;
-    made.nominal = Eigen::MatrixXd::Constant(2, 2, nominal);
-    made.residual = Eigen::MatrixXd::Zero(2, 2);
-    for (const char* device : {"X0", "X1"})
-        made.devices[device] = symmetric_device(Eigen::MatrixXd::Constant(2, 2, 0.3), Eigen::MatrixXd::Constant(2, 2, 0.01));
-    return made;
+    Eigen::MatrixXd slope = Eigen::MatrixXd::Constant(2, 2, 0.3);
+    return ecmis::testing::linear_quantity(Eigen::MatrixXd::Constant(2, 2, nominal), {{"X0", slope}, {"X1", slope}}, 150);
 }
 
 SkewTable made_table(const Pair& pair)
 {
-    ArcFit fit{pair.causing_positive, pair.output, pair.output_rise, "made-up side", {-40, 40}, {1, 4}, quantity(50), quantity(30)};
+    ArcFit fit{pair.causing_positive, pair.output, pair.output_rise, "made-up side", {-40, 40}, {1, 4}, quantity(50), quantity(30), 150,
+               {{"X0", 1}, {"X1", 2}}};
     AxisEnd end{true, 4, 80, pair.causing_positive, 1, 52.5, 52, 31, 30.5, true};
     return ecmis::testing::on_fit_axes(pair, fit, {end});
 }

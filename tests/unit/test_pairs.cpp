@@ -1,9 +1,11 @@
 #include "helpers.hpp"
 #include "pairs.hpp"
+#include "skew_tables.hpp"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <nlohmann/json.hpp>
 
 using namespace ecmis;
 using ecmis::testing::error_of;
@@ -126,49 +128,109 @@ TEST(Pairs, PointSkewsTheSecondInputAndMeasuresFromTheCausingOne)
     EXPECT_NE(early.measures[0].text.find("trig v(a) val=0.9 rise=1"), std::string::npos);
 }
 
-TEST(Pairs, SweepFileRoundTripAndRefusals)
+namespace {
+
+// nand2's fall with X0 (group 1) at 0.1 ps/nm, past the change floor, and X1 (group 2) at 0.01 ps/nm, within it
+PairSweep nand2_sweep()
 {
-    auto folder = scratch_folder("pairs", "file");
-    PairSweep sweep{"sky130", "sky130_fd_sc_hd__nand2_1", "tt_025C", 150, 122, {{"X0", 'n', "A", 1}}, {{"nominal", {}, "groups"}, {"X0_+6", {{"X0", 9}}, "X0"}}, {}, {}};
+    PairSweep sweep{"sky130", "sky130_fd_sc_hd__nand2_1", "tt_025C", 150, 122, {{"X0", 'n', "A", 1}, {"X1", 'p', "B", 2}}, {}, {}, {}};
+    sweep.splits = sweep_splits(sweep.devices, sweep.drawn_length);
     auto pairs = input_pairs({"A", "B"}, {{"Y", "!(A&B)"}});
-    PairTable table;
-    table.pair = pairs[0];
-    table.skews = {-1, 0, 1};
-    table.loads = {1, 2};
+    ecmis::testing::LinearRuns runs{[](long k, long l) { return 1 + double(2 * k + l); }, [](long k, long l) { return 2 + double(4 * k + 2 * l); },
+                                    [](const std::string& device, long, long) { return device == "X0" ? 0.1 : 0.01; },
+                                    [](const std::string& device, long, long l) { return device == "X0" ? 0.2 + 0.1 * double(l) : -0.01; }};
+    PairTable table = ecmis::testing::linear_pair_table(sweep, pairs[0], {-1, 0, 1}, {1, 2}, runs);
     table.ends = {{true, 1, 100, "B", 1, 50, 49, 30, 30.5, true}};
     table.scale = {{1, 2}, {100, 120}, {100, 130}};
-    Eigen::MatrixXd values(3, 2);
-    values << 1, 2, 3, 4, 5, 6;
-    for (const auto& split : sweep.splits) {
-        table.delay[split.name] = values;
-        table.transition[split.name] = values * 2;
-    }
+    table.rounds = {"round 1: 1 centre rows missed half the change bound; added relative skews 0.5 and loads 1.5 fF",
+                    "round 2: every centre within half the change bound"};
     table.nominal_skews = {-1, -0.5, 0, 1};
     table.nominal_loads = {1, 2};
     table.nominal_delay = Eigen::MatrixXd::Constant(4, 2, 7);
     table.nominal_transition = Eigen::MatrixXd::Constant(4, 2, 8);
     sweep.tables.push_back(table);
     sweep.left_out.push_back({"A,B-Y/rise", "positive end did not reach"});
+    return sweep;
+}
+
+// the message of reading the sweep's file after an edit
+std::string edited_error(const fs::path& folder, const std::string& file, const std::function<void(nlohmann::json&)>& edit)
+{
+    auto data = nlohmann::json::parse(pair_sweep_json(nand2_sweep()));
+    edit(data);
+    write_text(folder / file, data.dump(1));
+    return error_of([&] { read_pair_sweep(folder / file); });
+}
+
+}
+
+TEST(Pairs, SweepFileRoundTrip)
+{
+    auto folder = scratch_folder("pairs", "file");
+    PairSweep sweep = nand2_sweep();
     write_text(folder / "good.json", pair_sweep_json(sweep));
     PairSweep read = read_pair_sweep(folder / "good.json");
     ASSERT_EQ(read.tables.size(), 1u);
-    EXPECT_EQ(read.tables[0].pair.name(), "A,B-Y/fall");
-    EXPECT_EQ(read.tables[0].pair.causing_positive, "B");
-    EXPECT_DOUBLE_EQ(read.tables[0].transition.at("X0_+6")(2, 1), 12);
-    EXPECT_EQ(read.tables[0].ends[0].doublings, 1);
-    EXPECT_EQ(read.tables[0].nominal_skews.size(), 4u);
-    EXPECT_DOUBLE_EQ(read.tables[0].nominal_transition(3, 1), 8);
-    EXPECT_DOUBLE_EQ(read.tables[0].scale.positive[1], 130);
+    const PairTable& table = read.tables[0];
+    EXPECT_EQ(table.pair.name(), "A,B-Y/fall");
+    EXPECT_EQ(table.pair.causing_positive, "B");
+    EXPECT_EQ(table.stepped, std::vector<std::string>{"X0"});
+    EXPECT_EQ(table.rounds, sweep.tables[0].rounds);
+    // X0 at +2%, 3 nm, at skew 1 and load 2: 2 + 4 x 2 + 2 + 0.3 x 3
+    EXPECT_DOUBLE_EQ(table.transition.at("X0_+2")(2, 1), 12.9);
+    EXPECT_FALSE(table.delay.count("X1_+2"));
+    EXPECT_EQ(table.delay.size(), sweep.tables[0].delay.size());
+    EXPECT_EQ(table.centre_delay.at("g1l_12"), sweep.tables[0].centre_delay.at("g1l_12"));
+    EXPECT_EQ(table.centre_transition.size(), 3u);
+    EXPECT_EQ(table.ends[0].doublings, 1);
+    EXPECT_EQ(table.nominal_skews.size(), 4u);
+    EXPECT_DOUBLE_EQ(table.nominal_transition(3, 1), 8);
+    EXPECT_DOUBLE_EQ(table.scale.positive[1], 130);
     EXPECT_EQ(read.left_out.size(), 1u);
+    EXPECT_EQ(read.splits.size(), sweep.splits.size());
+}
 
+TEST(Pairs, SweepFileRefusals)
+{
+    auto folder = scratch_folder("pairs", "refusals");
+    auto refused = [&](const std::string& file, const std::string& part, const std::function<void(nlohmann::json&)>& edit) {
+        std::string message = edited_error(folder, file, edit);
+        EXPECT_NE(message.find(file), std::string::npos) << message;
+        EXPECT_NE(message.find(part), std::string::npos) << message;
+    };
     EXPECT_NE(error_of([&] { read_pair_sweep(folder / "missing.json"); }).find("missing.json"), std::string::npos);
     write_text(folder / "garbled.json", "{\"kit\": ");
     EXPECT_NE(error_of([&] { read_pair_sweep(folder / "garbled.json"); }).find("garbled.json"), std::string::npos);
-    std::string text = pair_sweep_json(sweep);
-    std::string wrong = text;
-    wrong.replace(wrong.find("\"positive\": \"B\""), 16, "\"positive\": \"C\"");
-    write_text(folder / "causing.json", wrong);
-    EXPECT_NE(error_of([&] { read_pair_sweep(folder / "causing.json"); }).find("causing input C"), std::string::npos);
+    refused("causing.json", "causing input C", [](auto& data) { data["tables"][0]["pair"]["causing"]["positive"] = "C"; });
+
+    // a stepped device without one of its runs, on either quantity
+    refused("step.json", "X0_+4", [](auto& data) { data["tables"][0]["delay"].erase("X0_+4"); });
+    refused("step_transition.json", "X0_-1", [](auto& data) { data["tables"][0]["transition"].erase("X0_-1"); });
+    refused("outer.json", "X1_-6", [](auto& data) { data["tables"][0]["delay"].erase("X1_-6"); });
+    refused("group.json", "group1_+6", [](auto& data) { data["tables"][0]["transition"].erase("group1_+6"); });
+    // a run of a device that was not stepped, and a device past the floor that was not stepped
+    refused("extra.json", "X1_+1", [](auto& data) { data["tables"][0]["delay"]["X1_+1"] = data["tables"][0]["delay"]["X1_+6"]; });
+    refused("unstepped.json", "not stepped", [](auto& data) {
+        auto& table = data["tables"][0];
+        table["stepped"] = nlohmann::json::array();
+        for (const char* split : {"X0_-4", "X0_-2", "X0_-1", "X0_+1", "X0_+2", "X0_+4"}) {
+            table["delay"].erase(split);
+            table["transition"].erase(split);
+        }
+    });
+    refused("unknown.json", "X9", [](auto& data) { data["tables"][0]["stepped"].push_back("X9"); });
+    refused("twice.json", "X0", [](auto& data) { data["tables"][0]["stepped"].push_back("X0"); });
+    refused("no_stepped.json", "stepped", [](auto& data) { data["tables"][0].erase("stepped"); });
+
+    // centre runs: each of the three, on the cells of the change axes
+    refused("centre.json", "g1s_12", [](auto& data) { data["tables"][0]["centre_transition"].erase("g1s_12"); });
+    refused("centre_size.json", "g1l_12", [](auto& data) { data["tables"][0]["centre_delay"]["g1l_12"].push_back({1.0}); });
+    refused("centre_split.json", "centre run", [](auto& data) { data["tables"][0]["centre_delay"]["g1l_08"] = data["tables"][0]["centre_delay"]["g1l_12"]; });
+    refused("no_rounds.json", "rounds", [](auto& data) { data["tables"][0].erase("rounds"); });
+
+    // change axes past the nominal axes' ends
+    refused("ends.json", "ends of the nominal axes", [](auto& data) { data["tables"][0]["nominal"]["relative_skews"] = {-0.9, -0.5, 0, 1}; });
+    refused("load_end.json", "ends of the nominal axes", [](auto& data) { data["tables"][0]["nominal"]["loads_ff"] = {1, 1.99}; });
 }
 
 TEST(Pairs, ScaleIsLinearInLoadPerHalfAndRefusesOffItsLoads)

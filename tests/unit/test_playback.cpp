@@ -23,13 +23,11 @@ SkewTable flat_table(double nominal, double a0, double a1)
 {
     SkewTable table;
     table.pair = Pair{"A1", "B1", true, "Y", false, {{"A2", true}}, "B1", "A1"};
-    table.fit = ArcFit{"A1", "Y", false, "A2=1", {-40, 0, 40}, {1, 5}, {}, {}};
-    for (QuantityFit* quantity : {&table.fit.delay, &table.fit.transition}) {
-        quantity->nominal = Eigen::MatrixXd::Constant(3, 2, nominal);
-        quantity->residual = Eigen::MatrixXd::Zero(3, 2);
-        quantity->devices["X0"] = symmetric_device(Eigen::MatrixXd::Constant(3, 2, a0), Eigen::MatrixXd::Zero(3, 2));
-        quantity->devices["X1"] = symmetric_device(Eigen::MatrixXd::Constant(3, 2, a1), Eigen::MatrixXd::Zero(3, 2));
-    }
+    table.fit = ArcFit{"A1", "Y", false, "A2=1", {-40, 0, 40}, {1, 5}, {}, {}, 150, {{"X0", 1}, {"X1", 2}}};
+    auto quantity = ecmis::testing::linear_quantity(Eigen::MatrixXd::Constant(3, 2, nominal),
+                                                    {{"X0", Eigen::MatrixXd::Constant(3, 2, a0)}, {"X1", Eigen::MatrixXd::Constant(3, 2, a1)}}, 150);
+    table.fit.delay = quantity;
+    table.fit.transition = quantity;
     ecmis::testing::nominal_on_fit_axes(table);
     return table;
 }
@@ -131,6 +129,33 @@ TEST(Playback, IntervalPointsFillEveryIntervalOfBothAxes)
     EXPECT_NEAR(*placed_loads.rbegin(), 48.8, 1e-9);
     EXPECT_THROW(interval_points({0, 1, 2}, loads), Error);
     EXPECT_THROW(interval_points(skews, {1}), Error);
+}
+
+TEST(Playback, EverySplitMovesWholeGroupsOrOneDevice)
+{
+    // two devices in group 1, so that a move of some of a group's devices would show
+    std::vector<DeviceGroup> three = {{"X0", 'n', "A1", 1}, {"X1", 'p', "B1", 2}, {"X2", 'n', "A2", 1}};
+    std::map<std::string, int> groups = {{"X0", 1}, {"X1", 2}, {"X2", 1}};
+    SkewTable table = flat_table(100, 1, 0.5);
+    table.fit.groups = groups;
+    for (auto* quantity : {&table.fit.delay, &table.fit.transition})
+        quantity->devices["X2"] = ecmis::testing::linear_device(Eigen::MatrixXd::Constant(3, 2, 0.25), 150);
+    for (const auto& list : {playback_splits(), playback_device_splits(three)})
+        for (const auto& split : list) {
+            auto moves = playback_moves(split, three, 150);
+            double x = 0, y = 0;
+            if (moves.size() == 1) {
+                EXPECT_EQ(moves.begin()->first, split.device) << split.name;
+            } else {
+                ASSERT_TRUE(group_moves(moves, groups, x, y)) << split.name;
+                EXPECT_DOUBLE_EQ(x, split.group1 * 1.5) << split.name;
+                EXPECT_DOUBLE_EQ(y, split.group2 * 1.5) << split.name;
+            }
+            EXPECT_EQ(error_of([&] { model_value(table, false, moves, 20, 3); }), "") << split.name;
+            EXPECT_EQ(error_of([&] { model_value(table, true, moves, -20, 3); }), "") << split.name;
+        }
+    // the fit refuses a move of part of group 1
+    EXPECT_NE(error_of([&] { model_value(table, false, {{"X0", 3}, {"X1", -3}}, 20, 3); }).find("whole groups"), std::string::npos);
 }
 
 TEST(Playback, WrittenCornersHaveTheGoldenLengths)

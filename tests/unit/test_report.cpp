@@ -322,13 +322,18 @@ QuantityFit flat_quantity(double nominal)
     QuantityFit made;
     made.nominal = Eigen::MatrixXd::Constant(2, 2, nominal);
     made.residual = Eigen::MatrixXd::Zero(2, 2);
-    made.devices["X1"] = symmetric_device(Eigen::MatrixXd::Constant(2, 2, 0.3), Eigen::MatrixXd::Constant(2, 2, 0.01));
+    // made-up runs at +-6% of 150 nm, 0.3 ps/nm and 0.01 ps/nm^2
+    std::vector<Eigen::MatrixXd> changes = {Eigen::MatrixXd::Constant(2, 2, -0.3 * 9 + 0.01 * 81), Eigen::MatrixXd::Constant(2, 2, 0.3 * 9 + 0.01 * 81)};
+    for (const char* device : {"X1"})
+        made.devices[device] = device_from_runs({-6, 6}, changes, 150, true);
+    for (auto* term : {&made.interaction.a_longer, &made.interaction.a_shorter, &made.interaction.b_longer, &made.interaction.b_shorter, &made.interaction.c})
+        *term = Eigen::MatrixXd::Zero(2, 2);
     return made;
 }
 
 SkewTable pair_table(const Pair& pair)
 {
-    ArcFit fit{pair.causing_positive, pair.output, pair.output_rise, "", {-90, 90}, {1, 4}, flat_quantity(60), flat_quantity(30)};
+    ArcFit fit{pair.causing_positive, pair.output, pair.output_rise, "", {-90, 90}, {1, 4}, flat_quantity(60), flat_quantity(30), 150, {{"X1", 1}}};
     return ecmis::testing::on_fit_axes(pair, fit, {{false, 4, -180, pair.causing_negative, 1, 61.5, 61, 31, 30.5, true}, {true, 4, 360, pair.causing_positive, 2, 58, 57.75, 29, 29.5, true}});
 }
 

@@ -27,84 +27,88 @@ Eigen::MatrixXd skew_table()
     return values;
 }
 
-// X1 on skews -200, 0, 100, 300 ps and loads 1, 2, 6 fF: a rises to 1.0 ps/nm in the last corner on the longer side,
-// b = 0.01 ps/nm^2 there; the shorter side is a flat 2 ps/nm
+// X1 (group 1) on skews -200, 0, 100, 300 ps and loads 1, 2, 6 fF, straight on each side through its runs at -6 and +6%:
+// 0.1 ps/nm longer, rising to 1.0 ps/nm in the last corner, and a flat 2 ps/nm shorter; X2 (group 2) 0.5 ps/nm, and
+// the interaction 0.002 ps/nm^2 of group 1 moving longer and C only in the last cell
 SkewTable hand_table()
 {
     SkewTable table;
     table.pair = parallel_pair();
-    table.fit = {"A1", "Y", false, "A2=1", {-200, 0, 100, 300}, {1, 2, 6}, {}, {}};
+    table.fit = {"A1", "Y", false, "A2=1", {-200, 0, 100, 300}, {1, 2, 6}, {}, {}, 150, {{"X1", 1}, {"X2", 2}}};
     Eigen::MatrixXd a = Eigen::MatrixXd::Constant(4, 3, 0.1);
     a(2, 1) = 0.2;
     a(2, 2) = 0.4;
     a(3, 1) = 0.6;
     a(3, 2) = 1.0;
-    DeviceFit device{{a, Eigen::MatrixXd::Constant(4, 3, 0.01)}, {Eigen::MatrixXd::Constant(4, 3, 2), Eigen::MatrixXd::Zero(4, 3)}, {}};
-    device.sensitivity = central_difference(device.longer, device.shorter, 1.5);
-    table.fit.delay = {skew_table(), {{"X1", device}}, Eigen::MatrixXd::Zero(4, 3)};
-    table.fit.transition = {Eigen::MatrixXd::Constant(4, 3, 30), {{"X1", symmetric_device(Eigen::MatrixXd::Zero(4, 3), Eigen::MatrixXd::Zero(4, 3))}},
-                            Eigen::MatrixXd::Zero(4, 3)};
+    table.fit.delay = ecmis::testing::linear_quantity(skew_table(), {{"X2", Eigen::MatrixXd::Constant(4, 3, 0.5)}}, 150);
+    table.fit.delay.devices["X1"] = device_from_runs({-6, 6}, {Eigen::MatrixXd::Constant(4, 3, -18), 9 * a}, 150, true);
+    table.fit.delay.interaction.a_longer = Eigen::MatrixXd::Constant(4, 3, 0.002);
+    Eigen::MatrixXd c = Eigen::MatrixXd::Zero(4, 3);
+    c(2, 1) = 0.001;
+    c(2, 2) = 0.002;
+    c(3, 1) = 0.003;
+    c(3, 2) = 0.005;
+    table.fit.delay.interaction.c = c;
+    Eigen::MatrixXd zero = Eigen::MatrixXd::Zero(4, 3);
+    table.fit.transition = ecmis::testing::linear_quantity(Eigen::MatrixXd::Constant(4, 3, 30), {{"X1", zero}, {"X2", zero}}, 150);
     ecmis::testing::nominal_on_fit_axes(table);
     return table;
 }
 
-// the delay slopes, ps/nm, exactly linear in each move: X1 0.2 + 0.05 k - 0.01 l, X2 -0.1 - 0.02 k l
+// the delay slopes, ps/nm: X1 0.2 + 0.05 k - 0.01 l, past the change floor; X2 -0.01 - 0.001 k l, within it
 double delay_slope(const std::string& device, long k, long l)
 {
-    return device == "X1" ? 0.2 + 0.05 * double(k) - 0.01 * double(l) : -0.1 - 0.02 * double(k * l);
+    return device == "X1" ? 0.2 + 0.05 * double(k) - 0.01 * double(l) : -0.01 - 0.001 * double(k * l);
 }
 
-// and of the transition: X1 0.3 (l + 1), X2 0.05 k - 0.1
+// and of the transition: X1 0.3 (l + 1), X2 0.002 k - 0.01
 double transition_slope(const std::string& device, long k, long l)
 {
-    return device == "X1" ? 0.3 * double(l + 1) : 0.05 * double(k) - 0.1;
+    return device == "X1" ? 0.3 * double(l + 1) : 0.002 * double(k) - 0.01;
 }
 
 PairSweep linear_sweep()
 {
     PairSweep sweep{"sky130", "test_cell", "tt_025C", 150, 120, {{"X1", 'p', "A1", 1}, {"X2", 'n', "B1", 2}}, {}, {}, {}};
     sweep.splits = sweep_splits(sweep.devices, sweep.drawn_length);
-    PairTable table;
-    table.pair = parallel_pair();
-    table.skews = {-300, -100, 0, 100, 300};
-    table.loads = {1, 4, 9};
-    for (const auto& split : sweep.splits) {
-        Eigen::MatrixXd delay(5, 3), transition(5, 3);
-        for (long k = 0; k < 5; ++k)
-            for (long l = 0; l < 3; ++l) {
-                delay(k, l) = 60 + 7 * double(k) * double(k) + 11 * double(l);
-                transition(k, l) = 25 + 3 * double(l) - double(k);
-                for (const auto& [device, move] : split.moves) {
-                    delay(k, l) += delay_slope(device, k, l) * move;
-                    transition(k, l) += transition_slope(device, k, l) * move;
-                }
-            }
-        table.delay[split.name] = delay;
-        table.transition[split.name] = transition;
-    }
+    ecmis::testing::LinearRuns runs{[](long k, long l) { return 60 + 7 * double(k * k) + 11 * double(l); },
+                                    [](long k, long l) { return 25 + 3 * double(l) - double(k); }, delay_slope, transition_slope};
+    PairTable table = ecmis::testing::linear_pair_table(sweep, parallel_pair(), {-300, -100, 0, 100, 300}, {1, 4, 9}, runs);
     table.ends = {{false, 1, -600, "B1", 1, 70.5, 71.25, 20.5, 21.0, true}, {true, 9, 600, "A1", 3, 99.5, 98.0, 40.25, 41.0, true}};
-    table.scale = ecmis::testing::unit_scale(table.loads);
-    table.nominal_skews = table.skews;
-    table.nominal_loads = table.loads;
-    table.nominal_delay = table.delay.at("nominal");
-    table.nominal_transition = table.transition.at("nominal");
+    table.rounds = {"round 1: every centre within half the change bound"};
     sweep.tables.push_back(table);
     sweep.left_out.push_back({"A1,A2-Y/fall@B1=0", "the positive end at 9 fF is 4.1 ps off the single-input arc after 4 doublings"});
     return sweep;
+}
+
+const SweepSplit& split_named_in(const PairSweep& sweep, const std::string& name)
+{
+    for (const auto& split : sweep.splits)
+        if (split.name == name)
+            return split;
+    throw Error("no split " + name);
 }
 
 void expect_same(const QuantityFit& read, const QuantityFit& written)
 {
     EXPECT_EQ(read.nominal, written.nominal);
     EXPECT_EQ(read.residual, written.residual);
+    EXPECT_EQ(read.interaction.a_longer, written.interaction.a_longer);
+    EXPECT_EQ(read.interaction.a_shorter, written.interaction.a_shorter);
+    EXPECT_EQ(read.interaction.b_longer, written.interaction.b_longer);
+    EXPECT_EQ(read.interaction.b_shorter, written.interaction.b_shorter);
+    EXPECT_EQ(read.interaction.c, written.interaction.c);
     ASSERT_EQ(read.devices.size(), written.devices.size());
     for (const auto& [name, device] : written.devices) {
         const auto& other = read.devices.at(name);
-        EXPECT_EQ(other.longer.a, device.longer.a);
-        EXPECT_EQ(other.longer.b, device.longer.b);
-        EXPECT_EQ(other.shorter.a, device.shorter.a);
-        EXPECT_EQ(other.shorter.b, device.shorter.b);
+        EXPECT_EQ(other.steps, device.steps);
+        ASSERT_EQ(other.changes.size(), device.changes.size());
+        for (size_t k = 0; k < device.changes.size(); ++k)
+            EXPECT_EQ(other.changes[k], device.changes[k]);
+        EXPECT_EQ(other.screened_out, device.screened_out);
         EXPECT_EQ(other.sensitivity, device.sensitivity);
+        EXPECT_EQ(other.slope_longer, device.slope_longer);
+        EXPECT_EQ(other.slope_shorter, device.slope_shorter);
     }
 }
 
@@ -143,8 +147,8 @@ TEST(SkewModel, OffGridInBothAxesAndLastIntervals)
     auto table = hand_table();
     // last skew interval 100..300 and last load interval 2..6, both 3/4 through: corners 40, 60, 50, 90
     EXPECT_NEAR(model_value(table, false, {}, 250, 5), 73.75, 1e-12);
-    // longer side: a from corners 0.2, 0.4, 0.6, 1.0 is 0.7625, so 0.7625 * 4 + 0.01 * 16
-    EXPECT_NEAR(model_value(table, false, {{"X1", 4}}, 250, 5), 73.75 + 3.05 + 0.16, 1e-12);
+    // longer side: the slope from corners 0.2, 0.4, 0.6, 1.0 is 0.7625
+    EXPECT_NEAR(model_value(table, false, {{"X1", 4}}, 250, 5), 73.75 + 3.05, 1e-12);
     // shorter side: a flat 2 ps/nm
     EXPECT_NEAR(model_value(table, false, {{"X1", -2}}, 250, 5), 73.75 - 4, 1e-12);
     // first intervals, a quarter through the skews and half through the loads: corners 71, 83, 52, 57
@@ -155,6 +159,16 @@ TEST(SkewModel, OffGridInBothAxesAndLastIntervals)
     EXPECT_NEAR(model_value(table, true, {{"X1", 4}}, 250, 5), 30, 1e-12);
 }
 
+TEST(SkewModel, GroupMoveAddsTheInteractionOffTheGrid)
+{
+    auto table = hand_table();
+    // C from corners 0.001, 0.002, 0.003, 0.005 at 3/4 through both last intervals is 0.0038125; x = +3, y = -3 nm
+    double own = 0.7625 * 3 - 0.5 * 3, interaction = 0.002 * 9 - 0.0038125 * 9;
+    EXPECT_NEAR(model_value(table, false, {{"X1", 3}, {"X2", -3}}, 250, 5), 73.75 + own + interaction, 1e-12);
+    // group 1 shorter takes A of its own side, which is zero
+    EXPECT_NEAR(model_value(table, false, {{"X1", -3}, {"X2", 3}}, 250, 5), 73.75 - 6 + 1.5 - 0.0038125 * 9, 1e-12);
+}
+
 TEST(SkewModel, PointsOffTheAxesRefused)
 {
     auto table = hand_table();
@@ -163,13 +177,17 @@ TEST(SkewModel, PointsOffTheAxesRefused)
         EXPECT_NE(message.find("A1,B1-Y/fall@A2=1"), std::string::npos) << skew << " " << load;
         bool refused = message.find("not extrapolated") != std::string::npos || message.find("off the skew scale") != std::string::npos;
         EXPECT_TRUE(refused) << message;
+        EXPECT_NE(ecmis::testing::error_of([&] { model_value(table, false, {{"X1", 1}}, skew, load); }), "") << skew << " " << load;
     }
     EXPECT_NE(ecmis::testing::error_of([&] { model_value(table, false, {{"X9", 1}}, 50, 3); }).find("X9"), std::string::npos);
+    // past the runs at +-6% of 150 nm
+    EXPECT_NE(ecmis::testing::error_of([&] { model_value(table, false, {{"X1", 9.5}}, 50, 3); }), "");
 }
 
 TEST(SkewModel, FitRecoversLinearSlopes)
 {
     PairSweep sweep = linear_sweep();
+    ASSERT_EQ(sweep.tables[0].stepped, std::vector<std::string>{"X1"});
     SkewModel model = fit_pairs(sweep);
     ASSERT_EQ(model.tables.size(), 1u);
     const auto& table = model.table("A1,B1-Y/fall@A2=1");
@@ -177,30 +195,42 @@ TEST(SkewModel, FitRecoversLinearSlopes)
     EXPECT_EQ(table.fit.side, "A2=1");
     EXPECT_EQ(table.fit.slews, sweep.tables[0].skews);
     EXPECT_EQ(table.fit.loads, sweep.tables[0].loads);
+    EXPECT_DOUBLE_EQ(table.fit.drawn_length, 150);
+    EXPECT_EQ(table.fit.groups.at("X2"), 2);
+    // the stepped device holds every step, the other only its runs at -6 and +6%
+    for (bool transition : {false, true}) {
+        const auto& quantity = table.fit.quantity(transition);
+        EXPECT_EQ(quantity.devices.at("X1").steps, device_steps());
+        EXPECT_FALSE(quantity.devices.at("X1").screened_out);
+        EXPECT_EQ(quantity.devices.at("X2").steps, (std::vector<double>{-6, 6}));
+        EXPECT_TRUE(quantity.devices.at("X2").screened_out);
+        EXPECT_LT(quantity.residual.cwiseAbs().maxCoeff(), 1e-9);
+        EXPECT_LT(quantity.interaction.c.cwiseAbs().maxCoeff(), 1e-9);
+    }
     for (long k = 0; k < 5; ++k)
         for (long l = 0; l < 3; ++l)
             for (const char* device : {"X1", "X2"}) {
                 const auto& delay = table.fit.delay.devices.at(device);
                 const auto& transition = table.fit.transition.devices.at(device);
-                EXPECT_NEAR(delay.longer.a(k, l), delay_slope(device, k, l), 1e-9);
-                EXPECT_NEAR(delay.shorter.a(k, l), delay_slope(device, k, l), 1e-9);
-                EXPECT_NEAR(delay.longer.b(k, l), 0, 1e-9);
-                EXPECT_NEAR(delay.shorter.b(k, l), 0, 1e-9);
+                EXPECT_NEAR(delay.slope_longer(k, l), delay_slope(device, k, l), 1e-9);
+                EXPECT_NEAR(delay.slope_shorter(k, l), delay_slope(device, k, l), 1e-9);
                 EXPECT_NEAR(delay.sensitivity(k, l), delay_slope(device, k, l), 1e-9);
                 EXPECT_NEAR(transition.sensitivity(k, l), transition_slope(device, k, l), 1e-9);
             }
-    // by hand: X2's delay slope at skew 100 ps and 9 fF is -0.1 - 0.02 * 3 * 2
-    EXPECT_NEAR(table.fit.delay.devices.at("X2").longer.a(3, 2), -0.22, 1e-9);
-    EXPECT_NEAR(table.fit.delay.devices.at("X2").shorter.a(3, 2), -0.22, 1e-9);
+    // by hand: X2's delay slope at skew 100 ps and 9 fF is -0.01 - 0.001 * 3 * 2
+    EXPECT_NEAR(table.fit.delay.devices.at("X2").sensitivity(3, 2), -0.016, 1e-9);
 
-    // every split's table is the model's value at its grid points
-    for (const auto& split : sweep.splits)
+    // every run of the table is the model's value at its grid points
+    const PairTable& swept = sweep.tables[0];
+    for (const auto& [name, values] : swept.delay) {
+        const auto& moves = split_named_in(sweep, name).moves;
         for (long k = 0; k < 5; ++k)
             for (long l = 0; l < 3; ++l) {
-                double skew = sweep.tables[0].skews[size_t(k)], load = sweep.tables[0].loads[size_t(l)];
-                EXPECT_NEAR(model_value(table, false, split.moves, skew, load), sweep.tables[0].delay.at(split.name)(k, l), 1e-9);
-                EXPECT_NEAR(model_value(table, true, split.moves, skew, load), sweep.tables[0].transition.at(split.name)(k, l), 1e-9);
+                double skew = swept.skews[size_t(k)], load = swept.loads[size_t(l)];
+                EXPECT_NEAR(model_value(table, false, moves, skew, load), values(k, l), 1e-9) << name;
+                EXPECT_NEAR(model_value(table, true, moves, skew, load), swept.transition.at(name)(k, l), 1e-9) << name;
             }
+    }
     ASSERT_EQ(table.ends.size(), 2u);
     expect_same_end(table.ends[1], sweep.tables[0].ends[1]);
     ASSERT_EQ(model.left_out.size(), 1u);
@@ -222,14 +252,32 @@ TEST(SkewModel, FitLeavesOutWhatTheSweepLeftOut)
     EXPECT_THROW(model.table("A1,B1-Y/fall@A2=1"), Error);
 }
 
-TEST(SkewModel, FitRefusesAMissingSplitTable)
+TEST(SkewModel, FitTakesExactlyTheTableRuns)
 {
     PairSweep sweep = linear_sweep();
-    sweep.tables[0].transition.erase("X2_+2");
-    EXPECT_NE(ecmis::testing::error_of([&] { fit_pairs(sweep); }).find("X2_+2"), std::string::npos);
+    sweep.tables[0].transition.erase("X1_+2");
+    EXPECT_NE(ecmis::testing::error_of([&] { fit_pairs(sweep); }).find("X1_+2"), std::string::npos);
+    sweep = linear_sweep();
+    sweep.tables[0].delay.erase("X2_-6");
+    EXPECT_NE(ecmis::testing::error_of([&] { fit_pairs(sweep); }).find("X2_-6"), std::string::npos);
+    sweep = linear_sweep();
+    sweep.tables[0].delay.erase("group2_+6");
+    EXPECT_NE(ecmis::testing::error_of([&] { fit_pairs(sweep); }).find("group2_+6"), std::string::npos);
     sweep = linear_sweep();
     sweep.tables[0].delay["g1l_04"] = Eigen::MatrixXd::Zero(3, 5);
     EXPECT_NE(ecmis::testing::error_of([&] { fit_pairs(sweep); }).find("g1l_04"), std::string::npos);
+
+    // a run of a device that was not stepped would make it stepped behind the sweep's back
+    sweep = linear_sweep();
+    sweep.tables[0].delay["X2_+2"] = sweep.tables[0].delay.at("nominal");
+    sweep.tables[0].transition["X2_+2"] = sweep.tables[0].transition.at("nominal");
+    EXPECT_NE(ecmis::testing::error_of([&] { fit_pairs(sweep); }).find("X2_+2"), std::string::npos);
+    sweep = linear_sweep();
+    sweep.tables[0].stepped.clear();
+    for (double step : {-4, -2, -1, 1, 2, 4})
+        for (auto* runs : {&sweep.tables[0].delay, &sweep.tables[0].transition})
+            runs->erase("X1_" + std::string(step > 0 ? "+" : "") + std::to_string(int(step)));
+    EXPECT_NE(ecmis::testing::error_of([&] { fit_pairs(sweep); }).find("not stepped"), std::string::npos);
 }
 
 TEST(SkewModel, FileRoundTripKeepsEveryField)
@@ -294,7 +342,7 @@ TEST(SkewModel, BadFilesFailNamingTheFile)
     EXPECT_TRUE(names(ecmis::testing::error_of([&] { read_skew_model(folder / "absent.model.json"); }), "absent.model.json"));
     EXPECT_TRUE(names(read_error(folder, "garbled.json", text.substr(0, 400)), "garbled.json"));
 
-    auto unknown = read_error(folder, "unknown.json", replace_all(text, "\"X2\": [", "\"X7\": ["));
+    auto unknown = read_error(folder, "unknown.json", replace_all(text, "\"X2\": {", "\"X7\": {"));
     EXPECT_TRUE(names(unknown, "unknown.json") && names(unknown, "X7")) << unknown;
 
     auto causing = read_error(folder, "causing.json", replace_all(text, "\"positive\": \"A1\"", "\"positive\": \"A2\""));
@@ -326,12 +374,23 @@ TEST(SkewModel, BadFilesFailNamingTheFile)
     auto table_value = read_error(folder, "table_value.json", edited(model, [](json& data) { data["tables"][0]["transition"]["nominal"][1][1] = "x"; }));
     EXPECT_TRUE(names(table_value, "table_value.json") && names(table_value, "finite")) << table_value;
 
-    // a sensitivity that is not the central difference of the sides: one value moved by 1 ps/nm
+    // a sensitivity that is not the one of the device's runs: one value moved by 1 ps/nm
     auto sensitivity = read_error(folder, "sensitivity.json", edited(model, [](json& data) {
-        auto& value = data["tables"][0]["delay"]["sensitivity"]["X1"][2][1];
+        auto& value = data["tables"][0]["delay"]["devices"]["X1"]["sensitivity"][2][1];
         value = value.get<double>() + 1;
     }));
-    EXPECT_TRUE(names(sensitivity, "sensitivity.json") && names(sensitivity, "central difference")) << sensitivity;
+    EXPECT_TRUE(names(sensitivity, "sensitivity.json") && names(sensitivity, "sensitivity of device X1")) << sensitivity;
+    auto slope = read_error(folder, "slope.json", edited(model, [](json& data) {
+        auto& value = data["tables"][0]["transition"]["devices"]["X2"]["slope_shorter"][4][0];
+        value = value.get<double>() - 0.001;
+    }));
+    EXPECT_TRUE(names(slope, "slope.json") && names(slope, "slope_shorter of device X2")) << slope;
+    auto steps = read_error(folder, "steps.json", edited(model, [](json& data) { data["tables"][0]["delay"]["devices"]["X1"]["changes"].erase(7); }));
+    EXPECT_TRUE(names(steps, "steps.json") && names(steps, "7 change tables for 8 steps")) << steps;
+    auto interaction = read_error(folder, "interaction.json", edited(model, [](json& data) { data["tables"][0]["transition"]["interaction"].erase("c"); }));
+    EXPECT_TRUE(names(interaction, "interaction.json")) << interaction;
+    auto lacking = read_error(folder, "lacking.json", edited(model, [](json& data) { data["tables"][0]["delay"]["devices"].erase("X2"); }));
+    EXPECT_TRUE(names(lacking, "lacking.json") && names(lacking, "X2")) << lacking;
 
     auto twice = read_error(folder, "twice.json", edited(model, [](json& data) { data["tables"].push_back(data["tables"][0]); }));
     EXPECT_TRUE(names(twice, "twice.json") && names(twice, "twice")) << twice;

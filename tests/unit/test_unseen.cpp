@@ -8,16 +8,30 @@ using namespace ecmis;
 
 namespace {
 
-// one device X1 with a = 0.4 ps/nm and b = 0 everywhere, on a 2 x 2 table
-ArcFit flat_arc(double a)
+// runs of one device at every step, straight with the slope of each side everywhere on a 2 x 2 table, 150 nm drawn
+DeviceFit straight_device(double longer, double shorter)
 {
-    ArcFit arc{"A", "Y", false, "B=1", {10, 100}, {1, 5}, {}, {}};
+    std::vector<Eigen::MatrixXd> changes;
+    for (double step : device_steps())
+        changes.push_back(Eigen::MatrixXd::Constant(2, 2, (step > 0 ? longer : shorter) * step * 1.5));
+    return device_from_runs(device_steps(), changes, 150, false);
+}
+
+// one device X1 with a slope in ps/nm of each side everywhere
+ArcFit flat_arc(double longer, double shorter)
+{
+    ArcFit arc{"A", "Y", false, "B=1", {10, 100}, {1, 5}, {}, {}, 150, {{"X1", 1}}};
     for (QuantityFit* quantity : {&arc.delay, &arc.transition}) {
         quantity->nominal = Eigen::MatrixXd::Constant(2, 2, 60);
         quantity->residual = Eigen::MatrixXd::Zero(2, 2);
-        quantity->devices["X1"] = symmetric_device(Eigen::MatrixXd::Constant(2, 2, a), Eigen::MatrixXd::Zero(2, 2));
+        quantity->devices["X1"] = straight_device(longer, shorter);
     }
     return arc;
+}
+
+ArcFit flat_arc(double a)
+{
+    return flat_arc(a, a);
 }
 
 CheckRow row_of(const std::vector<CheckRow>& rows, const std::string& kind)
@@ -77,10 +91,7 @@ TEST(Unseen, ZeroSensitivitiesFail)
 TEST(Unseen, EachMoveTakesItsOwnSide)
 {
     // longer side 0.1 ps/nm, shorter side 0.5 ps/nm: a +6 nm move predicts 0.6 ps, a -6 nm move -3 ps
-    auto arc = flat_arc(0);
-    auto& device = arc.delay.devices["X1"];
-    device.longer.a.setConstant(0.1);
-    device.shorter.a.setConstant(0.5);
+    auto arc = flat_arc(0.1, 0.5);
     EXPECT_TRUE(row_of(judge_unseen(arc, false, {"X1_+4", {{"X1", 6}}, "X1"}, 50, 3, 60, 60.6), "change").pass);
     EXPECT_TRUE(row_of(judge_unseen(arc, false, {"X1_-4", {{"X1", -6}}, "X1"}, 50, 3, 60, 57), "change").pass);
     // the sides swapped
@@ -91,12 +102,18 @@ TEST(Unseen, EachMoveTakesItsOwnSide)
 TEST(Unseen, SplitsAndPoints)
 {
     auto splits = unseen_splits({{"X1", 'p', "A", 1}, {"X2", 'n', "A", 2}}, 150);
-    ASSERT_EQ(splits.size(), 1u + 6u + 4u);
+    ASSERT_EQ(splits.size(), 1u + 6u + 8u);
     EXPECT_EQ(splits[5].name, "groups_+5_+1");
     EXPECT_NEAR(splits[5].moves.at("X1"), 7.5, 1e-12);
     EXPECT_NEAR(splits[5].moves.at("X2"), 1.5, 1e-12);
-    EXPECT_EQ(splits[10].name, "X2_-4");
-    EXPECT_NEAR(splits[10].moves.at("X2"), -6, 1e-12);
+    std::vector<std::string> names = {"X1_+3", "X1_-3", "X1_+5", "X1_-5", "X2_+3", "X2_-3", "X2_+5", "X2_-5"};
+    std::vector<double> moves = {4.5, -4.5, 7.5, -7.5, 4.5, -4.5, 7.5, -7.5};
+    for (size_t k = 0; k < 8; ++k) {
+        EXPECT_EQ(splits[7 + k].name, names[k]);
+        EXPECT_EQ(splits[7 + k].block, names[k].substr(0, 2));
+        ASSERT_EQ(splits[7 + k].moves.size(), 1u);
+        EXPECT_NEAR(splits[7 + k].moves.at(names[k].substr(0, 2)), moves[k], 1e-12);
+    }
     auto points = unseen_points({10, 20, 40, 80}, {1, 2, 4});
     ASSERT_EQ(points.size(), 4u);
     EXPECT_NEAR(points[0].first, 56, 1e-12);
