@@ -292,46 +292,145 @@ Golden netlists
 Per-transistor sensitivities
 ----------------------------
 
-The split libraries are written from direct runs, so their tables carry no fit error. The sensitivities carry the analysis: for every arc and every point of a sensitivity grid, the change of delay and of output slew is fitted as a sum over the cell's devices. Each device contributes a dL + b dL^2, with dL its length change in nm, and a and b are fitted apart for the longer side (dL >= 0) and the shorter side (dL < 0). The sensitivity of a device is the central difference of its fitted change over +-1% of the drawn length, (f(h) - f(-h)) / 2h with h = 1% of L0, in ps/nm. Where the response is smooth this is the slope at the drawn length, and where it bends at the drawn length it is the mean slope that a small symmetric move sees. A device is a device of the characterised netlist, so the fingers of one device move together.
+The split libraries are written from direct runs, so their tables carry no fit error. The sensitivities carry the analysis. For every arc and every point of its sensitivity grid, the change of delay and of output transition under a set of length moves is modelled in two layers. The first layer is each device's own response R(dL), taken from runs in which that device moves alone, with dL its length change in nm. The second layer is the interaction of the two exposure groups, fitted to what the runs that move whole groups add beyond the sum of their devices' own responses. A device is a device of the characterised netlist, so the fingers of one device move together.
 
-The two sides are fitted apart because the length response of sky130's nfet bends sharply within half a nm of the drawn length, as given under Findings below. A single quadratic over -6 to +6% cannot follow the bend, and the one-sided form needs no extra runs, because the sweep already holds two moves on each side of every device.
+The published sensitivity of a device is the central difference (R(+h) - R(-h)) / 2h with h = 1% of L0, in ps/nm. For a device that runs at every step (below) R(+h) and R(-h) are its direct runs at +1 and -1%, and for a screened-out device they lie on its straight line through the ±6% runs. The slope of each side at 1% is published beside it, R(+h) / h for the longer side and -R(-h) / h for the shorter side. Both are needed because the length response of sky130's nfet bends within a nm of the drawn length (Findings, below), so the two sides of one device can differ by a factor of ten or disagree in sign.
 
 Sweep
 ~~~~~
 
-``ecmis sweep KIT CELL CORNER`` runs one arc table per arc of the cell. The side state of each arc is the one whose nominal delay is the largest at the most points of the library's grid (the first on a tie), because the library writes the largest value over the side states. The sensitivity grid holds every slew and every load of the library's grid. The library's refinement places slews where the delay bends, and the change bends at the same places: SG13G2 nand2_2's fall transition at 504 fF moves -2.23 ps under a +4% move of XN0 at every library slew up to 952 ps and +2.34 ps at 2507 ps, so a grid of four slews (641 and 2507 ps neighbours) interpolated the change at 1387 ps as -0.13 ps against a simulated -1.14 ps. Each arc table runs at these splits:
+``ecmis sweep KIT CELL CORNER`` runs one arc table per written arc of the cell, or only the arcs named with ``--arc`` (``--arc A1-Y/rise``, repeated, in the order named). The side state of each arc is the one whose nominal delay is the largest at the most points of the library's grid (the first on a tie), because the library writes the largest value over the side states. Each arc starts on the library's refined grid, every slew and every load, and its change grid (below) refines it further. The library's refinement places slews where the delay bends, and the change bends at the same places. SG13G2 nand2_2's fall transition at 504 fF moves -2.23 ps under a +4% move of XN0 at every library slew up to 952 ps and +2.34 ps at 2507 ps, so a grid of four slews (641 and 2507 ps neighbours) interpolated the change at 1387 ps as -0.13 ps against a simulated -1.14 ps.
 
-==============================  ==============================================================
-Split                           Lengths
-==============================  ==============================================================
-``nominal``                     every device at its drawn length
-``g1l_DD``, ``g1s_DD``          the six group splits of the libraries
-``DEVICE_-6`` to ``DEVICE_+6``  one device alone at -6, -2, +2 and +6% of the kit's drawn length
-==============================  ==============================================================
+Every device is first screened. It runs alone at -6 and +6% of L0 at five screening points of each arc table, the four corners and the middle point (index (n - 1) / 2 of each axis). A device whose runs move the delay or the transition at any screening point, at either sign, by more than the change floor is stepped in that arc and then runs at every step on the whole grid. The change floor is 0.02 ps/nm times the move, which is 0.18 ps on sky130 (9 nm) and 0.156 ps on SG13G2 (7.8 nm) at 6%. A device below the floor is screened out of that arc and keeps its screening runs only. The screening points stay where they were placed on the starting grid.
 
-The sweep runs in the session of the characterisation (same deck, options and read-backs) in ``build/run/KIT/CORNER/CELL/sweep``, with 500 time steps a window against the library runs' 200, because a change of a few tenths of a ps is lost in the step noise of a slow edge (SG13G2 nand2_2 at 504 fF moved 2.4 ps between a 165 ps and a 17 ps step). The window of a sweep point ends three nominal edges (the largest absolute delay plus transition of the written state at the grid points around the point) and 50 ps after the input ramp, and never later than the characterisation's window, which suits the weakest cell at the largest load. At SG13G2 nand2_2's 504 fF and 2134 ps the characterisation's 34 ns window at 1000 steps put 0.26 ps of step noise on a transition change that is 0.00 ps at 4000 steps. The unseen-split and finite-difference runs take the same steps. The splits of one device form a block, and the nominal and group splits another. Blocks are packed in order into sessions of at most ``session_transients`` transients (a kit file setting), and a block that alone passes the count is an error. ``--sessions N`` lets up to N sessions run at once, each in a folder ``partK`` of its own. Points whose edge falls outside the window run again as in the characterisation, and a point that still has no value stops the sweep with its name, so no fit is made from a partial table. The result is ``build/sweep/KIT/CORNER/CELL.json``, in ps, fF and nm.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 36 34
+
+   * - Split
+     - Lengths
+     - Runs at
+   * - ``nominal``
+     - every device at its drawn length
+     - the whole grid, the screening points and every cell centre
+   * - ``g1l_DD``, ``g1s_DD``
+     - the six group splits of the libraries
+     - the whole grid, and ``g1l_12`` and ``g1s_12`` at every cell centre as well
+   * - ``group1_+6``, ``group1_-6``, ``group2_+6``, ``group2_-6``
+     - one group at +6 or -6% of L0, the other group at its drawn length
+     - the whole grid
+   * - ``DEVICE_-6``, ``DEVICE_+6``
+     - one device alone at -6 or +6% of L0
+     - the screening points of every arc, and the whole grid of every arc in which the device is stepped
+   * - ``DEVICE_-4``, ``DEVICE_-2``, ``DEVICE_-1``, ``DEVICE_+1``, ``DEVICE_+2``, ``DEVICE_+4``
+     - one device alone at that step in percent of L0
+     - the whole grid of every arc in which the device is stepped
+
+The sweep runs in the session of the characterisation (same deck, options and read-backs) in ``build/run/KIT/CORNER/CELL/sweep``, with 500 time steps a window against the library runs' 200, because a change of a few tenths of a ps is lost in the step noise of a slow edge (SG13G2 nand2_2 at 504 fF moved 2.4 ps between a 165 ps and a 17 ps step). The window of a sweep point ends three nominal edges (the largest absolute delay plus transition of the written state at the grid points around the point) and 50 ps after the input ramp, and never later than the characterisation's window, which suits the weakest cell at the largest load. At SG13G2 nand2_2's 504 fF and 2134 ps the characterisation's 34 ns window at 1000 steps put 0.26 ps of step noise on a transition change that is 0.00 ps at 4000 steps. The unseen-split and finite-difference runs take the same steps.
+
+The nominal, the group splits and the one-group runs form the block ``groups``, and the splits of one device form a block of their own. Each split runs only at the points that it still lacks, so a point that an earlier stage or round ran (a former cell centre that became a grid point) is not run again. Blocks are packed in order into sessions of at most ``session_transients`` transients (a kit file setting), and a block that alone passes the count is an error. ``--sessions N`` lets up to N sessions run at once, each in a folder ``partK`` of its own. Points whose edge falls outside the window run again as in the characterisation, and a point that still has no value stops the sweep with its name, so no fit is made from a partial table. The command prints the arcs, the arc devices past the change floor, the sessions, the transients run and the cached splits.
+
+Change grid
+~~~~~~~~~~~
+
+The library's grid follows the nominal delay, but the change under a length move can bend between its points (design review rows X6 and Z2). Each arc's grid is therefore refined on the change itself. The nominal, ``g1l_12`` and ``g1s_12`` splits run at the centre of every cell of the grid, in the sweep's own session with its edge windows and 500 steps a window. The characterisation's centre runs are not reused, because they ran in other windows and at other steps.
+
+A round fits the arc on its current grid and predicts the change of each 12% split at every centre, for delay and transition apart. The direct change is the split's centre run less the nominal centre run. The prediction misses when it differs from the direct change by more than half the change bound, max(10% of the simulated change, 0.02 ps/nm x 6% of L0) / 2. The misses are taken by how far past their allowance they are, the farthest first, and the slew interval and the load interval of each miss's cell are chosen for splitting while fewer than three intervals of that axis are chosen (``change_splits``). Once three intervals of one axis are chosen, a further miss adds only its interval of the other axis, so not every missed cell has both intervals split. Each chosen interval is split at its midpoint, and the group splits, the one-group runs and the stepped devices run on the new grid points and the three centre splits at the new centres. At most two rounds split intervals (``change_rounds``), and a third round only checks the last grid. Each round leaves one of these notes in the arc's ``rounds``:
+
+- "round N: every centre within half the change bound"
+- "round N: M centre rows missed half the change bound; added S slews and L loads"
+- "round 3: M centre rows missed half the change bound, and the count of rounds is spent"
+
+An arc whose grid passed keeps its grid, and it gets the note of a passing round again in every later round that another arc of the cell needs. The cap on intervals exists because sky130 a21oi_1's B1-Y/rise transition change has a ridge along a diagonal of slew and load, which no grid resolves (design review row D1). The ``g1l_12`` change jumps by about 0.9 ps between neighbouring grid points, for instance from -1.306 ps at 242 ps to -0.421 ps at 262 ps at 0.5 fF, and the jump moves to higher slews as the load grows. Without the cap the grid of that arc grew from 13 x 12 to 42 x 40 in two rounds and still missed at 93 centre rows.
+
+Sweep file
+~~~~~~~~~~
+
+``build/sweep/KIT/CORNER/CELL.json`` is written by ``ecmis sweep`` in ps, fF and nm. It holds the kit, the cell, the corner, the units, ``drawn_length_nm``, the devices with their type, gate and group, every split with its moves in nm and its block, and one entry per arc. Tables are slews x loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Field of an arc
+     - Contents
+   * - ``input``, ``output``, ``output_rise``, ``side``
+     - the arc and its written side state
+   * - ``slews_ps``, ``loads_ff``
+     - the arc's final grid
+   * - ``stepped``
+     - the devices past the change floor, in the sweep's device order
+   * - ``rounds``
+     - the notes of the change grid, one a round
+   * - ``delay``, ``transition``
+     - by split, the runs on the grid: the nominal, the group splits, the one-group runs and every step of each stepped device
+   * - ``centre_delay``, ``centre_transition``
+     - the nominal, ``g1l_12`` and ``g1s_12`` at the cell centres, (slews - 1) x (loads - 1)
+   * - ``screening``
+     - ``points`` (slew and load of each screening point), and ``delay`` and ``transition`` by split at each point, for the nominal and every device at -6 and +6%
+
+The reader refuses a file in which an arc has fewer than two points on an axis, lacks a run of a group split, of a one-group run or of a step of a stepped device, lacks a centre run of one of the three centre splits, has a screening point off its grid or a screening run missing at any point, has a table off its axes' size, or holds a value that is not finite.
 
 Fit
 ~~~
 
-``ecmis fit KIT CELL CORNER`` solves, at every point of every arc table and for delay and slew apart, the least squares problem over the single-device runs and the six group splits together. There are four unknowns per device (a and b of each side) and 4 n + 6 equations for n devices, and a design matrix of lower rank is an error. The file ``build/fit/KIT/CORNER/CELL.json`` says that Ecmis generated it and holds the units, the devices with their groups, and per arc the side state, the axes, the nominal table, the rms residual of the least squares at each point and these tables per device:
+``ecmis fit KIT CELL CORNER`` reads the sweep and fits every arc at every point of its grid, for delay and transition apart.
 
-===============  ========  ===========================================================
-Table            Unit      Content
-===============  ========  ===========================================================
-``sensitivity``  ps/nm     central difference of the fitted change at +-1% of L0
-``longer.a``     ps/nm     slope term where the device is longer than drawn
-``longer.b``     ps/nm^2   curvature term where the device is longer than drawn
-``shorter.a``    ps/nm     slope term where the device is shorter than drawn
-``shorter.b``    ps/nm^2   curvature term where the device is shorter than drawn
-===============  ========  ===========================================================
+A device's own response at a table point is 0 at the drawn length and passes through the device's own runs, each taken as the run less the nominal run at that point. Each side of the drawn length is its own monotone piecewise cubic (PCHIP) through the origin and that side's runs. Its slope is zero at a run where the runs turn and otherwise a weighted harmonic mean of the two neighbouring secants, so the curve stays between neighbouring runs and never overshoots. A stepped device has runs at 1, 2, 4 and 6% on each side. A screened-out device has one run a side and is a straight line through it. Its ±6% runs were made at the screening points only, so at every grid point its ±6% change is that of the nearest screening point, with the distance taken in grid indices scaled to the table (index / (n - 1) on each axis) and the first screening point taken on a tie (design review row D3).
 
-A file whose sensitivity is not the central difference of its two sides is refused. A prediction interpolates each side's a and b bilinearly in slew and load and refuses a point outside the table. The predicted change of a split is the sum over the moved devices of a dL + b dL^2, each with the side of its own move, and the predicted value is a direct nominal run at the same point plus that change, so the nominal tables between grid points never enter the judgement of the fit.
+The interaction is fitted to the residuals of the ten runs that move whole groups, the six group splits and the four one-group runs. The residual of a run is its direct change less the sum of its devices' own responses. At every table point the residuals are fitted by least squares (Eigen, column-pivoting QR) to A x^2 + B y^2 + C x y, with x the move of group 1 and y the move of group 2 in nm. A is ``a_longer`` where x > 0 and ``a_shorter`` where x < 0, and B is ``b_longer`` or ``b_shorter`` by the sign of y, so five terms are fitted. Runs that leave a term undetermined are an error. The rms of what the five terms leave of the residuals is written as ``residual``.
+
+The predicted change of a set of moves is the sum of the moved devices' own responses, plus the interaction when the moves are a move of whole groups (every device moved with its group, each group by one amount, which may be zero). A move of one device gets no interaction, and any other set of moves of several devices is refused. A one-group run of a group that holds a single device is therefore predicted by that device's own response alone, although it enters the interaction's least squares (design review row D4). Off the grid each device's run tables are interpolated bilinearly in slew and load and the curve is built through the interpolated runs, and the five interaction terms are interpolated bilinearly as well. A move past ±6% of L0 or a point off the table is refused, so nothing is extrapolated. The predicted value of a check is a direct nominal run at the same point plus the predicted change, so the nominal tables between grid points never enter the judgement of the fit.
+
+The fit file ``build/fit/KIT/CORNER/CELL.json`` holds the generator (``ecmis fit, from the per-transistor sweep``), the kit, the cell in full, the corner, the units, ``model`` and ``sensitivity`` (the two definitions above in words), ``drawn_length_nm``, the devices with their type, gate and group, and one entry per arc with its input, output, edge, side state, ``slews_ps`` and ``loads_ff``. ``delay`` and ``transition`` of an arc each hold these fields, every table slews x loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Field
+     - Unit
+     - Contents
+   * - ``nominal``
+     - ps
+     - the nominal table
+   * - ``devices.DEVICE.steps_percent``
+     - % of L0
+     - the steps of the device's own runs, ascending: -6, -4, -2, -1, 1, 2, 4 and 6, or -6 and 6 for a screened-out device
+   * - ``devices.DEVICE.changes``
+     - ps
+     - one table per step, the run less the nominal run, for a screened-out device taken from the nearest screening point
+   * - ``devices.DEVICE.screened_out``
+     -
+     - true when the device stayed within the change floor at every screening point
+   * - ``devices.DEVICE.sensitivity``
+     - ps/nm
+     - (R(+h) - R(-h)) / 2h, h = 1% of L0
+   * - ``devices.DEVICE.slope_longer``
+     - ps/nm
+     - R(+h) / h
+   * - ``devices.DEVICE.slope_shorter``
+     - ps/nm
+     - -R(-h) / h
+   * - ``interaction.a_longer``, ``interaction.a_shorter``
+     - ps/nm^2
+     - A where group 1 is longer and where it is shorter than drawn
+   * - ``interaction.b_longer``, ``interaction.b_shorter``
+     - ps/nm^2
+     - B where group 2 is longer and where it is shorter than drawn
+   * - ``interaction.c``
+     - ps/nm^2
+     - C
+   * - ``residual``
+     - ps
+     - rms residual of the interaction over the ten group runs
+
+The reader refuses a file, naming it, when it is missing or not valid JSON, a field is missing, it holds no device or no arc, an axis has fewer than two points, a table does not match the sizes of its axes, a value is not a finite number, a device is not in the device list or a device of the list has no runs, a device's change tables do not match its steps, its steps are neither the eight steps nor -6 and 6 (as ``screened_out`` says), or a sensitivity or side slope differs from the one of its runs. The command prints the arcs, the devices, the arc devices screened out and the largest rms interaction residual.
 
 Unseen splits
 ~~~~~~~~~~~~~
 
-``ecmis unseen KIT CELL CORNER`` runs splits that the fit never saw, at points between the sensitivity grid's points. The group splits move group 1 and group 2 by (+1, -1), (+3, -3), (+5, -5), (-5, +5), (+5, +1) and (-3, +5)% of the drawn length, and every device alone moves by +4 and -4%. Each arc is run at four points, 40% of the way through a slew interval and 60% through a load interval: the last interval of both axes, the first slew interval with a middle load interval, a middle slew interval with the first load interval, and a middle slew interval with the last load interval. Every point also runs at the nominal lengths.
+``ecmis unseen KIT CELL CORNER`` runs splits that the fit never saw, at points between the points of each arc's final grid. The group splits move group 1 and group 2 by (+1, -1), (+3, -3), (+5, -5), (-5, +5), (+5, +1) and (-3, +5)% of the drawn length, and are predicted with the interaction. Every device alone moves by +3, -3, +5 and -5%, between its own runs, and is predicted by its own response. Each arc is run at four points, 40% of the way through a slew interval and 60% through a load interval, so that no point lies on a grid point or a cell centre: the last interval of both axes, the first slew interval with a middle load interval, a middle slew interval with the first load interval, and a middle slew interval with the last load interval (the middle interval is (n - 2) / 2). A point that two of these give is run once. Every point also runs at the nominal lengths. Only the arcs that the fit holds are run.
 
 Each point, split and quantity gives two rows in ``build/checks/KIT/CORNER/CELL/unseen.json``:
 
@@ -357,12 +456,14 @@ The value bound is the requirement's. The change bound keeps a fit of zero sensi
 Finite differences
 ~~~~~~~~~~~~~~~~~~
 
-``ecmis differences KIT CELL CORNER`` runs every device alone at +1 and -1% of the drawn length at one point of each arc table, 55% through a middle slew interval and 45% through a middle load interval. The central difference (D(+1%) - D(-1%)) / (2 x 1% of L0) is compared with the interpolated sensitivity, and the row passes when they agree within 10% of the difference or 0.02 ps/nm, the larger (``build/checks/KIT/CORNER/CELL/differences.json``).
+``ecmis differences KIT CELL CORNER`` runs every device alone at +1 and -1% of the drawn length at one point of each arc table, 55% through a middle slew interval and 45% through a middle load interval. The central difference (D(+1%) - D(-1%)) / (2 x 1% of L0) is compared with the sensitivity interpolated bilinearly at the point, and the row passes when they agree within 10% of the difference or 0.02 ps/nm, the larger (``build/checks/KIT/CORNER/CELL/differences.json``). At a grid point the sensitivity of a stepped device is the same central difference of the sweep's own runs, so the check tests the sensitivity between grid points.
 
 Findings of the first fits
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The length response of the sky130 FET copies bends at the drawn length. A DC run of ``ecmis_nfet_01v8`` (w = 0.65 um, l = 0.15 um, Vds = 1.8 V, tt, 25 C) gives a current slope of -0.34 uA/nm at Vgs = 0.9 V for dl below -0.3 nm and -0.042 uA/nm above -0.2 nm, and of -1.51 and -0.97 uA/nm at Vgs = 1.8 V. The threshold voltage bends at the same length. At Vgs = 0.9 V the bend sits at l + dl = 149.75 nm whatever the drawn length (at l = 0.16 um it moves to dl = -10.25 nm), and it moves with gate drive, from dl = -0.175 nm at 0.6 V to -0.65 nm at 1.8 V (l = 0.15 um, within 0.05 nm at 125 C). It shows only in the kit's bin for widths from 0.55 to 1 um: w = 0.42 and 1 um run straight through it. Most nfets of sky130_fd_sc_hd are 0.65 um wide. In sky130 a21oi_1 the delay of A2-Y/fall at 990 ps and 66 fF moves by 0.45 ps/nm with X5 shorter than drawn and 0.03 ps/nm with X5 longer. ``ecmis_pfet_01v8_hvt`` (w = 1 um) carries its largest current at dl = -3.5 nm and Vgs = -1.8 V, a smooth peak. The one-sided fit follows both shapes.
+The length response of the sky130 FET copies bends at the drawn length. A DC run of ``ecmis_nfet_01v8`` (w = 0.65 um, l = 0.15 um, Vds = 1.8 V, tt, 25 C) gives a current slope of -0.34 uA/nm at Vgs = 0.9 V for dl below -0.3 nm and -0.042 uA/nm above -0.2 nm, and of -1.51 and -0.97 uA/nm at Vgs = 1.8 V. The threshold voltage bends at the same length. At Vgs = 0.9 V the bend sits at l + dl = 149.75 nm whatever the drawn length (at l = 0.16 um it moves to dl = -10.25 nm), and it moves with gate drive, from dl = -0.175 nm at 0.6 V to -0.65 nm at 1.8 V (l = 0.15 um, within 0.05 nm at 125 C). It shows only in the kit's bin for widths from 0.55 to 1 um: w = 0.42 and 1 um run straight through it. Most nfets of sky130_fd_sc_hd are 0.65 um wide. In sky130 a21oi_1 the delay of A2-Y/fall at 990 ps and 66 fF moves by 0.45 ps/nm with X5 shorter than drawn and 0.03 ps/nm with X5 longer. ``ecmis_pfet_01v8_hvt`` (w = 1 um) carries its largest current at dl = -3.5 nm and Vgs = -1.8 V, a smooth peak.
+
+The first fits took each device as a quadratic in dL on each side, fitted by least squares to its runs at 2 and 6% together with the group splits. That form was replaced for three reasons. The shorter side's quadratic through -2 and -6% missed the bend, and for X0 of a21oi_1 it was 23% too large at -1.5 nm (design review row X1). The group splits' misfit moved the terms of devices that do not move an arc (row X3). A cubic through the three runs of one side, tried next, overshoots where the side turns: X0 in A1-Y/fall transition at 1372.6 ps and 65.78 fF changes by -0.029, +0.531 and +1.390 ps at -1, -2 and -6%, and such a cubic predicted +1.963 ps at -4% against +0.910 ps simulated (row Z1). A monotone piecewise cubic through the runs at 1, 2, 4 and 6% follows the bend and the turn without overshoot, and the group runs only fit the interaction.
 
 NAND direction
 --------------
@@ -392,39 +493,43 @@ driving pull-down    every n device whose gate net is X
 partner pull-up      every p device whose gate net is the partner Z
 ===================  ==============================================
 
-Gate nets are compared without regard to case. Where a set holds several devices (fingers written as devices of their own), their sensitivities are summed before a rule is applied. A NAND-type input without a driving pull-up, a driving pull-down or a pull-up for each partner is an error.
+Gate nets are compared without regard to case. Where a set holds several devices (fingers written as devices of their own), their slopes are summed before a rule is applied. A NAND-type input without a driving pull-up, a driving pull-down or a pull-up for each partner is an error.
 
 Rules
 ~~~~~
 
-The rules are applied at every point (slew, load) of the fit's arc tables, on the delay tables only. The rise arc is X-Y/rise (table ``cell_rise``) and the fall arc is X-Y/fall (table ``cell_fall``). The two arcs must be on the same grid. The transition tables get no rows, because the documents state the rule for delays, and the fitted transition sensitivities are judged by the unseen-split and finite-difference checks.
+The rules are applied on the delay tables only. The rise arc is X-Y/rise (table ``cell_rise``) and the fall arc is X-Y/fall (table ``cell_fall``). Each arc's change grid is refined on its own, so the rules are applied at every point (slew, load) that both arcs' grids hold, and two arcs that share no point are an error. The transition tables get no rows, because the documents state the rule for delays, and the fitted transition changes are judged by the unseen-split and finite-difference checks.
+
+Each rule is judged on each side of the drawn length at moves of 1, 2, 4 and 6% of L0, the step of the sensitivity and the group moves of the written offsets. At a move m the figure of a device set is its secant slope s = R(m) / m, summed over the devices of the set, with m > 0 on the longer side and m < 0 on the shorter side. A verdict can therefore differ between sides and between steps (design review rows X4 and X5).
 
 .. list-table::
    :header-rows: 1
    :widths: 10 60 30
 
    * - Kind
-     - Rule
+     - Rule at one point, side and move
      - Bound
    * - order
-     - abs(a) of the rise arc to the driving pull-up is larger than abs(a) of the fall arc to the driving pull-down. Magnitudes are compared because SG13G2's fall sensitivities can be negative. Equal magnitudes miss.
+     - abs(s) of the rise arc to the driving pull-up is larger than abs(s) of the fall arc to the driving pull-down. Magnitudes are compared because SG13G2's fall slopes can be negative. Equal magnitudes miss.
      - strictly larger
    * - other
-     - abs(a) of the rise arc to each partner's pull-up is at most the bound. One row is written for each partner.
-     - max(10% of abs(a) of the driving pull-up, 0.02 ps/nm)
+     - abs(s) of the rise arc to each partner's pull-up is at most the bound. One row is written for each partner.
+     - max(10% of abs(s) of the driving pull-up, 0.02 ps/nm)
    * - sign
-     - Where the DC sign run expects a sign for the driving pull-up (rise arc) or the driving pull-down (fall arc), the fitted a has that sign wherever abs(a) is above 0.02 ps/nm.
+     - Where the DC sign run expects a sign on this side for the driving pull-up (rise arc) or the driving pull-down (fall arc), s has that sign wherever abs(s) is above 0.02 ps/nm.
      - 0.02 ps/nm
    * -
-     - A device set without an expected sign gets no sign rows. A note of the result names it as not judged, with the reason, so a report can say why a fall arc of SG13G2 is not held to a sign.
+     - A device set without an expected sign on a side gets no sign rows on that side. A note names it as not judged on that side, with the reason.
      -
 
 The 10% of the other rule is the project's limit, and the documents' own case lies far inside it (0.04 ps of 97.30 ps). 0.02 ps/nm is the sensitivity floor of the requirements.
 
+An input whose rise or fall arc the fit does not hold gets a note that names the missing arcs and says that the input is not judged, and it gets no rows. The CI sample sweeps A1-Y/rise, A1-Y/fall and B1-Y/rise of sky130 a21oi_1, so there A1 is judged and A2 is noted. A fit that holds both arcs of no NAND-type input is an error.
+
 DC sign run
 ~~~~~~~~~~~
 
-A longer channel usually conducts less and so slows the arc, and a positive sensitivity is expected. SG13G2's nmos shows a reverse short-channel effect and conducts more when longer at low gate drive, so the expected sign of each device is measured rather than assumed. One ngspice run per cell and corner measures every device of the characterised netlist in ``BUILD/run/KIT/CORNER/CELL/direction``, which holds ``direction.sp``, ``.spiceinit`` and ``direction.log``.
+A longer channel usually conducts less and so slows the arc, and a positive slope is expected. SG13G2's nmos shows a reverse short-channel effect and conducts more when longer at low gate drive, so the expected sign of each device and side is measured rather than assumed. One ngspice run per cell and corner measures every device of the characterised netlist in ``BUILD/run/KIT/CORNER/CELL/direction``, which holds ``direction.sp``, ``.spiceinit`` and ``direction.log``.
 
 The deck places six copies of each device, one for each gate drive and length step. Each copy keeps the netlist line's model and parameters and takes its own length parameter, which ``session_netlist`` writes as in the session. sky130 copies use the FET copies of ``BUILD/models/sky130/ecmis_fets.spice`` with ``dl``, and SG13G2 copies get l = L0 + dl. The models line, the kit's includes and ``spiceinit`` lines, and the corner's process and temperature are those of the session. Each copy has its own drain source and one read-back source for its length parameter, and a single ``op`` is printed.
 
@@ -437,68 +542,68 @@ source and bulk   ground for n devices, VDD for p devices
 dL                -6%, 0 and +6% of the kit's ``drawn_length``
 ================  ===============================================
 
-A device's expected sign is + when abs(Id) at +6% is below abs(Id) at -6% at both drives, and - when it is above at both. Otherwise the device has no expected sign, and the reason names the drive. The two ends decide, as they decide the linear term of a fit over symmetric steps. The sky130 hvt pfet shows why the middle point is not used. At full drive its current at -6% lies below the one at drawn length. The sign of a device set is the common sign of its devices, and a set whose devices disagree or lack a sign has none.
+The expected sign of each side is taken at half drive, where the arc's input crosses its threshold. On the longer side it is + when abs(Id) at +6% is below abs(Id) at drawn length and - when it is above. On the shorter side it is + when abs(Id) at drawn length is below abs(Id) at -6% and - when it is above. Equal currents give that side no expected sign, and the reason names the side. The full-drive currents and the signs they would give are written to the notes for reference only. The sky130 hvt pfet shows why. At full drive its current at -6% lies below the one at drawn length, while at half drive it falls with length on both sides. The sign of a device set on a side is the common sign of its devices, and a set whose devices disagree or lack a sign there has none.
 
 The run fails with an error when ngspice writes any line to stderr (a completed dynamic gmin stepping aside), exits with a nonzero status, stops before its end marker, or prints a value that is missing, repeated, unreadable or not finite. It also fails when a read-back differs from its length, when a device conducts no more at full drive than at half drive, when the groups give a type that the model's polarity in the kit file contradicts, and when the fit and the netlist hold different devices. sky130 without ``BUILD/models/sky130/ecmis_fets.spice`` is an error as well.
 
-The run on the characterised netlists of sky130 a21oi_1 and SG13G2 nand2_2 measured the following currents, which every device of the same model and size repeats.
+The run on the characterised netlists of sky130 a21oi_1 and SG13G2 nand2_2 measured the following currents, which every device of the same model and size repeats. The expected signs follow from the half-drive currents by the rule above.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 26 26 14
+   :widths: 22 12 24 24 18
 
    * - Device
      - Corner
      - abs(Id) at half drive, uA
      - abs(Id) at full drive, uA
-     - Expected sign
+     - Expected sign, longer and shorter side
    * - sky130 nfet_01v8, w 0.65
      - tt_025C
      - 33.41, 29.69, 29.21
      - 311.8, 296.2, 288.4
-     - \+
+     - \+, +
    * - sky130 pfet_01v8_hvt, w 1
      - tt_025C
      - 6.796, 3.620, 2.380
      - 131.0, 133.7, 129.2
-     - \+
+     - \+, +
    * - sky130 nfet_01v8, w 0.65
      - tt_125C
      - 37.16, 33.73, 33.38
      - 272.3, 258.5, 251.4
-     - \+
+     - \+, +
    * - sky130 pfet_01v8_hvt, w 1
      - tt_125C
      - 20.38, 14.64, 11.12
      - 136.6, 149.2, 143.8
-     - none
+     - \+, +
    * - SG13G2 sg13_lv_nmos, w 1.44u, ng 2
      - tt_025C
      - 30.00, 32.29, 35.12
      - 571.2, 563.2, 559.7
-     - none
+     - \-, -
    * - SG13G2 sg13_lv_pmos, w 2.24u, ng 2
      - tt_025C
      - 43.23, 37.74, 34.06
      - 526.8, 473.4, 433.5
-     - \+
+     - \+, +
    * - SG13G2 sg13_lv_nmos, w 1.44u, ng 2
      - tt_125C
      - 47.79, 50.11, 52.81
      - 522.6, 514.3, 508.4
-     - none
+     - \-, -
    * - SG13G2 sg13_lv_pmos, w 2.24u, ng 2
      - tt_125C
      - 63.46, 55.04, 49.27
      - 512.8, 459.0, 418.0
-     - \+
+     - \+, +
 
-The values are given at dL of -6%, 0 and +6% (9 nm on sky130, 7.8 nm on SG13G2). The sign rule therefore judges the SG13G2 pull-ups and every sky130 device at tt_025C, but neither SG13G2 pull-down and no sky130 pull-up at tt_125C. Note that the sky130 pfet's current at -6% relies on the binned model below its shortest bin, because the FET copy moves xl and keeps the drawn l.
+The values are given at dL of -6%, 0 and +6% (9 nm on sky130, 7.8 nm on SG13G2). Every device of the table therefore has an expected sign on both sides at both corners, and SG13G2's pull-downs are expected to have negative slopes (design review row T5). Note that the sky130 pfet's current at -6% relies on the binned model below its shortest bin, because the FET copy moves xl and keeps the drawn l.
 
 Result
 ~~~~~~
 
-``ecmis direction KIT CELL CORNER [--build DIR]`` reads ``BUILD/fit/KIT/CORNER/CELL.json`` (CELL in short, ``a21oi_1``) and the cell's characterised netlist, runs the DC sign run and writes ``BUILD/checks/KIT/CORNER/CELL/direction.json`` with the generator ``ecmis direction``. An earlier result is deleted first, so a failed run leaves none. Every row below has the common fields of a check row, and the notes hold one line per device with its six currents and its expected sign.
+``ecmis direction KIT CELL CORNER [--build DIR]`` reads ``BUILD/fit/KIT/CORNER/CELL.json`` (CELL in short, ``a21oi_1``) and the cell's characterised netlist, runs the DC sign run and writes ``BUILD/checks/KIT/CORNER/CELL/direction.json`` with the generator ``ecmis direction``. An earlier result is deleted first, so a failed run leaves none. Every row below has the common fields of a check row. The notes state the method (the steps and the half-drive rule), hold one line per device with its six currents and the expected sign of each side, and name every device set or input that is not judged.
 
 .. list-table::
    :header-rows: 1
@@ -513,31 +618,31 @@ Result
      - X-Y/rise, ``cell_rise``
      - X-Y/rise, ``cell_rise`` or X-Y/fall, ``cell_fall``
    * - item
-     - pull-up devices ``over`` pull-down devices (``X3 over X0``)
-     - ``partner Z:`` and its pull-up devices (``partner A2: X1``)
-     - the device set
+     - pull-up devices ``over`` pull-down devices and the move (``X3 over X0 at +2%``)
+     - ``partner Z:``, its pull-up devices and the move (``partner A2: X1 at -4%``)
+     - the device set and the move (``X0 at -6%``)
    * - slew_ps, load_ff
-     - the point of the arc tables
+     - the point
      - the point
      - the point
    * - measured
-     - abs(a) of the fall arc to the pull-down, ps/nm
-     - abs(a) of the rise arc to the partner's pull-up, ps/nm
-     - the fitted a, signed, ps/nm
+     - abs(s) of the fall arc to the pull-down, ps/nm
+     - abs(s) of the rise arc to the partner's pull-up, ps/nm
+     - s, signed, ps/nm
    * - model
-     - abs(a) of the rise arc to the pull-up, ps/nm
-     - abs(a) of the rise arc to the pull-up, ps/nm
-     - the expected sign, 1, -1, or 0 for none
+     - abs(s) of the rise arc to the pull-up, ps/nm
+     - abs(s) of the rise arc to the pull-up, ps/nm
+     - the expected sign of the side, 1 or -1
    * - allowed
      - the value that model must exceed (equal to measured)
      - max(0.1 model, 0.02)
      - 0.02
    * - extra
-     - ``rise_pull_up`` and ``fall_pull_down``, signed
-     - ``rise_partner``, signed
-     - none
+     - ``step_percent``, ``rise_pull_up`` and ``fall_pull_down``, signed
+     - ``step_percent``, ``rise_partner``, signed
+     - ``step_percent``
 
-For each NAND-type input and point the rows are written in the order order, other (one per partner), rise sign and fall sign, a sign row only where a sign is expected. The command prints one line with the number of rows, the number that miss and the arcs they belong to, and the file. It exits with status 0 when rows miss, since misses are judged by the build's gate, and with a nonzero status on any error. A missing or garbled fit file, a fit of another kit, cell or corner, a fit without a rise or fall arc of a NAND-type input or without a delay sensitivity of one of its devices, and a failed DC sign run are errors.
+``step_percent`` is the signed move in percent of L0 (+1 to +6 on the longer side, -1 to -6 on the shorter). For each NAND-type input the rows are written side by side (longer first), step by step (1, 2, 4, 6%) and point by point, and at each point in the order order, other (one per partner), rise sign and fall sign, a sign row only where that side has an expected sign. The command prints one line with the number of rows, the number that miss and the arcs they belong to, and the file. It exits with status 0 when rows miss, since misses are judged by the build's gate, and with a nonzero status on any error. A missing or garbled fit file, a fit of another kit, cell or corner, a fit that holds both arcs of no NAND-type input, a fit without the delay response of a device of a judged input, and a failed DC sign run are errors.
 
 Gate of the own checks
 ----------------------
@@ -714,39 +819,71 @@ Pair                        Edge      Causing at skew < 0     Causing at skew >=
 Pair sweep
 ~~~~~~~~~~
 
-``ecmis pairs KIT CELL CORNER`` runs in the cell's session (``build/run/KIT/CORNER/CELL/pairs``) and needs the groups file and the netlist only, not the characterisation. Both inputs ramp at the middle slew of the kit's grid, at five loads of the kit's grid (the first, the last and three between by index).
+``ecmis pairs KIT CELL CORNER`` runs in the cell's session (``build/run/KIT/CORNER/CELL/pairs``) and needs the groups file and the netlist only, not the characterisation. ``--pair NAME``, repeated, runs only the named pairs. Both inputs ramp at the middle slew of the kit's grid, at five loads of the kit's grid (the first, the last and three between by index).
 
 1. Each end's causing input switches alone at every load, with the other input at the level it has then, in a characterisation window. These runs give every load its nominal edge, which sets the windows below as in the per-transistor sweep, and the skew scale of each half.
-2. The relative skew axis u = -3, -2, -1, -0.5, 0, 0.5, 1, 2, 3 runs at nominal lengths with the single-input arcs of both ends in edge windows. Where an end misses that arc by more than 5% or 2 ps in delay or transition at a load, the end is doubled, up to six times for each load and end. An end that still misses leaves the pair out of the model with its measured gap.
-3. The nominal runs are refined twice: midpoints of every interval of both axes and the centres run, and the grid's ``find_gaps`` adds a point where a straight line misses the run by more than 2.5% or 1 ps.
-4. Every split of the per-transistor sweep (nominal, the six group splits, every device alone at -6, -2, +2 and +6%) runs on the searched axes of step 2, in blocks of devices under ``session_transients``.
+2. The relative skew axis u = -3, -2, -1, -0.5, 0, 0.5, 1, 2, 3 runs at nominal lengths with the single-input arcs of both ends in edge windows. Where an end misses that arc by more than 5% or 2 ps in delay or transition at a load, the end is doubled, up to six times for each load and end. An end that still misses leaves the pair out of the model with its measured gap. The axes found here are the searched axes.
+3. The nominal runs are refined twice: midpoints of every interval of both axes and the centres run, and the grid's ``find_gaps`` adds a point where a straight line misses the run by more than 2.5% or 1 ps. These are the refined axes of the nominal tables.
+4. The change axes start as the searched axes. On every point of them the nominal, the six group splits, the four one-group runs and every device alone at -6 and +6% run, and the nominal, ``g1l_12`` and ``g1s_12`` run at every cell centre. A device whose -6 or +6% run moves the delay or the transition past the change floor at any point of the table is stepped and also runs at -4, -2, -1, +1, +2 and +4%. Pair tables need no screening points, because the ±6% runs cover every point.
+5. The centre test of the per-transistor sweep refines the change axes, with the same bound and caps: at most three intervals of each axis a round, at most two rounds that split, and a third round that only checks. After each round the table's splits run on the new points and centres, and the change floor is judged again on the new axes. A device once stepped stays stepped. Each round leaves a note in the table's ``rounds``, which names the relative skews and loads that it added.
 
 The skew of a point is u x scale. For a series edge the scale is the input slew. For a parallel edge it is the larger of the input slew and the single-input delay of that half's causing input at the load, because the later input stops mattering once the output has crossed its threshold. The pair sweep of sky130 a21oi_1 at tt_025C with an absolute axis in ps, run while this was built, needed 30 skews and 11 loads for ``A1,A2-Y/rise@B1=0``, whose knee moved from 245 ps at 6 fF to 1,100 ps at 74 fF, and 35,650 transients in all. With the relative axis the table needs 14 skews and 5 loads, and the cell 10,122 transients (design review row P1).
 
-The window of a pair point ends three nominal edges and 50 ps after the later ramp, with 500 steps over the part of the window that a single-input point would have, so the step follows the edge and not the quiet time between the ramps. The result is ``build/pairs/KIT/CORNER/CELL.json``.
+The window of a pair point ends three nominal edges and 50 ps after the later ramp, with 500 steps over the part of the window that a single-input point would have, so the step follows the edge and not the quiet time between the ramps. The nominal runs are dealt to the sessions in blocks of their own, and every other split runs in its device's block, or in ``groups``, under ``session_transients``. The command prints the tables, the pairs left out, the table devices stepped, the sessions, the transients run and the cached blocks.
+
+The result is ``build/pairs/KIT/CORNER/CELL.json``, written by ``ecmis pairs`` in ps, fF and nm. It holds the kit, the cell, the corner, the units, ``drawn_length_nm``, ``slew_ps``, the devices, every split that a table may run, one entry per pair table and one per pair left out with its reason. Every table of a pair table entry is relative skews x loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Field of a pair table
+     - Contents
+   * - ``pair``
+     - ``name``, ``first``, ``second``, ``input_rise``, ``output``, ``output_rise``, ``side`` (the levels of the other inputs) and ``causing`` (``negative`` and ``positive``)
+   * - ``relative_skews``, ``loads_ff``
+     - the change axes
+   * - ``stepped``
+     - the devices past the change floor on this table
+   * - ``rounds``
+     - the notes of the centre test, one a round
+   * - ``delay``, ``transition``
+     - by split, the runs on the change axes: the nominal, the group splits, the one-group runs, every device at -6 and +6%, and every step of each stepped device
+   * - ``centre_delay``, ``centre_transition``
+     - the nominal, ``g1l_12`` and ``g1s_12`` at the cell centres of the change axes
+   * - ``ends``
+     - the axis ends, as in the skew model
+   * - ``nominal``
+     - ``relative_skews``, ``loads_ff`` and the nominal ``delay`` and ``transition`` on the refined axes
+   * - ``scale``
+     - ``loads_ff``, ``negative_ps`` and ``positive_ps``, as in the skew model
+
+The reader refuses a table with a run missing for one of its splits or a run of a split that is not its own, a stepped device that the sweep does not hold or that is given twice, a device past the change floor that is not stepped, change axes that pass the ends of the refined axes, centre tables that are not one value a cell of the change axes, an axis that has fewer than two points or does not increase, and a causing input that is not one of the pair's inputs.
 
 Fit and model
 ~~~~~~~~~~~~~
 
-``ecmis skew KIT CELL CORNER`` runs the per-transistor fit (one-sided a and b per device, by least squares over the single-device runs and the group splits) at every point of every pair table, over u in place of slew, and writes the candidate model ``build/pairs/KIT/CORNER/CELL.model.json``. A value of the model is its nominal table on the refined axes plus the fitted change on the searched axes, each bilinear in u and load, and a point off the axes is refused.
+``ecmis skew KIT CELL CORNER`` runs the two-layer fit of the per-transistor sweep at every point of every pair table, over u in place of slew and on the table's change axes, and writes the candidate model ``build/pairs/KIT/CORNER/CELL.model.json``. A device that is not stepped is a straight line on each side through its own -6 and +6% runs, which ran at every point, so no screening point is needed. A value of the model is its nominal table on the refined axes plus the fitted change on the change axes, each bilinear in u and load. A point off either axis and a move past ±6% of L0 are refused. The format and the value rule are given in ``doc/skew_model.rst``.
 
 Playback
 ~~~~~~~~
 
 ``ecmis playback KIT CELL CORNER`` drives the golden netlist of each split in its own ngspice session, from ``golden_netlist_at``, which shares no code with the session's split assignment. The points are placed in u and load off both grids and turned into a skew by the model's scale. The causing input is read from the model file, never from the run. The bounds are those of the unseen splits.
 
-=====================================================  ==================================================================================
-Splits                                                 Points of every table
-=====================================================  ==================================================================================
-nominal, the six written split corners                 inside every interval of the searched skew axis (0.4 and 0.6 of the way in turn)
-                                                       and at both ends, at a load inside every searched load interval
-held out: groups at (+3,-3), (-5,+5), (+5,+1) and      the same
-(-3,+5)% of group 1 and group 2
-held out: every device alone at +4 and -4%             both ends, the first and last skew intervals and one interval in the middle of
-                                                       each half, at a load in the middle and in the last load interval
-=====================================================  ==================================================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
 
-A device that moves alone is written by the golden writer as the only device of group 1, with every other device in group 2 at its drawn length. For sky130 a21oi_1 this is 4,428 transients a corner.
+   * - Splits
+     - Points of every table
+   * - nominal, the six written split corners
+     - inside every interval of the change skew axis (0.4 and 0.6 of the way in turn) and at both ends, at a load inside every interval of the change load axis
+   * - held out: groups at (+3,-3), (-5,+5), (+5,+1) and (-3,+5)% of group 1 and group 2
+     - the same
+   * - held out: every device alone at +4 and -4%
+     - both ends, the first and last skew intervals and one interval in the middle of each half, at a load in the middle and in the last load interval, on the refined and change axes taken together
+
+A device that moves alone is written by the golden writer as the only device of group 1, with every other device in group 2 at its drawn length. It is predicted by its own response, and the held-out group moves with the interaction.
 
 =========  ===============================================================================================
 Row        Passes when

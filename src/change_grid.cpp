@@ -1,6 +1,7 @@
 #include "change_grid.hpp"
 #include "unseen.hpp"
 
+#include <algorithm>
 #include <cmath>
 
 namespace ecmis {
@@ -43,6 +44,23 @@ std::vector<double> split_intervals(const std::vector<double>& axis, const std::
             finer.push_back((axis[k] + axis[k + 1]) / 2);
     }
     return finer;
+}
+
+void chosen_intervals(const std::vector<CentreMiss>& misses, std::set<size_t>& slews, std::set<size_t>& loads)
+{
+    std::vector<const CentreMiss*> order;
+    for (const auto& miss : misses)
+        order.push_back(&miss);
+    auto excess = [](const CentreMiss* miss) { return std::fabs(miss->predicted - miss->simulated) / miss->allowed; };
+    std::stable_sort(order.begin(), order.end(), [&](const CentreMiss* first, const CentreMiss* second) {
+        return excess(first) > excess(second);
+    });
+    for (const auto* miss : order) {
+        if (slews.size() < change_splits)
+            slews.insert(miss->slew);
+        if (loads.size() < change_splits)
+            loads.insert(miss->load);
+    }
 }
 
 std::vector<CentreMiss> centre_misses(const ArcFit& fit, const ArcSweep& arc, double drawn_length)

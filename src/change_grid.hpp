@@ -9,8 +9,9 @@
 
 namespace ecmis {
 
-// rounds of the change grid after the library's grid
+// rounds of the change grid after the library's grid, and the intervals of each axis that one round may split
 constexpr int change_rounds = 2;
+constexpr size_t change_splits = 3;
 
 // the 12% splits whose change is tested at the cell centres, where they ran beside the nominal
 const std::vector<std::string>& centre_splits();
@@ -25,6 +26,11 @@ struct CentreMiss {
 
 // every miss of the fit at the arc's centres; a centre table that is missing or off the grid's size is an Error
 std::vector<CentreMiss> centre_misses(const ArcFit& fit, const ArcSweep& arc, double drawn_length);
+
+// the intervals to split: the cells of the misses taken by how far past their allowance they are, the
+// farthest first, while each axis has fewer than change_splits intervals; a ridge that no grid resolves
+// would otherwise draw every round's points after it
+void chosen_intervals(const std::vector<CentreMiss>& misses, std::set<size_t>& slews, std::set<size_t>& loads);
 
 // the axis with the midpoint of every listed interval added
 std::vector<double> split_intervals(const std::vector<double>& axis, const std::set<size_t>& intervals);

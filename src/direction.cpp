@@ -200,7 +200,7 @@ std::string arc_name(const NandInput& nand, bool output_rise)
 }
 
 // the secant slope R(move) / move of a device set, its devices' responses summed
-double set_slope(const ArcFit& arc, const std::vector<std::string>& devices, double move, size_t slew, size_t load)
+double set_slope(const ArcFit& arc, const std::vector<std::string>& devices, double move, double slew, double load)
 {
     double total = 0;
     for (const auto& device : devices) {
@@ -210,20 +210,33 @@ double set_slope(const ArcFit& arc, const std::vector<std::string>& devices, dou
         for (const auto& table : found->second.changes)
             if (table.rows() != long(arc.slews.size()) || table.cols() != long(arc.loads.size()))
                 throw Error(arc.name() + ": the delay changes of " + device + " are off the arc's axes");
-        total += side_slope(arc, false, device, move, arc.slews[slew], arc.loads[load]);
+        total += side_slope(arc, false, device, move, slew, load);
     }
     return total;
 }
 
-CheckRow placed(CheckRow row, const ArcFit& arc, const std::string& item, size_t slew, size_t load, double step)
+CheckRow placed(CheckRow row, const ArcFit& arc, const std::string& item, double slew, double load, double step)
 {
     row.arc = arc.name();
     row.table = arc.output_rise ? "cell_rise" : "cell_fall";
     row.item = item + " at " + percent_text(step);
-    row.slew = arc.slews[slew];
-    row.load = arc.loads[load];
+    row.slew = slew;
+    row.load = load;
     row.extra["step_percent"] = step;
     return row;
+}
+
+// the values both axes hold; each arc's change grid refines the library's grid on its own
+std::vector<double> common_points(const std::vector<double>& first, const std::vector<double>& second)
+{
+    std::vector<double> common;
+    for (double value : first)
+        for (double other : second)
+            if (std::fabs(value - other) <= 1e-9 * std::max(1.0, std::fabs(value))) {
+                common.push_back(value);
+                break;
+            }
+    return common;
 }
 
 // one NAND-type input whose rise and fall arcs the fit holds
@@ -232,6 +245,7 @@ struct JudgedInput {
     const ArcFit& fall;
     ArcDevices devices;
     std::string up, down;
+    std::vector<double> slews, loads;          // the points of both arcs' grids
     int up_sign = 0, down_sign = 0;
 };
 
@@ -240,8 +254,8 @@ void add_step_rows(const JudgedInput& input, double step, CheckResult& result)
 {
     const ArcFit &rise = input.rise, &fall = input.fall;
     double move = step / 100 * rise.drawn_length;
-    for (size_t s = 0; s < rise.slews.size(); ++s)
-        for (size_t l = 0; l < rise.loads.size(); ++l) {
+    for (double s : input.slews)
+        for (double l : input.loads) {
             double rise_up = set_slope(rise, input.devices.pull_up, move, s, l);
             double fall_down = set_slope(fall, input.devices.pull_down, move, s, l);
             CheckRow order = placed(order_row(rise_up, fall_down), rise, input.up + " over " + input.down, s, l, step);
@@ -267,11 +281,10 @@ void add_step_rows(const JudgedInput& input, double step, CheckResult& result)
 void add_input_rows(const Fit& fit, const NandInput& nand, const ArcFit& rise, const ArcFit& fall,
                     const std::map<std::string, DeviceCurrents>& currents, CheckResult& result)
 {
-    JudgedInput input{rise, fall, arc_devices(nand, fit.devices), "", ""};
-    if (rise.slews != fall.slews || rise.loads != fall.loads)
-        throw Error(fit.cell + ": the arcs " + rise.name() + " and " + fall.name() + " are on different grids");
-    if (rise.slews.empty() || rise.loads.empty())
-        throw Error(fit.cell + ": the arc " + rise.name() + " has no points");
+    JudgedInput input{rise, fall, arc_devices(nand, fit.devices), "", "", common_points(rise.slews, fall.slews),
+                      common_points(rise.loads, fall.loads)};
+    if (input.slews.empty() || input.loads.empty())
+        throw Error(fit.cell + ": the arcs " + rise.name() + " and " + fall.name() + " share no point of their grids");
     for (const ArcFit* arc : {&rise, &fall})
         if (arc->drawn_length != fit.drawn_length)
             throw Error(fit.cell + ": the arc " + arc->name() + " has a drawn length of " + format_number(arc->drawn_length) +

@@ -60,10 +60,7 @@ bool change_round(const PairSweep& sweep, PairTable& table, int round)
     }
 
     std::set<size_t> skews, loads;
-    for (const auto& miss : misses) {
-        skews.insert(miss.slew);
-        loads.insert(miss.load);
-    }
+    chosen_intervals(misses, skews, loads);
     auto finer_skews = split_intervals(table.skews, skews), finer_loads = split_intervals(table.loads, loads);
     table.rounds.push_back(label + missed + "; added relative skews " + listed(added(table.skews, finer_skews), 5) + " and loads " +
                            listed(added(table.loads, finer_loads), 5) + " fF");

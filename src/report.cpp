@@ -1,9 +1,12 @@
 #include "report.hpp"
 #include "costs.hpp"
 #include "checks.hpp"
+#include "direction.hpp"
+#include "fits.hpp"
 #include "gate.hpp"
 #include "skew_model.hpp"
 #include "splits.hpp"
+#include "sweeps.hpp"
 
 #include <nlohmann/json.hpp>
 
@@ -87,6 +90,45 @@ std::string short_cell(const std::string& name)
         if (starts_with(name, prefix))
             return name.substr(prefix.size());
     return name;
+}
+
+std::string word_list(const std::vector<std::string>& words, const std::string& between = " ")
+{
+    std::string text;
+    for (const auto& word : words)
+        text += (text.empty() ? "" : between) + word;
+    return text;
+}
+
+// a file about another kit, cell or base corner than the report's is an Error
+void check_subject(const fs::path& file, const std::string& what, const std::string& kit, const std::string& cell,
+                   const std::string& base, const std::string& file_kit, const std::string& file_cell, const std::string& file_corner)
+{
+    if (file_kit != kit || short_cell(file_cell) != cell || file_corner != base)
+        throw Error(file.string() + ": holds the " + what + " of " + file_kit + " " + file_cell + " at " + file_corner + ", not " + kit
+                    + " " + cell + " at " + base);
+}
+
+// "4 of 6 devices stepped (X0 X2 X3 X4)"; a stepped device that the sweep does not hold is an Error
+std::string stepped_text(const std::vector<std::string>& stepped, const std::vector<DeviceGroup>& devices, const std::string& where)
+{
+    for (const auto& device : stepped)
+        if (std::none_of(devices.begin(), devices.end(), [&](const DeviceGroup& known) { return known.device == device; }))
+            throw Error(where + ": stepped device " + device + " is not a device of the sweep");
+    std::string text = std::to_string(stepped.size()) + " of " + std::to_string(devices.size()) + " devices stepped";
+    return stepped.empty() ? text : text + " (" + word_list(stepped) + ")";
+}
+
+// one line a swept arc or pair table, its rounds of the change grid below it; an arc without a round is an Error
+std::string grid_lines(const std::string& name, const std::string& stepped, const std::string& grid,
+                       const std::vector<std::string>& rounds, const std::string& where)
+{
+    if (rounds.empty())
+        throw Error(where + ": " + name + " holds no round of the change grid");
+    std::string text = "    " + name + ": " + stepped + ", " + grid + "\n";
+    for (const auto& round : rounds)
+        text += "      " + round + "\n";
+    return text;
 }
 
 std::vector<std::string> corners_of(const std::string& base)
@@ -399,6 +441,8 @@ struct FittedCell {
     std::string cell;                                  // the folder's name, in short
     std::map<std::string, CheckResult> results;        // by check
     std::vector<fs::path> files;
+    fs::path sweep_file;
+    Sweep sweep;
 };
 
 const std::map<std::string, std::vector<std::string>>& check_kinds()
@@ -408,13 +452,17 @@ const std::map<std::string, std::vector<std::string>>& check_kinds()
     return kinds;
 }
 
+// a direction row's signed step in percent of the drawn length: + longer, - shorter
+double direction_step(const CheckRow& row)
+{
+    return row.extra.at("step_percent");
+}
+
 CheckResult read_own_check(const fs::path& file, const std::string& check, const std::string& kit, const std::string& cell,
                            const std::string& base)
 {
     CheckResult result = read_check(file, check);
-    if (result.kit != kit || short_cell(result.cell) != cell || result.corner != base)
-        throw Error(file.string() + ": holds " + result.kit + " " + result.cell + " at " + result.corner + ", not " + kit + " " + cell
-                    + " at " + base);
+    check_subject(file, check + " check", kit, cell, base, result.kit, result.cell, result.corner);
     const auto& kinds = check_kinds().at(check);
     for (const auto& row : result.rows) {
         try {
@@ -426,6 +474,9 @@ CheckResult read_own_check(const fs::path& file, const std::string& check, const
             throw Error(file.string() + ": a row of " + row.arc + " has the table '" + row.table + "'");
         if (std::find(kinds.begin(), kinds.end(), row.kind) == kinds.end())
             throw Error(file.string() + ": a row of " + row.arc + " has the kind '" + row.kind + "'");
+        // each verdict is reported with its step, so a row without one cannot be counted
+        if (check == "direction" && (!row.extra.count("step_percent") || direction_step(row) == 0))
+            throw Error(file.string() + ": the " + row.kind + " row '" + row.item + "' of " + row.arc + " has no step_percent");
     }
     return result;
 }
@@ -442,17 +493,18 @@ std::vector<fs::path> fitted_cell_folders(const fs::path& folder)
     return cells;
 }
 
-std::vector<FittedCell> read_fitted_cells(const fs::path& folder, const std::string& kit, const std::string& base)
+std::vector<FittedCell> read_fitted_cells(const fs::path& build, const std::string& kit, const std::string& base)
 {
-    auto cells = fitted_cell_folders(folder);
     std::vector<FittedCell> fitted;
-    for (const auto& path : cells) {
-        FittedCell cell{path.filename().string(), {}, {}};
+    for (const auto& path : fitted_cell_folders(build / "checks" / kit / base)) {
+        FittedCell cell{path.filename().string(), {}, {}, build / "sweep" / kit / base / (path.filename().string() + ".json"), {}};
         for (const auto& check : gate_checks()) {
             fs::path file = path / (check + ".json");
             cell.results[check] = read_own_check(file, check, kit, cell.cell, base);
             cell.files.push_back(file);
         }
+        cell.sweep = read_sweep(cell.sweep_file);
+        check_subject(cell.sweep_file, "sweep", kit, cell.cell, base, cell.sweep.kit, cell.sweep.cell, cell.sweep.corner);
         fitted.push_back(cell);
     }
     return fitted;
@@ -484,30 +536,98 @@ std::string kind_histogram(const std::vector<FittedCell>& fitted, const std::str
     return text + columns(rows, "lrrrrrl");
 }
 
+std::string signed_step(double step)
+{
+    return (step > 0 ? "+" : "") + format_number(step);
+}
+
+// every judged step on both sides, and any other step a row holds, shorter side first
+std::vector<double> direction_steps(const std::vector<FittedCell>& fitted)
+{
+    std::set<double> steps;
+    for (double step : judged_steps())
+        steps.insert({-step, step});
+    for (const auto& cell : fitted)
+        for (const auto& row : cell.results.at("direction").rows)
+            steps.insert(direction_step(row));
+    return {steps.begin(), steps.end()};
+}
+
+// passed and missed rows by step
+using StepCounts = std::map<double, std::pair<size_t, size_t>>;
+
+// where the verdict turns, walking out from the drawn length on each side: "+4 to +6"
+std::string verdict_changes(const StepCounts& counts)
+{
+    std::vector<std::string> changes;
+    for (int sign : {-1, 1}) {
+        std::vector<double> side;
+        for (const auto& [step, count] : counts)
+            if (step * sign > 0)
+                side.push_back(step);
+        std::sort(side.begin(), side.end(), [](double a, double b) { return std::fabs(a) < std::fabs(b); });
+        for (size_t k = 1; k < side.size(); ++k)
+            if ((counts.at(side[k - 1]).second > 0) != (counts.at(side[k]).second > 0))
+                changes.push_back(signed_step(side[k - 1]) + " to " + signed_step(side[k]));
+    }
+    return changes.empty() ? "none" : word_list(changes, ", ");
+}
+
 std::string direction_table(const std::vector<FittedCell>& fitted)
 {
     const std::vector<std::string>& rules = check_kinds().at("direction");
-    std::vector<std::vector<std::string>> rows = {{"cell", "input"}};
-    for (const auto& rule : rules)
-        rows[0].insert(rows[0].end(), {rule + " rows", "misses"});
+    auto steps = direction_steps(fitted);
+    std::vector<std::vector<std::string>> rows = {{"cell", "input", "rule"}};
+    for (double step : steps)
+        rows[0].push_back(signed_step(step));
+    rows[0].insert(rows[0].end(), {"rows", "misses", "verdict changes"});
+
     for (const auto& cell : fitted) {
-        std::map<std::string, std::map<std::string, std::pair<size_t, size_t>>> counts;
+        std::map<std::string, std::map<std::string, StepCounts>> counts;
         for (const auto& row : cell.results.at("direction").rows) {
-            auto& count = counts[parse_arc(row.arc).input][row.kind];
-            count.first++;
-            count.second += !row.pass;
+            auto& count = counts[parse_arc(row.arc).input][row.kind][direction_step(row)];
+            ++(row.pass ? count.first : count.second);
         }
-        for (const auto& [input, by_rule] : counts) {
-            std::vector<std::string> line = {cell.cell, input};
+        for (const auto& [input, by_rule] : counts)
             for (const auto& rule : rules) {
                 auto found = by_rule.find(rule);
-                auto count = found == by_rule.end() ? std::make_pair<size_t, size_t>(0, 0) : found->second;
-                line.insert(line.end(), {std::to_string(count.first), std::to_string(count.second)});
+                if (found == by_rule.end())
+                    continue;
+                std::vector<std::string> line = {cell.cell, input, rule};
+                size_t total = 0, missed = 0;
+                for (double step : steps) {
+                    auto at = found->second.find(step);
+                    if (at == found->second.end()) {
+                        line.push_back("-");
+                        continue;
+                    }
+                    line.push_back(std::to_string(at->second.first) + "/" + std::to_string(at->second.second));
+                    total += at->second.first + at->second.second;
+                    missed += at->second.second;
+                }
+                line.insert(line.end(), {std::to_string(total), std::to_string(missed), verdict_changes(found->second)});
+                rows.push_back(line);
             }
-            rows.push_back(line);
+    }
+    return "NAND direction by step, rows passed/missed of each rule by cell, NAND-type input and step in % of the drawn length "
+           "(negative on the shorter side; a dash where no row was judged)\n" + columns(rows, "lll" + std::string(steps.size() + 2, 'r') + "l");
+}
+
+// each swept arc's grid, stepped devices and rounds of the change grid
+std::string sweep_section(const std::vector<FittedCell>& fitted)
+{
+    std::string text = "Sweeps of the fitted arcs (grid is slews x loads; a device that is not stepped was screened out and is straight "
+                       "through its +-6% runs)\n";
+    for (const auto& cell : fitted) {
+        text += "  " + cell.cell + ", " + cell.sweep_file.string() + "\n";
+        for (const auto& arc : cell.sweep.arcs) {
+            std::string where = cell.sweep_file.string() + ": arc " + arc.name();
+            text += grid_lines(arc.name(), stepped_text(arc.stepped, cell.sweep.devices, where),
+                               "grid " + std::to_string(arc.slews.size()) + " x " + std::to_string(arc.loads.size()), arc.rounds,
+                               cell.sweep_file.string());
         }
     }
-    return "NAND direction, rows and misses of each rule by cell and NAND-type input\n" + columns(rows, "llrrrrrr");
+    return text;
 }
 
 std::string misses_table(const std::vector<FittedCell>& fitted)
@@ -529,11 +649,13 @@ std::string misses_table(const std::vector<FittedCell>& fitted)
 std::string files_read(const std::vector<FittedCell>& fitted)
 {
     std::string text = "  files read:\n";
-    for (const auto& cell : fitted)
+    for (const auto& cell : fitted) {
         for (size_t k = 0; k < cell.files.size(); ++k) {
             const CheckResult& result = cell.results.at(gate_checks()[k]);
             text += "    " + cell.files[k].string() + " (" + result.generator + ", " + std::to_string(result.rows.size()) + " rows)\n";
         }
+        text += "    " + cell.sweep_file.string() + " (" + std::to_string(cell.sweep.arcs.size()) + " swept arcs)\n";
+    }
     return text;
 }
 
@@ -544,6 +666,8 @@ struct PairCell {
     SkewModel model;
     std::map<std::string, CheckResult> results;        // by check
     std::vector<fs::path> files;
+    fs::path sweep_file;
+    PairSweep sweep;
 };
 
 const std::vector<std::string> pair_classes = {"series rise", "series fall", "parallel rise", "parallel fall"};
@@ -579,9 +703,7 @@ CheckResult read_pair_check(const fs::path& file, const std::string& check, cons
                             const std::string& base)
 {
     CheckResult result = read_check(file, check);
-    if (result.kit != kit || short_cell(result.cell) != cell.cell || result.corner != base)
-        throw Error(file.string() + ": holds " + result.kit + " " + result.cell + " at " + result.corner + ", not " + kit + " " + cell.cell
-                    + " at " + base);
+    check_subject(file, check + " check", kit, cell.cell, base, result.kit, result.cell, result.corner);
     const auto& kinds = pair_check_kinds().at(check);
     for (const auto& row : result.rows) {
         try {
@@ -597,25 +719,62 @@ CheckResult read_pair_check(const fs::path& file, const std::string& check, cons
     return result;
 }
 
-// a cell with a candidate model must have both pair checks beside it
+std::set<std::string> table_names(const PairSweep& sweep)
+{
+    std::set<std::string> names;
+    for (const auto& table : sweep.tables)
+        names.insert(table.pair.name());
+    return names;
+}
+
+std::set<std::string> table_names(const SkewModel& model)
+{
+    std::set<std::string> names;
+    for (const auto& table : model.tables)
+        names.insert(table.name());
+    return names;
+}
+
+// a cell with a candidate model must have both pair checks and the pair sweep it was fitted from beside it
 std::vector<PairCell> read_pair_cells(const fs::path& build, const std::string& kit, const std::string& base)
 {
     std::vector<PairCell> cells;
     for (const auto& file : pair_model_files(build / "pairs" / kit / base)) {
         std::string name = file.filename().string();
-        PairCell cell{name.substr(0, name.size() - std::string(".model.json").size()), file, read_skew_model(file), {}, {}};
+        PairCell cell{name.substr(0, name.size() - std::string(".model.json").size()), file, read_skew_model(file), {}, {}, {}, {}};
         const SkewModel& model = cell.model;
-        if (model.kit != kit || short_cell(model.cell) != cell.cell || model.corner != base)
-            throw Error(file.string() + ": holds the skew model of " + model.kit + " " + model.cell + " at " + model.corner + ", not "
-                        + kit + " " + cell.cell + " at " + base);
+        check_subject(file, "skew model", kit, cell.cell, base, model.kit, model.cell, model.corner);
         for (const auto& [check, kinds] : pair_check_kinds()) {
             fs::path checked = check_file(build, kit, base, cell.cell, check);
             cell.results[check] = read_pair_check(checked, check, cell, kit, base);
             cell.files.push_back(checked);
         }
+        cell.sweep_file = pair_sweep_file(build, kit, base, cell.cell);
+        cell.sweep = read_pair_sweep(cell.sweep_file);
+        check_subject(cell.sweep_file, "pair sweep", kit, cell.cell, base, cell.sweep.kit, cell.sweep.cell, cell.sweep.corner);
+        if (table_names(cell.sweep) != table_names(model))
+            throw Error(file.string() + ": the candidate model holds other pair tables than its pair sweep " + cell.sweep_file.string()
+                        + " (" + std::to_string(model.tables.size()) + " against " + std::to_string(cell.sweep.tables.size()) + ")");
         cells.push_back(cell);
     }
     return cells;
+}
+
+// each pair table's change axes, stepped devices and rounds of the change grid
+std::string pair_sweep_section(const std::vector<PairCell>& cells)
+{
+    std::string text = "Pair sweeps (change axes are relative skews x loads; a device that is not stepped is straight through its "
+                       "+-6% runs)\n";
+    for (const auto& cell : cells) {
+        text += "  " + cell.cell + ", " + cell.sweep_file.string() + "\n";
+        for (const auto& table : cell.sweep.tables) {
+            std::string where = cell.sweep_file.string() + ": pair table " + table.pair.name();
+            text += grid_lines(table.pair.name(), stepped_text(table.stepped, cell.sweep.devices, where),
+                               "change axes " + std::to_string(table.skews.size()) + " x " + std::to_string(table.loads.size()),
+                               table.rounds, cell.sweep_file.string());
+        }
+    }
+    return text;
 }
 
 std::string pair_histogram(const std::vector<PairCell>& cells, const std::string& check, const std::string& kind, const std::string& title)
@@ -698,12 +857,175 @@ std::string pair_files_read(const std::vector<PairCell>& cells)
     for (const auto& cell : cells) {
         text += "    " + cell.model_file.string() + " (" + std::to_string(cell.model.tables.size()) + " pair tables, "
                 + std::to_string(cell.model.left_out.size()) + " left out by the sweep)\n";
+        text += "    " + cell.sweep_file.string() + " (" + std::to_string(cell.sweep.tables.size()) + " swept pair tables)\n";
         for (const auto& file : cell.files) {
             const CheckResult& result = cell.results.at(file.stem().string());
             text += "    " + file.string() + " (" + result.generator + ", " + std::to_string(result.rows.size()) + " rows)\n";
         }
     }
     return text;
+}
+
+const std::vector<std::string> published_models = {"sensitivities", "skew_model"};
+
+// one model's published share at one kit and corner; a fitted cell without its published file leaves the figure open
+struct ModelShare {
+    size_t fitted = 0, published = 0;
+    size_t cells = 0;
+    std::vector<std::string> unpublished;
+    std::vector<std::vector<std::string>> rows;        // cell, model, share, what was left out
+    std::vector<std::string> files;                    // each file read, with what it held
+};
+
+std::string share_text(size_t published, size_t fitted, const std::string& unit)
+{
+    return std::to_string(published) + " of " + std::to_string(fitted) + " " + unit;
+}
+
+void add_fitted(ModelShare& share, size_t fitted, const fs::path& fitted_file, const std::string& unit)
+{
+    share.cells++;
+    share.fitted += fitted;
+    share.files.push_back(fitted_file.string() + " (" + std::to_string(fitted) + " " + unit + " fitted)");
+}
+
+void add_published(ModelShare& share, const std::string& cell, const std::string& model, size_t fitted,
+                   const std::vector<std::string>& left_out, const fs::path& file, const std::string& unit)
+{
+    size_t kept = fitted - left_out.size();
+    share.published += kept;
+    share.rows.push_back({cell, model, share_text(kept, fitted, unit), "left out: " + (left_out.empty() ? "none" : word_list(left_out))});
+    share.files.push_back(file.string() + " (" + std::to_string(kept) + " " + unit + " published, " + std::to_string(left_out.size())
+                          + " left out)");
+}
+
+void add_unpublished(ModelShare& share, const std::string& cell, const std::string& model, const fs::path& file)
+{
+    share.unpublished.push_back(cell);
+    share.rows.push_back({cell, model, "not published", "no " + file.string() + ": the gate did not publish it or has not run"});
+}
+
+// the arcs that build/sensitivities/KIT/CORNER/CELL.json leaves out; its kept and left-out arcs must be the fit's
+std::vector<std::string> published_left_out_arcs(const fs::path& file, const Fit& fit, const fs::path& fit_path, const std::string& kit,
+                                                 const std::string& cell, const std::string& base)
+{
+    json data = read_json(file);
+    std::set<std::string> kept, left_out, fitted;
+    try {
+        check_subject(file, "published sensitivities", kit, cell, base, data.at("kit").get<std::string>(), data.at("cell").get<std::string>(),
+                      data.at("corner").get<std::string>());
+        for (const auto& arc : data.at("arcs"))
+            kept.insert(arc.at("input").get<std::string>() + "-" + arc.at("output").get<std::string>() + "/"
+                        + (arc.at("output_rise").get<bool>() ? "rise" : "fall"));
+        for (const auto& out : data.at("left_out"))
+            if (!left_out.insert(out.at("arc").get<std::string>()).second || kept.count(out.at("arc").get<std::string>()))
+                throw Error("the arc " + out.at("arc").get<std::string>() + " is left out twice or kept as well");
+    } catch (const json::exception& error) {
+        throw Error(file.string() + ": garbled published sensitivities (" + error.what() + ")");
+    } catch (const Error& error) {
+        throw Error(starts_with(error.what(), file.string()) ? error.what() : file.string() + ": " + error.what());
+    }
+    for (const auto& arc : fit.arcs)
+        fitted.insert(arc.name());
+    std::set<std::string> both = kept;
+    both.insert(left_out.begin(), left_out.end());
+    if (both != fitted)
+        throw Error(file.string() + ": publishes " + std::to_string(kept.size()) + " arcs and leaves out " + std::to_string(left_out.size())
+                    + ", which are not the " + std::to_string(fitted.size()) + " arcs of the fit " + fit_path.string());
+    return {left_out.begin(), left_out.end()};
+}
+
+ModelShare sensitivities_now(const std::string& kit, const std::string& base, const fs::path& build)
+{
+    ModelShare share;
+    for (const auto& folder : fitted_cell_folders(build / "checks" / kit / base)) {
+        std::string cell = folder.filename().string();
+        fs::path fit_path = fit_file(build, kit, base, cell), file = sensitivity_file(build, kit, base, cell);
+        Fit fit = read_fit(fit_path);
+        check_subject(fit_path, "fit", kit, cell, base, fit.kit, fit.cell, fit.corner);
+        add_fitted(share, fit.arcs.size(), fit_path, "arcs");
+        if (fs::exists(file))
+            add_published(share, cell, "sensitivities", fit.arcs.size(), published_left_out_arcs(file, fit, fit_path, kit, cell, base), file,
+                          "arcs");
+        else
+            add_unpublished(share, cell, "sensitivities", file);
+    }
+    return share;
+}
+
+// the candidate's tables that build/skew leaves out, each named in its left_out list
+std::vector<std::string> published_left_out_tables(const fs::path& file, const SkewModel& candidate, const fs::path& candidate_file,
+                                                   const std::string& kit, const std::string& cell, const std::string& base)
+{
+    SkewModel published = read_skew_model(file);
+    check_subject(file, "published skew model", kit, cell, base, published.kit, published.cell, published.corner);
+    auto held = table_names(candidate), kept = table_names(published);
+    std::set<std::string> named;
+    for (const auto& out : published.left_out)
+        named.insert(out.pair);
+    std::vector<std::string> left_out;
+    for (const auto& table : kept)
+        if (!held.count(table))
+            throw Error(file.string() + ": publishes the pair table " + table + ", which the candidate " + candidate_file.string()
+                        + " does not hold");
+    for (const auto& table : held)
+        if (!kept.count(table)) {
+            if (!named.count(table))
+                throw Error(file.string() + ": leaves out the pair table " + table + " without naming it in its left_out list");
+            left_out.push_back(table);
+        }
+    return left_out;
+}
+
+ModelShare skew_now(const std::string& kit, const std::string& base, const fs::path& build)
+{
+    ModelShare share;
+    for (const auto& candidate_file : pair_model_files(build / "pairs" / kit / base)) {
+        std::string name = candidate_file.filename().string();
+        std::string cell = name.substr(0, name.size() - std::string(".model.json").size());
+        SkewModel candidate = read_skew_model(candidate_file);
+        check_subject(candidate_file, "skew model", kit, cell, base, candidate.kit, candidate.cell, candidate.corner);
+        fs::path file = skew_model_file(build, kit, base, cell);
+        add_fitted(share, candidate.tables.size(), candidate_file, "pair tables");
+        if (fs::exists(file))
+            add_published(share, cell, "skew model", candidate.tables.size(),
+                          published_left_out_tables(file, candidate, candidate_file, kit, cell, base), file, "pair tables");
+        else
+            add_unpublished(share, cell, "skew model", file);
+    }
+    return share;
+}
+
+std::string now_text(const ModelShare& share, const std::string& unit, const std::string& none)
+{
+    if (share.cells == 0)
+        return none;
+    if (!share.unpublished.empty())
+        return "no figure, " + word_list(share.unpublished, ", ") + " not published";
+    return share_text(share.published, share.fitted, unit);
+}
+
+// a file of the tree by its path in the tree
+std::string shown_path(const fs::path& file)
+{
+    fs::path inside = file.lexically_relative(project_root());
+    return inside.empty() || starts_with(inside.string(), "..") ? file.string() : inside.string();
+}
+
+const PublishedCount& before_row(const PublishedBefore& before, const fs::path& file, const std::string& kit, const std::string& base,
+                                 const std::string& model)
+{
+    for (const auto& row : before.rows)
+        if (row.kit == kit && row.corner == base && row.model == model)
+            return row;
+    throw Error(file.string() + ": no row of " + kit + " " + base + " " + model + ", so the published models before are not known");
+}
+
+size_t whole_count(const std::string& text, const std::string& where)
+{
+    if (text.empty() || text.size() > 9 || text.find_first_not_of("0123456789") != std::string::npos)
+        throw Error(where + ": '" + text + "' is not a whole count");
+    return std::stoul(text);
 }
 
 }
@@ -895,10 +1217,11 @@ std::string own_checks_section(const std::string& kit, const std::string& base, 
 {
     fs::path folder = build / "checks" / kit / base;
     std::string text = "Own checks of the fitted cells, " + kit + " " + base + "\n";
-    auto fitted = read_fitted_cells(folder, kit, base);
+    auto fitted = read_fitted_cells(build, kit, base);
     if (fitted.empty())
         return text + "  No cell is fitted at " + base + " (no cell folder under " + folder.string() + "), so there is nothing to show.\n";
     text += files_read(fitted) + "\n";
+    text += sweep_section(fitted) + "\n";
     text += kind_histogram(fitted, "unseen", "value", "Unseen splits, prediction against direct ngspice") + "\n";
     text += kind_histogram(fitted, "unseen", "change", "Unseen splits, predicted change against the simulated change") + "\n";
     text += kind_histogram(fitted, "differences", "sensitivity", "Finite differences, fitted sensitivity against the central difference") + "\n";
@@ -914,12 +1237,71 @@ std::string pair_checks_section(const std::string& kit, const std::string& base,
     if (cells.empty())
         return text + "  No pairs were run for " + kit + " at " + base + " (no candidate skew model under " + folder.string() + ").\n";
     text += pair_files_read(cells) + "\n";
+    text += pair_sweep_section(cells) + "\n";
     text += pair_histogram(cells, "playback", "value", "Playback, the skew model's value against direct ngspice") + "\n";
     text += pair_histogram(cells, "playback", "change", "Playback, predicted change against the simulated change") + "\n";
     text += pair_histogram(cells, "pair_differences", "sensitivity", "Pair finite differences, fitted sensitivity against the central difference")
             + "\n";
     text += axis_ends_table(cells) + "\n";
     return text + pair_misses(cells);
+}
+
+PublishedBefore read_published_before(const fs::path& file)
+{
+    if (!fs::exists(file))
+        throw Error("no " + file.string() + ", so the published models before are not known; write it with scripts/published-before.sh COMMIT");
+    auto lines = split_lines(read_text(file));
+    const std::string mark = "# generated by scripts/published-before.sh ";
+    if (lines.empty() || !starts_with(lines[0], mark) || split_words(lines[0].substr(mark.size())).empty())
+        throw Error(file.string() + ":1: expected \"" + mark + "COMMIT\"");
+    PublishedBefore before{split_words(lines[0].substr(mark.size()))[0], {}};
+
+    std::set<std::string> seen;
+    for (size_t number = 1; number < lines.size(); ++number) {
+        std::string line = trim(lines[number]);
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::string where = file.string() + ":" + std::to_string(number + 1);
+        auto fields = split_words(line);
+        if (fields.size() != 6)
+            throw Error(where + ": " + std::to_string(fields.size()) + " fields, expected kit, corner, model, fitted, left out and published");
+        if (std::find(published_models.begin(), published_models.end(), fields[2]) == published_models.end())
+            throw Error(where + ": the model '" + fields[2] + "' is neither sensitivities nor skew_model");
+        PublishedCount row{fields[0], fields[1], fields[2], whole_count(fields[3], where), whole_count(fields[4], where),
+                           whole_count(fields[5], where)};
+        if (row.left_out + row.published != row.fitted)
+            throw Error(where + ": " + fields[4] + " left out and " + fields[5] + " published do not add up to " + fields[3] + " fitted");
+        if (!seen.insert(row.kit + " " + row.corner + " " + row.model).second)
+            throw Error(where + ": a second row of " + row.kit + " " + row.corner + " " + row.model);
+        before.rows.push_back(row);
+    }
+    if (before.rows.empty())
+        throw Error(file.string() + ": no rows");
+    return before;
+}
+
+std::string published_section(const std::string& kit, const std::string& base, const fs::path& build, const fs::path& before_file)
+{
+    PublishedBefore before = read_published_before(before_file);
+    const PublishedCount& arcs_before = before_row(before, before_file, kit, base, "sensitivities");
+    const PublishedCount& tables_before = before_row(before, before_file, kit, base, "skew_model");
+    ModelShare arcs = sensitivities_now(kit, base, build), tables = skew_now(kit, base, build);
+
+    std::vector<std::vector<std::string>> rows = {
+        {"model", "now, this run", "before, at " + before.commit},
+        {"sensitivities", now_text(arcs, "arcs", "no cell fitted"), share_text(arcs_before.published, arcs_before.fitted, "arcs")},
+        {"skew model", now_text(tables, "pair tables", "no pairs run"), share_text(tables_before.published, tables_before.fitted, "pair tables")}};
+    std::string text = "Published models, " + kit + " " + base + ", published out of fitted\n" + columns(rows, "lll");
+    auto cells = arcs.rows;
+    cells.insert(cells.end(), tables.rows.begin(), tables.rows.end());
+    if (!cells.empty())
+        text += "  now by cell:\n" + columns(cells, "llll", "    ");
+    text += "  files read:\n";
+    for (const auto* share : {&arcs, &tables})
+        for (const auto& file : share->files)
+            text += "    " + file + "\n";
+    return text + "    " + shown_path(before_file) + " (before, written by scripts/published-before.sh " + before.commit
+           + " from that commit's reports, kit files and pending list)\n";
 }
 
 std::string corner_report(const std::string& kit, const std::string& base, const ReportSetup& setup)
@@ -950,6 +1332,7 @@ std::string corner_report(const std::string& kit, const std::string& base, const
     }
     text += own_checks_section(kit, base, setup.build) + "\n";
     text += pair_checks_section(kit, base, setup.build) + "\n";
+    text += published_section(kit, base, setup.build, setup.published_before) + "\n";
     bool fitted = !fitted_cell_folders(setup.build / "checks" / kit / base).empty();
     text += costs_section(kit, base, setup.build, fitted);
     if (!verdict.empty())
@@ -989,7 +1372,8 @@ int command_report(const std::vector<std::string>& args)
             fs::path file = out / (kit + "_" + corner + ".txt");
             write_text(file, text);
             std::cout << file.string() << "\n" << run_line(kit, setup) << own_checks_section(kit, corner, setup.build) << "\n"
-                      << pair_checks_section(kit, corner, setup.build) << "\n";
+                      << pair_checks_section(kit, corner, setup.build) << "\n"
+                      << published_section(kit, corner, setup.build, setup.published_before) << "\n";
         }
     return 0;
 }

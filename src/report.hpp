@@ -76,19 +76,43 @@ void check_median(const std::string& corner, double own_pct, const std::string& 
 struct ReportSetup {
     fs::path build = "build";
     fs::path root = project_root();
+    fs::path published_before = project_root() / "reports" / "published_before.txt";
     std::optional<std::string> ci_seconds;
 };
 
 // date, commit and the hash of the kit's configuration, as a line
 std::string run_id(const std::string& kit, const ReportSetup& setup);
 
-// the own checks of the fitted cells, one folder each under build/checks/KIT/BASE; a missing or
-// garbled check file is an Error
+// the own checks of the fitted cells, one folder each under build/checks/KIT/BASE, and each arc's grid, stepped
+// devices and rounds of the change grid from build/sweep; a missing or garbled check or sweep file, or a direction
+// row without its step_percent, is an Error
 std::string own_checks_section(const std::string& kit, const std::string& base, const fs::path& build);
 
 // playback and the pair finite differences of every cell with a candidate skew model under
-// build/pairs/KIT/BASE, by pair class, with the skew axis ends; a model without its check files is an Error
+// build/pairs/KIT/BASE, by pair class, with the skew axis ends and each table's change axes, stepped devices
+// and rounds from the pair sweep; a model without its check files or its pair sweep is an Error
 std::string pair_checks_section(const std::string& kit, const std::string& base, const fs::path& build);
+
+// one row of reports/published_before.txt: how much of one model one kit and base corner published
+struct PublishedCount {
+    std::string kit, corner, model;            // model: sensitivities (arcs) or skew_model (pair tables)
+    size_t fitted = 0, left_out = 0, published = 0;
+};
+
+struct PublishedBefore {
+    std::string commit;                        // the commit that the first line names
+    std::vector<PublishedCount> rows;
+};
+
+// the first line must name scripts/published-before.sh and its commit; a missing file, a row of other fields,
+// a count that is not a whole number, left out and published that do not add up to fitted, a row given twice
+// or no row at all is an Error
+PublishedBefore read_published_before(const fs::path& file);
+
+// the arcs published out of those fitted (build/fit, build/sensitivities) and the pair tables published out of
+// those in the candidate models (build/pairs, build/skew), now and in before_file; a published file that does
+// not match its fit or candidate, or a before_file without the kit and corner, is an Error
+std::string published_section(const std::string& kit, const std::string& base, const fs::path& build, const fs::path& before_file);
 
 std::string corner_report(const std::string& kit, const std::string& base, const ReportSetup& setup);
 

@@ -681,10 +681,7 @@ void grow_change_grid(SweepStore& store, std::vector<ArcState>& states)
                 continue;
             }
             std::set<size_t> slews, loads;
-            for (const auto& miss : misses) {
-                slews.insert(miss.slew);
-                loads.insert(miss.load);
-            }
+            chosen_intervals(misses, slews, loads);
             if (round > change_rounds) {
                 state.arc.rounds.push_back(label + std::to_string(misses.size()) + " centre rows missed half the change bound, " +
                                            "and the count of rounds is spent");

@@ -618,9 +618,10 @@ TEST(Direction, CheckOnBrokenFitIsAnError)
     off_axes.arcs[0].delay.devices["XP0"].changes[3] = Eigen::MatrixXd::Zero(3, 2);
     EXPECT_NE(error_of([&] { direction_check(off_axes, nand2_inputs, nand2_currents()); }).find("off the arc's axes"), std::string::npos);
 
+    // each arc's change grid refines the library's grid on its own, so only a grid without a common point fails
     Fit other_grid = nand2_fit(2.0, 0.05, 0.4);
-    other_grid.arcs[1].loads = {1, 6};
-    EXPECT_NE(error_of([&] { direction_check(other_grid, nand2_inputs, nand2_currents()); }).find("different grids"), std::string::npos);
+    other_grid.arcs[1].loads = {1.5, 6};
+    EXPECT_NE(error_of([&] { direction_check(other_grid, nand2_inputs, nand2_currents()); }).find("share no point"), std::string::npos);
 
     Fit other_length = nand2_fit(2.0, 0.05, 0.4);
     other_length.arcs[1].drawn_length = 0;

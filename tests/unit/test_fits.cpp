@@ -518,7 +518,7 @@ TEST(Fits, FileRoundTrip)
     EXPECT_EQ(read.cell, "test_cell");
     EXPECT_EQ(read.corner, "tt_025C");
     EXPECT_EQ(read.drawn_length, drawn);
-    ASSERT_EQ(read.devices.size(), 3u);
+    ASSERT_EQ(read.devices.size(), 4u);
     EXPECT_EQ(read.devices[1].group, 2);
     EXPECT_EQ(read.devices[2].type, 'p');
 

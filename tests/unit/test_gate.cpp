@@ -271,7 +271,7 @@ TEST(Gate, PublishedFileLeavesMissedArcsOut)
     EXPECT_NE(published["generator"].get<std::string>().find("ecmis gate"), std::string::npos);
     EXPECT_EQ(published["cell"], a21oi);
     EXPECT_EQ(published["devices"].size(), 2u);
-    EXPECT_DOUBLE_EQ(published["arcs"][0]["delay"]["sensitivity"]["X1"][1][0].get<double>(), 0.3);
+    EXPECT_DOUBLE_EQ(published["arcs"][0]["delay"]["devices"]["X1"]["sensitivity"][1][0].get<double>(), 0.3);
     EXPECT_TRUE(published_faults(*gated.fit, gated.results, text).empty()) << joined(published_faults(*gated.fit, gated.results, text));
 
     // every arc missed, so none is published

@@ -1,6 +1,10 @@
 #include "checks.hpp"
+#include "fits.hpp"
+#include "gate.hpp"
+#include "pair_gate.hpp"
 #include "report.hpp"
 #include "skew_model.hpp"
+#include "sweeps.hpp"
 
 #include "helpers.hpp"
 #include "skew_tables.hpp"
@@ -18,16 +22,156 @@ fs::path cases()
     return project_root() / "tests" / "cases" / "report";
 }
 
-// a copy of the made-up flow folder that a test may change
+using ecmis::testing::error_of;
+
+// a move changes every value by the moved device's slope, ps/nm, times the move
+double device_slope(const std::string& device)
+{
+    return device == "X1" ? 0.05 : device == "X2" ? -0.03 : device == "X3" ? 0.02 : 0.001;
+}
+
+const SweepSplit& split_named(const Sweep& sweep, const std::string& name)
+{
+    for (const auto& split : sweep.splits)
+        if (split.name == name)
+            return split;
+    throw Error("no split " + name);
+}
+
+double split_value(const SweepSplit& split, bool transition, double s, double l)
+{
+    double value = 40 + 10 * s + 5 * l;
+    for (const auto& [device, move] : split.moves)
+        value += device_slope(device) * move;
+    return transition ? value / 2 : value;
+}
+
+Eigen::MatrixXd split_table(const SweepSplit& split, bool transition, long slews, long loads, double offset)
+{
+    Eigen::MatrixXd table(slews, loads);
+    for (long s = 0; s < slews; ++s)
+        for (long l = 0; l < loads; ++l)
+            table(s, l) = split_value(split, transition, double(s) + offset, double(l) + offset);
+    return table;
+}
+
+// one arc on loads 1 and 4 fF: the group splits, the stepped devices at every step and every device's screening runs
+ArcSweep made_arc(const Sweep& sweep, const std::string& input, bool rise, const std::vector<double>& slews,
+                  const std::vector<std::string>& stepped, const std::vector<std::string>& rounds)
+{
+    ArcSweep arc;
+    arc.input = input;
+    arc.output = "Y";
+    arc.output_rise = rise;
+    arc.side = input == "A" ? "B=1" : "A=1";
+    arc.slews = slews;
+    arc.loads = {1, 4};
+    arc.stepped = stepped;
+    arc.rounds = rounds;
+    long rows = long(slews.size());
+    for (const auto& split : sweep.splits)
+        if (split.block == "groups" || std::find(stepped.begin(), stepped.end(), split.block) != stepped.end()) {
+            arc.delay[split.name] = split_table(split, false, rows, 2, 0);
+            arc.transition[split.name] = split_table(split, true, rows, 2, 0);
+        }
+    for (const char* name : {"nominal", "g1l_12", "g1s_12"}) {
+        arc.centre_delay[name] = split_table(split_named(sweep, name), false, rows - 1, 1, 0.5);
+        arc.centre_transition[name] = split_table(split_named(sweep, name), true, rows - 1, 1, 0.5);
+    }
+    for (const auto& [s, l] : screening_points(slews.size(), 2)) {
+        arc.screening.points.push_back({slews[s], arc.loads[l]});
+        std::vector<std::string> names = {"nominal"};
+        for (const auto& device : sweep.devices)
+            names.insert(names.end(), {device.device + "_-6", device.device + "_+6"});
+        for (const auto& name : names) {
+            arc.screening.delay[name].push_back(split_value(split_named(sweep, name), false, double(s), double(l)));
+            arc.screening.transition[name].push_back(split_value(split_named(sweep, name), true, double(s), double(l)));
+        }
+    }
+    return arc;
+}
+
+// test_cell_a: X1 and X2 on A, X3 and X4 on B
+Sweep made_sweep()
+{
+    Sweep sweep{"sky130", "test_cell_a", "tt_025C", 150, {{"X1", 'p', "A", 1}, {"X2", 'n', "A", 2}, {"X3", 'p', "B", 1}, {"X4", 'n', "B", 2}},
+                {}, {}};
+    sweep.splits = sweep_splits(sweep.devices, sweep.drawn_length);
+    sweep.arcs.push_back(made_arc(sweep, "A", false, {10, 100, 400}, {"X1", "X2", "X3"},
+                                  {"round 1: 2 centre rows missed half the change bound; added 1 slews and 0 loads",
+                                   "round 2: every centre within half the change bound"}));
+    sweep.arcs.push_back(made_arc(sweep, "A", true, {10, 400}, {"X1"}, {"round 1: every centre within half the change bound"}));
+    sweep.arcs.push_back(made_arc(sweep, "B", true, {10, 400}, {}, {"round 1: every centre within half the change bound"}));
+    return sweep;
+}
+
+// failing rows of the arcs or pair tables named
+CheckResult missed_rows(const std::string& check, const std::vector<std::string>& arcs)
+{
+    CheckResult result{check, "sky130", "test_cell_a", "tt_025C", "made-up misses", {}, {}};
+    for (const auto& arc : arcs) {
+        CheckRow row;
+        row.arc = arc;
+        row.table = arc.find("/rise") != std::string::npos ? "cell_rise" : "cell_fall";
+        row.kind = check == "differences" || check == "pair_differences" ? "sensitivity" : "change";
+        row.item = "X1";
+        row.measured = 1;
+        row.model = 2;
+        row.allowed = 0.1;
+        result.rows.push_back(row);
+    }
+    return result;
+}
+
+// the gate's published sensitivities of test_cell_a without the arcs named
+void publish_arcs(const fs::path& build, const std::vector<std::string>& left_out)
+{
+    Fit fit = read_fit(fit_file(build, "sky130", "tt_025C", "test_cell_a"));
+    write_text(sensitivity_file(build, "sky130", "tt_025C", "test_cell_a"),
+               published_json(fit, {{"unseen", missed_rows("unseen", left_out)}, {"differences", missed_rows("differences", {})}}));
+}
+
+void write_before(const fs::path& file, size_t arcs_published, size_t tables_published)
+{
+    write_text(file, "# generated by scripts/published-before.sh abc1234 for the report test\n# kit corner model fitted left_out published\n"
+                     "sky130 tt_025C sensitivities 3 " + std::to_string(3 - arcs_published) + " " + std::to_string(arcs_published) + "\n"
+                     "sky130 tt_025C skew_model 2 " + std::to_string(2 - tables_published) + " " + std::to_string(tables_published) + "\n");
+}
+
+// a copy of the made-up flow folder that a test may change, with test_cell_a's sweep, fit and published sensitivities
+// (A-Y/fall left out) and a list of the published models before
 fs::path flow_copy(const std::string& name)
 {
     fs::path folder = fs::temp_directory_path() / ("ecmis_report_" + name);
     fs::remove_all(folder);
     fs::copy(cases() / "flow", folder, fs::copy_options::recursive);
+    Sweep sweep = made_sweep();
+    write_text(folder / "sweep" / "sky130" / "tt_025C" / "test_cell_a.json", sweep_json(sweep));
+    write_text(fit_file(folder, "sky130", "tt_025C", "test_cell_a"), fit_json(fit_sweep(sweep)));
+    publish_arcs(folder, {"A-Y/fall"});
+    write_before(folder / "published_before.txt", 1, 0);
     return folder;
 }
 
-using ecmis::testing::error_of;
+// the words of the first line after from that begins with the words given
+std::vector<std::string> row_of(const std::string& text, size_t from, const std::vector<std::string>& start)
+{
+    for (const auto& line : split_lines(text.substr(from))) {
+        auto words = split_words(line);
+        if (words.size() >= start.size() && std::equal(start.begin(), start.end(), words.begin()))
+            return words;
+    }
+    return {};
+}
+
+ReportSetup setup_of(const fs::path& flow)
+{
+    ReportSetup setup;
+    setup.build = flow;
+    setup.published_before = flow / "published_before.txt";
+    return setup;
+}
+
 
 ReferenceEntry entry(const std::string& table, double error_pct)
 {
@@ -138,8 +282,7 @@ TEST(Report, MissingSignoffReportSaysSo)
     EXPECT_FALSE(read_signoff_report(cases() / "no_such_report.json"));
     fs::path flow = flow_copy("unrun");
     fs::remove_all(flow / "signoff");
-    ReportSetup setup;
-    setup.build = flow;
+    ReportSetup setup = setup_of(flow);
     std::string text = corner_report("sky130", "tt_025C", setup);
     EXPECT_NE(text.find("signoff has not run for sky130"), std::string::npos) << text;
     EXPECT_EQ(text.find("Against the kit's tables"), std::string::npos) << text;
@@ -152,8 +295,7 @@ TEST(Report, GarbledSignoffReportFails)
     EXPECT_NE(message.find("garbled"), std::string::npos) << message;
     fs::path flow = flow_copy("garbled");
     fs::copy_file(cases() / "report_garbled.json", flow / "signoff" / "sky130" / "report.json", fs::copy_options::overwrite_existing);
-    ReportSetup setup;
-    setup.build = flow;
+    ReportSetup setup = setup_of(flow);
     EXPECT_NE(error_of([&] { corner_report("sky130", "tt_025C", setup); }), "");
 }
 
@@ -166,16 +308,14 @@ TEST(Report, MedianAgainstFigure)
 
     fs::path flow = flow_copy("median_off");
     fs::copy_file(cases() / "report_median_off.json", flow / "signoff" / "sky130" / "report.json", fs::copy_options::overwrite_existing);
-    ReportSetup setup;
-    setup.build = flow;
+    ReportSetup setup = setup_of(flow);
     auto message = error_of([&] { corner_report("sky130", "tt_025C", setup); });
     EXPECT_NE(message.find("read wrong"), std::string::npos) << message;
 }
 
 TEST(Report, WholeReport)
 {
-    ReportSetup setup;
-    setup.build = flow_copy("whole");
+    ReportSetup setup = setup_of(flow_copy("whole"));
     setup.ci_seconds = "95";
     std::string text = corner_report("sky130", "tt_025C", setup);
     EXPECT_NE(text.find("configuration "), std::string::npos) << text;
@@ -203,8 +343,7 @@ TEST(Report, WholeReport)
 
 TEST(Report, ChangedLibrariesLeaveSignoffOut)
 {
-    ReportSetup setup;
-    setup.build = flow_copy("changed");
+    ReportSetup setup = setup_of(flow_copy("changed"));
     write_text(setup.build / "lib" / "sky130" / "tt_025C.lib", "library (changed) { }\n");
     std::string text = corner_report("sky130", "tt_025C", setup);
     EXPECT_NE(text.find("made from other libraries"), std::string::npos) << text;
@@ -213,8 +352,7 @@ TEST(Report, ChangedLibrariesLeaveSignoffOut)
 
 TEST(Report, MissingCellJobsFail)
 {
-    ReportSetup setup;
-    setup.build = flow_copy("no_jobs");
+    ReportSetup setup = setup_of(flow_copy("no_jobs"));
     fs::remove_all(setup.build / "char");
     EXPECT_NE(error_of([&] { corner_report("sky130", "tt_025C", setup); }), "");
 }
@@ -235,8 +373,15 @@ TEST(Report, CheckHistogramCountedByHand)
 
 TEST(Report, OwnChecksSection)
 {
-    std::string text = own_checks_section("sky130", "tt_025C", cases() / "flow");
+    std::string text = own_checks_section("sky130", "tt_025C", flow_copy("own"));
     EXPECT_NE(text.find("test_cell_a/unseen.json (made-up rows for the report test, 6 rows)"), std::string::npos) << text;
+    EXPECT_NE(text.find("sweep/sky130/tt_025C/test_cell_a.json (3 swept arcs)"), std::string::npos) << text;
+    EXPECT_NE(text.find("\n    A-Y/fall: 3 of 4 devices stepped (X1 X2 X3), grid 3 x 2\n"
+                        "      round 1: 2 centre rows missed half the change bound; added 1 slews and 0 loads\n"
+                        "      round 2: every centre within half the change bound\n"
+                        "    A-Y/rise: 1 of 4 devices stepped (X1), grid 2 x 2\n"),
+              std::string::npos) << text;
+    EXPECT_NE(text.find("\n    B-Y/rise: 0 of 4 devices stepped, grid 2 x 2\n"), std::string::npos) << text;
 
     // prediction rows: cell_fall 1%, fall_transition 6%, cell_rise 3%, rise_transition 1%
     size_t value = text.find("prediction against direct ngspice");
@@ -256,10 +401,19 @@ TEST(Report, OwnChecksSection)
     EXPECT_EQ(words(line_after(differences, "25-50 ")), (std::vector<std::string>{"25-50", "0", "1", "0", "0", "1", std::string(40, '#')}));
     EXPECT_EQ(words(line_after(differences, "rows")), (std::vector<std::string>{"rows", "0", "2", "1", "0", "3"}));
 
-    EXPECT_EQ(words(line_after(text.find("NAND direction"), "test_cell_a  A ")),
-              (std::vector<std::string>{"test_cell_a", "A", "1", "0", "1", "0", "1", "1"}));
-    EXPECT_EQ(words(line_after(text.find("NAND direction"), "test_cell_a  B ")),
-              (std::vector<std::string>{"test_cell_a", "B", "1", "0", "0", "0", "0", "0"}));
+    // steps -6 -4 -2 -1 +1 +2 +4 +6, then rows, misses and where the verdict changes
+    size_t direction = text.find("NAND direction by step");
+    ASSERT_NE(direction, std::string::npos) << text;
+    EXPECT_EQ(row_of(text, direction, {"cell", "input", "rule"}),
+              (std::vector<std::string>{"cell", "input", "rule", "-6", "-4", "-2", "-1", "+1", "+2", "+4", "+6", "rows", "misses", "verdict",
+                                        "changes"}));
+    EXPECT_EQ(row_of(text, direction, {"test_cell_a", "A", "order"}),
+              (std::vector<std::string>{"test_cell_a", "A", "order", "-", "-", "-", "-", "1/0", "-", "-", "-", "1", "0", "none"}));
+    EXPECT_EQ(row_of(text, direction, {"test_cell_a", "A", "sign"}),
+              (std::vector<std::string>{"test_cell_a", "A", "sign", "-", "-", "-", "-", "0/1", "-", "-", "-", "1", "1", "none"}));
+    EXPECT_EQ(row_of(text, direction, {"test_cell_a", "B", "order"}),
+              (std::vector<std::string>{"test_cell_a", "B", "order", "-", "-", "1/0", "-", "-", "-", "-", "-", "1", "0", "none"}));
+    EXPECT_EQ(row_of(text, direction, {"test_cell_a", "B", "sign"}), std::vector<std::string>{});
     EXPECT_NE(text.find("Misses, 4 rows"), std::string::npos) << text;
     EXPECT_EQ(words(line_after(text.find("Misses"), "test_cell_a  differences")),
               (std::vector<std::string>{"test_cell_a", "differences", "A-Y/fall", "cell_fall", "sensitivity", "X1", "30.50", "2.200",
@@ -268,8 +422,7 @@ TEST(Report, OwnChecksSection)
 
 TEST(Report, OwnChecksInTheWholeReport)
 {
-    ReportSetup setup;
-    setup.build = flow_copy("checks");
+    ReportSetup setup = setup_of(flow_copy("checks"));
     std::string text = corner_report("sky130", "tt_025C", setup);
     size_t reference = text.find("Against the kit's tables"), own = text.find("Own checks of the fitted cells"),
            verdict = text.find("verdict: SIGNOFF FAIL");
@@ -296,8 +449,7 @@ TEST(Report, OwnChecksInTheWholeReport)
 
 TEST(Report, GarbledOrMissingCheckFileFails)
 {
-    ReportSetup setup;
-    setup.build = flow_copy("check_garbled");
+    ReportSetup setup = setup_of(flow_copy("check_garbled"));
     fs::path cell = setup.build / "checks" / "sky130" / "tt_025C" / "test_cell_a";
     fs::copy_file(cases() / "check_garbled.json", cell / "unseen.json", fs::copy_options::overwrite_existing);
     auto message = error_of([&] { corner_report("sky130", "tt_025C", setup); });
@@ -363,10 +515,29 @@ CheckRow pair_row(const std::string& pair, const std::string& kind, double measu
     return made;
 }
 
+// the pair sweep behind pair_model: X1 moves each table by 0.05 ps/nm, past the change floor, and X2 by 0.001 ps/nm
+PairSweep pair_sweep()
+{
+    PairSweep sweep{"sky130", "test_cell_a", "tt_025C", 150, 40, {{"X1", 'p', "A", 1}, {"X2", 'n', "B", 2}}, {}, {}, {}};
+    sweep.splits = sweep_splits(sweep.devices, sweep.drawn_length);
+    auto slope = [](const std::string& device, long, long) { return device == "X1" ? 0.05 : 0.001; };
+    ecmis::testing::LinearRuns runs{[](long k, long l) { return 60 + 2 * double(k) + 5 * double(l); },
+                                    [](long k, long l) { return 30 + double(k) + 2 * double(l); }, slope, slope};
+    for (const auto& table : pair_model().tables) {
+        sweep.tables.push_back(ecmis::testing::linear_pair_table(sweep, table.pair, {-2, 0, 2}, {1, 4}, runs));
+        sweep.tables.back().rounds = {"round 1: every centre within half the change bound"};
+    }
+    sweep.tables[0].rounds = {"round 1: 1 centre rows missed half the change bound; added relative skews -1 and loads 2.5 fF",
+                              "round 2: every centre within half the change bound"};
+    sweep.left_out = pair_model().left_out;
+    return sweep;
+}
+
 // playback values: parallel fall 1%, 3% and 7%, series rise 30%; one change row and two sensitivities
 void write_pairs(const fs::path& build)
 {
     write_text(candidate_model_file(build, "sky130", "tt_025C", "test_cell_a"), skew_model_json(pair_model()));
+    write_text(pair_sweep_file(build, "sky130", "tt_025C", "test_cell_a"), pair_sweep_json(pair_sweep()));
     CheckResult playback{"playback", "sky130", "test_cell_a", "tt_025C", "made-up playback rows", {}, {}};
     playback.rows = {pair_row("A,B-Y/fall", "value", 100, 101, true), pair_row("A,B-Y/fall", "value", 100, 103, true),
                      pair_row("A,B-Y/fall", "value", 100, 107, false), pair_row("A,B-Y/rise", "value", 50, 65, false),
@@ -391,6 +562,12 @@ TEST(Report, PairSectionCountedByHand)
     write_pairs(build);
     std::string text = pair_checks_section("sky130", "tt_025C", build);
     EXPECT_NE(text.find("test_cell_a/playback.json (made-up playback rows, 5 rows)"), std::string::npos) << text;
+    EXPECT_NE(text.find("pairs/sky130/tt_025C/test_cell_a.json (2 swept pair tables)"), std::string::npos) << text;
+    EXPECT_NE(text.find("\n    A,B-Y/fall: 1 of 2 devices stepped (X1), change axes 3 x 2\n"
+                        "      round 1: 1 centre rows missed half the change bound; added relative skews -1 and loads 2.5 fF\n"
+                        "      round 2: every centre within half the change bound\n"
+                        "    A,B-Y/rise: 1 of 2 devices stepped (X1), change axes 3 x 2\n"),
+              std::string::npos) << text;
 
     size_t value = text.find("Playback, the skew model's value against direct ngspice");
     ASSERT_NE(value, std::string::npos) << text;
@@ -425,8 +602,7 @@ TEST(Report, PairSectionCountedByHand)
                                         "g1s_08", "45.00", "2.500", "50.0000", "65.0000", "5.0000", "3.00"}));
     EXPECT_NE(line_from(text, text.find("Pair misses"), "test_cell_a  playback  A,B-Y/fall").find("parallel fall"), std::string::npos) << text;
 
-    ReportSetup setup;
-    setup.build = build;
+    ReportSetup setup = setup_of(build);
     text = corner_report("sky130", "tt_025C", setup);
     size_t own = text.find("Own checks of the fitted cells"), pairs = text.find("Pairs, playback of the skew model");
     ASSERT_NE(pairs, std::string::npos) << text;
@@ -448,8 +624,7 @@ TEST(Report, MissingOrStrangePairCheckFails)
     fs::remove(playback);
     auto message = error_of([&] { pair_checks_section("sky130", "tt_025C", build); });
     EXPECT_NE(message.find("playback.json: no playback check was written"), std::string::npos) << message;
-    ReportSetup setup;
-    setup.build = build;
+    ReportSetup setup = setup_of(build);
     EXPECT_NE(error_of([&] { corner_report("sky130", "tt_025C", setup); }).find("playback.json"), std::string::npos);
 
     write_pairs(build);
@@ -467,4 +642,238 @@ TEST(Report, MissingOrStrangePairCheckFails)
     write_text(candidate_model_file(build, "sky130", "tt_025C", "test_cell_a"), "{\"tables\": [");
     message = error_of([&] { pair_checks_section("sky130", "tt_025C", build); });
     EXPECT_NE(message.find("test_cell_a.model.json"), std::string::npos) << message;
+}
+
+namespace {
+
+// the published skew model of test_cell_a without the tables named
+void publish_tables(const fs::path& build, const std::vector<std::string>& left_out)
+{
+    write_text(skew_model_file(build, "sky130", "tt_025C", "test_cell_a"),
+               published_skew_json(pair_model(), {{"playback", missed_rows("playback", left_out)},
+                                                  {"pair_differences", missed_rows("pair_differences", {})}}));
+}
+
+std::string before_error(const fs::path& build, const std::string& text)
+{
+    write_text(build / "published_before.txt", text);
+    return error_of([&] { published_section("sky130", "tt_025C", build, build / "published_before.txt"); });
+}
+
+const std::string before_mark = "# generated by scripts/published-before.sh abc1234\n";
+
+}
+
+TEST(Report, PublishedModelsInBothOrders)
+{
+    fs::path build = flow_copy("published");
+    write_pairs(build);
+    publish_tables(build, {"A,B-Y/rise"});
+    std::string text = published_section("sky130", "tt_025C", build, build / "published_before.txt");
+    size_t section = text.find("Published models, sky130 tt_025C");
+    ASSERT_NE(section, std::string::npos) << text;
+    EXPECT_EQ(row_of(text, section, {"model"}), (std::vector<std::string>{"model", "now,", "this", "run", "before,", "at", "abc1234"}));
+    EXPECT_EQ(row_of(text, section, {"sensitivities"}), (std::vector<std::string>{"sensitivities", "2", "of", "3", "arcs", "1", "of", "3", "arcs"}));
+    EXPECT_EQ(row_of(text, section, {"skew", "model"}),
+              (std::vector<std::string>{"skew", "model", "1", "of", "2", "pair", "tables", "0", "of", "2", "pair", "tables"}));
+    EXPECT_EQ(row_of(text, section, {"test_cell_a", "skew", "model"}),
+              (std::vector<std::string>{"test_cell_a", "skew", "model", "1", "of", "2", "pair", "tables", "left", "out:", "A,B-Y/rise"}));
+    EXPECT_NE(text.find("sensitivities/sky130/tt_025C/test_cell_a.json (2 arcs published, 1 left out)"), std::string::npos) << text;
+    EXPECT_NE(text.find("published_before.txt (before, written by scripts/published-before.sh abc1234"), std::string::npos) << text;
+
+    publish_arcs(build, {"A-Y/fall", "B-Y/rise"});
+    publish_tables(build, {"A,B-Y/fall", "A,B-Y/rise"});
+    write_before(build / "published_before.txt", 3, 2);
+    text = published_section("sky130", "tt_025C", build, build / "published_before.txt");
+    EXPECT_EQ(row_of(text, 0, {"sensitivities"}), (std::vector<std::string>{"sensitivities", "1", "of", "3", "arcs", "3", "of", "3", "arcs"}));
+    EXPECT_EQ(row_of(text, 0, {"skew", "model"}),
+              (std::vector<std::string>{"skew", "model", "0", "of", "2", "pair", "tables", "2", "of", "2", "pair", "tables"}));
+    EXPECT_EQ(row_of(text, 0, {"test_cell_a", "sensitivities"}),
+              (std::vector<std::string>{"test_cell_a", "sensitivities", "1", "of", "3", "arcs", "left", "out:", "A-Y/fall", "B-Y/rise"}));
+
+    ReportSetup setup = setup_of(build);
+    text = corner_report("sky130", "tt_025C", setup);
+    size_t pairs = text.find("Pairs, playback of the skew model"), published = text.find("Published models"),
+           costs = text.find("Cost rules against the fitted sensitivities");
+    ASSERT_NE(published, std::string::npos) << text;
+    EXPECT_LT(pairs, published);
+    EXPECT_LT(published, costs);
+}
+
+TEST(Report, UnpublishedOrUnmatchedModelsAreNoFigure)
+{
+    fs::path build = flow_copy("unpublished");
+    write_pairs(build);
+    std::string text = published_section("sky130", "tt_025C", build, build / "published_before.txt");
+    EXPECT_EQ(row_of(text, 0, {"skew", "model"}),
+              (std::vector<std::string>{"skew", "model", "no", "figure,", "test_cell_a", "not", "published", "0", "of", "2", "pair", "tables"}));
+    EXPECT_NE(text.find("no " + skew_model_file(build, "sky130", "tt_025C", "test_cell_a").string() + ": the gate did not publish it"),
+              std::string::npos) << text;
+    fs::remove(sensitivity_file(build, "sky130", "tt_025C", "test_cell_a"));
+    text = published_section("sky130", "tt_025C", build, build / "published_before.txt");
+    EXPECT_EQ(row_of(text, 0, {"sensitivities"}),
+              (std::vector<std::string>{"sensitivities", "no", "figure,", "test_cell_a", "not", "published", "1", "of", "3", "arcs"}));
+
+    auto message = [&] { return error_of([&] { published_section("sky130", "tt_025C", build, build / "published_before.txt"); }); };
+    fs::path arcs = sensitivity_file(build, "sky130", "tt_025C", "test_cell_a");
+    publish_arcs(build, {"A-Y/fall"});
+    write_text(arcs, replace_all(read_text(arcs), "\"arc\": \"A-Y/fall\"", "\"arc\": \"B-Y/fall\""));
+    EXPECT_NE(message().find("which are not the 3 arcs of the fit"), std::string::npos) << message();
+    write_text(arcs, read_text(arcs).substr(0, 100));
+    EXPECT_NE(message().find("garbled"), std::string::npos) << message();
+    publish_arcs(build, {"A-Y/fall"});
+    fs::remove(fit_file(build, "sky130", "tt_025C", "test_cell_a"));
+    EXPECT_NE(message().find("no fit was written"), std::string::npos) << message();
+
+    build = flow_copy("unmatched");
+    write_pairs(build);
+    SkewModel other = pair_model();
+    other.tables.pop_back();
+    write_text(skew_model_file(build, "sky130", "tt_025C", "test_cell_a"), skew_model_json(other));
+    EXPECT_NE(message().find("without naming it in its left_out list"), std::string::npos) << message();
+    other = pair_model();
+    other.tables[0].pair.output = "Z";
+    write_text(skew_model_file(build, "sky130", "tt_025C", "test_cell_a"), skew_model_json(other));
+    EXPECT_NE(message().find("publishes the pair table A,B-Z/fall, which the candidate"), std::string::npos) << message();
+}
+
+TEST(Report, MissingOrGarbledPublishedBeforeFails)
+{
+    fs::path build = flow_copy("before");
+    PublishedBefore before = read_published_before(build / "published_before.txt");
+    EXPECT_EQ(before.commit, "abc1234");
+    ASSERT_EQ(before.rows.size(), 2u);
+    EXPECT_EQ(before.rows[1].model, "skew_model");
+    EXPECT_EQ(before.rows[1].fitted, 2u);
+    EXPECT_EQ(before.rows[1].left_out, 2u);
+    EXPECT_EQ(before.rows[1].published, 0u);
+
+    fs::remove(build / "published_before.txt");
+    auto message = error_of([&] { published_section("sky130", "tt_025C", build, build / "published_before.txt"); });
+    EXPECT_NE(message.find("no " + (build / "published_before.txt").string()), std::string::npos) << message;
+    ReportSetup setup = setup_of(build);
+    EXPECT_NE(error_of([&] { corner_report("sky130", "tt_025C", setup); }).find("published_before.txt"), std::string::npos);
+
+    std::string rows = "sky130 tt_025C sensitivities 3 2 1\nsky130 tt_025C skew_model 2 2 0\n";
+    EXPECT_EQ(before_error(build, before_mark + rows), "");
+    EXPECT_NE(before_error(build, rows).find("published_before.txt:1: expected"), std::string::npos);
+    EXPECT_NE(before_error(build, "# generated by scripts/published-before.sh\n" + rows).find(":1: expected"), std::string::npos);
+    EXPECT_NE(before_error(build, "").find(":1: expected"), std::string::npos);
+    EXPECT_NE(before_error(build, before_mark).find("no rows"), std::string::npos);
+    EXPECT_NE(before_error(build, before_mark + "sky130 tt_025C sensitivities 3 2\n" + rows).find(":2: 5 fields"), std::string::npos);
+    EXPECT_NE(before_error(build, before_mark + "sky130 tt_025C sensitivities 3 1.5 1.5\n").find("not a whole count"), std::string::npos);
+    EXPECT_NE(before_error(build, before_mark + "sky130 tt_025C sensitivities 3 -1 4\n").find("not a whole count"), std::string::npos);
+    EXPECT_NE(before_error(build, before_mark + "sky130 tt_025C skew 2 2 0\n").find("neither"), std::string::npos);
+    EXPECT_NE(before_error(build, before_mark + "sky130 tt_025C sensitivities 3 2 2\n").find("do not add up"), std::string::npos);
+    EXPECT_NE(before_error(build, before_mark + "sky130 tt_025C sensitivities 3 1 1\n").find("do not add up"), std::string::npos);
+    EXPECT_NE(before_error(build, before_mark + rows + "sky130 tt_025C skew_model 2 1 1\n").find(":4: a second row"), std::string::npos);
+    EXPECT_NE(before_error(build, before_mark + "sky130 tt_125C sensitivities 3 2 1\nsky130 tt_025C skew_model 2 2 0\n")
+                  .find("no row of sky130 tt_025C sensitivities"),
+              std::string::npos);
+    EXPECT_NE(before_error(build, before_mark + "sky130 tt_025C sensitivities 3 2 1\n").find("no row of sky130 tt_025C skew_model"),
+              std::string::npos);
+}
+
+namespace {
+
+CheckRow direction_row(const std::string& kind, double step, bool pass)
+{
+    CheckRow row;
+    row.arc = kind == "sign" ? "A-Y/fall" : "A-Y/rise";
+    row.table = kind == "sign" ? "cell_fall" : "cell_rise";
+    row.kind = kind;
+    row.item = "X1 at " + std::string(step > 0 ? "+" : "") + format_number(step) + "%";
+    row.slew = 30;
+    row.load = 2;
+    row.measured = 1;
+    row.model = 0.5;
+    row.allowed = 0.02;
+    row.pass = pass;
+    row.extra["step_percent"] = step;
+    return row;
+}
+
+}
+
+TEST(Report, DirectionVerdictsByStep)
+{
+    fs::path build = flow_copy("direction_steps");
+    CheckResult direction{"direction", "sky130", "test_cell_a", "tt_025C", "made-up direction rows", {}, {}};
+    // sign holds from -2 to +4 and misses at -1 and +6; order holds at every step
+    for (double step : {-6, -4, -2, -1, 1, 2, 4, 6}) {
+        direction.rows.push_back(direction_row("sign", step, step != 6 && step != -1));
+        direction.rows.push_back(direction_row("order", step, true));
+    }
+    direction.rows.push_back(direction_row("sign", 4, true));
+    fs::path file = check_file(build, "sky130", "tt_025C", "test_cell_a", "direction");
+    write_check(direction, file);
+    std::string text = own_checks_section("sky130", "tt_025C", build);
+    size_t table = text.find("NAND direction by step");
+    ASSERT_NE(table, std::string::npos) << text;
+    EXPECT_EQ(row_of(text, table, {"test_cell_a", "A", "sign"}),
+              (std::vector<std::string>{"test_cell_a", "A", "sign", "1/0", "1/0", "1/0", "0/1", "1/0", "1/0", "2/0", "0/1", "9", "2", "-1", "to",
+                                        "-2,", "+4", "to", "+6"}));
+    EXPECT_EQ(row_of(text, table, {"test_cell_a", "A", "order"}),
+              (std::vector<std::string>{"test_cell_a", "A", "order", "1/0", "1/0", "1/0", "1/0", "1/0", "1/0", "1/0", "1/0", "8", "0", "none"}));
+
+    // the miss in the other order: +6 holds and +4 misses
+    direction.rows.back().pass = false;
+    direction.rows[14].pass = true;
+    write_check(direction, file);
+    text = own_checks_section("sky130", "tt_025C", build);
+    EXPECT_EQ(row_of(text, text.find("NAND direction by step"), {"test_cell_a", "A", "sign"}),
+              (std::vector<std::string>{"test_cell_a", "A", "sign", "1/0", "1/0", "1/0", "0/1", "1/0", "1/0", "1/1", "1/0", "9", "2", "-1", "to",
+                                        "-2,", "+2", "to", "+4,", "+4", "to", "+6"}));
+
+    direction.rows[6].extra.clear();
+    write_check(direction, file);
+    auto message = error_of([&] { own_checks_section("sky130", "tt_025C", build); });
+    EXPECT_NE(message.find("direction.json: the sign row 'X1 at -1%' of A-Y/fall has no step_percent"), std::string::npos) << message;
+}
+
+TEST(Report, MissingOrStrangeSweepFails)
+{
+    fs::path build = flow_copy("sweep_missing");
+    fs::path file = build / "sweep" / "sky130" / "tt_025C" / "test_cell_a.json";
+    fs::remove(file);
+    EXPECT_NE(error_of([&] { own_checks_section("sky130", "tt_025C", build); }).find("no sweep was written"), std::string::npos);
+
+    Sweep sweep = made_sweep();
+    sweep.arcs[1].rounds.clear();
+    write_text(file, sweep_json(sweep));
+    auto message = error_of([&] { own_checks_section("sky130", "tt_025C", build); });
+    EXPECT_NE(message.find("A-Y/rise holds no round of the change grid"), std::string::npos) << message;
+
+    sweep = made_sweep();
+    sweep.arcs[2].stepped = {"X9"};
+    write_text(file, sweep_json(sweep));
+    message = error_of([&] { own_checks_section("sky130", "tt_025C", build); });
+    EXPECT_NE(message.find("stepped device X9 is not a device of the sweep"), std::string::npos) << message;
+
+    sweep = made_sweep();
+    sweep.cell = "test_cell_b";
+    write_text(file, sweep_json(sweep));
+    message = error_of([&] { own_checks_section("sky130", "tt_025C", build); });
+    EXPECT_NE(message.find("holds the sweep of sky130 test_cell_b"), std::string::npos) << message;
+}
+
+TEST(Report, MissingOrStrangePairSweepFails)
+{
+    fs::path build = flow_copy("pair_sweep_missing");
+    write_pairs(build);
+    fs::path file = pair_sweep_file(build, "sky130", "tt_025C", "test_cell_a");
+    fs::remove(file);
+    EXPECT_NE(error_of([&] { pair_checks_section("sky130", "tt_025C", build); }).find("no pair sweep was written"), std::string::npos);
+
+    PairSweep sweep = pair_sweep();
+    sweep.tables.pop_back();
+    write_text(file, pair_sweep_json(sweep));
+    auto message = error_of([&] { pair_checks_section("sky130", "tt_025C", build); });
+    EXPECT_NE(message.find("holds other pair tables than its pair sweep"), std::string::npos) << message;
+
+    sweep = pair_sweep();
+    sweep.tables[1].rounds.clear();
+    write_text(file, pair_sweep_json(sweep));
+    message = error_of([&] { pair_checks_section("sky130", "tt_025C", build); });
+    EXPECT_NE(message.find("A,B-Y/rise holds no round of the change grid"), std::string::npos) << message;
 }

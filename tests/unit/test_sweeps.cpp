@@ -154,7 +154,8 @@ TEST(Sweeps, ScreeningPointsOnAThreeByFourGrid)
     EXPECT_EQ(screening_points(3, 4), expected);
     expected = {{0, 0}, {0, 2}, {3, 0}, {3, 2}, {1, 1}};
     EXPECT_EQ(screening_points(4, 3), expected);
-    EXPECT_EQ(screening_points(2, 2).size(), 5u);
+    // the middle point of a two-point axis is a corner, so it is not taken twice
+    EXPECT_EQ(screening_points(2, 2).size(), 4u);
     EXPECT_THROW(screening_points(1, 4), Error);
     EXPECT_THROW(screening_points(3, 1), Error);
 }
