@@ -59,10 +59,10 @@ The characterised netlist of a sky130 cell is the one that ``signoff extract`` w
      - the library and what it leaves out
    * - ``build/sweep/KIT/CORNER/CELL.json``
      - ``ecmis sweep``
-     - delay and slew of every device alone and of the group splits on the sensitivity grid
+     - per arc the group splits, the screening runs, the stepped devices' runs and the centre runs on the arc's change grid
    * - ``build/fit/KIT/CORNER/CELL.json``
      - ``ecmis fit``
-     - the fitted sensitivity and the two sides' a and b tables of every arc
+     - per arc each device's own runs, sensitivity and side slopes, and the group interaction terms
    * - ``build/checks/KIT/CORNER/CELL/CHECK.json``
      - ``ecmis unseen``, ``differences``, ``direction``
      - the rows of one check of the fit
@@ -294,14 +294,14 @@ Per-transistor sensitivities
 
 The split libraries are written from direct runs, so their tables carry no fit error. The sensitivities carry the analysis. For every arc and every point of its sensitivity grid, the change of delay and of output transition under a set of length moves is modelled in two layers. The first layer is each device's own response R(dL), taken from runs in which that device moves alone, with dL its length change in nm. The second layer is the interaction of the two exposure groups, fitted to what the runs that move whole groups add beyond the sum of their devices' own responses. A device is a device of the characterised netlist, so the fingers of one device move together.
 
-The published sensitivity of a device is the central difference (R(+h) - R(-h)) / 2h with h = 1% of L0, in ps/nm. For a device that runs at every step (below) R(+h) and R(-h) are its direct runs at +1 and -1%, and for a screened-out device they lie on its straight line through the ±6% runs. The slope of each side at 1% is published beside it, R(+h) / h for the longer side and -R(-h) / h for the shorter side. Both are needed because the length response of sky130's nfet bends within a nm of the drawn length (Findings, below), so the two sides of one device can differ by a factor of ten or disagree in sign.
+The published sensitivity of a device is the central difference (R(+h) - R(-h)) / 2h with h = 1% of L0, in ps/nm. For a device that runs at every step (below) R(+h) and R(-h) are its direct runs at +1 and -1%, and for a screened-out device they lie on its straight line through the ±6% runs. The slope of each side at 1% is published beside it, R(+h) / h for the longer side and -R(-h) / h for the shorter side. Both are published because the length response of sky130's nfet bends within a nm of the drawn length (Findings, below), so the two sides of one device can differ many times over or disagree in sign (design review row X4).
 
 Sweep
 ~~~~~
 
 ``ecmis sweep KIT CELL CORNER`` runs one arc table per written arc of the cell, or only the arcs named with ``--arc`` (``--arc A1-Y/rise``, repeated, in the order named). The side state of each arc is the one whose nominal delay is the largest at the most points of the library's grid (the first on a tie), because the library writes the largest value over the side states. Each arc starts on the library's refined grid, every slew and every load, and its change grid (below) refines it further. The library's refinement places slews where the delay bends, and the change bends at the same places. SG13G2 nand2_2's fall transition at 504 fF moves -2.23 ps under a +4% move of XN0 at every library slew up to 952 ps and +2.34 ps at 2507 ps, so a grid of four slews (641 and 2507 ps neighbours) interpolated the change at 1387 ps as -0.13 ps against a simulated -1.14 ps.
 
-Every device is first screened. It runs alone at -6 and +6% of L0 at five screening points of each arc table, the four corners and the middle point (index (n - 1) / 2 of each axis). A device whose runs move the delay or the transition at any screening point, at either sign, by more than the change floor is stepped in that arc and then runs at every step on the whole grid. The change floor is 0.02 ps/nm times the move, which is 0.18 ps on sky130 (9 nm) and 0.156 ps on SG13G2 (7.8 nm) at 6%. A device below the floor is screened out of that arc and keeps its screening runs only. The screening points stay where they were placed on the starting grid.
+Every device is first screened. It runs alone at -6 and +6% of L0 at five screening points of each arc table, the four corners and the middle point (index (n - 1) / 2 of each axis, taken once where it is a corner). A device whose runs move the delay or the transition at any screening point, at either sign, by more than the change floor is stepped in that arc and then runs at every step on the whole grid. The change floor is 0.02 ps/nm times the move, which is 0.18 ps on sky130 (9 nm) and 0.156 ps on SG13G2 (7.8 nm) at 6%. A device below the floor is screened out of that arc and keeps its screening runs only. The screening points stay where they were placed on the starting grid.
 
 .. list-table::
    :header-rows: 1
@@ -463,7 +463,7 @@ Findings of the first fits
 
 The length response of the sky130 FET copies bends at the drawn length. A DC run of ``ecmis_nfet_01v8`` (w = 0.65 um, l = 0.15 um, Vds = 1.8 V, tt, 25 C) gives a current slope of -0.34 uA/nm at Vgs = 0.9 V for dl below -0.3 nm and -0.042 uA/nm above -0.2 nm, and of -1.51 and -0.97 uA/nm at Vgs = 1.8 V. The threshold voltage bends at the same length. At Vgs = 0.9 V the bend sits at l + dl = 149.75 nm whatever the drawn length (at l = 0.16 um it moves to dl = -10.25 nm), and it moves with gate drive, from dl = -0.175 nm at 0.6 V to -0.65 nm at 1.8 V (l = 0.15 um, within 0.05 nm at 125 C). It shows only in the kit's bin for widths from 0.55 to 1 um: w = 0.42 and 1 um run straight through it. Most nfets of sky130_fd_sc_hd are 0.65 um wide. In sky130 a21oi_1 the delay of A2-Y/fall at 990 ps and 66 fF moves by 0.45 ps/nm with X5 shorter than drawn and 0.03 ps/nm with X5 longer. ``ecmis_pfet_01v8_hvt`` (w = 1 um) carries its largest current at dl = -3.5 nm and Vgs = -1.8 V, a smooth peak.
 
-The first fits took each device as a quadratic in dL on each side, fitted by least squares to its runs at 2 and 6% together with the group splits. That form was replaced for three reasons. The shorter side's quadratic through -2 and -6% missed the bend, and for X0 of a21oi_1 it was 23% too large at -1.5 nm (design review row X1). The group splits' misfit moved the terms of devices that do not move an arc (row X3). A cubic through the three runs of one side, tried next, overshoots where the side turns: X0 in A1-Y/fall transition at 1372.6 ps and 65.78 fF changes by -0.029, +0.531 and +1.390 ps at -1, -2 and -6%, and such a cubic predicted +1.963 ps at -4% against +0.910 ps simulated (row Z1). A monotone piecewise cubic through the runs at 1, 2, 4 and 6% follows the bend and the turn without overshoot, and the group runs only fit the interaction.
+The earlier fits took each device as a dL + b dL^2 on each side of the drawn length, fitted by least squares to its runs at ±2 and ±6% together with the group splits. That form was replaced for three reasons. The shorter side's quadratic through -2 and -6% missed the bend, and for X0 of a21oi_1 it was 23% too large at -1.5 nm (design review row X1). The group splits' misfit moved the terms of devices that do not move an arc (row X3). A cubic through the three runs of one side, tried next, overshoots where the side turns: X0 in A1-Y/fall transition at 1372.6 ps and 65.78 fF changes by -0.029, +0.531 and +1.390 ps at -1, -2 and -6%, and such a cubic predicted +1.963 ps at -4% against +0.910 ps simulated (row Z1). A monotone piecewise cubic through the runs at 1, 2, 4 and 6% follows the bend and the turn without overshoot, and the group runs only fit the interaction.
 
 NAND direction
 --------------
@@ -673,7 +673,7 @@ The published file has the format of the fit file, with two fields changed or ad
    * - ``units``, ``model``, ``drawn_length_nm``, ``devices``
      - as in the fit
    * - ``arcs``
-     - the fit's arcs that passed both checks, each with its axes and its ``delay`` and ``transition`` tables of ``nominal``, ``sensitivity``, ``longer``, ``shorter`` and ``residual``
+     - the fit's arcs that passed both checks, each with its axes and its ``delay`` and ``transition`` fields as in the fit file (``nominal``, ``devices``, ``interaction`` and ``residual``)
    * - ``left_out``
      - one entry per left-out arc, in arc order
 
@@ -705,6 +705,7 @@ Pending rows
 
 Every missed arc stands in ``signoff/pending`` as one row, its key followed by its reason.
 
+.. list-table::
    :header-rows: 1
    :widths: 20 80
 
@@ -732,7 +733,7 @@ The gate fails on any of the following faults, prints each one on a line that be
 - A missed arc has no pending row, or its row gives no reason. The message gives the worst row, so that the row can be written from it.
 - The published text would hold an arc that missed the unseen-split or finite-difference check, its ``left_out`` list does not name such an arc or names one that missed neither, it lacks an arc that passed, or it holds an arc that the fit does not hold.
 - An arc of the fit has no row in the unseen-split or finite-difference check, or a row of either check is about an arc that the fit does not hold.
-- A pending row of a gated cell at the gated kit and corner names an arc under which no row fails. The row must be removed.
+- A pending row of a gated cell at the gated kit and corner names an arc that its check judged and under which no row fails. The row must be removed. A row of an arc that the check has no rows of, such as an arc that the CI sample does not sweep, is not judged.
 - A row puts the unseen-split check itself on the list. This is any row whose key holds ``unseen`` or ``predicted_change`` and is not a per-arc ``ecmis:unseen:`` row, for example ``ecmis:checks:unseen_split_prediction``.
 - A row keyed ``ecmis:unseen:``, ``ecmis:differences:`` or ``ecmis:direction:`` does not parse, or a row is listed twice.
 
@@ -770,7 +771,7 @@ The derivation works on the transistor netlist alone. The netlist is cut into st
 
 A device of the kit netlist counts once, so SG13G2's fingers written as one device with ``ng=2`` have one cost. A network that does not reduce to one element through series and parallel steps, a floating or fighting net, and an arc that moves no output are errors.
 
-The fitted cost of an arc takes the same conducting devices. For each stage it is the sum over the devices of a_i times the device's cost, divided by the sum of the absolute values of a_i, and the stages add. a_i is the device's delay sensitivity at the fit's middle slew and load (the grid points at index (n - 1) / 2 of each axis). A stage whose devices all have a zero sensitivity is an error. A rule misses an arc when the two costs differ in sign (their product is negative) or by more than 0.5.
+The fitted cost of an arc takes the same conducting devices. For each stage it is the sum over the devices of a_i times the device's cost, divided by the sum of the absolute values of a_i, and the stages add. a_i is the device's delay sensitivity at the fit's middle slew and load (the grid points at index (n - 1) / 2 of each axis of the arc's change grid). It is the central difference at ±1% of L0, which is the mean of the longer and the shorter slope at 1%, so the rule takes neither side alone. A stage whose devices all have a zero sensitivity is an error. A rule misses an arc when the two costs differ in sign (their product is negative) or by more than 0.5.
 
 .. list-table::
    :header-rows: 1
@@ -935,7 +936,7 @@ Commands
      - KIT CELL CORNER [--build DIR] [--out FILE]
      - the session rates on stdout and in FILE, from runs in ``build/rates``
    * - ``sweep``
-     - KIT CELL CORNER [--sessions N] [--build DIR]
+     - KIT CELL CORNER [--arc ARC]... [--sessions N] [--build DIR]
      - ``build/sweep/KIT/CORNER/CELL.json``
    * - ``fit``
      - KIT CELL CORNER [--build DIR]
@@ -950,7 +951,7 @@ Commands
      - KIT CORNER --cells a,b [--build DIR] [--pending FILE]
      - ``build/sensitivities/KIT/CORNER/CELL.json`` per cell, one line per cell and check, a ``FAIL`` line per fault, and the verdict; status 1 on any fault. The pending list is ``signoff/pending`` unless ``--pending`` names another
    * - ``pairs``
-     - KIT CELL CORNER [--sessions N] [--build DIR]
+     - KIT CELL CORNER [--pair NAME]... [--sessions N] [--build DIR]
      - ``build/pairs/KIT/CORNER/CELL.json``
    * - ``skew``
      - KIT CELL CORNER [--build DIR]
@@ -995,7 +996,7 @@ Two sets of cells are built. The main set is built by ``make``, and the CI sampl
      - nand2_2, a21oi_1, inv_1, buf_1; fitted: nand2_2, a21oi_1
      - nand2_2, inv_1, buf_1
 
-A fitted cell gets a per-transistor sweep, a fit and the three own checks at its corner, and each corner with fitted cells gets ``build/costs/KIT/CORNER.csv`` (target ``costs``). The main set fits the same cells at both base corners. The CI sample fits sky130 a21oi_1 at tt_025C only, because its characterisation and sweep at tt_125C would take CI past 20 minutes (``doc/budget.rst``). The paired cells are the fitted ones, and each gets a pair sweep, a candidate skew model, playback and the pair differences, and each corner with paired cells a pair gate (target ``pairs``). The CI sample pairs sky130 a21oi_1 at tt_025C only (design review row P4).
+A fitted cell gets a per-transistor sweep, a fit and the three own checks at its corner, and each corner with fitted cells gets ``build/costs/KIT/CORNER.csv`` (target ``costs``). The main set fits the same cells at both base corners. The CI sample fits sky130 a21oi_1 at tt_025C only, because its characterisation and sweep at tt_125C would take CI past 20 minutes (``doc/budget.rst``). There it sweeps three of the cell's arcs, given to ``ecmis sweep`` with ``--arc``: A1-Y/rise and A1-Y/fall, the rise and fall of the NAND-type input A1, so that the direction check has an input to judge, and B1-Y/rise, which the planted pull-up fault acts on. The main set sweeps every arc. The arc list of each fitted cell is kept in ``build/sets/sweep_KIT_CORNER_CELL.arcs``, which is written only when the list changes, so that the sweep runs again when ``make`` follows ``make test`` in one build folder, or the reverse. The paired cells are the fitted ones, and each gets a pair sweep, a candidate skew model, playback and the pair differences, and each corner with paired cells a pair gate (target ``pairs``). The CI sample pairs sky130 a21oi_1 at tt_025C only (design review row P4).
 
 The cell list of each kit and corner is kept in ``build/sets/KIT_CORNER.cells``, which is written only when the list changes. Every library depends on it, so a library is written again when ``make`` follows ``make test`` in one build folder, or the reverse.
 
@@ -1015,7 +1016,7 @@ The jobs of one cell at one corner are shown below. CELL is the short name (``a2
      - the groups file
      - ``build/golden/CORNER/*.sp``
    * - ``sweep`` (fitted)
-     - ``summary.json`` and ``nominal.json`` of the cell, the groups file, the netlist, ``kits/KIT.toml``, ``decks/session.sp``
+     - ``summary.json`` and ``nominal.json`` of the cell, the arc list ``build/sets/sweep_KIT_CORNER_CELL.arcs``, the groups file, the netlist, ``kits/KIT.toml``, ``decks/session.sp``
      - ``build/sweep/KIT/CORNER/CELL.json``
    * - ``fit`` (fitted)
      - the sweep

@@ -886,7 +886,7 @@ void add_fitted(ModelShare& share, size_t fitted, const fs::path& fitted_file, c
 {
     share.cells++;
     share.fitted += fitted;
-    share.files.push_back(fitted_file.string() + " (" + std::to_string(fitted) + " " + unit + " fitted)");
+    share.files.push_back(fitted_file.string() + " (" + unit + ": " + std::to_string(fitted) + " fitted)");
 }
 
 void add_published(ModelShare& share, const std::string& cell, const std::string& model, size_t fitted,
@@ -895,7 +895,7 @@ void add_published(ModelShare& share, const std::string& cell, const std::string
     size_t kept = fitted - left_out.size();
     share.published += kept;
     share.rows.push_back({cell, model, share_text(kept, fitted, unit), "left out: " + (left_out.empty() ? "none" : word_list(left_out))});
-    share.files.push_back(file.string() + " (" + std::to_string(kept) + " " + unit + " published, " + std::to_string(left_out.size())
+    share.files.push_back(file.string() + " (" + unit + ": " + std::to_string(kept) + " published, " + std::to_string(left_out.size())
                           + " left out)");
 }
 
@@ -1290,7 +1290,8 @@ std::string published_section(const std::string& kit, const std::string& base, c
     std::vector<std::vector<std::string>> rows = {
         {"model", "now, this run", "before, at " + before.commit},
         {"sensitivities", now_text(arcs, "arcs", "no cell fitted"), share_text(arcs_before.published, arcs_before.fitted, "arcs")},
-        {"skew model", now_text(tables, "pair tables", "no pairs run"), share_text(tables_before.published, tables_before.fitted, "pair tables")}};
+        {"skew model", now_text(tables, "pair tables", "no pairs run"),
+         share_text(tables_before.published, tables_before.fitted, "pair tables")}};
     std::string text = "Published models, " + kit + " " + base + ", published out of fitted\n" + columns(rows, "lll");
     auto cells = arcs.rows;
     cells.insert(cells.end(), tables.rows.begin(), tables.rows.end());

@@ -544,7 +544,7 @@ TEST(Fits, FileRoundTrip)
         }
     }
     EXPECT_TRUE(back.delay.devices.at("X3").screened_out);
-    std::map<std::string, double> g1s_12 = {{"X1", -9}, {"X3", -9}, {"X2", 9}};
+    std::map<std::string, double> g1s_12 = {{"X1", -9}, {"X3", -9}, {"X2", 9}, {"X4", 9}};
     EXPECT_NEAR(predicted_change(back, false, g1s_12, 250, 7), predicted_change(made, false, g1s_12, 250, 7), 1e-12);
 }
 

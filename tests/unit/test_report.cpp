@@ -673,19 +673,21 @@ TEST(Report, PublishedModelsInBothOrders)
     size_t section = text.find("Published models, sky130 tt_025C");
     ASSERT_NE(section, std::string::npos) << text;
     EXPECT_EQ(row_of(text, section, {"model"}), (std::vector<std::string>{"model", "now,", "this", "run", "before,", "at", "abc1234"}));
-    EXPECT_EQ(row_of(text, section, {"sensitivities"}), (std::vector<std::string>{"sensitivities", "2", "of", "3", "arcs", "1", "of", "3", "arcs"}));
+    EXPECT_EQ(row_of(text, section, {"sensitivities"}),
+              (std::vector<std::string>{"sensitivities", "2", "of", "3", "arcs", "1", "of", "3", "arcs"}));
     EXPECT_EQ(row_of(text, section, {"skew", "model"}),
               (std::vector<std::string>{"skew", "model", "1", "of", "2", "pair", "tables", "0", "of", "2", "pair", "tables"}));
     EXPECT_EQ(row_of(text, section, {"test_cell_a", "skew", "model"}),
               (std::vector<std::string>{"test_cell_a", "skew", "model", "1", "of", "2", "pair", "tables", "left", "out:", "A,B-Y/rise"}));
-    EXPECT_NE(text.find("sensitivities/sky130/tt_025C/test_cell_a.json (2 arcs published, 1 left out)"), std::string::npos) << text;
+    EXPECT_NE(text.find("sensitivities/sky130/tt_025C/test_cell_a.json (arcs: 2 published, 1 left out)"), std::string::npos) << text;
     EXPECT_NE(text.find("published_before.txt (before, written by scripts/published-before.sh abc1234"), std::string::npos) << text;
 
     publish_arcs(build, {"A-Y/fall", "B-Y/rise"});
     publish_tables(build, {"A,B-Y/fall", "A,B-Y/rise"});
     write_before(build / "published_before.txt", 3, 2);
     text = published_section("sky130", "tt_025C", build, build / "published_before.txt");
-    EXPECT_EQ(row_of(text, 0, {"sensitivities"}), (std::vector<std::string>{"sensitivities", "1", "of", "3", "arcs", "3", "of", "3", "arcs"}));
+    EXPECT_EQ(row_of(text, 0, {"sensitivities"}),
+              (std::vector<std::string>{"sensitivities", "1", "of", "3", "arcs", "3", "of", "3", "arcs"}));
     EXPECT_EQ(row_of(text, 0, {"skew", "model"}),
               (std::vector<std::string>{"skew", "model", "0", "of", "2", "pair", "tables", "2", "of", "2", "pair", "tables"}));
     EXPECT_EQ(row_of(text, 0, {"test_cell_a", "sensitivities"}),

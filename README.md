@@ -2,9 +2,9 @@
 
 Ecmis characterises standard cells for double-patterned gate poly. The two poly exposures print two populations of gate length, so every transistor of a cell belongs to exposure group 1 or group 2, taken from the x order of its connected poly shape in the layout (read with Magic). Ecmis runs each cell at each corner in its own ngspice session, which loads the models once and loops over the splits. It moves the two groups apart by 4, 8 and 12 percent of drawn length in both directions, and writes one Liberty library per split corner. Each library holds every cell in both colorings: C12 under the kit's name and C21 as `CELL_c21`.
 
-For the fitted cells Ecmis also moves each transistor alone, fits per-transistor delay and slew sensitivities with Eigen, and checks the fits against direct ngspice runs at splits they never saw, against central differences, and against the NAND direction rule. It also compares the coloring cost rules of the ICCAD 2009 slides, derived from each netlist, with the same cost weighted by the fitted sensitivities (`build/costs/`). The published sensitivity model (`build/sensitivities/`) leaves out every arc that misses the unseen-split or finite-difference check, and every miss stands in `signoff/pending` by name. The libraries are written from direct runs and keep every arc.
+For the fitted cells Ecmis also moves each transistor alone and the two groups together. Each transistor's delay and slew response is taken from its own runs (a monotone piecewise cubic on each side of the drawn length, with finer steps only for transistors that move an arc past the change floor), and the group runs fit the interaction of the two groups by least squares with Eigen. The sensitivity grid is refined per arc where the fit misses the 12% splits at cell centres. The fits are checked against direct ngspice runs at splits they never saw, against central differences, and against the NAND direction rule on each side of the drawn length. It also compares the coloring cost rules of the ICCAD 2009 slides, derived from each netlist, with the same cost weighted by the fitted sensitivities (`build/costs/`). The published sensitivity model (`build/sensitivities/`) leaves out every arc that misses the unseen-split or finite-difference check, and every miss stands in `signoff/pending` by name. The libraries are written from direct runs and keep every arc.
 
-For the same cells Ecmis sweeps every pair of inputs that switch together over skew and load, fits the same per-transistor sensitivities over them, and writes its own skew model (`build/skew/`, described in `doc/skew_model.rst`). No timing tool reads that model, so it is played back in ngspice against the golden split netlists, and a pair table that misses playback or the pair finite differences is left out of the published model and stands in `signoff/pending`.
+For the same cells Ecmis sweeps every pair of inputs that switch together over skew and load, fits them in the same two layers, and writes its own skew model (`build/skew/`, described in `doc/skew_model.rst`). No timing tool reads that model, so it is played back in ngspice against the golden split netlists, and a pair table that misses playback or the pair finite differences is left out of the published model and stands in `signoff/pending`.
 
 ## Cells and corners
 
@@ -24,7 +24,7 @@ Two commands do everything on a fresh machine, from the repository's root:
 | `make` | the main job: installs missing Debian packages, builds Ecmis, characterises and fits the main set, writes the libraries, sweeps the pairs and writes the skew models, runs the own checks, playback and their gates, `signoff run` on the four configurations and the Yosys mapping check, then writes the reports under `reports/` and prints their check histograms and `signoff/pending` |
 | `make test` | what CI runs through `.ci/run`: the unit tests and the same steps on the CI sample, then the reports and `signoff/pending` |
 
-The whole main job does not fit CI's 20 minutes on this 8-core machine, so CI builds a fixed sample. It keeps what is fitted and paired at tt_025C on sky130 and, at tt_125C, the inverter, together with the buffer and the two-input gate that each library needs to map.
+The whole main job does not fit CI's 20 minutes on this 8-core machine, so CI builds a fixed sample. It keeps what is fitted and paired at tt_025C on sky130 and, at tt_125C, the inverter, together with the buffer and the two-input gate that each library needs to map. Of sky130 a21oi_1 at tt_025C, CI sweeps three arcs (A1-Y/rise, A1-Y/fall and B1-Y/rise) and two pairs ((A1, B1) rising and falling), while the main job sweeps every arc and every pair.
 
 | kit and corner | main job (`make`) | CI sample (`make test`) |
 |---|---|---|
