@@ -204,7 +204,7 @@ One more reader, given only the requirements and the changed plan, worked these 
      - SG13G2's nmos conducts more when longer at low gate drive, so a NAND direction check that asks both sensitivities to be positive fails on every SG13G2 NAND arc.
      - medium
      - Magnitudes are compared, and the sign expected of each device comes from a DC run of the kit's device at the corner at half and full drive.
-     - ``Direction.DcSignRunSg13g2`` (the nmos conducts more when longer at half drive and has no expected sign), ``Direction.DcSignRunOnTheKitNand2`` (XN0 at 32.29 uA at drawn length), ``Direction.OrderRuleInBothOrdersAndEqual``; ``ecmis direction`` on every fitted cell
+     - ``Direction.DcSignRunSg13g2`` (the nmos conducts more when longer at half drive, so a negative slope is expected on both sides), ``Direction.DcSignRunOnTheKitNand2`` (XN0 at 32.29 uA at drawn length), ``Direction.OrderRuleInBothOrdersAndEqual``; ``ecmis direction`` on every fitted cell
 
 Changes made while building the sensitivities
 ---------------------------------------------
@@ -352,7 +352,7 @@ The first fits missed the unseen-split change bound on every fitted arc. Probes 
 Review of the sensitivity method changes
 ----------------------------------------
 
-A reader who had no part in rows W1 to W3 was given the requirements, the plan and the change, and worked cases through it on this machine (a sweep of sky130 a21oi_1 from an empty cache, single devices at fine length steps in copies of the check decks, DC sweeps of the sky130 nfet copy at 25 and 125 C, and refits of the main job's sweep offline). The rows below are the faults found. The manual now gives the bend of X2 as a spread over gate drive. X7 was answered by 500 steps a window (row W3) and four sessions for a fitted cell's sweep and checks, and the CI time is in ``doc/budget.rst``. The other rows are not fixed in this change, and each stands in ``signoff/pending`` or in the arc rows of the checks.
+A reader who had no part in rows W1 to W3 was given the requirements, the plan and the change, and worked cases through it on this machine (a sweep of sky130 a21oi_1 from an empty cache, single devices at fine length steps in copies of the check decks, DC sweeps of the sky130 nfet copy at 25 and 125 C, and refits of the main job's sweep offline). The rows below are the faults found. The manual now gives the bend of X2 as a spread over gate drive. X7 was answered by 500 steps a window (row W3) and four sessions for a fitted cell's sweep and checks, and the CI time is in ``doc/budget.rst``. The other rows are not fixed in this change, and each stands in ``signoff/pending`` or in the arc rows of the checks. Rows X1, X3 to X6 and X9 were fixed later by the two-layer fit (section Review of the two-layer fit), and their Fix and Covered by cells give what was built.
 
 .. list-table::
    :header-rows: 1
@@ -366,8 +366,8 @@ A reader who had no part in rows W1 to W3 was given the requirements, the plan a
    * - X1
      - The shorter side is anchored at the drawn length, but the sky130 nfet's delay response keeps its longer-side slope down to about -0.25 nm and then steepens over the first 3 nm. X0 in A1-Y/fall at the finite-difference point (246.3 ps, 7.87 fF) was run alone at 16 lengths in a copy of the differences deck. The changes are -0.039, -0.327, -0.899 and -3.864 ps at -0.25, -1.5, -3 and -9 nm, and +0.230 ps at +1.5 nm. The shorter-side quadratic through the -3 and -9 nm runs gives -0.401 ps at -1.5 nm, 23% too large. The published sensitivity is therefore 0.210 ps/nm against a simulated central difference of 0.186 ps/nm. That is 13% and 0.024 ps/nm off, so the point misses the 10% or 0.02 ps/nm bound and is the one miss in ``differences.json``. At the unseen point 1372.6 ps, 65.78 fF the split (+1,-1) simulates -0.781 ps and is predicted as -1.332 ps. Run alone, X0 at -1.5 nm gives -1.682 ps against a fitted -2.099 ps, and X5 at +1.5 nm gives +0.860 ps against a fitted +0.832 ps. X0 and X5 run together give -0.820 ps, which is their sum within 0.002 ps. The miss therefore comes from the form of X0's shorter side and not from the series interaction. At 125 C (the same deck at ``.temp 125``) the shorter quadratic is 18% too large at -1.5 nm. There it gives 0.181 ps/nm against 0.164 ps/nm, which passes only on the 0.02 floor.
      - high
-     - A run at -1% and +1% of every device, with a cubic term on each side so that each side has three unknowns and three runs. At the two probed points a cubic through -1.5, -3 and -9 nm misses by 0.5% at -2.25 nm, 2.9% at -4.5 nm and 5.4% at -6 nm (``X0_-4``, simulated -12.07 ps). Replacing the ±2% runs with ±1% runs, with no runs added, misses by 10 to 14% at -3 to -6 nm. The fix was tried offline on the whole cell with the 12 runs at ±1% made here (11,232 transients, every grid point) and the main job's 31 splits. The finite-difference misses fall from 1 to 0 and the change misses from 30 to 24. The (+1,-1) rows of A1-Y/fall at 1372.6 ps and 65.78 fF still miss (-0.956 against -0.781 ps), because the group splits shift the term of each of the six devices there by about -0.03 ps (the leak of X3). A cubic fitted from the single-device runs alone predicts -0.769 ps there, but it misses 58 group rows against 22 for the one-sided quadratic. The cubic therefore needs the interaction terms proposed under X3. The fix adds two runs per device, 43 splits instead of 31 on a21oi_1 (see X7).
-     - the finite-difference row of X0 in A1-Y/fall and the (+1,-1) change rows of A1-Y/fall are miss rows in ``build/checks/sky130/tt_025C/a21oi_1``. No unit test covers them.
+     - Fixed by the two-layer fit (rows Z1 to Z3). Every device past the change floor runs alone at ±1, ±2, ±4 and ±6%, and each side of its response is a monotone piecewise cubic through the origin and that side's runs, so the shorter side passes through the -1% run and follows the bend. The published sensitivity is the central difference of the two direct runs at ±1%. The proposal of this row, a cubic through three runs a side, was tried offline on the whole cell and cut the finite-difference misses from 1 to 0 and the change misses from 30 to 24, but it overshoots where a side turns (row Z1), and the leak of X3 is removed by the interaction layer.
+     - ``Response.*``, ``Fits.OwnResponseReproducedAtItsRunsWithoutInteraction``; the unseen-split runs
    * - X2
      - The manual places the bend at l + dl = 149.75 nm. A DC sweep of ``ecmis_nfet_01v8`` (w = 0.65 um, l = 0.15 um, Vds = 1.8 V, dl from -3 to +0.5 nm in 0.025 nm steps, tt) finds the largest change of slope at a length that moves with gate drive. At 25 C it sits at dl = -0.175, -0.225, -0.35, -0.50 and -0.65 nm for Vgs = 0.6, 0.9, 1.2, 1.5 and 1.8 V. At 125 C it sits at -0.175, -0.225, -0.35, -0.475 and -0.60 nm. Temperature moves the bend by at most 0.05 nm (at 1.8 V), and it sharpens the bend at 0.9 V, where the slope ratio rises from 5.0 to 6.2. Below 0.9 V the current rises with length just above the bend (+0.014 uA/nm at 0.6 V and +0.028 uA/nm at 0.75 V, 25 C). During a transient the device passes through every gate drive, so no knot at one fixed length can follow the bend.
      - medium
@@ -376,23 +376,23 @@ A reader who had no part in rows W1 to W3 was given the requirements, the plan a
    * - X3
      - Each side of a device now has two unknowns and exactly two single-device runs, so the six group splits' misfit can move every device's terms at no cost in its own runs. Devices that hardly move an arc therefore receive a fitted change. In A1-Y/rise the single runs of X1, X2 and X5 move the rise transition by at most 0.005 ps at the four grid points around 1372.6 ps and 65.78 fF. At that point each is nevertheless predicted at -0.12 ps for a -4% move, against simulated 0.000, 0.000 and +0.002 ps and a bound of 0.12 ps. X2 and X3 in A2-Y/rise's delay show the same. Over every grid point, the largest fitted change at ±6 nm of a device whose four runs leave the point unchanged is 0.138 ps (X1, A1-Y/rise transition, 1075 ps, 74.2 fF). An offline refit of the main job's 31 sweep splits (read from ``build/cache``, checked to reproduce every model value of ``unseen.json``) accounts for the misses. Of the 30 change misses, 10 pass when the fit takes the single-device runs alone. Five of those 10 are these devices, three are single moves of the turning-off nfets X0 and X5, and two are (+1,-1) rows of A1-Y/rise. The fit from single-device runs alone still misses 33 rows in all, so the group splits help elsewhere. Group splits weighted by 0.3 leave 24 misses and halve the leak (0.079 ps).
      - high
-     - Not in this change's scope. It is V7, now with misses. Fit each side from its own single-device runs, then fit the group splits' residual as terms of device pairs that conduct in series (not tried here). A fixed weight is no fix, because it trades these rows for interaction rows.
-     - the change rows of A1-Y/rise and A2-Y/rise at 1372.6 ps, 65.78 fF are miss rows in ``unseen.json``. No unit test covers them.
+     - Fixed by the two layers. Each device's response is taken from its own runs alone, so the group runs no longer move it. What the group runs add beyond the devices' own responses is fitted at each table point as A x^2 + B y^2 + C x y of the two group moves, from the six group splits and the four one-group runs, in place of the terms of device pairs in series proposed here.
+     - ``Fits.X3InertDevices``, ``Fits.InteractionTermsWithALargerThanC``, ``Fits.InteractionTermsWithCLargerThanA``, ``Interaction.*``
    * - X4
      - The delay of sky130 a21oi_1's A2-Y/fall has its largest value at X5's drawn length whenever the input is slow, so a move either way speeds the arc. At 1500 ps and 0.5 fF the sweep's X5 runs give -2.399, -0.461, -1.873 and -5.082 ps at -9, -3, +3 and +9 nm. The published central difference is -0.256 ps/nm. It is below -0.02 ps/nm at 46 points, at slews from 467 ps upwards. The DC run takes the expected sign from the ends, ±9 nm at 0.9 and 1.8 V, and expects +, so the 46 sign rows miss. The committed report from the quadratic a_i had 8 sign misses on A2. One signed figure cannot hold this device. Under G1S-G2L at 4% X5 moves -3 nm, where the sensitivity predicts +0.77 ps and the run gives -0.46 ps.
      - high
-     - Publish and judge the slope of each side (the longer side at +1% and the shorter side at -1%), and take the expected sign for each side from a DC run at the gate drive where the arc switches. Below 0.9 V the nfet's current rises with length above the bend (X2). The cost rules must state which side they take.
-     - the sign rows of X5 in A2-Y/fall are miss rows in ``direction.json``. No unit test covers them.
+     - Fixed as proposed. The slope of each side at 1% (``slope_longer`` R(+h) / h and ``slope_shorter`` -R(-h) / h) is published beside the central difference. The direction check judges each side by its own secant slope, and the expected sign of each side comes from the DC run at half drive (abs(Vgs) = VDD/2, where the arc switches), +6% against 0 on the longer side and 0 against -6% on the shorter side. The cost rules take the central difference at ±1%, the mean of the two side slopes.
+     - ``Direction.SignRowsOfEachSideFromHalfDrive``, ``Direction.ExpectedSignOfEachSideFromHalfDrive``
    * - X5
      - The NAND direction verdict depends on the step. At ±1% all 312 order rows of sky130 a21oi_1 pass, whereas the committed report from the quadratic a_i missed 23 of 96. The fit's own one-sided changes at the moves that the libraries make fail the order rule at many points. With a group 6% shorter (9 nm, the 12% offset), the fall change to the pull-down is at least the rise change to the pull-up (X0 and X3 for A1, X5 and X1 for A2) at 58 of 156 points of A1 and at 39 of 156 points of A2. At 4% shorter (6 nm, the 8% offset) the counts are 41 and 30. They were computed from ``build/fit/sky130/tt_025C/a21oi_1.json`` as the secant f(h)/h of each side, for h = -9 and -6 nm. The longer side passes everywhere. SG13G2 nand2_2 (fit of 17:59) passes on both sides at every step. SG13G2 a21oi_1 (fit of 17:49) misses 12 of 260 order rows at ±1%, and on the longer side it misses 18 at 4% and 21 at 6%.
      - medium
-     - Judge the order and partner rules on each side at the moves of the written offsets (2, 4 and 6% per group) as well as at ±1%, and report each verdict with its step.
-     - not covered yet
+     - Fixed as proposed. The order, other and sign rules are judged on each side at 1, 2, 4 and 6% of L0 (the 2, 4 and 6% being the group moves of the written offsets) with the secant slope R(m) / m, and every row carries its ``step_percent``.
+     - ``Direction.StepDependentVerdict``, ``Direction.SidesAreJudgedApart``; the direction table by step in the report
    * - X6
      - The change still interpolates badly between library points, in load as well as in slew. B1-Y/rise transition, X4 at ±4%, at 234.4 ps and 0.89 fF: the simulated changes are -0.7185 and +1.5817 ps, against predictions of -0.572 and +1.254 ps with a bound of 0.12 and 0.158 ps. These rows miss with and without the group splits in the fit. The fit in dL is right at the four grid corners (202.4 and 282.3 ps, 0.5 and 1.15 fF), where it gives -0.590, -0.249, -0.448 and -1.122 ps at +6 nm against simulated -0.581, -0.239, -0.442 and -1.114 ps. Bilinear interpolation of the simulated corner changes gives -0.563 ps. Re-running the corners with a tenth of the step moved each change by at most 0.007 ps, so step noise is ruled out.
      - medium
-     - Refine the sensitivity grid on the change itself: add slews and loads where a group-split change that was run directly misses its bilinear value by more than the change bound. The group-split tables already hold every library point, so the test costs no runs.
-     - the X4 change rows of B1-Y/rise are miss rows in ``unseen.json``. No unit test covers them.
+     - Fixed by the change grid (row Z2). The nominal, ``g1l_12`` and ``g1s_12`` run at the centre of every cell of the sensitivity grid, and where the predicted change of a 12% split misses the direct change there by more than half the change bound, both intervals of the cell are split, at most three intervals of each axis a round and two rounds, then a closing check (rows D1 and D2). The test compares the fit's prediction at the centres, not the bilinear value of the group-split changes proposed here, because a miss inside one cell does not show at grid points.
+     - ``ChangeGrid.*``; the rounds of every swept arc in the report
    * - X7
      - Every library slew triples the sweep of the CI cell. sky130 a21oi_1 at tt_025C now has 31 splits x 6 arcs x 13 slews x 12 loads = 29,016 transients, against 8,928 before. ``ecmis sweep sky130 a21oi_1 tt_025C --sessions 2 --build /tmp/review_w/build`` from an empty cache was stopped after its first two sessions. Those sessions ran 11,232 transients in 1,398 CPU seconds (``time``, user and sys), or 0.124 s a transient at 1000 steps a window, while the machine's load average was 8 to 12. At that rate the whole sweep needs about 60 core-minutes, or about 20 minutes of wall time with three sessions (``SESSIONS``). That alone fills CI's 20 minutes on 8 cores, and the 462 s characterisation runs ahead of it, so the sweep no longer hides behind signoff. The old sweep of 8,928 transients needed about 6 minutes at the same rate. On 2 cores the CI sample grows by about 42 core-minutes. sky130 a21oi_1 at tt_125C has 14 library slews (31,248 transients), and the X1 fix would add 39% more.
      - high
@@ -406,8 +406,8 @@ A reader who had no part in rows W1 to W3 was given the requirements, the plan a
    * - X9
      - In SG13G2 the shorter side of an nmos can rise to a maximum near -2% and fall steeply beyond it, which a quadratic through the -2 and -6% runs cannot follow. The four change misses of SG13G2 nand2_2 (``unseen.json`` of 18:00) are all ``XN0_-4`` at 504 fF. In A-Y/fall at 282.8 ps and 504 fF, XN0 was run alone in a copy of the unseen deck. The transition changes by +0.297, +0.422, -0.049 and -1.923 ps at -1, -2, -4 and -6%, and by -0.968 ps at +2%. A tenth of the step moved each figure by at most 0.005 ps. The shorter quadratic through the -2 and -6% runs gives -0.219 ps at -4%, against -0.049 ps simulated and a bound of 0.104 ps. The fitted table interpolates to -0.190 ps. SG13G2 a21oi_1 misses in the same way (``XN1_-4``, A1-Y/fall and A2-Y/fall at 252 fF).
      - medium
-     - The fix of X1. With a -1% run and a cubic term the shorter side gives -0.069 ps at -4% (transition) and 2.003 ps against 2.021 ps (delay).
-     - the ``XN0_-4`` change rows of SG13G2 nand2_2 are miss rows in ``unseen.json``. No unit test covers them.
+     - The fix of X1. XN0 runs at -1, -2, -4 and -6% when it passes the change floor, so the peak near -2% and the fall beyond it lie among the runs of the monotone piecewise cubic, and the unseen single moves are at ±3 and ±5% between them.
+     - ``Response.*``, ``Fits.OwnResponseReproducedAtItsRunsWithoutInteraction``; the unseen-split runs
 
 Changes made while building the pairs
 -------------------------------------
@@ -488,3 +488,80 @@ A reader who had no part in rows P1 to P4 was given the requirements, the plan a
      - low
      - Converge each end on the pair itself (within 2.5% or 1 ps of the pair at twice the end, the refinement's bound). Write the remaining gap to the single-input arc in the end's entry, and let ``doc/skew_model.rst`` say that a skew beyond the end takes the arc plus that gap.
      - Not fixed. ``ecmis:weak:series_end_gap`` stands in ``signoff/pending`` with the 3.9% of SG13G2 nand2_2.
+
+Review of the two-layer fit
+---------------------------
+
+After the first fits, 25 of 32 fitted arcs and all 28 pair tables missed the change bound of the unseen splits or of playback. The plan was then changed to take each device's response from its own runs and to add interaction terms of the two groups. One reader, given the requirements and the changed plan, worked cases through it in copies of CI's decks, about 6,000 transients in all, which reproduced CI's 864 unseen-split change rows exactly. The plan was fixed for each row, and the Fix column below gives what was built. Z4 and Z5 belong to the next issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - A cubic through the three runs of one side overshoots where the side turns. In sky130 a21oi_1's A1-Y/fall transition at 1372.6 ps and 65.78 fF, X0 alone changes it by -0.029, +0.531 and +1.390 ps at -1, -2 and -6%. The cubic predicts +1.963 ps at -4% against +0.910 ps simulated, with 0.12 ps allowed. At the four library points around it ``g1l_08`` is predicted at 3.91 to 5.12 ps against 3.23 to 4.16 ps simulated.
+     - high
+     - Every stepped device also runs at -4 and +4%, and each side of its response is a monotone piecewise cubic through the origin and the runs at 1, 2, 4 and 6%. The unseen single-device moves are +3, -3, +5 and -5%, between the runs. On the reader's runs this cut the group-split misses from 8 to 0 at library points and from 7 to 4 at unseen points.
+     - ``Response.DesignReviewZ1`` (the review's X0 runs), ``Response.DesignReviewZ1FromTheBuild`` (this build's runs); the unseen-split runs of the main job
+   * - Z2
+     - A grid that grows at library points cannot catch a miss inside one library cell. In B1-Y/rise transition at 234.4 ps and 0.89 fF, bilinear interpolation of the direct changes at the cell's four corners misses all six library splits by 1.25 to 2.26 times the change bound.
+     - high
+     - The change is tested at the cell centres, and both intervals of a cell whose centre misses half the change bound are split. At this cell the centres miss by 1.95 and 2.30 times. The plan took the centre runs of the 12% splits from the characterisation's refinement. As built, the sweep runs them itself (row D2) and caps the intervals split in a round (row D1).
+     - ``ChangeGrid.DesignReviewZ2CellSplit``; the rounds notes of every swept arc and pair table printed in the report
+   * - Z3
+     - The budget still counted four steps per device, and a coarse start grows back. Started from a 4 by 12 grid, a21oi_1 misses half the bound at 2,874 of 7,776 rows, so its grid returns to 156 points. With six steps, one-group runs and six-step pairs, fa_1 alone needed 829 core-minutes for both corners against 720 for the whole build.
+     - high
+     - The budget is restated on the full library grid. Every device is screened at -6 and +6% at five points of each arc table, and only devices past the change floor run the finer steps. CI sweeps a fixed subset of a21oi_1's arcs (A1-Y/rise, A1-Y/fall and B1-Y/rise) and pairs that holds the faults' tables. The plan's start from every other library point for a cell past its budget is not built, and every arc starts from the library's refined grid.
+     - the measured sweep counts and the CI time in ``doc/budget.rst``
+   * - Z4
+     - The cost-rule correlation over arcs is undefined. The three a21oi_1 arcs that test the rule each have two series devices of opposite groups, so every rule cost is 0, and SG13G2 nand2_2's two rows are 0 as well.
+     - medium
+     - Not fixed in this change. It belongs to the next issue, "The skew fault caught by playback's value rows, and no undefined cost-rule correlation". The plan takes the correlation over colorings of a timed path, as the documents do, keeps the figure pending until the path step builds it, and never prints an undefined figure as a number.
+     - not covered yet
+   * - Z5
+     - The skew fault has no table to act on. Without the patch both CI pair tables already miss playback on change rows (5.39 and 2.34 times the allowance), the published model is empty, and "missed the playback check" is printed with or without the patch. All 2,816 value rows pass.
+     - medium
+     - Not fixed in this change. It belongs to the same next issue. The plan judges the fault on the value rows of the tables that pass without the patch, matched by input pair, edge and side state, and fails the check when no such table exists.
+     - not covered yet
+
+Runs of sky130 a21oi_1's (A1, B1) tables at tt_025C with a deck written apart from the project confirmed the sign of the skew, the causing input on each half of the axis and the thresholds, and matched the model's values at six off-grid points. Two transition changes missed, by 0.30 and 0.15 ps, because the change tables kept the searched axes while the nominal table was refined between u = 1 and 2. The pair change axes are therefore refined by the same centre test as the arcs.
+
+Changes made while building the two-layer fit
+---------------------------------------------
+
+Rows D1 to D4 are changes from the plan made while the two-layer fit was built on sky130 a21oi_1 at tt_025C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - sky130 a21oi_1's B1-Y/rise transition change has a ridge along a diagonal of slew and load. The ``g1l_12`` change jumps by about 0.9 ps between neighbouring grid points, for instance from -1.306 ps at 242 ps to -0.421 ps at 262 ps at 0.5 fF, and the jump moves to higher slews as the load grows. A round that split every interval of every missed cell grew the arc's grid from 13 x 12 to 42 x 40 in two rounds, and 93 centre rows still missed.
+     - medium
+     - A round splits at most three intervals of each axis (``change_splits``), taken from the misses farthest past their allowance, and at most two rounds split (``change_rounds``) before a closing check. An arc that still misses keeps its misses in the rounds notes and the unseen-split rows.
+     - not covered yet (``PairGrid.RoundPastTheCountKeepsTheAxes`` covers the count of rounds, not the count of intervals)
+   * - D2
+     - The plan read the centre runs of nominal, ``g1l_12`` and ``g1s_12`` from the characterisation's refinement. Those runs take the characterisation's window and 200 steps a window, while the grid runs of the sweep take edge windows and 500 steps, so a centre change would be compared across two kinds of runs.
+     - low
+     - The sweep runs the three splits at every cell centre in its own session, windows and steps, and the characterisation's centre runs are not reused.
+     - ``Sweeps.ReadSweepRefusesBadFiles`` and ``ChangeGrid.RefusesAMissingOrMisshapenCentreTable`` (a centre table missing or off the grid). That the centre runs take the sweep's windows and steps is not covered yet.
+   * - D3
+     - A device below the change floor runs at -6 and +6% at the five screening points only, so its ±6% change has no value at the other grid points.
+     - medium
+     - At every grid point a screened-out device takes the ±6% change of the nearest screening point, by distance in grid indices scaled to the table, and its response on each side is the straight line through that change.
+     - ``Fits.ScreenedOutDeviceIsStraightOnEachSide`` (the screening points take their own runs, and the response is straight on each side). The nearest-point fill at the other grid points is not covered yet.
+   * - D4
+     - The plan fixes A and B by the runs of one group alone and gives a move of one device no interaction. A one-group run of a group that holds a single device moves that device alone, so it is the device's own -6 or +6% run under another name, and its residual after the device's own response is zero by construction. It cannot fix that group's A or B as the plan intends.
+     - low
+     - A move of one device gets no interaction, whatever the split is called, so such a run is predicted by the device's own response. It still enters the interaction's least squares, and that group's A or B is fitted from the group splits and this zero residual. The residual is zero only where the device is stepped, because its own -6 and +6% runs then cover the whole grid. For a screened-out device it is not zero away from the screening points, because the device's own ±6% change is taken from the nearest screening point (row D3). In the groups files read for this row (sky130 a21oi_1 and SG13G2 nand2_2 under ``build/groups``), every group holds two devices or more.
+     - ``Fits.OwnResponseReproducedAtItsRunsWithoutInteraction`` (a move of one device gives its own response while the interaction is not zero). The one-group run of a single-device group is not covered yet.

@@ -294,12 +294,12 @@ Per-transistor sensitivities
 
 The split libraries are written from direct runs, so their tables carry no fit error. The sensitivities carry the analysis. For every arc and every point of its sensitivity grid, the change of delay and of output transition under a set of length moves is modelled in two layers. The first layer is each device's own response R(dL), taken from runs in which that device moves alone, with dL its length change in nm. The second layer is the interaction of the two exposure groups, fitted to what the runs that move whole groups add beyond the sum of their devices' own responses. A device is a device of the characterised netlist, so the fingers of one device move together.
 
-The published sensitivity of a device is the central difference (R(+h) - R(-h)) / 2h with h = 1% of L0, in ps/nm. For a device that runs at every step (below) R(+h) and R(-h) are its direct runs at +1 and -1%, and for a screened-out device they lie on its straight line through the ±6% runs. The slope of each side at 1% is published beside it, R(+h) / h for the longer side and -R(-h) / h for the shorter side. Both are published because the length response of sky130's nfet bends within a nm of the drawn length (Findings, below), so the two sides of one device can differ many times over or disagree in sign (design review row X4).
+The published sensitivity of a device is the central difference (R(+h) - R(-h)) / 2h with h = 1% of L0, in ps/nm. For a stepped device (below) R(+h) and R(-h) are its direct runs at +1 and -1%, and for a screened-out device they lie on its straight line through the ±6% runs. The slope of each side at 1% is published beside it, R(+h) / h for the longer side and -R(-h) / h for the shorter side. Both are published because the length response of sky130's nfet bends within a nm of the drawn length (Findings, below), so the two sides of one device can differ many times over or disagree in sign (design review row X4).
 
 Sweep
 ~~~~~
 
-``ecmis sweep KIT CELL CORNER`` runs one arc table per written arc of the cell, or only the arcs named with ``--arc`` (``--arc A1-Y/rise``, repeated, in the order named). The side state of each arc is the one whose nominal delay is the largest at the most points of the library's grid (the first on a tie), because the library writes the largest value over the side states. Each arc starts on the library's refined grid, every slew and every load, and its change grid (below) refines it further. The library's refinement places slews where the delay bends, and the change bends at the same places. SG13G2 nand2_2's fall transition at 504 fF moves -2.23 ps under a +4% move of XN0 at every library slew up to 952 ps and +2.34 ps at 2507 ps, so a grid of four slews (641 and 2507 ps neighbours) interpolated the change at 1387 ps as -0.13 ps against a simulated -1.14 ps.
+``ecmis sweep KIT CELL CORNER`` runs one arc table per written arc of the cell, or only the arcs named with ``--arc`` (``--arc A1-Y/rise``, repeated, in the order named). The side state of each arc is the one whose nominal delay is the largest at the most points of the library's grid (the first on a tie), because the library writes the largest value over the side states. Each arc starts on the library's refined grid, every slew and every load, and its change grid (below) refines it further. The library's refinement places slews where the delay bends, and the change often bends at the same places. SG13G2 nand2_2's fall transition at 504 fF moves -2.23 ps under a +4% move of XN0 at every library slew up to 952 ps and +2.34 ps at 2507 ps, so a grid of four slews (641 and 2507 ps neighbours) interpolated the change at 1387 ps as -0.13 ps against a simulated -1.14 ps.
 
 Every device is first screened. It runs alone at -6 and +6% of L0 at five screening points of each arc table, the four corners and the middle point (index (n - 1) / 2 of each axis, taken once where it is a corner). A device whose runs move the delay or the transition at any screening point, at either sign, by more than the change floor is stepped in that arc and then runs at every step on the whole grid. The change floor is 0.02 ps/nm times the move, which is 0.18 ps on sky130 (9 nm) and 0.156 ps on SG13G2 (7.8 nm) at 6%. A device below the floor is screened out of that arc and keeps its screening runs only. The screening points stay where they were placed on the starting grid.
 
@@ -333,9 +333,9 @@ The nominal, the group splits and the one-group runs form the block ``groups``, 
 Change grid
 ~~~~~~~~~~~
 
-The library's grid follows the nominal delay, but the change under a length move can bend between its points (design review rows X6 and Z2). Each arc's grid is therefore refined on the change itself. The nominal, ``g1l_12`` and ``g1s_12`` splits run at the centre of every cell of the grid, in the sweep's own session with its edge windows and 500 steps a window. The characterisation's centre runs are not reused, because they ran in other windows and at other steps.
+The library's grid follows the nominal delay, but the change under a length move can also bend between its points (design review rows X6 and Z2). Each arc's grid is therefore refined on the change itself. The nominal, ``g1l_12`` and ``g1s_12`` splits run at the centre of every cell of the grid, in the sweep's own session with its edge windows and 500 steps a window. The characterisation's centre runs are not reused, because they ran in other windows and at other steps.
 
-A round fits the arc on its current grid and predicts the change of each 12% split at every centre, for delay and transition apart. The direct change is the split's centre run less the nominal centre run. The prediction misses when it differs from the direct change by more than half the change bound, max(10% of the simulated change, 0.02 ps/nm x 6% of L0) / 2. The misses are taken by how far past their allowance they are, the farthest first, and the slew interval and the load interval of each miss's cell are chosen for splitting while fewer than three intervals of that axis are chosen (``change_splits``). Once three intervals of one axis are chosen, a further miss adds only its interval of the other axis, so not every missed cell has both intervals split. Each chosen interval is split at its midpoint, and the group splits, the one-group runs and the stepped devices run on the new grid points and the three centre splits at the new centres. At most two rounds split intervals (``change_rounds``), and a third round only checks the last grid. Each round leaves one of these notes in the arc's ``rounds``:
+A round fits the arc on its current grid and predicts the change of each 12% split at every centre, for delay and transition apart. The direct change is the split's centre run less the nominal centre run. The prediction misses when it differs from the direct change by more than half the change bound, max(10% of the simulated change, 0.02 ps/nm x 6% of L0) / 2. The misses are taken by how far past their allowance they are, the farthest first, and the slew interval and the load interval of each miss's cell are chosen for splitting while fewer than three intervals of that axis are chosen (``change_splits``). Once three intervals of one axis are chosen, a further miss adds only its interval of the other axis, so not every missed cell has both intervals split. Each chosen interval is split at its midpoint, and the nominal, the group splits, the one-group runs and the stepped devices run on the new grid points and the three centre splits at the new centres. At most two rounds split intervals (``change_rounds``), and a third round only checks the last grid. Each round leaves one of these notes in the arc's ``rounds``:
 
 - "round N: every centre within half the change bound"
 - "round N: M centre rows missed half the change bound; added S slews and L loads"
@@ -463,7 +463,7 @@ Findings of the first fits
 
 The length response of the sky130 FET copies bends at the drawn length. A DC run of ``ecmis_nfet_01v8`` (w = 0.65 um, l = 0.15 um, Vds = 1.8 V, tt, 25 C) gives a current slope of -0.34 uA/nm at Vgs = 0.9 V for dl below -0.3 nm and -0.042 uA/nm above -0.2 nm, and of -1.51 and -0.97 uA/nm at Vgs = 1.8 V. The threshold voltage bends at the same length. At Vgs = 0.9 V the bend sits at l + dl = 149.75 nm whatever the drawn length (at l = 0.16 um it moves to dl = -10.25 nm), and it moves with gate drive, from dl = -0.175 nm at 0.6 V to -0.65 nm at 1.8 V (l = 0.15 um, within 0.05 nm at 125 C). It shows only in the kit's bin for widths from 0.55 to 1 um: w = 0.42 and 1 um run straight through it. Most nfets of sky130_fd_sc_hd are 0.65 um wide. In sky130 a21oi_1 the delay of A2-Y/fall at 990 ps and 66 fF moves by 0.45 ps/nm with X5 shorter than drawn and 0.03 ps/nm with X5 longer. ``ecmis_pfet_01v8_hvt`` (w = 1 um) carries its largest current at dl = -3.5 nm and Vgs = -1.8 V, a smooth peak.
 
-The earlier fits took each device as a dL + b dL^2 on each side of the drawn length, fitted by least squares to its runs at ±2 and ±6% together with the group splits. That form was replaced for three reasons. The shorter side's quadratic through -2 and -6% missed the bend, and for X0 of a21oi_1 it was 23% too large at -1.5 nm (design review row X1). The group splits' misfit moved the terms of devices that do not move an arc (row X3). A cubic through the three runs of one side, tried next, overshoots where the side turns: X0 in A1-Y/fall transition at 1372.6 ps and 65.78 fF changes by -0.029, +0.531 and +1.390 ps at -1, -2 and -6%, and such a cubic predicted +1.963 ps at -4% against +0.910 ps simulated (row Z1). A monotone piecewise cubic through the runs at 1, 2, 4 and 6% follows the bend and the turn without overshoot, and the group runs only fit the interaction.
+The earlier fits took each device as a dL + b dL^2 on each side of the drawn length, fitted by least squares to its runs at ±2 and ±6% together with the group splits. That form was replaced for three reasons. The shorter side's quadratic through -2 and -6% missed the bend, and for X0 of a21oi_1 it was 23% too large at -1.5 nm (design review row X1). The group splits' misfit moved the terms of devices that do not move an arc (row X3). A cubic through the three runs of one side, proposed under row X1, overshoots where the side turns. X0 in A1-Y/fall transition at 1372.6 ps and 65.78 fF changes by -0.029, +0.531 and +1.390 ps at -1, -2 and -6%, and such a cubic predicted +1.963 ps at -4% against +0.910 ps simulated (row Z1). A monotone piecewise cubic through the runs at 1, 2, 4 and 6% follows the bend and the turn without overshoot, and the group runs only fit the interaction.
 
 NAND direction
 --------------
@@ -1136,7 +1136,7 @@ Reports
    * - Against the kit's tables
      - from signoff's ``models/reference.CORNER.csv``, per corner and arc class the entries, median and worst error, a histogram in bins of 0-2, 2-5, 5-10, 10-25, 25-50 and above 50%, and the five worst entries
    * - Own checks of the fitted cells
-     - the check files read, with their generator and row count, then three histograms of \|model - measured\| / \|measured\| by arc class (the unseen-split prediction, kind ``value``, the unseen-split predicted change, kind ``change``, and the finite differences, kind ``sensitivity``), each with its row counts, median and worst, then the rows and misses of each direction rule per cell and NAND-type input, then every failing row with its cell, check, arc, table, kind, item, slew, load, measured value, model value and allowed difference
+     - the check files read, with their generator and row count, then each swept arc's grid, stepped devices and rounds of the change grid, then three histograms of \|model - measured\| / \|measured\| by arc class (the unseen-split prediction, kind ``value``, the unseen-split predicted change, kind ``change``, and the finite differences, kind ``sensitivity``), each with its row counts, median and worst, then the rows passed and missed of each direction rule per cell, NAND-type input and step, then every failing row with its cell, check, arc, table, kind, item, slew, load, measured value, model value and allowed difference
    * - Cost rules against the fitted sensitivities
      - the file read, the correlation of the rule's and the fitted cost over all arcs and per class, the documents' figure, and every miss of coloring C12 (section Coloring cost rules)
    * - signoff

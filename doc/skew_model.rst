@@ -125,7 +125,7 @@ Each entry of ``tables`` holds these fields.
      - Contents
    * - ``nominal``
      - ps
-     - the pair's nominal runs on the change axes; a value takes its nominal from the table's ``nominal`` entry on the refined axes instead
+     - the pair's nominal runs on the change axes, which a value does not use, because it takes its nominal from the table's ``nominal`` entry on the refined axes
    * - ``devices.DEVICE.steps_percent``
      - % of L0
      - the steps of the device's own runs, ascending: -6, -4, -2, -1, 1, 2, 4 and 6, or -6 and 6 for a device that is not stepped

@@ -37,9 +37,25 @@ def cut_tables(tables, rows, columns):
     return {split: [[table[r][c] for c in columns] for r in rows] for split, table in tables.items()}
 
 
+def find(axis, value):
+    for k, found in enumerate(axis):
+        if abs(found - value) <= 1e-9 * max(1.0, abs(axis[-1] - axis[0])):
+            return k
+    return None
+
+
 def centre_value(arc, quantity, split, slew, load):
+    """the run at a centre of the cut: a grid point of the full grid, or a centre of one of its cells"""
     slews, loads = arc["slews_ps"], arc["loads_ff"]
-    return arc[quantity][split][index_of(slews, slew)][index_of(loads, load)]
+    s, l = find(slews, slew), find(loads, load)
+    if s is not None and l is not None:
+        return arc[quantity][split][s][l]
+    centres_s = [(slews[k] + slews[k + 1]) / 2 for k in range(len(slews) - 1)]
+    centres_l = [(loads[k] + loads[k + 1]) / 2 for k in range(len(loads) - 1)]
+    s, l = find(centres_s, slew), find(centres_l, load)
+    if s is None or l is None:
+        sys.exit(f"cut-sweep: no run of {split} at the centre {slew} ps, {load} fF")
+    return arc[f"centre_{quantity}"][split][s][l]
 
 
 def main():

@@ -7,6 +7,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <tuple>
 
 using namespace ecmis;
 using ecmis::testing::error_of;
@@ -382,89 +383,53 @@ TEST(Fits, PredictedChangeRefusesOtherMovesAndMovesPastSixPercent)
 
 namespace {
 
-struct CaseTables {
-    std::vector<DeviceGroup> devices;
-    double drawn_length = 0;
-    std::vector<double> slews, loads;
-    std::map<std::string, Eigen::MatrixXd> delay;
-};
-
-CaseTables read_case(const std::string& name)
+// the direct changes of one unseen point, "ITEM MEASURED_PS" a line
+std::map<std::string, double> unseen_changes(const std::string& name)
 {
-    CaseTables read;
+    std::map<std::string, double> changes;
     for (const auto& line : split_lines(read_text(project_root() / "tests/cases/fits" / name))) {
         auto words = split_words(line);
         if (words.empty() || words[0][0] == '#')
             continue;
-        if (words[0] == "device") {
-            read.devices.push_back({words.at(1), 'n', "A", std::stoi(words.at(2))});
-            continue;
-        }
-        std::vector<double> numbers;
-        for (size_t k = 1; k < words.size(); ++k)
-            numbers.push_back(std::stod(words[k]));
-        if (words[0] == "drawn_length")
-            read.drawn_length = numbers.at(0);
-        else if (words[0] == "slews")
-            read.slews = numbers;
-        else if (words[0] == "loads")
-            read.loads = numbers;
-        else {
-            Eigen::MatrixXd table(long(read.slews.size()), long(read.loads.size()));
-            EXPECT_EQ(numbers.size(), read.slews.size() * read.loads.size()) << line;
-            for (size_t k = 0; k < numbers.size(); ++k)
-                table(long(k / read.loads.size()), long(k % read.loads.size())) = numbers[k];
-            read.delay[words[0]] = table;
-        }
+        changes[words.at(0)] = std::stod(words.at(1));
     }
-    return read;
+    return changes;
 }
 
 }
 
+// sky130 a21oi_1 A1-Y/rise transition at 1372.6 ps and 65.78 fF, the cell of the sweep around it cut by
+// scripts/cut-sweep.py; the direct changes are the unseen-split runs there (design review row X3)
 TEST(Fits, X3InertDevices)
 {
-    // made-up numbers
-    auto tables = read_case("inert_devices.txt");
-    ASSERT_FALSE(tables.devices.empty());
-    auto splits = sweep_splits(tables.devices, tables.drawn_length);
-    ArcFit arc{"A", "Y", true, "", tables.slews, tables.loads, {}, {}, tables.drawn_length, {}};
-    for (const auto& device : tables.devices)
-        arc.groups[device.device] = device.group;
-    arc.delay = fit_quantity(tables.drawn_length, tables.devices, splits, tables.delay);
-    arc.transition = arc.delay;
+    Sweep sweep = read_sweep(project_root() / "tests/cases/fits/x3_a21oi_1_a1_rise.json");
+    ArcFit arc = fit_arc(sweep, sweep.arcs.at(0));
+    auto direct = unseen_changes("x3_a21oi_1_a1_rise_unseen.txt");
+    const double slew = 1372.61145, load = 65.78136;
 
-    // each device alone: exactly unchanged, on and off the grid
-    std::vector<double> slews = tables.slews, loads = tables.loads;
-    slews.push_back((tables.slews[0] + tables.slews[1]) / 2);
-    loads.push_back((tables.loads[0] + tables.loads[1]) / 3);
-    for (const auto& device : tables.devices)
-        for (const auto& split : device_splits(device, tables.drawn_length))
-            for (double slew : slews)
-                for (double load : loads) {
-                    EXPECT_EQ(predicted_change(arc, false, split.moves, slew, load), 0) << split.name;
-                    double half = split.moves.begin()->second / 2;
-                    EXPECT_EQ(predicted_change(arc, false, {{device.device, half}}, slew, load), 0) << split.name;
-                }
+    // X1, X2 and X5 leave the arc alone, and so do their predictions
+    for (const char* device : {"X1", "X2", "X5"})
+        for (int percent : {3, -3, 5, -5}) {
+            std::string item = std::string(device) + "_" + (percent > 0 ? "+" : "") + std::to_string(percent);
+            double predicted = predicted_change(arc, true, {{device, percent * 1.5}}, slew, load);
+            EXPECT_LT(std::fabs(predicted), 0.01) << item;
+            EXPECT_LT(std::fabs(predicted - direct.at(item)), 0.03) << item;
+            EXPECT_EQ(predicted, device_change(arc, true, device, percent * 1.5, slew, load)) << item;
+        }
 
-    // the group runs' change is all interaction
-    const Eigen::MatrixXd& nominal = tables.delay.at("nominal");
-    double residual = 0;
-    for (const auto& split : group_splits(tables.devices, tables.drawn_length)) {
-        if (split.moves.empty())
-            continue;
-        for (long s = 0; s < nominal.rows(); ++s)
-            for (long l = 0; l < nominal.cols(); ++l) {
-                double direct = tables.delay.at(split.name)(s, l) - nominal(s, l);
-                double x = 0, y = 0;
-                ASSERT_TRUE(group_moves(split.moves, arc.groups, x, y)) << split.name;
-                double slew = tables.slews[size_t(s)], load = tables.loads[size_t(l)];
-                EXPECT_NEAR(arc.delay.interaction.at(slew, load, tables.slews, tables.loads).value(x, y), direct, 1e-9) << split.name;
-                EXPECT_NEAR(predicted_change(arc, false, split.moves, slew, load), direct, 1e-9) << split.name;
-                residual = std::max(residual, std::fabs(direct));
-            }
+    // what the groups add beyond the devices goes to the interaction term
+    Interaction terms = arc.transition.interaction.at(slew, load, arc.slews, arc.loads);
+    EXPECT_GT(std::fabs(terms.value(7.5, -7.5)), 0.1);
+    const std::vector<std::tuple<const char*, double, double>> groups = {
+        {"groups_+1_-1", 1, -1}, {"groups_+3_-3", 3, -3}, {"groups_+5_-5", 5, -5},
+        {"groups_-5_+5", -5, 5}, {"groups_+5_+1", 5, 1}, {"groups_-3_+5", -3, 5}};
+    for (const auto& [item, first, second] : groups) {
+        std::map<std::string, double> moves;
+        for (const auto& device : sweep.devices)
+            moves[device.device] = (device.group == 1 ? first : second) * 1.5;
+        double measured = direct.at(item);
+        EXPECT_NEAR(predicted_change(arc, true, moves, slew, load), measured, std::max(0.1 * std::fabs(measured), 0.02 * 7.5)) << item;
     }
-    EXPECT_GT(residual, 0.1);
 }
 
 namespace {
