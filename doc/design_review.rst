@@ -507,7 +507,7 @@ After the first fits, 25 of 32 fitted arcs and all 28 pair tables missed the cha
      - A cubic through the three runs of one side overshoots where the side turns. In sky130 a21oi_1's A1-Y/fall transition at 1372.6 ps and 65.78 fF, X0 alone changes it by -0.029, +0.531 and +1.390 ps at -1, -2 and -6%. The cubic predicts +1.963 ps at -4% against +0.910 ps simulated, with 0.12 ps allowed. At the four library points around it ``g1l_08`` is predicted at 3.91 to 5.12 ps against 3.23 to 4.16 ps simulated.
      - high
      - Every stepped device also runs at -4 and +4%, and each side of its response is a monotone piecewise cubic through the origin and the runs at 1, 2, 4 and 6%. The unseen single-device moves are +3, -3, +5 and -5%, between the runs. On the reader's runs this cut the group-split misses from 8 to 0 at library points and from 7 to 4 at unseen points.
-     - ``Response.DesignReviewZ1`` (the review's X0 runs), ``Response.DesignReviewZ1FromTheBuild`` (this build's runs); the unseen-split runs of the main job
+     - ``Response.DesignReviewZ1`` (the review's X0 runs), ``Fits.DesignReviewZ1FromTheBuild`` (this build's runs); the unseen-split runs of the main job
    * - Z2
      - A grid that grows at library points cannot catch a miss inside one library cell. In B1-Y/rise transition at 234.4 ps and 0.89 fF, bilinear interpolation of the direct changes at the cell's four corners misses all six library splits by 1.25 to 2.26 times the change bound.
      - high

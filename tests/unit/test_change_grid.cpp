@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <set>
 
 using namespace ecmis;
 using ecmis::testing::error_of;
@@ -189,4 +190,24 @@ TEST(ChangeGrid, RefusesAMissingOrMisshapenCentreTable)
     arc = centred_arc();
     arc.centre_transition["nominal"] = Eigen::MatrixXd::Constant(2, 3, 30);
     EXPECT_NE(error_of([&] { centre_misses(straight_fit(), arc, drawn); }).find("nominal"), std::string::npos);
+}
+
+// sky130 a21oi_1 B1-Y/rise, the library cell from 202.4 to 282.3 ps and 0.5 to 1.15 fF, cut from this build's sweep by
+// scripts/cut-sweep.py: the transition change at its centre misses half the change bound (design review row Z2)
+TEST(ChangeGrid, DesignReviewZ2CellSplit)
+{
+    Sweep sweep = read_sweep(project_root() / "tests/cases/change_grid/z2_a21oi_1_b1_rise.json");
+    const ArcSweep& arc = sweep.arcs.at(0);
+    auto misses = centre_misses(fit_arc(sweep, arc), arc, sweep.drawn_length);
+    ASSERT_FALSE(misses.empty());
+    for (const auto& miss : misses) {
+        EXPECT_EQ(miss.slew, 0u);
+        EXPECT_EQ(miss.load, 0u);
+        EXPECT_TRUE(miss.transition);
+        EXPECT_GT(std::fabs(miss.predicted - miss.simulated), miss.allowed);
+    }
+    std::set<size_t> slews, loads;
+    chosen_intervals(misses, slews, loads);
+    EXPECT_EQ(split_intervals(arc.slews, slews), (std::vector<double>{arc.slews[0], (arc.slews[0] + arc.slews[1]) / 2, arc.slews[1]}));
+    EXPECT_EQ(split_intervals(arc.loads, loads), (std::vector<double>{arc.loads[0], (arc.loads[0] + arc.loads[1]) / 2, arc.loads[1]}));
 }

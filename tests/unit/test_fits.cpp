@@ -432,6 +432,39 @@ TEST(Fits, X3InertDevices)
     }
 }
 
+// sky130 a21oi_1 A1-Y/fall transition in the last interval of both axes, where the nfet X0 turns within
+// 1% of its drawn length; the cell of this build's sweep cut by scripts/cut-sweep.py (design review row Z1)
+TEST(Fits, DesignReviewZ1FromTheBuild)
+{
+    Sweep sweep = read_sweep(project_root() / "tests/cases/fits/z1_a21oi_1_a1_fall.json");
+    ArcFit arc = fit_arc(sweep, sweep.arcs.at(0));
+    auto direct = unseen_changes("z1_a21oi_1_a1_fall_unseen.txt");
+    const double slew = 1372.61145, load = 69.97453;
+    ASSERT_FALSE(device_fit(arc, true, "X0").screened_out);
+
+    // the unseen moves between the runs
+    for (int percent : {3, -3, 5, -5}) {
+        std::string item = std::string("X0_") + (percent > 0 ? "+" : "") + std::to_string(percent);
+        double measured = direct.at(item);
+        EXPECT_NEAR(device_change(arc, true, "X0", percent * 1.5, slew, load), measured,
+                    std::max(0.1 * std::fabs(measured), 0.02 * std::fabs(percent * 1.5))) << item;
+    }
+
+    // no overshoot between the shorter side's runs
+    std::vector<double> runs;
+    for (double move : {-1.5, -3.0, -6.0, -9.0})
+        runs.push_back(device_change(arc, true, "X0", move, slew, load));
+    for (size_t k = 0; k + 1 < runs.size(); ++k) {
+        double low = std::min(runs[k], runs[k + 1]), high = std::max(runs[k], runs[k + 1]);
+        double from = -1.5 * std::pow(2.0, double(k)), to = k == 2 ? -9.0 : 2 * from;
+        for (int step = 1; step < 10; ++step) {
+            double value = device_change(arc, true, "X0", from + (to - from) * step / 10, slew, load);
+            EXPECT_GE(value, low - 1e-12);
+            EXPECT_LE(value, high + 1e-12);
+        }
+    }
+}
+
 namespace {
 
 // the five terms of the interaction at every point of a 2 x 2 table, own responses straight
