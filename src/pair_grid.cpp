@@ -53,7 +53,7 @@ bool change_round(const PairSweep& sweep, PairTable& table, int round)
         table.rounds.push_back(label + "every centre within half the change bound");
         return false;
     }
-    std::string missed = std::to_string(misses.size()) + " centre rows missed half the change bound";
+    std::string missed = "centre rows past half the change bound: " + std::to_string(misses.size());
     if (round > change_rounds) {
         table.rounds.push_back(label + missed + ", and the count of rounds is spent");
         return false;

@@ -385,6 +385,12 @@ void check_arc(const Sweep& sweep, const ArcSweep& arc, const std::string& where
     for (const auto& split : centres)
         if (!arc.centre_delay.count(split) || !arc.centre_transition.count(split))
             throw Error(where + ": arc " + arc.name() + " has no centre run of split " + split);
+    for (const auto& device : arc.stepped)
+        if (std::none_of(sweep.devices.begin(), sweep.devices.end(), [&](const DeviceGroup& held) { return held.device == device; }))
+            throw Error(where + ": arc " + arc.name() + " steps device " + device + ", which the sweep does not hold");
+    for (const auto& device : arc.stepped)
+        if (std::none_of(sweep.devices.begin(), sweep.devices.end(), [&](const DeviceGroup& held) { return held.device == device; }))
+            throw Error(where + ": arc " + arc.name() + " steps device " + device + ", which the sweep does not hold");
     for (const auto& [slew, load] : arc.screening.points)
         if (std::find(arc.slews.begin(), arc.slews.end(), slew) == arc.slews.end() ||
             std::find(arc.loads.begin(), arc.loads.end(), load) == arc.loads.end())
@@ -670,9 +676,14 @@ void screen_and_step(SweepStore& store, std::vector<ArcState>& states)
 // rounds of the centre test: a cell whose centre misses splits both of its intervals
 void grow_change_grid(SweepStore& store, std::vector<ArcState>& states)
 {
+    std::vector<bool> settled(states.size(), false);
     for (int round = 1;; ++round) {
         Wanted wanted;
-        for (auto& state : states) {
+        for (size_t k = 0; k < states.size(); ++k) {
+            if (settled[k])
+                continue;
+            settled[k] = true;
+            auto& state = states[k];
             fill_arc(store, state);
             auto misses = centre_misses(fit_arc(store.sweep, state.arc), state.arc, store.sweep.drawn_length);
             std::string label = "round " + std::to_string(round) + ": ";
@@ -683,13 +694,14 @@ void grow_change_grid(SweepStore& store, std::vector<ArcState>& states)
             std::set<size_t> slews, loads;
             chosen_intervals(misses, slews, loads);
             if (round > change_rounds) {
-                state.arc.rounds.push_back(label + std::to_string(misses.size()) + " centre rows missed half the change bound, " +
-                                           "and the count of rounds is spent");
+                state.arc.rounds.push_back(label + "centre rows past half the change bound: " + std::to_string(misses.size()) +
+                                           ", and the count of rounds is spent");
                 continue;
             }
+            settled[k] = false;
             state.arc.slews = split_intervals(state.arc.slews, slews);
             state.arc.loads = split_intervals(state.arc.loads, loads);
-            state.arc.rounds.push_back(label + std::to_string(misses.size()) + " centre rows missed half the change bound; added " +
+            state.arc.rounds.push_back(label + "centre rows past half the change bound: " + std::to_string(misses.size()) + "; added " +
                                        std::to_string(slews.size()) + " slews and " + std::to_string(loads.size()) + " loads");
             want_grid(wanted, state, grid_splits(store, state));
             want_centres(wanted, state);

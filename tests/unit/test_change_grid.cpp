@@ -3,6 +3,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <set>
 
@@ -210,4 +211,33 @@ TEST(ChangeGrid, DesignReviewZ2CellSplit)
     chosen_intervals(misses, slews, loads);
     EXPECT_EQ(split_intervals(arc.slews, slews), (std::vector<double>{arc.slews[0], (arc.slews[0] + arc.slews[1]) / 2, arc.slews[1]}));
     EXPECT_EQ(split_intervals(arc.loads, loads), (std::vector<double>{arc.loads[0], (arc.loads[0] + arc.loads[1]) / 2, arc.loads[1]}));
+}
+
+// the cap of one round: cells farthest past their allowance first, at most change_splits intervals an axis
+TEST(ChangeGrid, ChosenIntervalsFarthestFirstUnderTheCap)
+{
+    std::vector<CentreMiss> misses;
+    for (size_t k = 0; k < 6; ++k)
+        misses.push_back({k, 5 - k, "g1l_12", true, 0, 0.1 * double(k + 1), 0.1});
+    std::set<size_t> slews, loads;
+    chosen_intervals(misses, slews, loads);
+    EXPECT_EQ(slews, (std::set<size_t>{3, 4, 5}));
+    EXPECT_EQ(loads, (std::set<size_t>{0, 1, 2}));
+
+    // the same misses in the other order
+    std::reverse(misses.begin(), misses.end());
+    slews.clear();
+    loads.clear();
+    chosen_intervals(misses, slews, loads);
+    EXPECT_EQ(slews, (std::set<size_t>{3, 4, 5}));
+    EXPECT_EQ(loads, (std::set<size_t>{0, 1, 2}));
+
+    // one slew interval with many loads fills the load axis only
+    misses = {{2, 0, "g1s_12", false, 0, 0.5, 0.1}, {2, 1, "g1s_12", false, 0, 0.4, 0.1}, {2, 2, "g1s_12", false, 0, 0.3, 0.1},
+              {2, 3, "g1s_12", false, 0, 0.2, 0.1}};
+    slews.clear();
+    loads.clear();
+    chosen_intervals(misses, slews, loads);
+    EXPECT_EQ(slews, (std::set<size_t>{2}));
+    EXPECT_EQ(loads, (std::set<size_t>{0, 1, 2}));
 }

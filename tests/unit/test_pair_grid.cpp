@@ -113,7 +113,7 @@ TEST(PairGrid, CentreJustPastHalfTheBoundSplitsThatCell)
     EXPECT_EQ(past.skews, (std::vector<double>{-2, -1, -0.5, 0, 1, 2}));
     EXPECT_EQ(past.loads, (std::vector<double>{1, 2, 3, 9}));
     ASSERT_EQ(past.rounds.size(), 1u);
-    EXPECT_EQ(past.rounds[0], "round 1: 1 centre rows missed half the change bound; added relative skews -0.5 and loads 2 fF");
+    EXPECT_EQ(past.rounds[0], "round 1: centre rows past half the change bound: 1; added relative skews -0.5 and loads 2 fF");
     // the runs stand for the old axes
     EXPECT_TRUE(past.delay.empty() && past.centre_transition.empty());
 }
@@ -131,7 +131,7 @@ TEST(PairGrid, TransitionCentreBelowInTheLastCellSplitsTheLastIntervals)
     EXPECT_TRUE(change_round(sweep, past, 2));
     EXPECT_EQ(past.skews, (std::vector<double>{-2, -1, 0, 1, 1.5, 2}));
     EXPECT_EQ(past.loads, (std::vector<double>{1, 3, 6, 9}));
-    EXPECT_EQ(past.rounds.back().rfind("round 2: 1 centre rows", 0), 0u) << past.rounds.back();
+    EXPECT_EQ(past.rounds.back().rfind("round 2: centre rows past half the change bound: 1", 0), 0u) << past.rounds.back();
 }
 
 TEST(PairGrid, RoundPastTheCountKeepsTheAxes)
@@ -143,7 +143,7 @@ TEST(PairGrid, RoundPastTheCountKeepsTheAxes)
     EXPECT_FALSE(change_round(sweep, table, change_rounds + 1));
     EXPECT_EQ(table.skews.size(), 5u);
     EXPECT_EQ(table.loads.size(), 3u);
-    EXPECT_EQ(table.rounds.back(), "round 3: 2 centre rows missed half the change bound, and the count of rounds is spent");
+    EXPECT_EQ(table.rounds.back(), "round 3: centre rows past half the change bound: 2, and the count of rounds is spent");
     // within the count, both cells split
     EXPECT_TRUE(change_round(sweep, table, change_rounds));
     EXPECT_EQ(table.skews, (std::vector<double>{-2, -1, -0.5, 0, 1, 1.5, 2}));

@@ -142,7 +142,7 @@ PairSweep nand2_sweep()
     PairTable table = ecmis::testing::linear_pair_table(sweep, pairs[0], {-1, 0, 1}, {1, 2}, runs);
     table.ends = {{true, 1, 100, "B", 1, 50, 49, 30, 30.5, true}};
     table.scale = {{1, 2}, {100, 120}, {100, 130}};
-    table.rounds = {"round 1: 1 centre rows missed half the change bound; added relative skews 0.5 and loads 1.5 fF",
+    table.rounds = {"round 1: centre rows past half the change bound: 1; added relative skews 0.5 and loads 1.5 fF",
                     "round 2: every centre within half the change bound"};
     table.nominal_skews = {-1, -0.5, 0, 1};
     table.nominal_loads = {1, 2};

@@ -98,7 +98,7 @@ Sweep made_sweep()
                 {}, {}};
     sweep.splits = sweep_splits(sweep.devices, sweep.drawn_length);
     sweep.arcs.push_back(made_arc(sweep, "A", false, {10, 100, 400}, {"X1", "X2", "X3"},
-                                  {"round 1: 2 centre rows missed half the change bound; added 1 slews and 0 loads",
+                                  {"round 1: centre rows past half the change bound: 2; added 1 slews and 0 loads",
                                    "round 2: every centre within half the change bound"}));
     sweep.arcs.push_back(made_arc(sweep, "A", true, {10, 400}, {"X1"}, {"round 1: every centre within half the change bound"}));
     sweep.arcs.push_back(made_arc(sweep, "B", true, {10, 400}, {}, {"round 1: every centre within half the change bound"}));
@@ -377,7 +377,7 @@ TEST(Report, OwnChecksSection)
     EXPECT_NE(text.find("test_cell_a/unseen.json (made-up rows for the report test, 6 rows)"), std::string::npos) << text;
     EXPECT_NE(text.find("sweep/sky130/tt_025C/test_cell_a.json (3 swept arcs)"), std::string::npos) << text;
     EXPECT_NE(text.find("\n    A-Y/fall: 3 of 4 devices stepped (X1 X2 X3), grid 3 x 2\n"
-                        "      round 1: 2 centre rows missed half the change bound; added 1 slews and 0 loads\n"
+                        "      round 1: centre rows past half the change bound: 2; added 1 slews and 0 loads\n"
                         "      round 2: every centre within half the change bound\n"
                         "    A-Y/rise: 1 of 4 devices stepped (X1), grid 2 x 2\n"),
               std::string::npos) << text;
@@ -527,7 +527,7 @@ PairSweep pair_sweep()
         sweep.tables.push_back(ecmis::testing::linear_pair_table(sweep, table.pair, {-2, 0, 2}, {1, 4}, runs));
         sweep.tables.back().rounds = {"round 1: every centre within half the change bound"};
     }
-    sweep.tables[0].rounds = {"round 1: 1 centre rows missed half the change bound; added relative skews -1 and loads 2.5 fF",
+    sweep.tables[0].rounds = {"round 1: centre rows past half the change bound: 1; added relative skews -1 and loads 2.5 fF",
                               "round 2: every centre within half the change bound"};
     sweep.left_out = pair_model().left_out;
     return sweep;
@@ -564,7 +564,7 @@ TEST(Report, PairSectionCountedByHand)
     EXPECT_NE(text.find("test_cell_a/playback.json (made-up playback rows, 5 rows)"), std::string::npos) << text;
     EXPECT_NE(text.find("pairs/sky130/tt_025C/test_cell_a.json (2 swept pair tables)"), std::string::npos) << text;
     EXPECT_NE(text.find("\n    A,B-Y/fall: 1 of 2 devices stepped (X1), change axes 3 x 2\n"
-                        "      round 1: 1 centre rows missed half the change bound; added relative skews -1 and loads 2.5 fF\n"
+                        "      round 1: centre rows past half the change bound: 1; added relative skews -1 and loads 2.5 fF\n"
                         "      round 2: every centre within half the change bound\n"
                         "    A,B-Y/rise: 1 of 2 devices stepped (X1), change axes 3 x 2\n"),
               std::string::npos) << text;
@@ -850,7 +850,7 @@ TEST(Report, MissingOrStrangeSweepFails)
     sweep.arcs[2].stepped = {"X9"};
     write_text(file, sweep_json(sweep));
     message = error_of([&] { own_checks_section("sky130", "tt_025C", build); });
-    EXPECT_NE(message.find("stepped device X9 is not a device of the sweep"), std::string::npos) << message;
+    EXPECT_NE(message.find("steps device X9, which the sweep does not hold"), std::string::npos) << message;
 
     sweep = made_sweep();
     sweep.cell = "test_cell_b";
