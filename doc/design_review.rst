@@ -549,7 +549,7 @@ Rows D1 to D4 are changes from the plan made while the two-layer fit was built o
      - sky130 a21oi_1's B1-Y/rise transition change has a ridge along a diagonal of slew and load. The ``g1l_12`` change jumps by about 0.9 ps between neighbouring grid points, for instance from -1.306 ps at 242 ps to -0.421 ps at 262 ps at 0.5 fF, and the jump moves to higher slews as the load grows. A round that split every interval of every missed cell grew the arc's grid from 13 x 12 to 42 x 40 in two rounds, and 93 centre rows still missed.
      - medium
      - A round splits at most three intervals of each axis (``change_splits``), taken from the misses farthest past their allowance, and at most two rounds split (``change_rounds``) before a closing check. An arc that still misses keeps its misses in the rounds notes and the unseen-split rows.
-     - not covered yet (``PairGrid.RoundPastTheCountKeepsTheAxes`` covers the count of rounds, not the count of intervals)
+     - ``ChangeGrid.ChosenIntervalsFarthestFirstUnderTheCap`` (the cap, farthest first, misses in both orders) and ``PairGrid.RoundPastTheCountKeepsTheAxes`` (the count of rounds); the rounds of CI's sweep in the report
    * - D2
      - The plan read the centre runs of nominal, ``g1l_12`` and ``g1s_12`` from the characterisation's refinement. Those runs take the characterisation's window and 200 steps a window, while the grid runs of the sweep take edge windows and 500 steps, so a centre change would be compared across two kinds of runs.
      - low
@@ -559,7 +559,7 @@ Rows D1 to D4 are changes from the plan made while the two-layer fit was built o
      - A device below the change floor runs at -6 and +6% at the five screening points only, so its ±6% change has no value at the other grid points.
      - medium
      - At every grid point a screened-out device takes the ±6% change of the nearest screening point, by distance in grid indices scaled to the table, and its response on each side is the straight line through that change.
-     - ``Fits.ScreenedOutDeviceIsStraightOnEachSide`` (the screening points take their own runs, and the response is straight on each side). The nearest-point fill at the other grid points is not covered yet.
+     - ``Fits.ScreenedOutDeviceIsStraightOnEachSide`` (the screening points take their own runs, and the response is straight on each side) and ``Fits.ScreenedOutFillTakesTheNearestScreeningPoint`` (the other grid points, ties to the first point)
    * - D4
      - The plan fixes A and B by the runs of one group alone and gives a move of one device no interaction. A one-group run of a group that holds a single device moves that device alone, so it is the device's own -6 or +6% run under another name, and its residual after the device's own response is zero by construction. It cannot fix that group's A or B as the plan intends.
      - low

@@ -302,6 +302,22 @@ TEST(Fits, SensitivityAndSlopesAreTheOnePercentRuns)
     EXPECT_THROW(sensitivity(arc, false, "X9", 250, 7), Error);
 }
 
+// the grid points between screening points take the nearest one, the first of several equally near
+TEST(Fits, ScreenedOutFillTakesTheNearestScreeningPoint)
+{
+    Sweep sweep = screened_sweep();
+    const ArcSweep& runs = sweep.arcs[0];
+    const ArcFit arc = fit_sweep(sweep).arcs.at(0);
+    // screening points 0 to 4: (0, 0), (0, 2), (2, 0), (2, 2) and the middle (1, 1)
+    const std::vector<std::tuple<size_t, size_t, size_t>> nearest = {{0, 1, 0}, {1, 0, 0}, {1, 2, 1}, {2, 1, 2}, {1, 1, 4}};
+    for (const auto& [s, l, k] : nearest) {
+        double longer = runs.screening.delay.at("X3_+6")[k] - runs.screening.delay.at("nominal")[k];
+        double shorter = runs.screening.delay.at("X3_-6")[k] - runs.screening.delay.at("nominal")[k];
+        EXPECT_NEAR(device_change(arc, false, "X3", 9, runs.slews[s], runs.loads[l]), longer, 1e-12) << s << " " << l;
+        EXPECT_NEAR(device_change(arc, false, "X3", -9, runs.slews[s], runs.loads[l]), shorter, 1e-12) << s << " " << l;
+    }
+}
+
 TEST(Fits, ScreenedOutDeviceIsStraightOnEachSide)
 {
     Sweep sweep = screened_sweep();
