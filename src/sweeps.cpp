@@ -524,6 +524,7 @@ struct SweepStore {
     Sweep sweep;
     std::map<std::string, std::map<std::string, std::pair<double, double>>> values;
     SessionCounts counts;
+    size_t transients = 0;                     // behind the sweep, run or cached
 };
 
 using Wanted = std::map<std::string, std::vector<SweepPoint>>;
@@ -567,6 +568,7 @@ void run_wanted(SweepStore& store, const Wanted& wanted)
                 missing.push_back(point);
         if (missing.empty())
             continue;
+        store.transients += missing.size();
         splits.push_back(split);
         points.push_back(sweep_points(store.context, missing));
     }
@@ -747,7 +749,8 @@ int command_sweep(const std::vector<std::string>& args)
     }
     write_text(words.build / "sweep" / job.kit.name / job.corner.name / (job.cell.short_name + ".json"), sweep_json(store.sweep));
     std::cout << job.kit.name << " " << job.cell.name << " " << job.corner.name << " sweep: " << states.size() << " arcs, " << stepped
-              << " of " << states.size() * job.devices.size() << " arc devices past the change floor, " << store.counts.sessions
+              << " of " << states.size() * job.devices.size() << " arc devices past the change floor, " << store.transients
+              << " transients behind it, " << store.counts.sessions
               << " sessions, " << store.counts.transients << " transients run, " << store.counts.cached_blocks << " cached splits\n";
     return 0;
 }
