@@ -462,12 +462,8 @@ void add_ends(PairTable& table, const Search& search, const Found& found, double
 
 int command_pairs(const std::vector<std::string>& args)
 {
-    std::vector<std::string> rest, names;
-    for (size_t k = 0; k < args.size(); ++k)
-        if (args[k] == "--pair" && k + 1 < args.size())
-            names.push_back(args[++k]);
-        else
-            rest.push_back(args[k]);
+    std::vector<std::string> rest;
+    auto names = repeated_option(args, "--pair", rest);
     auto words = cell_words(rest, "ecmis pairs KIT CELL CORNER [--pair NAME]... [--build DIR] [--sessions N]");
     CellJob job = cell_job(words.kit, words.cell, words.corner, words.build);
     job.sessions = words.sessions;

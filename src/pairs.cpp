@@ -337,24 +337,6 @@ AxisEnd read_end(const json& data)
             data.at("converged")};
 }
 
-json tables_json(const std::map<std::string, Eigen::MatrixXd>& tables)
-{
-    json data = json::object();
-    for (const auto& [split, values] : tables)
-        data[split] = table_json(values);
-    return data;
-}
-
-std::map<std::string, Eigen::MatrixXd> read_tables(const json& data, size_t rows, size_t columns, const std::string& where)
-{
-    if (!data.is_object())
-        throw Error(where + ": the runs of a pair table are not an object by split");
-    std::map<std::string, Eigen::MatrixXd> tables;
-    for (const auto& [split, values] : data.items())
-        tables[split] = table_from_json(values, rows, columns, where + " (" + split + ")");
-    return tables;
-}
-
 void check_axis(const std::vector<double>& axis, const std::string& what, const std::string& where)
 {
     if (axis.size() < 2)
@@ -450,9 +432,9 @@ std::string pair_sweep_json(const PairSweep& sweep)
                         {"delay", table_json(table.nominal_delay)}, {"transition", table_json(table.nominal_transition)}};
         json scale = {{"loads_ff", table.scale.loads}, {"negative_ps", table.scale.negative}, {"positive_ps", table.scale.positive}};
         tables.push_back({{"pair", pair_json(table.pair)}, {"relative_skews", table.skews}, {"loads_ff", table.loads},
-                          {"stepped", table.stepped}, {"rounds", table.rounds}, {"delay", tables_json(table.delay)},
-                          {"transition", tables_json(table.transition)}, {"centre_delay", tables_json(table.centre_delay)},
-                          {"centre_transition", tables_json(table.centre_transition)}, {"ends", ends}, {"nominal", nominal},
+                          {"stepped", table.stepped}, {"rounds", table.rounds}, {"delay", split_tables_json(table.delay)},
+                          {"transition", split_tables_json(table.transition)}, {"centre_delay", split_tables_json(table.centre_delay)},
+                          {"centre_transition", split_tables_json(table.centre_transition)}, {"ends", ends}, {"nominal", nominal},
                           {"scale", scale}});
     }
     for (const auto& out : sweep.left_out)
@@ -492,10 +474,10 @@ PairSweep read_pair_sweep(const fs::path& file)
             table.nominal_transition =
                 table_from_json(nominal.at("transition"), table.nominal_skews.size(), table.nominal_loads.size(), where);
             size_t skews = table.skews.size(), loads = table.loads.size();
-            table.delay = read_tables(entry.at("delay"), skews, loads, where);
-            table.transition = read_tables(entry.at("transition"), skews, loads, where);
-            table.centre_delay = read_tables(entry.at("centre_delay"), skews - 1, loads - 1, where);
-            table.centre_transition = read_tables(entry.at("centre_transition"), skews - 1, loads - 1, where);
+            table.delay = read_split_tables(entry.at("delay"), skews, loads, where);
+            table.transition = read_split_tables(entry.at("transition"), skews, loads, where);
+            table.centre_delay = read_split_tables(entry.at("centre_delay"), skews - 1, loads - 1, where);
+            table.centre_transition = read_split_tables(entry.at("centre_transition"), skews - 1, loads - 1, where);
             for (const auto& end : entry.at("ends"))
                 table.ends.push_back(read_end(end));
             check_pair_table(sweep, table);

@@ -341,22 +341,6 @@ double point_ps(const PointResult& point, bool transition, double derate)
 
 namespace {
 
-json tables_json(const std::map<std::string, Eigen::MatrixXd>& tables)
-{
-    json data = json::object();
-    for (const auto& [split, table] : tables)
-        data[split] = table_json(table);
-    return data;
-}
-
-std::map<std::string, Eigen::MatrixXd> read_tables(const json& data, size_t rows, size_t columns, const std::string& where)
-{
-    std::map<std::string, Eigen::MatrixXd> tables;
-    for (const auto& [split, table] : data.items())
-        tables[split] = table_from_json(table, rows, columns, where + " (" + split + ")");
-    return tables;
-}
-
 json arc_json(const ArcSweep& arc)
 {
     json points = json::array();
@@ -364,8 +348,8 @@ json arc_json(const ArcSweep& arc)
         points.push_back({slew, load});
     return {{"input", arc.input}, {"output", arc.output}, {"output_rise", arc.output_rise}, {"side", arc.side},
             {"slews_ps", arc.slews}, {"loads_ff", arc.loads}, {"stepped", arc.stepped}, {"rounds", arc.rounds},
-            {"delay", tables_json(arc.delay)}, {"transition", tables_json(arc.transition)},
-            {"centre_delay", tables_json(arc.centre_delay)}, {"centre_transition", tables_json(arc.centre_transition)},
+            {"delay", split_tables_json(arc.delay)}, {"transition", split_tables_json(arc.transition)},
+            {"centre_delay", split_tables_json(arc.centre_delay)}, {"centre_transition", split_tables_json(arc.centre_transition)},
             {"screening", {{"points", points}, {"delay", arc.screening.delay}, {"transition", arc.screening.transition}}}};
 }
 
@@ -410,10 +394,10 @@ ArcSweep read_arc(const json& arc, const std::string& where)
     size_t slews = read.slews.size(), loads = read.loads.size();
     if (slews < 2 || loads < 2)
         throw Error(where + ": arc " + read.name() + " has fewer than two points on an axis");
-    read.delay = read_tables(arc.at("delay"), slews, loads, where);
-    read.transition = read_tables(arc.at("transition"), slews, loads, where);
-    read.centre_delay = read_tables(arc.at("centre_delay"), slews - 1, loads - 1, where);
-    read.centre_transition = read_tables(arc.at("centre_transition"), slews - 1, loads - 1, where);
+    read.delay = read_split_tables(arc.at("delay"), slews, loads, where);
+    read.transition = read_split_tables(arc.at("transition"), slews, loads, where);
+    read.centre_delay = read_split_tables(arc.at("centre_delay"), slews - 1, loads - 1, where);
+    read.centre_transition = read_split_tables(arc.at("centre_transition"), slews - 1, loads - 1, where);
     for (const auto& point : arc.at("screening").at("points"))
         read.screening.points.push_back({point.at(0).get<double>(), point.at(1).get<double>()});
     read.screening.delay = arc.at("screening").at("delay").get<std::map<std::string, std::vector<double>>>();
@@ -426,6 +410,35 @@ ArcSweep read_arc(const json& arc, const std::string& where)
     return read;
 }
 
+}
+
+json split_tables_json(const std::map<std::string, Eigen::MatrixXd>& tables)
+{
+    json data = json::object();
+    for (const auto& [split, table] : tables)
+        data[split] = table_json(table);
+    return data;
+}
+
+std::map<std::string, Eigen::MatrixXd> read_split_tables(const json& data, size_t rows, size_t columns, const std::string& where)
+{
+    if (!data.is_object())
+        throw Error(where + ": runs by split are not an object");
+    std::map<std::string, Eigen::MatrixXd> tables;
+    for (const auto& [split, table] : data.items())
+        tables[split] = table_from_json(table, rows, columns, where + " (" + split + ")");
+    return tables;
+}
+
+std::vector<std::string> repeated_option(const std::vector<std::string>& args, const std::string& option, std::vector<std::string>& rest)
+{
+    std::vector<std::string> values;
+    for (size_t k = 0; k < args.size(); ++k)
+        if (args[k] == option && k + 1 < args.size())
+            values.push_back(args[++k]);
+        else
+            rest.push_back(args[k]);
+    return values;
 }
 
 std::string sweep_json(const Sweep& sweep)
@@ -718,12 +731,8 @@ void grow_change_grid(SweepStore& store, std::vector<ArcState>& states)
 
 int command_sweep(const std::vector<std::string>& args)
 {
-    std::vector<std::string> rest, chosen;
-    for (size_t k = 0; k < args.size(); ++k)
-        if (args[k] == "--arc" && k + 1 < args.size())
-            chosen.push_back(args[++k]);
-        else
-            rest.push_back(args[k]);
+    std::vector<std::string> rest;
+    auto chosen = repeated_option(args, "--arc", rest);
     auto words = cell_words(rest, "ecmis sweep KIT CELL CORNER [--arc A1-Y/rise]... [--build DIR] [--sessions N]");
     auto context = sweep_context(words, "sweep");
     const auto& job = context.job;

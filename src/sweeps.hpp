@@ -61,6 +61,13 @@ nlohmann::json table_json(const Eigen::MatrixXd& values);
 // a table of other size, or a value that is not a finite number, is an Error naming where
 Eigen::MatrixXd table_from_json(const nlohmann::json& rows, size_t row_count, size_t column_count, const std::string& where);
 
+// runs by split name; a value that is not an object or a table off its size is an Error naming where
+nlohmann::json split_tables_json(const std::map<std::string, Eigen::MatrixXd>& tables);
+std::map<std::string, Eigen::MatrixXd> read_split_tables(const nlohmann::json& data, size_t rows, size_t columns, const std::string& where);
+
+// the values of an option that may be given several times (--arc A1-Y/rise); the other words go to rest
+std::vector<std::string> repeated_option(const std::vector<std::string>& args, const std::string& option, std::vector<std::string>& rest);
+
 std::string sweep_json(const Sweep& sweep);
 Sweep read_sweep(const fs::path& file);
 
