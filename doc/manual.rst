@@ -328,7 +328,7 @@ Every device is first screened. It runs alone at -6 and +6% of L0 at five screen
 
 The sweep runs in the session of the characterisation (same deck, options and read-backs) in ``build/run/KIT/CORNER/CELL/sweep``, with 500 time steps a window against the library runs' 200, because a change of a few tenths of a ps is lost in the step noise of a slow edge (SG13G2 nand2_2 at 504 fF moved 2.4 ps between a 165 ps and a 17 ps step). The window of a sweep point ends three nominal edges (the largest absolute delay plus transition of the written state at the grid points around the point) and 50 ps after the input ramp, and never later than the characterisation's window, which suits the weakest cell at the largest load. At SG13G2 nand2_2's 504 fF and 2134 ps the characterisation's 34 ns window at 1000 steps put 0.26 ps of step noise on a transition change that is 0.00 ps at 4000 steps. The unseen-split and finite-difference runs take the same steps.
 
-The nominal, the group splits and the one-group runs form the block ``groups``, and the splits of one device form a block of their own. Each split runs only at the points that it still lacks, so a point that an earlier stage or round ran (a former cell centre that became a grid point) is not run again. Blocks are packed in order into sessions of at most ``session_transients`` transients (a kit file setting), and a block that alone passes the count is an error. ``--sessions N`` lets up to N sessions run at once, each in a folder ``partK`` of its own. Points whose edge falls outside the window run again as in the characterisation, and a point that still has no value stops the sweep with its name, so no fit is made from a partial table. The command prints the arcs, the arc devices past the change floor, the sessions, the transients run and the cached splits.
+The nominal, the group splits and the one-group runs form the block ``groups``, and the splits of one device form a block of their own. Each split runs only at the points that it still lacks, so a point that an earlier stage or round ran (a former cell centre that became a grid point) is not run again. Blocks are packed in order into sessions of at most ``session_transients`` transients (a kit file setting), and a block that alone passes the count is an error. ``--sessions N`` lets up to N sessions run at once, each in a folder ``partK`` of its own. Points whose edge falls outside the window run again as in the characterisation, and a point that still has no value stops the sweep with its name, so no fit is made from a partial table. The command prints the arcs, the arc devices past the change floor, the transients behind the sweep (every point of every split, run or cached), the sessions, the transients run and the cached splits.
 
 Change grid
 ~~~~~~~~~~~
@@ -338,10 +338,10 @@ The library's grid follows the nominal delay, but the change under a length move
 A round fits the arc on its current grid and predicts the change of each 12% split at every centre, for delay and transition apart. The direct change is the split's centre run less the nominal centre run. The prediction misses when it differs from the direct change by more than half the change bound, max(10% of the simulated change, 0.02 ps/nm x 6% of L0) / 2. The misses are taken by how far past their allowance they are, the farthest first, and the slew interval and the load interval of each miss's cell are chosen for splitting while fewer than three intervals of that axis are chosen (``change_splits``). Once three intervals of one axis are chosen, a further miss adds only its interval of the other axis, so not every missed cell has both intervals split. Each chosen interval is split at its midpoint, and the nominal, the group splits, the one-group runs and the stepped devices run on the new grid points and the three centre splits at the new centres. At most two rounds split intervals (``change_rounds``), and a third round only checks the last grid. Each round leaves one of these notes in the arc's ``rounds``:
 
 - "round N: every centre within half the change bound"
-- "round N: M centre rows missed half the change bound; added S slews and L loads"
-- "round 3: M centre rows missed half the change bound, and the count of rounds is spent"
+- "round N: centre rows past half the change bound: M; added S slews and L loads"
+- "round 3: centre rows past half the change bound: M, and the count of rounds is spent"
 
-An arc whose grid passed keeps its grid, and it gets the note of a passing round again in every later round that another arc of the cell needs. The cap on intervals exists because sky130 a21oi_1's B1-Y/rise transition change has a ridge along a diagonal of slew and load, which no grid resolves (design review row D1). The ``g1l_12`` change jumps by about 0.9 ps between neighbouring grid points, for instance from -1.306 ps at 242 ps to -0.421 ps at 262 ps at 0.5 fF, and the jump moves to higher slews as the load grows. Without the cap the grid of that arc grew from 13 x 12 to 42 x 40 in two rounds and still missed at 93 centre rows.
+An arc whose centres all passed keeps its grid and leaves the rounds, while the other arcs of the cell go on. The cap on intervals exists because sky130 a21oi_1's B1-Y/rise transition change has a ridge along a diagonal of slew and load, which no grid resolves (design review row D1). The ``g1l_12`` change jumps by about 0.9 ps between neighbouring grid points, for instance from -1.306 ps at 242 ps to -0.421 ps at 262 ps at 0.5 fF, and the jump moves to higher slews as the load grows. Without the cap the grid of that arc grew from 13 x 12 to 42 x 40 in two rounds and still missed at 93 centre rows.
 
 Sweep file
 ~~~~~~~~~~
