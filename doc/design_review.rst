@@ -407,7 +407,7 @@ A reader who had no part in rows W1 to W3 was given the requirements, the plan a
      - In SG13G2 the shorter side of an nmos can rise to a maximum near -2% and fall steeply beyond it, which a quadratic through the -2 and -6% runs cannot follow. The four change misses of SG13G2 nand2_2 (``unseen.json`` of 18:00) are all ``XN0_-4`` at 504 fF. In A-Y/fall at 282.8 ps and 504 fF, XN0 was run alone in a copy of the unseen deck. The transition changes by +0.297, +0.422, -0.049 and -1.923 ps at -1, -2, -4 and -6%, and by -0.968 ps at +2%. A tenth of the step moved each figure by at most 0.005 ps. The shorter quadratic through the -2 and -6% runs gives -0.219 ps at -4%, against -0.049 ps simulated and a bound of 0.104 ps. The fitted table interpolates to -0.190 ps. SG13G2 a21oi_1 misses in the same way (``XN1_-4``, A1-Y/fall and A2-Y/fall at 252 fF).
      - medium
      - The fix of X1. XN0 runs at -1, -2, -4 and -6% when it passes the change floor, so the peak near -2% and the fall beyond it lie among the runs of the monotone piecewise cubic, and the unseen single moves are at ±3 and ±5% between them.
-     - ``Response.*``, ``Fits.OwnResponseReproducedAtItsRunsWithoutInteraction``; the unseen-split runs
+     - ``Response.*``, ``Fits.OwnResponseReproducedAtItsRunsWithoutInteraction``, ``Fits.DesignReviewX9FromTheBuild`` (XN0 in A-Y/fall transition at 594.1 ps and 504 fF, +0.311 ps at -3% and -0.782 ps at -5%, cut from the main job's sweep); the unseen-split runs
 
 Changes made while building the pairs
 -------------------------------------

@@ -481,6 +481,27 @@ TEST(Fits, DesignReviewZ1FromTheBuild)
     }
 }
 
+// SG13G2 nand2_2 A-Y/fall transition, where the shorter side of the nmos XN0 rises to a peak near -2% and falls
+// steeply past it; the cell of the main job's sweep cut by scripts/cut-sweep.py (design review row X9)
+TEST(Fits, DesignReviewX9FromTheBuild)
+{
+    Sweep sweep = read_sweep(project_root() / "tests/cases/fits/x9_nand2_2_a_fall.json");
+    ArcFit arc = fit_arc(sweep, sweep.arcs.at(0));
+    auto direct = unseen_changes("x9_nand2_2_a_fall_unseen.txt");
+    const double slew = 594.09, load = 504, step = 1.3;
+    ASSERT_FALSE(device_fit(arc, true, "XN0").screened_out);
+
+    // the sign turns between -3 and -5%, and the curve follows it
+    EXPECT_GT(direct.at("XN0_-3"), 0);
+    EXPECT_LT(direct.at("XN0_-5"), 0);
+    for (int percent : {3, -3, 5, -5}) {
+        std::string item = std::string("XN0_") + (percent > 0 ? "+" : "") + std::to_string(percent);
+        double measured = direct.at(item);
+        EXPECT_NEAR(device_change(arc, true, "XN0", percent * step, slew, load), measured,
+                    std::max(0.1 * std::fabs(measured), 0.02 * std::fabs(percent * step))) << item;
+    }
+}
+
 namespace {
 
 // the five terms of the interaction at every point of a 2 x 2 table, own responses straight
