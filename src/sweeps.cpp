@@ -372,18 +372,21 @@ void check_arc(const Sweep& sweep, const ArcSweep& arc, const std::string& where
     for (const auto& device : arc.stepped)
         if (std::none_of(sweep.devices.begin(), sweep.devices.end(), [&](const DeviceGroup& held) { return held.device == device; }))
             throw Error(where + ": arc " + arc.name() + " steps device " + device + ", which the sweep does not hold");
-    for (const auto& device : arc.stepped)
-        if (std::none_of(sweep.devices.begin(), sweep.devices.end(), [&](const DeviceGroup& held) { return held.device == device; }))
-            throw Error(where + ": arc " + arc.name() + " steps device " + device + ", which the sweep does not hold");
     for (const auto& [slew, load] : arc.screening.points)
         if (std::find(arc.slews.begin(), arc.slews.end(), slew) == arc.slews.end() ||
             std::find(arc.loads.begin(), arc.loads.end(), load) == arc.loads.end())
             throw Error(where + ": arc " + arc.name() + " has a screening point off its grid");
-    try {
-        for (const auto& device : sweep.devices)
-            past_floor(arc.screening, device.device, sweep.drawn_length);
-    } catch (const Error& error) {
-        throw Error(where + ": arc " + arc.name() + ": " + error.what());
+    // a stepped device under the floor only costs runs, but a device past it must be stepped
+    for (const auto& device : sweep.devices) {
+        bool past = false;
+        try {
+            past = past_floor(arc.screening, device.device, sweep.drawn_length);
+        } catch (const Error& error) {
+            throw Error(where + ": arc " + arc.name() + ": " + error.what());
+        }
+        if (past && std::find(arc.stepped.begin(), arc.stepped.end(), device.device) == arc.stepped.end())
+            throw Error(where + ": arc " + arc.name() + ": device " + device.device +
+                        " passes the change floor at its screening points but is not stepped");
     }
 }
 

@@ -1,4 +1,5 @@
 #include "unseen.hpp"
+#include "change_grid.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -97,6 +98,40 @@ std::vector<CheckRow> judge_unseen(const ArcFit& arc, bool transition, const Swe
     return {value, moved};
 }
 
+void add_centre_rows(CheckResult& result, const Fit& fit, const Sweep& sweep)
+{
+    std::vector<SweepSplit> splits;
+    for (const auto& split : group_splits(sweep.devices, sweep.drawn_length))
+        if (std::find(centre_splits().begin(), centre_splits().end(), split.name) != centre_splits().end())
+            splits.push_back({split.name + "_centre", split.moves, split.block});
+    for (const auto& arc : fit.arcs) {
+        const ArcSweep* runs = nullptr;
+        for (const auto& found : sweep.arcs)
+            if (found.name() == arc.name())
+                runs = &found;
+        if (!runs || runs->slews != arc.slews || runs->loads != arc.loads)
+            throw Error(arc.name() + ": the sweep holds no centre runs on the fit's grid");
+        auto slews = centres_of(arc.slews), loads = centres_of(arc.loads);
+        for (bool transition : {false, true}) {
+            const auto& centres = transition ? runs->centre_transition : runs->centre_delay;
+            auto table = [&](const std::string& split) -> const Eigen::MatrixXd& {
+                auto found = centres.find(split);
+                if (found == centres.end() || found->second.rows() != long(slews.size()) || found->second.cols() != long(loads.size()))
+                    throw Error(arc.name() + ": the sweep holds no centre runs of " + split + " on the fit's grid");
+                return found->second;
+            };
+            for (const auto& split : splits) {
+                const Eigen::MatrixXd& moved = table(split.name.substr(0, split.name.size() - 7));
+                for (size_t s = 0; s < slews.size(); ++s)
+                    for (size_t l = 0; l < loads.size(); ++l)
+                        for (const auto& row : judge_unseen(arc, transition, split, slews[s], loads[l], table("nominal")(long(s), long(l)),
+                                                            moved(long(s), long(l))))
+                            result.rows.push_back(row);
+            }
+        }
+    }
+}
+
 FittedRun fitted_run(const CellWords& words, const std::string& folder)
 {
     FittedRun run{sweep_context(words, folder), {}, {}};
@@ -155,6 +190,7 @@ int command_unseen(const std::vector<std::string>& args)
                         result.rows.push_back(row);
         }
     }
+    add_centre_rows(result, run.fit, read_sweep(words.build / "sweep" / job.kit.name / job.corner.name / (job.cell.short_name + ".json")));
     close_check(result, run, words, counts, "unseen splits");
     return 0;
 }

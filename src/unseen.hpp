@@ -27,6 +27,10 @@ std::vector<std::pair<double, double>> unseen_points(const std::vector<double>& 
 std::vector<CheckRow> judge_unseen(const ArcFit& arc, bool transition, const SweepSplit& split, double slew, double load, double nominal,
                                    double simulated);
 
+// value and change rows of the 12% splits at every cell centre of each arc's final grid, from the sweep's centre runs,
+// which the fit never takes in; the rows' items end in _centre; an arc without its centre runs is an Error
+void add_centre_rows(CheckResult& result, const Fit& fit, const Sweep& sweep);
+
 // a fitted cell's session, its fit, and the characterisation's written events of the arcs that the fit holds,
 // each checked against the side state that the fit holds
 struct FittedRun {

@@ -1,6 +1,7 @@
 #include "fits.hpp"
 #include "helpers.hpp"
 #include "interpolation.hpp"
+#include "unseen.hpp"
 
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
@@ -641,4 +642,48 @@ TEST(Fits, ReadFitRefusesBadFiles)
     data = good_fit();
     data["arcs"][0]["delay"]["interaction"]["a_longer"][0][0] = nullptr;
     EXPECT_NE(read_error(folder, "null.json", data.dump(1)).find("null.json"), std::string::npos);
+}
+
+// the 12% splits at the cell centres, which the fit never takes in, judged as unseen rows: one centre moved just
+// past the change bound misses, just inside it passes
+TEST(Unseen, CentreRowsJustPastAndJustInsideTheChangeBound)
+{
+    Sweep sweep = synthetic_sweep();
+    Fit fit = fit_sweep(sweep);
+    const ArcFit& arc = fit.arcs.at(0);
+    ArcSweep& runs = sweep.arcs[0];
+    const double slew = 55, load = 2.5;
+    double predicted = predicted_change(arc, false, split_of(sweep, "g1l_12").moves, slew, load);
+    double nominal = runs.centre_delay.at("nominal")(0, 0);
+
+    CheckResult exact{"unseen", "sky130", "test_cell", "tt_025C", "", {}, {}};
+    runs.centre_delay.at("g1l_12")(0, 0) = nominal + predicted;
+    add_centre_rows(exact, fit, sweep);
+    EXPECT_EQ(exact.rows.size(), 2u * 2 * 2 * 4);
+    EXPECT_TRUE(exact.missed_arcs().empty());
+
+    for (double past : {1.001, 0.999}) {
+        double simulated = predicted / (1 - 0.1 * past);
+        ASSERT_GT(0.1 * std::fabs(simulated), 0.02 * 9);
+        runs.centre_delay.at("g1l_12")(0, 0) = nominal + simulated;
+        CheckResult result{"unseen", "sky130", "test_cell", "tt_025C", "", {}, {}};
+        add_centre_rows(result, fit, sweep);
+        size_t failing = 0;
+        for (const auto& row : result.rows)
+            if (!row.pass) {
+                ++failing;
+                EXPECT_EQ(row.item, "g1l_12_centre");
+                EXPECT_EQ(row.kind, "change");
+                EXPECT_DOUBLE_EQ(row.slew, slew);
+                EXPECT_DOUBLE_EQ(row.load, load);
+            }
+        EXPECT_EQ(failing, past > 1 ? 1u : 0u) << past;
+    }
+
+    // an arc whose centre runs the sweep does not hold
+    sweep.arcs[0].centre_delay.erase("g1s_12");
+    CheckResult broken{"unseen", "sky130", "test_cell", "tt_025C", "", {}, {}};
+    EXPECT_NE(error_of([&] { add_centre_rows(broken, fit, sweep); }), "");
+    sweep.arcs.clear();
+    EXPECT_NE(error_of([&] { add_centre_rows(broken, fit, sweep); }).find("no centre runs"), std::string::npos);
 }

@@ -83,9 +83,12 @@ ArcSweep made_arc(const Sweep& sweep, const std::string& input, bool rise, const
         std::vector<std::string> names = {"nominal"};
         for (const auto& device : sweep.devices)
             names.insert(names.end(), {device.device + "_-6", device.device + "_+6"});
+        // a device that is not stepped stays under the change floor at its screening points
         for (const auto& name : names) {
-            arc.screening.delay[name].push_back(split_value(split_named(sweep, name), false, double(s), double(l)));
-            arc.screening.transition[name].push_back(split_value(split_named(sweep, name), true, double(s), double(l)));
+            bool screened = name != "nominal" && std::find(stepped.begin(), stepped.end(), name.substr(0, name.find('_'))) == stepped.end();
+            const SweepSplit& split = split_named(sweep, screened ? std::string("nominal") : name);
+            arc.screening.delay[name].push_back(split_value(split, false, double(s), double(l)));
+            arc.screening.transition[name].push_back(split_value(split, true, double(s), double(l)));
         }
     }
     return arc;

@@ -289,6 +289,13 @@ TEST(Sweeps, ReadSweepRefusesBadFiles)
     data["arcs"][0]["delay"].erase("group2_-6");
     EXPECT_NE(read_error(folder, "group_run.json", data.dump(1)).find("group2_-6"), std::string::npos);
 
+    // a device past the change floor at a screening point that is not stepped; a stepped device under it is accepted
+    data = good;
+    data["arcs"][0]["screening"]["delay"]["X3_+6"][0] = 20.5 + 0.181;
+    EXPECT_NE(read_error(folder, "not_stepped.json", data.dump(1)).find("X3 passes the change floor"), std::string::npos);
+    data["arcs"][0]["screening"]["delay"]["X3_+6"][0] = 20.5 + 0.179;
+    EXPECT_EQ(read_error(folder, "under_floor.json", data.dump(1)), "");
+
     // a string, a null and a NaN where a number stands
     data = good;
     data["arcs"][0]["delay"]["g1l_08"][1][0] = "41.08";
