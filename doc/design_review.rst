@@ -548,7 +548,7 @@ Rows D1 to D4 are changes from the plan made while the two-layer fit was built o
    * - D1
      - sky130 a21oi_1's B1-Y/rise transition change has a ridge along a diagonal of slew and load. The ``g1l_12`` change jumps by about 0.9 ps between neighbouring grid points, for instance from -1.306 ps at 242 ps to -0.421 ps at 262 ps at 0.5 fF, and the jump moves to higher slews as the load grows. A round that split every interval of every missed cell grew the arc's grid from 13 x 12 to 42 x 40 in two rounds, and 93 centre rows still missed.
      - medium
-     - A round splits at most three intervals of each axis (``change_splits``), taken from the misses farthest past their allowance, and at most two rounds split (``change_rounds``) before a closing check. An arc that still misses keeps its misses in the rounds notes and the unseen-split rows.
+     - A round splits at most three intervals of each axis (``change_splits``), taken from the misses farthest past their allowance, and at most two rounds split (``change_rounds``) before a closing check. The rounds notes count the centre rows past half the change bound, and the unseen-split check judges every centre of the final grid against the whole bound, so an arc that still misses there is left out (row E1).
      - ``ChangeGrid.ChosenIntervalsFarthestFirstUnderTheCap`` (the cap, farthest first, misses in both orders) and ``PairGrid.RoundPastTheCountKeepsTheAxes`` (the count of rounds); the rounds of CI's sweep in the report
    * - D2
      - The plan read the centre runs of nominal, ``g1l_12`` and ``g1s_12`` from the characterisation's refinement. Those runs take the characterisation's window and 200 steps a window, while the grid runs of the sweep take edge windows and 500 steps, so a centre change would be compared across two kinds of runs.
@@ -565,3 +565,43 @@ Rows D1 to D4 are changes from the plan made while the two-layer fit was built o
      - low
      - A move of one device gets no interaction, whatever the split is called, so such a run is predicted by the device's own response. It still enters the interaction's least squares, and that group's A or B is fitted from the group splits and this zero residual. The residual is zero only where the device is stepped, because its own -6 and +6% runs then cover the whole grid. For a screened-out device it is not zero away from the screening points, because the device's own ±6% change is taken from the nearest screening point (row D3). In the groups files read for this row (sky130 a21oi_1 and SG13G2 nand2_2 under ``build/groups``), every group holds two devices or more.
      - ``Fits.OwnResponseReproducedAtItsRunsWithoutInteraction`` (a move of one device gives its own response while the interaction is not zero). The one-group run of a single-device group is not covered yet.
+
+Review of the two-layer fit as built
+------------------------------------
+
+A reader who had no part in rows D1 to D4 was given the requirements, the plan and the change, and re-evaluated the fit on the sweep, fit, check and pair files of CI's sample and of the main job with small programs linked against the project's library (no new ngspice runs). Refitting every sweep reproduced the fit files exactly. The rows below are the faults found. E1, E2 and E5 are fixed in this change, and E3 and E4 stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Centre rows past the whole change bound never reached the gate. In CI's sweep, sky130 a21oi_1 B1-Y/rise ends with 57 centre rows past half the bound, 25 of them past the whole bound. The worst is ``g1l_12`` transition at 374.4 ps and 3.51 fF (simulated -0.540 ps, predicted -0.032 ps, bound 0.180 ps), in a library cell that the capped rounds never split. The arc had no miss in its 480 unseen rows, so it was published. The main job showed the same on sky130 B1-Y/rise at tt_125C (38 rows) and SG13G2 nand2_2 A-Y/fall at tt_025C (15 rows).
+     - high
+     - The unseen-split check judges the 12% splits at every centre of the final grid against the value and change bounds (items ``g1l_12_centre`` and ``g1s_12_centre``), so such an arc is left out and listed by name.
+     - ``Unseen.CentreRowsJustPastAndJustInsideTheChangeBound``; the unseen rows of CI's run and the main job
+   * - E2
+     - The sweep reader accepted a ``stepped`` list without a device past the change floor. With X0 taken out of A1-Y/fall's list in a copy of CI's sweep, X0 was fitted as screened out and its published sensitivity ranged over 0.077 to 1.647 ps/nm instead of 0.063 to 1.041 ps/nm.
+     - medium
+     - A device past the change floor at its screening points must be stepped. A stepped device under the floor only costs runs and is accepted, which the cut test cases need.
+     - ``Sweeps.ReadSweepRefusesBadFiles`` (just past and just under the floor)
+   * - E3
+     - One C fitted on the line y = -x does not extrapolate off it. In CI's A1-Y/rise transition near 1287.7 ps and 53 to 74 fF the one-group residuals are at most 0.03 ps, so A and B are at most 0.00035 ps/nm², and C is 0.0086 to 0.0091 ps/nm². At 1372.6 ps and 65.78 fF the fit adds -0.305 ps of interaction at (-3, +5)% where the direct change less the own responses is -0.022 ps. The row passes at 0.51 of its allowance only because the allowance is 10% of a 5.55 ps change. In playback, ``held_-3_+5`` of A1,B1-Y/fall@A2=1 (523.2 ps skew, 67.88 fF) misses at 1.16 times with the interaction and would pass at 0.81 without it. Over the arcs the interaction still helps: at tt_125C it cuts the unseen group-split misses from 11 to 5.
+     - low
+     - Not fixed in this change. A run that moves both groups the same way, or a C for each sign of x y, would fit the other quadrants.
+     - ``ecmis:weak:interaction_quadrant`` in ``signoff/pending``; the unseen and playback rows of (-3, +5) and (+5, +1)
+   * - E4
+     - The pending row of the interaction blamed the wrong term for the worst playback row. At ``held_+5_+1`` of A1,B1-Y/fall@A2=1 (3.88 times the allowance) the interaction is 0.011 ps and the own responses sum to 1.448 ps, so the row misses at 3.81 times without any interaction. The cell is one the capped centre test of the pair table left missing: ``group1_+6``'s transition change doubles across the skew interval, from 1.12 to 1.38 ps at u = 1.0 to 2.50 to 2.57 ps at u = 1.5.
+     - low
+     - The pending row gives the decomposition and ties the miss to the pair table's change grid.
+     - ``ecmis:weak:pair_change_ridge`` in ``signoff/pending``
+   * - E5
+     - The sweep reader ran the check of the stepped devices' names twice.
+     - low
+     - One loop.
+     - none needed

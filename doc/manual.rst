@@ -432,6 +432,8 @@ Unseen splits
 
 ``ecmis unseen KIT CELL CORNER`` runs splits that the fit never saw, at points between the points of each arc's final grid. The group splits move group 1 and group 2 by (+1, -1), (+3, -3), (+5, -5), (-5, +5), (+5, +1) and (-3, +5)% of the drawn length, and are predicted with the interaction. Every device alone moves by +3, -3, +5 and -5%, between its own runs, and is predicted by its own response. Each arc is run at four points, 40% of the way through a slew interval and 60% through a load interval, so that no point lies on a grid point or a cell centre: the last interval of both axes, the first slew interval with a middle load interval, a middle slew interval with the first load interval, and a middle slew interval with the last load interval (the middle interval is (n - 2) / 2). A point that two of these give is run once. Every point also runs at the nominal lengths. Only the arcs that the fit holds are run.
 
+The check also judges the sweep's own centre runs of ``g1l_12`` and ``g1s_12`` at every cell centre of each arc's final grid, which the fit never takes in. Their rows carry the items ``g1l_12_centre`` and ``g1s_12_centre``, and their nominal value is the nominal centre run. The change grid stops after two rounds whatever it still misses, so an arc whose closing round leaves a centre past the change bound misses here, is left out of the published sensitivities and stands in ``signoff/pending`` by name (design review row E1).
+
 Each point, split and quantity gives two rows in ``build/checks/KIT/CORNER/CELL/unseen.json``:
 
 .. list-table::
