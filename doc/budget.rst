@@ -138,6 +138,54 @@ The pair sweeps run on every fitted cell at both base corners in the main set. E
 
 sky130 a21oi_1's pair sweep at tt_025C, alone on the machine with six sessions, took 2.5 minutes and 12.8 core-minutes. With an absolute skew axis and every split on the refined grid it ran 35,650 transients, 30 core-minutes (row P1).
 
+Two-layer fit
+-------------
+
+The two-layer fit screens every device at ±6% at five points of each arc, runs the devices past the change floor at eight steps on the whole grid, adds the four one-group runs and the centre runs of the change grid, and refines the grid where the centre test misses (design review rows Z1 to Z3 and D1). The counts below are the transients behind each sweep as ``ecmis sweep`` prints them (every point of every split, run or cached), from the main job of commit 3e139b6, whose sweeps are those of the final code. Before the change every device ran at -6, -2, +2 and +6% on the library's grid (31 splits for a cell of six devices).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and corner
+     - Arcs
+     - Devices past the floor, of arc devices
+     - Sweep transients before
+     - after
+   * - sky130 a21oi_1, tt_025C
+     - 6
+     - 22 of 36
+     - 29,016
+     - 74,415
+   * - sky130 a21oi_1, tt_125C
+     - 6
+     - 26 of 36
+     - 31,248
+     - 99,930
+   * - SG13G2 nand2_2, tt_025C
+     - 4
+     - 12 of 16
+     - 13,156
+     - 49,940
+   * - SG13G2 nand2_2, tt_125C
+     - 4
+     - 12 of 16
+     - 13,156
+     - 49,949
+   * - SG13G2 a21oi_1, tt_025C
+     - 6
+     - 25 of 36
+     - 24,180
+     - 77,937
+   * - SG13G2 a21oi_1, tt_125C
+     - 6
+     - 25 of 36
+     - 26,598
+     - 87,245
+
+The sweeps grew by a factor of 2.6 to 3.8. Most of the growth is the change grid, which ends at its cap of two rounds of three intervals an axis on most arcs (the rounds are printed in the reports), so an arc of about 156 library points ends near 17 x 16 points. CI sweeps three of sky130 a21oi_1's arcs at tt_025C (A1-Y/rise, A1-Y/fall, B1-Y/rise), 36,197 transients behind the sweep in the sample run of commit 5dee5d2, against the 29,016 of all six arcs before. A first version that split every interval of every missed cell ran 97,781 transients for the same three arcs, because B1-Y/rise grew to 42 x 40 points (row D1).
+
+The pair sweeps grew for the same reasons, each table now running every device at ±6% on its whole change axes, the devices past the floor at eight steps, and the change grid of the pair table. sky130 a21oi_1's six pair tables at tt_025C ran 53,329 transients in the main job (10,122 before), and SG13G2 nand2_2's two tables 15,610 at tt_025C and 15,638 at tt_125C (2,634 and 2,678 before). CI's two pair tables of sky130 a21oi_1 ran 7,288 transients in the sample run, with their nominal search served from the cache (3,568 before, search included).
+
 A cell job runs up to three sessions at once (``SESSIONS``), and the characterisation, sweep and checks of a fitted cell up to six (``FITTED_SESSIONS``), because they make up the longest chain. The CI sample, the full main job and their measured times are below.
 
 CI
