@@ -141,7 +141,7 @@ sky130 a21oi_1's pair sweep at tt_025C, alone on the machine with six sessions, 
 Two-layer fit
 -------------
 
-The two-layer fit screens every device at ±6% at five points of each arc, runs the devices past the change floor at eight steps on the whole grid, adds the four one-group runs and the centre runs of the change grid, and refines the grid where the centre test misses (design review rows Z1 to Z3 and D1). The counts below are the transients behind each sweep as ``ecmis sweep`` prints them (every point of every split, run or cached), from the main job of commit 3e139b6, whose sweeps are those of the final code. Before the change every device ran at -6, -2, +2 and +6% on the library's grid (31 splits for a cell of six devices).
+The two-layer fit screens every device at ±6% at five points of each arc, runs the devices past the change floor at eight steps on the whole grid, adds the four one-group runs and the centre runs of the change grid, and refines the grid where the centre test misses (design review rows Z1 to Z3 and D1). The counts below are the transients behind each sweep as ``ecmis sweep`` prints them (every point of every split, run or cached), from the main job's runs of commits 3a2bffa and 3e139b6, whose sweeps take the same points and splits as the final code. Before the change every device ran at -6, -2, +2 and +6% on the library's grid (31 splits for a cell of six devices).
 
 .. list-table::
    :header-rows: 1
