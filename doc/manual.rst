@@ -883,10 +883,10 @@ Playback
      - inside every interval of the change skew axis (0.4 and 0.6 of the way in turn) and at both ends, at a load inside every interval of the change load axis
    * - held out: groups at (+3,-3), (-5,+5), (+5,+1) and (-3,+5)% of group 1 and group 2
      - the same
-   * - held out: every device alone at +4 and -4%
+   * - every device alone at +4 and -4%, steps that a stepped device of the pair table also ran at the table's own points, so these rows are held out in skew and load but not in length
      - both ends, the first and last skew intervals and one interval in the middle of each half, at a load in the middle and in the last load interval, on the refined and change axes taken together
 
-A device that moves alone is written by the golden writer as the only device of group 1, with every other device in group 2 at its drawn length. It is predicted by its own response, and the held-out group moves with the interaction.
+A device that moves alone is written by the golden writer as the only device of group 1, with every other device in group 2 at its drawn length. It is predicted by its own response, and the held-out group moves with the interaction. A screened-out device ran at -6 and +6% only, so its ±4% rows are held out in length as well.
 
 =========  ===============================================================================================
 Row        Passes when

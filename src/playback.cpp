@@ -346,7 +346,7 @@ std::vector<PlaybackSplit> playback_device_splits(const std::vector<DeviceGroup>
     std::vector<PlaybackSplit> splits;
     for (const auto& device : devices)
         for (double percent : {4.0, -4.0})
-            splits.push_back({device.device + "_" + signed_percent(percent), percent, 0, true, device.device});
+            splits.push_back({device.device + "_" + signed_percent(percent), percent, 0, false, device.device});
     return splits;
 }
 

@@ -23,7 +23,8 @@ struct PlaybackSplit {
 // the six written split corners and four held out: (+3,-3), (-5,+5), (+5,+1) and (-3,+5)%
 std::vector<PlaybackSplit> playback_splits();
 
-// every device alone at +4 and -4%, held out
+// every device alone at +4 and -4%; a stepped device of a pair table ran at these steps on the table's own points,
+// so these splits are not held out in length, only in skew and load
 std::vector<PlaybackSplit> playback_device_splits(const std::vector<DeviceGroup>& devices);
 
 // the group lengths of a split's golden netlist, metres

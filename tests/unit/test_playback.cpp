@@ -105,6 +105,8 @@ TEST(Playback, EachDeviceAloneAtBothSignsMovesOnlyItself)
     auto moves = playback_moves(splits[1], devices, 150);
     ASSERT_EQ(moves.size(), 1u);
     EXPECT_DOUBLE_EQ(moves.at(devices[0].device), -6);
+    for (const auto& split : splits)
+        EXPECT_FALSE(split.held_out) << split.name;
     auto unknown = splits[0];
     unknown.device = "X9";
     EXPECT_THROW(playback_moves(unknown, devices, 150), Error);
