@@ -726,6 +726,8 @@ Every missed arc stands in ``signoff/pending`` as one row, its key followed by i
 
 An example is ``ecmis:differences:sky130/tt_025C/sky130_fd_sc_hd__a21oi_1/A1-Y/fall`` followed by the reason.
 
+``scripts/pending-rows.py BUILD signoff/pending`` writes these rows, and those of the pair checks, from the check files of a build in the gates' own wording and worst rows. It replaces every row of a check file that the build holds and keeps the others, so it is run on the main job's build, whose checks cover every arc and pair table. The gates judge the result. ``scripts/cut-sweep.py`` cuts one arc of a sweep file to a few of its grid points with every run and centre run there, which is how the cases under ``tests/cases/fits`` and ``tests/cases/change_grid`` were made from the build's sweeps.
+
 Faults
 ~~~~~~
 
