@@ -225,13 +225,15 @@ fault-pullup:
 	$(BUILD)/fault-cmake/ecmis characterise sky130 a21oi_1 tt_025C --splits g1l_12,g1s_12 --grid-from nominal --sessions 2 --build $(BUILD)
 	$(BUILD)/fault-cmake/ecmis liberty sky130 tt_025C --cells $(call listed,$(call cells_of,sky130,tt_025C)) --splits g1l_12,g1s_12 --build $(BUILD)
 
-# the check of the planted skew fault: sky130 a21oi_1's skew model at tt_025C written again, played back and gated
+# the check of the planted skew fault: sky130 a21oi_1's skew model at tt_025C written again and played back
+# into build/fault-skew, then every table whose value rows passed in the build's playback is judged on the
+# value rows of the new one (ecmis value-rows)
 fault-skew:
 	cmake -S . -B $(BUILD)/fault-cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
 	$(MAKE) -C $(BUILD)/fault-cmake --no-print-directory ecmis
 	$(BUILD)/fault-cmake/ecmis skew sky130 a21oi_1 tt_025C --build $(BUILD)
-	$(BUILD)/fault-cmake/ecmis playback sky130 a21oi_1 tt_025C --sessions 4 --build $(BUILD)
-	$(BUILD)/fault-cmake/ecmis pair-gate sky130 tt_025C --cells a21oi_1 --build $(BUILD)
+	$(BUILD)/fault-cmake/ecmis playback sky130 a21oi_1 tt_025C --sessions 4 --build $(BUILD) --out $(BUILD)/fault-skew/playback.json
+	$(BUILD)/fault-cmake/ecmis value-rows $(BUILD)/checks/sky130/tt_025C/a21oi_1/playback.json $(BUILD)/fault-skew/playback.json
 
 clean:
 	rm -rf $(BUILD)

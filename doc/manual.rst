@@ -795,8 +795,18 @@ The fitted cost of an arc takes the same conducting devices. For each stage it i
      - the rules that decided, ``single``, ``series``, ``fingers`` or ``parallel``, joined by ``+``, with ``stages`` where there are several
    * - ``devices``
      - the conducting devices, stages apart by ``|``
+   * - ``kind``
+     - ``both_groups`` where a stage's conducting devices lie in both groups, so that the arc tests the rule; ``one_group`` otherwise
+   * - ``direct_ps``
+     - the direct change in ps: the arc's delay at G1L-G2S (split ``g1l_08``) minus its delay at G1S-G2L (``g1s_08``), in the row's coloring
+   * - ``fit_change_ps``
+     - the fit's prediction of the same change in ps, from its two layers at the two splits' group moves
 
-The report gives, for each kit and base corner with fitted cells, the Pearson correlation of the two costs over all arcs and per class (rise and fall, one stage and several), every miss of coloring C12 with its rule and devices, and the documents' 0.902 (slide 15, one path over 1,300 colorings) for comparison only. A class with fewer than two rows or with a constant cost has no correlation, and the report says so. Where the costs differ in sign, the report adds the DC sign notes of the NAND direction check on that arc, because SG13G2's nmos conducts more when longer at low gate drive (design review row T5) and so can turn the sign of a pull-down's sensitivity.
+The direct change is read from the split characterisations ``build/char/KIT/CORNER/CELL/g1l_08.json`` and ``g1s_08.json``, which the two 8% libraries are written from, for the fit's event and side state, interpolated bilinearly at the fit's middle slew and load. No fit enters it. In C21 the two splits swap, so the C21 row holds the C12 change negated. A missing or failed split file, an event that the split does not hold or holds with a missing point, and a point off its grid are errors.
+
+The report counts each arc and side state once, in coloring C12, because the C21 rows are the same rows negated. It gives the Pearson correlation of the two costs over all arcs, over the arcs whose every stage lies in one group, over the arcs with a stage of both groups, and per class (rise and fall, one stage and several). Where every stage's devices lie in one group, the rule gives ±1 a stage and the fitted cost has the same size whenever the stage's sensitivities share a sign, so those arcs agree in size by construction. Only the arcs with a stage of both groups test the rule. A class with fewer than two arcs, or whose rule costs or fitted costs are all equal, has no correlation: the report prints "undefined" with that reason, never a number. The documents' 0.902 (slide 15, one timing path over 1,300 colorings) is quoted for comparison only, because the figure comparable to it is over colorings of a timed path. That step is not built yet and stands in ``signoff/pending`` as ``ecmis:checks:cost_correlation_paths``.
+
+The report then lists every miss of coloring C12 with its rule and devices. Where the costs differ in sign, it adds the DC sign notes of the NAND direction check on that arc, because SG13G2's nmos conducts more when longer at low gate drive (design review row T5) and so can turn the sign of a pull-down's sensitivity. Last, it gives each arc's rule cost, fitted cost, direct change and the fit's change, and lists the arcs whose direct change disagrees with the rule's sign. A cost of +1 slows an arc when group 2 grows longer and group 1 shorter, while the direct change grows when group 1 grows longer. Read as a cost, the direct change therefore has the opposite sign, and it disagrees with a rule of cost +1 or -1 when the rule's sign and the negated change are not the same. A direct change of exactly 0 disagrees with either sign. A rule cost of 0 has no sign and is not compared.
 
 Two inputs switching together
 -----------------------------
@@ -904,7 +914,9 @@ Pair gate
 
 ``ecmis pair-gate KIT CORNER --cells a,b`` reads the candidate model and both check files of every cell and publishes ``build/skew/KIT/CORNER/CELL.json`` without the tables that missed playback or the pair differences, each named in ``left_out`` with its worst row. A missed table must stand in ``signoff/pending`` as ``ecmis:playback:KIT/CORNER/CELL/PAIR`` or ``ecmis:pair_differences:KIT/CORNER/CELL/PAIR``, and a table the sweep left out as ``ecmis:skew_axis_ends:KIT/CORNER/CELL/PAIR``. The faults are those of the gate of the own checks, for pair tables, and any of them fails the make. A row of a pair that the build does not sweep is not judged, because the CI sample sweeps two of sky130 a21oi_1's six pairs, (A1, B1) rising and falling, a parallel and a series edge (``ecmis pairs --pair NAME``), while the main set sweeps them all.
 
-The planted fault ``tests/faults/skew_lead_swapped.patch`` swaps, in the skew model writer, which input of each pair of sky130 a21oi_1 leads the skew, and leaves the causing inputs as they were. It is a ``[[fault]]`` of ``signoff/sky130.toml`` whose command, ``make fault-skew``, builds Ecmis in ``build/fault-cmake``, writes the model again with the patched writer, plays it back and runs the pair gate, which must fail with "missed the playback check". signoff runs the command once on a clean copy, where it must pass, and once on the patched copy.
+The planted fault ``tests/faults/skew_lead_swapped.patch`` swaps, in the skew model writer, which input of each pair of sky130 a21oi_1 leads the skew, and leaves the causing inputs as they were. It is a ``[[fault]]`` of ``signoff/sky130.toml`` whose command, ``make fault-skew``, builds Ecmis in ``build/fault-cmake``, writes the model again with the patched writer, plays it back into ``build/fault-skew/playback.json`` (``ecmis playback --out``), and judges the value rows of that playback against the build's own with ``ecmis value-rows``. signoff runs the command once on a clean copy, where it must pass, and once on the patched copy, where it must fail and print "value rows passed before and miss now".
+
+The fault is judged on value rows (5% or 2 ps), not on the pair gate, because a pair table whose change rows miss playback without the patch is left out of the published model and stands in ``signoff/pending`` already, so a miss of the gate would print with or without the patch (design review row Z5). ``ecmis value-rows BEFORE AFTER`` reads two playback files of one cell. It takes every table of BEFORE whose value rows all pass and finds its match in AFTER by the two inputs in either order, the output edge and the side state, so that ``A1,B1-Y/fall@A2=1`` matches ``B1,A1-Y/fall@A2=1``. The match passes when every value row passes, and misses otherwise. A miss prints "value rows passed before and miss now:" with the table, the name it has in AFTER and the worst row, as a multiple of its allowance. Each row is judged against the bound of the unseen splits, whatever allowance the file carries. The command exits with status 1 on a miss and on each of these faults: no table of BEFORE passes on every value row, so there is nothing to judge; a table of BEFORE has no match in AFTER, or more than one; the two files are of another check, kit, cell or corner. A missing or garbled file is an error.
 
 Commands
 --------
@@ -961,8 +973,11 @@ Commands
      - KIT CELL CORNER [--build DIR]
      - ``build/pairs/KIT/CORNER/CELL.model.json``, the candidate skew model
    * - ``playback``, ``pair-differences``
-     - KIT CELL CORNER [--sessions N] [--build DIR]
-     - ``build/checks/KIT/CORNER/CELL/playback.json`` or ``pair_differences.json``
+     - KIT CELL CORNER [--sessions N] [--build DIR]; playback also takes [--out FILE]
+     - ``build/checks/KIT/CORNER/CELL/playback.json`` or ``pair_differences.json``; the playback goes to FILE where ``--out`` names one
+   * - ``value-rows``
+     - BEFORE AFTER, two playback files of one cell
+     - one line per table judged and per fault; status 1 on a value miss or a fault
    * - ``pair-gate``
      - KIT CORNER --cells a,b [--build DIR] [--pending FILE]
      - ``build/skew/KIT/CORNER/CELL.json`` per cell, the lines and faults as for ``gate``; status 1 on any fault
@@ -1076,7 +1091,7 @@ The jobs of one cell at one corner are shown below. CELL is the short name (``a2
    * - ``fault-pullup``
      - the planted pull-up fault's build, run by signoff in a patched copy of the project
    * - ``fault-skew``
-     - the planted skew fault's command: the skew model of sky130 a21oi_1 at tt_025C written again, played back and gated
+     - the planted skew fault's command: the skew model of sky130 a21oi_1 at tt_025C written again and played back, and its value rows judged against the build's playback
    * - ``clean``
      - removes ``build/``
 
@@ -1142,9 +1157,9 @@ Reports
    * - Own checks of the fitted cells
      - the check files read, with their generator and row count, then each swept arc's grid, stepped devices and rounds of the change grid, then three histograms of \|model - measured\| / \|measured\| by arc class (the unseen-split prediction, kind ``value``, the unseen-split predicted change, kind ``change``, and the finite differences, kind ``sensitivity``), each with its row counts, median and worst, then the rows passed and missed of each direction rule per cell, NAND-type input and step, then every failing row with its cell, check, arc, table, kind, item, slew, load, measured value, model value and allowed difference
    * - Cost rules against the fitted sensitivities
-     - the file read, the correlation of the rule's and the fitted cost over all arcs and per class, the documents' figure, and every miss of coloring C12 (section Coloring cost rules)
+     - the file read, the correlation of the rule's and the fitted cost over each arc once, by kind and per class, the documents' figure, every miss of coloring C12, and each arc's direct change between the 8% splits with the arcs whose sign disagrees with the rule's (section Coloring cost rules)
    * - signoff
-     - the verdict from ``build/signoff-NAME.txt``, the checks not run, the failing items and the planted faults
+     - the verdict from ``build/signoff-NAME.txt``, the checks not run, the failing items and the planted faults; for a fault caught by what its command printed, the lines of ``build/signoff/NAME/faults/FAULT/command.log`` that hold it, so the skew fault's value miss is named with its table and worst row
 
 The own-checks section follows the comparison with the kit's tables and comes before the signoff verdict. It reads every cell folder under ``build/checks/KIT/CORNER``, and each folder must hold all three check files. A missing or garbled file, a file about another kit, corner or cell, a table other than the four delay and slew tables, or a kind that its check does not write stops the report. When no cell is fitted at the corner, the section says so. The histograms use the bins of the comparison with the kit's tables. Figures of the unseen splits are in ps and those of the finite differences and the direction rules in ps/nm. ``ecmis report`` also prints the run id and this section on standard output for each kit and corner, so that the main job ends with it.
 

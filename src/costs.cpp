@@ -1,11 +1,13 @@
 #include "costs.hpp"
 #include "checks.hpp"
+#include "direct_change.hpp"
 #include "groups.hpp"
 #include "jobs.hpp"
 #include "kit.hpp"
 
 #include <cmath>
 #include <iostream>
+#include <set>
 #include <sstream>
 
 namespace ecmis {
@@ -15,6 +17,7 @@ namespace {
 constexpr double cost_limit = 0.5;
 // slide 15: one timing path over 1,300 colorings
 constexpr double documents_correlation = 0.902;
+constexpr const char* csv_header = "cell,coloring,arc,edge,side,stages,rule_cost,fitted_cost,rule,devices,kind,direct_ps,fit_change_ps";
 
 // the input edge that moves the output the fit's way, read from the cell's function
 Event fit_event(const ArcFit& arc, const std::map<std::string, std::string>& functions)
@@ -106,16 +109,35 @@ double fitted_cost(const ArcFit& arc, const ArcRuleCost& rule, const std::map<st
     return total;
 }
 
+std::string cost_kind(const ArcRuleCost& rule, const std::map<std::string, int>& groups)
+{
+    for (const auto& stage : rule.stages) {
+        std::set<int> seen;
+        for (const auto& device : stage.devices) {
+            auto group = groups.find(device);
+            if (group == groups.end())
+                throw Error("device " + device + " has no group");
+            seen.insert(group->second);
+        }
+        if (seen.size() > 1)
+            return "both_groups";
+    }
+    return "one_group";
+}
+
 std::vector<CostRow> cell_costs(const Subcircuit& netlist, const CostRails& rails, const std::map<std::string, int>& groups,
-                                const Fit& fit, const std::map<std::string, std::string>& functions)
+                                const Fit& fit, const std::map<std::string, std::string>& functions, const SplitRuns& runs)
 {
     std::vector<CostRow> rows;
     for (const auto& arc : fit.arcs) {
-        auto rule = rule_cost(netlist, rails, groups, fit_event(arc, functions));
+        Event event = fit_event(arc, functions);
+        auto rule = rule_cost(netlist, rails, groups, event);
+        double direct = direct_change(runs.longer, runs.shorter, event, arc), fit_change = fitted_direct_change(arc);
         for (bool c21 : {false, true}) {
+            double sign = c21 ? -1 : 1;
             CostRow row{fit.cell, c21 ? "C21" : "C12", arc.input + "-" + arc.output, arc.output_rise ? "rise" : "fall", arc.side,
-                        int(rule.stages.size()), (c21 ? -rule.cost : rule.cost) + 0.0, fitted_cost(arc, rule, groups, c21) + 0.0, rule.rule,
-                        stage_devices(rule)};
+                        int(rule.stages.size()), sign * rule.cost + 0.0, fitted_cost(arc, rule, groups, c21) + 0.0, rule.rule,
+                        stage_devices(rule), cost_kind(rule, groups), sign * direct + 0.0, sign * fit_change + 0.0};
             rows.push_back(row);
         }
     }
@@ -124,10 +146,11 @@ std::vector<CostRow> cell_costs(const Subcircuit& netlist, const CostRails& rail
 
 std::string costs_csv(const std::vector<CostRow>& rows)
 {
-    std::string text = "cell,coloring,arc,edge,side,stages,rule_cost,fitted_cost,rule,devices\n";
+    std::string text = std::string(csv_header) + "\n";
     for (const auto& row : rows)
         text += row.cell + "," + row.coloring + "," + row.arc + "," + row.edge + "," + row.side + "," + std::to_string(row.stages) + ","
-                + format_number(row.rule, 6) + "," + format_number(row.fitted, 6) + "," + row.decided + "," + row.devices + "\n";
+                + format_number(row.rule, 6) + "," + format_number(row.fitted, 6) + "," + row.decided + "," + row.devices + "," + row.kind
+                + "," + format_number(row.direct, 6) + "," + format_number(row.fit_change, 6) + "\n";
     return text;
 }
 
@@ -137,17 +160,18 @@ std::vector<CostRow> read_costs(const fs::path& file)
         throw Error(file.string() + ": no cost rows were written");
     std::stringstream stream(read_text(file));
     std::string line;
-    if (!std::getline(stream, line) || line != "cell,coloring,arc,edge,side,stages,rule_cost,fitted_cost,rule,devices")
+    if (!std::getline(stream, line) || line != csv_header)
         throw Error(file.string() + ": the first line is not the cost rows' header");
     std::vector<CostRow> rows;
     for (int number = 2; std::getline(stream, line); ++number) {
         auto fields = csv_fields(line);
         std::string where = file.string() + " line " + std::to_string(number);
-        if (fields.size() != 10 || (fields[1] != "C12" && fields[1] != "C21") || (fields[3] != "rise" && fields[3] != "fall"))
+        if (fields.size() != 13 || (fields[1] != "C12" && fields[1] != "C21") || (fields[3] != "rise" && fields[3] != "fall")
+            || (fields[10] != "one_group" && fields[10] != "both_groups"))
             throw Error(where + ": not a cost row");
         try {
             rows.push_back({fields[0], fields[1], fields[2], fields[3], fields[4], std::stoi(fields[5]), spice_number(fields[6]),
-                            spice_number(fields[7]), fields[8], fields[9]});
+                            spice_number(fields[7]), fields[8], fields[9], fields[10], spice_number(fields[11]), spice_number(fields[12])});
         } catch (const std::exception&) {
             throw Error(where + ": a number does not parse");
         }
@@ -155,6 +179,22 @@ std::vector<CostRow> read_costs(const fs::path& file)
     if (rows.empty())
         throw Error(file.string() + ": no cost rows");
     return rows;
+}
+
+std::string correlation_text(const std::vector<double>& rule, const std::vector<double>& fitted)
+{
+    if (rule.size() != fitted.size())
+        throw Error("a correlation of " + std::to_string(rule.size()) + " and " + std::to_string(fitted.size()) + " values");
+    auto constant = [](const std::vector<double>& values) {
+        return std::all_of(values.begin(), values.end(), [&](double value) { return value == values.front(); });
+    };
+    if (rule.size() < 2)
+        return "undefined: fewer than two arcs";
+    if (constant(rule))
+        return "undefined: every rule cost is " + format_number(rule.front() + 0.0, 3);
+    if (constant(fitted))
+        return "undefined: every fitted cost is " + format_number(fitted.front() + 0.0, 3);
+    return format_number(pearson(rule, fitted), 3);
 }
 
 namespace {
@@ -166,29 +206,60 @@ std::string correlation_of(const std::vector<const CostRow*>& rows)
         rule.push_back(row->rule);
         fitted.push_back(row->fitted);
     }
-    try {
-        return format_number(pearson(rule, fitted), 3);
-    } catch (const Error& error) {
-        return std::string("not defined (") + error.what() + ")";
-    }
+    return correlation_text(rule, fitted);
 }
 
-std::string class_lines(const std::vector<CostRow>& rows)
+// each arc and side state once: the C12 rows, since C21's are the same negated
+std::vector<const CostRow*> arcs_once(const std::vector<CostRow>& rows)
+{
+    std::vector<const CostRow*> once;
+    for (const auto& row : rows)
+        if (row.coloring == "C12")
+            once.push_back(&row);
+    return once;
+}
+
+std::string class_lines(const std::vector<const CostRow*>& rows)
 {
     std::vector<std::pair<std::string, std::vector<const CostRow*>>> classes = {
-        {"all arcs", {}}, {"rise, one stage", {}}, {"fall, one stage", {}}, {"rise, several stages", {}}, {"fall, several stages", {}}};
-    for (const auto& row : rows) {
-        classes[0].second.push_back(&row);
-        size_t at = 1 + (row.edge == "fall" ? 1 : 0) + (row.stages > 1 ? 2 : 0);
-        classes[at].second.push_back(&row);
+        {"all arcs", {}}, {"one group a stage", {}}, {"both groups in a stage", {}}, {"rise, one stage", {}},
+        {"fall, one stage", {}}, {"rise, several stages", {}}, {"fall, several stages", {}}};
+    for (const auto* row : rows) {
+        classes[0].second.push_back(row);
+        classes[row->kind == "both_groups" ? 2 : 1].second.push_back(row);
+        classes[3 + (row->edge == "fall" ? 1 : 0) + (row->stages > 1 ? 2 : 0)].second.push_back(row);
     }
     std::string text;
     for (const auto& [name, members] : classes) {
         std::string label = name + ":";
-        label.resize(24, ' ');
-        text += "  " + label + std::to_string(members.size()) + " rows, correlation " + correlation_of(members) + "\n";
+        label.resize(26, ' ');
+        text += "  " + label + std::to_string(members.size()) + (members.size() == 1 ? " arc" : " arcs") + ", correlation "
+                + correlation_of(members) + "\n";
     }
     return text;
+}
+
+std::string signed_ps(double value)
+{
+    return (value > 0 ? "+" : "") + format_number(value + 0.0, 4) + " ps";
+}
+
+// each arc's direct change beside its costs, then the arcs whose direct change disagrees with the rule's sign
+std::string direct_lines(const std::vector<const CostRow*>& rows, const Kit& kit)
+{
+    std::string text, disagree;
+    size_t signed_rules = 0;
+    for (const auto* row : rows) {
+        std::string name = kit.cell(row->cell).short_name + " " + row->arc + "/" + row->edge + " (" + row->side + ")";
+        text += "    " + name + ": rule " + format_number(row->rule, 3) + ", fitted " + format_number(row->fitted, 3) + ", direct "
+                + signed_ps(row->direct) + ", the fit's " + signed_ps(row->fit_change) + "\n";
+        signed_rules += row->rule != 0;
+        if (direct_disagrees(row->rule, row->direct))
+            disagree += "    " + name + ": rule " + format_number(row->rule, 3) + ", direct " + signed_ps(row->direct) + "\n";
+    }
+    text += "  Arcs whose direct change disagrees with the rule's sign, of " + std::to_string(signed_rules)
+            + " whose rule cost is not 0 (a rule cost of 0 has no sign):\n";
+    return text + (disagree.empty() ? "    none\n" : disagree);
 }
 
 // the DC sign runs of the arc's devices, which the NAND direction check writes among its notes
@@ -225,6 +296,22 @@ std::string miss_lines(const std::vector<CostRow>& rows, const fs::path& build, 
 
 }
 
+SplitRuns split_runs(const fs::path& build, const std::string& kit, const std::string& corner, const std::string& cell)
+{
+    SplitRuns runs;
+    for (auto [split, json_of] : {std::make_pair("g1l_08", &runs.longer), std::make_pair("g1s_08", &runs.shorter)}) {
+        fs::path file = build / "char" / kit / corner / cell / (std::string(split) + ".json");
+        if (!fs::exists(file))
+            throw Error(file.string() + ": no split characterisation for the direct change");
+        try {
+            *json_of = nlohmann::json::parse(read_text(file));
+        } catch (const nlohmann::json::exception& error) {
+            throw Error(file.string() + ": garbled JSON (" + error.what() + ")");
+        }
+    }
+    return runs;
+}
+
 std::string costs_section(const std::string& kit, const std::string& corner, const fs::path& build, bool fitted)
 {
     std::string text = "Cost rules against the fitted sensitivities, " + kit + " " + corner + "\n";
@@ -232,15 +319,24 @@ std::string costs_section(const std::string& kit, const std::string& corner, con
         return text + "  No cell is fitted at " + corner + ", so there is no fitted cost to compare.\n";
     fs::path file = build / "costs" / kit / (corner + ".csv");
     auto rows = read_costs(file);
+    auto once = arcs_once(rows);
+    Kit read_kit = load_kit(kit);
     text += "  Read " + file.string() + ". The rule's cost follows ICCAD 2009, slides 13 and 14. The fitted cost weighs each conducting "
-            "device's cost by its delay sensitivity at the fit's middle slew and load. The fitted cost takes the central difference at "
-            "+-1% of L0, the mean of the longer and shorter slopes at 1%. Both colorings are counted, so each arc gives "
-            "two rows of opposite sign.\n";
-    text += class_lines(rows);
-    text += "  The documents give " + format_number(documents_correlation, 3) + " over 1,300 colorings of one path (slide 15), "
-            "quoted for comparison only.\n";
-    text += "  Misses, where the costs differ in sign or by more than " + format_number(cost_limit, 2) + " (coloring C12; C21 mirrors them):\n";
-    return text + miss_lines(rows, build, load_kit(kit), corner);
+            "device's cost by its delay sensitivity at the fit's middle slew and load, the central difference at +-1% of L0. Each arc "
+            "and side state counts once, in coloring C12; C21's rows are the same negated. Where every stage's conducting devices lie "
+            "in one group, the rule gives +-1 a stage and the fitted cost has the same size whenever their sensitivities share a sign, "
+            "so those arcs agree in size by construction; only a stage with devices of both groups tests the rule.\n";
+    text += class_lines(once);
+    text += "  The documents give " + format_number(documents_correlation, 3) + " over 1,300 colorings of one timing path (slide 15), "
+            "quoted for comparison only: the comparable figure is over colorings of a timed path, which is not built yet "
+            "(ecmis:checks:cost_correlation_paths in signoff/pending).\n";
+    text += "  Misses, where the costs differ in sign or by more than " + format_number(cost_limit, 2) + ":\n";
+    text += miss_lines(rows, build, read_kit, corner);
+    text += "  Direct change between the two 8% split libraries: the delay at G1L-G2S minus the delay at G1S-G2L, coloring C12, at the "
+            "fit's middle slew and load, read from the split characterisations g1l_08 and g1s_08 that the libraries are written from, "
+            "so no fit enters it; the fit's prediction of the same change stands beside it. A cost of +1 slows an arc when group 2 "
+            "grows longer, so a direct change agrees with a rule's sign when the two signs are opposite.\n";
+    return text + direct_lines(once, read_kit);
 }
 
 int command_costs(const std::vector<std::string>& args)
@@ -289,7 +385,7 @@ int command_costs(const std::vector<std::string>& args)
             if (!groups.count(device.device))
                 throw Error(fit_file(build, kit.name, words[1], spec.short_name).string() + ": device " + device.device + " is not in "
                             + groups_file.string());
-        auto cell_rows = cell_costs(netlist, rails, groups, fit, spec.functions);
+        auto cell_rows = cell_costs(netlist, rails, groups, fit, spec.functions, split_runs(build, kit.name, words[1], spec.short_name));
         rows.insert(rows.end(), cell_rows.begin(), cell_rows.end());
     }
     fs::path out = build / "costs" / kit.name / (words[1] + ".csv");

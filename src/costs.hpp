@@ -3,6 +3,8 @@
 #include "cost_rules.hpp"
 #include "fits.hpp"
 
+#include <nlohmann/json.hpp>
+
 #include <map>
 #include <string>
 #include <vector>
@@ -21,7 +23,18 @@ struct CostRow {
     double fitted = 0;
     std::string decided;               // the rule that decided, as ArcRuleCost::rule
     std::string devices;               // the conducting devices, stages apart by '|'
+    std::string kind;                  // both_groups: a stage holds devices of both groups, so the arc tests the
+                                       // rule; one_group: every stage is of one group, and the costs agree in size
+    double direct = 0;                 // ps, the arc's delay at G1L-G2S minus G1S-G2L (8%) in this coloring
+    double fit_change = 0;             // ps, the fit's prediction of the same change
 };
+
+// both_groups when a stage's conducting devices lie in both groups, one_group otherwise
+std::string cost_kind(const ArcRuleCost& rule, const std::map<std::string, int>& groups);
+
+// Pearson's correlation as the report gives it: a number, or "undefined" with its reason, such as fewer than
+// two arcs or every rule cost the same
+std::string correlation_text(const std::vector<double>& rule, const std::vector<double>& fitted);
 
 // a rule misses when the two costs differ in sign or by more than 0.5
 bool cost_misses(double rule, double fitted);
@@ -35,9 +48,17 @@ double pearson(const std::vector<double>& first, const std::vector<double>& seco
 // stage whose devices all have a zero a_i is an Error
 double fitted_cost(const ArcFit& arc, const ArcRuleCost& rule, const std::map<std::string, int>& groups, bool c21);
 
+// the two 8% split characterisations of a cell in coloring C12, g1l_08 and g1s_08
+struct SplitRuns {
+    nlohmann::json longer, shorter;
+};
+
+// build/char/KIT/CORNER/CELL/g1l_08.json and g1s_08.json; a missing or garbled file is an Error
+SplitRuns split_runs(const fs::path& build, const std::string& kit, const std::string& corner, const std::string& cell);
+
 // the rows of one fitted cell at both colorings, for the fit's arcs and written side states
 std::vector<CostRow> cell_costs(const Subcircuit& netlist, const CostRails& rails, const std::map<std::string, int>& groups,
-                                const Fit& fit, const std::map<std::string, std::string>& functions);
+                                const Fit& fit, const std::map<std::string, std::string>& functions, const SplitRuns& runs);
 
 std::string costs_csv(const std::vector<CostRow>& rows);
 std::vector<CostRow> read_costs(const fs::path& file);

@@ -9,6 +9,7 @@
 #include "pairs.hpp"
 #include "playback.hpp"
 #include "unseen.hpp"
+#include "value_rows.hpp"
 #include "groups.hpp"
 #include "jobs.hpp"
 #include "kit.hpp"
@@ -36,6 +37,7 @@ const char* usage = R"(usage: ecmis COMMAND ARGS
   differences KIT CELL CORNER      the fit's sensitivities against central differences
   playback KIT CELL CORNER         the candidate skew model against ngspice on golden split netlists
   pair-differences KIT CELL CORNER the skew model's sensitivities against central differences
+  value-rows BEFORE AFTER          the tables whose playback value rows passed in BEFORE, judged in AFTER
   direction KIT CELL CORNER        the NAND direction check of the fit, with the DC sign run
   gate KIT CORNER --cells a,b      the own checks against signoff/pending, and the published sensitivities
   pair-gate KIT CORNER --cells a,b the pair checks against signoff/pending, and the published skew model
@@ -67,6 +69,7 @@ int main(int argc, char** argv)
         {"differences", ecmis::command_differences},
         {"playback", ecmis::command_playback},
         {"pair-differences", ecmis::command_pair_differences},
+        {"value-rows", ecmis::command_value_rows},
         {"direction", ecmis::command_direction},
         {"gate", ecmis::command_gate},
         {"pair-gate", ecmis::command_pair_gate},

@@ -214,15 +214,28 @@ std::vector<std::vector<Block>> packed(const std::vector<Block>& blocks, int lim
     return sessions;
 }
 
-void close_pair_check(CheckResult& result, const PairRun& run, const CellWords& words, const SessionCounts& counts, const std::string& title)
+void close_pair_check(CheckResult& result, const PairRun& run, const CellWords& words, const SessionCounts& counts, const std::string& title,
+                      const fs::path& out = {})
 {
     const auto& job = run.job;
     result.notes.push_back("input slew " + format_number(run.model.slew) + " ps, causing inputs read from " +
                            candidate_model_file(words.build, job.kit.name, job.corner.name, job.cell.short_name).string());
     result.notes.push_back(std::to_string(counts.transients) + " transients run, " + std::to_string(counts.cached_blocks) + " splits cached");
-    write_check(result, check_file(words.build, job.kit.name, job.corner.name, job.cell.short_name, result.check));
+    write_check(result, out.empty() ? check_file(words.build, job.kit.name, job.corner.name, job.cell.short_name, result.check) : out);
     std::cout << job.kit.name << " " << job.cell.name << " " << job.corner.name << " " << title << ": " << result.rows.size() << " rows, "
               << result.missed_arcs().size() << " tables missed\n";
+}
+
+// the file after --out, or empty; the other words go to rest
+fs::path out_option(const std::vector<std::string>& args, std::vector<std::string>& rest)
+{
+    fs::path out;
+    for (size_t k = 0; k < args.size(); ++k)
+        if (args[k] == "--out" && k + 1 < args.size())
+            out = args[++k];
+        else
+            rest.push_back(args[k]);
+    return out;
 }
 
 std::string signed_percent(double value)
@@ -437,7 +450,9 @@ std::vector<CheckRow> judge_playback(const SkewTable& table, bool transition, co
 
 int command_playback(const std::vector<std::string>& args)
 {
-    auto words = cell_words(args, "ecmis playback KIT CELL CORNER [--build DIR] [--sessions N]");
+    std::vector<std::string> rest;
+    fs::path out = out_option(args, rest);
+    auto words = cell_words(rest, "ecmis playback KIT CELL CORNER [--build DIR] [--sessions N] [--out FILE]");
     PairRun run = pair_run(words);
     const auto& job = run.job;
 
@@ -472,7 +487,7 @@ int command_playback(const std::vector<std::string>& args)
                         result.rows.push_back(row);
                 }
         }
-    close_pair_check(result, run, words, counts, "playback");
+    close_pair_check(result, run, words, counts, "playback", out);
     return 0;
 }
 

@@ -50,8 +50,9 @@ std::vector<CheckRow> judge_playback(const SkewTable& table, bool transition, co
                                      const std::map<std::string, double>& moves, double skew, double load, double nominal,
                                      double simulated);
 
-// ecmis playback KIT CELL CORNER [--build DIR] [--sessions N]: the candidate model against ngspice on golden
-// split netlists, the causing input read from the model; writes build/checks/KIT/CORNER/CELL/playback.json
+// ecmis playback KIT CELL CORNER [--build DIR] [--sessions N] [--out FILE]: the candidate model against ngspice
+// on golden split netlists, the causing input read from the model; writes build/checks/KIT/CORNER/CELL/playback.json
+// or FILE
 int command_playback(const std::vector<std::string>& args);
 
 // ecmis pair-differences KIT CELL CORNER [--build DIR] [--sessions N]: every device's pair sensitivity

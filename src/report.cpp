@@ -394,6 +394,25 @@ std::string reference_section(const std::string& kit, const std::string& base, c
     return text;
 }
 
+// the lines of a caught fault's command log that hold what signoff found printed, so that the report names
+// the catch; a fault caught by a check's item, or one whose log is absent, says so
+std::string fault_catch_lines(const std::string& kit, const SignoffItem& item, const fs::path& build)
+{
+    const std::string marker = "printed '";
+    size_t at = item.text.find(marker), end = item.text.rfind('\'');
+    if (item.status != "pass" || at == std::string::npos || end <= at + marker.size())
+        return "";
+    std::string said = item.text.substr(at + marker.size(), end - at - marker.size());
+    fs::path log = build / "signoff" / kit / "faults" / item.name / "command.log";
+    if (!fs::exists(log))
+        return "      no command log at " + log.string() + "\n";
+    std::string text;
+    for (const auto& line : split_lines(read_text(log)))
+        if (line.find(said) != std::string::npos)
+            text += "      " + trim(line) + "\n";
+    return text.empty() ? "      " + log.string() + " does not hold '" + said + "'\n" : text;
+}
+
 std::string signoff_section(const std::string& kit, const SignoffReport& report, const fs::path& build)
 {
     std::string text = "signoff\n";
@@ -433,6 +452,8 @@ std::string signoff_section(const std::string& kit, const SignoffReport& report,
         for (const auto& item : report.faults)
             rows.push_back({item.name, item.status, item.text});
         text += columns(rows, "lll", "    ");
+        for (const auto& item : report.faults)
+            text += fault_catch_lines(kit, item, build);
     }
     return text;
 }

@@ -272,7 +272,7 @@ TEST(Report, SignoffReportRead)
     EXPECT_EQ(report->verdict, "FAIL");
     ASSERT_EQ(report->failing.size(), 1u);
     EXPECT_EQ(report->failing[0].name, "test_cell_b/tt_025C/slew/B-Y/rise");
-    ASSERT_EQ(report->faults.size(), 1u);
+    ASSERT_EQ(report->faults.size(), 3u);
     EXPECT_EQ(report->faults[0].status, "pass");
     auto figure = median_figure(*report, "tt_025C");
     ASSERT_TRUE(figure);
@@ -330,6 +330,11 @@ TEST(Report, WholeReport)
     EXPECT_NE(text.find("test_cell_b/tt_025C/slew/B-Y/rise"), std::string::npos) << text;
     EXPECT_NE(text.find("test_fault"), std::string::npos) << text;
     EXPECT_NE(text.find("margin 9.9%"), std::string::npos) << text;
+    // a fault caught by what its command printed is named by those lines of its log
+    EXPECT_NE(text.find("\n      made-up catch: table T1 as T2, worst row R\n"), std::string::npos) << text;
+    EXPECT_EQ(text.find("the last line"), std::string::npos) << text;
+    EXPECT_NE(text.find("      no command log at " + (setup.build / "signoff/sky130/faults/unlogged_fault/command.log").string()),
+              std::string::npos) << text;
     EXPECT_NE(text.find("CI wall time: 95 s on this machine"), std::string::npos) << text;
 
     write_text(setup.build / "signoff-sky130.txt", "FAIL  arcs  made-up line\nSIGNOFF FAIL sky130: made-up last line\n");
@@ -436,11 +441,21 @@ TEST(Report, OwnChecksInTheWholeReport)
     ASSERT_NE(costs, std::string::npos) << text;
     EXPECT_LT(own, costs);
     EXPECT_LT(costs, verdict);
-    EXPECT_NE(text.find("all arcs:               6 rows, correlation"), std::string::npos) << text;
-    EXPECT_NE(text.find("rise, several stages:   0 rows, correlation not defined"), std::string::npos) << text;
+    // each arc once: three C12 rows, one of them with devices of both groups in its stage
+    EXPECT_NE(text.find("all arcs:                 3 arcs, correlation 0.545\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("one group a stage:        2 arcs, correlation 1\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("both groups in a stage:   1 arc, correlation undefined: fewer than two arcs"), std::string::npos) << text;
+    EXPECT_NE(text.find("rise, several stages:     0 arcs, correlation undefined: fewer than two arcs"), std::string::npos) << text;
+    EXPECT_NE(text.find("a21oi_1 A1-Y/fall (A2=1 B1=0): rule 0, fitted -0.2, direct +0.8 ps, the fit's +0.7 ps"), std::string::npos)
+        << text;
+    EXPECT_NE(text.find("disagrees with the rule's sign, of 2 whose rule cost is not 0 (a rule cost of 0 has no sign):\n"
+                        "    a21oi_1 B1-Y/fall (A1=1 A2=0): rule -1, direct -0.4 ps\n"),
+              std::string::npos) << text;
     // the B1-Y/fall row of C12 differs in sign; the fixture's cell folder holds no direction file for a21oi_1
     EXPECT_NE(text.find("a21oi_1 B1-Y/fall (A1=1 A2=0, single of X2): rule -1, fitted 0.3, the signs differ"), std::string::npos) << text;
-    EXPECT_EQ(text.find("A1-Y/rise (A2=1"), std::string::npos) << text;
+    size_t misses = text.find("Misses, where the costs differ"), direct = text.find("Direct change between the two 8% split");
+    ASSERT_LT(misses, direct) << text;
+    EXPECT_EQ(text.substr(misses, direct - misses).find("A1-Y/rise (A2=1"), std::string::npos) << text;
 
     fs::remove(setup.build / "costs" / "sky130" / "tt_025C.csv");
     EXPECT_NE(error_of([&] { corner_report("sky130", "tt_025C", setup); }).find("tt_025C.csv"), std::string::npos);

@@ -1,0 +1,86 @@
+#include "direct_change.hpp"
+#include "interpolation.hpp"
+
+#include <cmath>
+
+namespace ecmis {
+
+using json = nlohmann::json;
+
+namespace {
+
+constexpr double split_offset = 0.08;
+
+bool same_event(const json& event, const Event& wanted)
+{
+    return event.at("input") == wanted.input && event.at("output") == wanted.output && event.at("input_rise") == wanted.input_rise
+           && event.at("output_rise") == wanted.output_rise && event.at("side") == wanted.side_text();
+}
+
+const json& found_event(const json& split, const Event& event, const std::string& name)
+{
+    if (!split.at("failed").get<std::string>().empty())
+        throw Error("split " + name + " failed: " + split.at("failed").get<std::string>());
+    for (const auto& candidate : split.at("events"))
+        if (same_event(candidate, event)) {
+            if (!candidate.at("missing").empty())
+                throw Error("split " + name + " event " + event.id() + " has a point without a value");
+            return candidate;
+        }
+    throw Error("split " + name + " holds no event " + event.id());
+}
+
+std::map<std::string, double> group_split_moves(const ArcFit& arc, bool group1_longer)
+{
+    double half = split_offset / 2 * arc.drawn_length * (group1_longer ? 1 : -1);
+    std::map<std::string, double> moves;
+    for (const auto& [device, group] : arc.groups)
+        moves[device] = group == 1 ? half : -half;
+    return moves;
+}
+
+}
+
+double split_delay(const json& split, const Event& event, double slew, double load)
+{
+    try {
+        std::string name = split.at("split").get<std::string>();
+        const json& found = found_event(split, event, name);
+        auto slews = split.at("slews").get<std::vector<double>>(), loads = split.at("loads").get<std::vector<double>>();
+        Eigen::MatrixXd values(slews.size(), loads.size());
+        for (size_t s = 0; s < slews.size(); ++s)
+            for (size_t l = 0; l < loads.size(); ++l)
+                values(long(s), long(l)) = found.at("delay").at(s).at(l).get<double>();
+        return bilinear(slews, loads, values, slew * 1e-12, load * 1e-15) * 1e12;
+    } catch (const json::exception& error) {
+        throw Error(std::string("a split characterisation does not read: ") + error.what());
+    }
+}
+
+double direct_change(const json& longer, const json& shorter, const Event& event, const ArcFit& arc)
+{
+    if (longer.value("split", "") != "g1l_08" || shorter.value("split", "") != "g1s_08")
+        throw Error("the direct change is taken between g1l_08 and g1s_08, not " + longer.value("split", "?") + " and "
+                    + shorter.value("split", "?"));
+    double slew = arc.slews.at((arc.slews.size() - 1) / 2), load = arc.loads.at((arc.loads.size() - 1) / 2);
+    return split_delay(longer, event, slew, load) - split_delay(shorter, event, slew, load);
+}
+
+double fitted_direct_change(const ArcFit& arc)
+{
+    double slew = arc.slews.at((arc.slews.size() - 1) / 2), load = arc.loads.at((arc.loads.size() - 1) / 2);
+    return predicted_change(arc, false, group_split_moves(arc, true), slew, load)
+           - predicted_change(arc, false, group_split_moves(arc, false), slew, load);
+}
+
+double direct_as_cost(double direct)
+{
+    return -direct;
+}
+
+bool direct_disagrees(double rule, double direct)
+{
+    return rule != 0 && rule * direct_as_cost(direct) <= 0;
+}
+
+}
