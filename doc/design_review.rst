@@ -521,7 +521,7 @@ After the first fits, 25 of 32 fitted arcs and all 28 pair tables missed the cha
    * - Z4
      - The cost-rule correlation over arcs is undefined. The three a21oi_1 arcs that test the rule each have two series devices of opposite groups, so every rule cost is 0, and SG13G2 nand2_2's two rows are 0 as well.
      - medium
-     - Each arc and side state counts once, in coloring C12, since C21's rows are the same negated. The arcs whose every stage lies in one group, which agree in size by construction, are counted apart from the arcs with a stage of both groups, which test the rule. A correlation over fewer than two arcs, or over rule or fitted costs that are all equal, is printed as "undefined" with its reason. The correlation over colorings of a timed path stays in ``signoff/pending`` as ``ecmis:checks:cost_correlation_paths``. Beside each arc's costs the report gives its direct change between the two 8% split characterisations (``g1l_08`` minus ``g1s_08``, no fit in it) and the fit's prediction of it, and lists the arcs whose direct change disagrees with the rule's sign. In a copy of CI's build the direct and fitted changes of sky130 a21oi_1 were -3.560 and -3.569 ps (A1-Y/rise), -2.292 and -2.363 ps (A1-Y/fall), and +31.85 and +31.91 ps (B1-Y/rise).
+     - Each arc and side state counts once, in coloring C12, since C21's rows are the same negated. The arcs whose every stage lies in one group, which agree in size by construction, are counted apart, and the correlation of each class is taken over the arcs with a stage of both groups, which test the rule (row G1). A correlation over fewer than three arcs, or over rule or fitted costs that are all equal, is printed as "undefined" with its reason. The correlation over colorings of a timed path stays in ``signoff/pending`` as ``ecmis:checks:cost_correlation_paths``. Beside each arc's costs the report gives its direct change between the two 8% split characterisations (``g1l_08`` minus ``g1s_08``, no fit in it) and the fit's prediction of it, and lists the arcs whose direct change disagrees with the rule's sign. In a copy of CI's build the direct and fitted changes of sky130 a21oi_1 were -3.560 and -3.569 ps (A1-Y/rise), -2.292 and -2.363 ps (A1-Y/fall), and +31.85 and +31.91 ps (B1-Y/rise).
      - ``Costs.CorrelationOfEqualValuesIsUndefinedWithItsReason``, ``Costs.KindOfAnArcByTheGroupsOfEachStage``, ``Costs.DirectChangeByHandAgainstTheFitAndTheRule``, ``Costs.SplitDelayOffTheGridInBothAxesAndTheLastInterval``, ``Costs.DirectDisagreementJustEitherSideOfZero``, ``Report.OwnChecksInTheWholeReport``; the cost-rule section of every report under ``reports/``
    * - Z5
      - The skew fault has no table to act on. Without the patch both CI pair tables already miss playback on change rows (5.39 and 2.34 times the allowance), the published model is empty, and "missed the playback check" is printed with or without the patch. All 2,816 value rows pass.
@@ -605,3 +605,38 @@ A reader who had no part in rows D1 to D4 was given the requirements, the plan a
      - low
      - One loop.
      - none needed
+
+Review of the value-row check and the direct change
+---------------------------------------------------
+
+A reader who had no part in rows Z4 and Z5 as built (commit 285ac65) was given the requirements, the plan and the change, and worked cases through ``ecmis value-rows`` and ``ecmis costs`` on copies of CI's build and of the main job's fits, with edited playback files and a small program that printed the report's cost section. The direct changes were recomputed by hand from the split characterisations and agreed with the cost rows. No ngspice, make or signoff run was part of the reading. The rows below are the faults found, and all four are fixed in this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Correlations were still printed as numbers that hold by construction. Any two arcs give +1 or -1, so SG13G2 nand2_2 printed "one group a stage: 2 arcs, correlation 1", and sky130 a21oi_1's 0.954 over six arcs of the main job came from three arcs of one group a stage at rule and fitted cost -1 against three arcs of rule cost 0.
+     - medium
+     - Each class takes its correlation over the arcs that test the rule only, three at least, and counts the arcs of one group a stage apart with how many have the rule's sign.
+     - ``Costs.CorrelationOfEqualValuesIsUndefinedWithItsReason``, ``Report.OwnChecksInTheWholeReport``
+   * - G2
+     - ``value-rows`` did not compare the rows of a match with the table's. A second playback with one value row a table, or with every delay row taken out, passed.
+     - medium
+     - A match must hold as many value rows as the table for every quantity table and split, or the command fails.
+     - ``ValueRows.RowsLostOnTheWayAreAFault``
+   * - G3
+     - A table that missed on a value row of the first playback was passed over without a word, so a table wrong in both files did not show.
+     - low
+     - Each such table is printed as "not judged" with its count of misses and its worst row.
+     - ``ValueRows.OnlyTablesThatPassedBeforeAreJudged``
+   * - G4
+     - The direct change was compared with the rule's sign only, and arcs of rule cost 0 were never judged. sky130 a21oi_1 A2-Y/fall at tt_025C in the main job has a fitted cost of +0.97 and a direct change of +0.249 ps, -0.249 read as a cost, and nothing was listed.
+     - low
+     - The report also lists the arcs whose direct change disagrees with the fitted cost's sign.
+     - ``Costs.DirectDisagreementJustEitherSideOfZero``, ``Report.OwnChecksInTheWholeReport``

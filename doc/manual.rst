@@ -804,9 +804,9 @@ The fitted cost of an arc takes the same conducting devices. For each stage it i
 
 The direct change is read from the split characterisations ``build/char/KIT/CORNER/CELL/g1l_08.json`` and ``g1s_08.json``, which the two 8% libraries are written from, for the fit's event and side state, interpolated bilinearly at the fit's middle slew and load. No fit enters it. In C21 the two splits swap, so the C21 row holds the C12 change negated. A missing or failed split file, an event that the split does not hold or holds with a missing point, and a point off its grid are errors.
 
-The report counts each arc and side state once, in coloring C12, because the C21 rows are the same rows negated. It gives the Pearson correlation of the two costs over all arcs, over the arcs whose every stage lies in one group, over the arcs with a stage of both groups, and per class (rise and fall, one stage and several). Where every stage's devices lie in one group, the rule gives ±1 a stage and the fitted cost has the same size whenever the stage's sensitivities share a sign, so those arcs agree in size by construction. Only the arcs with a stage of both groups test the rule. A class with fewer than two arcs, or whose rule costs or fitted costs are all equal, has no correlation: the report prints "undefined" with that reason, never a number. The documents' 0.902 (slide 15, one timing path over 1,300 colorings) is quoted for comparison only, because the figure comparable to it is over colorings of a timed path. That step is not built yet and stands in ``signoff/pending`` as ``ecmis:checks:cost_correlation_paths``.
+The report counts each arc and side state once, in coloring C12, because the C21 rows are the same rows negated. Where every stage's devices lie in one group, the rule gives ±1 a stage and the fitted cost has the same size whenever the stage's sensitivities share a sign, so those arcs agree in size by construction. Only the arcs with a stage of both groups test the rule. For all arcs and per class (rise and fall, one stage and several), the report therefore gives the Pearson correlation of the two costs over the arcs that test the rule, and counts the arcs of one group a stage apart with how many of them have the rule's sign. A correlation over fewer than three arcs, which two points would always give as +1 or -1, or over rule costs or fitted costs that are all equal, is printed as "undefined" with that reason, never as a number. The documents' 0.902 (slide 15, one timing path over 1,300 colorings) is quoted for comparison only, because the figure comparable to it is over colorings of a timed path. That step is not built yet and stands in ``signoff/pending`` as ``ecmis:checks:cost_correlation_paths``.
 
-The report then lists every miss of coloring C12 with its rule and devices. Where the costs differ in sign, it adds the DC sign notes of the NAND direction check on that arc, because SG13G2's nmos conducts more when longer at low gate drive (design review row T5) and so can turn the sign of a pull-down's sensitivity. Last, it gives each arc's rule cost, fitted cost, direct change and the fit's change, and lists the arcs whose direct change disagrees with the rule's sign. A cost of +1 slows an arc when group 2 grows longer and group 1 shorter, while the direct change grows when group 1 grows longer. Read as a cost, the direct change therefore has the opposite sign, and it disagrees with a rule of cost +1 or -1 when the rule's sign and the negated change are not the same. A direct change of exactly 0 disagrees with either sign. A rule cost of 0 has no sign and is not compared.
+The report then lists every miss of coloring C12 with its rule and devices. Where the costs differ in sign, it adds the DC sign notes of the NAND direction check on that arc, because SG13G2's nmos conducts more when longer at low gate drive (design review row T5) and so can turn the sign of a pull-down's sensitivity. Last, it gives each arc's rule cost, fitted cost, direct change and the fit's change, and lists the arcs whose direct change disagrees with the rule's sign and those whose direct change disagrees with the fitted cost's sign. A cost of +1 slows an arc when group 2 grows longer and group 1 shorter, while the direct change grows when group 1 grows longer. Read as a cost, the direct change therefore has the opposite sign, and it disagrees with a cost, of the rule or of the fit, when the cost's sign and the negated change are not the same. A direct change of exactly 0 disagrees with either sign. A cost of 0 has no sign and is not compared.
 
 Two inputs switching together
 -----------------------------
@@ -916,7 +916,14 @@ Pair gate
 
 The planted fault ``tests/faults/skew_lead_swapped.patch`` swaps, in the skew model writer, which input of each pair of sky130 a21oi_1 leads the skew, and leaves the causing inputs as they were. It is a ``[[fault]]`` of ``signoff/sky130.toml`` whose command, ``make fault-skew``, builds Ecmis in ``build/fault-cmake``, writes the model again with the patched writer, plays it back into ``build/fault-skew/playback.json`` (``ecmis playback --out``), and judges the value rows of that playback against the build's own with ``ecmis value-rows``. signoff runs the command once on a clean copy, where it must pass, and once on the patched copy, where it must fail and print "value rows passed before and miss now".
 
-The fault is judged on value rows (5% or 2 ps), not on the pair gate, because a pair table whose change rows miss playback without the patch is left out of the published model and stands in ``signoff/pending`` already, so a miss of the gate would print with or without the patch (design review row Z5). ``ecmis value-rows BEFORE AFTER`` reads two playback files of one cell. It takes every table of BEFORE whose value rows all pass and finds its match in AFTER by the two inputs in either order, the output edge and the side state, so that ``A1,B1-Y/fall@A2=1`` matches ``B1,A1-Y/fall@A2=1``. The match passes when every value row passes, and misses otherwise. A miss prints "value rows passed before and miss now:" with the table, the name it has in AFTER and the worst row, as a multiple of its allowance. Each row is judged against the bound of the unseen splits, whatever allowance the file carries. The command exits with status 1 on a miss and on each of these faults: no table of BEFORE passes on every value row, so there is nothing to judge; a table of BEFORE has no match in AFTER, or more than one; the two files are of another check, kit, cell or corner. A missing or garbled file is an error.
+The fault is judged on value rows (5% or 2 ps), not on the pair gate, because a pair table whose change rows miss playback without the patch is left out of the published model and stands in ``signoff/pending`` already, so a miss of the gate would print with or without the patch (design review row Z5). ``ecmis value-rows BEFORE AFTER`` reads two playback files of one cell. It takes every table of BEFORE whose value rows all pass and finds its match in AFTER by the two inputs in either order, the output edge and the side state, so that ``A1,B1-Y/fall@A2=1`` matches ``B1,A1-Y/fall@A2=1``. The match passes when every value row passes, and misses otherwise. A miss prints "value rows passed before and miss now:" with the table, the name it has in AFTER and the worst row, as a multiple of its allowance. Each row is judged against the bound of the unseen splits, whatever allowance the file carries. A table of BEFORE with a value miss is not judged, and a line "not judged:" names it with its count of misses and its worst row. The command exits with status 1 on a miss and on each of these faults:
+
+* no table of BEFORE passes on every value row, so there is nothing to judge,
+* a table of BEFORE has no match in AFTER, or more than one,
+* the match holds another count of value rows than the table for some quantity table and split, so that rows lost on the way cannot pass,
+* the two files are of another check, kit, cell or corner.
+
+A missing or garbled file is an error.
 
 Commands
 --------

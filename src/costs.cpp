@@ -188,8 +188,8 @@ std::string correlation_text(const std::vector<double>& rule, const std::vector<
     auto constant = [](const std::vector<double>& values) {
         return std::all_of(values.begin(), values.end(), [&](double value) { return value == values.front(); });
     };
-    if (rule.size() < 2)
-        return "undefined: fewer than two arcs";
+    if (rule.size() < 3)
+        return "undefined: fewer than three arcs";
     if (constant(rule))
         return "undefined: every rule cost is " + format_number(rule.front() + 0.0, 3);
     if (constant(fitted))
@@ -219,22 +219,30 @@ std::vector<const CostRow*> arcs_once(const std::vector<CostRow>& rows)
     return once;
 }
 
+// per class, the arcs that test the rule with their correlation, and the arcs of one group a stage apart
 std::string class_lines(const std::vector<const CostRow*>& rows)
 {
     std::vector<std::pair<std::string, std::vector<const CostRow*>>> classes = {
-        {"all arcs", {}}, {"one group a stage", {}}, {"both groups in a stage", {}}, {"rise, one stage", {}},
-        {"fall, one stage", {}}, {"rise, several stages", {}}, {"fall, several stages", {}}};
+        {"all arcs", {}}, {"rise, one stage", {}}, {"fall, one stage", {}}, {"rise, several stages", {}}, {"fall, several stages", {}}};
     for (const auto* row : rows) {
         classes[0].second.push_back(row);
-        classes[row->kind == "both_groups" ? 2 : 1].second.push_back(row);
-        classes[3 + (row->edge == "fall" ? 1 : 0) + (row->stages > 1 ? 2 : 0)].second.push_back(row);
+        classes[1 + (row->edge == "fall" ? 1 : 0) + (row->stages > 1 ? 2 : 0)].second.push_back(row);
     }
     std::string text;
     for (const auto& [name, members] : classes) {
+        std::vector<const CostRow*> tested;
+        size_t alike = 0, same_sign = 0;
+        for (const auto* row : members) {
+            bool one_group = row->kind == "one_group";
+            alike += one_group;
+            same_sign += one_group && row->rule * row->fitted > 0;
+            if (!one_group)
+                tested.push_back(row);
+        }
         std::string label = name + ":";
-        label.resize(26, ' ');
-        text += "  " + label + std::to_string(members.size()) + (members.size() == 1 ? " arc" : " arcs") + ", correlation "
-                + correlation_of(members) + "\n";
+        label.resize(24, ' ');
+        text += "  " + label + std::to_string(tested.size()) + " testing the rule, correlation " + correlation_of(tested) + "; "
+                + std::to_string(alike) + " of one group a stage, " + std::to_string(same_sign) + " of them of the rule's sign\n";
     }
     return text;
 }
@@ -244,22 +252,27 @@ std::string signed_ps(double value)
     return (value > 0 ? "+" : "") + format_number(value + 0.0, 4) + " ps";
 }
 
-// each arc's direct change beside its costs, then the arcs whose direct change disagrees with the rule's sign
+// each arc's direct change beside its costs, then the arcs whose direct change disagrees with the sign of the
+// rule and of the fitted cost
 std::string direct_lines(const std::vector<const CostRow*>& rows, const Kit& kit)
 {
-    std::string text, disagree;
+    std::string text, against_rule, against_fit;
     size_t signed_rules = 0;
     for (const auto* row : rows) {
         std::string name = kit.cell(row->cell).short_name + " " + row->arc + "/" + row->edge + " (" + row->side + ")";
-        text += "    " + name + ": rule " + format_number(row->rule, 3) + ", fitted " + format_number(row->fitted, 3) + ", direct "
-                + signed_ps(row->direct) + ", the fit's " + signed_ps(row->fit_change) + "\n";
+        std::string costs = "rule " + format_number(row->rule, 3) + ", fitted " + format_number(row->fitted, 3) + ", direct "
+                            + signed_ps(row->direct);
+        text += "    " + name + ": " + costs + ", the fit's " + signed_ps(row->fit_change) + "\n";
         signed_rules += row->rule != 0;
         if (direct_disagrees(row->rule, row->direct))
-            disagree += "    " + name + ": rule " + format_number(row->rule, 3) + ", direct " + signed_ps(row->direct) + "\n";
+            against_rule += "    " + name + ": " + costs + "\n";
+        if (direct_disagrees(row->fitted, row->direct))
+            against_fit += "    " + name + ": " + costs + "\n";
     }
     text += "  Arcs whose direct change disagrees with the rule's sign, of " + std::to_string(signed_rules)
-            + " whose rule cost is not 0 (a rule cost of 0 has no sign):\n";
-    return text + (disagree.empty() ? "    none\n" : disagree);
+            + " whose rule cost is not 0 (a rule cost of 0 has no sign):\n" + (against_rule.empty() ? "    none\n" : against_rule);
+    text += "  Arcs whose direct change disagrees with the fitted cost's sign, of " + std::to_string(rows.size()) + ":\n";
+    return text + (against_fit.empty() ? "    none\n" : against_fit);
 }
 
 // the DC sign runs of the arc's devices, which the NAND direction check writes among its notes
@@ -325,7 +338,8 @@ std::string costs_section(const std::string& kit, const std::string& corner, con
             "device's cost by its delay sensitivity at the fit's middle slew and load, the central difference at +-1% of L0. Each arc "
             "and side state counts once, in coloring C12; C21's rows are the same negated. Where every stage's conducting devices lie "
             "in one group, the rule gives +-1 a stage and the fitted cost has the same size whenever their sensitivities share a sign, "
-            "so those arcs agree in size by construction; only a stage with devices of both groups tests the rule.\n";
+            "so those arcs agree in size by construction and are counted apart. Only an arc with a stage of devices of both groups tests "
+            "the rule, and the correlation is taken over those arcs, three at least, since two always correlate by +-1.\n";
     text += class_lines(once);
     text += "  The documents give " + format_number(documents_correlation, 3) + " over 1,300 colorings of one timing path (slide 15), "
             "quoted for comparison only: the comparable figure is over colorings of a timed path, which is not built yet "

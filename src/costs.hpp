@@ -33,7 +33,7 @@ struct CostRow {
 std::string cost_kind(const ArcRuleCost& rule, const std::map<std::string, int>& groups);
 
 // Pearson's correlation as the report gives it: a number, or "undefined" with its reason, such as fewer than
-// two arcs or every rule cost the same
+// three arcs (two always correlate by +-1) or every rule cost the same
 std::string correlation_text(const std::vector<double>& rule, const std::vector<double>& fitted);
 
 // a rule misses when the two costs differ in sign or by more than 0.5

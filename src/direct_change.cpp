@@ -78,9 +78,9 @@ double direct_as_cost(double direct)
     return -direct;
 }
 
-bool direct_disagrees(double rule, double direct)
+bool direct_disagrees(double cost, double direct)
 {
-    return rule != 0 && rule * direct_as_cost(direct) <= 0;
+    return cost != 0 && cost * direct_as_cost(direct) <= 0;
 }
 
 }

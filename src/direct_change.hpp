@@ -26,7 +26,7 @@ double fitted_direct_change(const ArcFit& arc);
 // opposite of its own
 double direct_as_cost(double direct);
 
-// the rule gives a sign (a cost other than 0) and the direct change, read as a cost, does not share it
-bool direct_disagrees(double rule, double direct);
+// the cost, of the rule or of the fit, has a sign (it is not 0) and the direct change, read as a cost, does not share it
+bool direct_disagrees(double cost, double direct);
 
 }

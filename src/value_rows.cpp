@@ -36,6 +36,37 @@ std::string row_text(const CheckRow& row)
            + format_number(row.measured, 4) + ", allowed " + format_number(allowed_value(row.measured), 4) + ")";
 }
 
+// value rows by quantity table and split, the split read from the item "g1l_04 from A1"
+std::map<std::string, size_t> row_counts(const std::vector<const CheckRow*>& rows)
+{
+    std::map<std::string, size_t> counts;
+    for (const auto* row : rows)
+        ++counts[row->table + " at " + row->item.substr(0, row->item.find(" from "))];
+    return counts;
+}
+
+// a match must hold as many value rows of every quantity table and split as the table it is judged for
+std::vector<std::string> lost_rows(const std::string& name, const std::vector<const CheckRow*>& before,
+                                   const std::vector<const CheckRow*>& after)
+{
+    std::vector<std::string> faults;
+    auto held = row_counts(after);
+    for (const auto& [key, count] : row_counts(before))
+        if (held[key] != count)
+            faults.push_back("table " + name + ": the second playback holds " + std::to_string(held[key]) + " value rows of " + key
+                             + " where the first holds " + std::to_string(count));
+    return faults;
+}
+
+const CheckRow& worst_row(const std::vector<const CheckRow*>& rows)
+{
+    const CheckRow* worst = rows.front();
+    for (const auto* row : rows)
+        if (value_excess(*row) > value_excess(*worst))
+            worst = row;
+    return *worst;
+}
+
 void check_same_subject(const CheckResult& before, const CheckResult& after)
 {
     if (before.check != "playback" || after.check != "playback")
@@ -66,26 +97,22 @@ ValueRows judge_value_rows(const CheckResult& before, const CheckResult& after)
     for (const auto& [name, rows] : after_tables)
         after_names[unordered_table_key(name)].push_back(name);
     for (const auto& [name, rows] : value_rows_by_table(before)) {
-        bool passed = std::all_of(rows.begin(), rows.end(), [](const CheckRow* row) { return value_excess(*row) <= 1; });
-        if (!passed)
+        size_t missed = std::count_if(rows.begin(), rows.end(), [](const CheckRow* row) { return value_excess(*row) > 1; });
+        if (missed) {
+            judged.skipped.push_back(name + ", " + std::to_string(missed) + " of " + std::to_string(rows.size())
+                                     + " value rows miss in the first playback, " + row_text(worst_row(rows)));
             continue;
-        ValueVerdict verdict{name, "", 0, false, {}};
+        }
         const auto& matches = after_names[unordered_table_key(name)];
         if (matches.size() != 1) {
             judged.faults.push_back("table " + name + " is matched by " + std::to_string(matches.size()) + " tables of the second playback");
             continue;
         }
-        verdict.after = matches.front();
-        double worst = -1;
-        for (const auto* row : after_tables.at(verdict.after)) {
-            ++verdict.rows;
-            if (value_excess(*row) > worst) {
-                worst = value_excess(*row);
-                verdict.worst = *row;
-            }
-        }
-        verdict.miss = worst > 1;
-        judged.tables.push_back(verdict);
+        const auto& matched = after_tables.at(matches.front());
+        for (const auto& fault : lost_rows(name, rows, matched))
+            judged.faults.push_back(fault);
+        const CheckRow& worst = worst_row(matched);
+        judged.tables.push_back({name, matches.front(), matched.size(), value_excess(worst) > 1, worst});
     }
     if (judged.tables.empty() && judged.faults.empty())
         judged.faults.push_back("no table of the first playback passes on every value row, so there is nothing to judge");
@@ -112,6 +139,8 @@ int command_value_rows(const std::vector<std::string>& args)
         std::cout << value_verdict_line(verdict) << "\n";
         failed = failed || verdict.miss;
     }
+    for (const auto& table : judged.skipped)
+        std::cout << "not judged: " << table << "\n";
     for (const auto& fault : judged.faults)
         std::cout << "fault: " << fault << "\n";
     std::cout << judged.tables.size() << " tables judged, " << judged.faults.size() << " faults\n";

@@ -22,12 +22,14 @@ struct ValueVerdict {
 
 struct ValueRows {
     std::vector<ValueVerdict> tables;
-    std::vector<std::string> faults;   // no table to judge, a table without a match or without value rows
+    std::vector<std::string> skipped;  // the tables of before that missed there, with their worst row
+    std::vector<std::string> faults;   // no table to judge, a table without a match, rows lost on the way
 };
 
 // the tables of before whose value rows all pass, each judged on the value rows of its match in after;
-// playbacks of another kit, cell or corner, no such table in before, or a table of before matched by
-// none or by several tables of after are faults
+// playbacks of another kit, cell or corner, no such table in before, a table of before matched by none
+// or by several tables of after, and a match that holds another count of value rows for a quantity
+// table and split are faults
 ValueRows judge_value_rows(const CheckResult& before, const CheckResult& after);
 
 // "value rows passed before and miss now: TABLE as NAME, worst ..." for a miss, one line for a pass

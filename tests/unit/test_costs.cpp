@@ -243,9 +243,11 @@ TEST(Costs, KindOfAnArcByTheGroupsOfEachStage)
 TEST(Costs, CorrelationOfEqualValuesIsUndefinedWithItsReason)
 {
     EXPECT_EQ(correlation_text({0, 0, 0}, {0.97, -1, 0.5}), "undefined: every rule cost is 0");
-    EXPECT_EQ(correlation_text({1, -1}, {0.5, 0.5}), "undefined: every fitted cost is 0.5");
-    EXPECT_EQ(correlation_text({1}, {0.5}), "undefined: fewer than two arcs");
-    EXPECT_EQ(correlation_text({}, {}), "undefined: fewer than two arcs");
+    EXPECT_EQ(correlation_text({1, -1, 0}, {0.5, 0.5, 0.5}), "undefined: every fitted cost is 0.5");
+    // two arcs always correlate by +-1
+    EXPECT_EQ(correlation_text({1, -1}, {0.9, 0.3}), "undefined: fewer than three arcs");
+    EXPECT_EQ(correlation_text({1}, {0.5}), "undefined: fewer than three arcs");
+    EXPECT_EQ(correlation_text({}, {}), "undefined: fewer than three arcs");
     EXPECT_EQ(correlation_text({1, 2, 3}, {1, 3, 2}), "0.5");
     EXPECT_EQ(correlation_text({1, 3, 2}, {1, 2, 3}), "0.5");
     EXPECT_THROW(correlation_text({1, 2}, {1}), Error);
@@ -301,4 +303,7 @@ TEST(Costs, DirectDisagreementJustEitherSideOfZero)
     EXPECT_TRUE(direct_disagrees(-1, -0.001));
     EXPECT_FALSE(direct_disagrees(0, 5));
     EXPECT_FALSE(direct_disagrees(0, -5));
+    // a fitted cost is judged the same way
+    EXPECT_TRUE(direct_disagrees(0.97, 0.249));
+    EXPECT_FALSE(direct_disagrees(0.97, -0.249));
 }

@@ -442,14 +442,19 @@ TEST(Report, OwnChecksInTheWholeReport)
     EXPECT_LT(own, costs);
     EXPECT_LT(costs, verdict);
     // each arc once: three C12 rows, one of them with devices of both groups in its stage
-    EXPECT_NE(text.find("all arcs:                 3 arcs, correlation 0.545\n"), std::string::npos) << text;
-    EXPECT_NE(text.find("one group a stage:        2 arcs, correlation 1\n"), std::string::npos) << text;
-    EXPECT_NE(text.find("both groups in a stage:   1 arc, correlation undefined: fewer than two arcs"), std::string::npos) << text;
-    EXPECT_NE(text.find("rise, several stages:     0 arcs, correlation undefined: fewer than two arcs"), std::string::npos) << text;
-    EXPECT_NE(text.find("a21oi_1 A1-Y/fall (A2=1 B1=0): rule 0, fitted -0.2, direct +0.8 ps, the fit's +0.7 ps"), std::string::npos)
+    EXPECT_NE(text.find("all arcs:               1 testing the rule, correlation undefined: fewer than three arcs; 2 of one group "
+                        "a stage, 1 of them of the rule's sign\n"),
+              std::string::npos) << text;
+    EXPECT_NE(text.find("fall, one stage:        1 testing the rule, correlation undefined: fewer than three arcs; 1 of one group "
+                        "a stage, 0 of them of the rule's sign\n"),
+              std::string::npos) << text;
+    EXPECT_NE(text.find("rise, several stages:   0 testing the rule"), std::string::npos) << text;
+    EXPECT_NE(text.find("a21oi_1 A1-Y/fall (A2=1 B1=0): rule 0, fitted -0.2, direct -0.8 ps, the fit's +0.7 ps"), std::string::npos)
         << text;
     EXPECT_NE(text.find("disagrees with the rule's sign, of 2 whose rule cost is not 0 (a rule cost of 0 has no sign):\n"
-                        "    a21oi_1 B1-Y/fall (A1=1 A2=0): rule -1, direct -0.4 ps\n"),
+                        "    a21oi_1 B1-Y/fall (A1=1 A2=0): rule -1, fitted 0.3, direct -0.4 ps\n"
+                        "  Arcs whose direct change disagrees with the fitted cost's sign, of 3:\n"
+                        "    a21oi_1 A1-Y/fall (A2=1 B1=0): rule 0, fitted -0.2, direct -0.8 ps\n"),
               std::string::npos) << text;
     // the B1-Y/fall row of C12 differs in sign; the fixture's cell folder holds no direction file for a21oi_1
     EXPECT_NE(text.find("a21oi_1 B1-Y/fall (A1=1 A2=0, single of X2): rule -1, fitted 0.3, the signs differ"), std::string::npos) << text;

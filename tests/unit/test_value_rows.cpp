@@ -149,11 +149,12 @@ TEST(ValueRows, BoundIsTheSpecificationsNotTheFilesAllowance)
 
 TEST(ValueRows, WorstRowInBothOrders)
 {
-    auto before = rows_of({value_row("A1,B1-Y/fall@A2=1", 100, 100)});
+    auto before = rows_of({value_row("A1,B1-Y/fall@A2=1", 100, 100), value_row("A1,B1-Y/fall@A2=1", 100, 101)});
     auto near = value_row("A1,B1-Y/fall@A2=1", 100, 107), far = value_row("A1,B1-Y/fall@A2=1", 100, 112);
     far.slew = -30;
     for (const auto& rows : {std::vector<CheckRow>{near, far}, std::vector<CheckRow>{far, near}}) {
         auto judged = judge_value_rows(before, rows_of(rows));
+        EXPECT_TRUE(judged.faults.empty());
         EXPECT_DOUBLE_EQ(judged.tables.at(0).worst.model, 112);
         EXPECT_DOUBLE_EQ(judged.tables.at(0).worst.slew, -30);
     }
@@ -167,6 +168,28 @@ TEST(ValueRows, OnlyTablesThatPassedBeforeAreJudged)
     ASSERT_EQ(judged.tables.size(), 1u);
     EXPECT_EQ(judged.tables[0].before, "A1,B1-Y/fall@A2=1");
     EXPECT_FALSE(judged.tables[0].miss);
+    ASSERT_EQ(judged.skipped.size(), 1u);
+    EXPECT_EQ(judged.skipped[0].rfind("A1,B1-Y/rise@A2=1, 1 of 1 value rows miss in the first playback, worst 20%", 0), 0u)
+        << judged.skipped[0];
+}
+
+TEST(ValueRows, RowsLostOnTheWayAreAFault)
+{
+    auto before = playback_of(sloped_table(written_pair()), false);
+    auto fewer = before;
+    fewer.rows.pop_back();
+    while (fewer.rows.back().kind != "value")
+        fewer.rows.pop_back();
+    fewer.rows.pop_back();
+    auto judged = judge_value_rows(before, fewer);
+    ASSERT_EQ(judged.faults.size(), 1u);
+    EXPECT_NE(judged.faults[0].find("holds 3 value rows of cell_fall at held_-3_+5 where the first holds 4"), std::string::npos)
+        << judged.faults[0];
+
+    auto other_quantity = before;
+    for (auto& row : other_quantity.rows)
+        row.table = "fall_transition";
+    EXPECT_EQ(judge_value_rows(before, other_quantity).faults.size(), 10u);
 }
 
 TEST(ValueRows, NoTableThatPassedBeforeIsAFault)
