@@ -224,4 +224,4 @@ The pairs cost CI about 160 to 260 s over the runs before them, most of it as co
 
 With the two-layer fit, ``.ci/run`` on a clean clone of commit 185fdc2 with an empty HOME took 914 s on this 8-core machine with nothing else running, and 1,106 s on a clean clone of commit 9a35c35 (the same flow, with playback's device splits no longer marked held out), both within the plan's 20 minutes. Its sweep ran 36,197 transients and its two pair tables 18,141, nominal search included, and signoff's faults check took 163 s. Under ``taskset -c 0,1`` the same CI on a clean clone of commit 7db74ff took 3,278 s, within the 60 minutes that CI is given on 2 cores but with less than six minutes to spare, so a larger sample needs a budget of its own first.
 
-The main job was started from an empty cache on a clean clone of commit 3a2bffa (``make``). For 46 of its first minutes a run of CI's sample shared the machine with it, and it was stopped twice to take changes of the fit's checks and the gates' pending rows, each time going on from its cache (``make -k`` at commits 3e139b6 and f3db4bd, then ``make`` at commit 167a737, which passed whole with SIGNOFF PASS on all four configurations). The four runs took 84, 25, 16.5 and 6.3 minutes, 132 minutes of wall time in all, which is no clean figure for one run alone on the machine. The transients behind the main job's sweeps are those of the table above, and its longest chains are SG13G2 a21oi_1's sweeps at both base corners (77,937 and 87,245 transients at about 1.9 times sky130 a21oi_1's cost a transient) followed by their pair sweeps and playback.
+The main job was started from an empty cache on a clean clone of commit 3a2bffa (``make``). For 46 of its first minutes a run of CI's sample shared the machine with it, and it was stopped twice to take changes of the fit's checks and the gates' pending rows, each time going on from its cache (``make -k`` at commits 3e139b6 and f3db4bd, then ``make`` at commit 167a737, which passed whole with SIGNOFF PASS on all four configurations). The four runs took 84, 25, 16.5 and 6.3 minutes, 132 minutes of wall time in all, which is no clean figure for one run alone on the machine. On a clean clone of commit 9ff63b7 (the same flow), ``make -k`` ran from an empty cache to SIGNOFF PASS on all four configurations in one run of 129 minutes, but a run of CI's sample shared the machine for 82 of them and another for 26, so that is no clean figure either. The transients behind the main job's sweeps are those of the table above, and its longest chains are SG13G2 a21oi_1's sweeps at both base corners (77,937 and 87,245 transients at about 1.9 times sky130 a21oi_1's cost a transient) followed by their pair sweeps and playback.

@@ -522,11 +522,11 @@ After the first fits, 25 of 32 fitted arcs and all 28 pair tables missed the cha
      - The cost-rule correlation over arcs is undefined. The three a21oi_1 arcs that test the rule each have two series devices of opposite groups, so every rule cost is 0, and SG13G2 nand2_2's two rows are 0 as well.
      - medium
      - Each arc and side state counts once, in coloring C12, since C21's rows are the same negated. The arcs whose every stage lies in one group, which agree in size by construction, are counted apart, and the correlation of each class is taken over the arcs with a stage of both groups, which test the rule (row G1). A correlation over fewer than three arcs, or over rule or fitted costs that are all equal, is printed as "undefined" with its reason. The correlation over colorings of a timed path stays in ``signoff/pending`` as ``ecmis:checks:cost_correlation_paths``. Beside each arc's costs the report gives its direct change between the two 8% split characterisations (``g1l_08`` minus ``g1s_08``, no fit in it) and the fit's prediction of it, and lists the arcs whose direct change disagrees with the rule's sign. In a copy of CI's build the direct and fitted changes of sky130 a21oi_1 were -3.560 and -3.569 ps (A1-Y/rise), -2.292 and -2.363 ps (A1-Y/fall), and +31.85 and +31.91 ps (B1-Y/rise).
-     - ``Costs.CorrelationOfEqualValuesIsUndefinedWithItsReason``, ``Costs.KindOfAnArcByTheGroupsOfEachStage``, ``Costs.DirectChangeByHandAgainstTheFitAndTheRule``, ``Costs.SplitDelayOffTheGridInBothAxesAndTheLastInterval``, ``Costs.DirectDisagreementJustEitherSideOfZero``, ``Report.OwnChecksInTheWholeReport``; the cost-rule section of every report under ``reports/``
+     - ``Costs.CorrelationOfEqualValuesIsUndefinedWithItsReason``, ``Costs.KindOfAnArcByTheGroupsOfEachStage``, ``Costs.DirectChangeByHandAgainstTheFitAndTheRule``, ``Costs.SplitDelayOffTheGridInBothAxesAndTheLastInterval``, ``Costs.DirectDisagreementJustEitherSideOfZero``, ``Report.OwnChecksInTheWholeReport``; the cost-rule section of every report under ``reports/`` (main job at commit f1873dc)
    * - Z5
      - The skew fault has no table to act on. Without the patch both CI pair tables already miss playback on change rows (5.39 and 2.34 times the allowance), the published model is empty, and "missed the playback check" is printed with or without the patch. All 2,816 value rows pass.
      - medium
-     - ``make fault-skew`` plays the rewritten model back into ``build/fault-skew/playback.json``, and ``ecmis value-rows`` judges every table whose value rows all pass in the build's playback on the value rows of its match, found by the two inputs in either order, the output edge and the side state. The command fails when no such table exists, when a table has no match or several, and on a value miss, which alone prints "value rows passed before and miss now", the ``says`` of the ``[[fault]]``. In a copy of CI's build the clean command passed both tables (worst value rows at 2.72% and 2.84%), and with the patch ``A1,B1-Y/fall@A2=1`` missed as ``B1,A1-Y/fall@A2=1`` at 175 times its allowance and ``A1,B1-Y/rise@A2=1`` at 18.5 times. The report prints the lines of signoff's command log that name the miss.
+     - ``make fault-skew`` plays the rewritten model back into ``build/fault-skew/playback.json``, and ``ecmis value-rows`` judges every table whose value rows all pass in the build's playback on the value rows of its match, found by the two inputs in either order, the output edge and the side state. The command fails when no such table exists, when a table has no match or several, and on a value miss, which alone prints "value rows passed before and miss now", the ``says`` of the ``[[fault]]``. In a copy of CI's build the clean command passed both tables (worst value rows at 2.72% and 2.84%), and with the patch ``A1,B1-Y/fall@A2=1`` missed as ``B1,A1-Y/fall@A2=1`` at 175 times its allowance and ``A1,B1-Y/rise@A2=1`` at 18.5 times. In the main job at commit f1873dc all six tables passed their value rows without the patch and missed with it, at 16.8 to 282 times their allowance. The report prints the lines of signoff's command log that name the miss.
      - ``ValueRows.CleanModelPassesAgainOverTheSameRuns``, ``ValueRows.SwappedModelMissesOverTheSameRunsInBothNamings``, ``ValueRows.NoTableThatPassedBeforeIsAFault``, ``ValueRows.MissingOrGarbledPlaybackFileFails`` and the other ``ValueRows`` tests; the ``skew_lead_swapped`` fault run by signoff in CI
 
 Runs of sky130 a21oi_1's (A1, B1) tables at tt_025C with a deck written apart from the project confirmed the sign of the skew, the causing input on each half of the axis and the thresholds, and matched the model's values at six off-grid points. Two transition changes missed, by 0.30 and 0.15 ps, because the change tables kept the searched axes while the nominal table was refined between u = 1 and 2. The pair change axes are therefore refined by the same centre test as the arcs.
