@@ -1,5 +1,6 @@
 #include "direct_change.hpp"
 #include "interpolation.hpp"
+#include "splits.hpp"
 
 #include <cmath>
 
@@ -8,8 +9,6 @@ namespace ecmis {
 using json = nlohmann::json;
 
 namespace {
-
-constexpr double split_offset = 0.08;
 
 bool same_event(const json& event, const Event& wanted)
 {
@@ -30,13 +29,20 @@ const json& found_event(const json& split, const Event& event, const std::string
     throw Error("split " + name + " holds no event " + event.id());
 }
 
-std::map<std::string, double> group_split_moves(const ArcFit& arc, bool group1_longer)
+// each device's move in nm at a base split, by its group
+std::map<std::string, double> group_split_moves(const ArcFit& arc, const std::string& name)
 {
-    double half = split_offset / 2 * arc.drawn_length * (group1_longer ? 1 : -1);
+    Split split = split_named(name);
     std::map<std::string, double> moves;
     for (const auto& [device, group] : arc.groups)
-        moves[device] = group == 1 ? half : -half;
+        moves[device] = (group == 1 ? split.group1 : split.group2) * arc.drawn_length;
     return moves;
+}
+
+// the fit's middle slew and load, ps and fF
+std::pair<double, double> middle_point(const ArcFit& arc)
+{
+    return {arc.slews.at((arc.slews.size() - 1) / 2), arc.loads.at((arc.loads.size() - 1) / 2)};
 }
 
 }
@@ -62,15 +68,15 @@ double direct_change(const json& longer, const json& shorter, const Event& event
     if (longer.value("split", "") != "g1l_08" || shorter.value("split", "") != "g1s_08")
         throw Error("the direct change is taken between g1l_08 and g1s_08, not " + longer.value("split", "?") + " and "
                     + shorter.value("split", "?"));
-    double slew = arc.slews.at((arc.slews.size() - 1) / 2), load = arc.loads.at((arc.loads.size() - 1) / 2);
+    auto [slew, load] = middle_point(arc);
     return split_delay(longer, event, slew, load) - split_delay(shorter, event, slew, load);
 }
 
 double fitted_direct_change(const ArcFit& arc)
 {
-    double slew = arc.slews.at((arc.slews.size() - 1) / 2), load = arc.loads.at((arc.loads.size() - 1) / 2);
-    return predicted_change(arc, false, group_split_moves(arc, true), slew, load)
-           - predicted_change(arc, false, group_split_moves(arc, false), slew, load);
+    auto [slew, load] = middle_point(arc);
+    return predicted_change(arc, false, group_split_moves(arc, "g1l_08"), slew, load)
+           - predicted_change(arc, false, group_split_moves(arc, "g1s_08"), slew, load);
 }
 
 double direct_as_cost(double direct)
