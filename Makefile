@@ -17,8 +17,8 @@ SPLITS := g1l_04 g1s_04 g1l_08 g1s_08 g1l_12 g1s_12
 # cell sets: make builds the main set, make test the CI sample, which fits CI's 20 minutes
 SET ?= $(if $(filter test,$(MAKECMDGOALS)),sample,main)
 
-main_sky130_tt_025C := a21oi_1 inv_1 buf_1 nand2_1
-main_sky130_tt_125C := a21oi_1 inv_1 buf_1 nand2_1
+main_sky130_tt_025C := a21oi_1 nand3_2 nor2_8 mux2_1 inv_1 buf_1 nand2_1
+main_sky130_tt_125C := a21oi_1 nand3_2 nor2_8 mux2_1 inv_1 buf_1 nand2_1
 main_sg13g2_tt_025C := nand2_2 a21oi_1 inv_1 buf_1
 main_sg13g2_tt_125C := nand2_2 a21oi_1 inv_1 buf_1
 main_fitted_sky130_tt_025C := a21oi_1

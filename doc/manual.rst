@@ -4,7 +4,7 @@ Ecmis reference manual
 Design
 ------
 
-Ecmis characterises standard cells whose gate poly is printed in two exposures. Each exposure prints its own population of gate lengths, so every transistor of a cell is placed in exposure group 1 or group 2, and the Liberty libraries that Ecmis writes give the two groups different lengths. The cells built now are sky130_fd_sc_hd a21oi_1 with the mapping cells inv_1, buf_1 and nand2_1, and sg13g2_stdcell nand2_2 and a21oi_1 with the mapping cells inv_1 and buf_1, at the base corners tt_025C and tt_125C. Mapping cells are marked ``mapping = true`` in the kit files, because Yosys' ABC maps nothing without an inverter, a buffer and a gate of two inputs. sky130 a21oi_1 and SG13G2 nand2_2 and a21oi_1 are fitted at tt_025C: their per-transistor sensitivities are swept, fitted and checked. The same cells are paired: every two inputs that switch together are swept over skew and load, and the skew model that Ecmis writes for them is played back in ngspice.
+Ecmis characterises standard cells whose gate poly is printed in two exposures. Each exposure prints its own population of gate lengths, so every transistor of a cell is placed in exposure group 1 or group 2, and the Liberty libraries that Ecmis writes give the two groups different lengths. The cells built now are sky130_fd_sc_hd a21oi_1, nand3_2, nor2_8 and mux2_1 with the mapping cells inv_1, buf_1 and nand2_1, and sg13g2_stdcell nand2_2 and a21oi_1 with the mapping cells inv_1 and buf_1, at the base corners tt_025C and tt_125C. Mapping cells are marked ``mapping = true`` in the kit files, because Yosys' ABC maps nothing without an inverter, a buffer and a gate of two inputs. sky130 a21oi_1 and SG13G2 nand2_2 and a21oi_1 are fitted at tt_025C: their per-transistor sensitivities are swept, fitted and checked. The same cells are paired: every two inputs that switch together are swept over skew and load, and the skew model that Ecmis writes for them is played back in ngspice.
 
 A split moves the two groups in opposite directions by half of an offset d, given in percent of the kit's drawn length L0 (``drawn_length``, 0.15 um for sky130 and 0.13 um for SG13G2). The offset is the difference of the two group means, so at d = 12 each group moves by 6% of L0. The splits follow the two timing libraries G1L-G2S and G1S-G2L of Timing Yield-Aware Color Reassignment and Detailed Placement Perturbation for Double Patterning Lithography, slide 10, and each split of a base corner is a corner of its own.
 
@@ -78,7 +78,7 @@ Exposure groups from the layout
 
 ``ecmis groups`` reads the layout with Magic and pairs its devices with the characterised netlist. ``magic/groups.tcl`` runs in the cell's run folder (``build/run/groups/KIT/CELL``) on a copy of the layout, because Magic writes .ext files beside the layout it loads. The script checks every line of a .mag file first, since Magic skips a damaged line without a word, and it stops when a GDS file does not hold the cell. It extracts without coupling capacitance and writes ``cell.layout`` with the cell name, the unit in nm, the ports, every device with its position, length, width and terminals, and every gate and poly tile on Magic's internal grid. Ecmis stops the cell when Magic reports an error, creates a new cell, or leaves an .ext file beside the kit's layout.
 
-Two tiles are connected when they overlap or share an edge. Tiles that meet only at a corner are not. A connected set of poly and gate tiles is one poly shape, printed in one exposure whatever its jogs and however many gates it forms. The corner point of each extracted device must lie in a gate region, and each gate region must belong to one device only. Shapes are ranked by their leftmost gate edge, then by their leftmost poly edge, then by their lowest gate.
+Two tiles are connected when they overlap or share an edge. Tiles that meet only at a corner are not. A connected set of poly and gate tiles is one poly shape, printed in one exposure whatever its jogs and however many gates it forms. The corner point of each extracted device must lie in a gate region, and each gate region must belong to one device only. Shapes are ranked by their leftmost gate edge, then by their leftmost poly edge, then by their lowest gate. The gate edge comes first because the groups belong to the printed gates. A tie on it goes to the shape whose poly, contact pads included, reaches further left, which is the shape that a left-to-right sweep of the poly layer meets first. sky130 mux2_1 holds such a tie: the A1 pull-up shape and the a_505_21 shape both start their gates at 2.525 um, and the A1 shape, whose pad reaches 2.405 um, ranks first. A tie on both edges goes to the lower gate, and a tie on all three to the shape met first in Magic's tile list. ``shape_order`` in ``src/groups.cpp`` holds the rule, and the ``ShapeOrder`` tests give each tie in both orders.
 
 Layout fingers are paired with netlist fingers by their connections, because internal net names differ between Magic and the kit netlist. A netlist device with ``ng``, ``nf`` or ``m`` counts as that many fingers, each of width w/ng (or w/nf). The port nets anchor the match by name, and the two sides must have the same ports. Classes of fingers start from polarity, model, width and length in nm, and are refined by the classes of the gate net, the unordered pair of source and drain nets, and the bulk net until they stop changing. A class with unequal counts on the two sides stops the cell with an error that lists the fingers of both sides. Where classes stay ambiguous, the leftmost layout finger of the smallest class is tried against each netlist candidate in turn. A candidate whose device already has a finger on the same shape is tried first, then the one with the closest source and drain area and perimeter. The search stops with an error after 2000 trials.
 
@@ -281,6 +281,10 @@ Liberty writer
      - the smallest last load over the output's tables
    * - combinational ``timing`` with ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``
      - the slowest side state, on the refined grid
+   * - for a ``non_unate`` arc, one more ``timing`` group a side state, with ``when`` and that state's own sense
+     - the side state's own tables
+
+An input whose arcs to an output are positive unate in one side state and negative unate in another, such as sky130 mux2_1's S, is written ``non_unate``. Its first ``timing`` group has no ``when`` and holds the slowest side state at each point, so a tool that reads no ``when`` still times the worst case. A ``timing`` group follows for each side state, in the order the events were run, with ``when`` built from the state (``A0=0 A1=1`` is ``"!A0&A1"``), the state's own ``timing_sense`` and the state's own tables. An input that is unate in every side state gets the first group only. The writer refuses a side state of a ``non_unate`` arc without a unate sense of its own, and a state whose rise and fall arcs disagree on it.
 
 Values carry seven significant digits in the header's units. The writer refuses a cell without positive area, an input without positive capacitance, a table whose axes do not increase or that holds a value that is not finite, side states on different grids, an arc given twice, and rise and fall arcs that disagree on the timing sense.
 

@@ -536,6 +536,7 @@ CellTables cell_tables(const json& split, const std::string& name, std::vector<s
             throw Error(name + ": no input charge measured for " + event.at("id").get<std::string>());
         StateTable state;
         state.side_state = event.at("side");
+        state.sense = input_rise == output_rise ? "positive_unate" : "negative_unate";
         for (Table* table : {&state.delay, &state.transition}) {
             table->slews = slews;
             table->loads = loads;

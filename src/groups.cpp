@@ -241,34 +241,27 @@ Geometry gate_geometry(const Layout& layout)
         }
     }
 
-    // shapes ranked by leftmost gate edge, then leftmost poly edge, then lowest gate
-    struct Key {
-        long gate_x, poly_x, gate_y;
-    };
-    std::map<int, Key> keys;
+    std::map<int, ShapeKey> keys;
     for (size_t d = 0; d < layout.devices.size(); ++d) {
         int root = poly.find(device_region[d]);
         auto found = keys.find(root);
         if (found == keys.end())
-            keys[root] = {boxes[d].x1, boxes[d].x1, boxes[d].y1};
+            keys[root] = {boxes[d].x1, boxes[d].x1, boxes[d].y1, root};
         else if (boxes[d].x1 < found->second.gate_x || (boxes[d].x1 == found->second.gate_x && boxes[d].y1 < found->second.gate_y))
-            found->second = {boxes[d].x1, found->second.poly_x, boxes[d].y1};
+            found->second = {boxes[d].x1, found->second.poly_x, boxes[d].y1, root};
     }
     for (size_t t = 0; t < count; ++t) {
         auto found = keys.find(poly.find(t));
         if (found != keys.end())
             found->second.poly_x = std::min(found->second.poly_x, tiles[t].box.x1);
     }
-    std::vector<std::pair<Key, int>> order;
+    std::vector<ShapeKey> listed;
     for (const auto& [root, key] : keys)
-        order.push_back({key, root});
-    std::sort(order.begin(), order.end(), [](const auto& a, const auto& b) {
-        return std::tie(a.first.gate_x, a.first.poly_x, a.first.gate_y, a.second) <
-               std::tie(b.first.gate_x, b.first.poly_x, b.first.gate_y, b.second);
-    });
+        listed.push_back(key);
+    std::vector<int> order = shape_order(listed);
     std::map<int, int> shape_of_root;
     for (size_t i = 0; i < order.size(); ++i)
-        shape_of_root[order[i].second] = i;
+        shape_of_root[order[i]] = i;
     geometry.shapes = order.size();
     for (size_t d = 0; d < layout.devices.size(); ++d)
         geometry.gates.push_back({boxes[d], shape_of_root[poly.find(device_region[d])]});
@@ -994,6 +987,17 @@ int command_groups(const std::vector<std::string>& args)
         std::cerr << "ecmis groups: " << error.what() << "\n";
         return 1;
     }
+}
+
+std::vector<int> shape_order(std::vector<ShapeKey> keys)
+{
+    std::sort(keys.begin(), keys.end(), [](const ShapeKey& a, const ShapeKey& b) {
+        return std::tie(a.gate_x, a.poly_x, a.gate_y, a.id) < std::tie(b.gate_x, b.poly_x, b.gate_y, b.id);
+    });
+    std::vector<int> ids;
+    for (const auto& key : keys)
+        ids.push_back(key.id);
+    return ids;
 }
 
 }

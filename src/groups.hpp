@@ -26,6 +26,17 @@ struct Groups {
     int group_of(const std::string& device) const;
 };
 
+// a connected poly shape's place in x, in layout units
+struct ShapeKey {
+    long gate_x = 0;           // leftmost gate edge
+    long poly_x = 0;           // leftmost poly edge, contact pads included
+    long gate_y = 0;           // lower edge of that leftmost gate
+    int id = 0;
+};
+
+// ids by rank: leftmost gate edge, then leftmost poly edge, then lowest gate, then id
+std::vector<int> shape_order(std::vector<ShapeKey> keys);
+
 // runs magic/groups.tcl and netgen in run_folder; a device that cannot be paired stops the cell
 Groups assign_groups(const Kit& kit, const std::string& cell, const fs::path& netlist, const fs::path& run_folder);
 

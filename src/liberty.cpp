@@ -1,4 +1,5 @@
 #include "liberty.hpp"
+#include "logic.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -549,6 +550,62 @@ void write_table(std::ostringstream& out, const std::string& kind, const Table& 
     out << pad << "}\n";
 }
 
+// "A0=0 A1=1" as Liberty's "!A0&A1"
+std::string when_text(const std::string& side_state)
+{
+    std::string text;
+    for (const auto& [pin, level] : side_levels(side_state))
+        text += (text.empty() ? "" : "&") + std::string(level ? "" : "!") + pin;
+    if (text.empty())
+        throw Error("side state '" + side_state + "' names no pin");
+    return text;
+}
+
+const StateTable* state_named(const ArcTables* arc, const std::string& side_state)
+{
+    if (!arc)
+        return nullptr;
+    for (const auto& state : arc->states)
+        if (state.side_state == side_state)
+            return &state;
+    return nullptr;
+}
+
+// a binate arc: one group for each side state, with its when and the state's own sense and tables
+void write_when_groups(std::ostringstream& out, const TimingGroup& group, const Header& header)
+{
+    std::vector<std::string> sides;
+    for (const ArcTables* arc : {group.rise, group.fall})
+        if (arc)
+            for (const auto& state : arc->states)
+                if (std::find(sides.begin(), sides.end(), state.side_state) == sides.end())
+                    sides.push_back(state.side_state);
+    for (const auto& side : sides) {
+        const StateTable* rise = state_named(group.rise, side);
+        const StateTable* fall = state_named(group.fall, side);
+        std::string where = group.input + " -> " + group.output + " [" + side + "]";
+        std::string sense = (rise ? rise : fall)->sense;
+        if (sense != "positive_unate" && sense != "negative_unate")
+            throw Error(where + ": the side state has no unate sense of its own");
+        if (rise && fall && rise->sense != fall->sense)
+            throw Error(where + ": the rise and fall of one side state disagree on the timing sense");
+        out << "      timing () {\n";
+        out << "        related_pin : " << quote(group.input) << ";\n";
+        out << "        when : " << quote(when_text(side)) << ";\n";
+        out << "        timing_sense : " << sense << ";\n";
+        out << "        timing_type : combinational;\n";
+        if (rise)
+            write_table(out, "cell_rise", rise->delay, header);
+        if (fall)
+            write_table(out, "cell_fall", fall->delay, header);
+        if (rise)
+            write_table(out, "rise_transition", rise->transition, header);
+        if (fall)
+            write_table(out, "fall_transition", fall->transition, header);
+        out << "      }\n";
+    }
+}
+
 double supply_voltage(const Header& header, const PgPin& pin, double vdd)
 {
     // the shipped map holds the kit corner's supply; a nonzero entry is taken at this corner's vdd
@@ -925,6 +982,8 @@ std::string write_library(const Header& header, const LibraryInfo& info, const s
                 if (group.fall)
                     write_table(out, "fall_transition", prepared[c].tables.at(group.fall).second, header);
                 out << "      }\n";
+                if (group.sense == "non_unate")
+                    write_when_groups(out, group, header);
             }
             out << "    }\n";
         }

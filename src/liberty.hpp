@@ -23,6 +23,7 @@ struct StateTable {
     std::string side_state;        // "A2=1 B1=0"
     Table delay;
     Table transition;
+    std::string sense;             // this state's own sense, which a non_unate arc's when group takes
 };
 
 struct ArcTables {

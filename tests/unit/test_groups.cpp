@@ -131,6 +131,51 @@ TEST_F(Sky130Groups, Mux2JoggedShapes)
     EXPECT_EQ(groups.notes.size(), 2u);
 }
 
+// one extraction of its own, since each test of the shared fixture extracts every cell again
+TEST(Sky130WideGroups, Nor2EightFingersTwoCombs)
+{
+    fs::path folder = scratch() / "nor2_8";
+    fs::create_directories(folder);
+    write_text(folder / "extract.toml",
+               "kind = \"models\"\nkit = \"sky130hd\"\n[[corner]]\nname = \"tt_025C\"\nprocess = \"tt\"\nvdd = 1.8\n"
+               "temp = 25\nlib = [\"build/lib/x.lib\"]\n[library]\ncells = [\"sky130_fd_sc_hd__nor2_8\"]\nparasitics = \"c\"\n");
+    auto outcome = run_command({"signoff", "extract", "extract.toml", "sky130_fd_sc_hd__nor2_8"}, folder);
+    ASSERT_EQ(outcome.status, 0) << outcome.out << outcome.err;
+    auto groups = assign_groups(load_kit("sky130"), "nor2_8", folder / "build/extracted/sky130_fd_sc_hd__nor2_8.spice",
+                                folder / "run");
+    fs::remove_all(scratch());
+    EXPECT_EQ(keyed(groups), expected("sky130_fd_sc_hd__nor2_8"));
+    EXPECT_EQ(groups.rows.size(), 32u);
+    std::map<std::string, std::set<int>> units;
+    for (const auto& row : groups.rows)
+        units[row.gate_net].insert(row.unit);
+    EXPECT_EQ(units["A"].size(), 1u);
+    EXPECT_EQ(units["B"].size(), 1u);
+    EXPECT_TRUE(groups.notes.empty());
+}
+
+// mux2_1's tie: two shapes share their leftmost gate edge, and the one whose poly reaches further left ranks first
+TEST(ShapeOrder, TieOnGateEdgeGoesToTheFurtherPoly)
+{
+    ShapeKey pad{505, 481, 0, 7}, jog{505, 505, 0, 3};
+    EXPECT_EQ(shape_order({pad, jog}), (std::vector<int>{7, 3}));
+    EXPECT_EQ(shape_order({jog, pad}), (std::vector<int>{7, 3}));
+    pad.poly_x = 520;
+    pad.gate_x = jog.gate_x = 540;
+    EXPECT_EQ(shape_order({pad, jog}), (std::vector<int>{3, 7}));
+    EXPECT_EQ(shape_order({jog, pad}), (std::vector<int>{3, 7}));
+}
+
+TEST(ShapeOrder, GateEdgeBeforePolyAndLowerGateOnAFullTie)
+{
+    ShapeKey left{100, 300, 50, 2}, reach{101, 0, 0, 1};
+    EXPECT_EQ(shape_order({reach, left}), (std::vector<int>{2, 1}));
+    EXPECT_EQ(shape_order({left, reach}), (std::vector<int>{2, 1}));
+    ShapeKey low{200, 180, 10, 9}, high{200, 180, 90, 4};
+    EXPECT_EQ(shape_order({high, low}), (std::vector<int>{9, 4}));
+    EXPECT_EQ(shape_order({low, high}), (std::vector<int>{9, 4}));
+}
+
 TEST_F(Sky130Groups, A21oiThreeShapes)
 {
     auto groups = assign_groups(kit, "a21oi_1", netlist("sky130_fd_sc_hd__a21oi_1"), scratch() / "a21oi_1");

@@ -429,6 +429,92 @@ TEST(Writer, SlowestStateInBothOrders)
     }
 }
 
+// the timing group of a library text that names this when, or the default group when when is empty
+std::string timing_group(const std::string& text, const std::string& pin, const std::string& when)
+{
+    size_t at = 0;
+    while ((at = text.find("timing () {", at)) != std::string::npos) {
+        size_t end = text.find("\n      }\n", at);
+        std::string group = text.substr(at, end - at);
+        bool has_when = group.find("when : ") != std::string::npos;
+        if (group.find("related_pin : \"" + pin + "\"") != std::string::npos &&
+            (when.empty() ? !has_when : group.find("when : \"" + when + "\";") != std::string::npos))
+            return group;
+        at = end;
+    }
+    return "";
+}
+
+CellTables mux_cell(const StateTable& up, const StateTable& down, bool swapped)
+{
+    CellTables cell;
+    cell.name = "nokit_mux";
+    cell.inputs = {"A0", "A1", "S"};
+    cell.functions = {{"X", "(A0&!S)|(A1&S)"}};
+    cell.capacitance = {{"A0", {2e-15, 2e-15}}, {"A1", {2e-15, 2e-15}}, {"S", {3e-15, 3e-15}}};
+    auto states = swapped ? std::vector<StateTable>{down, up} : std::vector<StateTable>{up, down};
+    cell.arcs = {arc("S", "X", true, "non_unate", states), arc("S", "X", false, "non_unate", states)};
+    cell.area = 1;
+    return cell;
+}
+
+TEST(Writer, BinateArcWritesEachStateWithWhen)
+{
+    std::vector<double> slews = {10e-12, 100e-12}, loads = {1e-15, 10e-15};
+    StateTable up{"A0=0 A1=1", grid_table(slews, loads, {{50e-12, 60e-12}, {70e-12, 80e-12}}),
+                  grid_table(slews, loads, {{30e-12, 31e-12}, {32e-12, 33e-12}}), "positive_unate"};
+    StateTable down{"A0=1 A1=0", grid_table(slews, loads, {{40e-12, 65e-12}, {75e-12, 79e-12}}),
+                    grid_table(slews, loads, {{35e-12, 29e-12}, {32e-12, 34e-12}}), "negative_unate"};
+    Header header = read_header(sky130_lib());
+    for (bool swapped : {false, true}) {
+        std::string text = write_library(header, {"ecmis_nokit__tt_025C", "tt_025C", 1.8, 25, "tt"},
+                                         {mux_cell(up, down, swapped)});
+        std::string slowest = timing_group(text, "S", ""), positive = timing_group(text, "S", "!A0&A1"),
+                    negative = timing_group(text, "S", "A0&!A1");
+        EXPECT_NE(slowest.find("timing_sense : non_unate;"), std::string::npos) << text;
+        EXPECT_NE(slowest.find("\"0.05, 0.065\", \\\n            \"0.075, 0.08\""), std::string::npos) << slowest;
+        EXPECT_NE(slowest.find("\"0.035, 0.031\", \\\n            \"0.032, 0.034\""), std::string::npos) << slowest;
+        EXPECT_NE(positive.find("timing_sense : positive_unate;"), std::string::npos) << text;
+        EXPECT_NE(positive.find("\"0.05, 0.06\", \\\n            \"0.07, 0.08\""), std::string::npos) << positive;
+        EXPECT_NE(negative.find("timing_sense : negative_unate;"), std::string::npos) << text;
+        EXPECT_NE(negative.find("\"0.04, 0.065\", \\\n            \"0.075, 0.079\""), std::string::npos) << negative;
+        EXPECT_NE(negative.find("\"0.035, 0.029\", \\\n            \"0.032, 0.034\""), std::string::npos) << negative;
+    }
+}
+
+TEST(Writer, BinateStateWithoutOwnSenseFails)
+{
+    std::vector<double> slews = {10e-12, 100e-12}, loads = {1e-15, 10e-15};
+    Table table = grid_table(slews, loads, {{50e-12, 60e-12}, {70e-12, 80e-12}});
+    StateTable up{"A0=0 A1=1", table, table, "positive_unate"}, down{"A0=1 A1=0", table, table, ""};
+    Header header = read_header(sky130_lib());
+    LibraryInfo info{"ecmis_nokit__tt_025C", "tt_025C", 1.8, 25, "tt"};
+    EXPECT_THROW(write_library(header, info, {mux_cell(up, down, false)}), Error);
+    down.sense = "positive_unate";
+    CellTables disagree = mux_cell(up, down, false);
+    disagree.arcs[1].states[1].sense = "negative_unate";
+    EXPECT_THROW(write_library(header, info, {disagree}), Error);
+    disagree.arcs[1].states[1].side_state = "nokit";
+    EXPECT_THROW(write_library(header, info, {disagree}), Error);
+}
+
+TEST(Writer, OpenStaReadsTheWhenGroups)
+{
+    std::vector<double> slews = {10e-12, 100e-12}, loads = {1e-15, 10e-15};
+    Table table = grid_table(slews, loads, {{50e-12, 60e-12}, {70e-12, 80e-12}});
+    StateTable up{"A0=0 A1=1", table, table, "positive_unate"}, down{"A0=1 A1=0", table, table, "negative_unate"};
+    Header header = read_header(sky130_lib());
+    std::string text = write_library(header, {"ecmis_nokit__tt_025C", "tt_025C", 1.8, 25, "tt"}, {mux_cell(up, down, false)});
+    fs::path folder = scratch("sky130_when");
+    write_text(folder / "sample.lib", text);
+    write_text(folder / "read.tcl", "read_liberty sample.lib\n");
+    ASSERT_TRUE(on_path("sta")) << "sta is not on PATH, so the library cannot be read";
+    auto sta = run_command({"sta", "-no_init", "-no_splash", "-exit", "read.tcl"}, folder);
+    EXPECT_EQ(sta.status, 0) << sta.out << sta.err;
+    EXPECT_EQ(lower(sta.out + sta.err).find("warning"), std::string::npos) << sta.out << sta.err;
+    EXPECT_EQ(lower(sta.out + sta.err).find("error"), std::string::npos) << sta.out << sta.err;
+}
+
 TEST(Writer, ValuesInHeaderUnits)
 {
     Header header = read_header(write_case("ps_units", made_up_header));
