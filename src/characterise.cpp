@@ -1,4 +1,5 @@
 #include "characterise.hpp"
+#include "fingers.hpp"
 
 #include <chrono>
 #include <cmath>
@@ -87,8 +88,9 @@ Thresholds Thresholds::from(const Header& header)
 std::string session_netlist(const Kit& kit, const Subcircuit& cell)
 {
     Subcircuit copy = cell;
+    auto owners = finger_owners(cell);
     for (auto& device : copy.transistors) {
-        std::string parameter = "dl_" + device.name;
+        std::string parameter = "dl_" + owners.at(device.name);
         if (kit.length_mode == "xl") {
             device.model = kit.devices.at(device.model).copy;
             device.set_param("dl", "{" + parameter + "}");
@@ -308,19 +310,20 @@ SessionSetup cell_session(const CellJob& job)
         models.push_back(model);
     Subcircuit cell = read_subcircuit(job.netlist, job.cell.name, models);
 
-    std::map<std::string, const DeviceGroup*> groups;
+    std::set<std::string> groups;
     for (const auto& device : job.devices)
-        groups[device.device] = &device;
-    for (const auto& device : cell.transistors)
-        if (!groups.count(device.name))
-            throw Error(job.cell.name + ": device " + device.name + " has no exposure group");
-    if (groups.size() != cell.transistors.size())
+        groups.insert(device.device);
+    auto owners = owner_names(cell);
+    for (const auto& owner : owners)
+        if (!groups.count(owner))
+            throw Error(job.cell.name + ": device " + owner + " has no exposure group");
+    if (groups.size() != owners.size())
         throw Error(job.cell.name + ": the groups file and the netlist hold different devices");
 
     std::vector<std::string> readbacks, ports;
     std::string parameters, readback_sources;
-    for (size_t k = 0; k < cell.transistors.size(); ++k) {
-        readbacks.push_back("dl_" + cell.transistors[k].name);
+    for (size_t k = 0; k < owners.size(); ++k) {
+        readbacks.push_back("dl_" + owners[k]);
         parameters += readbacks.back() + "=0 ";
         readback_sources += "vrb" + std::to_string(k) + " rb" + std::to_string(k) + " 0 dc {" + readbacks.back() + "}\n";
     }

@@ -1,6 +1,7 @@
 #include "costs.hpp"
 #include "checks.hpp"
 #include "direct_change.hpp"
+#include "fingers.hpp"
 #include "groups.hpp"
 #include "jobs.hpp"
 #include "kit.hpp"
@@ -129,14 +130,19 @@ std::vector<CostRow> cell_costs(const Subcircuit& netlist, const CostRails& rail
                                 const Fit& fit, const std::map<std::string, std::string>& functions, const SplitRuns& runs)
 {
     std::vector<CostRow> rows;
+    auto owners = finger_owners(netlist);
     for (const auto& arc : fit.arcs) {
         Event event = fit_event(arc, functions);
         auto rule = rule_cost(netlist, rails, groups, event);
+        // the fit moves the fingers of one device together, so a device weighs once by its own sensitivity
+        ArcRuleCost by_device = rule;
+        for (auto& stage : by_device.stages)
+            stage.devices = owners_of(stage.devices, owners);
         double direct = direct_change(runs.longer, runs.shorter, event, arc), fit_change = fitted_direct_change(arc);
         for (bool c21 : {false, true}) {
             double sign = c21 ? -1 : 1;
             CostRow row{fit.cell, c21 ? "C21" : "C12", arc.input + "-" + arc.output, arc.output_rise ? "rise" : "fall", arc.side,
-                        int(rule.stages.size()), sign * rule.cost + 0.0, fitted_cost(arc, rule, groups, c21) + 0.0, rule.rule,
+                        int(rule.stages.size()), sign * rule.cost + 0.0, fitted_cost(arc, by_device, groups, c21) + 0.0, rule.rule,
                         stage_devices(rule), cost_kind(rule, groups), sign * direct + 0.0, sign * fit_change + 0.0};
             rows.push_back(row);
         }

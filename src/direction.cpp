@@ -1,8 +1,10 @@
 #include "direction.hpp"
 #include "characterise.hpp"
+#include "fingers.hpp"
 #include "jobs.hpp"
 #include "logic.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <iostream>
@@ -384,6 +386,12 @@ DcRun cell_run(const Kit& kit, const CellSpec& spec, const Corner& corner, const
     for (const auto& [model, kind] : kit.devices)
         models.push_back(model);
     run.cell = read_subcircuit(characterised_netlist(kit, spec.name, build), spec.name, models);
+    // one probe a device: the fit moves its fingers together
+    auto owners = finger_owners(run.cell);
+    auto& transistors = run.cell.transistors;
+    transistors.erase(std::remove_if(transistors.begin(), transistors.end(),
+                                     [&](const Transistor& device) { return owners.at(device.name) != device.name; }),
+                      transistors.end());
     for (const auto& device : fit.devices)
         run.types[device.device] = device.type;
     run.device_copies = build / "models" / kit.name / "ecmis_fets.spice";

@@ -1,5 +1,6 @@
 #include "jobs.hpp"
 #include "characterise.hpp"
+#include "fingers.hpp"
 #include "golden.hpp"
 #include "groups.hpp"
 #include "kit.hpp"
@@ -129,7 +130,11 @@ CellJob cell_job(const std::string& kit_name, const std::string& cell, const std
     job.corner = job.kit.corner(corner);
     job.splits = split_names();
     job.netlist = characterised_netlist(job.kit, job.cell.name, build);
-    job.devices = device_groups(build / "groups" / job.kit.name / (job.cell.short_name + ".groups"));
+    std::vector<std::string> models;
+    for (const auto& [model, kind] : job.kit.devices)
+        models.push_back(model);
+    job.devices = merged_devices(device_groups(build / "groups" / job.kit.name / (job.cell.short_name + ".groups")),
+                                 read_subcircuit(job.netlist, job.cell.name, models));
     Header header = read_header(expand(job.kit.header_lib));
     job.thresholds = Thresholds::from(header);
     job.grid = read_kit_index(expand(job.kit.header_lib), job.cell.name, job.cell.functions.begin()->first);

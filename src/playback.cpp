@@ -1,5 +1,6 @@
 #include "playback.hpp"
 #include "differences.hpp"
+#include "fingers.hpp"
 #include "jobs.hpp"
 #include "kit.hpp"
 #include "unseen.hpp"
@@ -256,9 +257,11 @@ std::string split_netlist(const PairRun& run, const PlaybackSplit& split, const 
 {
     const auto& job = run.job;
     double drawn = job.kit.drawn_length;
-    std::map<std::string, int> groups;
+    std::map<std::string, int> by_owner, groups;
     for (const auto& device : job.devices)
-        groups[device.device] = split.device.empty() ? device.group : (device.device == split.device ? 1 : 2);
+        by_owner[device.device] = split.device.empty() ? device.group : (device.device == split.device ? 1 : 2);
+    for (const auto& [finger, owner] : finger_owners(run.cell))
+        groups[finger] = by_owner.at(owner);
     GoldenLengths lengths = split.name == "nominal" ? GoldenLengths{drawn, drawn} : playback_lengths(split, drawn);
     return golden_netlist_at(job.kit, run.cell, groups, lengths, title, false);
 }

@@ -1,3 +1,4 @@
+#include "fingers.hpp"
 #include "groups.hpp"
 #include "kit.hpp"
 #include "netlist.hpp"
@@ -53,6 +54,14 @@ std::map<std::string, int> expected(const std::string& cell)
             result[words[0] + " " + words[1] + " " + words[2]] = std::stoi(words[3]);
     }
     return result;
+}
+
+std::vector<DeviceGroup> device_rows(const Groups& groups)
+{
+    std::vector<DeviceGroup> rows;
+    for (const auto& row : groups.rows)
+        rows.push_back({row.device, row.type, row.gate_net, row.group});
+    return rows;
 }
 
 std::string failure(const std::function<void()>& action)
@@ -115,6 +124,9 @@ TEST_F(Sky130Groups, Nand3InputsAlternate)
     EXPECT_EQ(keyed(groups), expected("sky130_fd_sc_hd__nand3_2"));
     EXPECT_EQ(groups.rows.size(), 12u);
     EXPECT_TRUE(groups.notes.empty());
+    Subcircuit cell = read_subcircuit(netlist("sky130_fd_sc_hd__nand3_2"), "sky130_fd_sc_hd__nand3_2",
+                                      {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"});
+    EXPECT_EQ(owner_names(cell).size(), 6u);
 }
 
 TEST_F(Sky130Groups, Mux2JoggedShapes)
@@ -143,7 +155,6 @@ TEST(Sky130WideGroups, Nor2EightFingersTwoCombs)
     ASSERT_EQ(outcome.status, 0) << outcome.out << outcome.err;
     auto groups = assign_groups(load_kit("sky130"), "nor2_8", folder / "build/extracted/sky130_fd_sc_hd__nor2_8.spice",
                                 folder / "run");
-    fs::remove_all(scratch());
     EXPECT_EQ(keyed(groups), expected("sky130_fd_sc_hd__nor2_8"));
     EXPECT_EQ(groups.rows.size(), 32u);
     std::map<std::string, std::set<int>> units;
@@ -152,6 +163,11 @@ TEST(Sky130WideGroups, Nor2EightFingersTwoCombs)
     EXPECT_EQ(units["A"].size(), 1u);
     EXPECT_EQ(units["B"].size(), 1u);
     EXPECT_TRUE(groups.notes.empty());
+    Subcircuit cell = read_subcircuit(folder / "build/extracted/sky130_fd_sc_hd__nor2_8.spice", "sky130_fd_sc_hd__nor2_8",
+                                      {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"});
+    EXPECT_EQ(owner_names(cell).size(), 4u);
+    EXPECT_EQ(merged_devices(device_rows(groups), cell).size(), 4u);
+    fs::remove_all(scratch());
 }
 
 // mux2_1's tie: two shapes share their leftmost gate edge, and the one whose poly reaches further left ranks first
