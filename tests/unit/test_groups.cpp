@@ -75,23 +75,25 @@ std::string failure(const std::function<void()>& action)
     return "";
 }
 
+// each test extracts the cells it reads, once, since ctest runs every test in a process of its own
+fs::path extracted(const std::string& cell)
+{
+    fs::path folder = scratch() / ("signoff_" + cell);
+    fs::path file = folder / "build/extracted" / (cell + ".spice");
+    if (fs::exists(file))
+        return file;
+    fs::create_directories(folder);
+    write_text(folder / "extract.toml",
+               "kind = \"models\"\nkit = \"sky130hd\"\n[[corner]]\nname = \"tt_025C\"\nprocess = \"tt\"\nvdd = 1.8\n"
+               "temp = 25\nlib = [\"build/lib/x.lib\"]\n[library]\ncells = [\"" + cell + "\"]\nparasitics = \"c\"\n");
+    auto outcome = run_command({"signoff", "extract", "extract.toml", cell}, folder);
+    if (outcome.status != 0)
+        throw Error("signoff extract " + cell + " failed: " + outcome.out + outcome.err);
+    return file;
+}
+
 class Sky130Groups : public ::testing::Test {
 protected:
-    static void SetUpTestSuite()
-    {
-        fs::path folder = scratch() / "signoff";
-        fs::create_directories(folder);
-        write_text(folder / "extract.toml",
-                   "kind = \"models\"\nkit = \"sky130hd\"\n[[corner]]\nname = \"tt_025C\"\nprocess = \"tt\"\nvdd = 1.8\n"
-                   "temp = 25\nlib = [\"build/lib/x.lib\"]\n[library]\ncells = [\"sky130_fd_sc_hd__nand3_2\", "
-                   "\"sky130_fd_sc_hd__mux2_1\", \"sky130_fd_sc_hd__a21oi_1\", \"sky130_fd_sc_hd__nand2_1\"]\n"
-                   "parasitics = \"c\"\n");
-        auto outcome = run_command({"signoff", "extract", "extract.toml", "sky130_fd_sc_hd__nand3_2", "sky130_fd_sc_hd__mux2_1",
-                                    "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__nand2_1"},
-                                   folder);
-        ASSERT_EQ(outcome.status, 0) << outcome.out << outcome.err;
-    }
-
     static void TearDownTestSuite()
     {
         fs::remove_all(scratch());
@@ -99,7 +101,7 @@ protected:
 
     static fs::path netlist(const std::string& cell)
     {
-        return scratch() / "signoff/build/extracted" / (cell + ".spice");
+        return extracted(cell);
     }
 
     Kit kit = load_kit("sky130");
@@ -143,18 +145,9 @@ TEST_F(Sky130Groups, Mux2JoggedShapes)
     EXPECT_EQ(groups.notes.size(), 2u);
 }
 
-// one extraction of its own, since each test of the shared fixture extracts every cell again
-TEST(Sky130WideGroups, Nor2EightFingersTwoCombs)
+TEST_F(Sky130Groups, Nor2EightFingersTwoCombs)
 {
-    fs::path folder = scratch() / "nor2_8";
-    fs::create_directories(folder);
-    write_text(folder / "extract.toml",
-               "kind = \"models\"\nkit = \"sky130hd\"\n[[corner]]\nname = \"tt_025C\"\nprocess = \"tt\"\nvdd = 1.8\n"
-               "temp = 25\nlib = [\"build/lib/x.lib\"]\n[library]\ncells = [\"sky130_fd_sc_hd__nor2_8\"]\nparasitics = \"c\"\n");
-    auto outcome = run_command({"signoff", "extract", "extract.toml", "sky130_fd_sc_hd__nor2_8"}, folder);
-    ASSERT_EQ(outcome.status, 0) << outcome.out << outcome.err;
-    auto groups = assign_groups(load_kit("sky130"), "nor2_8", folder / "build/extracted/sky130_fd_sc_hd__nor2_8.spice",
-                                folder / "run");
+    auto groups = assign_groups(kit, "nor2_8", netlist("sky130_fd_sc_hd__nor2_8"), scratch() / "nor2_8");
     EXPECT_EQ(keyed(groups), expected("sky130_fd_sc_hd__nor2_8"));
     EXPECT_EQ(groups.rows.size(), 32u);
     std::map<std::string, std::set<int>> units;
@@ -163,11 +156,10 @@ TEST(Sky130WideGroups, Nor2EightFingersTwoCombs)
     EXPECT_EQ(units["A"].size(), 1u);
     EXPECT_EQ(units["B"].size(), 1u);
     EXPECT_TRUE(groups.notes.empty());
-    Subcircuit cell = read_subcircuit(folder / "build/extracted/sky130_fd_sc_hd__nor2_8.spice", "sky130_fd_sc_hd__nor2_8",
+    Subcircuit cell = read_subcircuit(netlist("sky130_fd_sc_hd__nor2_8"), "sky130_fd_sc_hd__nor2_8",
                                       {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"});
     EXPECT_EQ(owner_names(cell).size(), 4u);
     EXPECT_EQ(merged_devices(device_rows(groups), cell).size(), 4u);
-    fs::remove_all(scratch());
 }
 
 // mux2_1's tie: two shapes share their leftmost gate edge, and the one whose poly reaches further left ranks first
