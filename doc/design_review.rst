@@ -640,3 +640,58 @@ A reader who had no part in rows Z4 and Z5 as built (commit 285ac65) was given t
      - low
      - The report also lists the arcs whose direct change disagrees with the fitted cost's sign.
      - ``Costs.DirectDisagreementJustEitherSideOfZero``, ``Report.OwnChecksInTheWholeReport``
+
+Review of the when groups and the merged fingers
+------------------------------------------------
+
+A reader who had no part in the change (commits a282586 to 17ffdd9) was given the requirements, the plan and the diff. It read the code around the change and built the unit tests in a folder of its own, ran 96 of them (the groups tests, which call ``signoff extract``, and the session, playback and report tests were not run), and timed a made-up mux in OpenSTA 3.1.0 with a slow and a fast side state in both orders: the latest arrival through S took the slow state (0.20 ns) and the earliest the fast one (0.05 ns), where the library before the change gave 0.20 ns for both. No ngspice, Magic or signoff run was part of the reading. Rows R1 to R5, R7 and R8 are fixed in this change, and R6 stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The groups step merged shapes only for the fingers of one netlist line, while the new merge also joins parallel lines of one gate. ``ecmis_finger_test_apart.spice`` put A's two lines in groups 1 and 2, and the job then stopped because a finger of one device lay in the other group.
+     - medium
+     - The groups step joins the shapes of every line of one device into one unit and notes a device whose lines lie on several shapes. No cell of the release hits the case, because none has parallel lines of one gate on two shapes.
+     - ``Sky130Groups.FingersOfOneDeviceShareUnit``, ``Sky130Groups.MirroredFingersRankOtherWay``
+   * - R2
+     - The finger key took the parameters in their written order and spelling, so ``w=0.65 l=0.15`` and ``L=150000u W=650000u`` were two devices, with no message.
+     - low
+     - Parameters are keyed by lower-case name and by value as a number.
+     - ``Fingers.ParameterOrderAndSpellingDoNotSplitADevice``
+   * - R3
+     - The cost rows listed every finger, while the direction check probes one finger a device, so a miss of a fitted nand3_2 or nor2_8 would read "no DC sign run" for a device that had one.
+     - low
+     - The cost rows list the devices.
+     - none: no multi-finger cell is fitted yet
+   * - R4
+     - The merge had no test outside ``session_netlist``.
+     - medium
+     - A test runs ``cell_job`` and ``cell_session`` on a build folder with parallel lines and checks one row and one read-back a device. The pruning of direction probes, the fitted cost of a finger list and the playback split netlists of merged devices have no unit test of their own.
+     - ``Fingers.CellJobAndSessionCarryOneRowAndOneReadBackADevice``
+   * - R5
+     - The OpenSTA test of the when groups had equal states, so it showed only that the file is read.
+     - low
+     - A slow and a fast state, in both orders, and the latest and earliest arrival through S.
+     - ``Writer.OpenStaTimesTheWhenGroups``
+   * - R6
+     - The when groups carry no ``sdf_cond``. An SDF written by OpenSTA gives S three IOPATH lines without COND, and read back its earliest delay through S is the slowest state's. Writing ``sdf_cond`` by hand did not change that in the reader's run.
+     - low
+     - None yet: the SDF step is not built, and the row ``ecmis:models:sdf_and_timed_paths`` names the case.
+     - ``signoff/pending``
+   * - R7
+     - No shape ranking test tied on all three keys, so the last tie rule was untested.
+     - low
+     - A full tie in both orders.
+     - ``ShapeOrder.GateEdgeBeforePolyThenLowerGateThenTileOrder``
+   * - R8
+     - The manual still gave one parameter, one read-back and one DC probe a netlist line, and ``signoff/pending`` said the fingers did not merge.
+     - low
+     - Both are restated, and the manual gives the merge rule under Per-device length.
+     - none needed

@@ -82,7 +82,7 @@ Two tiles are connected when they overlap or share an edge. Tiles that meet only
 
 Layout fingers are paired with netlist fingers by their connections, because internal net names differ between Magic and the kit netlist. A netlist device with ``ng``, ``nf`` or ``m`` counts as that many fingers, each of width w/ng (or w/nf). The port nets anchor the match by name, and the two sides must have the same ports. Classes of fingers start from polarity, model, width and length in nm, and are refined by the classes of the gate net, the unordered pair of source and drain nets, and the bulk net until they stop changing. A class with unequal counts on the two sides stops the cell with an error that lists the fingers of both sides. Where classes stay ambiguous, the leftmost layout finger of the smallest class is tried against each netlist candidate in turn. A candidate whose device already has a finger on the same shape is tried first, then the one with the closest source and drain area and perimeter. The search stops with an error after 2000 trials.
 
-Shapes that hold fingers of one netlist device are merged into one coloring unit, because fingers of one device share a group. Units are ranked in the order of their leftmost shapes, and rank k is group 1 in C12 when k is even and group 2 when k is odd. A device takes its unit's group. The groups file carries a note for a device whose fingers lie on several shapes, and for two neighbouring gates of one diffusion row that sit on different shapes but in the same group.
+Shapes that hold fingers of one device are merged into one coloring unit, because fingers of one device share a group. The fingers of a netlist line with ``ng`` and the parallel lines of one gate (below, Per-device length) are both fingers of one device. Units are ranked in the order of their leftmost shapes, and rank k is group 1 in C12 when k is even and group 2 when k is odd. A device takes its unit's group. The groups file carries a note for a device whose fingers lie on several shapes (a line with ``ng``, or a line and its parallel lines), and for two neighbouring gates of one diffusion row that sit on different shapes but in the same group.
 
 netgen then compares Magic's ``layout.spice`` with the transistors of the characterised netlist, its parasitic capacitors left out, using the PDK's netgen setup. The cell stops unless ``netgen.out`` says "Circuits match uniquely." and reports no property errors.
 
@@ -116,6 +116,8 @@ Per-device length
 -----------------
 
 Every device of the session netlist gets its own parameter ``dl_NAME`` in metres (``dl_X0``, ``dl_XN1``). A split sets ``dl_NAME`` to its group's fraction times the kit's L0, so all devices of a group move by the same length.
+
+A device is the set of parallel fingers of one gate. sky130's netlists write every finger as a line of its own (nand3_2 has 12 lines and 6 devices, nor2_8 32 lines and 4), while SG13G2's write one line with ``ng``. Lines with the same model, gate and bulk, the same two diffusion nets in either order, and the same parameters apart from the diffusion areas and perimeters are fingers of one device, whatever the order or spelling of the parameters. NAME is the device's first line in the netlist, every finger's length is ``{dl_NAME}``, and the sweeps, fits, playback and direction probes know the device by that name. ``src/fingers.cpp`` holds the rule. The groups step puts the shapes of one device's fingers in one coloring unit, and a finger whose groups row differs from its device's stops the cell.
 
 sky130 (``length_mode = "xl"``) has binned FET models, so l itself cannot move. ``ecmis devices sky130 build/models/sky130`` writes ``ecmis_fets.spice`` with a copy of each FET subcircuit that the kit file names, ``sky130_fd_pr__nfet_01v8`` as ``ecmis_nfet_01v8`` and ``sky130_fd_pr__pfet_01v8_hvt`` as ``ecmis_pfet_01v8_hvt``. The copy takes one more parameter ``dl=0``, and every model card's ``xl = 0`` becomes ``xl = {dl}``, so the drawn l still selects the bin. The cards are renamed ``COPY__CARD`` because the kit's own cards stay loaded. A card with a nonzero xl or without xl, a subcircuit that already has dl, and a copy in which no device uses the cards are errors. An unchanged copy keeps its time stamp. In the session each device takes the copy as its model with ``dl={dl_NAME}``.
 
@@ -296,7 +298,7 @@ Golden netlists
 Per-transistor sensitivities
 ----------------------------
 
-The split libraries are written from direct runs, so their tables carry no fit error. The sensitivities carry the analysis. For every arc and every point of its sensitivity grid, the change of delay and of output transition under a set of length moves is modelled in two layers. The first layer is each device's own response R(dL), taken from runs in which that device moves alone, with dL its length change in nm. The second layer is the interaction of the two exposure groups, fitted to what the runs that move whole groups add beyond the sum of their devices' own responses. A device is a device of the characterised netlist, so the fingers of one device move together.
+The split libraries are written from direct runs, so their tables carry no fit error. The sensitivities carry the analysis. For every arc and every point of its sensitivity grid, the change of delay and of output transition under a set of length moves is modelled in two layers. The first layer is each device's own response R(dL), taken from runs in which that device moves alone, with dL its length change in nm. The second layer is the interaction of the two exposure groups, fitted to what the runs that move whole groups add beyond the sum of their devices' own responses. A device is the set of parallel fingers of one gate in the characterised netlist (Per-device length), so the fingers of one device move together.
 
 The published sensitivity of a device is the central difference (R(+h) - R(-h)) / 2h with h = 1% of L0, in ps/nm. For a stepped device (below) R(+h) and R(-h) are its direct runs at +1 and -1%, and for a screened-out device they lie on its straight line through the ±6% runs. The slope of each side at 1% is published beside it, R(+h) / h for the longer side and -R(-h) / h for the shorter side. Both are published because the length response of sky130's nfet bends within a nm of the drawn length (Findings, below), so the two sides of one device can differ many times over or disagree in sign (design review row X4).
 
@@ -537,7 +539,7 @@ DC sign run
 
 A longer channel usually conducts less and so slows the arc, and a positive slope is expected. SG13G2's nmos shows a reverse short-channel effect and conducts more when longer at low gate drive, so the expected sign of each device and side is measured rather than assumed. One ngspice run per cell and corner measures every device of the characterised netlist in ``BUILD/run/KIT/CORNER/CELL/direction``, which holds ``direction.sp``, ``.spiceinit`` and ``direction.log``.
 
-The deck places six copies of each device, one for each gate drive and length step. Each copy keeps the netlist line's model and parameters and takes its own length parameter, which ``session_netlist`` writes as in the session. sky130 copies use the FET copies of ``BUILD/models/sky130/ecmis_fets.spice`` with ``dl``, and SG13G2 copies get l = L0 + dl. The models line, the kit's includes and ``spiceinit`` lines, and the corner's process and temperature are those of the session. Each copy has its own drain source and one read-back source for its length parameter, and a single ``op`` is printed.
+The deck places six copies of each device, one for each gate drive and length step, and a device's other fingers get none. Each copy keeps the netlist line's model and parameters and takes its own length parameter, which ``session_netlist`` writes as in the session. sky130 copies use the FET copies of ``BUILD/models/sky130/ecmis_fets.spice`` with ``dl``, and SG13G2 copies get l = L0 + dl. The models line, the kit's includes and ``spiceinit`` lines, and the corner's process and temperature are those of the session. Each copy has its own drain source and one read-back source for its length parameter, and a single ``op`` is printed.
 
 ================  ===============================================
 Bias              Value
@@ -779,7 +781,7 @@ The derivation works on the transistor netlist alone. The netlist is cut into st
 
 A device of the kit netlist counts once, so SG13G2's fingers written as one device with ``ng=2`` have one cost. A network that does not reduce to one element through series and parallel steps, a floating or fighting net, and an arc that moves no output are errors.
 
-The fitted cost of an arc takes the same conducting devices. For each stage it is the sum over the devices of a_i times the device's cost, divided by the sum of the absolute values of a_i, and the stages add. a_i is the device's delay sensitivity at the fit's middle slew and load (the grid points at index (n - 1) / 2 of each axis of the arc's change grid). It is the central difference at ±1% of L0, which is the mean of the longer and the shorter slope at 1%, so the rule takes neither side alone. A stage whose devices all have a zero sensitivity is an error. A rule misses an arc when the two costs differ in sign (their product is negative) or by more than 0.5.
+The fitted cost of an arc takes the same conducting devices, each device once however many of its fingers the rule averages, because the fit moves a device's fingers together. For each stage it is the sum over the devices of a_i times the device's cost, divided by the sum of the absolute values of a_i, and the stages add. a_i is the device's delay sensitivity at the fit's middle slew and load (the grid points at index (n - 1) / 2 of each axis of the arc's change grid). It is the central difference at ±1% of L0, which is the mean of the longer and the shorter slope at 1%, so the rule takes neither side alone. A stage whose devices all have a zero sensitivity is an error. A rule misses an arc when the two costs differ in sign (their product is negative) or by more than 0.5.
 
 .. list-table::
    :header-rows: 1

@@ -143,7 +143,7 @@ std::vector<CostRow> cell_costs(const Subcircuit& netlist, const CostRails& rail
             double sign = c21 ? -1 : 1;
             CostRow row{fit.cell, c21 ? "C21" : "C12", arc.input + "-" + arc.output, arc.output_rise ? "rise" : "fall", arc.side,
                         int(rule.stages.size()), sign * rule.cost + 0.0, fitted_cost(arc, by_device, groups, c21) + 0.0, rule.rule,
-                        stage_devices(rule), cost_kind(rule, groups), sign * direct + 0.0, sign * fit_change + 0.0};
+                        stage_devices(by_device), cost_kind(rule, groups), sign * direct + 0.0, sign * fit_change + 0.0};
             rows.push_back(row);
         }
     }

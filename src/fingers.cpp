@@ -9,13 +9,24 @@ namespace {
 
 const std::set<std::string> diffusion = {"ad", "as", "pd", "ps", "nrd", "nrs"};
 
+// parameters by lower-case name, values as numbers where they read as one, so order and spelling do not split a device
 std::string finger_key(const Transistor& device)
 {
+    std::map<std::string, std::string> params;
+    for (const auto& [name, value] : device.params) {
+        if (diffusion.count(lower(name)))
+            continue;
+        std::string text = value;
+        try {
+            text = format_number(spice_number(value), 12);
+        } catch (const Error&) {
+        }
+        params[lower(name)] = text;
+    }
     std::string key = device.model + " " + device.gate + " " + device.bulk + " " + std::min(device.drain, device.source) + " " +
                       std::max(device.drain, device.source);
-    for (const auto& [name, value] : device.params)
-        if (!diffusion.count(lower(name)))
-            key += " " + lower(name) + "=" + value;
+    for (const auto& [name, value] : params)
+        key += " " + name + "=" + value;
     return key;
 }
 

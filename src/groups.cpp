@@ -1,5 +1,5 @@
 #include "groups.hpp"
-
+#include "fingers.hpp"
 #include "netlist.hpp"
 
 #include <algorithm>
@@ -841,6 +841,19 @@ Groups assign_groups(const Kit& kit, const std::string& cell_name, const fs::pat
         for (int finger : list)
             units.join(geometry.gates[list[0]].shape, geometry.gates[finger].shape);
 
+    // parallel lines of one gate are fingers of one device too
+    auto owners = finger_owners(subcircuit);
+    std::map<std::string, size_t> index_of;
+    for (size_t d = 0; d < devices; ++d)
+        index_of[subcircuit.transistors[d].name] = d;
+    std::map<std::string, std::set<int>> owner_shapes;
+    for (size_t d = 0; d < devices; ++d) {
+        size_t owner = index_of.at(owners.at(subcircuit.transistors[d].name));
+        units.join(geometry.gates[fingers_of[owner][0]].shape, geometry.gates[fingers_of[d][0]].shape);
+        for (int finger : fingers_of[d])
+            owner_shapes[subcircuit.transistors[owner].name].insert(geometry.gates[finger].shape);
+    }
+
     // shapes are numbered in rank order, so a unit's first shape carries its key
     std::map<int, int> rank_of_unit;
     for (int shape = 0; shape < geometry.shapes; ++shape)
@@ -874,6 +887,15 @@ Groups assign_groups(const Kit& kit, const std::string& cell_name, const fs::pat
         if (shapes.size() > 1)
             groups.notes.push_back(subcircuit.transistors[d].name + " has fingers on " + std::to_string(shapes.size()) +
                                    " poly shapes, merged into unit " + std::to_string(groups.rows[d].unit));
+    }
+    for (const auto& [owner, shapes] : owner_shapes) {
+        std::string lines;
+        for (const auto& [finger, of] : owners)
+            if (of == owner && finger != owner)
+                lines += " " + finger;
+        if (shapes.size() > 1 && !lines.empty())
+            groups.notes.push_back(owner + " and its parallel lines" + lines + " lie on " + std::to_string(shapes.size()) +
+                                   " poly shapes, merged into unit " + std::to_string(units.find(*shapes.begin())));
     }
 
     // neighbouring gates of different shapes in one group, row by row

@@ -1,6 +1,8 @@
 #include "characterise.hpp"
 #include "fingers.hpp"
+#include "groups.hpp"
 #include "helpers.hpp"
+#include "jobs.hpp"
 #include "kit.hpp"
 
 #include <gtest/gtest.h>
@@ -86,4 +88,42 @@ TEST(Fingers, SessionNetlistGivesFingersTheirDevicesLength)
     EXPECT_NE(line_of("X6").find("dl={dl_X4}"), std::string::npos) << text;
     EXPECT_NE(line_of("X3").find("dl={dl_X3}"), std::string::npos) << text;
     EXPECT_NE(line_of("X5").find("dl={dl_X5}"), std::string::npos) << text;
+}
+
+TEST(Fingers, ParameterOrderAndSpellingDoNotSplitADevice)
+{
+    const char* text = R"(.subckt nokit_order A Y VGND VNB
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1
+X1 VGND A Y VNB sky130_fd_pr__nfet_01v8 L=150000u W=650000u as=0.2
+X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 mult=2
+.ends
+)";
+    auto owners = finger_owners(parse_subcircuit(text, "nokit_order", {"sky130_fd_pr__nfet_01v8"}));
+    EXPECT_EQ(owners.at("X1"), "X0");
+    EXPECT_EQ(owners.at("X2"), "X2");
+}
+
+// a build folder with the stack written as a kit cell of the same ports, and its groups file
+TEST(Fingers, CellJobAndSessionCarryOneRowAndOneReadBackADevice)
+{
+    fs::path build = ecmis::testing::scratch_folder("fingers", "job");
+    std::string text = stack_text;
+    text.replace(text.find("nokit_fingers"), 13, "sky130_fd_sc_hd__nor2_8");
+    write_text(build / "extracted/sky130_fd_sc_hd__nor2_8.spice", text);
+    Groups groups;
+    groups.cell = "sky130_fd_sc_hd__nor2_8";
+    for (const auto& row : finger_rows(1))
+        groups.rows.push_back({row.device, row.type, row.gate, 0.1, 0, row.group - 1, row.group});
+    write_groups(groups, build / "groups/sky130/nor2_8.groups");
+
+    CellJob job = cell_job("sky130", "nor2_8", "tt_025C", build);
+    std::vector<std::string> names;
+    for (const auto& device : job.devices)
+        names.push_back(device.device);
+    EXPECT_EQ(names, (std::vector<std::string>{"X0", "X1", "X3", "X4", "X5"}));
+    SessionSetup setup = cell_session(job);
+    EXPECT_EQ(setup.readbacks, (std::vector<std::string>{"dl_X0", "dl_X1", "dl_X3", "dl_X4", "dl_X5"}));
+    EXPECT_EQ(setup.shared.find("dl_X2"), std::string::npos);
+    EXPECT_EQ(setup.shared.find("dl_X6"), std::string::npos);
+    fs::remove_all(build);
 }

@@ -174,7 +174,7 @@ TEST(ShapeOrder, TieOnGateEdgeGoesToTheFurtherPoly)
     EXPECT_EQ(shape_order({jog, pad}), (std::vector<int>{3, 7}));
 }
 
-TEST(ShapeOrder, GateEdgeBeforePolyAndLowerGateOnAFullTie)
+TEST(ShapeOrder, GateEdgeBeforePolyThenLowerGateThenTileOrder)
 {
     ShapeKey left{100, 300, 50, 2}, reach{101, 0, 0, 1};
     EXPECT_EQ(shape_order({reach, left}), (std::vector<int>{2, 1}));
@@ -182,6 +182,9 @@ TEST(ShapeOrder, GateEdgeBeforePolyAndLowerGateOnAFullTie)
     ShapeKey low{200, 180, 10, 9}, high{200, 180, 90, 4};
     EXPECT_EQ(shape_order({high, low}), (std::vector<int>{9, 4}));
     EXPECT_EQ(shape_order({low, high}), (std::vector<int>{9, 4}));
+    ShapeKey first{300, 280, 40, 2}, second{300, 280, 40, 5};
+    EXPECT_EQ(shape_order({second, first}), (std::vector<int>{2, 5}));
+    EXPECT_EQ(shape_order({first, second}), (std::vector<int>{2, 5}));
 }
 
 TEST_F(Sky130Groups, A21oiThreeShapes)
@@ -314,11 +317,14 @@ TEST_F(Sky130Groups, FingersOfOneDeviceShareUnit)
     EXPECT_NE(joined.notes[0].find("2 poly shapes"), std::string::npos) << joined.notes[0];
     EXPECT_NE(joined.notes[1].find("both in group 1"), std::string::npos) << joined.notes[1];
 
+    // written as two parallel lines, A's fingers are still one device
     auto apart = assign_groups(test, "ecmis_finger_test", cases() / "ecmis_finger_test_apart.spice", scratch() / "apart");
     EXPECT_EQ(apart.group_of("X0"), 1);
-    EXPECT_EQ(apart.group_of("X1"), 2);
-    EXPECT_EQ(apart.group_of("X2"), 1);
-    EXPECT_TRUE(apart.notes.empty());
+    EXPECT_EQ(apart.group_of("X1"), 1);
+    EXPECT_EQ(apart.group_of("X2"), 2);
+    ASSERT_EQ(apart.notes.size(), 2u);
+    EXPECT_NE(apart.notes[0].find("X0 and its parallel lines X1 lie on 2 poly shapes"), std::string::npos) << apart.notes[0];
+    EXPECT_NE(apart.notes[1].find("both in group 1"), std::string::npos) << apart.notes[1];
 }
 
 // the same cell mirrored about x, so B's shape is leftmost and the joined A shapes follow
@@ -360,7 +366,7 @@ TEST_F(Sky130Groups, MirroredFingersRankOtherWay)
     std::map<long, int> by_x;
     for (const auto& row : apart.rows)
         by_x[std::lround(row.gate_x * 1000)] = row.group;
-    EXPECT_EQ(by_x, (std::map<long, int>{{270, 1}, {690, 2}, {1110, 1}}));
+    EXPECT_EQ(by_x, (std::map<long, int>{{270, 1}, {690, 2}, {1110, 2}}));
 }
 
 TEST_F(Sg13g2Groups, Nand2FingersInOneDevice)

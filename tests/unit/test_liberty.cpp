@@ -498,21 +498,33 @@ TEST(Writer, BinateStateWithoutOwnSenseFails)
     EXPECT_THROW(write_library(header, info, {disagree}), Error);
 }
 
-TEST(Writer, OpenStaReadsTheWhenGroups)
+// a slow state of 200 ps and a fast one of 50 ps: OpenSTA's latest arrival takes the slow state and its earliest the fast
+TEST(Writer, OpenStaTimesTheWhenGroups)
 {
     std::vector<double> slews = {10e-12, 100e-12}, loads = {1e-15, 10e-15};
-    Table table = grid_table(slews, loads, {{50e-12, 60e-12}, {70e-12, 80e-12}});
-    StateTable up{"A0=0 A1=1", table, table, "positive_unate"}, down{"A0=1 A1=0", table, table, "negative_unate"};
+    auto flat = [&](double value) { return grid_table(slews, loads, {{value, value}, {value, value}}); };
+    StateTable slow{"A0=0 A1=1", flat(200e-12), flat(30e-12), "positive_unate"};
+    StateTable fast{"A0=1 A1=0", flat(50e-12), flat(30e-12), "negative_unate"};
     Header header = read_header(sky130_lib());
-    std::string text = write_library(header, {"ecmis_nokit__tt_025C", "tt_025C", 1.8, 25, "tt"}, {mux_cell(up, down, false)});
-    fs::path folder = scratch("sky130_when");
-    write_text(folder / "sample.lib", text);
-    write_text(folder / "read.tcl", "read_liberty sample.lib\n");
-    ASSERT_TRUE(on_path("sta")) << "sta is not on PATH, so the library cannot be read";
-    auto sta = run_command({"sta", "-no_init", "-no_splash", "-exit", "read.tcl"}, folder);
-    EXPECT_EQ(sta.status, 0) << sta.out << sta.err;
-    EXPECT_EQ(lower(sta.out + sta.err).find("warning"), std::string::npos) << sta.out << sta.err;
-    EXPECT_EQ(lower(sta.out + sta.err).find("error"), std::string::npos) << sta.out << sta.err;
+    ASSERT_TRUE(on_path("sta")) << "sta is not on PATH, so the library cannot be timed";
+    for (bool swapped : {false, true}) {
+        std::string text = write_library(header, {"ecmis_nokit__tt_025C", "tt_025C", 1.8, 25, "tt"}, {mux_cell(slow, fast, swapped)});
+        fs::path folder = scratch(swapped ? "sky130_when_swapped" : "sky130_when");
+        write_text(folder / "sample.lib", text);
+        write_text(folder / "top.v", "module top (a0, a1, s, x);\n  input a0, a1, s;\n  output x;\n"
+                                     "  nokit_mux m (.A0(a0), .A1(a1), .S(s), .X(x));\nendmodule\n");
+        write_text(folder / "time.tcl", "read_liberty sample.lib\nread_verilog top.v\nlink_design top\n"
+                                        "set_input_transition 0.05 [all_inputs]\nset_load 0.005 [get_ports x]\n"
+                                        "report_checks -unconstrained -digits 4 -path_delay max -from [get_ports s]\n"
+                                        "report_checks -unconstrained -digits 4 -path_delay min -from [get_ports s]\n");
+        auto sta = run_command({"sta", "-no_init", "-no_splash", "-exit", "time.tcl"}, folder);
+        EXPECT_EQ(sta.status, 0) << sta.out << sta.err;
+        EXPECT_EQ(lower(sta.out + sta.err).find("warning"), std::string::npos) << sta.out << sta.err;
+        size_t min_report = sta.out.find("Path Type: min");
+        ASSERT_NE(min_report, std::string::npos) << sta.out;
+        EXPECT_NE(sta.out.substr(0, min_report).find("0.2000"), std::string::npos) << sta.out;
+        EXPECT_NE(sta.out.substr(min_report).find("0.0500"), std::string::npos) << sta.out;
+    }
 }
 
 TEST(Writer, ValuesInHeaderUnits)
