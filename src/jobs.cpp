@@ -11,6 +11,7 @@
 #include <nlohmann/json.hpp>
 
 #include <chrono>
+#include <sys/resource.h>
 #include <iostream>
 #include <set>
 #include <sstream>
@@ -290,6 +291,19 @@ int command_liberty(const std::vector<std::string>& args)
     return 0;
 }
 
+namespace {
+
+double children_core_seconds()
+{
+    rusage usage{};
+    if (getrusage(RUSAGE_CHILDREN, &usage) != 0)
+        throw Error("rates: getrusage failed");
+    auto seconds = [](const timeval& value) { return double(value.tv_sec) + double(value.tv_usec) * 1e-6; };
+    return seconds(usage.ru_utime) + seconds(usage.ru_stime);
+}
+
+}
+
 int command_rates(const std::vector<std::string>& args)
 {
     auto options = parse_options(args);
@@ -307,23 +321,30 @@ int command_rates(const std::vector<std::string>& args)
     for (const auto& [device, length] : split_lengths(split_named("g1l_12"), job.devices, job.kit.drawn_length))
         moved["dl_" + device] = length;
 
+    // wall time and the core time of the ngspice processes, which a busy machine stretches far less
+    struct Spent {
+        double wall = 0, core = 0;
+    };
     auto timed = [&](const std::vector<Block>& blocks) {
         fs::remove_all(setup.cache_folder);
         SessionCounts counts;
+        double core_before = children_core_seconds();
         auto started = std::chrono::steady_clock::now();
         auto results = run_blocks(setup, blocks, counts);
         for (const auto& result : results)
             if (!result.ok)
                 throw Error("rates: split " + result.split + " failed: " + result.reason);
-        return std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+        return Spent{std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count(),
+                     children_core_seconds() - core_before};
     };
 
     constexpr int resets = 40, transients = 200;
-    double load_time = std::min(timed({{"nominal", nominal, {}}}), timed({{"nominal", nominal, {}}}));
+    Spent first = timed({{"nominal", nominal, {}}}), second = timed({{"nominal", nominal, {}}});
+    Spent load{std::min(first.wall, second.wall), std::min(first.core, second.core)};
     std::vector<Block> many;
     for (int k = 0; k <= resets; ++k)
         many.push_back({"reset" + std::to_string(k), k % 2 ? moved : nominal, {}});
-    double reset_time = (timed(many) - load_time) / resets;
+    Spent reset = timed(many);
 
     auto event = sensitised_events(job.cell.inputs, job.cell.functions).front();
     std::ostringstream table;
@@ -331,17 +352,23 @@ int command_rates(const std::vector<std::string>& args)
     where.build = build;
     table << "session rates of " << job.cell.name << " at " << job.corner.name << ", " << ngspice_version() << "\n";
     table << run_id(job.kit.name, where);
-    table << "model load and first reset: " << format_number(load_time, 3) << " s\n";
-    table << "alterparam and reset: " << format_number(reset_time, 3) << " s\n";
-    table << "transient " << event.id() << " (slew ps, load fF, s each):\n";
+    table << "model load and first reset: " << format_number(load.wall, 3) << " s, " << format_number(load.core, 3) << " core s\n";
+    table << "alterparam and reset: " << format_number((reset.wall - load.wall) / resets, 3) << " s, "
+          << format_number((reset.core - load.core) / resets, 3) << " core s\n";
+    table << "transient " << event.id() << " (slew ps, load fF, s each, core s each):\n";
+    double core_sum = 0;
     for (double slew : {job.grid.slews.front(), job.grid.slews.back()})
-        for (double load : {job.grid.loads.front(), job.grid.loads.back()}) {
+        for (double load_f : {job.grid.loads.front(), job.grid.loads.back()}) {
             Block block{"nominal", nominal, {}};
             for (int k = 0; k < transients; ++k)
-                block.points.push_back(cell_point(job, event, slew, load, "p" + std::to_string(k), false));
-            double each = (timed({block}) - load_time) / transients;
-            table << "  " << format_number(slew * 1e12, 4) << " " << format_number(load * 1e15, 4) << " " << format_number(each, 3) << "\n";
+                block.points.push_back(cell_point(job, event, slew, load_f, "p" + std::to_string(k), false));
+            Spent spent = timed({block});
+            double core_each = (spent.core - load.core) / transients;
+            core_sum += core_each;
+            table << "  " << format_number(slew * 1e12, 4) << " " << format_number(load_f * 1e15, 4) << " "
+                  << format_number((spent.wall - load.wall) / transients, 3) << " " << format_number(core_each, 3) << "\n";
         }
+    table << "mean core s a transient over the four corners: " << format_number(core_sum / 4, 3) << "\n";
     std::cout << table.str();
     if (options.named.count("out"))
         write_text(options.named["out"], table.str());
