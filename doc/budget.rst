@@ -6,7 +6,7 @@ The budget of the plan is restated here from the session's own rates and from th
 Session rates
 -------------
 
-``ecmis rates sky130 a21oi_1 tt_025C`` times one session that only loads the models, forty ``alterparam`` and ``reset`` pairs, and 200 transients at each corner of the kit's grid. The last run and its figures are in ``reports/rates_sky130_a21oi_1.txt``, with its run id. Three such runs on this 8-core machine differed by up to a factor of two in the transients, depending on the load of the other cores, so the CI run's average is taken for the estimates below.
+``ecmis rates sky130 a21oi_1 tt_025C`` times one session that only loads the models, forty ``alterparam`` and ``reset`` pairs, and 200 transients at each corner of the kit's grid. Three such runs on this 8-core machine differed by up to a factor of two in the transients, depending on the load of the other cores, so the CI run's average is taken for the wall times below. Since commit e4ec7c7 the command also gives the core time of the ngspice processes, which the other cores' load changes far less, and the cost of one cell against another is taken from it (Cost a transient, below).
 
 .. list-table::
    :header-rows: 1
@@ -21,6 +21,37 @@ Session rates
      - 0.009 to 0.027 s
    * - average transient of sky130 a21oi_1 in the CI run of commit dacf917 (30,810 transients in 473 s, sessions included)
      - 0.015 s
+
+Cost a transient
+----------------
+
+The four sky130 cells were measured by ``ecmis rates`` in one run each, all four at once at commit e4ec7c7 (``reports/rates_sky130_CELL.txt``), while the main job loaded every core, so their core times stand beside each other under the same load. Each figure is the mean core time of one transient over the four corners of the kit's grid, 200 transients a corner, with the model load taken off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices (fingers)
+     - Core s a transient
+     - Against a21oi_1
+   * - sky130 a21oi_1
+     - 6 (6)
+     - 0.0327
+     - 1
+   * - sky130 nand3_2
+     - 6 (12)
+     - 0.0572
+     - 1.75
+   * - sky130 mux2_1
+     - 12 (12)
+     - 0.0594
+     - 1.82
+   * - sky130 nor2_8
+     - 4 (32)
+     - 0.148
+     - 4.5
+
+nor2_8's 4.5 agrees with the plan's 4.4 (design review row T3). a21oi_1's 0.0327 core seconds a transient stand against 0.015 wall seconds a transient, sessions included, in the CI run of commit dacf917 (above), so the other cores' load stretches core time as well, and only the ratios are carried forward.
 
 Counts of the cells built now
 -----------------------------

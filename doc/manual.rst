@@ -1178,4 +1178,4 @@ The own-checks section follows the comparison with the kit's tables and comes be
 
 The median over a corner's delays and slews must agree with signoff's ``kit_median_error`` figure within 0.01 points, or the report stops because the table was read wrong. When signoff's report was made from libraries that have changed since, the comparison and the verdict are left out. ``.ci/run`` passes the CI wall time in ``ECMIS_CI_SECONDS``, and the report then adds it with the core count.
 
-``ecmis rates`` measures the cost of a session. ``reports/rates_sky130_a21oi_1.txt`` holds its last run for sky130 a21oi_1 at tt_025C, with its run id, and ``doc/budget.rst`` restates the plan's budget from it.
+``ecmis rates`` measures the cost of a session: the wall time and the core time of the ngspice processes (user and system time of the finished child processes, from ``getrusage``) for the model load, an ``alterparam`` and ``reset`` pair, and a transient at each corner of the kit's grid. The core time is the cell's cost, because a busy machine stretches the wall time of each session by the load of the other cores and can turn the wall time of a transient, taken as a difference of two runs, negative. ``reports/rates_sky130_CELL.txt`` holds the last run of each sky130 cell at tt_025C, with its run id, and ``doc/budget.rst`` restates the plan's budget from them.
