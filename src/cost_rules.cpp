@@ -419,6 +419,25 @@ StageCost stage_cost(const Network& network, const Stage& stage, const Levels& a
     return result;
 }
 
+// walking back from the output, a stage counts only when its output gates a conducting device of a stage that
+// counts, so a stage that switches beside the path (mux2_1's S inverter while S alone turns on the select network) is left out
+std::vector<StageCost> stages_on_the_way(const Network& network, const std::vector<size_t>& path, const Levels& after,
+                                         const std::map<std::string, int>& groups, std::set<std::string>& labels)
+{
+    std::vector<StageCost> kept;
+    std::set<std::string> gates;
+    for (auto index = path.rbegin(); index != path.rend(); ++index) {
+        const Stage& stage = network.stages[*index];
+        if (!kept.empty() && !gates.count(stage.output))
+            continue;
+        kept.push_back(stage_cost(network, stage, after, groups, labels));
+        for (const auto& device : kept.back().devices)
+            gates.insert(network.cell.transistor(device).gate);
+    }
+    std::reverse(kept.begin(), kept.end());
+    return kept;
+}
+
 void check_groups(const Subcircuit& cell, const std::map<std::string, int>& groups)
 {
     for (const auto& device : cell.transistors) {
@@ -451,10 +470,9 @@ ArcRuleCost rule_cost(const Subcircuit& cell, const CostRails& rails, const std:
 
     ArcRuleCost result{event, {}, 0, ""};
     std::set<std::string> labels;
-    for (size_t index : switching_stages(network, order, before, after, event)) {
-        result.stages.push_back(stage_cost(network, network.stages[index], after, groups, labels));
-        result.cost += result.stages.back().cost;
-    }
+    result.stages = stages_on_the_way(network, switching_stages(network, order, before, after, event), after, groups, labels);
+    for (const auto& stage : result.stages)
+        result.cost += stage.cost;
     if (result.stages.size() > 1)
         labels.insert("stages");
     result.rule = join_labels(labels);
