@@ -754,7 +754,7 @@ Coloring cost rules
 
 Timing Yield-Aware Color Reassignment and Detailed Placement Perturbation for Double Patterning Lithography, slides 13 and 14, give each transistor a cost of -1 in group 1 and +1 in group 2 and combine the costs of the transistors that switch an arc by fixed rules. ``ecmis costs`` derives that cost for every fitted arc from the characterised netlist and the groups file, computes the same cost weighted by the fitted sensitivities, and writes both for each coloring to ``build/costs/KIT/CORNER.csv``. In coloring C21 the groups swap, so every cost changes sign.
 
-The derivation works on the transistor netlist alone. The netlist is cut into stages, the channel-connected sets of transistors that share a drain or source net other than a supply. The input and side levels of the arc are applied before and after the switch, every stage's output is evaluated at switch level, and the stages whose output changes are taken in order from the input. In each switching stage the conducting network after the switch (the pull-up for a rising output, the pull-down for a falling one) is reduced between the stage's output and the supply.
+The derivation works on the transistor netlist alone. The netlist is cut into stages, the channel-connected sets of transistors that share a drain or source net other than a supply. The input and side levels of the arc are applied before and after the switch, every stage's output is evaluated at switch level, and the stages whose output changes are taken in order from the input. Working back from the output, a switching stage counts only when its output drives the gate of a device that conducts in a stage already counted, so a stage that switches beside the arc's path adds nothing. mux2_1's S inverter is such a stage in S-X with A0 = 0 and A1 = 1, because S itself turns the select network on there and the inverter's output gates only devices that stay off or lead nowhere. In each switching stage the conducting network after the switch (the pull-up for a rising output, the pull-down for a falling one) is reduced between the stage's output and the supply.
 
 .. list-table::
    :header-rows: 1
