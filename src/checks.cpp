@@ -49,6 +49,16 @@ CheckRow read_row(const json& row, const fs::path& file)
     return found;
 }
 
+// only the direction check can leave a cell out, and its file must say whether it did
+bool applies(const json& data, const std::string& check, const fs::path& file)
+{
+    if (check != "direction")
+        return true;
+    if (!data.contains("applies") || !data.at("applies").is_boolean())
+        throw Error(file.string() + ": the direction check does not say whether it applies");
+    return data.at("applies").get<bool>();
+}
+
 }
 
 std::vector<std::string> CheckResult::missed_arcs() const
@@ -82,6 +92,8 @@ void write_check(const CheckResult& result, const fs::path& file)
                         {"pass", row.pass}, {"extra", row.extra}});
     json data = {{"generator", result.generator}, {"check", result.check}, {"kit", result.kit}, {"cell", result.cell},
                  {"corner", result.corner}, {"rows", rows}, {"notes", result.notes}};
+    if (result.check == "direction")
+        data["applies"] = result.applies;
     write_text(file, data.dump(1) + "\n");
 }
 
@@ -103,13 +115,19 @@ CheckResult read_check(const fs::path& file, const std::string& check)
     result.kit = text(data, "kit", file);
     result.cell = text(data, "cell", file);
     result.corner = text(data, "corner", file);
-    if (!data.contains("rows") || !data.at("rows").is_array() || data.at("rows").empty())
+    result.applies = applies(data, check, file);
+    if (!data.contains("rows") || !data.at("rows").is_array() || (result.applies && data.at("rows").empty()))
         throw Error(file.string() + ": the check has no rows");
+    if (!result.applies && !data.at("rows").empty())
+        throw Error(file.string() + ": the direction check does not apply, but it holds " + std::to_string(data.at("rows").size())
+                    + " rows");
     for (const auto& row : data.at("rows"))
         result.rows.push_back(read_row(row, file));
     if (data.contains("notes"))
         for (const auto& note : data.at("notes"))
             result.notes.push_back(note.get<std::string>());
+    if (!result.applies && result.notes.empty())
+        throw Error(file.string() + ": the direction check does not apply and gives no reason");
     return result;
 }
 

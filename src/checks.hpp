@@ -30,6 +30,7 @@ struct CheckResult {
     std::string generator;
     std::vector<CheckRow> rows;
     std::vector<std::string> notes;
+    bool applies = true;       // direction only: false for a cell without a NAND-type input, with no rows and the reason in the notes
 
     std::vector<std::string> missed_arcs() const;      // arcs with a failing row, sorted, each once
 };
@@ -44,7 +45,8 @@ fs::path check_file(const fs::path& build, const std::string& kit, const std::st
 void write_check(const CheckResult& result, const fs::path& file);
 
 // a missing or garbled file, another check than expected, a row without a field, a number that is
-// not finite, or no rows at all is an Error naming the file
+// not finite, or no rows at all is an Error naming the file; a direction file must say whether it
+// applies, and one that does not apply must hold no rows and give its reason in the notes
 CheckResult read_check(const fs::path& file, const std::string& check);
 
 }

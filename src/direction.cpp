@@ -377,6 +377,27 @@ std::vector<std::string> command_words(const std::vector<std::string>& args, fs:
     return words;
 }
 
+// the fit of the cell and corner named, which must be about them
+Fit named_fit(const fs::path& build, const Kit& kit, const CellSpec& spec, const Corner& corner)
+{
+    fs::path file = fit_file(build, kit.name, corner.name, spec.short_name);
+    Fit fit = read_fit(file);
+    if (fit.kit != kit.name || fit.cell != spec.name || fit.corner != corner.name)
+        throw Error(file.string() + " holds " + fit.kit + " " + fit.cell + " at " + fit.corner);
+    return fit;
+}
+
+CheckResult subject_result(const Fit& fit)
+{
+    CheckResult result;
+    result.check = "direction";
+    result.generator = "ecmis direction";
+    result.kit = fit.kit;
+    result.cell = fit.cell;
+    result.corner = fit.corner;
+    return result;
+}
+
 DcRun cell_run(const Kit& kit, const CellSpec& spec, const Corner& corner, const Fit& fit, const fs::path& build)
 {
     DcRun run;
@@ -607,12 +628,7 @@ CheckResult direction_check(const Fit& fit, const std::vector<NandInput>& nands,
 {
     if (nands.empty())
         throw Error(fit.cell + " has no NAND-type input, so the direction check does not apply");
-    CheckResult result;
-    result.check = "direction";
-    result.generator = "ecmis direction";
-    result.kit = fit.kit;
-    result.cell = fit.cell;
-    result.corner = fit.corner;
+    CheckResult result = subject_result(fit);
     result.notes = method_notes();
 
     std::vector<std::string> left_out;
@@ -633,6 +649,27 @@ CheckResult direction_check(const Fit& fit, const std::vector<NandInput>& nands,
     return result;
 }
 
+CheckResult direction_not_applying(const Fit& fit)
+{
+    CheckResult result = subject_result(fit);
+    result.applies = false;
+    result.notes = {"no input of " + fit.cell + " is NAND-type, so the NAND direction of ICCAD 2009, slide 12, is not judged"};
+    return result;
+}
+
+void check_applies(const CheckResult& direction, const CellSpec& cell, const fs::path& file)
+{
+    std::vector<std::string> inputs;
+    for (const auto& nand : nand_inputs(cell.inputs, cell.functions))
+        if (std::find(inputs.begin(), inputs.end(), nand.input) == inputs.end())
+            inputs.push_back(nand.input);
+    if (!direction.applies && !inputs.empty())
+        throw Error(file.string() + ": the direction check does not apply, but " + cell.name + " has the NAND-type input"
+                    + (inputs.size() > 1 ? "s " : " ") + joined(inputs, ", "));
+    if (direction.applies && inputs.empty())
+        throw Error(file.string() + ": the direction check applies, but no input of " + cell.name + " is NAND-type");
+}
+
 int command_direction(const std::vector<std::string>& args)
 {
     fs::path build = "build";
@@ -640,16 +677,17 @@ int command_direction(const std::vector<std::string>& args)
     Kit kit = load_kit(words[0]);
     const CellSpec& spec = kit.cell(words[1]);
     const Corner& corner = kit.corner(words[2]);
-    auto nands = nand_inputs(spec.inputs, spec.functions);
-    if (nands.empty())
-        throw Error(spec.name + " has no NAND-type input, so the direction check does not apply");
     fs::path file = check_file(build, kit.name, corner.name, spec.short_name, "direction");
     fs::remove(file);
 
-    fs::path fit_file = build / "fit" / kit.name / corner.name / (spec.short_name + ".json");
-    Fit fit = read_fit(fit_file);
-    if (fit.kit != kit.name || fit.cell != spec.name || fit.corner != corner.name)
-        throw Error(fit_file.string() + " holds " + fit.kit + " " + fit.cell + " at " + fit.corner);
+    Fit fit = named_fit(build, kit, spec, corner);
+    std::string line = kit.name + " " + spec.short_name + " " + corner.name + " direction: ";
+    auto nands = nand_inputs(spec.inputs, spec.functions);
+    if (nands.empty()) {
+        write_check(direction_not_applying(fit), file);
+        std::cout << line << "does not apply, no input is NAND-type, " << file.string() << "\n";
+        return 0;
+    }
     auto currents = dc_sign_run(cell_run(kit, spec, corner, fit, build));
 
     CheckResult result = direction_check(fit, nands, currents);
@@ -661,8 +699,8 @@ int command_direction(const std::vector<std::string>& args)
     for (const auto& row : result.rows)
         missed += !row.pass;
     auto arcs = result.missed_arcs();
-    std::cout << kit.name << " " << spec.short_name << " " << corner.name << " direction: " << result.rows.size() << " rows, " << missed
-              << " missed" << (arcs.empty() ? "" : " (" + joined(arcs, ", ") + ")") << ", " << file.string() << "\n";
+    std::cout << line << result.rows.size() << " rows, " << missed << " missed" << (arcs.empty() ? "" : " (" + joined(arcs, ", ") + ")")
+              << ", " << file.string() << "\n";
     return 0;
 }
 

@@ -82,6 +82,13 @@ CheckRow sign_row(double fitted, int expected);
 // arcs of no NAND-type input is an Error
 CheckResult direction_check(const Fit& fit, const std::vector<NandInput>& nands, const std::map<std::string, DeviceCurrents>& currents);
 
+// the result of a cell without a NAND-type input: no rows, applies false and the reason as its one note
+CheckResult direction_not_applying(const Fit& fit);
+
+// a direction result that does not apply to a cell with a NAND-type input, or applies to a cell without
+// one, is an Error naming the file
+void check_applies(const CheckResult& direction, const CellSpec& cell, const fs::path& file);
+
 // ecmis direction KIT CELL CORNER [--build DIR]
 int command_direction(const std::vector<std::string>& args);
 

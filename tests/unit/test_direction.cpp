@@ -3,6 +3,7 @@
 #include "helpers.hpp"
 
 #include <gtest/gtest.h>
+#include <nlohmann/json.hpp>
 
 #include <cmath>
 #include <functional>
@@ -10,6 +11,7 @@
 using namespace ecmis;
 using ecmis::testing::error_of;
 using ecmis::testing::scratch_folder;
+using json = nlohmann::json;
 
 namespace {
 
@@ -238,6 +240,25 @@ const std::vector<double> good_currents = {3.1e-5, 3.2e-5, 3.4e-5, 3.0e-4, 2.9e-
 fs::path fit_path(const fs::path& build)
 {
     return build / "fit" / "sg13g2" / "tt_025C" / "nand2_2.json";
+}
+
+// nand2's made-up fit under the name of a sky130 cell
+Fit renamed_fit(const std::string& cell)
+{
+    Fit fit = nand2_fit(2.0, 0.05, 0.4);
+    fit.kit = "sky130";
+    fit.cell = load_kit("sky130").full_name(cell);
+    return fit;
+}
+
+// the message of reading a written check file after an edit of its JSON
+std::string edited_error(const fs::path& file, const CheckResult& result, const std::function<void(json&)>& edit)
+{
+    write_check(result, file);
+    json data = json::parse(read_text(file));
+    edit(data);
+    write_text(file, data.dump(1));
+    return error_of([&] { read_check(file, data.at("check").get<std::string>()); });
 }
 
 }
@@ -788,7 +809,8 @@ TEST(Direction, CommandWithoutUsableInputsFails)
     write_text(fit_path(build), "{\"kit\": \"sg13g2\", \"cell\": ");
     EXPECT_NE(error_of([&] { command_direction({"sg13g2", "nand2_2", "tt_025C", "--build", build.string()}); }).find("garbled"),
               std::string::npos);
-    EXPECT_NE(error_of([&] { command_direction({"sg13g2", "inv_1", "tt_025C", "--build", build.string()}); }).find("no NAND-type"),
+    // a cell without a NAND-type input still needs its fit
+    EXPECT_NE(error_of([&] { command_direction({"sg13g2", "inv_1", "tt_025C", "--build", build.string()}); }).find("no fit"),
               std::string::npos);
     EXPECT_FALSE(error_of([&] { command_direction({"nokit", "nand2_2", "tt_025C", "--build", build.string()}); }).empty());
     EXPECT_FALSE(error_of([&] { command_direction({"sg13g2", "nand2_2"}); }).empty());
@@ -841,4 +863,100 @@ TEST(Direction, CommandOnSg13g2Nand2)
     write_text(fit_path(build), "garbled\n");
     EXPECT_FALSE(error_of([&] { command_direction({"sg13g2", "nand2_2", "tt_025C", "--build", build.string()}); }).empty());
     EXPECT_FALSE(fs::exists(check_file(build, "sg13g2", "tt_025C", "nand2_2", "direction")));
+}
+
+TEST(Direction, CommandOnCellsWithoutANandInput)
+{
+    for (const std::string cell : {"nor2_8", "mux2_1"}) {
+        fs::path build = scratch_folder("direction", "not_applying_" + cell);
+        std::vector<std::string> args = {"sky130", cell, "tt_025C", "--build", build.string()};
+        fs::path file = check_file(build, "sky130", "tt_025C", cell, "direction");
+        write_text(file, "an earlier result");
+        EXPECT_NE(error_of([&] { command_direction(args); }).find("no fit"), std::string::npos) << cell;
+        EXPECT_FALSE(fs::exists(file)) << cell;
+        write_text(fit_file(build, "sky130", "tt_025C", cell), fit_json(renamed_fit("a21oi_1")));
+        EXPECT_NE(error_of([&] { command_direction(args); }).find("holds sky130 sky130_fd_sc_hd__a21oi_1"), std::string::npos) << cell;
+
+        Fit fit = renamed_fit(cell);
+        write_text(fit_file(build, "sky130", "tt_025C", cell), fit_json(fit));
+        EXPECT_EQ(command_direction(args), 0) << cell;
+        auto result = read_check(file, "direction");
+        EXPECT_FALSE(result.applies) << cell;
+        EXPECT_TRUE(result.rows.empty()) << cell;
+        EXPECT_EQ(result.generator, "ecmis direction");
+        EXPECT_EQ(result.kit, "sky130");
+        EXPECT_EQ(result.cell, fit.cell);
+        EXPECT_EQ(result.corner, "tt_025C");
+        EXPECT_EQ(result.notes, std::vector<std::string>{"no input of " + fit.cell +
+                                                         " is NAND-type, so the NAND direction of ICCAD 2009, slide 12, is not judged"});
+        // no DC sign run
+        EXPECT_FALSE(fs::exists(build / "run")) << cell;
+        fs::remove_all(build);
+    }
+}
+
+TEST(Direction, FileThatDoesNotApplyReads)
+{
+    fs::path file = scratch_folder("direction", "applies") / "direction.json";
+    write_check(direction_not_applying(renamed_fit("nor2_8")), file);
+    EXPECT_NE(read_text(file).find("\"applies\": false"), std::string::npos);
+    auto result = read_check(file, "direction");
+    EXPECT_FALSE(result.applies);
+    EXPECT_TRUE(result.rows.empty());
+    ASSERT_EQ(result.notes.size(), 1u);
+    EXPECT_NE(result.notes[0].find("no input of sky130_fd_sc_hd__nor2_8 is NAND-type"), std::string::npos) << result.notes[0];
+
+    write_check(direction_check(nand2_fit(2.0, 0.05, 0.4), nand2_inputs, nand2_currents()), file);
+    EXPECT_NE(read_text(file).find("\"applies\": true"), std::string::npos);
+    EXPECT_TRUE(read_check(file, "direction").applies);
+    fs::remove_all(file.parent_path());
+}
+
+TEST(Direction, GarbledAppliesFlagFails)
+{
+    fs::path folder = scratch_folder("direction", "applies_garbled");
+    fs::path file = folder / "direction.json";
+    CheckResult judged = direction_check(nand2_fit(2.0, 0.05, 0.4), nand2_inputs, nand2_currents());
+    CheckResult not_judged = direction_not_applying(renamed_fit("nor2_8"));
+    auto fails = [&](const CheckResult& result, const std::function<void(json&)>& edit, const std::string& words) {
+        std::string message = edited_error(file, result, edit);
+        EXPECT_EQ(message.rfind(file.string() + ": ", 0), 0u) << message;
+        EXPECT_NE(message.find(words), std::string::npos) << message;
+    };
+
+    fails(judged, [](json& data) { data["applies"] = false; }, "does not apply, but it holds " + std::to_string(judged.rows.size()) + " rows");
+    fails(not_judged, [](json& data) { data.erase("applies"); }, "does not say whether it applies");
+    for (const json& garbled : {json("false"), json(0), json(nullptr)})
+        fails(not_judged, [&](json& data) { data["applies"] = garbled; }, "does not say whether it applies");
+    fails(judged, [](json& data) { data.erase("applies"); }, "does not say whether it applies");
+    fails(not_judged, [](json& data) { data["applies"] = true; }, "the check has no rows");
+    fails(not_judged, [](json& data) { data["notes"] = json::array(); }, "does not apply and gives no reason");
+
+    // another check keeps refusing no rows, whatever it says of applying
+    file = folder / "unseen.json";
+    fails(not_judged, [](json& data) { data["check"] = "unseen"; }, "the check has no rows");
+    fs::remove_all(folder);
+}
+
+TEST(Direction, AppliesAgainstTheKitsFunction)
+{
+    Kit sky130 = load_kit("sky130");
+    CheckResult judged, not_judged;
+    not_judged.applies = false;
+    fs::path file = "made_up/direction.json";
+    for (const char* name : {"a21oi_1", "nand2_1", "nand3_2"}) {
+        EXPECT_EQ(error_of([&] { check_applies(judged, sky130.cell(name), file); }), "") << name;
+        std::string message = error_of([&] { check_applies(not_judged, sky130.cell(name), file); });
+        EXPECT_NE(message.find("made_up/direction.json: the direction check does not apply, but " + sky130.full_name(name) +
+                               " has the NAND-type inputs"),
+                  std::string::npos) << message;
+    }
+    EXPECT_NE(error_of([&] { check_applies(not_judged, sky130.cell("a21oi_1"), file); }).find("inputs A1, A2"), std::string::npos);
+
+    for (const char* name : {"nor2_8", "mux2_1", "inv_1"}) {
+        EXPECT_EQ(error_of([&] { check_applies(not_judged, sky130.cell(name), file); }), "") << name;
+        EXPECT_NE(error_of([&] { check_applies(judged, sky130.cell(name), file); })
+                      .find("made_up/direction.json: the direction check applies, but no input of " + sky130.full_name(name) + " is NAND-type"),
+                  std::string::npos) << name;
+    }
 }
