@@ -287,7 +287,10 @@ std::string direction_notes(const fs::path& build, const Kit& kit, const std::st
     fs::path file = build / "checks" / kit.name / corner / kit.cell(row.cell).short_name / "direction.json";
     if (!fs::exists(file))
         return "no DC sign run, since " + file.string() + " was not written";
-    auto notes = read_check(file, "direction").notes;
+    CheckResult direction = read_check(file, "direction");
+    if (!direction.applies)
+        return "no DC sign run, since the direction check does not apply (" + direction.notes.front() + ")";
+    const auto& notes = direction.notes;
     std::string text;
     for (const auto& device : split_words(replace_all(row.devices, "|", " "))) {
         std::string found = "no DC sign run of " + device + " in " + file.string();

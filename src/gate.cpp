@@ -1,4 +1,5 @@
 #include "gate.hpp"
+#include "direction.hpp"
 
 #include <nlohmann/json.hpp>
 
@@ -405,6 +406,8 @@ GatedCell read_gated_cell(const fs::path& build, const Kit& kit, const std::stri
         read_or_record(gated, file, [&] {
             CheckResult result = read_check(file, check);
             check_subject(result, kit, corner, cell, file);
+            if (check == "direction")
+                check_applies(result, cell, file);
             gated.results[check] = result;
         });
     }
@@ -468,6 +471,8 @@ std::string summary_line(const GateInputs& inputs, const GatedCell& gated, const
     if (found == gated.results.end())
         return line + "not read";
     const CheckResult& result = found->second;
+    if (!result.applies)
+        return line + "does not apply (" + result.notes.front() + ")";
     size_t failing = 0;
     double worst = 0, farthest = 0;
     for (const auto& row : result.rows) {

@@ -58,7 +58,8 @@ struct GatedCell {
     std::vector<std::string> unread;                // a fault for each file that did not
 };
 
-// a missing, garbled or empty file, or one about another kit, corner or cell, is recorded as unread
+// a missing, garbled or empty file, one about another kit, corner or cell, or a direction file that applies
+// where the kit's function gives the cell no NAND-type input or does not apply where it gives one, is recorded as unread
 GatedCell read_gated_cell(const fs::path& build, const Kit& kit, const std::string& corner, const CellSpec& cell);
 
 // an arc left out of the published sensitivities, with the worst row of each accuracy check it missed

@@ -517,13 +517,18 @@ std::vector<fs::path> fitted_cell_folders(const fs::path& folder)
 std::vector<FittedCell> read_fitted_cells(const fs::path& build, const std::string& kit, const std::string& base)
 {
     std::vector<FittedCell> fitted;
-    for (const auto& path : fitted_cell_folders(build / "checks" / kit / base)) {
+    auto folders = fitted_cell_folders(build / "checks" / kit / base);
+    if (folders.empty())
+        return fitted;
+    Kit read_kit = load_kit(kit);
+    for (const auto& path : folders) {
         FittedCell cell{path.filename().string(), {}, {}, build / "sweep" / kit / base / (path.filename().string() + ".json"), {}};
         for (const auto& check : gate_checks()) {
             fs::path file = path / (check + ".json");
             cell.results[check] = read_own_check(file, check, kit, cell.cell, base);
             cell.files.push_back(file);
         }
+        check_applies(cell.results.at("direction"), read_kit.cell(cell.cell), path / "direction.json");
         cell.sweep = read_sweep(cell.sweep_file);
         check_subject(cell.sweep_file, "sweep", kit, cell.cell, base, cell.sweep.kit, cell.sweep.cell, cell.sweep.corner);
         fitted.push_back(cell);
@@ -594,6 +599,18 @@ std::string verdict_changes(const StepCounts& counts)
     return changes.empty() ? "none" : word_list(changes, ", ");
 }
 
+// one line a cell without a NAND-type input, whose direction file holds no rows
+std::string not_applying_lines(const std::vector<FittedCell>& fitted)
+{
+    std::string text;
+    for (const auto& cell : fitted) {
+        const CheckResult& direction = cell.results.at("direction");
+        if (!direction.applies)
+            text += "  " + cell.cell + ": the direction check does not apply (" + direction.notes.front() + ")\n";
+    }
+    return text;
+}
+
 std::string direction_table(const std::vector<FittedCell>& fitted)
 {
     const std::vector<std::string>& rules = check_kinds().at("direction");
@@ -631,7 +648,8 @@ std::string direction_table(const std::vector<FittedCell>& fitted)
             }
     }
     return "NAND direction by step, rows passed/missed of each rule by cell, NAND-type input and step in % of the drawn length "
-           "(negative on the shorter side; a dash where no row was judged)\n" + columns(rows, "lll" + std::string(steps.size() + 2, 'r') + "l");
+           "(negative on the shorter side; a dash where no row was judged)\n" + columns(rows, "lll" + std::string(steps.size() + 2, 'r') + "l")
+           + not_applying_lines(fitted);
 }
 
 // each swept arc's grid, stepped devices and rounds of the change grid
@@ -673,7 +691,8 @@ std::string files_read(const std::vector<FittedCell>& fitted)
     for (const auto& cell : fitted) {
         for (size_t k = 0; k < cell.files.size(); ++k) {
             const CheckResult& result = cell.results.at(gate_checks()[k]);
-            text += "    " + cell.files[k].string() + " (" + result.generator + ", " + std::to_string(result.rows.size()) + " rows)\n";
+            std::string held = result.applies ? std::to_string(result.rows.size()) + " rows" : "does not apply";
+            text += "    " + cell.files[k].string() + " (" + result.generator + ", " + held + ")\n";
         }
         text += "    " + cell.sweep_file.string() + " (" + std::to_string(cell.sweep.arcs.size()) + " swept arcs)\n";
     }

@@ -84,8 +84,9 @@ struct ReportSetup {
 std::string run_id(const std::string& kit, const ReportSetup& setup);
 
 // the own checks of the fitted cells, one folder each under build/checks/KIT/BASE, and each arc's grid, stepped
-// devices and rounds of the change grid from build/sweep; a missing or garbled check or sweep file, or a direction
-// row without its step_percent, is an Error
+// devices and rounds of the change grid from build/sweep; a missing or garbled check or sweep file, a direction
+// row without its step_percent, a cell the kit does not hold, or a direction file whose applies disagrees with
+// the cell's function in the kit is an Error
 std::string own_checks_section(const std::string& kit, const std::string& base, const fs::path& build);
 
 // playback and the pair finite differences of every cell with a candidate skew model under

@@ -1,3 +1,4 @@
+#include "direction.hpp"
 #include "gate.hpp"
 
 #include "helpers.hpp"
@@ -86,11 +87,20 @@ GatedCell a21oi_with_miss()
     return gated;
 }
 
+// an inverter has no NAND-type input, so its direction check does not apply
 GatedCell inverter_with_miss()
 {
     GatedCell gated = gated_cell(inverter, "inv_1", {"A-Y/fall", "A-Y/rise"});
     gated.results["differences"].rows.push_back(row("A-Y/rise", "sensitivity", 0.3, 0.4, 0.03, false));
+    gated.results["direction"] = direction_not_applying(*gated.fit);
     return gated;
+}
+
+void write_cell(const fs::path& build, const GatedCell& gated)
+{
+    for (const auto& [check, checked] : gated.results)
+        write_check(checked, check_file(build, "sky130", "tt_025C", gated.short_name, check));
+    write_text(fit_file(build, "sky130", "tt_025C", gated.short_name), fit_json(*gated.fit));
 }
 
 std::string listed(const std::string& check, const std::string& cell, const std::string& arc)
@@ -422,11 +432,8 @@ TEST(Gate, Command)
 {
     fs::path build = ecmis::testing::scratch_folder("gate", "command");
     GatedCell two = a21oi_with_miss(), one = inverter_with_miss();
-    for (const auto& gated : {two, one}) {
-        for (const auto& [check, checked] : gated.results)
-            write_check(checked, check_file(build, "sky130", "tt_025C", gated.short_name, check));
-        write_text(fit_file(build, "sky130", "tt_025C", gated.short_name), fit_json(*gated.fit));
-    }
+    for (const auto& gated : {two, one})
+        write_cell(build, gated);
     fs::path pending = build / "pending";
     write_text(pending, "# made-up pending list\n" + listed("unseen", a21oi, "A1-Y/fall") + listed("differences", inverter, "A-Y/rise"));
     fs::path big = sensitivity_file(build, "sky130", "tt_025C", "a21oi_1"), small = sensitivity_file(build, "sky130", "tt_025C", "inv_1");
@@ -456,5 +463,53 @@ TEST(Gate, Command)
     args.back() = (build / "no_such_pending").string();
     EXPECT_NE(error_of([&] { command_gate(args); }), "");
     EXPECT_NE(error_of([] { command_gate({"sky130", "tt_025C"}); }), "");
+    fs::remove_all(build);
+}
+
+TEST(Gate, DirectionThatDoesNotApplyAgainstTheKitsFunction)
+{
+    Kit kit = load_kit("sky130");
+    fs::path build = ecmis::testing::scratch_folder("gate", "applies");
+    const std::string nor2 = "sky130_fd_sc_hd__nor2_8";
+    GatedCell made = gated_cell(nor2, "nor2_8", {"A-Y/fall", "A-Y/rise"});
+    made.results["direction"] = direction_not_applying(*made.fit);
+    write_cell(build, made);
+    auto gated = read_gated_cell(build, kit, "tt_025C", kit.cell("nor2_8"));
+    EXPECT_TRUE(gated.unread.empty()) << joined(gated.unread);
+    ASSERT_EQ(gated.results.count("direction"), 1u);
+    EXPECT_FALSE(gated.results.at("direction").applies);
+    EXPECT_TRUE(gate_faults(inputs_for({gated}, "")).empty());
+
+    // the rows of a NAND-type input on a cell whose function gives none
+    write_check(result("direction", nor2, {row("A-Y/rise", "order", 0.2, 0.6, 0.2, true)}),
+                check_file(build, "sky130", "tt_025C", "nor2_8", "direction"));
+    gated = read_gated_cell(build, kit, "tt_025C", kit.cell("nor2_8"));
+    ASSERT_EQ(gated.unread.size(), 1u) << joined(gated.unread);
+    EXPECT_NE(gated.unread[0].find("nor2_8/direction.json: the direction check applies, but no input of " + nor2 + " is NAND-type"),
+              std::string::npos) << gated.unread[0];
+    EXPECT_EQ(count_naming(gate_faults(inputs_for({gated}, "")), "no input of " + nor2 + " is NAND-type"), 1u);
+
+    // a cell with NAND-type inputs whose file says that the check does not apply
+    made = a21oi_with_miss();
+    made.results["direction"] = direction_not_applying(*made.fit);
+    write_cell(build, made);
+    gated = read_gated_cell(build, kit, "tt_025C", kit.cell("a21oi_1"));
+    ASSERT_EQ(gated.unread.size(), 1u) << joined(gated.unread);
+    EXPECT_NE(gated.unread[0].find("a21oi_1/direction.json: the direction check does not apply, but " + a21oi + " has the NAND-type "
+                                   "inputs A1, A2"),
+              std::string::npos) << gated.unread[0];
+    EXPECT_EQ(count_naming(gate_faults(inputs_for({gated}, listed("unseen", a21oi, "A1-Y/fall"))), "does not apply"), 1u);
+
+    std::vector<std::string> args = {"sky130", "tt_025C", "--cells", "nor2_8,a21oi_1", "--build", build.string(), "--pending",
+                                     (build / "pending").string()};
+    write_text(build / "pending", listed("unseen", a21oi, "A1-Y/fall"));
+    write_check(direction_not_applying(made_fit(nor2, {"A-Y/fall"})), check_file(build, "sky130", "tt_025C", "nor2_8", "direction"));
+    EXPECT_EQ(command_gate(args), 1);
+    write_check(a21oi_with_miss().results.at("direction"), check_file(build, "sky130", "tt_025C", "a21oi_1", "direction"));
+    ::testing::internal::CaptureStdout();
+    EXPECT_EQ(command_gate(args), 0);
+    std::string printed = ::testing::internal::GetCapturedStdout();
+    EXPECT_NE(printed.find("sky130 tt_025C " + nor2 + " direction: does not apply (no input of " + nor2 + " is NAND-type"),
+              std::string::npos) << printed;
     fs::remove_all(build);
 }

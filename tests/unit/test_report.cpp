@@ -1,4 +1,6 @@
 #include "checks.hpp"
+#include "costs.hpp"
+#include "direction.hpp"
 #include "fits.hpp"
 #include "gate.hpp"
 #include "pair_gate.hpp"
@@ -94,10 +96,10 @@ ArcSweep made_arc(const Sweep& sweep, const std::string& input, bool rise, const
     return arc;
 }
 
-// test_cell_a: X1 and X2 on A, X3 and X4 on B
+// nand2_1: X1 and X2 on A, X3 and X4 on B
 Sweep made_sweep()
 {
-    Sweep sweep{"sky130", "test_cell_a", "tt_025C", 150, {{"X1", 'p', "A", 1}, {"X2", 'n', "A", 2}, {"X3", 'p', "B", 1}, {"X4", 'n', "B", 2}},
+    Sweep sweep{"sky130", "nand2_1", "tt_025C", 150, {{"X1", 'p', "A", 1}, {"X2", 'n', "A", 2}, {"X3", 'p', "B", 1}, {"X4", 'n', "B", 2}},
                 {}, {}};
     sweep.splits = sweep_splits(sweep.devices, sweep.drawn_length);
     sweep.arcs.push_back(made_arc(sweep, "A", false, {10, 100, 400}, {"X1", "X2", "X3"},
@@ -111,7 +113,7 @@ Sweep made_sweep()
 // failing rows of the arcs or pair tables named
 CheckResult missed_rows(const std::string& check, const std::vector<std::string>& arcs)
 {
-    CheckResult result{check, "sky130", "test_cell_a", "tt_025C", "made-up misses", {}, {}};
+    CheckResult result{check, "sky130", "nand2_1", "tt_025C", "made-up misses", {}, {}};
     for (const auto& arc : arcs) {
         CheckRow row;
         row.arc = arc;
@@ -126,11 +128,11 @@ CheckResult missed_rows(const std::string& check, const std::vector<std::string>
     return result;
 }
 
-// the gate's published sensitivities of test_cell_a without the arcs named
+// the gate's published sensitivities of nand2_1 without the arcs named
 void publish_arcs(const fs::path& build, const std::vector<std::string>& left_out)
 {
-    Fit fit = read_fit(fit_file(build, "sky130", "tt_025C", "test_cell_a"));
-    write_text(sensitivity_file(build, "sky130", "tt_025C", "test_cell_a"),
+    Fit fit = read_fit(fit_file(build, "sky130", "tt_025C", "nand2_1"));
+    write_text(sensitivity_file(build, "sky130", "tt_025C", "nand2_1"),
                published_json(fit, {{"unseen", missed_rows("unseen", left_out)}, {"differences", missed_rows("differences", {})}}));
 }
 
@@ -141,7 +143,7 @@ void write_before(const fs::path& file, size_t arcs_published, size_t tables_pub
                      "sky130 tt_025C skew_model 2 " + std::to_string(2 - tables_published) + " " + std::to_string(tables_published) + "\n");
 }
 
-// a copy of the made-up flow folder that a test may change, with test_cell_a's sweep, fit and published sensitivities
+// a copy of the made-up flow folder that a test may change, with nand2_1's sweep, fit and published sensitivities
 // (A-Y/fall left out) and a list of the published models before
 fs::path flow_copy(const std::string& name)
 {
@@ -149,8 +151,8 @@ fs::path flow_copy(const std::string& name)
     fs::remove_all(folder);
     fs::copy(cases() / "flow", folder, fs::copy_options::recursive);
     Sweep sweep = made_sweep();
-    write_text(folder / "sweep" / "sky130" / "tt_025C" / "test_cell_a.json", sweep_json(sweep));
-    write_text(fit_file(folder, "sky130", "tt_025C", "test_cell_a"), fit_json(fit_sweep(sweep)));
+    write_text(folder / "sweep" / "sky130" / "tt_025C" / "nand2_1.json", sweep_json(sweep));
+    write_text(fit_file(folder, "sky130", "tt_025C", "nand2_1"), fit_json(fit_sweep(sweep)));
     publish_arcs(folder, {"A-Y/fall"});
     write_before(folder / "published_before.txt", 1, 0);
     return folder;
@@ -382,8 +384,8 @@ TEST(Report, CheckHistogramCountedByHand)
 TEST(Report, OwnChecksSection)
 {
     std::string text = own_checks_section("sky130", "tt_025C", flow_copy("own"));
-    EXPECT_NE(text.find("test_cell_a/unseen.json (made-up rows for the report test, 6 rows)"), std::string::npos) << text;
-    EXPECT_NE(text.find("sweep/sky130/tt_025C/test_cell_a.json (3 swept arcs)"), std::string::npos) << text;
+    EXPECT_NE(text.find("nand2_1/unseen.json (made-up rows for the report test, 6 rows)"), std::string::npos) << text;
+    EXPECT_NE(text.find("sweep/sky130/tt_025C/nand2_1.json (3 swept arcs)"), std::string::npos) << text;
     EXPECT_NE(text.find("\n    A-Y/fall: 3 of 4 devices stepped (X1 X2 X3), grid 3 x 2\n"
                         "      round 1: centre rows past half the change bound: 2; added 1 slews and 0 loads\n"
                         "      round 2: every centre within half the change bound\n"
@@ -415,16 +417,16 @@ TEST(Report, OwnChecksSection)
     EXPECT_EQ(row_of(text, direction, {"cell", "input", "rule"}),
               (std::vector<std::string>{"cell", "input", "rule", "-6", "-4", "-2", "-1", "+1", "+2", "+4", "+6", "rows", "misses", "verdict",
                                         "changes"}));
-    EXPECT_EQ(row_of(text, direction, {"test_cell_a", "A", "order"}),
-              (std::vector<std::string>{"test_cell_a", "A", "order", "-", "-", "-", "-", "1/0", "-", "-", "-", "1", "0", "none"}));
-    EXPECT_EQ(row_of(text, direction, {"test_cell_a", "A", "sign"}),
-              (std::vector<std::string>{"test_cell_a", "A", "sign", "-", "-", "-", "-", "0/1", "-", "-", "-", "1", "1", "none"}));
-    EXPECT_EQ(row_of(text, direction, {"test_cell_a", "B", "order"}),
-              (std::vector<std::string>{"test_cell_a", "B", "order", "-", "-", "1/0", "-", "-", "-", "-", "-", "1", "0", "none"}));
-    EXPECT_EQ(row_of(text, direction, {"test_cell_a", "B", "sign"}), std::vector<std::string>{});
+    EXPECT_EQ(row_of(text, direction, {"nand2_1", "A", "order"}),
+              (std::vector<std::string>{"nand2_1", "A", "order", "-", "-", "-", "-", "1/0", "-", "-", "-", "1", "0", "none"}));
+    EXPECT_EQ(row_of(text, direction, {"nand2_1", "A", "sign"}),
+              (std::vector<std::string>{"nand2_1", "A", "sign", "-", "-", "-", "-", "0/1", "-", "-", "-", "1", "1", "none"}));
+    EXPECT_EQ(row_of(text, direction, {"nand2_1", "B", "order"}),
+              (std::vector<std::string>{"nand2_1", "B", "order", "-", "-", "1/0", "-", "-", "-", "-", "-", "1", "0", "none"}));
+    EXPECT_EQ(row_of(text, direction, {"nand2_1", "B", "sign"}), std::vector<std::string>{});
     EXPECT_NE(text.find("Misses, 4 rows"), std::string::npos) << text;
-    EXPECT_EQ(words(line_after(text.find("Misses"), "test_cell_a  differences")),
-              (std::vector<std::string>{"test_cell_a", "differences", "A-Y/fall", "cell_fall", "sensitivity", "X1", "30.50", "2.200",
+    EXPECT_EQ(words(line_after(text.find("Misses"), "nand2_1  differences")),
+              (std::vector<std::string>{"nand2_1", "differences", "A-Y/fall", "cell_fall", "sensitivity", "X1", "30.50", "2.200",
                                         "0.1000", "0.1300", "0.0200"}));
 }
 
@@ -473,18 +475,18 @@ TEST(Report, OwnChecksInTheWholeReport)
 TEST(Report, GarbledOrMissingCheckFileFails)
 {
     ReportSetup setup = setup_of(flow_copy("check_garbled"));
-    fs::path cell = setup.build / "checks" / "sky130" / "tt_025C" / "test_cell_a";
+    fs::path cell = setup.build / "checks" / "sky130" / "tt_025C" / "nand2_1";
     fs::copy_file(cases() / "check_garbled.json", cell / "unseen.json", fs::copy_options::overwrite_existing);
     auto message = error_of([&] { corner_report("sky130", "tt_025C", setup); });
     EXPECT_NE(message.find("garbled"), std::string::npos) << message;
 
     setup.build = flow_copy("check_missing");
-    fs::remove(setup.build / "checks" / "sky130" / "tt_025C" / "test_cell_a" / "direction.json");
+    fs::remove(setup.build / "checks" / "sky130" / "tt_025C" / "nand2_1" / "direction.json");
     message = error_of([&] { corner_report("sky130", "tt_025C", setup); });
     EXPECT_NE(message.find("direction.json"), std::string::npos) << message;
 
     setup.build = flow_copy("check_nokit");
-    fs::path file = setup.build / "checks" / "sky130" / "tt_025C" / "test_cell_a" / "differences.json";
+    fs::path file = setup.build / "checks" / "sky130" / "tt_025C" / "nand2_1" / "differences.json";
     write_text(file, replace_all(read_text(file), "\"kit\": \"sky130\"", "\"kit\": \"nokit\""));
     message = error_of([&] { own_checks_section("sky130", "tt_025C", setup.build); });
     EXPECT_NE(message.find("nokit"), std::string::npos) << message;
@@ -512,10 +514,10 @@ SkewTable pair_table(const Pair& pair)
     return ecmis::testing::on_fit_axes(pair, fit, {{false, 4, -180, pair.causing_negative, 1, 61.5, 61, 31, 30.5, true}, {true, 4, 360, pair.causing_positive, 2, 58, 57.75, 29, 29.5, true}});
 }
 
-// test_cell_a's parallel fall (either input pulls Y down, the earlier causes it) and series rise (the later causes it)
+// nand2_1's parallel fall (either input pulls Y down, the earlier causes it) and series rise (the later causes it)
 SkewModel pair_model()
 {
-    SkewModel model{"sky130", "test_cell_a", "tt_025C", 150, 40, {{"X1", 'p', "A", 1}}, {}, {}};
+    SkewModel model{"sky130", "nand2_1", "tt_025C", 150, 40, {{"X1", 'p', "A", 1}}, {}, {}};
     model.tables.push_back(pair_table({"A", "B", true, "Y", false, {}, "B", "A"}));
     model.tables.push_back(pair_table({"A", "B", false, "Y", true, {}, "A", "B"}));
     model.left_out.push_back({"A,B-Z/fall", "the negative end at 4 fF stayed 2.6 ps from A's arc after 6 doublings"});
@@ -541,7 +543,7 @@ CheckRow pair_row(const std::string& pair, const std::string& kind, double measu
 // the pair sweep behind pair_model: X1 moves each table by 0.05 ps/nm, past the change floor, and X2 by 0.001 ps/nm
 PairSweep pair_sweep()
 {
-    PairSweep sweep{"sky130", "test_cell_a", "tt_025C", 150, 40, {{"X1", 'p', "A", 1}, {"X2", 'n', "B", 2}}, {}, {}, {}};
+    PairSweep sweep{"sky130", "nand2_1", "tt_025C", 150, 40, {{"X1", 'p', "A", 1}, {"X2", 'n', "B", 2}}, {}, {}, {}};
     sweep.splits = sweep_splits(sweep.devices, sweep.drawn_length);
     auto slope = [](const std::string& device, long, long) { return device == "X1" ? 0.05 : 0.001; };
     ecmis::testing::LinearRuns runs{[](long k, long l) { return 60 + 2 * double(k) + 5 * double(l); },
@@ -559,16 +561,16 @@ PairSweep pair_sweep()
 // playback values: parallel fall 1%, 3% and 7%, series rise 30%; one change row and two sensitivities
 void write_pairs(const fs::path& build)
 {
-    write_text(candidate_model_file(build, "sky130", "tt_025C", "test_cell_a"), skew_model_json(pair_model()));
-    write_text(pair_sweep_file(build, "sky130", "tt_025C", "test_cell_a"), pair_sweep_json(pair_sweep()));
-    CheckResult playback{"playback", "sky130", "test_cell_a", "tt_025C", "made-up playback rows", {}, {}};
+    write_text(candidate_model_file(build, "sky130", "tt_025C", "nand2_1"), skew_model_json(pair_model()));
+    write_text(pair_sweep_file(build, "sky130", "tt_025C", "nand2_1"), pair_sweep_json(pair_sweep()));
+    CheckResult playback{"playback", "sky130", "nand2_1", "tt_025C", "made-up playback rows", {}, {}};
     playback.rows = {pair_row("A,B-Y/fall", "value", 100, 101, true), pair_row("A,B-Y/fall", "value", 100, 103, true),
                      pair_row("A,B-Y/fall", "value", 100, 107, false), pair_row("A,B-Y/rise", "value", 50, 65, false),
                      pair_row("A,B-Y/rise", "change", 5, 5.2, true)};
-    write_check(playback, check_file(build, "sky130", "tt_025C", "test_cell_a", "playback"));
-    CheckResult differences{"pair_differences", "sky130", "test_cell_a", "tt_025C", "made-up sensitivity rows", {}, {}};
+    write_check(playback, check_file(build, "sky130", "tt_025C", "nand2_1", "playback"));
+    CheckResult differences{"pair_differences", "sky130", "nand2_1", "tt_025C", "made-up sensitivity rows", {}, {}};
     differences.rows = {pair_row("A,B-Y/fall", "sensitivity", 0.5, 0.505, true), pair_row("A,B-Y/rise", "sensitivity", 0.5, 0.495, true)};
-    write_check(differences, check_file(build, "sky130", "tt_025C", "test_cell_a", "pair_differences"));
+    write_check(differences, check_file(build, "sky130", "tt_025C", "nand2_1", "pair_differences"));
 }
 
 std::string line_from(const std::string& text, size_t from, const std::string& start)
@@ -584,8 +586,8 @@ TEST(Report, PairSectionCountedByHand)
     fs::path build = flow_copy("pairs");
     write_pairs(build);
     std::string text = pair_checks_section("sky130", "tt_025C", build);
-    EXPECT_NE(text.find("test_cell_a/playback.json (made-up playback rows, 5 rows)"), std::string::npos) << text;
-    EXPECT_NE(text.find("pairs/sky130/tt_025C/test_cell_a.json (2 swept pair tables)"), std::string::npos) << text;
+    EXPECT_NE(text.find("nand2_1/playback.json (made-up playback rows, 5 rows)"), std::string::npos) << text;
+    EXPECT_NE(text.find("pairs/sky130/tt_025C/nand2_1.json (2 swept pair tables)"), std::string::npos) << text;
     EXPECT_NE(text.find("\n    A,B-Y/fall: 1 of 2 devices stepped (X1), change axes 3 x 2\n"
                         "      round 1: centre rows past half the change bound: 1; added relative skews -1 and loads 2.5 fF\n"
                         "      round 2: every centre within half the change bound\n"
@@ -614,16 +616,16 @@ TEST(Report, PairSectionCountedByHand)
 
     size_t ends = text.find("Skew axis ends");
     ASSERT_NE(ends, std::string::npos) << text;
-    EXPECT_EQ(words(ends, "test_cell_a  A,B-Y/rise  positive"),
-              (std::vector<std::string>{"test_cell_a", "A,B-Y/rise", "positive", "4.000", "360.0", "B", "2", "58.00", "57.75", "29.00", "29.50", "yes"}));
-    EXPECT_NE(text.find("test_cell_a A,B-Z/fall: the negative end at 4 fF stayed 2.6 ps"), std::string::npos) << text;
+    EXPECT_EQ(words(ends, "nand2_1  A,B-Y/rise  positive"),
+              (std::vector<std::string>{"nand2_1", "A,B-Y/rise", "positive", "4.000", "360.0", "B", "2", "58.00", "57.75", "29.00", "29.50", "yes"}));
+    EXPECT_NE(text.find("nand2_1 A,B-Z/fall: the negative end at 4 fF stayed 2.6 ps"), std::string::npos) << text;
 
     // every missed table by name, with its pair class, its failing rows and its worst row: |65 - 50| / 5 = 3 times
     EXPECT_NE(text.find("Pair misses, 2 tables and checks"), std::string::npos) << text;
-    EXPECT_EQ(words(text.find("Pair misses"), "test_cell_a  playback  A,B-Y/rise"),
-              (std::vector<std::string>{"test_cell_a", "playback", "A,B-Y/rise", "series", "rise", "1", "of", "2", "cell_rise", "value",
+    EXPECT_EQ(words(text.find("Pair misses"), "nand2_1  playback  A,B-Y/rise"),
+              (std::vector<std::string>{"nand2_1", "playback", "A,B-Y/rise", "series", "rise", "1", "of", "2", "cell_rise", "value",
                                         "g1s_08", "45.00", "2.500", "50.0000", "65.0000", "5.0000", "3.00"}));
-    EXPECT_NE(line_from(text, text.find("Pair misses"), "test_cell_a  playback  A,B-Y/fall").find("parallel fall"), std::string::npos) << text;
+    EXPECT_NE(line_from(text, text.find("Pair misses"), "nand2_1  playback  A,B-Y/fall").find("parallel fall"), std::string::npos) << text;
 
     ReportSetup setup = setup_of(build);
     text = corner_report("sky130", "tt_025C", setup);
@@ -643,7 +645,7 @@ TEST(Report, MissingOrStrangePairCheckFails)
 {
     fs::path build = flow_copy("pairs_missing");
     write_pairs(build);
-    fs::path playback = check_file(build, "sky130", "tt_025C", "test_cell_a", "playback");
+    fs::path playback = check_file(build, "sky130", "tt_025C", "nand2_1", "playback");
     fs::remove(playback);
     auto message = error_of([&] { pair_checks_section("sky130", "tt_025C", build); });
     EXPECT_NE(message.find("playback.json: no playback check was written"), std::string::npos) << message;
@@ -656,23 +658,23 @@ TEST(Report, MissingOrStrangePairCheckFails)
     EXPECT_NE(message.find("has no pair table A,B-Y/rise@C=1"), std::string::npos) << message;
 
     write_pairs(build);
-    fs::path differences = check_file(build, "sky130", "tt_025C", "test_cell_a", "pair_differences");
+    fs::path differences = check_file(build, "sky130", "tt_025C", "nand2_1", "pair_differences");
     write_text(differences, read_text(differences).substr(0, 200));
     message = error_of([&] { pair_checks_section("sky130", "tt_025C", build); });
     EXPECT_NE(message.find("pair_differences.json: garbled"), std::string::npos) << message;
 
     write_pairs(build);
-    write_text(candidate_model_file(build, "sky130", "tt_025C", "test_cell_a"), "{\"tables\": [");
+    write_text(candidate_model_file(build, "sky130", "tt_025C", "nand2_1"), "{\"tables\": [");
     message = error_of([&] { pair_checks_section("sky130", "tt_025C", build); });
-    EXPECT_NE(message.find("test_cell_a.model.json"), std::string::npos) << message;
+    EXPECT_NE(message.find("nand2_1.model.json"), std::string::npos) << message;
 }
 
 namespace {
 
-// the published skew model of test_cell_a without the tables named
+// the published skew model of nand2_1 without the tables named
 void publish_tables(const fs::path& build, const std::vector<std::string>& left_out)
 {
-    write_text(skew_model_file(build, "sky130", "tt_025C", "test_cell_a"),
+    write_text(skew_model_file(build, "sky130", "tt_025C", "nand2_1"),
                published_skew_json(pair_model(), {{"playback", missed_rows("playback", left_out)},
                                                   {"pair_differences", missed_rows("pair_differences", {})}}));
 }
@@ -700,9 +702,9 @@ TEST(Report, PublishedModelsInBothOrders)
               (std::vector<std::string>{"sensitivities", "2", "of", "3", "arcs", "1", "of", "3", "arcs"}));
     EXPECT_EQ(row_of(text, section, {"skew", "model"}),
               (std::vector<std::string>{"skew", "model", "1", "of", "2", "pair", "tables", "0", "of", "2", "pair", "tables"}));
-    EXPECT_EQ(row_of(text, section, {"test_cell_a", "skew", "model"}),
-              (std::vector<std::string>{"test_cell_a", "skew", "model", "1", "of", "2", "pair", "tables", "left", "out:", "A,B-Y/rise"}));
-    EXPECT_NE(text.find("sensitivities/sky130/tt_025C/test_cell_a.json (arcs: 2 published, 1 left out)"), std::string::npos) << text;
+    EXPECT_EQ(row_of(text, section, {"nand2_1", "skew", "model"}),
+              (std::vector<std::string>{"nand2_1", "skew", "model", "1", "of", "2", "pair", "tables", "left", "out:", "A,B-Y/rise"}));
+    EXPECT_NE(text.find("sensitivities/sky130/tt_025C/nand2_1.json (arcs: 2 published, 1 left out)"), std::string::npos) << text;
     EXPECT_NE(text.find("published_before.txt (before, written by scripts/published-before.sh abc1234"), std::string::npos) << text;
 
     publish_arcs(build, {"A-Y/fall", "B-Y/rise"});
@@ -713,8 +715,8 @@ TEST(Report, PublishedModelsInBothOrders)
               (std::vector<std::string>{"sensitivities", "1", "of", "3", "arcs", "3", "of", "3", "arcs"}));
     EXPECT_EQ(row_of(text, 0, {"skew", "model"}),
               (std::vector<std::string>{"skew", "model", "0", "of", "2", "pair", "tables", "2", "of", "2", "pair", "tables"}));
-    EXPECT_EQ(row_of(text, 0, {"test_cell_a", "sensitivities"}),
-              (std::vector<std::string>{"test_cell_a", "sensitivities", "1", "of", "3", "arcs", "left", "out:", "A-Y/fall", "B-Y/rise"}));
+    EXPECT_EQ(row_of(text, 0, {"nand2_1", "sensitivities"}),
+              (std::vector<std::string>{"nand2_1", "sensitivities", "1", "of", "3", "arcs", "left", "out:", "A-Y/fall", "B-Y/rise"}));
 
     ReportSetup setup = setup_of(build);
     text = corner_report("sky130", "tt_025C", setup);
@@ -731,34 +733,34 @@ TEST(Report, UnpublishedOrUnmatchedModelsAreNoFigure)
     write_pairs(build);
     std::string text = published_section("sky130", "tt_025C", build, build / "published_before.txt");
     EXPECT_EQ(row_of(text, 0, {"skew", "model"}),
-              (std::vector<std::string>{"skew", "model", "no", "figure,", "test_cell_a", "not", "published", "0", "of", "2", "pair", "tables"}));
-    EXPECT_NE(text.find("no " + skew_model_file(build, "sky130", "tt_025C", "test_cell_a").string() + ": the gate did not publish it"),
+              (std::vector<std::string>{"skew", "model", "no", "figure,", "nand2_1", "not", "published", "0", "of", "2", "pair", "tables"}));
+    EXPECT_NE(text.find("no " + skew_model_file(build, "sky130", "tt_025C", "nand2_1").string() + ": the gate did not publish it"),
               std::string::npos) << text;
-    fs::remove(sensitivity_file(build, "sky130", "tt_025C", "test_cell_a"));
+    fs::remove(sensitivity_file(build, "sky130", "tt_025C", "nand2_1"));
     text = published_section("sky130", "tt_025C", build, build / "published_before.txt");
     EXPECT_EQ(row_of(text, 0, {"sensitivities"}),
-              (std::vector<std::string>{"sensitivities", "no", "figure,", "test_cell_a", "not", "published", "1", "of", "3", "arcs"}));
+              (std::vector<std::string>{"sensitivities", "no", "figure,", "nand2_1", "not", "published", "1", "of", "3", "arcs"}));
 
     auto message = [&] { return error_of([&] { published_section("sky130", "tt_025C", build, build / "published_before.txt"); }); };
-    fs::path arcs = sensitivity_file(build, "sky130", "tt_025C", "test_cell_a");
+    fs::path arcs = sensitivity_file(build, "sky130", "tt_025C", "nand2_1");
     publish_arcs(build, {"A-Y/fall"});
     write_text(arcs, replace_all(read_text(arcs), "\"arc\": \"A-Y/fall\"", "\"arc\": \"B-Y/fall\""));
     EXPECT_NE(message().find("which are not the 3 arcs of the fit"), std::string::npos) << message();
     write_text(arcs, read_text(arcs).substr(0, 100));
     EXPECT_NE(message().find("garbled"), std::string::npos) << message();
     publish_arcs(build, {"A-Y/fall"});
-    fs::remove(fit_file(build, "sky130", "tt_025C", "test_cell_a"));
+    fs::remove(fit_file(build, "sky130", "tt_025C", "nand2_1"));
     EXPECT_NE(message().find("no fit was written"), std::string::npos) << message();
 
     build = flow_copy("unmatched");
     write_pairs(build);
     SkewModel other = pair_model();
     other.tables.pop_back();
-    write_text(skew_model_file(build, "sky130", "tt_025C", "test_cell_a"), skew_model_json(other));
+    write_text(skew_model_file(build, "sky130", "tt_025C", "nand2_1"), skew_model_json(other));
     EXPECT_NE(message().find("without naming it in its left_out list"), std::string::npos) << message();
     other = pair_model();
     other.tables[0].pair.output = "Z";
-    write_text(skew_model_file(build, "sky130", "tt_025C", "test_cell_a"), skew_model_json(other));
+    write_text(skew_model_file(build, "sky130", "tt_025C", "nand2_1"), skew_model_json(other));
     EXPECT_NE(message().find("publishes the pair table A,B-Z/fall, which the candidate"), std::string::npos) << message();
 }
 
@@ -823,31 +825,31 @@ CheckRow direction_row(const std::string& kind, double step, bool pass)
 TEST(Report, DirectionVerdictsByStep)
 {
     fs::path build = flow_copy("direction_steps");
-    CheckResult direction{"direction", "sky130", "test_cell_a", "tt_025C", "made-up direction rows", {}, {}};
+    CheckResult direction{"direction", "sky130", "nand2_1", "tt_025C", "made-up direction rows", {}, {}};
     // sign holds from -2 to +4 and misses at -1 and +6; order holds at every step
     for (double step : {-6, -4, -2, -1, 1, 2, 4, 6}) {
         direction.rows.push_back(direction_row("sign", step, step != 6 && step != -1));
         direction.rows.push_back(direction_row("order", step, true));
     }
     direction.rows.push_back(direction_row("sign", 4, true));
-    fs::path file = check_file(build, "sky130", "tt_025C", "test_cell_a", "direction");
+    fs::path file = check_file(build, "sky130", "tt_025C", "nand2_1", "direction");
     write_check(direction, file);
     std::string text = own_checks_section("sky130", "tt_025C", build);
     size_t table = text.find("NAND direction by step");
     ASSERT_NE(table, std::string::npos) << text;
-    EXPECT_EQ(row_of(text, table, {"test_cell_a", "A", "sign"}),
-              (std::vector<std::string>{"test_cell_a", "A", "sign", "1/0", "1/0", "1/0", "0/1", "1/0", "1/0", "2/0", "0/1", "9", "2", "-1", "to",
+    EXPECT_EQ(row_of(text, table, {"nand2_1", "A", "sign"}),
+              (std::vector<std::string>{"nand2_1", "A", "sign", "1/0", "1/0", "1/0", "0/1", "1/0", "1/0", "2/0", "0/1", "9", "2", "-1", "to",
                                         "-2,", "+4", "to", "+6"}));
-    EXPECT_EQ(row_of(text, table, {"test_cell_a", "A", "order"}),
-              (std::vector<std::string>{"test_cell_a", "A", "order", "1/0", "1/0", "1/0", "1/0", "1/0", "1/0", "1/0", "1/0", "8", "0", "none"}));
+    EXPECT_EQ(row_of(text, table, {"nand2_1", "A", "order"}),
+              (std::vector<std::string>{"nand2_1", "A", "order", "1/0", "1/0", "1/0", "1/0", "1/0", "1/0", "1/0", "1/0", "8", "0", "none"}));
 
     // the miss in the other order: +6 holds and +4 misses
     direction.rows.back().pass = false;
     direction.rows[14].pass = true;
     write_check(direction, file);
     text = own_checks_section("sky130", "tt_025C", build);
-    EXPECT_EQ(row_of(text, text.find("NAND direction by step"), {"test_cell_a", "A", "sign"}),
-              (std::vector<std::string>{"test_cell_a", "A", "sign", "1/0", "1/0", "1/0", "0/1", "1/0", "1/0", "1/1", "1/0", "9", "2", "-1", "to",
+    EXPECT_EQ(row_of(text, text.find("NAND direction by step"), {"nand2_1", "A", "sign"}),
+              (std::vector<std::string>{"nand2_1", "A", "sign", "1/0", "1/0", "1/0", "0/1", "1/0", "1/0", "1/1", "1/0", "9", "2", "-1", "to",
                                         "-2,", "+2", "to", "+4,", "+4", "to", "+6"}));
 
     direction.rows[6].extra.clear();
@@ -856,10 +858,62 @@ TEST(Report, DirectionVerdictsByStep)
     EXPECT_NE(message.find("direction.json: the sign row 'X1 at -1%' of A-Y/fall has no step_percent"), std::string::npos) << message;
 }
 
+TEST(Report, DirectionThatDoesNotApply)
+{
+    fs::path build = flow_copy("not_applying");
+    fs::path folder = build / "checks" / "sky130" / "tt_025C";
+    fs::create_directories(folder / "nor2_8");
+    for (const std::string check : {"unseen", "differences"})
+        write_text(folder / "nor2_8" / (check + ".json"),
+                   replace_all(read_text(folder / "nand2_1" / (check + ".json")), "\"cell\": \"nand2_1\"", "\"cell\": \"nor2_8\""));
+    Sweep sweep = made_sweep();
+    sweep.cell = "nor2_8";
+    write_text(build / "sweep" / "sky130" / "tt_025C" / "nor2_8.json", sweep_json(sweep));
+    Fit fit = fit_sweep(sweep);
+    fit.cell = "sky130_fd_sc_hd__nor2_8";
+    write_check(direction_not_applying(fit), folder / "nor2_8" / "direction.json");
+
+    std::string text = own_checks_section("sky130", "tt_025C", build);
+    EXPECT_NE(text.find("nor2_8/direction.json (ecmis direction, does not apply)"), std::string::npos) << text;
+    size_t table = text.find("NAND direction by step"), misses = text.find("Misses, ");
+    ASSERT_NE(table, std::string::npos) << text;
+    ASSERT_NE(misses, std::string::npos) << text;
+    std::string section = text.substr(table, misses - table);
+    EXPECT_NE(section.find("\n  nor2_8: the direction check does not apply (no input of sky130_fd_sc_hd__nor2_8 is NAND-type, so the "
+                           "NAND direction of ICCAD 2009, slide 12, is not judged)\n"),
+              std::string::npos) << section;
+    EXPECT_EQ(row_of(section, 0, {"nor2_8"}), std::vector<std::string>{}) << section;
+    EXPECT_EQ(row_of(section, 0, {"nand2_1", "A", "order"}).size(), 14u) << section;
+
+    // a cost miss of the cell names the reason instead of each device's DC sign run
+    fs::path costs = build / "costs" / "sky130" / "tt_025C.csv";
+    write_text(costs, read_text(costs) + "sky130_fd_sc_hd__nor2_8,C12,A-Y,fall,B=0,1,-1,0.4,single,X2,one_group,0.3,0.2\n"
+                                         "sky130_fd_sc_hd__nor2_8,C21,A-Y,fall,B=0,1,1,-0.4,single,X2,one_group,-0.3,-0.2\n");
+    text = costs_section("sky130", "tt_025C", build, true);
+    EXPECT_NE(text.find("nor2_8 A-Y/fall (B=0, single of X2): rule -1, fitted 0.4, the signs differ; no DC sign run, since the direction "
+                        "check does not apply (no input of sky130_fd_sc_hd__nor2_8 is NAND-type"),
+              std::string::npos) << text;
+    EXPECT_EQ(text.find("no DC sign run of X2"), std::string::npos) << text;
+
+    // an applying file for a cell without a NAND-type input, and a file that does not apply for nand2_1
+    fs::path applying = folder / "nor2_8" / "direction.json", nand2 = folder / "nand2_1" / "direction.json";
+    write_text(applying, replace_all(read_text(nand2), "\"cell\": \"nand2_1\"", "\"cell\": \"nor2_8\""));
+    auto message = error_of([&] { own_checks_section("sky130", "tt_025C", build); });
+    EXPECT_NE(message.find("nor2_8/direction.json: the direction check applies, but no input of sky130_fd_sc_hd__nor2_8 is NAND-type"),
+              std::string::npos) << message;
+    write_check(direction_not_applying(fit), applying);
+    fit.cell = "sky130_fd_sc_hd__nand2_1";
+    write_check(direction_not_applying(fit), nand2);
+    message = error_of([&] { own_checks_section("sky130", "tt_025C", build); });
+    EXPECT_NE(message.find("nand2_1/direction.json: the direction check does not apply, but sky130_fd_sc_hd__nand2_1 has the NAND-type "
+                           "inputs A, B"),
+              std::string::npos) << message;
+}
+
 TEST(Report, MissingOrStrangeSweepFails)
 {
     fs::path build = flow_copy("sweep_missing");
-    fs::path file = build / "sweep" / "sky130" / "tt_025C" / "test_cell_a.json";
+    fs::path file = build / "sweep" / "sky130" / "tt_025C" / "nand2_1.json";
     fs::remove(file);
     EXPECT_NE(error_of([&] { own_checks_section("sky130", "tt_025C", build); }).find("no sweep was written"), std::string::npos);
 
@@ -886,7 +940,7 @@ TEST(Report, MissingOrStrangePairSweepFails)
 {
     fs::path build = flow_copy("pair_sweep_missing");
     write_pairs(build);
-    fs::path file = pair_sweep_file(build, "sky130", "tt_025C", "test_cell_a");
+    fs::path file = pair_sweep_file(build, "sky130", "tt_025C", "nand2_1");
     fs::remove(file);
     EXPECT_NE(error_of([&] { pair_checks_section("sky130", "tt_025C", build); }).find("no pair sweep was written"), std::string::npos);
 
