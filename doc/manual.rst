@@ -487,9 +487,10 @@ sky130 a21oi_1         A1, A2                A2, A1
 sky130 nand3_2         A, B, C               the other two
 sg13g2 nand2_2         A, B                  B, A
 nor2_8, inv_1, buf_1   none
+sky130 mux2_1          none
 =====================  ====================  ====================
 
-B1 of a21oi_1 is not NAND-type, because it switches Y with A1 and A2 at 0, 0 and at 0, 1 and at 1, 0. Running the check on a cell without a NAND-type input is an error.
+B1 of a21oi_1 is not NAND-type, because it switches Y with A1 and A2 at 0, 0 and at 0, 1 and at 1, 0. The rules do not apply to a cell without a NAND-type input, such as nor2_8 or mux2_1. Its check file is still written, so that the cell can pass through the gate and the report, but it holds no rows and states that the check does not apply (section Result).
 
 The devices of an arc are found by gate net and type in the fit's device list, which carries the groups file's columns.
 
@@ -611,7 +612,7 @@ The values are given at dL of -6%, 0 and +6% (9 nm on sky130, 7.8 nm on SG13G2).
 Result
 ~~~~~~
 
-``ecmis direction KIT CELL CORNER [--build DIR]`` reads ``BUILD/fit/KIT/CORNER/CELL.json`` (CELL in short, ``a21oi_1``) and the cell's characterised netlist, runs the DC sign run and writes ``BUILD/checks/KIT/CORNER/CELL/direction.json`` with the generator ``ecmis direction``. An earlier result is deleted first, so a failed run leaves none. Every row below has the common fields of a check row. The notes state the method (the steps and the half-drive rule), hold one line per device with its six currents and the expected sign of each side, and name every device set or input that is not judged.
+``ecmis direction KIT CELL CORNER [--build DIR]`` reads ``BUILD/fit/KIT/CORNER/CELL.json`` (CELL in short, ``a21oi_1``) and the cell's characterised netlist, runs the DC sign run and writes ``BUILD/checks/KIT/CORNER/CELL/direction.json`` with the generator ``ecmis direction``. An earlier result is deleted first, so a failed run leaves none. The file holds ``applies``, which is true for a cell with a NAND-type input. Every row below has the common fields of a check row. The notes state the method (the steps and the half-drive rule), hold one line per device with its six currents and the expected sign of each side, and name every device set or input that is not judged.
 
 .. list-table::
    :header-rows: 1
@@ -650,7 +651,11 @@ Result
      - ``step_percent``, ``rise_partner``, signed
      - ``step_percent``
 
-``step_percent`` is the signed move in percent of L0 (+1 to +6 on the longer side, -1 to -6 on the shorter). For each NAND-type input the rows are written side by side (longer first), step by step (1, 2, 4, 6%) and point by point, and at each point in the order order, other (one per partner), rise sign and fall sign, a sign row only where that side has an expected sign. The command prints one line with the number of rows, the number that miss and the arcs they belong to, and the file. It exits with status 0 when rows miss, since misses are judged by the build's gate, and with a nonzero status on any error. A missing or garbled fit file, a fit of another kit, cell or corner, a fit that holds both arcs of no NAND-type input, a fit without the delay response of a device of a judged input, and a failed DC sign run are errors.
+``step_percent`` is the signed move in percent of L0 (+1 to +6 on the longer side, -1 to -6 on the shorter). For each NAND-type input the rows are written side by side (longer first), step by step (1, 2, 4, 6%) and point by point, and at each point in the order order, other (one per partner), rise sign and fall sign, a sign row only where that side has an expected sign. The command prints one line with the number of rows, the number that miss and the arcs they belong to, and the file. It exits with status 0 when rows miss, since misses are judged by the build's gate, and with a nonzero status on any error.
+
+For a cell without a NAND-type input the command reads only the fit, to make sure that it exists and is about the cell, and runs no DC sign run. The file then holds the kit, cell and corner, no rows, ``applies`` false and one note. The note names the cell and says that the NAND direction is not judged because no input is NAND-type. The command prints that the check does not apply. Every reader of the file refuses a direction file without a boolean ``applies``, one that does not apply but holds rows or has no note, and one that applies but holds no rows.
+
+A missing or garbled fit file, a fit of another kit, cell or corner, a fit that holds both arcs of no NAND-type input, a fit without the delay response of a device of a judged input, and a failed DC sign run are errors.
 
 Gate of the own checks
 ----------------------
@@ -739,7 +744,8 @@ Faults
 
 The gate fails on any of the following faults, prints each one on a line that begins with ``FAIL`` and exits with status 1. Without a fault it exits with status 0.
 
-- A check file or the fit is missing, is not valid JSON, lacks a field, or is about another kit, corner or cell. A check file has no rows, holds another check, or has a row that names an arc the cell does not have.
+- A check file or the fit is missing, is not valid JSON, lacks a field, or is about another kit, corner or cell. A check file has no rows, holds another check, or has a row that names an arc the cell does not have. Only a direction file that does not apply may hold no rows.
+- A direction file does not apply to a cell that has a NAND-type input by its function in the kit file, or applies to a cell that has none.
 - A missed arc has no pending row, or its row gives no reason. The message gives the worst row, so that the row can be written from it.
 - The published text would hold an arc that missed the unseen-split or finite-difference check, its ``left_out`` list does not name such an arc or names one that missed neither, it lacks an arc that passed, or it holds an arc that the fit does not hold.
 - An arc of the fit has no row in the unseen-split or finite-difference check, or a row of either check is about an arc that the fit does not hold.
@@ -747,7 +753,7 @@ The gate fails on any of the following faults, prints each one on a line that be
 - A row puts the unseen-split check itself on the list. This is any row whose key holds ``unseen`` or ``predicted_change`` and is not a per-arc ``ecmis:unseen:`` row, for example ``ecmis:checks:unseen_split_prediction``.
 - A row keyed ``ecmis:unseen:``, ``ecmis:differences:`` or ``ecmis:direction:`` does not parse, or a row is listed twice.
 
-Rows of cells that are not named with ``--cells`` and rows of another corner are not judged. Before the faults the gate prints one line per cell and check with the rows, the failing rows, the missed arcs, for the unseen splits and the finite differences the worst \|error\| in percent over all rows, and the largest \|model - measured\| over all rows as a multiple of its allowance. No percent is printed for the direction check, because its rows compare two different sensitivities. A row measured at zero makes the worst percent ``inf``. A line per cell then gives the arcs published and left out and the published file, or says that nothing was published.
+Rows of cells that are not named with ``--cells`` and rows of another corner are not judged. Before the faults the gate prints one line per cell and check with the rows, the failing rows, the missed arcs, for the unseen splits and the finite differences the worst \|error\| in percent over all rows, and the largest \|model - measured\| over all rows as a multiple of its allowance. No percent is printed for the direction check, because its rows compare two different sensitivities, and a direction check that does not apply is printed as such with its note. A row measured at zero makes the worst percent ``inf``. A line per cell then gives the arcs published and left out and the published file, or says that nothing was published.
 
 Coloring cost rules
 -------------------
@@ -812,7 +818,7 @@ The direct change is read from the split characterisations ``build/char/KIT/CORN
 
 The report counts each arc and side state once, in coloring C12, because the C21 rows are the same rows negated. Where every stage's devices lie in one group, the rule gives ±1 a stage and the fitted cost has the same size whenever the stage's sensitivities share a sign, so those arcs agree in size by construction. Only the arcs with a stage of both groups test the rule. For all arcs and per class (rise and fall, one stage and several), the report therefore gives the Pearson correlation of the two costs over the arcs that test the rule, and counts the arcs of one group a stage apart with how many of them have the rule's sign. A correlation over fewer than three arcs, which two points would always give as +1 or -1, or over rule costs or fitted costs that are all equal, is printed as "undefined" with that reason, never as a number. The documents' 0.902 (slide 15, one timing path over 1,300 colorings) is quoted for comparison only, because the figure comparable to it is over colorings of a timed path. That step is not built yet and stands in ``signoff/pending`` as ``ecmis:checks:cost_correlation_paths``.
 
-The report then lists every miss of coloring C12 with its rule and devices. Where the costs differ in sign, it adds the DC sign notes of the NAND direction check on that arc, because SG13G2's nmos conducts more when longer at low gate drive (design review row T5) and so can turn the sign of a pull-down's sensitivity. Last, it gives each arc's rule cost, fitted cost, direct change and the fit's change, and lists the arcs whose direct change disagrees with the rule's sign and those whose direct change disagrees with the fitted cost's sign. A cost of +1 slows an arc when group 2 grows longer and group 1 shorter, while the direct change grows when group 1 grows longer. Read as a cost, the direct change therefore has the opposite sign, and it disagrees with a cost, of the rule or of the fit, when the cost's sign and the negated change are not the same. A direct change of exactly 0 disagrees with either sign. A cost of 0 has no sign and is not compared.
+The report then lists every miss of coloring C12 with its rule and devices. Where the costs differ in sign, it adds the DC sign notes of the NAND direction check on that arc, because SG13G2's nmos conducts more when longer at low gate drive (design review row T5) and so can turn the sign of a pull-down's sensitivity. A cell whose direction check does not apply has no DC sign run, and the note of its direction file is given instead. Last, it gives each arc's rule cost, fitted cost, direct change and the fit's change, and lists the arcs whose direct change disagrees with the rule's sign and those whose direct change disagrees with the fitted cost's sign. A cost of +1 slows an arc when group 2 grows longer and group 1 shorter, while the direct change grows when group 1 grows longer. Read as a cost, the direct change therefore has the opposite sign, and it disagrees with a cost, of the rule or of the fit, when the cost's sign and the negated change are not the same. A direct change of exactly 0 disagrees with either sign. A cost of 0 has no sign and is not compared.
 
 Two inputs switching together
 -----------------------------
@@ -1168,13 +1174,13 @@ Reports
    * - Against the kit's tables
      - from signoff's ``models/reference.CORNER.csv``, per corner and arc class the entries, median and worst error, a histogram in bins of 0-2, 2-5, 5-10, 10-25, 25-50 and above 50%, and the five worst entries
    * - Own checks of the fitted cells
-     - the check files read, with their generator and row count, then each swept arc's grid, stepped devices and rounds of the change grid, then three histograms of \|model - measured\| / \|measured\| by arc class (the unseen-split prediction, kind ``value``, the unseen-split predicted change, kind ``change``, and the finite differences, kind ``sensitivity``), each with its row counts, median and worst, then the rows passed and missed of each direction rule per cell, NAND-type input and step, then every failing row with its cell, check, arc, table, kind, item, slew, load, measured value, model value and allowed difference
+     - the check files read, with their generator and row count, then each swept arc's grid, stepped devices and rounds of the change grid, then three histograms of \|model - measured\| / \|measured\| by arc class (the unseen-split prediction, kind ``value``, the unseen-split predicted change, kind ``change``, and the finite differences, kind ``sensitivity``), each with its row counts, median and worst, then the rows passed and missed of each direction rule per cell, NAND-type input and step, with one line below the table for each cell whose direction check does not apply, then every failing row with its cell, check, arc, table, kind, item, slew, load, measured value, model value and allowed difference
    * - Cost rules against the fitted sensitivities
      - the file read, the correlation of the rule's and the fitted cost over each arc once, by kind and per class, the documents' figure, every miss of coloring C12, and each arc's direct change between the 8% splits with the arcs whose sign disagrees with the rule's (section Coloring cost rules)
    * - signoff
      - the verdict from ``build/signoff-NAME.txt``, the checks not run, the failing items and the planted faults; for a fault caught by what its command printed, the lines of ``build/signoff/NAME/faults/FAULT/command.log`` that hold it, so the skew fault's value miss is named with its table and worst row
 
-The own-checks section follows the comparison with the kit's tables and comes before the signoff verdict. It reads every cell folder under ``build/checks/KIT/CORNER``, and each folder must hold all three check files. A missing or garbled file, a file about another kit, corner or cell, a table other than the four delay and slew tables, or a kind that its check does not write stops the report. When no cell is fitted at the corner, the section says so. The histograms use the bins of the comparison with the kit's tables. Figures of the unseen splits are in ps and those of the finite differences and the direction rules in ps/nm. ``ecmis report`` also prints the run id and this section on standard output for each kit and corner, so that the main job ends with it.
+The own-checks section follows the comparison with the kit's tables and comes before the signoff verdict. It reads every cell folder under ``build/checks/KIT/CORNER``, and each folder must hold all three check files. A missing or garbled file, a file about another kit, corner or cell, a table other than the four delay and slew tables, or a kind that its check does not write stops the report. So does a direction file that applies to a cell without a NAND-type input or does not apply to a cell with one, judged by the cell's function in the kit file. When no cell is fitted at the corner, the section says so. The histograms use the bins of the comparison with the kit's tables. Figures of the unseen splits are in ps and those of the finite differences and the direction rules in ps/nm. ``ecmis report`` also prints the run id and this section on standard output for each kit and corner, so that the main job ends with it.
 
 The median over a corner's delays and slews must agree with signoff's ``kit_median_error`` figure within 0.01 points, or the report stops because the table was read wrong. When signoff's report was made from libraries that have changed since, the comparison and the verdict are left out. ``.ci/run`` passes the CI wall time in ``ECMIS_CI_SECONDS``, and the report then adds it with the core count.
 
