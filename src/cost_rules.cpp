@@ -419,23 +419,61 @@ StageCost stage_cost(const Network& network, const Stage& stage, const Levels& a
     return result;
 }
 
-// walking back from the output, a stage counts only when its output gates a conducting device of a stage that
-// counts, so a stage that switches beside the path (mux2_1's S inverter while S alone turns on the select network) is left out
-std::vector<StageCost> stages_on_the_way(const Network& network, const std::vector<size_t>& path, const Levels& after,
-                                         const std::map<std::string, int>& groups, std::set<std::string>& labels)
+// levels after the switch with the held stages at their level before. A stage that the hold leaves floating or
+// fighting keeps its level before, because nothing drives it to the new one.
+Levels held_levels(const Network& network, const std::vector<size_t>& order, const std::set<size_t>& held, const Levels& before,
+                   const Levels& after)
+{
+    Levels levels = after;
+    for (size_t index : order) {
+        const Stage& stage = network.stages[index];
+        bool high = reaches_rail(network, stage, 'p', stage.output, levels);
+        bool low = reaches_rail(network, stage, 'n', stage.output, levels);
+        levels[stage.output] = held.count(index) || high == low ? before.at(stage.output) : high;
+    }
+    return levels;
+}
+
+// whether holding the stage as well keeps a counted stage whose conducting devices it gates from its level after
+bool holds_back(const Network& network, const std::vector<size_t>& order, size_t index, std::set<size_t> held,
+                const std::vector<StageCost>& kept, const Levels& before, const Levels& after)
+{
+    const std::string& net = network.stages[index].output;
+    held.insert(index);
+    Levels levels = held_levels(network, order, held, before, after);
+    for (const auto& stage : kept) {
+        bool gated = std::any_of(stage.devices.begin(), stage.devices.end(),
+                                 [&](const std::string& device) { return network.cell.transistor(device).gate == net; });
+        if (gated && levels.at(stage.output) != after.at(stage.output))
+            return true;
+    }
+    return false;
+}
+
+// walking back from the output, a stage counts only when it holds back a stage that counts, so a stage that
+// switches beside the path is left out (mux2_1's S inverter while S alone turns on the select network). The
+// counted stages are then costed with the stages beside the path still at their level before, because the
+// output has moved through the counted ones without them.
+std::vector<StageCost> stages_on_the_way(const Network& network, const std::vector<size_t>& order, const std::vector<size_t>& path,
+                                         const Levels& before, const Levels& after, const std::map<std::string, int>& groups,
+                                         std::set<std::string>& labels)
 {
     std::vector<StageCost> kept;
-    std::set<std::string> gates;
+    std::set<size_t> beside;
+    std::set<std::string> walk_labels;
     for (auto index = path.rbegin(); index != path.rend(); ++index) {
-        const Stage& stage = network.stages[*index];
-        if (!kept.empty() && !gates.count(stage.output))
-            continue;
-        kept.push_back(stage_cost(network, stage, after, groups, labels));
-        for (const auto& device : kept.back().devices)
-            gates.insert(network.cell.transistor(device).gate);
+        if (kept.empty() || holds_back(network, order, *index, beside, kept, before, after))
+            kept.push_back(stage_cost(network, network.stages[*index], after, groups, walk_labels));
+        else
+            beside.insert(*index);
     }
-    std::reverse(kept.begin(), kept.end());
-    return kept;
+
+    Levels during = held_levels(network, order, beside, before, after);
+    std::vector<StageCost> costs;
+    for (size_t index : path)
+        if (!beside.count(index))
+            costs.push_back(stage_cost(network, network.stages[index], during, groups, labels));
+    return costs;
 }
 
 void check_groups(const Subcircuit& cell, const std::map<std::string, int>& groups)
@@ -470,7 +508,8 @@ ArcRuleCost rule_cost(const Subcircuit& cell, const CostRails& rails, const std:
 
     ArcRuleCost result{event, {}, 0, ""};
     std::set<std::string> labels;
-    result.stages = stages_on_the_way(network, switching_stages(network, order, before, after, event), after, groups, labels);
+    auto path = switching_stages(network, order, before, after, event);
+    result.stages = stages_on_the_way(network, order, path, before, after, groups, labels);
     for (const auto& stage : result.stages)
         result.cost += stage.cost;
     if (result.stages.size() > 1)

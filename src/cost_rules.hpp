@@ -37,11 +37,13 @@ struct ArcRuleCost {
 // group 1 costs -1 and group 2 costs +1 in coloring C12, and the reverse in C21
 double device_cost(int group, bool c21);
 
-// the rule's cost of one event: the output's stage and every switching stage whose output gates a conducting
-// device of a counted stage, in order from the input; the devices of a stage's conducting network after the
-// switch are reduced as series (averaged over their devices) and parallel (averaged over the branches) sets;
-// a device missing from groups, a stage that is not series-parallel, a floating or fighting net, or an event
-// that moves no output is an Error
+// the rule's cost of one event, summed over the stages that count. The output's stage counts, and walking back
+// towards the input a switching stage counts when holding its output at its level before the switch keeps a
+// counted stage whose conducting devices it gates from its level after, at switch level. The stages are listed
+// from the input. Each counted stage's conducting network after the switch, with the stages left out still at
+// their level before, is reduced as series sets (averaged over their devices) and parallel sets (averaged over the
+// branches). A device missing from groups, a stage that is not series-parallel, a floating or fighting net, or an
+// event that moves no output is an Error.
 ArcRuleCost rule_cost(const Subcircuit& cell, const CostRails& rails, const std::map<std::string, int>& groups, const Event& event);
 
 }

@@ -154,6 +154,21 @@ TEST(CostRules, StagesOffThePathDoNotCount)
     EXPECT_EQ(outputs_of(other), std::vector<std::string>({"Z"}));
 }
 
+TEST(CostRules, BufferedCopyBesideThePathDoesNotCount)
+{
+    // Y falls through MN3 as soon as A rises, while n2 still holds MN4 off
+    auto fall = cost_of({"redundant", "REDUNDANT"}, make_event("A", true, "Y", false));
+    EXPECT_EQ(outputs_of(fall), std::vector<std::string>({"Y"}));
+    EXPECT_EQ(fall.stages.at(0).devices, std::vector<std::string>({"MN3"}));
+    EXPECT_DOUBLE_EQ(fall.cost, -1);
+    EXPECT_EQ(fall.rule, "single");
+
+    // with A falling the pull-up needs both A and n2, so the buffer counts
+    auto rise = cost_of({"redundant", "REDUNDANT"}, make_event("A", false, "Y", true));
+    EXPECT_EQ(outputs_of(rise), std::vector<std::string>({"n1", "n2", "Y"}));
+    EXPECT_DOUBLE_EQ(rise.cost, 0);
+}
+
 TEST(CostRules, C21NegatesEachCost)
 {
     EXPECT_DOUBLE_EQ(device_cost(1, false), -1);
