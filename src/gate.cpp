@@ -114,7 +114,7 @@ std::vector<std::string> missed_row_faults(const GateInputs& inputs, const std::
     return faults;
 }
 
-// pending rows of the named cells under which nothing fails any more
+// pending rows of the named cells under which nothing fails any more, or whose check does not apply
 std::vector<std::string> stale_row_faults(const GateInputs& inputs, const std::vector<GateKey>& keys)
 {
     std::vector<std::string> faults;
@@ -125,6 +125,11 @@ std::vector<std::string> stale_row_faults(const GateInputs& inputs, const std::v
             auto result = gated.results.find(key.check);
             if (gated.cell != key.cell || result == gated.results.end())
                 continue;
+            if (!result->second.applies) {
+                faults.push_back(pending_key(key.check, key.kit, key.corner, key.cell, key.arc) + ": the " + check_title(key.check)
+                                 + " check does not apply to " + key.cell + ", so the row must be removed");
+                continue;
+            }
             // an arc that the check did not judge (CI sweeps a subset of arcs) leaves its row unjudged
             bool judged = std::any_of(result->second.rows.begin(), result->second.rows.end(),
                                       [&](const CheckRow& row) { return row.arc == key.arc; });

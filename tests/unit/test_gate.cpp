@@ -211,6 +211,34 @@ TEST(Gate, RowThatNoLongerMissesFails)
     EXPECT_TRUE(faults.empty()) << joined(faults);
 }
 
+TEST(Gate, DirectionRowOfACellWhereTheCheckDoesNotApplyFails)
+{
+    // the check judges no arc of nor2_8, so its row would never be found stale
+    const std::string nor2 = "sky130_fd_sc_hd__nor2_8";
+    GatedCell made = gated_cell(nor2, "nor2_8", {"A-Y/fall", "A-Y/rise"});
+    made.results["direction"] = direction_not_applying(*made.fit);
+    auto faults = gate_faults(inputs_for({made}, listed("direction", nor2, "A-Y/rise")));
+    ASSERT_EQ(faults.size(), 1u) << joined(faults);
+    EXPECT_NE(faults[0].find("ecmis:direction:sky130/tt_025C/" + nor2 + "/A-Y/rise: the NAND direction check does not apply to " + nor2
+                             + ", so the row must be removed"),
+              std::string::npos) << faults[0];
+}
+
+TEST(Gate, DirectionRowOfACellWhereTheCheckAppliesIsJudgedByItsArc)
+{
+    const std::string nand2 = "sky130_fd_sc_hd__nand2_1";
+    GatedCell made = gated_cell(nand2, "nand2_1", {"A-Y/rise", "A-Y/fall"});
+    std::string pending = listed("direction", nand2, "A-Y/rise");
+    auto faults = gate_faults(inputs_for({made}, pending));
+    ASSERT_EQ(faults.size(), 1u) << joined(faults);
+    EXPECT_NE(faults[0].find("nothing under the pending row fails"), std::string::npos) << faults[0];
+    EXPECT_EQ(count_naming(faults, "does not apply"), 0u);
+
+    made.results["direction"].rows[0].pass = false;
+    faults = gate_faults(inputs_for({made}, pending));
+    EXPECT_TRUE(faults.empty()) << joined(faults);
+}
+
 TEST(Gate, UnseenCheckItselfNeverPending)
 {
     std::string ok = listed("unseen", a21oi, "A1-Y/fall");
