@@ -523,12 +523,18 @@ std::vector<FittedCell> read_fitted_cells(const fs::path& build, const std::stri
     Kit read_kit = load_kit(kit);
     for (const auto& path : folders) {
         FittedCell cell{path.filename().string(), {}, {}, build / "sweep" / kit / base / (path.filename().string() + ".json"), {}};
+        const CellSpec* spec = nullptr;
+        try {
+            spec = &read_kit.cell(cell.cell);
+        } catch (const Error& error) {
+            throw Error(path.string() + ": " + error.what());
+        }
         for (const auto& check : gate_checks()) {
             fs::path file = path / (check + ".json");
             cell.results[check] = read_own_check(file, check, kit, cell.cell, base);
             cell.files.push_back(file);
         }
-        check_applies(cell.results.at("direction"), read_kit.cell(cell.cell), path / "direction.json");
+        check_applies(cell.results.at("direction"), *spec, path / "direction.json");
         cell.sweep = read_sweep(cell.sweep_file);
         check_subject(cell.sweep_file, "sweep", kit, cell.cell, base, cell.sweep.kit, cell.sweep.cell, cell.sweep.corner);
         fitted.push_back(cell);

@@ -956,3 +956,19 @@ TEST(Report, MissingOrStrangePairSweepFails)
     message = error_of([&] { pair_checks_section("sky130", "tt_025C", build); });
     EXPECT_NE(message.find("A,B-Y/rise holds no round of the change grid"), std::string::npos) << message;
 }
+
+TEST(Report, CheckFolderOfACellNotInTheKitFails)
+{
+    // such as a folder left by an earlier kit file
+    fs::path build = flow_copy("not_in_kit");
+    fs::path folder = build / "checks" / "sky130" / "tt_025C";
+    fs::create_directories(folder / "nand9_9");
+    for (const std::string check : {"unseen", "differences", "direction"})
+        write_text(folder / "nand9_9" / (check + ".json"),
+                   replace_all(read_text(folder / "nand2_1" / (check + ".json")), "\"cell\": \"nand2_1\"", "\"cell\": \"nand9_9\""));
+    Sweep sweep = made_sweep();
+    sweep.cell = "nand9_9";
+    write_text(build / "sweep" / "sky130" / "tt_025C" / "nand9_9.json", sweep_json(sweep));
+    auto message = error_of([&] { own_checks_section("sky130", "tt_025C", build); });
+    EXPECT_NE(message.find((folder / "nand9_9").string() + ": kit sky130 has no cell nand9_9"), std::string::npos) << message;
+}
