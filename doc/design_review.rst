@@ -695,3 +695,43 @@ A reader who had no part in the change (commits a282586 to 17ffdd9) was given th
      - low
      - Both are restated, and the manual gives the merge rule under Per-device length.
      - none needed
+
+Changes made while fitting sky130 nand3_2, nor2_8 and mux2_1
+-------------------------------------------------------------
+
+Row K1 was found by a test that derives the rule cost of every arc of the three cells from their extracted netlists and layout groups and compares it with the value worked from the netlist. Rows K2 to K5 are the faults that one reader, who had no part in the change, found in it (commits 86c9db3 to 2b45607). The reader checked the stage walk against an evaluator of its own on every sensitised event of 342 combinational cells of both kits, 5,150 events with no disagreement, and wrote a failing test for each row. No ngspice, make or signoff run was part of the reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The derivation counted every switching stage that feeds the output. In mux2_1's S-X with A0 = 0 and A1 = 1, S itself turns the select network on, but the S inverter switches too and its output gates only devices that stay off or lead nowhere. S rise to X rise came out at -2 against -1 worked from the netlist, and S fall to X fall at -1 against 0.
+     - medium
+     - Walking back from the output, a switching stage counts only when its output gates a conducting device of a counted stage (refined in K2).
+     - ``CostRulesSky130.Mux2EveryArc``, ``CostRulesSky130.Nand3EveryArc``, ``CostRulesSky130.Nor2EveryArc``
+   * - K2
+     - A stage whose output gates a conducting device still counts when that device is redundant. In Y = NOR(A, buf(A)) with A rising, Y falls through the device gated by A at once, but the walk kept both buffer stages and the parallel pair of both groups, cost 0 against -1. No cell of either kit has such a branch.
+     - low
+     - A stage counts only when holding its output at its level before the switch keeps a counted stage from reaching its level after. The counted stages are costed with the stages left out held at their level before.
+     - ``CostRules.BufferedCopyBesideThePathDoesNotCount``
+   * - K3
+     - A pending ``ecmis:direction:`` row of nor2_8, whose direction check does not apply, was never called stale, because the gate skips an arc that the check did not judge (CI sweeps a subset of arcs).
+     - low
+     - Every direction row of a cell whose check does not apply is a fault of the gate.
+     - ``Gate.DirectionRowOfACellWhereTheCheckDoesNotApplyFails``, ``Gate.DirectionRowOfACellWhereTheCheckAppliesIsJudgedByItsArc``
+   * - K4
+     - A checks folder of a cell that the kit does not hold stopped the report with "kit sky130 has no cell nand9_9", naming no path.
+     - low
+     - The cell is looked up before its files are read, and the error names the folder.
+     - ``Report.CheckFolderOfACellNotInTheKitFails``
+   * - K5
+     - The report reads every folder under ``build/checks/KIT/CORNER``, not the fitted cells of the set. After ``make`` of the main set with an older build, ``make test`` in the same folder leaves nand3_2's older ``direction.json`` without ``applies``, and the report stops on it. Before the change the same folder was reported as a current result.
+     - low
+     - None yet. A clean build and CI are not affected, and the stop names the file. The row ``ecmis:weak:report_reads_every_checks_folder`` names the case.
+     - ``signoff/pending``
