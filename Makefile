@@ -21,8 +21,8 @@ main_sky130_tt_025C := a21oi_1 nand3_2 nor2_8 mux2_1 inv_1 buf_1 nand2_1
 main_sky130_tt_125C := a21oi_1 nand3_2 nor2_8 mux2_1 inv_1 buf_1 nand2_1
 main_sg13g2_tt_025C := nand2_2 a21oi_1 inv_1 buf_1
 main_sg13g2_tt_125C := nand2_2 a21oi_1 inv_1 buf_1
-main_fitted_sky130_tt_025C := a21oi_1
-main_fitted_sky130_tt_125C := a21oi_1
+main_fitted_sky130_tt_025C := a21oi_1 nand3_2 nor2_8 mux2_1
+main_fitted_sky130_tt_125C := a21oi_1 nand3_2 nor2_8 mux2_1
 main_fitted_sg13g2_tt_025C := nand2_2 a21oi_1
 main_fitted_sg13g2_tt_125C := nand2_2 a21oi_1
 
@@ -36,8 +36,8 @@ sample_fitted_sky130_tt_025C := a21oi_1
 sample_sweep_arcs_sky130_tt_025C_a21oi_1 := A1-Y/rise A1-Y/fall B1-Y/rise
 
 # cells with pair sweeps, the skew model and its playback
-main_pairs_sky130_tt_025C := a21oi_1
-main_pairs_sky130_tt_125C := a21oi_1
+main_pairs_sky130_tt_025C := a21oi_1 nand3_2 nor2_8 mux2_1
+main_pairs_sky130_tt_125C := a21oi_1 nand3_2 nor2_8 mux2_1
 main_pairs_sg13g2_tt_025C := nand2_2 a21oi_1
 main_pairs_sg13g2_tt_125C := nand2_2 a21oi_1
 sample_pairs_sky130_tt_025C := a21oi_1

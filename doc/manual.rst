@@ -4,7 +4,7 @@ Ecmis reference manual
 Design
 ------
 
-Ecmis characterises standard cells whose gate poly is printed in two exposures. Each exposure prints its own population of gate lengths, so every transistor of a cell is placed in exposure group 1 or group 2, and the Liberty libraries that Ecmis writes give the two groups different lengths. The cells built now are sky130_fd_sc_hd a21oi_1, nand3_2, nor2_8 and mux2_1 with the mapping cells inv_1, buf_1 and nand2_1, and sg13g2_stdcell nand2_2 and a21oi_1 with the mapping cells inv_1 and buf_1, at the base corners tt_025C and tt_125C. Mapping cells are marked ``mapping = true`` in the kit files, because Yosys' ABC maps nothing without an inverter, a buffer and a gate of two inputs. sky130 a21oi_1 and SG13G2 nand2_2 and a21oi_1 are fitted at tt_025C: their per-transistor sensitivities are swept, fitted and checked. The same cells are paired: every two inputs that switch together are swept over skew and load, and the skew model that Ecmis writes for them is played back in ngspice.
+Ecmis characterises standard cells whose gate poly is printed in two exposures. Each exposure prints its own population of gate lengths, so every transistor of a cell is placed in exposure group 1 or group 2, and the Liberty libraries that Ecmis writes give the two groups different lengths. The cells built now are sky130_fd_sc_hd a21oi_1, nand3_2, nor2_8 and mux2_1 with the mapping cells inv_1, buf_1 and nand2_1, and sg13g2_stdcell nand2_2 and a21oi_1 with the mapping cells inv_1 and buf_1, at the base corners tt_025C and tt_125C. Mapping cells are marked ``mapping = true`` in the kit files, because Yosys' ABC maps nothing without an inverter, a buffer and a gate of two inputs. sky130 a21oi_1, nand3_2, nor2_8 and mux2_1 and SG13G2 nand2_2 and a21oi_1 are fitted at both base corners: their per-transistor sensitivities are swept, fitted and checked. The same cells are paired: every two inputs that switch together are swept over skew and load, and the skew model that Ecmis writes for them is played back in ngspice.
 
 A split moves the two groups in opposite directions by half of an offset d, given in percent of the kit's drawn length L0 (``drawn_length``, 0.15 um for sky130 and 0.13 um for SG13G2). The offset is the difference of the two group means, so at d = 12 each group moves by 6% of L0. The splits follow the two timing libraries G1L-G2S and G1S-G2L of Timing Yield-Aware Color Reassignment and Detailed Placement Perturbation for Double Patterning Lithography, slide 10, and each split of a base corner is a corner of its own.
 
@@ -760,7 +760,7 @@ Coloring cost rules
 
 Timing Yield-Aware Color Reassignment and Detailed Placement Perturbation for Double Patterning Lithography, slides 13 and 14, give each transistor a cost of -1 in group 1 and +1 in group 2 and combine the costs of the transistors that switch an arc by fixed rules. ``ecmis costs`` derives that cost for every fitted arc from the characterised netlist and the groups file, computes the same cost weighted by the fitted sensitivities, and writes both for each coloring to ``build/costs/KIT/CORNER.csv``. In coloring C21 the groups swap, so every cost changes sign.
 
-The derivation works on the transistor netlist alone. The netlist is cut into stages, the channel-connected sets of transistors that share a drain or source net other than a supply. The input and side levels of the arc are applied before and after the switch, every stage's output is evaluated at switch level, and the stages whose output changes are taken in order from the input. Working back from the output, a switching stage counts only when its output drives the gate of a device that conducts in a stage already counted, so a stage that switches beside the arc's path adds nothing. mux2_1's S inverter is such a stage in S-X with A0 = 0 and A1 = 1, because S itself turns the select network on there and the inverter's output gates only devices that stay off or lead nowhere. In each switching stage the conducting network after the switch (the pull-up for a rising output, the pull-down for a falling one) is reduced between the stage's output and the supply.
+The derivation works on the transistor netlist alone. The netlist is cut into stages, the channel-connected sets of transistors that share a drain or source net other than a supply. The input and side levels of the arc are applied before and after the switch, every stage's output is evaluated at switch level, and the stages whose output changes are taken in order from the input. Working back from the output, a switching stage counts only when holding its output at its level before the switch keeps a counted stage whose conducting devices it gates from reaching its level after the switch. The stages already left out are held as well. A stage that switches beside the arc's path therefore adds nothing. mux2_1's S inverter is such a stage in S-X with A0 = 0 and A1 = 1, because S itself turns the select network on there. The counted stages are costed with the stages left out still at their level before. In a NOR of A and a buffered copy of A, the output falls through the device gated by A as soon as A rises, and it is costed by that device alone. In each switching stage the conducting network after the switch (the pull-up for a rising output, the pull-down for a falling one) is reduced between the stage's output and the supply.
 
 .. list-table::
    :header-rows: 1
@@ -1022,10 +1022,10 @@ Two sets of cells are built. The main set is built by ``make``, and the CI sampl
      - Main set
      - CI sample
    * - sky130 tt_025C
+     - a21oi_1, nand3_2, nor2_8, mux2_1, inv_1, buf_1, nand2_1; fitted: a21oi_1, nand3_2, nor2_8, mux2_1
      - a21oi_1, inv_1, buf_1, nand2_1; fitted: a21oi_1
-     - the same
    * - sky130 tt_125C
-     - a21oi_1, inv_1, buf_1, nand2_1; fitted: a21oi_1
+     - a21oi_1, nand3_2, nor2_8, mux2_1, inv_1, buf_1, nand2_1; fitted: a21oi_1, nand3_2, nor2_8, mux2_1
      - inv_1, buf_1, nand2_1
    * - sg13g2 tt_025C
      - nand2_2, a21oi_1, inv_1, buf_1; fitted: nand2_2, a21oi_1

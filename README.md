@@ -10,7 +10,7 @@ For the same cells Ecmis sweeps every pair of inputs that switch together over s
 
 | kit | cells | mapping cells | fitted and paired at tt_025C and tt_125C |
 |---|---|---|---|
-| sky130_fd_sc_hd | a21oi_1, nand3_2, nor2_8, mux2_1 | inv_1, buf_1, nand2_1 | a21oi_1 |
+| sky130_fd_sc_hd | a21oi_1, nand3_2, nor2_8, mux2_1 | inv_1, buf_1, nand2_1 | a21oi_1, nand3_2, nor2_8, mux2_1 |
 | sg13g2_stdcell | nand2_2, a21oi_1 | inv_1, buf_1 | nand2_2, a21oi_1 |
 
 The mapping cells are there so that Yosys can map with every written library, because ABC maps nothing without an inverter, a buffer and a gate of two inputs. Both kits are built at the base corners tt_025C and tt_125C (nominal supply, 25 C and 125 C), each with its six split corners, so a kit has 14 libraries under `build/lib/KIT/`. The kits ship no tables at 125 C, so only direct ngspice runs judge the hot corner. Everything else that the requirements name is listed in `signoff/pending`.
@@ -28,8 +28,8 @@ The whole main job does not fit CI's 20 minutes on this 8-core machine, so CI bu
 
 | kit and corner | main job (`make`) | CI sample (`make test`) |
 |---|---|---|
-| sky130 tt_025C | a21oi_1, nand3_2, nor2_8, mux2_1, inv_1, buf_1, nand2_1; fitted and paired: a21oi_1 | a21oi_1, inv_1, buf_1, nand2_1; fitted and paired: a21oi_1 |
-| sky130 tt_125C | a21oi_1, nand3_2, nor2_8, mux2_1, inv_1, buf_1, nand2_1; fitted and paired: a21oi_1 | inv_1, buf_1, nand2_1 |
+| sky130 tt_025C | a21oi_1, nand3_2, nor2_8, mux2_1, inv_1, buf_1, nand2_1; fitted and paired: a21oi_1, nand3_2, nor2_8, mux2_1 | a21oi_1, inv_1, buf_1, nand2_1; fitted and paired: a21oi_1 |
+| sky130 tt_125C | a21oi_1, nand3_2, nor2_8, mux2_1, inv_1, buf_1, nand2_1; fitted and paired: a21oi_1, nand3_2, nor2_8, mux2_1 | inv_1, buf_1, nand2_1 |
 | sg13g2 tt_025C | nand2_2, a21oi_1, inv_1, buf_1; fitted and paired: nand2_2, a21oi_1 | nand2_2, inv_1, buf_1 |
 | sg13g2 tt_125C | nand2_2, a21oi_1, inv_1, buf_1; fitted and paired: nand2_2, a21oi_1 | nand2_2, inv_1, buf_1 |
 
