@@ -236,6 +236,49 @@ The pair sweeps grew for the same reasons, each table now running every device a
 
 A cell job runs up to three sessions at once (``SESSIONS``), and the characterisation, sweep and checks of a fitted cell up to six (``FITTED_SESSIONS``), because they make up the longest chain. The CI sample, the full main job and their measured times are below.
 
+Fits and pairs of sky130 nand3_2, nor2_8 and mux2_1
+---------------------------------------------------
+
+The three cells were swept, fitted and paired at both base corners in the main job of commit 9678349 with the three cells added to the fitted and paired lists. nand3_2 ran in the main job itself, and nor2_8 and mux2_1 in a second ``make -k`` of their check files in the same build folder, started 53 minutes later and run beside it. The counts are those that ``ecmis sweep`` and ``ecmis pairs`` printed, every point run, none from the cache. A device is counted with its fingers (nand3_2 6 devices, nor2_8 4, mux2_1 12).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arcs
+     - Devices past the floor, tt_025C and tt_125C
+     - Sweep transients, tt_025C
+     - tt_125C
+     - Pair tables
+     - Pair sweep transients, tt_025C
+     - tt_125C
+   * - sky130 nand3_2
+     - 6
+     - 21 and 24 of 36
+     - 68,965
+     - 79,884
+     - 6
+     - 55,087
+     - 53,385
+   * - sky130 nor2_8
+     - 4
+     - 11 and 12 of 16
+     - 52,933
+     - 61,965
+     - 2
+     - 15,145
+     - 16,636
+   * - sky130 mux2_1
+     - 6
+     - 38 and 42 of 72
+     - 57,848
+     - 81,088
+     - 4
+     - 47,250
+     - 53,872
+
+The three cells add 402,683 sweep and 241,375 pair sweep transients to the main job, against 174,345 and 109,394 for sky130 a21oi_1 at both corners. At the measured cost a transient (nand3_2 1.75, nor2_8 4.5 and mux2_1 1.82 times a21oi_1's 0.0327 core-seconds, section Cost a transient) that is about 560 core-minutes for the sweeps and 280 for the pair sweeps, before playback, the unseen splits and the finite differences. The main job started from an empty cache at 22:04 and ended at 00:26, 142 minutes, with nand3_2 in it and the second make beside it from 22:57. The second make ended at 00:37, so the whole of this build took 153 minutes of wall time on this machine. Neither make ran alone, so no figure of either alone is given. The full build stands past the plan's first 90 minutes, as the plan's Budgets section states, and ``ecmis:budget:main_job_time`` keeps the figure.
+
 CI
 --
 

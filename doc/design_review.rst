@@ -669,7 +669,7 @@ A reader who had no part in the change (commits a282586 to 17ffdd9) was given th
      - The cost rows listed every finger, while the direction check probes one finger a device, so a miss of a fitted nand3_2 or nor2_8 would read "no DC sign run" for a device that had one.
      - low
      - The cost rows list the devices.
-     - none: no multi-finger cell is fitted yet
+     - the main job's cost rows of nand3_2 and nor2_8 (``build/costs/sky130/CORNER.csv``, for instance ``X0 X5 X6`` for nand3_2 A-Y/fall), and ``CostRulesSky130.FingersMergeIntoDevices``
    * - R4
      - The merge had no test outside ``session_netlist``.
      - medium
