@@ -1,8 +1,10 @@
 #pragma once
 
+#include "logic.hpp"
 #include "util.hpp"
 
 #include <functional>
+#include <map>
 #include <string>
 #include <unistd.h>
 
@@ -26,6 +28,18 @@ inline std::string error_of(const std::function<void()>& action)
         return error.what();
     }
     return "";
+}
+
+inline Event make_event(const std::string& input, bool input_rise, const std::string& output, bool output_rise,
+                        const std::map<std::string, bool>& side = {})
+{
+    Event event;
+    event.input = input;
+    event.input_rise = input_rise;
+    event.output = output;
+    event.output_rise = output_rise;
+    event.side = side;
+    return event;
 }
 
 }

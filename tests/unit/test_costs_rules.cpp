@@ -5,6 +5,7 @@
 
 using namespace ecmis;
 using ecmis::testing::error_of;
+using ecmis::testing::make_event;
 
 namespace {
 
@@ -40,18 +41,6 @@ std::map<std::string, int> read_cell_groups(const std::string& file)
         groups[words[0]] = std::stoi(words[1]);
     }
     return groups;
-}
-
-Event make_event(const std::string& input, bool input_rise, const std::string& output, bool output_rise,
-                 const std::map<std::string, bool>& side = {})
-{
-    Event event;
-    event.input = input;
-    event.input_rise = input_rise;
-    event.output = output;
-    event.output_rise = output_rise;
-    event.side = side;
-    return event;
 }
 
 struct CellCase {

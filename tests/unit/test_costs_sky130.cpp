@@ -12,6 +12,7 @@
 
 using namespace ecmis;
 using ecmis::testing::error_of;
+using ecmis::testing::make_event;
 
 namespace {
 
@@ -81,18 +82,6 @@ std::string merged_stages(const ArcRuleCost& rule, const Subcircuit& netlist)
             text += (k ? " " : "") + devices[k];
     }
     return text;
-}
-
-Event make_event(const std::string& input, bool input_rise, const std::string& output, bool output_rise,
-                 const std::map<std::string, bool>& side)
-{
-    Event event;
-    event.input = input;
-    event.input_rise = input_rise;
-    event.output = output;
-    event.output_rise = output_rise;
-    event.side = side;
-    return event;
 }
 
 struct ArcValue {
