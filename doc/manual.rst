@@ -818,7 +818,7 @@ The direct change is read from the split characterisations ``build/char/KIT/CORN
 
 The report counts each arc and side state once, in coloring C12, because the C21 rows are the same rows negated. Where every stage's devices lie in one group, the rule gives ±1 a stage and the fitted cost has the same size whenever the stage's sensitivities share a sign, so those arcs agree in size by construction. Only the arcs with a stage of both groups test the rule. For all arcs and per class (rise and fall, one stage and several), the report therefore gives the Pearson correlation of the two costs over the arcs that test the rule, and counts the arcs of one group a stage apart with how many of them have the rule's sign. A correlation over fewer than three arcs, which two points would always give as +1 or -1, or over rule costs or fitted costs that are all equal, is printed as "undefined" with that reason, never as a number. The documents' 0.902 (slide 15, one timing path over 1,300 colorings) is quoted for comparison only, because the figure comparable to it is over colorings of a timed path. That step is not built yet and stands in ``signoff/pending`` as ``ecmis:checks:cost_correlation_paths``.
 
-The report then lists every miss of coloring C12 with its rule and devices. Where the costs differ in sign, it adds the DC sign notes of the NAND direction check on that arc, because SG13G2's nmos conducts more when longer at low gate drive (design review row T5) and so can turn the sign of a pull-down's sensitivity. A cell whose direction check does not apply has no DC sign run, and the note of its direction file is given instead. Last, it gives each arc's rule cost, fitted cost, direct change and the fit's change, and lists the arcs whose direct change disagrees with the rule's sign and those whose direct change disagrees with the fitted cost's sign. A cost of +1 slows an arc when group 2 grows longer and group 1 shorter, while the direct change grows when group 1 grows longer. Read as a cost, the direct change therefore has the opposite sign, and it disagrees with a cost, of the rule or of the fit, when the cost's sign and the negated change are not the same. A direct change of exactly 0 disagrees with either sign. A cost of 0 has no sign and is not compared.
+The report then lists every miss of coloring C12 with its rule and devices, and adds to each the DC sign notes of the NAND direction check on that arc's devices, because SG13G2's nmos conducts more when longer at low gate drive (design review row T5) and so can turn the sign of a pull-down's sensitivity. A cell whose direction check does not apply has no DC sign run, and the note of its direction file is given instead. Last, it gives each arc's rule cost, fitted cost, direct change and the fit's change, and lists the arcs whose direct change disagrees with the rule's sign and those whose direct change disagrees with the fitted cost's sign. A cost of +1 slows an arc when group 2 grows longer and group 1 shorter, while the direct change grows when group 1 grows longer. Read as a cost, the direct change therefore has the opposite sign, and it disagrees with a cost, of the rule or of the fit, when the cost's sign and the negated change are not the same. A direct change of exactly 0 disagrees with either sign. A cost of 0 has no sign and is not compared.
 
 Two inputs switching together
 -----------------------------
