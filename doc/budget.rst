@@ -317,6 +317,6 @@ With the two-layer fit, ``.ci/run`` on a clean clone of commit 185fdc2 with an e
 
 With the three cells fitted in the main set and CI's sample unchanged, ``.ci/run`` on a clean clone of commit 9370ede with an empty HOME under ``taskset -c 0,1`` took 2,694 s, 546 s within the 54 minutes that leave a tenth of CI's 60, with 353 unit tests, SIGNOFF PASS on all four configurations and both planted faults caught (faults check 265 s). The other six cores ran the closing makes of the main job for its first 16 minutes and the CI below for 16 minutes of its last 34, so the run shared memory and disk with them but no core. On a clean clone of commit 2d62c51, whose code differs from 9370ede only in a test helper, ``.ci/run`` with an empty HOME under ``taskset -c 2-7`` took 949 s on six cores, within the plan's 20 minutes, with the same results (faults check 143 s). The 2-core time fell from 3,580 s at commit 05ec5a7 with the same sample. In between, the Sky130Groups tests were changed to extract only the cell that each test reads (commit 17ffdd9), and the unit tests took 88 s of the new run, but the two runs were not taken apart step by step, so the saving is not attributed. ``ecmis:weak:ci_two_core_margin`` has left ``signoff/pending``.
 
-With sky130 nand3_2, nor2_8 and mux2_1 in the main set, the main job ran from an empty cache on a clean clone of commit 8726644 for 148 minutes with the earlier cell set, and was then stopped, moved to commit e4ec7c7 (the three cells added) and run again with ``make -k`` from its cache for 73 minutes, to SIGNOFF PASS on all four configurations. A run of CI's sample shared the machine for 70 of those 73 minutes, and helpers' unit test builds and the rates runs for parts of the first 148, so the 221 minutes are no figure of one run alone. nor2_8's characterisations, 46 and 49 minutes with three sessions each, made the longest chain of the second run beside SG13G2 a21oi_1's playback. Every measured main job so far (129 minutes at commit 9ff63b7 below, and these runs) lies past the plan's 90 minutes on 8 cores, though none ran alone, and the three new cells are not yet swept, fitted or paired. The cuts that the plan's Budgets section names (every other library point as the start of the sensitivity grid, ``ecmis:models:coarse_sensitivity_start``) therefore come before their sweeps.
+With sky130 nand3_2, nor2_8 and mux2_1 in the main set, the main job ran from an empty cache on a clean clone of commit 8726644 for 148 minutes with the earlier cell set, and was then stopped, moved to commit e4ec7c7 (the three cells added) and run again with ``make -k`` from its cache for 73 minutes, to SIGNOFF PASS on all four configurations. A run of CI's sample shared the machine for 70 of those 73 minutes, and helpers' unit test builds and the rates runs for parts of the first 148, so the 221 minutes are no figure of one run alone. nor2_8's characterisations, 46 and 49 minutes with three sessions each, made the longest chain of the second run beside SG13G2 a21oi_1's playback. Every measured main job so far (129 minutes at commit 9ff63b7 below, and these runs) lies past the plan's 90 minutes on 8 cores, though none ran alone, and the three new cells are not yet swept, fitted or paired. The cut that the plan's Budgets section named then (every other library point as the start of the sensitivity grid) was later dropped from the plan, because on sky130 a21oi_1 it grew back to every library slew in its first round, and the three cells were swept on their full library grids (section Fits and pairs of sky130 nand3_2, nor2_8 and mux2_1).
 
 The main job was started from an empty cache on a clean clone of commit 3a2bffa (``make``). For 46 of its first minutes a run of CI's sample shared the machine with it, and it was stopped twice to take changes of the fit's checks and the gates' pending rows, each time going on from its cache (``make -k`` at commits 3e139b6 and f3db4bd, then ``make`` at commit 167a737, which passed whole with SIGNOFF PASS on all four configurations). The four runs took 84, 25, 16.5 and 6.3 minutes, 132 minutes of wall time in all, which is no clean figure for one run alone on the machine. On a clean clone of commit 9ff63b7 (the same flow), ``make -k`` ran from an empty cache to SIGNOFF PASS on all four configurations in one run of 129 minutes, but a run of CI's sample shared the machine for 82 of them and another for 26, so that is no clean figure either. The transients behind the main job's sweeps are those of the table above, and its longest chains are SG13G2 a21oi_1's sweeps at both base corners (77,937 and 87,245 transients at about 1.9 times sky130 a21oi_1's cost a transient) followed by their pair sweeps and playback.
