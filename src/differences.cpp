@@ -1,4 +1,5 @@
 #include "differences.hpp"
+#include "step_ladder.hpp"
 #include "unseen.hpp"
 
 #include <cmath>
@@ -74,6 +75,7 @@ int command_differences(const std::vector<std::string>& args)
                 result.rows.push_back(judge_difference(arc, transition, device.device, point.slew * 1e12, point.load * 1e15, longer, shorter, step));
             }
     }
+    add_corner_rows(result, run, counts);
     close_check(result, run, words, counts, "finite differences");
     return 0;
 }

@@ -163,7 +163,7 @@ Point pair_point(const CellJob& job, const Pair& pair, double slew, double skew,
     point.sources["vin_" + lower(pair.first)] = ramp_text(start + std::max(0.0, -skew), ramp, from, to);
     point.sources["vin_" + lower(pair.second)] = ramp_text(start + std::max(0.0, skew), ramp, from, to);
     point.stop += std::fabs(skew);
-    point.max_step = point.stop / sweep_steps;
+    point.max_step = point.stop / window_steps;
     return point;
 }
 
@@ -172,7 +172,7 @@ void pair_window(Point& point, const CellJob& job, const Pair& pair, double slew
     double single = ramp_end(job.thresholds, pair.input_rise, slew) + edge_tails * edge + edge_margin;
     point.stop = std::min(point.stop, single + std::fabs(skew));
     // the step follows the edge, not the quiet time between the two ramps
-    point.max_step = std::min(point.stop, single) / sweep_steps;
+    point.max_step = std::min(point.stop, single) / window_steps;
 }
 
 bool end_matches(double pair_value, double single_value)

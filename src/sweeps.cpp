@@ -44,18 +44,6 @@ std::string percent(double value)
     return (value > 0 ? "+" : "") + format_number(value, 3);
 }
 
-// the points of every split, each with its edge window
-std::vector<Point> sweep_points(const SweepContext& context, const std::vector<SweepPoint>& points)
-{
-    std::vector<Point> built;
-    for (const auto& point : points) {
-        built.push_back(cell_point(context.job, point.event, point.slew, point.load, point.id, false));
-        double edge = nominal_edge(context.nominal, point.event, point.slew, point.load);
-        edge_window(built.back(), context.job.thresholds, point.event, point.slew, edge);
-    }
-    return built;
-}
-
 Block split_block(const CellJob& job, const SweepSplit& split, const std::vector<Point>& points)
 {
     Block block{split.name, {}, {}};
@@ -93,6 +81,19 @@ std::vector<std::vector<Block>> sessions_of(const std::vector<Block>& blocks, co
     return sessions;
 }
 
+}
+
+// the points of every split, each with its edge window
+std::vector<Point> sweep_points(const SweepContext& context, const std::vector<SweepPoint>& points)
+{
+    std::vector<Point> built;
+    for (const auto& point : points) {
+        built.push_back(cell_point(context.job, point.event, point.slew, point.load, point.id, false));
+        double edge = nominal_edge(context.nominal, point.event, point.slew, point.load);
+        edge_window(built.back(), context.job.thresholds, point.event, point.slew, edge);
+        built.back().max_step = built.back().stop / sensitivity_steps;
+    }
+    return built;
 }
 
 nlohmann::json table_json(const Eigen::MatrixXd& values)
@@ -167,7 +168,7 @@ void edge_window(Point& point, const Thresholds& thresholds, const Event& event,
 {
     double stop = ramp_end(thresholds, event.input_rise, slew) + edge_tails * edge + edge_margin;
     point.stop = std::min(point.stop, stop);
-    point.max_step = point.stop / sweep_steps;
+    point.max_step = point.stop / window_steps;
 }
 
 std::vector<Event> written_events(const json& nominal)

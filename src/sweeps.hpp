@@ -11,9 +11,12 @@
 
 namespace ecmis {
 
-// 2.5 times the library runs' steps a window, within the edge window below: a change of a few tenths of a ps
-// must not drown in the step noise of a slow edge (SG13G2 nand2_2 at 504 fF moved 2.4 ps between 165 ps and 17 ps steps)
-constexpr double sweep_steps = 500;
+// steps a window of the pair runs: 2.5 times the library runs' steps, within the edge window below, because a change
+// of a few tenths of a ps must not drown in the step noise of a slow edge (SG13G2 nand2_2 at 504 fF moved 2.4 ps
+// between 165 ps and 17 ps steps)
+constexpr double window_steps = 500;
+// steps a window of the runs that sensitivities are taken from (sweep, unseen splits, finite differences)
+constexpr double sensitivity_steps = 500;
 // the characterisation's window suits the weakest cell at the largest load; a sweep point ends three
 // nominal edges after its ramp, so that the step follows the edge (SG13G2 nand2_2 at 504 fF and 2134 ps:
 // a 34 ns window gave 0.26 ps of step noise on a transition change that is 0.01 ps)
@@ -101,7 +104,7 @@ SweepContext sweep_context(const CellWords& words, const std::string& folder);
 double nominal_edge(const nlohmann::json& nominal, const Event& event, double slew, double load);
 
 // the window of a sweep point: it ends three nominal edges after the input ramp, never later than the
-// characterisation's, with sweep_steps steps
+// characterisation's, with window_steps steps
 void edge_window(Point& point, const Thresholds& thresholds, const Event& event, double slew, double edge);
 
 // one event per arc: the side state whose nominal delay is the largest at the most grid points, the
@@ -109,6 +112,9 @@ void edge_window(Point& point, const Thresholds& thresholds, const Event& event,
 std::vector<Event> written_events(const nlohmann::json& nominal);
 
 std::string arc_name(const Event& event);
+
+// each point with its edge window, at sensitivity_steps steps
+std::vector<Point> sweep_points(const SweepContext& context, const std::vector<SweepPoint>& points);
 
 // written_events of the cell's nominal characterisation at the context's corner
 std::vector<Event> nominal_events(const SweepContext& context);

@@ -1,5 +1,6 @@
 #include "differences.hpp"
 #include "helpers.hpp"
+#include "step_ladder.hpp"
 #include "unseen.hpp"
 
 #include <gtest/gtest.h>
@@ -135,4 +136,84 @@ TEST(Differences, JustInsideAndJustPastBothLimits)
     EXPECT_FALSE(judge_difference(small, false, "X1", 50, 3, 60.22, 60, 1.5).pass);    // 0.0733
     EXPECT_FALSE(judge_difference(arc, false, "X1", 50, 3, 58.8, 60, 1.5).pass);       // a swapped sign
     EXPECT_THROW(judge_difference(arc, false, "X2", 50, 3, 61, 60, 1.5), Error);
+}
+
+TEST(CornerDifferences, SlowestSlewAtBothEndsOfTheLoads)
+{
+    auto points = corner_points({10, 100, 400}, {1, 5, 9});
+    ASSERT_EQ(points.size(), 2u);
+    EXPECT_EQ(points[0], std::make_pair(400.0, 1.0));
+    EXPECT_EQ(points[1], std::make_pair(400.0, 9.0));
+    EXPECT_THROW(corner_points({10, 100}, {1}), Error);
+    EXPECT_THROW(corner_points({}, {1, 5}), Error);
+}
+
+TEST(CornerDifferences, ConvergedJustInsideAndJustPastATenthOfTheBound)
+{
+    // 0.4 ps/nm: bound 0.04, a tenth 0.004
+    EXPECT_TRUE(converged(0.4039, 0.4));
+    EXPECT_FALSE(converged(0.4041, 0.4));
+    EXPECT_TRUE(converged(0.3961, 0.4));
+    EXPECT_FALSE(converged(0.3959, 0.4));
+    // 0.05 ps/nm: the 0.02 floor, a tenth 0.002
+    EXPECT_TRUE(converged(0.0519, 0.05));
+    EXPECT_FALSE(converged(0.0521, 0.05));
+    EXPECT_TRUE(converged(0.05, 0.0519));
+    EXPECT_FALSE(converged(0.05, 0.0521));
+}
+
+TEST(CornerDifferences, FirstConvergedHalvingIsTaken)
+{
+    EXPECT_EQ(converged_run({0.0615, 0.03, 0.0246, 0.0245}), 3u);
+    EXPECT_EQ(converged_run({0.0246, 0.0245, 0.0615}), 1u);
+    EXPECT_EQ(converged_run({0.0615, 0.0246, 0.0245, 0.0246}), 2u);
+    EXPECT_EQ(converged_run({0.0615, 0.03}), 0u);
+    EXPECT_EQ(converged_run({0.03}), 0u);
+    EXPECT_EQ(converged_run({}), 0u);
+}
+
+TEST(CornerDifferences, HalvedStepAndId)
+{
+    Point point;
+    point.id = "A_fall_corner0";
+    point.max_step = 8e-12;
+    point.stop = 4e-9;
+    auto finer = halved(point, 2);
+    EXPECT_EQ(finer.id, "A_fall_corner0_h2");
+    EXPECT_DOUBLE_EQ(finer.max_step, 2e-12);
+    EXPECT_DOUBLE_EQ(finer.stop, 4e-9);
+    EXPECT_DOUBLE_EQ(halved(point, 0).max_step, 8e-12);
+}
+
+TEST(CornerDifferences, PublishedAgainstTheConvergedDifference)
+{
+    auto arc = flat_arc(0.4);
+    auto row = judge_corner(arc, true, "X1", 100, 5, {0.6, 0.4401, 0.44}, {8, 4, 2}, 1.5);
+    EXPECT_TRUE(row.pass);                                             // 0.04 off, 0.044 allowed
+    EXPECT_DOUBLE_EQ(row.measured, 0.44);
+    EXPECT_DOUBLE_EQ(row.extra.at("reference_step_ps"), 2);
+    EXPECT_DOUBLE_EQ(row.extra.at("sweep_step_difference"), 0.6);
+    EXPECT_EQ(row.kind, "corner");
+    EXPECT_EQ(row.table, "fall_transition");
+
+    EXPECT_FALSE(judge_corner(arc, true, "X1", 100, 5, {0.6, 0.4451, 0.445}, {8, 4, 2}, 1.5).pass);   // 0.045 off
+    EXPECT_FALSE(judge_corner(arc, false, "X1", 100, 5, {0.4, -0.4, -0.4}, {8, 4, 2}, 1.5).pass);    // a swapped sign
+}
+
+TEST(CornerDifferences, NoConvergedHalvingFails)
+{
+    auto arc = flat_arc(0.4);
+    auto row = judge_corner(arc, false, "X1", 100, 5, {0.6, 0.41, 0.4}, {8, 4, 2}, 1.5);
+    EXPECT_FALSE(row.pass);                                            // 0.01 apart, a tenth is 0.004
+    EXPECT_DOUBLE_EQ(row.measured, 0.4);
+    EXPECT_DOUBLE_EQ(row.extra.at("converged"), 0);
+}
+
+TEST(CornerDifferences, GarbledLadderFails)
+{
+    auto arc = flat_arc(0.4);
+    EXPECT_THROW(judge_corner(arc, false, "X1", 100, 5, {0.4}, {8}, 1.5), Error);
+    EXPECT_THROW(judge_corner(arc, false, "X1", 100, 5, {0.4, 0.4}, {8}, 1.5), Error);
+    EXPECT_THROW(judge_corner(arc, false, "X2", 100, 5, {0.4, 0.4}, {8, 4}, 1.5), Error);
+    EXPECT_THROW(judge_corner(arc, false, "X1", 500, 5, {0.4, 0.4}, {8, 4}, 1.5), Error);
 }
