@@ -15,8 +15,10 @@ namespace ecmis {
 // of a few tenths of a ps must not drown in the step noise of a slow edge (SG13G2 nand2_2 at 504 fF moved 2.4 ps
 // between 165 ps and 17 ps steps)
 constexpr double window_steps = 500;
-// steps a window of the runs that sensitivities are taken from (sweep, unseen splits, finite differences)
-constexpr double sensitivity_steps = 500;
+// steps a window of the runs that sensitivities are taken from (sweep, unseen splits, finite differences): at 500 the
+// step noise of the slowest slews outgrew the change of a 1% move (SG13G2 a21oi_1 B1-Y/fall at 2507 ps and 300 fF,
+// 0.0615 against 0.0246 ps/nm)
+constexpr double sensitivity_steps = 1000;
 // the characterisation's window suits the weakest cell at the largest load; a sweep point ends three
 // nominal edges after its ramp, so that the step follows the edge (SG13G2 nand2_2 at 504 fF and 2134 ps:
 // a 34 ns window gave 0.26 ps of step noise on a transition change that is 0.01 ps)
