@@ -124,7 +124,7 @@ The main job of commit 78b11b6 wrote every library and every fit of the main set
 
 The rows of sky130 nand3_2, nor2_8 and mux2_1 come from the main job of commit e4ec7c7. nor2_8 has the fewest events of the three, but at 4.5 times a21oi_1's cost a transient its characterisation at tt_025C took 2,730 s with three sessions on the loaded machine, against 1,445 s for nand3_2 and 1,568 s for mux2_1. mux2_1 has 12 events, one for each edge of each side state. Behind its tables stand 23,772 transients at tt_125C against 14,676 at tt_025C, on a grid of 10 x 8 against 9 x 7, and the rest of the difference, which lies in the refinement rounds, was not taken apart. None of the three is swept, fitted or paired yet, so they add no sweep transients.
 
-The fitted cells add these runs at tt_025C. The sweep holds every slew and load of the library's grid (design review row W2), and every run takes 500 time steps in a window that ends three nominal edges after the input ramp (row W3).
+The fitted cells add these runs at tt_025C. The sweep holds every slew and load of the library's grid (design review row W2), and every run took 500 time steps in a window that ends three nominal edges after the input ramp (row W3), 1000 since row L1.
 
 .. list-table::
    :header-rows: 1

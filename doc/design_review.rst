@@ -331,7 +331,7 @@ The first fits missed the unseen-split change bound on every fitted arc. Probes 
    * - W3
      - The characterisation's window suits the weakest cell at the largest load (0.5 ns plus 60 ps/fF after the ramp). SG13G2 nand2_2 A-Y/rise at 2134 ps and 504 fF ran 34 ns at 1000 steps, and the transition change of XN1 at +4% came out 0.26 ps against 0.00 ps at 4000 steps, above the 0.104 ps floor of the change bound.
      - high
-     - Sweep, unseen-split and finite-difference points end three nominal edges (the largest absolute delay plus transition at the grid points around the point) and 50 ps after the input ramp, never later than the characterisation's window. Within the shorter window the runs take 500 steps. The unseen-split runs of sky130 a21oi_1 at 500 and 1000 steps differ by 0.0014 ps in the median change and 0.083 ps at most, and miss the change bound at 25 and 30 of 864 rows.
+     - Sweep, unseen-split and finite-difference points end three nominal edges (the largest absolute delay plus transition at the grid points around the point) and 50 ps after the input ramp, never later than the characterisation's window. Within the shorter window the runs took 500 steps, 1000 since row L1. The unseen-split runs of sky130 a21oi_1 at 500 and 1000 steps differ by 0.0014 ps in the median change and 0.083 ps at most, and miss the change bound at 25 and 30 of 864 rows.
      - ``Sweeps.NominalEdgeTakesTheLargestCorner``, ``Sweeps.EdgeWindowNeverPassesTheCharacterisation``; the unseen-split runs of sky130 a21oi_1 at both step counts
    * - W4
      - The slides average series transistors and take the activated one of a parallel set, but give no case of a parallel set inside a stack. In an OAI21 pull-down, B's nfet (group 1) in series with A1's and A2's nfets in parallel (groups 1 and 2, both on) gives -1/3 when every device of the stack counts and -1/2 when the parallel set counts as one place.
@@ -735,3 +735,21 @@ Row K1 was found by a test that derives the rule cost of every arc of the three 
      - low
      - None yet. A clean build and CI are not affected, and the stop names the file. The row ``ecmis:weak:report_reads_every_checks_folder`` names the case.
      - ``signoff/pending``
+
+Step noise at the slowest slews
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - SG13G2 a21oi_1 B1-Y/fall transition, tt_125C, 2507.4 ps, 300 fF: at 500 steps a window XN1's published sensitivity was 0.0615 against a settled 0.0246 ps/nm.
+     - high
+     - Sensitivity runs take 1000 steps a window.
+     - ``CornerDifferences.*``, ``Sweeps.SensitivityWindowTakesTwiceThePairSteps``, the main job's corner rows

@@ -332,14 +332,14 @@ Every device is first screened. It runs alone at -6 and +6% of L0 at five screen
      - one device alone at that step in percent of L0
      - the whole grid of every arc in which the device is stepped
 
-The sweep runs in the session of the characterisation (same deck, options and read-backs) in ``build/run/KIT/CORNER/CELL/sweep``, with 500 time steps a window against the library runs' 200, because a change of a few tenths of a ps is lost in the step noise of a slow edge (SG13G2 nand2_2 at 504 fF moved 2.4 ps between a 165 ps and a 17 ps step). The window of a sweep point ends three nominal edges (the largest absolute delay plus transition of the written state at the grid points around the point) and 50 ps after the input ramp, and never later than the characterisation's window, which suits the weakest cell at the largest load. At SG13G2 nand2_2's 504 fF and 2134 ps the characterisation's 34 ns window at 1000 steps put 0.26 ps of step noise on a transition change that is 0.00 ps at 4000 steps. The unseen-split and finite-difference runs take the same steps.
+The sweep runs in the session of the characterisation (same deck, options and read-backs) in ``build/run/KIT/CORNER/CELL/sweep``, with 1000 time steps a window against the library runs' 200, because the change of a 1% move, a few hundredths of a ps, must stand clear of the step noise at every grid point. At 500 steps the noise of the threshold crossings at the slowest slew outgrew it: SG13G2 a21oi_1 B1-Y/fall at tt_125C, 2507.4 ps and 300 fF published a transition sensitivity to XN1 of 0.0615 ps/nm against 0.0246 ps/nm at settled steps (design review row L1). The pair runs keep 500 steps a window. The window of a sweep point ends three nominal edges (the largest absolute delay plus transition of the written state at the grid points around the point) and 50 ps after the input ramp, and never later than the characterisation's window, which suits the weakest cell at the largest load. At SG13G2 nand2_2's 504 fF and 2134 ps the characterisation's 34 ns window at 1000 steps put 0.26 ps of step noise on a transition change that is 0.00 ps at 4000 steps. The unseen-split and finite-difference runs take the same steps.
 
 The nominal, the group splits and the one-group runs form the block ``groups``, and the splits of one device form a block of their own. Each split runs only at the points that it still lacks, so a point that an earlier stage or round ran (a former cell centre that became a grid point) is not run again. Blocks are packed in order into sessions of at most ``session_transients`` transients (a kit file setting), and a block that alone passes the count is an error. ``--sessions N`` lets up to N sessions run at once, each in a folder ``partK`` of its own. Points whose edge falls outside the window run again as in the characterisation, and a point that still has no value stops the sweep with its name, so no fit is made from a partial table. The command prints the arcs, the arc devices past the change floor, the transients behind the sweep (every point of every split, run or cached), the sessions, the transients run and the cached splits.
 
 Change grid
 ~~~~~~~~~~~
 
-The library's grid follows the nominal delay, but the change under a length move can also bend between its points (design review rows X6 and Z2). Each arc's grid is therefore refined on the change itself. The nominal, ``g1l_12`` and ``g1s_12`` splits run at the centre of every cell of the grid, in the sweep's own session with its edge windows and 500 steps a window. The characterisation's centre runs are not reused, because they ran in other windows and at other steps.
+The library's grid follows the nominal delay, but the change under a length move can also bend between its points (design review rows X6 and Z2). Each arc's grid is therefore refined on the change itself. The nominal, ``g1l_12`` and ``g1s_12`` splits run at the centre of every cell of the grid, in the sweep's own session with its edge windows and 1000 steps a window. The characterisation's centre runs are not reused, because they ran in other windows and at other steps.
 
 A round fits the arc on its current grid and predicts the change of each 12% split at every centre, for delay and transition apart. The direct change is the split's centre run less the nominal centre run. The prediction misses when it differs from the direct change by more than half the change bound, max(10% of the simulated change, 0.02 ps/nm x 6% of L0) / 2. The misses are taken by how far past their allowance they are, the farthest first, and the slew interval and the load interval of each miss's cell are chosen for splitting while fewer than three intervals of that axis are chosen (``change_splits``). Once three intervals of one axis are chosen, a further miss adds only its interval of the other axis, so not every missed cell has both intervals split. Each chosen interval is split at its midpoint, and the nominal, the group splits, the one-group runs and the stepped devices run on the new grid points and the three centre splits at the new centres. At most two rounds split intervals (``change_rounds``), and a third round only checks the last grid. Each round leaves one of these notes in the arc's ``rounds``:
 
@@ -464,7 +464,9 @@ The value bound is the requirement's. The change bound keeps a fit of zero sensi
 Finite differences
 ~~~~~~~~~~~~~~~~~~
 
-``ecmis differences KIT CELL CORNER`` runs every device alone at +1 and -1% of the drawn length at one point of each arc table, 55% through a middle slew interval and 45% through a middle load interval. The central difference (D(+1%) - D(-1%)) / (2 x 1% of L0) is compared with the sensitivity interpolated bilinearly at the point, and the row passes when they agree within 10% of the difference or 0.02 ps/nm, the larger (``build/checks/KIT/CORNER/CELL/differences.json``). At a grid point the sensitivity of a stepped device is the same central difference of the sweep's own runs, so the check tests the sensitivity between grid points.
+``ecmis differences KIT CELL CORNER`` runs every device alone at +1 and -1% of the drawn length at one point of each arc table, 55% through a middle slew interval and 45% through a middle load interval. The central difference (D(+1%) - D(-1%)) / (2 x 1% of L0) is compared with the sensitivity interpolated bilinearly at the point, and the row passes when they agree within 10% of the difference or 0.02 ps/nm, the larger (``build/checks/KIT/CORNER/CELL/differences.json``). At a grid point the sensitivity of a stepped device is the same central difference of the sweep's own runs, so these rows test the sensitivity between grid points.
+
+That difference carries the sweep's step noise, so the check also runs every arc at the slowest slew of its grid, at the smallest and at the largest load, with every device at +1 and -1%. These runs start at the sweep's own step and halve it, five runs of a point at most, until halving moves the central difference by less than a tenth of its bound. The published sensitivity at the grid point is compared with the finer difference of the first such pair within the same bound, and a device whose difference never settles fails. These rows have the kind ``corner`` and hold ``sweep_step_ps``, ``sweep_step_difference`` (the difference at the sweep's own step), ``reference_step_ps`` and ``converged``. Every other row of the check has the kind ``sensitivity``.
 
 Findings of the first fits
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -703,7 +705,7 @@ Each ``left_out`` entry holds ``arc`` (``A1-Y/fall``) and ``missed``, which list
    * - ``table``
      - ``cell_rise``, ``cell_fall``, ``rise_transition`` or ``fall_transition``
    * - ``kind``, ``item``
-     - the row's kind (``value``, ``change``, ``sensitivity``) and the split or device it is about
+     - the row's kind (``value``, ``change``, ``sensitivity``, ``corner``) and the split or device it is about
    * - ``slew_ps``, ``load_ff``
      - the point of the row
    * - ``measured``, ``model``, ``allowed``

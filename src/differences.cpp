@@ -19,6 +19,11 @@ double allowed_sensitivity(double difference)
     return std::max(share * std::fabs(difference), floor_ps_per_nm);
 }
 
+double central_difference(double longer, double shorter, double step)
+{
+    return (longer - shorter) / (2 * step);
+}
+
 std::vector<SweepSplit> difference_splits(const std::vector<DeviceGroup>& devices, double drawn_length)
 {
     std::vector<SweepSplit> splits;
@@ -40,7 +45,7 @@ std::pair<double, double> difference_point(const std::vector<double>& slews, con
 CheckRow judge_difference(const ArcFit& arc, bool transition, const std::string& device, double slew, double load, double longer,
                           double shorter, double step)
 {
-    double difference = (longer - shorter) / (2 * step);
+    double difference = central_difference(longer, shorter, step);
     CheckRow row{arc.name(), table_name(arc.output_rise, transition), "sensitivity", device, slew, load, difference,
                  sensitivity(arc, transition, device, slew, load), allowed_sensitivity(difference), false,
                  {{"longer_ps", longer}, {"shorter_ps", shorter}, {"step_nm", step}}};

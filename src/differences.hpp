@@ -13,6 +13,9 @@ namespace ecmis {
 // the fitted sensitivity within 10% of the central difference or 0.02 ps/nm, the larger
 double allowed_sensitivity(double difference);
 
+// (longer - shorter) / 2 step: runs at +step and -step nm in ps, ps/nm
+double central_difference(double longer, double shorter, double step);
+
 // every device alone at +1 and -1% of the drawn length; moves in nm
 std::vector<SweepSplit> difference_splits(const std::vector<DeviceGroup>& devices, double drawn_length);
 

@@ -469,7 +469,7 @@ struct FittedCell {
 const std::map<std::string, std::vector<std::string>>& check_kinds()
 {
     static const std::map<std::string, std::vector<std::string>> kinds = {
-        {"unseen", {"value", "change"}}, {"differences", {"sensitivity"}}, {"direction", {"order", "other", "sign"}}};
+        {"unseen", {"value", "change"}}, {"differences", {"sensitivity", "corner"}}, {"direction", {"order", "other", "sign"}}};
     return kinds;
 }
 
@@ -1271,6 +1271,8 @@ std::string own_checks_section(const std::string& kit, const std::string& base, 
     text += kind_histogram(fitted, "unseen", "value", "Unseen splits, prediction against direct ngspice") + "\n";
     text += kind_histogram(fitted, "unseen", "change", "Unseen splits, predicted change against the simulated change") + "\n";
     text += kind_histogram(fitted, "differences", "sensitivity", "Finite differences, fitted sensitivity against the central difference") + "\n";
+    text += kind_histogram(fitted, "differences", "corner",
+                           "Finite differences at the slowest-slew grid corners, published sensitivity against the settled difference") + "\n";
     text += direction_table(fitted) + "\n";
     return text + misses_table(fitted);
 }

@@ -66,7 +66,7 @@ void run_level(std::vector<Ladder*>& open, int level, const FittedRun& run, Sess
                 const auto& device = run.fit.devices[d].device;
                 double longer = point_ps(found.at(device + "_+1").at(points[n].id), table == 1, job.thresholds.derate);
                 double shorter = point_ps(found.at(device + "_-1").at(points[n].id), table == 1, job.thresholds.derate);
-                open[n]->differences[table][d].push_back((longer - shorter) / (2 * step));
+                open[n]->differences[table][d].push_back(central_difference(longer, shorter, step));
             }
     }
 }

@@ -83,15 +83,13 @@ std::vector<std::vector<Block>> sessions_of(const std::vector<Block>& blocks, co
 
 }
 
-// the points of every split, each with its edge window
 std::vector<Point> sweep_points(const SweepContext& context, const std::vector<SweepPoint>& points)
 {
     std::vector<Point> built;
     for (const auto& point : points) {
         built.push_back(cell_point(context.job, point.event, point.slew, point.load, point.id, false));
         double edge = nominal_edge(context.nominal, point.event, point.slew, point.load);
-        edge_window(built.back(), context.job.thresholds, point.event, point.slew, edge);
-        built.back().max_step = built.back().stop / sensitivity_steps;
+        sensitivity_window(built.back(), context.job.thresholds, point.event, point.slew, edge);
     }
     return built;
 }
@@ -169,6 +167,12 @@ void edge_window(Point& point, const Thresholds& thresholds, const Event& event,
     double stop = ramp_end(thresholds, event.input_rise, slew) + edge_tails * edge + edge_margin;
     point.stop = std::min(point.stop, stop);
     point.max_step = point.stop / window_steps;
+}
+
+void sensitivity_window(Point& point, const Thresholds& thresholds, const Event& event, double slew, double edge)
+{
+    edge_window(point, thresholds, event, slew, edge);
+    point.max_step = point.stop / sensitivity_steps;
 }
 
 std::vector<Event> written_events(const json& nominal)

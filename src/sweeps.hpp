@@ -11,9 +11,7 @@
 
 namespace ecmis {
 
-// steps a window of the pair runs: 2.5 times the library runs' steps, within the edge window below, because a change
-// of a few tenths of a ps must not drown in the step noise of a slow edge (SG13G2 nand2_2 at 504 fF moved 2.4 ps
-// between 165 ps and 17 ps steps)
+// steps a window of the pair runs, within the edge window below: 2.5 times the library runs' steps
 constexpr double window_steps = 500;
 // steps a window of the runs that sensitivities are taken from (sweep, unseen splits, finite differences): at 500 the
 // step noise of the slowest slews outgrew the change of a 1% move (SG13G2 a21oi_1 B1-Y/fall at 2507 ps and 300 fF,
@@ -106,8 +104,11 @@ SweepContext sweep_context(const CellWords& words, const std::string& folder);
 double nominal_edge(const nlohmann::json& nominal, const Event& event, double slew, double load);
 
 // the window of a sweep point: it ends three nominal edges after the input ramp, never later than the
-// characterisation's, with window_steps steps
+// characterisation's, with window_steps steps (the pair runs' step)
 void edge_window(Point& point, const Thresholds& thresholds, const Event& event, double slew, double edge);
+
+// the edge window of a sensitivity run, at sensitivity_steps steps; a window retry keeps the ratio
+void sensitivity_window(Point& point, const Thresholds& thresholds, const Event& event, double slew, double edge);
 
 // one event per arc: the side state whose nominal delay is the largest at the most grid points, the
 // first on a tie, since the library writes the largest over the side states
@@ -115,7 +116,7 @@ std::vector<Event> written_events(const nlohmann::json& nominal);
 
 std::string arc_name(const Event& event);
 
-// each point with its edge window, at sensitivity_steps steps
+// each point with its sensitivity window
 std::vector<Point> sweep_points(const SweepContext& context, const std::vector<SweepPoint>& points);
 
 // written_events of the cell's nominal characterisation at the context's corner

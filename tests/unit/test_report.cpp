@@ -411,6 +411,12 @@ TEST(Report, OwnChecksSection)
     EXPECT_EQ(words(line_after(differences, "25-50 ")), (std::vector<std::string>{"25-50", "0", "1", "0", "0", "1", std::string(40, '#')}));
     EXPECT_EQ(words(line_after(differences, "rows")), (std::vector<std::string>{"rows", "0", "2", "1", "0", "3"}));
 
+    // one corner row, rise_transition 3%
+    size_t corner = text.find("published sensitivity against the settled difference");
+    ASSERT_NE(corner, std::string::npos) << text;
+    EXPECT_EQ(words(line_after(corner, "2-5 ")), (std::vector<std::string>{"2-5", "0", "0", "1", "0", "1", std::string(40, '#')}));
+    EXPECT_EQ(words(line_after(corner, "rows")), (std::vector<std::string>{"rows", "0", "0", "1", "0", "1"}));
+
     // steps -6 -4 -2 -1 +1 +2 +4 +6, then rows, misses and where the verdict changes
     size_t direction = text.find("NAND direction by step");
     ASSERT_NE(direction, std::string::npos) << text;

@@ -406,6 +406,24 @@ TEST(Sweeps, NominalEdgeTakesTheLargestCorner)
     EXPECT_THROW(nominal_edge(nominal, edge_event(), 50e-12, 2e-15), Error);
 }
 
+TEST(Sweeps, SensitivityWindowTakesTwiceThePairSteps)
+{
+    Thresholds thresholds;
+    thresholds.lower_rise = 0.2;
+    thresholds.upper_rise = 0.8;
+    thresholds.derate = 1;
+    Point point;
+    point.stop = 30e-9;
+    // the 4.1 ns window of the edge window test at 1000 steps
+    sensitivity_window(point, thresholds, edge_event(), 600e-12, 1e-9);
+    EXPECT_NEAR(point.stop, 4.1e-9, 1e-18);
+    EXPECT_NEAR(point.max_step, 4.1e-12, 1e-20);
+    Point pair_point = point;
+    pair_point.stop = 30e-9;
+    edge_window(pair_point, thresholds, edge_event(), 600e-12, 1e-9);
+    EXPECT_NEAR(pair_point.max_step, 8.2e-12, 1e-20);
+}
+
 TEST(Sweeps, EdgeWindowNeverPassesTheCharacterisation)
 {
     Thresholds thresholds;

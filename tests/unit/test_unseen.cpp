@@ -160,6 +160,8 @@ TEST(CornerDifferences, ConvergedJustInsideAndJustPastATenthOfTheBound)
     EXPECT_FALSE(converged(0.0521, 0.05));
     EXPECT_TRUE(converged(0.05, 0.0519));
     EXPECT_FALSE(converged(0.05, 0.0521));
+    // the bound is the finer difference's: 0.39602 allows 0.0039602, where 0.4 would allow 0.004
+    EXPECT_FALSE(converged(0.4, 0.39602));
 }
 
 TEST(CornerDifferences, FirstConvergedHalvingIsTaken)
@@ -170,6 +172,13 @@ TEST(CornerDifferences, FirstConvergedHalvingIsTaken)
     EXPECT_EQ(converged_run({0.0615, 0.03}), 0u);
     EXPECT_EQ(converged_run({0.03}), 0u);
     EXPECT_EQ(converged_run({}), 0u);
+}
+
+TEST(CornerDifferences, CentralDifferenceByHand)
+{
+    // +0.06 and -0.03 ps over +-1.5 nm
+    EXPECT_NEAR(central_difference(60.06, 59.97, 1.5), 0.03, 1e-12);
+    EXPECT_NEAR(central_difference(59.97, 60.06, 1.5), -0.03, 1e-12);
 }
 
 TEST(CornerDifferences, HalvedStepAndId)
@@ -197,6 +206,11 @@ TEST(CornerDifferences, PublishedAgainstTheConvergedDifference)
     EXPECT_EQ(row.table, "fall_transition");
 
     EXPECT_FALSE(judge_corner(arc, true, "X1", 100, 5, {0.6, 0.4451, 0.445}, {8, 4, 2}, 1.5).pass);   // 0.045 off
+    // the first settled pair, not the finest run
+    auto first = judge_corner(arc, true, "X1", 100, 5, {0.6, 0.40, 0.4001, 0.5}, {8, 4, 2, 1}, 1.5);
+    EXPECT_TRUE(first.pass);
+    EXPECT_DOUBLE_EQ(first.measured, 0.4001);
+    EXPECT_DOUBLE_EQ(first.extra.at("reference_step_ps"), 2);
     EXPECT_FALSE(judge_corner(arc, false, "X1", 100, 5, {0.4, -0.4, -0.4}, {8, 4, 2}, 1.5).pass);    // a swapped sign
 }
 
