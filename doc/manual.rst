@@ -466,7 +466,7 @@ Finite differences
 
 ``ecmis differences KIT CELL CORNER`` runs every device alone at +1 and -1% of the drawn length at one point of each arc table, 55% through a middle slew interval and 45% through a middle load interval. The central difference (D(+1%) - D(-1%)) / (2 x 1% of L0) is compared with the sensitivity interpolated bilinearly at the point, and the row passes when they agree within 10% of the difference or 0.02 ps/nm, the larger (``build/checks/KIT/CORNER/CELL/differences.json``). At a grid point the sensitivity of a stepped device is the same central difference of the sweep's own runs, so these rows test the sensitivity between grid points.
 
-That difference carries the sweep's step noise, so the check also runs every arc at the slowest slew of its grid, at the smallest and at the largest load, with every device at +1 and -1%. These runs start at the sweep's own step and halve it, five runs of a point at most, until halving moves the central difference by less than a tenth of its bound. The published sensitivity at the grid point is compared with the finer difference of the first such pair within the same bound, and a device whose difference never settles fails. These rows have the kind ``corner`` and hold ``sweep_step_ps``, ``sweep_step_difference`` (the difference at the sweep's own step), ``reference_step_ps`` and ``converged``. Every other row of the check has the kind ``sensitivity``.
+That difference carries the sweep's step noise, so the check also runs every arc at the slowest slew of its grid, at the smallest and at the largest load, with every device at +1 and -1%. These runs start at the sweep's own step and halve it, five runs of a point at most, until halving moves the central difference by less than a tenth of its bound. The published sensitivity at the grid point is compared with the finer difference of the first such pair within the same bound, and a device whose difference never settles fails with an allowance of 0, so that its row is the arc's worst. These rows have the kind ``corner`` and hold ``sweep_step_ps``, ``sweep_step_difference`` (the difference at the sweep's own step), ``reference_step_ps`` and ``converged``. Every other row of the check has the kind ``sensitivity``.
 
 Findings of the first fits
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -113,6 +113,8 @@ CheckRow judge_corner(const ArcFit& arc, bool transition, const std::string& dev
                  sensitivity(arc, transition, device, slew, load), allowed_sensitivity(measured), false,
                  {{"step_nm", step}, {"sweep_step_ps", steps_ps.front()}, {"sweep_step_difference", differences.front()},
                   {"reference_step_ps", steps_ps[reference]}, {"converged", run == 0 ? 0.0 : 1.0}}};
+    if (run == 0)
+        row.allowed = 0;
     row.pass = run != 0 && std::fabs(row.model - row.measured) <= row.allowed;
     return row;
 }

@@ -27,7 +27,8 @@ size_t converged_run(const std::vector<double>& differences);
 Point halved(const Point& point, int level);
 
 // differences are ps/nm at the sweep's step and at each halving of it, the coarsest first; the row compares the
-// published sensitivity with the finer difference of the first converged halving, and fails where none converged
+// published sensitivity with the finer difference of the first converged halving, and fails with no allowance where
+// none converged
 CheckRow judge_corner(const ArcFit& arc, bool transition, const std::string& device, double slew, double load,
                       const std::vector<double>& differences, const std::vector<double>& steps_ps, double step);
 

@@ -221,6 +221,7 @@ TEST(CornerDifferences, NoConvergedHalvingFails)
     EXPECT_FALSE(row.pass);                                            // 0.01 apart, a tenth is 0.004
     EXPECT_DOUBLE_EQ(row.measured, 0.4);
     EXPECT_DOUBLE_EQ(row.extra.at("converged"), 0);
+    EXPECT_DOUBLE_EQ(row.allowed, 0);
 }
 
 TEST(CornerDifferences, GarbledLadderFails)
