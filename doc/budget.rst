@@ -320,3 +320,10 @@ With the three cells fitted in the main set and CI's sample unchanged, ``.ci/run
 With sky130 nand3_2, nor2_8 and mux2_1 in the main set, the main job ran from an empty cache on a clean clone of commit 8726644 for 148 minutes with the earlier cell set, and was then stopped, moved to commit e4ec7c7 (the three cells added) and run again with ``make -k`` from its cache for 73 minutes, to SIGNOFF PASS on all four configurations. A run of CI's sample shared the machine for 70 of those 73 minutes, and helpers' unit test builds and the rates runs for parts of the first 148, so the 221 minutes are no figure of one run alone. nor2_8's characterisations, 46 and 49 minutes with three sessions each, made the longest chain of the second run beside SG13G2 a21oi_1's playback. Every measured main job so far (129 minutes at commit 9ff63b7 below, and these runs) lies past the plan's 90 minutes on 8 cores, though none ran alone, and the three new cells are not yet swept, fitted or paired. The cut that the plan's Budgets section named then (every other library point as the start of the sensitivity grid) was later dropped from the plan, because on sky130 a21oi_1 it grew back to every library slew in its first round, and the three cells were swept on their full library grids (section Fits and pairs of sky130 nand3_2, nor2_8 and mux2_1).
 
 The main job was started from an empty cache on a clean clone of commit 3a2bffa (``make``). For 46 of its first minutes a run of CI's sample shared the machine with it, and it was stopped twice to take changes of the fit's checks and the gates' pending rows, each time going on from its cache (``make -k`` at commits 3e139b6 and f3db4bd, then ``make`` at commit 167a737, which passed whole with SIGNOFF PASS on all four configurations). The four runs took 84, 25, 16.5 and 6.3 minutes, 132 minutes of wall time in all, which is no clean figure for one run alone on the machine. On a clean clone of commit 9ff63b7 (the same flow), ``make -k`` ran from an empty cache to SIGNOFF PASS on all four configurations in one run of 129 minutes, but a run of CI's sample shared the machine for 82 of them and another for 26, so that is no clean figure either. The transients behind the main job's sweeps are those of the table above, and its longest chains are SG13G2 a21oi_1's sweeps at both base corners (77,937 and 87,245 transients at about 1.9 times sky130 a21oi_1's cost a transient) followed by their pair sweeps and playback.
+
+Sensitivity runs at 1000 steps a window
+---------------------------------------
+
+The sweep, unseen-split and finite-difference runs take 1000 steps a window since commit 04bb9c5 (design review row L1), and the finite differences add the ladders of the slowest-slew grid corners. The count of transients does not change with the step. CI's sweep of sky130 a21oi_1 still ran 36,197 transients, its unseen splits 372 and its finite differences 192, of which 156 are the corner ladders (6 corner points, every device at +1 and -1%, one ladder going to a third run).
+
+On trial runs of SG13G2 a21oi_1 at tt_125C a window of 1000 steps held 2.0 times the time steps of 500 (commit message of 04bb9c5). ``.ci/run`` on a clean clone of commit 04bb9c5 with an empty HOME under ``taskset -c 0,1`` took 3,159 s, 81 s within the 54 minutes, and stopped in its last step, the report, which did not yet read the corner rows (mended in commit f056e84). The run was not alone on its two cores. The main job ran on the other six, a reader of the change ran unit tests on core 1 at nice 15, and unit-test builds ran unpinned for some minutes. CI's sweep took 20.6 minutes of it, from the end of sky130 a21oi_1's characterisation to the sweep file. No clean 2-core run was made, so the margin is not known better than this.
