@@ -388,6 +388,16 @@ Event edge_event()
     return {"A", true, "Y", false, {{"B", true}}};
 }
 
+// 20-80% slew thresholds, no derate
+Thresholds ramp_thresholds()
+{
+    Thresholds thresholds;
+    thresholds.lower_rise = 0.2;
+    thresholds.upper_rise = 0.8;
+    thresholds.derate = 1;
+    return thresholds;
+}
+
 }
 
 TEST(Sweeps, NominalEdgeTakesTheLargestCorner)
@@ -408,10 +418,7 @@ TEST(Sweeps, NominalEdgeTakesTheLargestCorner)
 
 TEST(Sweeps, SensitivityWindowTakesTwiceThePairSteps)
 {
-    Thresholds thresholds;
-    thresholds.lower_rise = 0.2;
-    thresholds.upper_rise = 0.8;
-    thresholds.derate = 1;
+    Thresholds thresholds = ramp_thresholds();
     Point point;
     point.stop = 30e-9;
     // the 4.1 ns window of the edge window test at 1000 steps
@@ -426,10 +433,7 @@ TEST(Sweeps, SensitivityWindowTakesTwiceThePairSteps)
 
 TEST(Sweeps, EdgeWindowNeverPassesTheCharacterisation)
 {
-    Thresholds thresholds;
-    thresholds.lower_rise = 0.2;
-    thresholds.upper_rise = 0.8;
-    thresholds.derate = 1;
+    Thresholds thresholds = ramp_thresholds();
     Point point;
     point.stop = 30e-9;
     // 600 ps slew over 20-80% is a 1 ns ramp from 50 ps; three 1 ns edges and 50 ps after it, 500 steps
