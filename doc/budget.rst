@@ -363,3 +363,5 @@ The main job was started from an empty cache on a clean clone of commit 04bb9c5 
      - B1-Y/fall transition XP1 at 1 fF, 0.31
 
 Every ladder settled. SG13G2 a21oi_1 B1-Y/fall transition at tt_125C, 2507.4 ps and 300 fF now publishes 0.0246 ps/nm for XN1 against a settled 0.0250, where the run at 500 steps published 0.0615.
+
+``.ci/run`` on a clean clone of commit 53df608 with an empty HOME under ``taskset -c 2-7`` took 981 s on six cores, within the plan's 20 minutes, with 362 unit tests, SIGNOFF PASS on all four configurations and both planted faults caught (faults check 128 s). A run of the same commit under ``taskset -c 0,1`` ran beside it on the other two cores.
