@@ -364,4 +364,4 @@ The main job was started from an empty cache on a clean clone of commit 04bb9c5 
 
 Every ladder settled. SG13G2 a21oi_1 B1-Y/fall transition at tt_125C, 2507.4 ps and 300 fF now publishes 0.0246 ps/nm for XN1 against a settled 0.0250, where the run at 500 steps published 0.0615.
 
-``.ci/run`` on a clean clone of commit 53df608 with an empty HOME under ``taskset -c 2-7`` took 981 s on six cores, within the plan's 20 minutes, with 362 unit tests, SIGNOFF PASS on all four configurations and both planted faults caught (faults check 128 s). A run of the same commit under ``taskset -c 0,1`` ran beside it on the other two cores.
+``.ci/run`` on a clean clone of commit 53df608 with an empty HOME under ``taskset -c 2-7`` took 981 s on six cores, within the plan's 20 minutes, with 362 unit tests, SIGNOFF PASS on all four configurations and both planted faults caught (faults check 128 s). Under ``taskset -c 0,1`` the same commit took 2,929 s on a clean clone with an empty HOME, 311 s within the 54 minutes, with the same results (faults check 386 s). The six-core run shared memory and disk with it for its first 16 minutes but no core, and nothing else ran. The weak row ``ecmis:weak:ci_two_core_margin`` has left ``signoff/pending``.
