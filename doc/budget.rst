@@ -326,7 +326,7 @@ Sensitivity runs at 1000 steps a window
 
 The sweep, unseen-split and finite-difference runs take 1000 steps a window since commit 04bb9c5 (design review row L1), and the finite differences add the ladders of the slowest-slew grid corners. The count of transients does not change with the step. CI's sweep of sky130 a21oi_1 still ran 36,197 transients, its unseen splits 372 and its finite differences 192, of which 156 are the corner ladders (6 corner points, every device at +1 and -1%, one ladder going to a third run).
 
-On trial runs of SG13G2 a21oi_1 at tt_125C a window of 1000 steps held 2.0 times the time steps of 500 (commit message of 04bb9c5). ``.ci/run`` on a clean clone of commit 04bb9c5 with an empty HOME under ``taskset -c 0,1`` took 3,159 s, 81 s within the 54 minutes, and stopped in its last step, the report, which did not yet read the corner rows (mended in commit f056e84). The run was not alone on its two cores. The main job ran on the other six, a reader of the change ran unit tests on core 1 at nice 15, and unit-test builds ran unpinned for some minutes. CI's sweep took 20.6 minutes of it, from the end of sky130 a21oi_1's characterisation to the sweep file. No clean 2-core run was made, so the margin is not known better than this.
+On trial runs of SG13G2 a21oi_1 at tt_125C a window of 1000 steps held 2.0 times the time steps of 500 (commit message of 04bb9c5). ``.ci/run`` on a clean clone of commit 04bb9c5 with an empty HOME under ``taskset -c 0,1`` took 3,159 s, 81 s within the 54 minutes, and stopped in its last step, the report, which did not yet read the corner rows (mended in commit f056e84). The run was not alone on its two cores. The main job ran on the other six, a reader of the change ran unit tests on core 1 at nice 15, and unit-test builds ran unpinned for some minutes. CI's sweep took 20.6 minutes of it, from the end of sky130 a21oi_1's characterisation to the sweep file. The 2-core run of commit 53df608 below had its cores to itself.
 
 The main job was started from an empty cache on a clean clone of commit 04bb9c5 and did not run whole within the session (``ecmis:models:main_job_at_1000_steps``). Its characterisations took 38 minutes on six cores, and after 2 hours 50 minutes both of nor2_8's sweeps and most pair sweeps were still running. Its finished sweeps ran these transients: sky130 a21oi_1 72,540 and 98,254 (tt_025C and tt_125C), nand3_2 68,965 and 79,875, mux2_1 50,467 and 74,665, and SG13G2 nand2_2 49,931 and 49,185. The finite-difference files that it wrote, and those of SG13G2 a21oi_1 at both corners fitted and checked in a scratch folder from its sweeps with the build of commit a0a0a4c, hold these corner rows:
 
