@@ -7,6 +7,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <set>
 #include <iostream>
 
@@ -89,7 +90,8 @@ std::vector<Point> sweep_points(const SweepContext& context, const std::vector<S
     for (const auto& point : points) {
         built.push_back(cell_point(context.job, point.event, point.slew, point.load, point.id, false));
         double edge = nominal_edge(context.nominal, point.event, point.slew, point.load);
-        sensitivity_window(built.back(), context.job.thresholds, point.event, point.slew, edge);
+        double transition = nominal_transition(context.nominal, point.event, point.slew, point.load);
+        sensitivity_window(built.back(), context.job.thresholds, point.event, point.slew, edge, transition);
     }
     return built;
 }
@@ -144,12 +146,15 @@ SweepContext sweep_context(const CellWords& words, const std::string& folder)
     return context;
 }
 
-double nominal_edge(const json& nominal, const Event& event, double slew, double load)
+namespace {
+
+// delay and transition of the written state at the four grid points around a point
+std::vector<std::pair<double, double>> nominal_corners(const json& nominal, const Event& event, double slew, double load)
 {
     auto slews = nominal.at("slews").get<std::vector<double>>(), loads = nominal.at("loads").get<std::vector<double>>();
     size_t s = interval_of(slews, slew, "slew"), l = interval_of(loads, load, "load");
     const json& state = written_state(nominal, event);
-    double edge = 0;
+    std::vector<std::pair<double, double>> corners;
     for (size_t row : {s, s + 1})
         for (size_t column : {l, l + 1}) {
             const auto& delay = state.at("delay").at(row).at(column);
@@ -157,9 +162,30 @@ double nominal_edge(const json& nominal, const Event& event, double slew, double
             if (delay.is_null() || transition.is_null())
                 throw Error("the nominal state " + event.id() + " has no value at slew " + std::to_string(row) + ", load " +
                             std::to_string(column));
-            edge = std::max(edge, std::fabs(delay.get<double>()) + transition.get<double>());
+            corners.emplace_back(delay.get<double>(), transition.get<double>());
         }
+    return corners;
+}
+
+}
+
+double nominal_edge(const json& nominal, const Event& event, double slew, double load)
+{
+    double edge = 0;
+    for (const auto& [delay, transition] : nominal_corners(nominal, event, slew, load))
+        edge = std::max(edge, std::fabs(delay) + transition);
     return edge;
+}
+
+double nominal_transition(const json& nominal, const Event& event, double slew, double load)
+{
+    double least = std::numeric_limits<double>::infinity();
+    for (const auto& corner : nominal_corners(nominal, event, slew, load))
+        least = std::min(least, corner.second);
+    if (!(least > 0))
+        throw Error("the nominal state " + event.id() + " has a transition that is not positive near slew " +
+                    std::to_string(slew * 1e12) + " ps");
+    return least;
 }
 
 void edge_window(Point& point, const Thresholds& thresholds, const Event& event, double slew, double edge)
@@ -169,10 +195,11 @@ void edge_window(Point& point, const Thresholds& thresholds, const Event& event,
     point.max_step = point.stop / window_steps;
 }
 
-void sensitivity_window(Point& point, const Thresholds& thresholds, const Event& event, double slew, double edge)
+void sensitivity_window(Point& point, const Thresholds& thresholds, const Event& event, double slew, double edge,
+                        double transition)
 {
     edge_window(point, thresholds, event, slew, edge);
-    point.max_step = point.stop / sensitivity_steps;
+    point.max_step = std::min(point.stop / sensitivity_steps, transition / transition_steps);
 }
 
 std::vector<Event> written_events(const json& nominal)

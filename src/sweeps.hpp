@@ -17,6 +17,10 @@ constexpr double window_steps = 500;
 // step noise of the slowest slews outgrew the change of a 1% move (SG13G2 a21oi_1 B1-Y/fall at 2507 ps and 300 fF,
 // 0.0615 against 0.0246 ps/nm)
 constexpr double sensitivity_steps = 1000;
+// and steps of the least nominal transition around the point: where the window is mostly the input ramp, 1000 steps
+// of it were still too coarse for a fast edge (sky130 mux2_1 A1-X/rise at 1500 ps and 0.5 fF, 0.0224 against
+// 0.0022 ps/nm)
+constexpr double transition_steps = 50;
 // the characterisation's window suits the weakest cell at the largest load; a sweep point ends three
 // nominal edges after its ramp, so that the step follows the edge (SG13G2 nand2_2 at 504 fF and 2134 ps:
 // a 34 ns window gave 0.26 ps of step noise on a transition change that is 0.01 ps)
@@ -102,13 +106,17 @@ SweepContext sweep_context(const CellWords& words, const std::string& folder);
 // the written state's nominal |delay| + transition in seconds, the largest at the grid points around the point;
 // a state the characterisation does not hold or a point off its grid is an Error
 double nominal_edge(const nlohmann::json& nominal, const Event& event, double slew, double load);
+// the least nominal transition of the written state at the grid points around a point
+double nominal_transition(const nlohmann::json& nominal, const Event& event, double slew, double load);
 
 // the window of a sweep point: it ends three nominal edges after the input ramp, never later than the
 // characterisation's, with window_steps steps (the pair runs' step)
 void edge_window(Point& point, const Thresholds& thresholds, const Event& event, double slew, double edge);
 
-// the edge window of a sensitivity run, at sensitivity_steps steps; a window retry keeps the ratio
-void sensitivity_window(Point& point, const Thresholds& thresholds, const Event& event, double slew, double edge);
+// the edge window of a sensitivity run, at sensitivity_steps steps of it and no coarser than transition_steps steps of
+// the transition; a window retry keeps the ratio
+void sensitivity_window(Point& point, const Thresholds& thresholds, const Event& event, double slew, double edge,
+                        double transition);
 
 // one event per arc: the side state whose nominal delay is the largest at the most grid points, the
 // first on a tie, since the library writes the largest over the side states

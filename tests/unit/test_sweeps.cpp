@@ -421,14 +421,51 @@ TEST(Sweeps, SensitivityWindowTakesTwiceThePairSteps)
     Thresholds thresholds = ramp_thresholds();
     Point point;
     point.stop = 30e-9;
-    // the 4.1 ns window of the edge window test at 1000 steps
-    sensitivity_window(point, thresholds, edge_event(), 600e-12, 1e-9);
+    // the 4.1 ns window of the edge window test at 1000 steps, a 1 ns transition far slower than 50 steps of it
+    sensitivity_window(point, thresholds, edge_event(), 600e-12, 1e-9, 1e-9);
     EXPECT_NEAR(point.stop, 4.1e-9, 1e-18);
     EXPECT_NEAR(point.max_step, 4.1e-12, 1e-20);
     Point pair_point = point;
     pair_point.stop = 30e-9;
     edge_window(pair_point, thresholds, edge_event(), 600e-12, 1e-9);
     EXPECT_NEAR(pair_point.max_step, 8.2e-12, 1e-20);
+}
+
+TEST(Sweeps, SensitivityStepFollowsAFastTransition)
+{
+    Thresholds thresholds = ramp_thresholds();
+    // a 100 ps transition: 2 ps, finer than the window's 4.1 ps
+    Point fast;
+    fast.stop = 30e-9;
+    sensitivity_window(fast, thresholds, edge_event(), 600e-12, 1e-9, 100e-12);
+    EXPECT_NEAR(fast.stop, 4.1e-9, 1e-18);
+    EXPECT_NEAR(fast.max_step, 2e-12, 1e-20);
+    // just past the window's step the window rules
+    Point slow;
+    slow.stop = 30e-9;
+    sensitivity_window(slow, thresholds, edge_event(), 600e-12, 1e-9, 206e-12);
+    EXPECT_NEAR(slow.max_step, 4.1e-12, 1e-20);
+    Point just;
+    just.stop = 30e-9;
+    sensitivity_window(just, thresholds, edge_event(), 600e-12, 1e-9, 204e-12);
+    EXPECT_NEAR(just.max_step, 4.08e-12, 1e-20);
+}
+
+TEST(Sweeps, NominalTransitionTakesTheLeastCorner)
+{
+    auto nominal = edge_nominal();
+    // first interval of both axes: corners 5, 8, 7, 9 ps
+    EXPECT_NEAR(nominal_transition(nominal, edge_event(), 50e-12, 2e-15), 5e-12, 1e-18);
+    // last load interval, off the grid on both axes: corners 8, 30, 9, 60 ps
+    EXPECT_NEAR(nominal_transition(nominal, edge_event(), 99e-12, 8.9e-15), 8e-12, 1e-18);
+    // the least corner in the other order
+    nominal["events"][0]["transition"][0][1] = 70e-12;
+    EXPECT_NEAR(nominal_transition(nominal, edge_event(), 99e-12, 8.9e-15), 9e-12, 1e-18);
+    EXPECT_THROW(nominal_transition(nominal, edge_event(), 101e-12, 2e-15), Error);
+    nominal["events"][0]["transition"][0][0] = 0.0;
+    EXPECT_THROW(nominal_transition(nominal, edge_event(), 50e-12, 2e-15), Error);
+    nominal["events"][0]["transition"][0][0] = nullptr;
+    EXPECT_THROW(nominal_transition(nominal, edge_event(), 50e-12, 2e-15), Error);
 }
 
 TEST(Sweeps, EdgeWindowNeverPassesTheCharacterisation)
