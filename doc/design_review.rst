@@ -751,5 +751,10 @@ Step noise at the slowest slews
    * - L1
      - SG13G2 a21oi_1 B1-Y/fall transition, tt_125C, 2507.4 ps, 300 fF: at 500 steps a window XN1's published sensitivity was 0.0615 against a settled 0.0246 ps/nm.
      - high
-     - Sensitivity runs take 1000 steps a window.
+     - Sensitivity runs take 1000 steps a window, and since row L2 no coarser step than a fiftieth of the least nominal transition around the point.
      - ``CornerDifferences.*``, ``Sweeps.SensitivityWindowTakesTwiceThePairSteps``, the main job's corner rows
+   * - L2
+     - sky130 mux2_1 A1-X/rise transition, tt_125C, 1500 ps, 0.5 fF: a 3.08 ps step (window / 1000) on a 58.4 ps edge published 0.0224 ps/nm for X7 against a settled 0.0022.
+     - low
+     - The step is also at most the transition / 50.
+     - ``Sweeps.SensitivityStepFollowsAFastTransition``, ``Sweeps.NominalTransitionTakesTheLeastCorner``, the main job's corner rows

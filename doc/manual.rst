@@ -332,14 +332,14 @@ Every device is first screened. It runs alone at -6 and +6% of L0 at five screen
      - one device alone at that step in percent of L0
      - the whole grid of every arc in which the device is stepped
 
-The sweep runs in the session of the characterisation (same deck, options and read-backs) in ``build/run/KIT/CORNER/CELL/sweep``, with 1000 time steps a window against the library runs' 200, because the change of a 1% move, a few hundredths of a ps, must stand clear of the step noise at every grid point. At 500 steps the noise of the threshold crossings at the slowest slew outgrew it: SG13G2 a21oi_1 B1-Y/fall at tt_125C, 2507.4 ps and 300 fF published a transition sensitivity to XN1 of 0.0615 ps/nm against 0.0246 ps/nm at settled steps (design review row L1). The pair runs keep 500 steps a window. The window of a sweep point ends three nominal edges (the largest absolute delay plus transition of the written state at the grid points around the point) and 50 ps after the input ramp, and never later than the characterisation's window, which suits the weakest cell at the largest load. At SG13G2 nand2_2's 504 fF and 2134 ps the characterisation's 34 ns window at 1000 steps put 0.26 ps of step noise on a transition change that is 0.00 ps at 4000 steps. The unseen-split and finite-difference runs take the same steps.
+The sweep runs in the session of the characterisation (same deck, options and read-backs) in ``build/run/KIT/CORNER/CELL/sweep``, with a largest time step of the point's window divided by 1000 (against the library runs' 200) or of the least nominal transition of the written state at the grid points around the point divided by 50, whichever is smaller, because the change of a 1% move, a few hundredths of a ps, must stand clear of the step noise at every grid point. At 500 steps a window the noise of the threshold crossings at the slowest slew outgrew it: SG13G2 a21oi_1 B1-Y/fall at tt_125C, 2507.4 ps and 300 fF published a transition sensitivity to XN1 of 0.0615 ps/nm against 0.0246 ps/nm at settled steps (design review row L1). Where the window is mostly the input ramp and the edge is fast, 1000 steps a window were still too coarse: sky130 mux2_1 A1-X/rise at tt_125C, 1500 ps and 0.5 fF published 0.0224 ps/nm for X7 against a settled 0.0022 ps/nm at a 3.08 ps step on a 58.4 ps transition (row L2). The pair runs keep 500 steps a window. The window of a sweep point ends three nominal edges (the largest absolute delay plus transition of the written state at the grid points around the point) and 50 ps after the input ramp, and never later than the characterisation's window, which suits the weakest cell at the largest load. At SG13G2 nand2_2's 504 fF and 2134 ps the characterisation's 34 ns window at 1000 steps put 0.26 ps of step noise on a transition change that is 0.00 ps at 4000 steps. The unseen-split and finite-difference runs take the same steps.
 
 The nominal, the group splits and the one-group runs form the block ``groups``, and the splits of one device form a block of their own. Each split runs only at the points that it still lacks, so a point that an earlier stage or round ran (a former cell centre that became a grid point) is not run again. Blocks are packed in order into sessions of at most ``session_transients`` transients (a kit file setting), and a block that alone passes the count is an error. ``--sessions N`` lets up to N sessions run at once, each in a folder ``partK`` of its own. Points whose edge falls outside the window run again as in the characterisation, and a point that still has no value stops the sweep with its name, so no fit is made from a partial table. The command prints the arcs, the arc devices past the change floor, the transients behind the sweep (every point of every split, run or cached), the sessions, the transients run and the cached splits.
 
 Change grid
 ~~~~~~~~~~~
 
-The library's grid follows the nominal delay, but the change under a length move can also bend between its points (design review rows X6 and Z2). Each arc's grid is therefore refined on the change itself. The nominal, ``g1l_12`` and ``g1s_12`` splits run at the centre of every cell of the grid, in the sweep's own session with its edge windows and 1000 steps a window. The characterisation's centre runs are not reused, because they ran in other windows and at other steps.
+The library's grid follows the nominal delay, but the change under a length move can also bend between its points (design review rows X6 and Z2). Each arc's grid is therefore refined on the change itself. The nominal, ``g1l_12`` and ``g1s_12`` splits run at the centre of every cell of the grid, in the sweep's own session with its edge windows and steps. The characterisation's centre runs are not reused, because they ran in other windows and at other steps.
 
 A round fits the arc on its current grid and predicts the change of each 12% split at every centre, for delay and transition apart. The direct change is the split's centre run less the nominal centre run. The prediction misses when it differs from the direct change by more than half the change bound, max(10% of the simulated change, 0.02 ps/nm x 6% of L0) / 2. The misses are taken by how far past their allowance they are, the farthest first, and the slew interval and the load interval of each miss's cell are chosen for splitting while fewer than three intervals of that axis are chosen (``change_splits``). Once three intervals of one axis are chosen, a further miss adds only its interval of the other axis, so not every missed cell has both intervals split. Each chosen interval is split at its midpoint, and the nominal, the group splits, the one-group runs and the stepped devices run on the new grid points and the three centre splits at the new centres. At most two rounds split intervals (``change_rounds``), and a third round only checks the last grid. Each round leaves one of these notes in the arc's ``rounds``:
 
