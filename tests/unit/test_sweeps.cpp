@@ -434,21 +434,18 @@ TEST(Sweeps, SensitivityWindowTakesTwiceThePairSteps)
 TEST(Sweeps, SensitivityStepFollowsAFastTransition)
 {
     Thresholds thresholds = ramp_thresholds();
+    auto step_at = [&](double transition) {
+        Point point;
+        point.stop = 30e-9;
+        sensitivity_window(point, thresholds, edge_event(), 600e-12, 1e-9, transition);
+        EXPECT_NEAR(point.stop, 4.1e-9, 1e-18);
+        return point.max_step;
+    };
     // a 100 ps transition: 2 ps, finer than the window's 4.1 ps
-    Point fast;
-    fast.stop = 30e-9;
-    sensitivity_window(fast, thresholds, edge_event(), 600e-12, 1e-9, 100e-12);
-    EXPECT_NEAR(fast.stop, 4.1e-9, 1e-18);
-    EXPECT_NEAR(fast.max_step, 2e-12, 1e-20);
-    // just past the window's step the window rules
-    Point slow;
-    slow.stop = 30e-9;
-    sensitivity_window(slow, thresholds, edge_event(), 600e-12, 1e-9, 206e-12);
-    EXPECT_NEAR(slow.max_step, 4.1e-12, 1e-20);
-    Point just;
-    just.stop = 30e-9;
-    sensitivity_window(just, thresholds, edge_event(), 600e-12, 1e-9, 204e-12);
-    EXPECT_NEAR(just.max_step, 4.08e-12, 1e-20);
+    EXPECT_NEAR(step_at(100e-12), 2e-12, 1e-20);
+    // either side of the window's step
+    EXPECT_NEAR(step_at(206e-12), 4.1e-12, 1e-20);
+    EXPECT_NEAR(step_at(204e-12), 4.08e-12, 1e-20);
 }
 
 TEST(Sweeps, NominalTransitionTakesTheLeastCorner)
