@@ -328,7 +328,15 @@ The sweep, unseen-split and finite-difference runs take 1000 steps a window sinc
 
 On trial runs of SG13G2 a21oi_1 at tt_125C a window of 1000 steps held 2.0 times the time steps of 500 (commit message of 04bb9c5). ``.ci/run`` on a clean clone of commit 04bb9c5 with an empty HOME under ``taskset -c 0,1`` took 3,159 s, 81 s within the 54 minutes, and stopped in its last step, the report, which did not yet read the corner rows (mended in commit f056e84). The run was not alone on its two cores. The main job ran on the other six, a reader of the change ran unit tests on core 1 at nice 15, and unit-test builds ran unpinned for some minutes. CI's sweep took 20.6 minutes of it, from the end of sky130 a21oi_1's characterisation to the sweep file. The 2-core run of commit 53df608 below had its cores to itself.
 
-The main job was started from an empty cache on a clean clone of commit 04bb9c5 and did not run whole within the session (``ecmis:models:main_job_at_1000_steps``). Its characterisations took 38 minutes on six cores, and after 2 hours 50 minutes both of nor2_8's sweeps and most pair sweeps were still running. Its finished sweeps ran these transients: sky130 a21oi_1 72,540 and 98,254 (tt_025C and tt_125C), nand3_2 68,965 and 79,875, mux2_1 50,467 and 74,665, and SG13G2 nand2_2 49,931 and 49,185. The finite-difference files that it wrote, and those of SG13G2 a21oi_1 at both corners fitted and checked in a scratch folder from its sweeps with the build of commit a0a0a4c, hold these corner rows:
+The main job was started from an empty cache on clean clones of commits 04bb9c5 and d0bcd2f, and neither run ended within its session: after 2 hours 50 minutes and 3 hours 34 minutes both still had sweeps running.
+
+``.ci/run`` on a clean clone of commit 53df608 with an empty HOME under ``taskset -c 2-7`` took 981 s on six cores, within the plan's 20 minutes, with 362 unit tests, SIGNOFF PASS on all four configurations and both planted faults caught (faults check 128 s). Under ``taskset -c 0,1`` the same commit took 2,929 s on a clean clone with an empty HOME, 311 s within the 54 minutes, with the same results (faults check 386 s). The six-core run shared memory and disk with it for its first 16 minutes but no core, and nothing else ran. The weak row ``ecmis:weak:ci_two_core_margin`` has left ``signoff/pending``.
+
+Since commit d0bcd2f the step of a sensitivity run is also at most a fiftieth of the least nominal transition at the grid points around its point (design review row L2). The count of transients does not change with the step. Over the grid points and grid-cell centres of every state in the nominal characterisations of the main job of d0bcd2f, with the 20-80% ramp of both kits, the rule gives a finer step at 574 of 1,332 points of sky130 mux2_1 at tt_025C and 665 of 1,716 at tt_125C, whose buffered output keeps a fast edge at slow input slews, and it raises the sum of window / step over those points, a bound on the time steps of a run, 1.25 and 1.19 times. At every other fitted cell and corner that sum grows by less than 1.03 times, and at CI's sky130 a21oi_1 at tt_025C by 1.004 times (106 of 2,880 points). These figures are computed from the characterisation's tables, not timed runs.
+
+The main job ran whole from an empty cache on a clean clone of commit 9ed623c, whose code is that of d0bcd2f, in one build folder on all eight cores of this machine with nothing else running. ``make -k`` started at 12:49 UTC, and from 12:57 the jobs of sky130 nor2_8's characterisation, sweep and checks ran at nice -5 (``renice``), because they make up the longest chain. At 14:47 make had started the pair sweeps of seven cells and corners but not yet the sweeps of sky130 a21oi_1, nand3_2 and mux2_1 at tt_025C, so it was held (SIGSTOP) and a second ``make -k`` of the fitted cells' check files ran beside its jobs. Three more makes of named pair check files and of the cost tables followed as their inputs were written, each target made by one make only, and the first make was ended at 15:50, when none of its jobs ran any more. The last check file was written at 16:02, 3 hours 13 minutes after the start. A ``make -k`` from the cache then ran the gates, signoff and the Yosys mapping check: SIGNOFF PASS on all four configurations, both planted faults caught, and one gate fault, the row ``ecmis:unseen:sky130/tt_025C/sky130_fd_sc_hd__nand3_2/B-Y/fall`` under which nothing failed any more. That row left ``signoff/pending``, the other miss rows were written from this run's check files by ``scripts/pending-rows.py``, and a second ``make -k`` from the cache passed every gate and pair gate and wrote ``reports/`` in 4 minutes 50 seconds.
+
+The sweeps ran these transients, as ``ecmis sweep`` printed them, each line with 0 cached splits: sky130 a21oi_1 72,540 and 98,254 (tt_025C and tt_125C), nand3_2 68,965 and 79,875, nor2_8 50,896 and 61,947, mux2_1 51,111 and 70,938, SG13G2 nand2_2 49,931 and 49,185, and SG13G2 a21oi_1 76,622 and 89,974. The first make was ended holding the printed line of SG13G2 a21oi_1's sweep at tt_125C, so that count, whose splits had also run from the empty cache, comes from ``ecmis sweep`` run again in a scratch copy of the build, which served all 189 splits from the cache and wrote the same sweep file byte for byte. Their finite-difference files hold these corner rows:
 
 .. list-table::
    :header-rows: 1
@@ -349,46 +357,18 @@ The main job was started from an empty cache on a clean clone of commit 04bb9c5 
      - 144
      - 0
      - A-Y/fall transition X4 at 260 fF, 0.28
-   * - sky130 mux2_1, tt_025C
-     - 288
-     - 0
-     - A0-X/fall transition X4 at 173 fF, 0.33
-   * - SG13G2 a21oi_1, tt_025C
-     - 144
-     - 0
-     - B1-Y/fall transition XN0 at 1 fF, 0.48
-   * - SG13G2 a21oi_1, tt_125C
-     - 144
-     - 0
-     - B1-Y/fall transition XP1 at 1 fF, 0.31
-
-Every ladder settled. SG13G2 a21oi_1 B1-Y/fall transition at tt_125C, 2507.4 ps and 300 fF now publishes 0.0246 ps/nm for XN1 against a settled 0.0250, where the run at 500 steps published 0.0615.
-
-``.ci/run`` on a clean clone of commit 53df608 with an empty HOME under ``taskset -c 2-7`` took 981 s on six cores, within the plan's 20 minutes, with 362 unit tests, SIGNOFF PASS on all four configurations and both planted faults caught (faults check 128 s). Under ``taskset -c 0,1`` the same commit took 2,929 s on a clean clone with an empty HOME, 311 s within the 54 minutes, with the same results (faults check 386 s). The six-core run shared memory and disk with it for its first 16 minutes but no core, and nothing else ran. The weak row ``ecmis:weak:ci_two_core_margin`` has left ``signoff/pending``.
-
-Since commit d0bcd2f the step of a sensitivity run is also at most a fiftieth of the least nominal transition at the grid points around its point (design review row L2). The count of transients does not change with the step. Over the grid points and grid-cell centres of every state in the nominal characterisations of the main job of d0bcd2f, with the 20-80% ramp of both kits, the rule gives a finer step at 574 of 1,332 points of sky130 mux2_1 at tt_025C and 665 of 1,716 at tt_125C, whose buffered output keeps a fast edge at slow input slews, and it raises the sum of window / step over those points, a bound on the time steps of a run, 1.25 and 1.19 times. At every other fitted cell and corner that sum grows by less than 1.03 times, and at CI's sky130 a21oi_1 at tt_025C by 1.004 times (106 of 2,880 points). These figures are computed from the characterisation's tables, not timed runs.
-
-The main job was started from an empty cache on a clean clone of commit d0bcd2f with ``make -k`` on all eight cores at 03:03 and did not run whole within the session (``ecmis:models:main_job_at_1000_steps``). For its minutes 18 to 74 a run of ``.ci/run`` under ``taskset -c 0,1`` shared the machine, with the main job at nice 19, and was stopped still in its characterisations after 56 minutes, because beside the main job it gave no clean figure. From 06:37 every other job of the main job was held (SIGSTOP) so that the sweeps of sky130 mux2_1 and nand3_2 at tt_125C could end, and from 06:44 all of it was held while their fits and checks ran. By then these sweeps had finished, with the transients that ``ecmis sweep`` printed: sky130 a21oi_1 72,540 and 98,254 (tt_025C and tt_125C), mux2_1 51,111 and 70,938, nand3_2 79,875 at tt_125C, and SG13G2 nand2_2 49,931 and 49,185, with the pair sweeps of sky130 a21oi_1 at tt_025C (53,329). nor2_8's sweep at tt_125C had run 2 hours 41 minutes and SG13G2 a21oi_1's 2 hours 27 minutes and 1 hour 15 minutes, and the sweeps of nand3_2 and nor2_8 at tt_025C had not started. The finished sweeps were fitted and checked with unseen splits and finite differences in a scratch folder with the build of commit cff50b2 (the code of d0bcd2f with one test changed), and their corner rows are these:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell, corner
-     - Corner rows
-     - Failing
-     - Worst row, share of its allowance
-   * - sky130 a21oi_1, tt_025C
-     - 144
-     - 0
-     - A1-Y/fall transition X0 at 74.17 fF, 0.13
-   * - sky130 a21oi_1, tt_125C
-     - 144
-     - 0
-     - B1-Y/rise transition X4 at 0.5 fF, 0.20
    * - sky130 nand3_2, tt_125C
      - 144
      - 0
      - C-Y/rise transition X0 at 0.5 fF, 0.22
+   * - sky130 nor2_8, tt_025C
+     - 64
+     - 0
+     - A-Y/rise transition X3 at 433 fF, 0.22
+   * - sky130 nor2_8, tt_125C
+     - 64
+     - 0
+     - A-Y/rise transition X0 at 0.5 fF, 0.40
    * - sky130 mux2_1, tt_025C
      - 288
      - 0
@@ -405,5 +385,13 @@ The main job was started from an empty cache on a clean clone of commit d0bcd2f 
      - 64
      - 0
      - A-Y/fall transition XP0 at 1 fF, 0.43
+   * - SG13G2 a21oi_1, tt_025C
+     - 144
+     - 0
+     - B1-Y/fall transition XN0 at 1 fF, 0.48
+   * - SG13G2 a21oi_1, tt_125C
+     - 144
+     - 0
+     - B1-Y/fall transition XP1 at 1 fF, 0.31
 
-Every ladder settled. sky130 mux2_1 A1-X/rise transition at tt_125C, 1500 ps and 0.5 fF now publishes 0.00221 ps/nm for X7 at a 1.04 ps step against a settled 0.00220, where 1000 steps a window published 0.0224 (row L2). The unseen-split and finite-difference rows of these cells in ``signoff/pending`` were written from these check files with ``scripts/pending-rows.py``. Against the run of 9370ede at 500 steps, nothing fails any more under sky130 mux2_1's A1-X/fall at tt_025C and A0-X/fall, A1-X/fall and S-X/fall at tt_125C, nor under SG13G2 nand2_2's B-Y/fall at either corner, and sky130 a21oi_1 B1-Y/fall at tt_125C misses the unseen-split check (g1s_12_centre at 703.8 ps and 47.96 fF: model -1.085, measured -0.9026, allowed 0.18 ps).
+Every ladder settled. sky130 mux2_1 A1-X/rise transition at tt_125C, 1500 ps and 0.5 fF publishes 0.00221 ps/nm for X7 at a 1.04 ps step against a settled 0.00220, where 1000 steps a window published 0.0224 (row L2), and SG13G2 a21oi_1 B1-Y/fall transition at tt_125C, 2507.4 ps and 300 fF publishes 0.0246 ps/nm for XN1 against a settled 0.0250, where 500 steps a window published 0.0615 (row L1). Of the 64 fitted arcs of the main set the gates published 27 in ``build/sensitivities`` (sky130 10 of 22 at tt_025C and 9 of 22 at tt_125C, SG13G2 4 of 10 at each corner), and of the 56 pair tables 2 in ``build/skew``, sky130 nand3_2's one table at each corner. Over the 10 sky130 arcs that test the cost rule, the rule's and the fitted cost correlate at 0.887 at tt_025C and 0.852 at tt_125C (``reports/sky130_tt_025C.txt`` and ``reports/sky130_tt_125C.txt``).
