@@ -334,7 +334,7 @@ The main job was started from an empty cache on clean clones of commits 04bb9c5 
 
 Since commit d0bcd2f the step of a sensitivity run is also at most a fiftieth of the least nominal transition at the grid points around its point (design review row L2). The count of transients does not change with the step. Over the grid points and grid-cell centres of every state in the nominal characterisations of the main job of d0bcd2f, with the 20-80% ramp of both kits, the rule gives a finer step at 574 of 1,332 points of sky130 mux2_1 at tt_025C and 665 of 1,716 at tt_125C, whose buffered output keeps a fast edge at slow input slews, and it raises the sum of window / step over those points, a bound on the time steps of a run, 1.25 and 1.19 times. At every other fitted cell and corner that sum grows by less than 1.03 times, and at CI's sky130 a21oi_1 at tt_025C by 1.004 times (106 of 2,880 points). These figures are computed from the characterisation's tables, not timed runs.
 
-The main job ran whole from an empty cache on a clean clone of commit 9ed623c, whose code is that of d0bcd2f, in one build folder on all eight cores of this machine with nothing else running. ``make -k`` started at 12:49 UTC, and from 12:57 the jobs of sky130 nor2_8's characterisation, sweep and checks ran at nice -5 (``renice``), because they make up the longest chain. At 14:47 make had started the pair sweeps of seven cells and corners but not yet the sweeps of sky130 a21oi_1, nand3_2 and mux2_1 at tt_025C, so it was held (SIGSTOP) and a second ``make -k`` of the fitted cells' check files ran beside its jobs. Three more makes of named pair check files and of the cost tables followed as their inputs were written, each target made by one make only, and the first make was ended at 15:50, when none of its jobs ran any more. The last check file was written at 16:02, 3 hours 13 minutes after the start. A ``make -k`` from the cache then ran the gates, signoff and the Yosys mapping check: SIGNOFF PASS on all four configurations, both planted faults caught, and one gate fault, the row ``ecmis:unseen:sky130/tt_025C/sky130_fd_sc_hd__nand3_2/B-Y/fall`` under which nothing failed any more. That row left ``signoff/pending``, the other miss rows were written from this run's check files by ``scripts/pending-rows.py``, and a second ``make -k`` from the cache passed every gate and pair gate and wrote ``reports/`` in 4 minutes 50 seconds.
+The main job ran whole from an empty cache on a clean clone of commit 9ed623c, whose code is that of d0bcd2f, in one build folder on all eight cores of this machine with nothing else running. ``make -k`` started at 12:49 UTC, and from 12:57 the jobs of sky130 nor2_8's characterisation, sweep and checks ran at nice -5 (``renice``), because they make up the longest chain. At 14:47 make had started the pair sweeps of eight cells and corners but not yet the sweeps of sky130 a21oi_1, nand3_2 and mux2_1 at tt_025C, so it was held (SIGSTOP) and a second ``make -k`` of the fitted cells' check files ran beside its jobs. Three more makes of named pair check files and of the cost tables followed as their inputs were written, each target made by one make only, and the first make was ended at 15:50, when none of its jobs ran any more. The last check file was written at 16:02, 3 hours 13 minutes after the start. A ``make -k`` from the cache then ran the gates, signoff and the Yosys mapping check: SIGNOFF PASS on all four configurations, both planted faults caught, and one gate fault, the row ``ecmis:unseen:sky130/tt_025C/sky130_fd_sc_hd__nand3_2/B-Y/fall`` under which nothing failed any more. That row left ``signoff/pending``, the other miss rows were written from this run's check files by ``scripts/pending-rows.py``, and a second ``make -k`` from the cache passed every gate and pair gate and wrote ``reports/`` in 4 minutes 50 seconds.
 
 The sweeps ran these transients, as ``ecmis sweep`` printed them, each line with 0 cached splits: sky130 a21oi_1 72,540 and 98,254 (tt_025C and tt_125C), nand3_2 68,965 and 79,875, nor2_8 50,896 and 61,947, mux2_1 51,111 and 70,938, SG13G2 nand2_2 49,931 and 49,185, and SG13G2 a21oi_1 76,622 and 89,974. The first make was ended holding the printed line of SG13G2 a21oi_1's sweep at tt_125C, so that count, whose splits had also run from the empty cache, comes from ``ecmis sweep`` run again in a scratch copy of the build, which served all 189 splits from the cache and wrote the same sweep file byte for byte. Their finite-difference files hold these corner rows:
 
